@@ -1,0 +1,13 @@
+# Tap cells of the amstick platform: am_tap_1 at the tap policy's distance.
+#
+# OpenROAD's tapcell places the tap cells in a checkerboard: one tap every 2 x -distance along
+# each row, every other row shifted by -distance. The tap policy's distance is the largest
+# spacing of two neighbouring taps in one row, so -distance is half of it.
+if { ![info exists ::env(AMSTICK_TAP_MAX_DISTANCE)] || $::env(AMSTICK_TAP_MAX_DISTANCE) <= 0 } {
+  utl::error FLW 900 "AMSTICK_TAP_MAX_DISTANCE (the tap policy's distance) is not set"
+}
+set amstick_tap_half [expr { $::env(AMSTICK_TAP_MAX_DISTANCE) / 2.0 }]
+puts "amstick: tap policy distance $::env(AMSTICK_TAP_MAX_DISTANCE) um, tapcell -distance $amstick_tap_half"
+tapcell \
+  -distance $amstick_tap_half \
+  -tapcell_master "$::env(TAP_CELL_NAME)"
