@@ -25,6 +25,11 @@ class LayoutViews:
     gds: Path
 
 
+# Magic's standard-cell device types; sky130A extracts them as sky130_fd_pr__nfet_01v8, __pfet_01v8_hvt and
+# __pfet_01v8. The svt pull-up exists so that a submission can draw the wrong device; the checks reject it.
+DEVICE_LAYER = {("n", "svt"): "scnmos", ("p", "hvt"): "scpmoshvt", ("p", "svt"): "scpmos"}
+
+
 def iu(x: float) -> int:
     """um -> Magic internal units (0.005 um); refuses a value off the grid."""
     v = x / T.UNIT
@@ -116,7 +121,8 @@ def shapes_for(st: S.Stick) -> tuple[Shapes, list[tuple], float]:
         gx = T.col_x(g.col)
         for k in g.over:
             _, y0, y1 = strips[k]
-            sh.add("scnmos" if k == "n" else "scpmoshvt", gx - g.l / 2, y0, gx + g.l / 2, y1)
+            d = strips[k][0]
+            sh.add(DEVICE_LAYER[(k, d.vt)], gx - g.l / 2, y0, gx + g.l / 2, y1)
     # diffusion contacts with an li1 strap over them
     cuts = []
     for c in st.cts:
@@ -255,15 +261,19 @@ def add_areaid(gds: Path, cell: str, width: float):
 
 
 def build_layout(cell: str, stick_path: Path | None = None, out: Path | None = None,
-                 netlist: Path | None = None) -> LayoutViews:
+                 netlist: Path | None = None, check_netlist: bool = True) -> LayoutViews:
+    """Generate cell's .mag and GDS into `out` (default build/cells/<cell>/). With check_netlist, the stick file
+    is first compared with the lab's netlist (read only); the grader runs that comparison as its own check."""
     stick_path = Path(stick_path or LABS / cell / f"{cell}.stick")
     st = S.parse(stick_path)
     if st.name != cell:
         raise CheckError(f"{stick_path}: stick file names cell {st.name}, expected {cell}")
-    if netlist is None:
+    if not check_netlist:
+        pass
+    elif netlist is None:
         cand = LABS / cell / f"{cell}.cdl"
         netlist = cand if cand.exists() else None
-    if netlist is not None:
+    if check_netlist and netlist is not None:
         problems = check_against_netlist(st, netlist)
         if problems:
             raise CheckError(f"{stick_path}: does not match netlist {netlist}: " + "; ".join(problems))
@@ -305,10 +315,11 @@ def check_against_netlist(st: S.Stick, netlist: Path) -> list[str]:
     have = {"n": 0, "p": 0}
     ls = {"n": [], "p": []}
     for d in sub.devices:
-        for k, model in T.ALLOWED_DEVICES.items():
-            if d.model.lower() == model:
-                have[k] += 1
-                ls[k].append(float(d.params.get("l", "nan")))
+        m = d.model.lower()
+        k = "n" if "nfet" in m else "p" if "pfet" in m else None
+        if k:
+            have[k] += 1
+            ls[k].append(float(d.params.get("l", "nan")))
     if want != have:
         probs.append(f"gates over n/p {want} vs netlist devices {have}")
     for g in st.gates:
@@ -316,3 +327,42 @@ def check_against_netlist(st: S.Stick, netlist: Path) -> list[str]:
             if ls[k] and all(abs(g.l - l) > 1e-6 for l in ls[k]):
                 probs.append(f"gate at column {g.col} has L {g.l}, no {k} device in the netlist has it")
     return probs
+
+
+def array_gds(rows: list[list[str]], gds: dict[str, Path], name: str, out: Path) -> Path:
+    """Place cells by abutment in KLayout from their GDS files (so each keeps its areaid.standardc): row 0 at
+    the bottom, every odd row mirrored about x so that abutting rows share a rail, as in a placed block."""
+    import klayout.db as db
+    ly = db.Layout()
+    ly.dbu = 0.001
+    top = ly.create_cell(name)
+    idx = {}
+    for c in sorted({c for r in rows for c in r}):
+        src = db.Layout()
+        src.read(str(require_file(gds[c], f"GDS of {c}")))
+        if src.cell(c) is None:
+            raise CheckError(f"{gds[c]}: no cell {c}")
+        new = ly.create_cell(c)
+        new.copy_tree(src.cell(c))
+        idx[c] = new
+    h = int(round(T.ROW_H / ly.dbu))
+    for i, row in enumerate(rows):
+        x = 0
+        for c in row:
+            bb = _cell_width(idx[c], ly)
+            t = db.Trans(db.Trans.R0, x, i * h) if i % 2 == 0 else db.Trans(db.Trans.M0, x, (i + 1) * h)
+            top.insert(db.CellInstArray(idx[c].cell_index(), t))
+            x += bb
+    out = Path(out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    ly.write(str(out))
+    return out
+
+
+def _cell_width(cell, ly) -> int:
+    """Width of a cell from its areaid.standardc box (the cell box; n-well overhangs past it)."""
+    import klayout.db as db
+    r = db.Region(cell.begin_shapes_rec(ly.layer(81, 4))).merged()
+    if r.is_empty():
+        raise CheckError(f"cell {cell.name} has no areaid.standardc box to take its width from")
+    return r.bbox().width()

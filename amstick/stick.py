@@ -13,6 +13,7 @@ from . import template as T
 
 Y_NAMES = ("vgnd", "vpwr", "n", "p")
 PIN_DIRS = ("input", "output", "inout")
+VTS = {"n": ("svt",), "p": ("hvt", "svt")}   # the format can draw these; the checks decide what is allowed
 
 
 class StickError(Exception):
@@ -28,6 +29,7 @@ class Diff:
     c1: int
     w: float
     line: int
+    vt: str = ""     # threshold flavour: p strips hvt (default) or svt; n strips svt
 
 
 @dataclass
@@ -172,13 +174,17 @@ def parse(path: Path | str, text: str | None = None) -> Stick:
                 raise StickError(path, ln, "a cell is at least one site wide")
             seen_cell = True
         elif kw == "diff":
-            _expect(toks, 6, path, ln, "diff n|p C0 C1 w W")
-            if toks[1] not in ("n", "p") or toks[4] != "w":
-                raise StickError(path, ln, "expected 'diff n|p C0 C1 w W'")
+            if len(toks) not in (6, 8):
+                raise StickError(path, ln, "expected 'diff n|p C0 C1 w W [vt hvt|svt]'")
+            if toks[1] not in ("n", "p") or toks[4] != "w" or (len(toks) == 8 and toks[6] != "vt"):
+                raise StickError(path, ln, "expected 'diff n|p C0 C1 w W [vt hvt|svt]'")
+            vt = toks[7] if len(toks) == 8 else ("hvt" if toks[1] == "p" else "svt")
+            if vt not in VTS[toks[1]]:
+                raise StickError(path, ln, f"{toks[1]} strip vt {vt!r}: use one of {', '.join(VTS[toks[1]])}")
             if s.diff(toks[1]):
                 raise StickError(path, ln, f"second {toks[1]} diffusion strip (one per kind)")
             d = Diff(toks[1], _int(toks[2], path, ln, "C0"), _int(toks[3], path, ln, "C1"),
-                     _float(toks[5], path, ln, "w"), ln)
+                     _float(toks[5], path, ln, "w"), ln, vt)
             if d.c1 <= d.c0:
                 raise StickError(path, ln, "a strip runs from a lower to a higher column")
             s.diffs.append(d)

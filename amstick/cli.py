@@ -1,0 +1,67 @@
+"""Command line: `python -m amstick COMMAND ...` (see README)."""
+from __future__ import annotations
+
+import argparse
+import json
+import sys
+from pathlib import Path
+
+from .util import BUILD, ROOT, CheckError
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(prog="amstick")
+    sub = ap.add_subparsers(dest="cmd", required=True)
+    p = sub.add_parser("layout", help="stick file -> .mag and GDS in build/cells/CELL")
+    p.add_argument("cell")
+    p.add_argument("--stick")
+    p = sub.add_parser("grade", help="score a submission; writes CASE.score.md and .json")
+    p.add_argument("lab")
+    p.add_argument("submission")
+    p.add_argument("--out")
+    sub.add_parser("grade-all", help="grade every case in tests/cases/<lab>/")
+    sub.add_parser("build", help="build every lab into its views and run its sign-off gates")
+    p = sub.add_parser("unmet", help="print (or --write) the list of unmet figures")
+    p.add_argument("--write", action="store_true")
+    a = ap.parse_args(argv)
+    try:
+        if a.cmd == "layout":
+            from . import gen
+            v = gen.build_layout(a.cell, a.stick)
+            print(v.mag, v.gds)
+        elif a.cmd == "grade":
+            from . import grade
+            sheet = grade.grade(a.lab, Path(a.submission), Path(a.out) if a.out else None)
+            print(f"{a.lab} {a.submission}: {sheet['score']} / {sheet['max_score']}")
+        elif a.cmd == "grade-all":
+            return grade_all()
+        elif a.cmd == "build":
+            from . import pipeline
+            return pipeline.build_all()
+        elif a.cmd == "unmet":
+            from . import unmet
+            if a.write:
+                unmet.write()
+            print(unmet.render(), end="")
+    except CheckError as e:
+        print(f"amstick: {e}", file=sys.stderr)
+        return 1
+    return 0
+
+
+def grade_all() -> int:
+    """Grade every case of every lab; each score sheet goes to build/grade/<lab>/; the summary compares each
+    case with tests/cases/<lab>/expected.json."""
+    from . import grade
+    bad = 0
+    for exp in sorted((ROOT / "tests" / "cases").glob("*/expected.json")):
+        spec = json.loads(exp.read_text())
+        lab = spec["lab"]
+        for case, want in spec["cases"].items():
+            sheet = grade.grade(lab, exp.parent / case, out_dir=BUILD / "grade" / lab)
+            lost = sorted(c["name"] for c in sheet["checks"] if c["points"] < c["max_points"])
+            ok = lost == sorted(want["loses"])
+            tag = "as expected" if ok else ("listed miss" if case in spec.get("listed_misses", {}) else "UNEXPECTED")
+            print(f"{lab}/{case}: {sheet['score']}/{sheet['max_score']}, lost {lost or 'nothing'} ({tag})")
+            bad += tag == "UNEXPECTED"
+    return 1 if bad else 0
