@@ -1,0 +1,25 @@
+"""Shared fixtures: each lab is built from source once per test session, into build/test/."""
+from __future__ import annotations
+
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
+
+from amstick import gen  # noqa: E402
+from amstick.util import BUILD  # noqa: E402
+
+TEST_BUILD = BUILD / "test"
+
+
+@pytest.fixture(scope="session")
+def cells():
+    """am_inv_1, am_tap_1 and am_fill_1 generated from their stick files (netlist checked read-only)."""
+    out = {}
+    for c in ("am_inv_1", "am_tap_1", "am_fill_1"):
+        out[c] = gen.build_layout(c, out=TEST_BUILD / "cells" / c)
+    return out
