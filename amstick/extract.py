@@ -58,7 +58,7 @@ quit -noprompt
 
 # Magic messages that mean the layout was not what was asked for.
 _BAD_LOG = [
-    (re.compile(r"error", re.I), "Magic reported an error"),
+    (re.compile(r"\berror\b", re.I), "Magic reported an error"),
     (re.compile(r"Creating new cell"), "Magic created a new, empty cell instead of reading one"),
     (re.compile(r"couldn't be read"), "Magic could not read a cell"),
 ]
@@ -111,12 +111,15 @@ def subckt_ports(netlist: Path, cell: str) -> list[str]:
     return found
 
 
-def _check_log(log_text: str, cell: str, mag_dir: Path) -> None:
-    if SENTINEL not in log_text:
-        raise CheckError(f"Magic did not finish the script (no '{SENTINEL}' in its log)")
+def check_magic_log(log_text: str, cell: str, mag_dir: Path, sentinel: str = SENTINEL) -> None:
+    """CheckError unless Magic ran the script to its end, read `cell` from `mag_dir` and said no error."""
+    if sentinel not in log_text:
+        raise CheckError(f"Magic did not finish the script (no '{sentinel}' in its log)")
     for line in log_text.splitlines():
+        # file paths are taken out first: a folder named "..._error_..." is not an error message
+        bare = " ".join(t for t in line.split() if "/" not in t)
         for pat, why in _BAD_LOG:
-            if pat.search(line):
+            if pat.search(bare):
                 raise CheckError(f"{why}: {line.strip()}")
     reads = [m for m in map(_READ_FROM.match, log_text.splitlines()) if m]
     if not any(m.group(1) == cell for m in reads):
@@ -144,7 +147,7 @@ def _extract(mag_dir: Path, cell: str, workdir: Path, kind: str, body: str) -> P
     p = magic(script, cwd=workdir, log=log,
               env={"AM_CELL": cell, "AM_MAGDIR": str(mag_dir), "AM_WORKDIR": str(workdir),
                    "AM_OUT": out.name})
-    _check_log(p.stdout, cell, mag_dir)
+    check_magic_log(p.stdout, cell, mag_dir)
     if p.returncode != 0:
         raise CheckError(f"Magic exited with status {p.returncode} (log {log})")
     require_file(out, f"{kind} netlist")

@@ -216,6 +216,8 @@ def magic_script(st: S.Stick) -> str:
         out.append(f"port make {order.index(name) + 1}")
         out.append(f"port class {pclass}")
         out.append(f"port use {use}")
+        if layer == "metal1" and use in ("power", "ground"):
+            out.append("port shape abutment")
         out.append("select clear")
     out.append(f"property FIXED_BBOX \"0 0 {iu(W)} {iu(T.ROW_H)}\"")
     out.append(f"property LEFclass \"{lef_class(st)}\"")

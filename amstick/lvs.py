@@ -57,6 +57,7 @@ def netgen_verdict(report_text: str) -> tuple[bool, list[str]]:
         for line in report_text.splitlines():
             if "disconnected node" in line or "port errors" in line or "do not match" in line:
                 reasons.append("netgen: " + line.strip())
+    reasons = list(dict.fromkeys(reasons))   # each message once, in order
     return (not reasons), reasons
 
 

@@ -25,9 +25,9 @@ rect 65 -17 96 17
 rect 0 -49 96 -17
 << labels >>
 rlabel metal1 0 -49 96 49 0 VGND
-port 1 nsew ground bidirectional
+port 1 nsew ground bidirectional abutment
 rlabel metal1 0 617 96 715 0 VPWR
-port 4 nsew power bidirectional
+port 4 nsew power bidirectional abutment
 rlabel pwell 31 31 65 65 0 VNB
 port 2 nsew ground bidirectional
 rlabel nwell 31 601 65 635 0 VPB

@@ -121,9 +121,9 @@ port 1 nsew signal input
 rlabel locali 223 242 257 276 0 Y
 port 6 nsew signal output
 rlabel metal1 0 -49 288 49 0 VGND
-port 2 nsew ground bidirectional
+port 2 nsew ground bidirectional abutment
 rlabel metal1 0 617 288 715 0 VPWR
-port 5 nsew power bidirectional
+port 5 nsew power bidirectional abutment
 rlabel pwell 31 31 65 65 0 VNB
 port 3 nsew ground bidirectional
 rlabel nwell 31 601 65 635 0 VPB

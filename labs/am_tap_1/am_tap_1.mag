@@ -51,9 +51,9 @@ rect 65 -17 96 17
 rect 0 -49 96 -17
 << labels >>
 rlabel metal1 0 -49 96 49 0 VGND
-port 1 nsew ground bidirectional
+port 1 nsew ground bidirectional abutment
 rlabel metal1 0 617 96 715 0 VPWR
-port 2 nsew power bidirectional
+port 2 nsew power bidirectional abutment
 << properties >>
 string FIXED_BBOX 0 0 96 666
 string LEFclass CORE WELLTAP
