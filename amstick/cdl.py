@@ -61,6 +61,8 @@ def load_cell(lab_py: Path) -> h.Module:
         raise ExportError(f"{lab_py}: no module-level CELL naming an Hdl21 module")
     if cell.name != lab_py.stem:
         raise ExportError(f"{lab_py}: CELL is module {cell.name!r}, expected {lab_py.stem!r}")
+    # A physical-only cell (tap, fill) says so with PHYSICAL_ONLY = True; only then may it have no devices.
+    cell._amstick_physical_only = bool(getattr(mod, "PHYSICAL_ONLY", False))
     return cell
 
 
@@ -130,8 +132,11 @@ def cdl_text(cell: h.Module, source_name: str) -> str:
         w = _um(params.w, f"{name}.{iname}.w")
         l = _um(params.l, f"{name}.{iname}.l")
         cards.append(f"X{iname} {' '.join(nets)} {model} w={w} l={l}")
-    if not cards:
+    physical = getattr(cell, "_amstick_physical_only", False)
+    if not cards and not physical:
         raise ExportError(f"{name}: no devices")
+    if cards and physical:
+        raise ExportError(f"{name}: PHYSICAL_ONLY is set but the module has devices")
 
     return "\n".join([
         f"* {name}: CDL exported from the Hdl21 module {name} ({source_name}) by amstick.cdl.",

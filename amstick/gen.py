@@ -307,7 +307,8 @@ def check_against_netlist(st: S.Stick, netlist: Path) -> list[str]:
         return [f"no subckt {st.name} in {netlist}"]
     sub = subs[st.name]
     probs = []
-    pins = {p.name for p in st.pins} | set(T.POWER_PINS)
+    _, labels, _ = shapes_for(st)
+    pins = set(port_order(st, labels))
     if set(sub.ports) != pins:
         probs.append(f"pins {sorted(pins)} vs netlist ports {sorted(sub.ports)}")
     want = {"n": 0, "p": 0}
