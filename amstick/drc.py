@@ -132,6 +132,16 @@ def mag_paint_bbox(mag: Path) -> tuple[int, int, int, int]:
     return min(xs), min(ys), max(xs), max(ys)
 
 
+def _has_paint(mag: Path) -> bool:
+    try:
+        mag_paint_bbox(mag)
+    except util.CheckError as e:
+        if "no paint" in str(e):
+            return False
+        raise
+    return True
+
+
 def mag_timestamp(mag: Path) -> int:
     m = re.search(r"^timestamp (\d+)$", util.require_file(mag, "Magic cell").read_text(), re.M)
     return int(m.group(1)) if m else 0
@@ -174,10 +184,15 @@ if {[catch {
     flatten $flat
     load $flat
     select top cell
-    set b [box values]
-    if {[lindex $b 0] >= [lindex $b 2] || [lindex $b 1] >= [lindex $b 3]} {
-        error "cell $cell is empty"
+    select area
+    if {[llength [lindex [what -list] 0]] == 0} {
+        error "cell $cell is empty: no paint after flattening"
     }
+    select clear
+    select top cell
+    # Magic keeps only error markers inside the checked box, and a width marker lies outside the
+    # shape: a too-narrow bar at the cell's right or top edge was dropped (measured). Check a margin.
+    box grow c 20um
     drc check
     drc catchup
     units microns
@@ -211,12 +226,21 @@ def magic_drc(mag_dir: Path, cell: str, workdir: Path) -> DrcResult:
     workdir = Path(workdir).resolve()
     util.require_file(mag_dir / f"{cell}.mag", f"Magic layout of {cell}")
     cells = mag_hierarchy(mag_dir, cell)
+    if not any(_has_paint(mag_dir / f"{c}.mag") for c in cells):
+        raise util.CheckError(f"cell {cell} is empty: no paint in it or below it")
+    return run_magic_drc_script(mag_dir, cell, list(reversed(cells[1:])), workdir)
+
+
+def run_magic_drc_script(mag_dir: Path, cell: str, subcells: list[str], workdir: Path) -> DrcResult:
+    """The Magic part of magic_drc alone (no checks in Python first); subcells are read before cell."""
+    mag_dir = Path(mag_dir).resolve()
+    workdir = Path(workdir).resolve()
     workdir.mkdir(parents=True, exist_ok=True)
     script = workdir / f"magic_drc_{cell}.tcl"
     script.write_text(_MAGIC_DRC_TCL)
     log = workdir / f"magic_drc_{cell}.log"
     p = util.magic(script, cwd=workdir, env={"AMSTICK_CELL": cell, "AMSTICK_MAG_DIR": str(mag_dir),
-                                             "AMSTICK_SUBCELLS": " ".join(reversed(cells[1:]))},
+                                             "AMSTICK_SUBCELLS": " ".join(subcells)},
                    log=log)
     return parse_magic_drc_log(p.stdout, p.returncode, log)
 
@@ -362,8 +386,9 @@ def array_mag(cells_rows: list[list[str]], name: str, out_dir: Path, flip_rows: 
         dst = out_dir / f"{c}.mag"
         if p != dst:
             shutil.copyfile(p, dst)
-        for sub in mag_uses(dst):
-            raise util.CheckError(f"array {name}: cell {c} has subcell {sub}; only flat cells are arrayed")
+        subs = mag_uses(dst)
+        if subs:
+            raise util.CheckError(f"array {name}: cell {c} has subcells {subs}; only flat cells are arrayed")
     bbox = {c: mag_fixed_bbox(out_dir / f"{c}.mag") for c in names}
     heights = {bbox[c][3] - bbox[c][1] for c in names}
     if len(heights) != 1:
@@ -372,7 +397,8 @@ def array_mag(cells_rows: list[list[str]], name: str, out_dir: Path, flip_rows: 
     paint = {c: mag_paint_bbox(out_dir / f"{c}.mag") for c in names}
     stamps = {c: mag_timestamp(out_dir / f"{c}.mag") for c in names}
     # The `box` of a use line must be the child's real extent: Magic trusts it until the child is
-    # read, and a short box made the flattened DRC check only part of the array (measured).
+    # read; use boxes set to FIXED_BBOX gave 40 false errors along the row edges of a flattened
+    # tap|inv|tap of kit stand-ins (measured; magic_drc also reads every subcell first).
     lines = ["magic", "tech sky130A", "magscale 1 2", f"timestamp {max(stamps.values()) or 1}"]
     width = None
     for r, row in enumerate(cells_rows):
@@ -479,3 +505,104 @@ def parse_lyrdb(report: Path, top: str | None = None) -> DrcResult:
             raise util.CheckError(f"{report}: item of {cat!r} with no readable shape")
         errors.append((cat, bx))
     return DrcResult(count=len(errors), errors=errors, tool="klayout sky130A_mr.drc", log=report)
+
+
+# --------------------------------------------------------------------------- tap distance
+
+TAP_RULES = ("LU.2", "LU.3", "nwell.4")
+# Tap policy (docs/tap-policy.md): logic cells carry no taps; along every row a tap cell at least every
+# TAP_POLICY_UM um (left edge to left edge), and the first and last tap cell of a row no more than
+# TAP_POLICY_UM / 2 from the row's ends. Measured limits on our cells: 29.28 um between taps, 14.88 um
+# from a tap to the far edge of a logic cell (Magic drc(full), LU.2 / LU.3).
+TAP_POLICY_UM = 25.0
+
+
+def _tap_rule(rule_text: str) -> bool:
+    return any(f"({r})" in rule_text for r in TAP_RULES)
+
+
+@dataclass
+class TapRun:
+    """One row tried by measure_tap_distance."""
+    arrangement: str
+    count: int                 # cells between the taps (or after the one tap)
+    row: list[str]
+    span_um: float             # see measure_tap_distance
+    tap_errors: dict[str, int]
+
+    @property
+    def passed(self) -> bool:
+        return not self.tap_errors
+
+
+@dataclass
+class TapMeasure:
+    arrangement: str
+    largest_pass: TapRun
+    first_fail: TapRun
+    runs: list[TapRun]
+
+
+def _tap_row(arrangement: str, tap: str, logic: str, fill: str | None, k: int) -> list[str]:
+    if arrangement == "one_tap_fill":        # tap, k fill cells, one logic cell
+        return [tap] + [fill] * k + [logic]
+    if arrangement == "two_taps_fill":       # tap, fill, one logic cell, fill, tap (k fill in all)
+        a = k // 2
+        return [tap] + [fill] * a + [logic] + [fill] * (k - a) + [tap]
+    if arrangement == "two_taps_logic":      # tap, k logic cells, tap
+        return [tap] + [logic] * k + [tap]
+    raise ValueError(arrangement)
+
+
+def measure_tap_distance(tap: str, logic: str, fill: str | None, sources: Path | dict[str, Path],
+                         workdir: Path, arrangement: str, max_count: int = 64) -> TapMeasure:
+    """Largest row that passes Magic's LU.2, LU.3 and nwell.4 (drc(full)), by bisection on count.
+
+    Arrangements: "one_tap_fill" (tap, k fill, logic: span = distance from the tap cell's inner edge
+    to the far edge of the logic cell), "two_taps_fill" (tap, k fill with one logic cell in the
+    middle, tap) and "two_taps_logic" (tap, k logic cells, tap); for both two-tap rows span = the
+    distance between the inner edges of the two tap cells. Any other DRC error in a trial row makes
+    the measurement invalid (CheckError). count 0 must pass and max_count must fail.
+    """
+    workdir = Path(workdir).resolve()
+    mag_dir = workdir / "mag"
+    names = [c for c in (tap, logic, fill) if c]
+    if isinstance(sources, dict):
+        srcs = {c: Path(sources[c]) for c in names}
+    else:
+        srcs = {c: Path(sources) / f"{c}.mag" for c in names}
+    width = {c: (lambda b: (b[2] - b[0]) * UNIT)(mag_fixed_bbox(srcs[c])) for c in names}
+    runs: dict[int, TapRun] = {}
+
+    def trial(k: int) -> TapRun:
+        if k in runs:
+            return runs[k]
+        row = _tap_row(arrangement, tap, logic, fill, k)
+        name = f"taprow_{arrangement}_{k}"
+        array_mag([row], name, mag_dir, flip_rows=False, sources=srcs)
+        res = magic_drc(mag_dir, name, workdir / "runs")
+        other = {r: n for r, n in res.by_rule().items() if not _tap_rule(r)}
+        if other:
+            raise util.CheckError(f"tap trial {name}: errors other than tap rules {other}")
+        inner = row[1:-1] if row[-1] == tap else row[1:]   # cells after the first tap (and before the last)
+        span = sum(width[c] for c in inner)
+        runs[k] = TapRun(arrangement, k, row, round(span, 3),
+                         {r: n for r, n in res.by_rule().items() if _tap_rule(r)})
+        return runs[k]
+
+    lo, hi = 0, max_count
+    if not trial(lo).passed:
+        raise util.CheckError(f"tap trial {arrangement}: the shortest row already fails {runs[lo].tap_errors}")
+    if trial(hi).passed:
+        raise util.CheckError(f"tap trial {arrangement}: still passing at {hi} cells; raise max_count")
+    for _ in range(64):                        # bisection, bounded by count
+        if hi - lo <= 1:
+            break
+        mid = (lo + hi) // 2
+        if trial(mid).passed:
+            lo = mid
+        else:
+            hi = mid
+    else:
+        raise util.CheckError("tap bisection did not converge")
+    return TapMeasure(arrangement, runs[lo], runs[hi], [runs[k] for k in sorted(runs)])

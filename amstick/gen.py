@@ -279,7 +279,7 @@ def build_layout(cell: str, stick_path: Path | None = None, out: Path | None = N
         problems = check_against_netlist(st, netlist)
         if problems:
             raise CheckError(f"{stick_path}: does not match netlist {netlist}: " + "; ".join(problems))
-    out = Path(out or BUILD / "cells" / cell)
+    out = Path(out or BUILD / "cells" / cell).resolve()
     if out.exists():
         shutil.rmtree(out)
     out.mkdir(parents=True)

@@ -73,7 +73,8 @@ ALLOWED_DEVICES = {
 # TAP_MAX_DISTANCE um along a row (see docs/template.md for how the number was derived).
 TAP_CELL = "am_tap_1"
 FILL_CELL = "am_fill_1"
-TAP_MAX_DISTANCE = None       # set from the measured latch-up reach; None until measured
+TAP_MAX_DISTANCE = 25.0       # tap cell to tap cell, left edge to left edge (docs/tap-policy.md)
+TAP_END_DISTANCE = 12.5       # first and last tap cell from the row's ends
 
 # Power pin names, in the kit's order
 POWER_PINS = ("VGND", "VNB", "VPB", "VPWR")

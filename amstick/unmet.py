@@ -91,6 +91,11 @@ def items() -> list[Item]:
         Item("swing", "reduced-swing cells reaching a stated swing, and cells with no logic passing a stated DC "
              "or transient test", "no reduced-swing cell yet; the tap and fill cells have no electrical test "
              "beyond DRC and abutment", _never("no such test yet")),
+        Item("orig:am_fill_1", "originality of am_fill_1: no kit cell equal on diffusion, poly and met1",
+             "listed miss: am_fill_1 holds only the template's rails and wells, as sky130_fd_sc_hs__fill_1 does, so "
+             "the XOR finds them equal (no diffusion, no poly, the same met1 rails); the fill cell is to be "
+             "redrawn or the project is to decide; tests/test_originality.py holds that the check still fails",
+             _never("tests/test_originality.py::test_fill_cell_listed_miss fails once the fill is original")),
         Item("later:segmented-rbl", "later release: a segmented read bitline", "planned for a later release",
              _never("later release")),
         Item("later:larger-arrays", "later release: larger arrays", "planned for a later release",

@@ -23,3 +23,10 @@ def cells():
     for c in ("am_inv_1", "am_tap_1", "am_fill_1"):
         out[c] = gen.build_layout(c, out=TEST_BUILD / "cells" / c)
     return out
+
+
+@pytest.fixture(scope="session")
+def pex(cells):
+    """C-only parasitic netlist of am_inv_1, extracted by Magic from the generated layout."""
+    from amstick import extract
+    return extract.extract_pex(cells["am_inv_1"].dir, "am_inv_1", TEST_BUILD / "pex" / "am_inv_1")

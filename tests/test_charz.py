@@ -1,0 +1,307 @@
+"""Characterization of am_inv_1 with ngspice (amstick.charz).
+
+The tables come from the stand-in netlist tests/cases/charz/am_inv_1_standin.spice (charz.DEFAULT_NETLISTS).
+Damaged inputs are copies made by the functions below; the product files are never changed.
+"""
+from __future__ import annotations
+
+import copy
+from pathlib import Path
+
+import pytest
+
+from amstick import charz
+from amstick.charz import CheckError, LeakState
+from tests.pathfarm import path_without
+
+CELL = "am_inv_1"
+CASES = Path(__file__).parent / "cases" / "charz"
+STANDIN = CASES / "am_inv_1_standin.spice"
+
+
+def damaged_copy(src: Path, dst: Path, old: str, new: str) -> Path:
+    """Copy `src` to `dst` with `old` replaced by `new` exactly once (a deliberate test bug)."""
+    text = src.read_text()
+    assert text.count(old) == 1, f"damage target {old!r} not found once in {src}"
+    dst.parent.mkdir(parents=True, exist_ok=True)
+    dst.write_text(text.replace(old, new))
+    return dst
+
+
+@pytest.fixture(scope="module")
+def data(tmp_path_factory):
+    out = {}
+    for corner in ("tt", "ss"):
+        wd = tmp_path_factory.mktemp(f"charz_{corner}")
+        out[corner] = charz.characterize(CELL, STANDIN, corner, wd)
+    return out
+
+
+# ---------------------------------------------------------------- tables
+
+@pytest.mark.parametrize("corner", ["tt", "ss"])
+def test_tables_complete_and_physical(data, corner):
+    cd = data[corner]
+    assert cd.slews == charz.SLEWS and cd.loads == charz.LOADS
+    assert len(cd.arcs) == 1
+    ad = cd.arcs[0]
+    assert (ad.arc.related, ad.arc.pin, ad.arc.sense) == ("A", "Y", "negative_unate")
+    for name in charz.TIMING_TABLES + charz.POWER_TABLES:
+        tab = ad.tables[name]
+        assert len(tab) == 3 and all(len(r) == 3 for r in tab)
+    assert charz.check_monotone(cd) == []
+    for name in charz.TIMING_TABLES:
+        for row in ad.tables[name]:
+            assert row[0] < row[1] < row[2], f"{name} does not grow with load: {row}"
+    # every delay and transition positive and below 1 ns in this range
+    for name in charz.TIMING_TABLES:
+        for row in ad.tables[name]:
+            assert all(0 < v < 1.0 for v in row)
+    # rise energy exceeds fall energy at every point (the rising edge charges the cell's own nodes)
+    for i in range(3):
+        for j in range(3):
+            assert ad.tables["rise_power"][i][j] > ad.tables["fall_power"][i][j]
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss"])
+def test_internal_energy_split(data, corner):
+    """0.5 x C x V^2 comes off both edges: at the largest load fall_power is close to -0.5 C V^2 and
+    rise_power to +0.5 C V^2 (the cell's own share is a few fJ)."""
+    cd = data[corner]
+    half = 0.5 * charz.LOADS[2] * cd.corner.vdd ** 2          # pJ
+    for i in range(3):
+        assert abs(cd.arcs[0].tables["fall_power"][i][2] + half) < 0.003
+        assert abs(cd.arcs[0].tables["rise_power"][i][2] - half) < 0.01
+        for j in range(3):
+            assert cd.arcs[0].tables["fall_power"][i][j] < 0
+
+
+def test_ss_slower_than_tt(data):
+    for name in ("cell_rise", "cell_fall"):
+        for i in range(3):
+            for j in range(3):
+                assert data["ss"].arcs[0].tables[name][i][j] > data["tt"].arcs[0].tables[name][i][j]
+
+
+def test_pin_capacitance_rise_and_fall_measured_separately(data):
+    for corner in ("tt", "ss"):
+        r, f = data[corner].pin_caps["A"]
+        assert 0.001 < r < 0.004 and 0.001 < f < 0.004, (r, f)
+        assert abs(r - f) > 0.01 * max(r, f), "rise and fall equal: a total-charge figure?"
+
+
+def test_pin_capacitance_sees_an_added_capacitor(tmp_path):
+    """10 fF more from A to VGND must show up as about 10 fF more pin capacitance, rise and fall."""
+    base = charz.measure_pin_caps(CELL, STANDIN, "tt", tmp_path / "base")
+    more = damaged_copy(STANDIN, tmp_path / "more.spice", "C3 A VGND 0.15f", "C3 A VGND 10.15f")
+    plus = charz.measure_pin_caps(CELL, more, "tt", tmp_path / "plus")
+    for k in range(2):
+        added = plus["A"][k] - base["A"][k]
+        assert abs(added - 0.010) < 0.0002, f"edge {k}: added {added} pF, expected 0.010"
+
+
+# ---------------------------------------------------------------- leakage
+
+@pytest.mark.parametrize("corner", ["tt", "ss"])
+def test_leakage_both_sums_agree_and_body_carries_it(data, corner):
+    cd = data[corner]
+    assert [s.when for s in cd.leakage] == ["!A", "A"]
+    for s in cd.leakage:
+        assert s.source_nw > 0 and s.device_nw > 0
+        assert charz.leakage_agrees(s.source_nw, s.device_nw)
+        assert set(s.source_currents) == {"VGND", "VNB", "VPB", "VPWR", "A"}
+    hi = cd.leakage[1]        # A = 1: output at 0, the off PMOS drain at a hard 0
+    vdd = cd.corner.vdd
+    body_share = -hi.source_currents["VPB"] * vdd * 1e9 / hi.source_nw
+    assert body_share > 0.9, f"VPB carries only {body_share:.0%} of the A=1 leakage"
+    assert cd.max_leakage_state.when == "A"
+    assert cd.cell_leakage_power == pytest.approx((cd.leakage[0].source_nw + cd.leakage[1].source_nw) / 2)
+
+
+@pytest.mark.parametrize("damage", ["drop_vpb_source", "drop_pmos_body_probe"])
+def test_leakage_gate_catches_an_uncounted_current(data, damage):
+    """Re-run the A=1 leakage deck, then remove one current from the results: the two sums must part."""
+    cd = data["tt"]
+    deck = cd.workdir / f"{CELL}_leak_1.cir"
+    vals = charz.run_ngspice(deck, cd.workdir)
+    nl = charz.read_netlist(STANDIN, CELL, charz.SPECS[CELL].ports)
+    spec, cor = charz.SPECS[CELL], charz.CORNERS["tt"]
+    good = charz._parse_leak(spec, cor, nl, (1,), vals, deck)
+    assert good.source_nw > 0
+    bad = dict(vals)
+    if damage == "drop_vpb_source":
+        bad["ls_vpb_i"] = 0.0                  # the body source left out of the source sum
+    else:
+        k = [d.model for d in nl.devices].index("sky130_fd_pr__pfet_01v8_hvt")
+        bad[f"ld_{k}b_i"] = 0.0                # the PMOS body terminal left out of the device sum
+    with pytest.raises(CheckError, match="disagree"):
+        charz._parse_leak(spec, cor, nl, (1,), bad, deck)
+
+
+def _st(nw: float, when: str) -> LeakState:
+    return LeakState({"A": 0}, when, nw, nw, {})
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_cell_leakage_is_mean_and_max_state_is_greatest(order):
+    states = [_st(1.0, "lo"), _st(3.0, "hi")]
+    if order:
+        states.reverse()
+    assert charz.cell_leakage_power(states) == pytest.approx(2.0)
+    assert charz.max_leakage_state(states).when == "hi"
+    assert charz.max_leakage_state(states).source_nw == 3.0
+
+
+def test_leakage_summaries_refuse_empty():
+    with pytest.raises(CheckError):
+        charz.cell_leakage_power([])
+    with pytest.raises(CheckError):
+        charz.max_leakage_state([])
+
+
+@pytest.mark.parametrize("a,b,ok", [
+    (1.0, 1.0099, True), (1.0099, 1.0, True),        # just inside 1 %, both orders
+    (1.0, 1.0102, False), (1.0102, 1.0, False),      # just outside, both orders
+    (1.0, -1.0, False), (0.0, 0.0, False), (-1.0, -1.0, False),
+])
+def test_leakage_agreement_gate(a, b, ok):
+    assert charz.leakage_agrees(a, b) is ok
+
+
+# ---------------------------------------------------------------- physics gate on planted tables
+
+@pytest.mark.parametrize("table", charz.TIMING_TABLES)
+def test_monotone_gate_catches_one_planted_fault(data, table):
+    cd = copy.deepcopy(data["tt"])
+    row = cd.arcs[0].tables[table][1]
+    row[2] = row[1] * 0.99                     # the largest load now gives less than the middle one
+    probs = charz.check_monotone(cd)
+    assert len(probs) == 1 and table in probs[0] and "load" in probs[0], probs
+
+
+def test_monotone_gate_flat_is_a_fault(data):
+    cd = copy.deepcopy(data["tt"])
+    row = cd.arcs[0].tables["cell_fall"][0]
+    row[1] = row[0]
+    assert len(charz.check_monotone(cd)) == 1
+
+
+def test_monotone_gate_transition_against_input_transition(data):
+    cd = copy.deepcopy(data["tt"])
+    tab = cd.arcs[0].tables["fall_transition"]
+    tab[2][0] = tab[1][0] * 0.5               # smaller than the 0.1 ns point, still below the 2nd load
+    probs = charz.check_monotone(cd)
+    assert len(probs) == 1 and "input transition" in probs[0], probs
+
+
+def test_monotone_gate_pin_cap(data):
+    cd = copy.deepcopy(data["tt"])
+    cd.pin_caps["A"] = (cd.pin_caps["A"][0], 0.0)
+    probs = charz.check_monotone(cd)
+    assert len(probs) == 1 and "capacitance" in probs[0]
+
+
+# ---------------------------------------------------------------- bad inputs
+
+GARBLE = [
+    ("no_ends", ".ends\n", "\n"),
+    ("port_order", ".subckt am_inv_1 A VGND VNB VPB VPWR Y", ".subckt am_inv_1 A VGND VNB VPWR VPB Y"),
+    ("other_name", ".subckt am_inv_1 A", ".subckt nokit_inv_1 A"),
+    ("w_with_unit", "w=0.65 l=0.15", "w=0.65u l=0.15"),
+    ("l_too_small", "w=1 l=0.15", "w=1 l=0.015"),
+    ("wrong_model", "sky130_fd_pr__pfet_01v8_hvt", "sky130_fd_pr__pfet_01v8"),
+    ("resistor", "C2 A Y 0.05f", "R2 A Y 100"),
+    ("short_card", "X0 Y A VGND VNB sky130_fd_pr__nfet_01v8", "X0 Y A VGND"),
+    ("bad_number", "C1 Y VPWR 0.12f", "C1 Y VPWR 0.1.2f"),
+    ("unknown_param", "ps=1.85 w=0.65", "ps=1.85 zz=3 w=0.65"),
+    ("option_line", ".subckt am_inv_1", ".option scale=0.005u\n.subckt am_inv_1"),
+    ("floating_cap", "C3 A VGND 0.15f", "C3 A nowhere 0.15f"),
+    ("no_nmos", "X0 Y A VGND VNB sky130_fd_pr__nfet_01v8 ad=0.18 pd=1.85 as=0.18 ps=1.85 w=0.65 l=0.15\n", ""),
+]
+
+
+@pytest.mark.parametrize("name,old,new", GARBLE, ids=[g[0] for g in GARBLE])
+def test_garbled_netlist_fails(tmp_path, name, old, new):
+    bad = damaged_copy(STANDIN, tmp_path / f"{name}.spice", old, new)
+    with pytest.raises(CheckError):
+        charz.characterize(CELL, bad, "tt", tmp_path / "run")
+    assert not (tmp_path / "run" / f"{CELL}_timing.log").exists(), "ngspice ran on a bad netlist"
+
+
+def test_standin_reads_clean():
+    nl = charz.read_netlist(STANDIN, CELL, charz.SPECS[CELL].ports)
+    assert [d.model for d in nl.devices] == ["sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8_hvt"]
+    assert [(d.params["w"], d.params["l"]) for d in nl.devices] == [(0.65, 0.15), (1.0, 0.15)]
+    assert len(nl.caps) == 4
+
+
+def test_missing_and_empty_netlist(tmp_path):
+    with pytest.raises(CheckError):
+        charz.characterize(CELL, tmp_path / "absent.spice", "tt", tmp_path / "run")
+    (tmp_path / "empty.spice").write_text("")
+    with pytest.raises(CheckError):
+        charz.characterize(CELL, tmp_path / "empty.spice", "tt", tmp_path / "run")
+    trunc = tmp_path / "trunc.spice"
+    trunc.write_text(STANDIN.read_text()[: len(STANDIN.read_text()) // 2])
+    with pytest.raises(CheckError):
+        charz.characterize(CELL, trunc, "tt", tmp_path / "run")
+
+
+def test_unknown_cell_and_corner(tmp_path):
+    with pytest.raises(CheckError):
+        charz.characterize("nokit_inv_1", STANDIN, "tt", tmp_path)
+    with pytest.raises(CheckError):
+        charz.characterize(CELL, STANDIN, "nokit", tmp_path)
+
+
+def test_ngspice_missing_on_path(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", path_without(tmp_path / "bin", {"ngspice"}))
+    with pytest.raises(CheckError, match="ngspice"):
+        charz.characterize(CELL, STANDIN, "tt", tmp_path / "run")
+
+
+def test_stuck_output_fails(tmp_path):
+    """The NMOS gate tied to VGND: Y never falls; the measurements fail and so must characterization."""
+    bad = damaged_copy(STANDIN, tmp_path / "stuck.spice", "X0 Y A VGND VNB", "X0 Y VGND VGND VNB")
+    with pytest.raises(CheckError):
+        charz.characterize(CELL, bad, "tt", tmp_path / "run")
+
+
+def test_ngspice_error_in_deck_fails(tmp_path):
+    (tmp_path / ".spiceinit").write_text(charz.SPICEINIT)
+    deck = tmp_path / "bad.cir"
+    deck.write_text("* deck with a missing include\n.include \"/nonexistent/nokit.spice\"\nV1 a 0 1\n"
+                    "R1 a 0 1k\n.control\nop\nprint v(a)\necho AMSTICK_END\n.endc\n.end\n")
+    with pytest.raises(CheckError):
+        charz.run_ngspice(deck, tmp_path)
+
+
+def test_ngspice_without_end_marker_fails(tmp_path):
+    (tmp_path / ".spiceinit").write_text(charz.SPICEINIT)
+    deck = tmp_path / "noend.cir"
+    deck.write_text("* deck that never prints the end marker\nV1 a 0 1\nR1 a 0 1k\n.control\nop\n"
+                    "print v(a)\n.endc\n.end\n")
+    with pytest.raises(CheckError, match="end marker"):
+        charz.run_ngspice(deck, tmp_path)
+
+
+# ---------------------------------------------------------------- functions
+
+@pytest.mark.parametrize("expr,vals,want", [
+    ("(!A)", {"A": 0}, 1), ("(!A)", {"A": 1}, 0),
+    ("A&B|!C", {"A": 1, "B": 0, "C": 1}, 0), ("A&B|!C", {"A": 1, "B": 1, "C": 1}, 1),
+    ("A^B", {"A": 1, "B": 1}, 0), ("(A+B)*C'", {"A": 0, "B": 1, "C": 0}, 1),
+])
+def test_function_eval(expr, vals, want):
+    assert charz.eval_function(expr, vals) == want
+
+
+@pytest.mark.parametrize("expr", ["A &", "(A", "A B", "", "A & 3"])
+def test_function_garbage(expr):
+    with pytest.raises(CheckError):
+        charz.parse_function(expr)
+
+
+def test_function_to_verilog():
+    assert charz.function_to_verilog("(!A)") == "~A"
+    assert charz.function_to_verilog("!(A&B)") == "~((A & B))"

@@ -1,0 +1,405 @@
+"""DRC gates: Magic drc(full) and the kit's KLayout deck, on our cells and arrays of them.
+
+Kit hd cells are used only as stand-ins in temporary folders, for the cases that need a kit cell name
+(the kit search path) or a kit .mag with GDS_FILE properties. Planted faults are drawn into copies.
+"""
+from __future__ import annotations
+
+import json
+import os
+import re
+import shutil
+from pathlib import Path
+
+import pytest
+
+from amstick import drc, gen, util
+
+CASES = Path(__file__).parent / "cases" / "drc"
+KIT_MAG = util.PDK_ROOT / util.PDK / "libs.ref" / "sky130_fd_sc_hd" / "mag"
+T, I, F = "am_tap_1", "am_inv_1", "am_fill_1"
+KT, KI = "sky130_fd_sc_hd__tapvpwrvgnd_1", "sky130_fd_sc_hd__inv_1"
+TAP_RULE_TAGS = ("(nwell.4)", "(LU.2)", "(LU.3)")
+
+
+# ----------------------------------------------------------------------------- fixtures
+
+@pytest.fixture(scope="module")
+def ours(tmp_path_factory) -> dict[str, Path]:
+    """Our three cells, generated into a temporary folder: {cell: .mag}."""
+    base = tmp_path_factory.mktemp("cells")
+    return {c: gen.build_layout(c, out=base / c).mag for c in (T, I, F)}
+
+
+@pytest.fixture(scope="module")
+def arrays(ours, tmp_path_factory) -> Path:
+    """tap|inv|tap, a 2 x 5 array (second row flipped, taps at row ends) and the same without taps."""
+    d = tmp_path_factory.mktemp("arrays")
+    drc.array_mag([[T, I, T]], "tit", d, sources=ours)
+    drc.array_mag([[T, I, I, I, T], [T, I, I, I, T]], "arr2x3", d, sources=ours)
+    drc.array_mag([[I, I, I], [I, I, I]], "arr2x3_notap", d, sources=ours)
+    return d
+
+
+@pytest.fixture(scope="module")
+def standins(tmp_path_factory) -> Path:
+    """Kit hd tap and inverter copied into a scratch folder, GDS_* properties removed."""
+    d = tmp_path_factory.mktemp("standins")
+    for c in (KT, KI):
+        (d / f"{c}.mag").write_text(drc.strip_gds_copy_properties((KIT_MAG / f"{c}.mag").read_text()))
+    drc.array_mag([[KT, KI, KT]], "kit_tit", d)
+    return d
+
+
+@pytest.fixture(scope="module")
+def tit_run(arrays, tmp_path_factory):
+    """Magic DRC, Magic GDS and KLayout DRC of tap|inv|tap (the logs and report are reused below)."""
+    wd = tmp_path_factory.mktemp("tit_run")
+    m = drc.magic_drc(arrays, "tit", wd)
+    g = drc.magic_gds(arrays, "tit", wd / "tit.gds", wd)
+    k = drc.klayout_drc(g, "tit", wd)
+    return m, g, k, wd
+
+
+def tap_rule_counts(res: drc.DrcResult) -> dict[str, int]:
+    return {tag: sum(n for r, n in res.by_rule().items() if tag in r) for tag in TAP_RULE_TAGS}
+
+
+# ----------------------------------------------------------------------------- arrays and tap rules
+
+def test_array_mag_flips_second_row(arrays):
+    text = (arrays / "arr2x3.mag").read_text()
+    tr = re.findall(r"^use (\S+)\s+(\S+)\ntimestamp \d+\ntransform (.*)$", text, re.M)
+    assert len(tr) == 10
+    h = 666  # 3.33 um in Magic internal units
+    rows = {}
+    for cell, inst, t in tr:
+        a, b, c, d, e, f = map(int, t.split())
+        rows.setdefault(e, []).append((c, f, cell))
+    assert sorted(rows) == [-1, 1]
+    assert all(f == 0 for _, f, _ in rows[1])             # row 0 as drawn, VGND at y = 0
+    assert all(f == 2 * h for _, f, _ in rows[-1])         # row 1 mirrored: VPWR shared at y = h
+    xs = sorted(c for c, _, _ in rows[1])
+    assert xs == [0, 96, 384, 672, 960]                    # abutted: tap 0.48 um, inverter 1.44 um
+
+
+def test_array_mag_refuses_mixed_heights(ours, standins, tmp_path):
+    with pytest.raises(util.CheckError, match="different heights"):
+        drc.array_mag([[T, KI]], "mixed", tmp_path, sources={T: ours[T], KI: standins / f"{KI}.mag"})
+
+
+def test_array_mag_refuses_cell_without_fixed_bbox(ours, tmp_path):
+    src = tmp_path / "src"
+    src.mkdir()
+    (src / f"{I}.mag").write_text(re.sub(r"^string FIXED_BBOX .*\n", "", ours[I].read_text(), flags=re.M))
+    with pytest.raises(util.CheckError, match="FIXED_BBOX"):
+        drc.array_mag([[I]], "nobox", tmp_path / "out", sources=src)
+
+
+def test_lone_inverter_fails_tap_rules(arrays, tmp_path):
+    res = drc.magic_drc(arrays, I, tmp_path)
+    counts = tap_rule_counts(res)
+    assert all(counts[t] > 0 for t in TAP_RULE_TAGS), res.by_rule()
+    assert res.count == sum(counts.values())
+
+
+def test_tap_inv_tap_clean_in_magic_and_klayout(tit_run):
+    m, g, k, _ = tit_run
+    assert (m.count, m.errors) == (0, [])
+    assert (k.count, k.errors) == (0, [])
+
+
+def test_array_2x3_flipped_clean_in_magic_and_klayout(arrays, tmp_path):
+    m = drc.magic_drc(arrays, "arr2x3", tmp_path)
+    assert m.count == 0, m.by_rule()
+    g = drc.magic_gds(arrays, "arr2x3", tmp_path / "arr2x3.gds", tmp_path)
+    k = drc.klayout_drc(g, "arr2x3", tmp_path)
+    assert k.count == 0, k.by_rule()
+
+
+def test_array_2x3_from_cell_gds_clean_in_klayout(ours, tmp_path):
+    """The same array built in KLayout from each cell's GDS (gen.array_gds), as the lead builds blocks."""
+    gds = {c: p.with_suffix(".gds") for c, p in ours.items()}
+    g = gen.array_gds([[T, I, I, I, T], [T, I, I, I, T]], gds, "arr2x3_kl", tmp_path / "arr2x3_kl.gds")
+    k = drc.klayout_drc(g, "arr2x3_kl", tmp_path)
+    assert k.count == 0, k.by_rule()
+
+
+def test_array_without_taps_fails_every_tap_rule(arrays, tmp_path):
+    res = drc.magic_drc(arrays, "arr2x3_notap", tmp_path)
+    counts = tap_rule_counts(res)
+    assert counts["(nwell.4)"] >= 1 and counts["(LU.2)"] >= 6 and counts["(LU.3)"] >= 6, res.by_rule()
+
+
+def test_stale_use_box_still_checks_whole_array(standins, tmp_path):
+    """A use line whose box is short of the child's paint (here: its FIXED_BBOX) once made the flattened
+    check see only part of the array and report 40 false errors; every subcell is now read first."""
+    d = tmp_path / "mag"
+    shutil.copytree(standins, d)
+    text = (d / "kit_tit.mag").read_text()
+    fixed = {c: " ".join(map(str, drc.mag_fixed_bbox(d / f"{c}.mag"))) for c in (KT, KI)}
+    text = re.sub(r"^(use (\S+) .*\ntimestamp \d+\ntransform .*\n)box .*$",
+                  lambda m: m.group(1) + "box " + fixed[m.group(2)], text, flags=re.M)
+    assert text.count("box 0 0 ") == 3
+    (d / "kit_tit.mag").write_text(text)
+    res = drc.magic_drc(d, "kit_tit", tmp_path / "wd")
+    assert res.count == 0, res.by_rule()
+
+
+def test_tap_policy_row_passes_and_double_gap_fails(ours, tmp_path):
+    """A row at the policy's tap pitch, logic cell in the middle of the gap, passes the tap rules; a row
+    with twice that gap fails them."""
+    site = 0.48
+    gap_sites = int((drc.TAP_POLICY_UM - site) / site + 1e-9)     # inner gap, tap pitch <= policy
+    n_fill = gap_sites - 3                                          # the inverter takes 3 sites
+    a = n_fill // 2
+    ok_row = [T] + [F] * a + [I] + [F] * (n_fill - a) + [T]
+    n_fill2 = 2 * gap_sites - 3
+    b = n_fill2 // 2
+    bad_row = [T] + [F] * b + [I] + [F] * (n_fill2 - b) + [T]
+    drc.array_mag([ok_row], "policy_ok", tmp_path, flip_rows=False, sources=ours)
+    drc.array_mag([bad_row], "policy_bad", tmp_path, flip_rows=False, sources=ours)
+    ok = drc.magic_drc(tmp_path, "policy_ok", tmp_path / "wd")
+    bad = drc.magic_drc(tmp_path, "policy_bad", tmp_path / "wd")
+    assert ok.count == 0, ok.by_rule()
+    counts = tap_rule_counts(bad)
+    assert counts["(LU.2)"] > 0 and counts["(LU.3)"] > 0 and bad.count == sum(counts.values())
+
+
+@pytest.mark.parametrize("limit", [3, 11])
+def test_tap_bisection_reports_largest_pass_and_first_fail(monkeypatch, ours, tmp_path, limit):
+    """The bisection with a stand-in Magic that fails rows longer than `limit` cells: largest pass and first
+    fail must be limit and limit + 1, not swapped, for a limit in the lower and the upper half."""
+    def fake_magic_drc(mag_dir, name, workdir):
+        k = int(name.rsplit("_", 1)[1])
+        errs = [] if k <= limit else [("N-diff distance to P-tap must be < 15.0um (LU.2)", (0, 0, 1, 1))]
+        return drc.DrcResult(len(errs), errs)
+    monkeypatch.setattr(drc, "magic_drc", fake_magic_drc)
+    m = drc.measure_tap_distance(T, I, F, ours, tmp_path, "two_taps_logic", max_count=16)
+    assert (m.largest_pass.count, m.first_fail.count) == (limit, limit + 1)
+    assert m.largest_pass.passed and not m.first_fail.passed
+    assert m.largest_pass.span_um == pytest.approx(limit * 1.44)
+    assert m.first_fail.span_um == pytest.approx((limit + 1) * 1.44)
+
+
+def test_tap_bisection_refuses_undecided_ranges(monkeypatch, ours, tmp_path):
+    monkeypatch.setattr(drc, "magic_drc", lambda *a: drc.DrcResult(0, []))
+    with pytest.raises(util.CheckError, match="still passing"):
+        drc.measure_tap_distance(T, I, F, ours, tmp_path, "two_taps_logic", max_count=8)
+    monkeypatch.setattr(drc, "magic_drc", lambda *a: drc.DrcResult(1, [("x (LU.3)", (0, 0, 1, 1))]))
+    with pytest.raises(util.CheckError, match="shortest row already fails"):
+        drc.measure_tap_distance(T, I, F, ours, tmp_path, "two_taps_logic", max_count=8)
+    monkeypatch.setattr(drc, "magic_drc", lambda *a: drc.DrcResult(1, [("Metal1 spacing (met1.2)", (0, 0, 1, 1))]))
+    with pytest.raises(util.CheckError, match="other than tap rules"):
+        drc.measure_tap_distance(T, I, F, ours, tmp_path, "two_taps_logic", max_count=8)
+
+
+# ----------------------------------------------------------------------------- planted rule cuts
+
+RULES = json.loads((CASES / "planted_rules.json").read_text())
+GRID = RULES["grid_um"]
+UNIT = 0.005
+
+
+def plant(mag: Path, shapes: list[tuple[str, tuple[float, float, float, float]]]):
+    """Draw extra paint (Magic layer, um box) into the top cell of a copied .mag."""
+    lines = mag.read_text().splitlines()
+    at = next(k for k, l in enumerate(lines)
+              if l.startswith("use ") or l in ("<< labels >>", "<< properties >>", "<< end >>"))
+    new = []
+    for layer, box in shapes:
+        new += [f"<< {layer} >>", "rect " + " ".join(str(int(round(v / UNIT))) for v in box)]
+    mag.write_text("\n".join(lines[:at] + new + lines[at:]) + "\n")
+
+
+def rule_shapes(rule: dict, value: float, x0: float, y0: float):
+    """Two 0.5 x 1.0 um shapes `value` apart (space), or one value x 1.0 um bar (width)."""
+    L = rule["magic_layer"]
+    if rule["kind"] == "space":
+        return [(L, (x0, y0, x0 + 0.5, y0 + 1.0)), (L, (x0 + 0.5 + value, y0, x0 + 1.0 + value, y0 + 1.0))]
+    return [(L, (x0, y0, round(x0 + value, 3), y0 + 1.0))]
+
+
+def planted_copy(arrays: Path, dst: Path, cut: str | None) -> Path:
+    """Copy of the array folder whose tap|inv|tap gets one shape group per rule above the row (y = 4.5 um),
+    all exactly at the rule, except `cut`, drawn one grid step under it."""
+    shutil.copytree(arrays, dst)
+    shapes = []
+    for k, r in enumerate(RULES["rules"]):
+        v = r["value_um"] - (GRID if r["name"] == cut else 0.0)
+        shapes += rule_shapes(r, round(v, 3), 0.5 + 2.0 * k, 4.5)
+    plant(dst / "tit.mag", shapes)
+    return dst
+
+
+def both_tools(d: Path, wd: Path):
+    m = drc.magic_drc(d, "tit", wd)
+    g = drc.magic_gds(d, "tit", wd / "tit.gds", wd)
+    return m, drc.klayout_drc(g, "tit", wd)
+
+
+def test_all_rules_exactly_at_limit_pass_both(arrays, tmp_path):
+    m, k = both_tools(planted_copy(arrays, tmp_path / "mag", None), tmp_path / "wd")
+    assert m.count == 0, m.by_rule()
+    assert k.count == 0, k.by_rule()
+
+
+@pytest.mark.parametrize("cut", ["li1 spacing", "met1 spacing", "met1 width"])
+def test_one_rule_one_step_under_fails_both_and_only_it(arrays, tmp_path, cut):
+    rule = next(r for r in RULES["rules"] if r["name"] == cut)
+    m, k = both_tools(planted_copy(arrays, tmp_path / "mag", cut), tmp_path / "wd")
+    assert m.count > 0 and all(rule["magic_rule"] in r for r, _ in m.errors), m.by_rule()
+    assert k.count > 0 and set(k.by_rule()) == {rule["klayout_rule"]}, k.by_rule()
+    # the error is where the planted shapes are (above the row, y 4.5 .. 5.5 um)
+    assert all(4.5 - 1e-6 <= b[1] <= b[3] <= 5.5 + 1e-6 and b[0] <= b[2] for _, b in m.errors + k.errors)
+
+
+# ----------------------------------------------------------------------------- missing and damaged inputs
+
+def test_missing_mag_fails(arrays, tmp_path):
+    with pytest.raises(util.CheckError, match="missing or empty"):
+        drc.magic_drc(arrays, "am_nosuch_1", tmp_path)
+    with pytest.raises(util.CheckError):
+        drc.magic_gds(arrays, "am_nosuch_1", tmp_path / "x.gds", tmp_path)
+
+
+def test_missing_mag_fails_inside_magic_too(arrays, tmp_path):
+    """The Tcl script checks the file itself (Magic would create an empty cell and report 0)."""
+    with pytest.raises(util.CheckError, match="no file am_nosuch_1.mag"):
+        drc.run_magic_drc_script(arrays, "am_nosuch_1", [], tmp_path)
+
+
+def test_missing_subcell_with_kit_name_is_not_taken_from_kit(standins, tmp_path):
+    """Without the inverter's .mag in the folder, Magic must not load the kit's cell of that name."""
+    d = tmp_path / "mag"
+    shutil.copytree(standins, d)
+    (d / f"{KI}.mag").unlink()
+    with pytest.raises(util.CheckError, match=KI):
+        drc.magic_drc(d, "kit_tit", tmp_path / "wd")
+    with pytest.raises(util.CheckError):   # and inside Magic, with the Python pre-check bypassed
+        drc.run_magic_drc_script(d, "kit_tit", [KT], tmp_path / "wd2")
+
+
+def test_empty_mag_fails(tmp_path):
+    d = tmp_path / "mag"
+    d.mkdir()
+    (d / "am_empty_1.mag").write_text("magic\ntech sky130A\nmagscale 1 2\ntimestamp 0\n<< end >>\n")
+    with pytest.raises(util.CheckError, match="empty"):
+        drc.magic_drc(d, "am_empty_1", tmp_path / "wd")
+
+
+def test_gds_copied_from_kit_file_fails(tmp_path):
+    """A kit .mag that still has GDS_FILE makes Magic copy the old GDS ('Copying output')."""
+    d = tmp_path / "mag"
+    d.mkdir()
+    shutil.copyfile(KIT_MAG / f"{KI}.mag", d / f"{KI}.mag")
+    with pytest.raises(util.CheckError, match="copied old GDS"):
+        drc.magic_gds(d, KI, tmp_path / "x.gds", tmp_path / "wd")
+
+
+def test_magic_log_damage_fails(tit_run):
+    _, _, _, wd = tit_run
+    text = (wd / "magic_drc_tit.log").read_text()
+    assert drc.parse_magic_drc_log(text).count == 0
+    with pytest.raises(util.CheckError, match="no 'AMSTICK_DRC_COUNT'"):
+        drc.parse_magic_drc_log(text.split(drc.SENTINEL)[0])                  # truncated
+    with pytest.raises(util.CheckError, match="status 139"):
+        drc.parse_magic_drc_log(text, returncode=139)                          # crash
+    with pytest.raises(util.CheckError, match="script error"):
+        drc.parse_magic_drc_log(drc.TCL_ERROR_TAG + " invalid command name\n" + text)
+    with pytest.raises(util.CheckError, match="Creating new cell"):
+        drc.parse_magic_drc_log("Creating new cell\n" + text)
+    with pytest.raises(util.CheckError, match="count 0 but 1 error lines"):
+        drc.parse_magic_drc_log(f"{drc.ERROR_TAG}\tx (met1.2)\t0 0 1 1\n" + text)
+    with pytest.raises(util.CheckError, match="unreadable Magic DRC box"):
+        drc.parse_magic_drc_log(f"{drc.ERROR_TAG}\tx (met1.2)\t0 0 1\n" + text.replace(
+            f"{drc.SENTINEL} 0", f"{drc.SENTINEL} 1"))
+
+
+def test_lyrdb_damage_fails(tit_run, tmp_path):
+    m, g, k, wd = tit_run
+    good = (wd / "tit.lyrdb").read_text()
+    assert drc.parse_lyrdb(wd / "tit.lyrdb", "tit").count == 0
+    cases = {
+        "truncated": good[: len(good) // 2],
+        "garbled": good.replace("<items>", "<items", 1),
+        "empty": "",
+        "no_items": re.sub(r"<items>.*</items>", "", good, flags=re.S),
+        "no_m1": good.replace("<name>m1.1</name>", "<name>x</name>"),
+        "item_unknown_category": good.replace(
+            "<items>", "<items><item><category>'zz.9'</category><values><value>polygon: (0,0;1,0;1,1)"
+                       "</value></values></item>", 1),
+        "item_no_shape": good.replace(
+            "<items>", "<items><item><category>'m1.2'</category><values></values></item>", 1),
+    }
+    for name, text in cases.items():
+        p = tmp_path / f"{name}.lyrdb"
+        p.write_text(text)
+        with pytest.raises(util.CheckError):
+            drc.parse_lyrdb(p, "tit")
+            pytest.fail(f"damaged report {name} was read as a pass")
+    with pytest.raises(util.CheckError, match="top cell"):
+        drc.parse_lyrdb(wd / "tit.lyrdb", "am_other")
+    with pytest.raises(util.CheckError, match="missing"):
+        drc.parse_lyrdb(tmp_path / "absent.lyrdb", "tit")
+    with pytest.raises(util.CheckError, match="no rule categories"):
+        drc.parse_lyrdb(CASES / "no_categories.lyrdb", "tit")
+
+
+def test_klayout_run_without_feol_beol_is_refused(tit_run, tmp_path):
+    """The deck run without feol/beol writes a report with no categories; it must not read as clean."""
+    _, g, _, _ = tit_run
+    report = tmp_path / "bare.lyrdb"
+    p = util.run(["klayout", "-b", "-r", str(drc.KLAYOUT_DECK), "-rd", f"input={g}",
+                  "-rd", f"report={report}", "-rd", "top_cell=tit", "-rd", "thr=1"], cwd=tmp_path)
+    assert p.returncode == 0
+    with pytest.raises(util.CheckError, match="no rule categories"):
+        drc.parse_lyrdb(report, "tit")
+
+
+def test_klayout_wrong_top_cell_fails(tit_run, tmp_path):
+    _, g, _, _ = tit_run
+    with pytest.raises(util.CheckError):
+        drc.klayout_drc(g, "am_nosuch_1", tmp_path)
+
+
+def test_tools_missing_on_path_fail(tit_run, arrays, monkeypatch, tmp_path):
+    _, g, _, _ = tit_run
+    empty = tmp_path / "bin"
+    empty.mkdir()
+    monkeypatch.setenv("PATH", str(empty))
+    with pytest.raises(util.CheckError, match="magic"):
+        drc.magic_drc(arrays, "tit", tmp_path / "a")
+    with pytest.raises(util.CheckError, match="magic"):
+        drc.magic_gds(arrays, "tit", tmp_path / "a.gds", tmp_path / "a")
+    with pytest.raises(util.CheckError, match="klayout"):
+        drc.klayout_drc(g, "tit", tmp_path / "b")
+
+
+def test_missing_gds_fails(tmp_path):
+    with pytest.raises(util.CheckError, match="missing or empty"):
+        drc.klayout_drc(tmp_path / "absent.gds", "tit", tmp_path)
+
+
+def test_empty_mag_fails_inside_magic_too(tmp_path):
+    d = tmp_path / "mag"
+    d.mkdir()
+    (d / "am_empty_1.mag").write_text("magic\ntech sky130A\nmagscale 1 2\ntimestamp 0\n<< end >>\n")
+    with pytest.raises(util.CheckError, match="no paint after flattening"):
+        drc.run_magic_drc_script(d, "am_empty_1", [], tmp_path / "wd")
+
+
+def test_error_boxes_are_ordered_whatever_the_point_order(tmp_path):
+    """KLayout values list points in any order; the box must be (min x, min y, max x, max y) either way."""
+    assert drc._value_bbox("edge-pair: (3.135,4;3.135,5)/(3,5;3,4)") == (3.0, 4.0, 3.135, 5.0)
+    assert drc._value_bbox("edge-pair: (3,5;3,4)/(3.135,4;3.135,5)") == (3.0, 4.0, 3.135, 5.0)
+    assert drc._value_bbox("polygon: (1,2;0,2;0,-1;1,-1)") == (0.0, -1.0, 1.0, 2.0)
+    assert drc._value_bbox("polygon: ") is None
+    text = drc.parse_magic_drc_log(f"{drc.ERROR_TAG}\tx (met1.2)\t2.5 0.5 3.0 1.0\n{drc.SENTINEL} 1\n")
+    assert text.errors == [("x (met1.2)", (2.5, 0.5, 3.0, 1.0))]
+
+
+def test_by_rule_counts_each_rule_separately():
+    r = drc.DrcResult(3, [("a (li.3)", (0, 0, 1, 1)), ("b (met1.2)", (0, 0, 1, 1)), ("a (li.3)", (1, 1, 2, 2))])
+    assert r.by_rule() == {"a (li.3)": 2, "b (met1.2)": 1}
+    assert not r.clean and drc.DrcResult(0, []).clean

@@ -25,8 +25,10 @@ multiple of it.
 
 ## Tap policy
 Logic cells carry no taps. The tap cell `am_tap_1` (one site) ties the p-region to VGND and the n-well to VPWR.
-A row holds a tap cell at least every `TAP_MAX_DISTANCE` um; docs/tap-policy.md gives the measurement that sets
-this number from the latch-up rules that Magic's `drc(full)` style checks (LU.2, LU.3, nwell.4).
+In every row, tap cells stand at most 25 um apart (`TAP_MAX_DISTANCE`, left edge to left edge) and the first and
+last tap cell at most 12.5 um from the row's ends (`TAP_END_DISTANCE`). docs/tap-policy.md gives the measurement
+that sets these numbers from the latch-up rules that Magic's `drc(full)` style checks (LU.2, LU.3, nwell.4): the
+largest passing gap between two tap cells measured on our cells was 29.28 um (run 2 there).
 
 ## Pins
 Signal pins are li1 squares on an li1 track crossing; VGND and VPWR are the met1 rails; VPB is a label on the

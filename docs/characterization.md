@@ -1,0 +1,175 @@
+# Characterization
+
+How the Liberty files of the library (one per corner, `amstick__tt_025C_1v80` and `amstick__ss_025C_1v80`)
+are made from our own ngspice runs, what each figure means, and how the Verilog views and the OpenSTA read
+check use them. Program: `amstick.charz` (simulation), `amstick.liberty` (writer, reader, comparison, lint),
+`amstick.verilog` (behavioural views), `amstick.sta` (OpenSTA check).
+
+## Regenerating
+
+    .venv/bin/python -c "from amstick import liberty, verilog; liberty.build_all(); \
+        verilog.write_verilog('am_inv_1', liberty.lib_path('tt'))"
+
+`liberty.build_all()` characterizes every cell of `charz.SPECS` at tt and ss from the netlists in
+`charz.DEFAULT_NETLISTS` (run folders `build/charz/tt/` and `build/charz/ss/`, one per corner, holding the
+decks and the ngspice logs) and writes `lib/amstick__<corner>_025C_1v80.lib`. To characterize from another
+netlist: `liberty.build_all(netlists={"am_inv_1": path})` or `charz.characterize("am_inv_1", path, "tt", folder)`.
+
+**Netlist used for the committed files:** the hand-written stand-in `tests/cases/charz/am_inv_1_standin.spice`
+(nfet_01v8 W 0.65 / pfet_01v8_hvt W 1.0, L 0.15 um, diffusion areas and four small capacitors that are round
+guesses, not extracted). Every figure in the committed Liberty files and below comes from that stand-in. When
+the C-only extraction of the layout is the source, change `DEFAULT_NETLISTS` and regenerate; the Liberty header
+names the netlist each cell came from.
+
+## Set-up
+
+- Models: the combined sky130 model library, `$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice`, section
+  `tt` or `ss`. 1.8 V on VPWR and VPB, 0 V on VGND and VNB, `.temp 25`. The models set `.option scale=1e-6`,
+  so device W/L are in um; the netlist reader refuses a W or L outside 0.1 (0.15 for L) to 100, which catches a
+  size written with a `u` suffix.
+- ngspice-45 in batch mode, one process per deck, at most two at once; each run folder has a `.spiceinit` with
+  the kit's recommended settings (`ngbehavior=hsa`, `ng_nomodcheck`) and `num_threads=1`. No deck has both a
+  `.tran` card and a `.control` run: every analysis is started from `.control`.
+- Netlist reading is strict: one `.subckt <cell>` with the ports in the kit's order (for am_inv_1
+  `A VGND VNB VPB VPWR Y`), X-cards of `sky130_fd_pr__nfet_01v8` / `sky130_fd_pr__pfet_01v8_hvt` with known
+  parameters, C cards; anything else (another element, an `.option` line, a second subckt, a capacitor to a node
+  no device or port touches, a port that reaches no device) is an error before any simulation runs.
+
+## Tables
+
+| | index_1: input transition (ns) | index_2: output load (pF) |
+|---|---|---|
+| delay and transition (`lu_table_template delay_3x3`) | 0.02, 0.1, 0.5 | 0.0005, 0.005, 0.02 |
+| internal energy (`power_lut_template energy_3x3`) | 0.02, 0.1, 0.5 | 0.0005, 0.005, 0.02 |
+
+Units: time 1 ns, capacitance 1 pF, voltage 1 V, current 1 mA, resistance 1 kohm, leakage power 1 nW;
+internal_power values are energies in pF x V^2 = pJ. `max_capacitance` of an output is the greatest load index
+(0.02 pF), `max_transition` of an input and `default_max_transition` the greatest transition index (0.5 ns).
+
+## Timing (cell_rise, cell_fall, rise_transition, fall_transition)
+
+- Thresholds: delay from 50 % of the input to 50 % of the output; transitions between 20 % and 80 % of the
+  supply. The Liberty header carries the same numbers (`input_threshold_pct_*` / `output_threshold_pct_*` 50,
+  `slew_lower_threshold_pct_*` 20, `slew_upper_threshold_pct_*` 80, `slew_derate_from_library` 1).
+- Input: a linear ramp (PULSE source) whose 0-100 % time is the index transition / 0.6, so its 20-80 % time is
+  the index value. Each point is one transient: the input rises at 0.5 ns, stays high 4 ns, falls, and the run
+  ends 4 ns later; for a negative-unate arc the first edge gives cell_fall / fall_transition and the second
+  cell_rise / rise_transition. The output load is an ideal capacitor at the output pin.
+- All 9 points of an arc run in one ngspice session (`alter` of the source and the load between `tran` runs,
+  `meas` after each), with a 1 ps step and 1 ps maximum step. The same deck with a 0.2 ps step moved every
+  timing figure by at most 0.3 % (0.03 ps, at the smallest fall transition); that comparison was run once, by
+  hand, on the stand-in at tt.
+- Checks on each point: every measurement present and finite, no ngspice error line, and the output within 1 %
+  of the expected rail before the first edge and at the end of each window (settled, right function).
+- Physics checks on the tables (`charz.check_monotone`, characterization fails if any is broken): every
+  delay and transition strictly increases with load in each row; output transitions strictly increase with
+  input transition at the smallest load; pin capacitances positive.
+
+## Internal power (rise_power, fall_power)
+
+Energy drawn from VPWR and VPB (the sources at 1.8 V; VGND and VNB deliver none) over each edge's window,
+`E = -(1.8 V x integral i(VPWR) + 1.8 V x integral i(VPB))`, taken from the same transients as the timing. On
+both output edges `0.5 x C_load x (1.8 V)^2` is subtracted: a tool adds that much switching energy per output
+edge, so internal plus switching energy over a rise and a fall equals the energy the supplies delivered. This is
+the split the kit's Liberty uses (its inv_1 fall_power at 0.181 pF is about -0.5 x C x V^2). The falling-edge
+figures are therefore negative; they are negative even at the smallest load, because as the input rises the
+PMOS channel and gate-source charge flow back into VPWR. Leakage energy over a window (under 3 pW x 5.4 ns,
+about 1.5e-8 pJ) is not subtracted; that is under 0.01 % of the smallest figure written. No input-pin internal
+power is written. The re-simulation bench (`amstick.resim`) uses the same split; with the earlier split
+(nothing subtracted on the falling edge, C x V^2 on the rising one) its comparison failed by exactly
+0.5 x C x V^2 at every point checked, which is why the split was changed to this one.
+
+## Input pin capacitance (rise_capacitance, fall_capacitance, capacitance)
+
+Delay matching, rise and fall measured separately: an ideal 1.8 V step (1 ps edge) drives the input pin through
+50 kohm while the cell's output carries 0.005 pF; the same source drives a 2 fF ideal capacitor through another
+50 kohm in the same deck. The pin capacitance is `2 fF x t_pin / t_ref`, with t the time from the step's 50 %
+to the node's 50 %, on the rising step (rise_capacitance) and on the falling step (fall_capacitance). The
+reference delay must equal `R x C x ln 2` within 1 % or the run fails. `capacitance` is the mean of the two. A
+total-charge figure would give equal rise and fall values by construction (toolchain notes, section "The kit's
+Liberty against the installed models"); this method does not: 2.136 fF rise and 1.854 fF fall at tt on the
+stand-in. A test adds 10 fF from A to VGND in a copy of the netlist and finds 10 fF more, within 0.2 fF, on both
+edges.
+
+## Leakage (leakage_power per input state, cell_leakage_power)
+
+One deck per input state, one cell instance per deck: DC operating point with `gmin=1e-18`, `abstol=1e-15`, a
+`.nodeset` of each output at its function value, inputs held by DC sources. Two sums, both kept in `CellData`
+and printed in a comment beside each `leakage_power` group:
+
+- source sum (the figure written): `sum of -V x I` over every supply, body and input source: VPWR, VPB, VGND,
+  VNB and each input.
+- device sum: a copy of the subckt with a 0 V source in series with every device terminal (d, g, s, b);
+  `sum of V x I` over every terminal of every device.
+
+They must agree within 1 % of the larger one (and both be positive) or characterization fails. By Kirchhoff's
+current law they agree up to the solver tolerance when every source is counted; what the comparison catches is a
+source left out of the source sum, a sign error, or a terminal left out of the device sum (tests remove the VPB
+current or the PMOS body current from real results and the run fails). It does not check the models.
+On the stand-in they agree within 0.01 % in every state at both corners.
+
+`cell_leakage_power` is the MEAN over the input states, each state taken as equally likely. `CellData` also
+reports the state of GREATEST leakage (`max_leakage_state`), not written to the Liberty.
+
+On the stand-in at tt: state `A` (output at 0) leaks 2.708 pW, 99.7 % of it from VPB (the PMOS body: the off
+pfet_01v8_hvt's drain sits at a hard 0), state `!A` 0.205 pW, mean 1.456 pW; at ss 1.931 pW and 0.068 pW.
+The kit's Liberty leakage is not a usable reference for these (toolchain notes, same section).
+
+## Physical-only cells
+
+`am_tap_1` (pg_pins VGND, VPWR) and `am_fill_1` (pg_pins VGND, VNB, VPB, VPWR) are written with `area` and
+`pg_pin` groups only. Areas are sites x 0.48 um x 3.33 um: am_inv_1 3 sites, 4.7952 um2; tap and fill 1 site,
+1.5984 um2. pg_type: VPWR primary_power, VGND primary_ground, VPB nwell, VNB pwell; each signal pin has
+`related_power_pin VPWR` and `related_ground_pin VGND`; `voltage_map` VPWR 1.8, VGND 0, VPB 1.8, VNB 0.
+
+## Reading back and comparing
+
+`liberty.parse_liberty` reads the files strictly (any text it does not understand, a duplicated simple
+attribute, an unclosed group or comment is an error with its line number). `liberty.compare_liberty(a, b)`
+compares every figure and the structure: numbers must agree within 1 % relative; the values of timing tables
+(ns) also pass when within 0.5 ps absolute. A test regenerates both corners and compares them with the
+committed files in both directions. `liberty.lint_liberty` flags values OpenSTA reads without a word (a
+numeric attribute that is not a number, an unknown keyword value, a table whose shape differs from its
+indices, a related_pin or function naming a pin the cell lacks).
+
+## Verilog views
+
+`verilog.write_verilog(cell, lib)` writes `labs/<cell>/<cell>.v`: `assign` of the cell's function, power pins
+under `USE_POWER_PINS`, and a `specify` block whose path delays `(A => Y) = (rise, fall)` are the Liberty's
+cell_rise and cell_fall at one table point, by default the middle one (input transition 0.1 ns, output load
+0.005 pF) of the tt library; the file states the point in a `// specify point:` line. `verilog.check_verilog`
+compiles it with iverilog (with `-gspecify`, and again with `USE_POWER_PINS`), simulates every input vector
+against the function, measures the simulated path delays, and compares the specify numbers with the Liberty at
+the stated point within 0.5 fs (the file carries 1 fs resolution).
+
+## OpenSTA read check
+
+`sta.sta_check(lib, netlist, top, folder)` runs `sta -no_init -no_splash -exit script.tcl`: read_liberty,
+read_verilog, `link_design -no_black_boxes`, a 10 ns virtual clock, input transition 0.1 ns, output load
+0.005 pF, `report_checks` max and min. It fails on a non-zero exit, on any line with "Warning" or "Error", on a
+missing report, on a Liberty the parser or the lint rejects, and (with `expect_cells`) when the max path does not
+pass the expected cells. The structural netlist is `tests/cases/charz/am_inv_1_chain4.v` (four am_inv_1 in a
+chain). Measured with the committed files: max-path arrival 0.178 ns (tt) and 0.212 ns (ss).
+
+Measured OpenSTA behaviour: with `-no_black_boxes`, an instance of a cell missing from the Liberty gives
+"Warning 199 ... module ... not found" and leaves no linked design; the next command (create_clock) then aborts
+OpenSTA (exit by SIGABRT, "No network has been linked"). `area : 4.79x52;` and `rise_capacitance : abc;` are
+read without a message; an unknown `pg_type` is an error; an unknown `timing_sense`, `timing_type` or
+`direction`, a bad `related_pin`, a short table row and a capacitive load unit other than ff/pf are warnings.
+
+## Run time
+
+Measured on this machine (8 cores shared with other work, two ngspice processes at once): both corners of the
+library, `liberty.build_all()`, 22.6 s and 24.7 s wall in two runs (about 10.5 s at tt and 12 s at ss in
+the first; four decks per corner, each
+about 3.5 s of model loading plus its analyses). The specification's limit is 2 minutes. The tests of these
+four modules (tests/test_charz.py, test_liberty.py, test_verilog.py, test_sta.py, 132 tests) took 82 s.
+
+## Not done
+
+- Only tt and ss at 1.8 V, 25 C; no ff corner, no other voltage or temperature.
+- 3 x 3 tables; STA extrapolates outside 0.02-0.5 ns and 0.0005-0.02 pF.
+- Pin capacitance at one output load and one drive strength; no input-pin internal power; no `.nodeset` on
+  internal nodes (combinational cells only so far).
+- Timing arcs with side inputs and several arcs per pin pair (conditional specify paths) are provided for in the
+  specification classes but not exercised: am_inv_1 has one input.

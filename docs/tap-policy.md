@@ -1,0 +1,124 @@
+# Tap policy, DRC gates and the originality check
+
+## Policy
+
+- Logic cells (am_inv_1 and the cells after it) carry no well or substrate taps.
+- In every row, tap cells (am_tap_1) are placed at most **25 um** apart, measured from the left edge of one tap
+  cell to the left edge of the next one in the same row.
+- The first and the last tap cell of a row are at most **12.5 um** from the row's ends (measured from the row
+  end to the nearest edge of the tap cell).
+
+25 um is a round number under the largest passing distance measured between two tap cells (29.28 um on our
+cells, 29.44 um on the kit stand-ins); 12.5 um is half of it and is under the largest passing distance measured
+from one tap cell to the far edge of a logic cell (14.88 um on our cells, 14.72 um on the stand-ins). In the
+code the numbers are `amstick.template.TAP_MAX_DISTANCE` and `TAP_END_DISTANCE` (`amstick.drc.TAP_POLICY_UM`
+repeats the first).
+
+## Which rules decide it
+
+Only Magic's full DRC style checks taps; the default style `drc(fast)` and `drc(routing)` report nothing on a
+lone cell, and the kit's KLayout deck has no tap or latch-up rules. The rule texts Magic printed
+(`drc listall why`, style `drc(full)`, sky130A technology) were:
+
+- `All nwells must contain metal-connected N+ taps (nwell.4)`
+- `N-diff distance to P-tap must be < 15.0um (LU.2)`
+- `P-diff distance to N-tap must be < 15.0um (LU.3)`
+
+In the kit's Magic technology the latch-up reach is grown from the tap contacts in steps that stay inside the
+well (1.27 um steps inside the n-well, 0.84 um steps outside it), 15 um in all; the measured distances below
+between cell edges are therefore a little different from 15 um and 30 um.
+
+## What was run
+
+`amstick.drc.measure_tap_distance(tap, logic, fill, sources, workdir, arrangement, max_count=80)` builds single
+rows by abutment with `amstick.drc.array_mag` (no flipped rows), runs `amstick.drc.magic_drc` (flattened copy,
+`drc style drc(full)`, `drc check; drc catchup`, boxes of `drc listall why` counted) and bisects on the number
+of cells, bounded by count: the row with 0 cells must pass, the row with 80 cells must fail, and any error other
+than nwell.4, LU.2 or LU.3 in a trial row stops the measurement. Arrangements:
+
+- `one_tap_fill`: tap, k fill cells, one inverter. Span = from the tap cell's inner edge to the far edge of
+  the inverter.
+- `two_taps_fill`: tap, fill, one inverter in the middle, fill, tap (k fill cells in all). Span = between the
+  inner edges of the two tap cells.
+- `two_taps_logic`: tap, k inverters, tap. Span as above.
+
+Run 1, kit stand-ins (2026-12-17, Magic 8.3.629): sky130_fd_sc_hd__tapvpwrvgnd_1, sky130_fd_sc_hd__inv_1 and
+sky130_fd_sc_hd__fill_1 copied into a scratch folder with their GDS_FILE/GDS_START/GDS_END properties removed
+(site 0.46 um, so the resolution is 0.46 um).
+
+Run 2, our cells (2026-12-17, same Magic): am_tap_1, am_inv_1 and am_fill_1 generated with
+`amstick.gen.build_layout(cell, out=...)` from the stick files in labs/ of the working tree on top of commit
+e224d98 (site 0.48 um, resolution 0.48 um).
+
+| run | arrangement | largest passing row | its span | first failing row | its span | errors in the first failing row |
+|---|---|---|---|---|---|---|
+| 1 stand-ins | one_tap_fill | 29 fill | 14.72 um | 30 fill | 15.18 um | LU.2 x1, LU.3 x1 |
+| 1 stand-ins | two_taps_fill | 61 fill | 29.44 um | 62 fill | 29.90 um | LU.2 x2, LU.3 x2 |
+| 1 stand-ins | two_taps_logic | 21 inverters | 28.98 um | 22 inverters | 30.36 um | LU.2 x2, LU.3 x2 |
+| 2 ours | one_tap_fill | 28 fill | 14.88 um | 29 fill | 15.36 um | LU.2 x1, LU.3 x1 |
+| 2 ours | two_taps_fill | 58 fill | 29.28 um | 59 fill | 29.76 um | LU.2 x1, LU.3 x1 |
+| 2 ours | two_taps_logic | 20 inverters | 28.80 um | 21 inverters | 30.24 um | LU.2 x2, LU.3 x2 |
+
+(Run 2, two_taps_fill with 59 fill cells puts 29 on the left and 30 on the right of the inverter, so only one
+side fails.) The row counts tried are listed by `TapMeasure.runs`; each arrangement took 8 to 9 Magic runs and
+about 8 s.
+
+Other Magic drc(full) results on our cells (same run): a lone am_inv_1 gives 5 errors (nwell.4 x1, LU.2 x2,
+LU.3 x2); a lone am_fill_1 gives nwell.4 x1; am_tap_1 alone, tap|inv|tap, a 2-row array (second row mirrored
+about x, sharing the VPWR rail, taps at the row ends) and a 3-row array with fill cells give 0; the 2 x 3
+inverter array with no taps gives 25 (nwell.4 x1, LU.2 x12, LU.3 x12). The KLayout deck (front end, back end,
+off-grid) gave 0 items on each of these, from Magic-written GDS.
+
+Not measured: rows whose neighbour rows carry taps (a tap in an abutting row can also be within reach), and how
+the flow's tap placer interprets its distance argument. A placed block has to be checked as a whole: count the
+taps and run Magic drc(full) on it.
+
+`tests/test_drc.py::test_tap_policy_row_passes_and_double_gap_fails` places a row at the policy's pitch with
+the inverter in the middle of the gap (passes) and a row with twice the gap (fails LU.2 and LU.3).
+
+## Things the DRC gates guard against (measured while writing them)
+
+- Magic only keeps error markers that fall inside the checked box, and a width marker lies outside the shape
+  (from the edge out to the rule distance). With the box set to the cell's bounding box, a met1 bar 0.135 um wide
+  at the right edge of a cell reported no error at all; a lone bar 0.10 um wide reported none either. The gate
+  grows the box by 20 um before `drc check`.
+- The `box` of a `use` line is trusted until the child cell is read: with use boxes set to the cells' FIXED_BBOX
+  (short of the n-well and rails that stick out of it), the flattened tap|inv|tap of kit stand-ins reported 40
+  false errors (li1 width, met1 enclosure, n-well enclosure of N-tap) along the row edges. The gate reads every subcell before the top cell, and `array_mag` writes each child's real paint
+  extent.
+- `load` of a name with no .mag creates an empty cell and reports 0; a name missing locally is taken from the
+  kit's folders on Magic's search path. The gate checks every file of the hierarchy first, sets the search path
+  to the cell's folder alone, and checks again inside Magic; an empty cell is refused.
+- A kit .mag with GDS_FILE makes `gds write` copy the old stream ("Copying output"); `magic_gds` refuses that and
+  requires "Generating output for cell X" for every cell.
+- The KLayout deck without feol/beol writes a report with no categories; the gate refuses a report without
+  categories or without both `poly.1a` (front end) and `m1.1` (back end), a report for another top cell, and a
+  report left from an earlier run (it is deleted first).
+
+## Originality check
+
+`amstick.originality.check_original(gds, cell)` compares our cell with every kit cell of the same placement size
+in sky130_fd_sc_hd (the kit) and sky130_fd_sc_hs (the flow's platform), after moving both so that their
+boundaries' lower-left corners meet, by XOR of three layers: diffusion, poly (66/20) and met1 (68/20), each
+kit cell as drawn and mirrored left to right. Size comes from the boundary layer (236/0 in the kit's GDS, 235/4 in
+Magic's) and, for kit cells without one (the hd taps and fills), from the kit LEF's SIZE.
+
+- Diffusion is diff (65/20) together with tap (65/44). With diff alone, the tap cell's diffusion is not compared
+  at all: am_tap_1 then compares "equal" with sky130_fd_sc_hs__fill_1, __tap_1 and __tapvpwrvgnd_1 (empty
+  diffusion and poly on both sides, identical met1 rails), although its tap diffusion, contacts and li1 differ.
+- Zero kit cells compared is a failure of `check_original`: nothing was decided, and a wrong size read (a missing
+  boundary, a wrong unit) would look the same. `originality()` still returns the comparison with its count 0, so a
+  cell of a size no kit cell has can be reported as such.
+
+Run on our cells (2026-12-17, same generator state as Run 2):
+
+| cell | size | kit cells of that size compared | equal on diffusion, poly and met1 |
+|---|---|---|---|
+| am_inv_1 | 1.44 x 3.33 um | 6 (all hs) | none |
+| am_tap_1 | 0.48 x 3.33 um | 5 (all hs) | none |
+| am_fill_1 | 0.48 x 3.33 um | 5 (all hs) | sky130_fd_sc_hs__fill_1 |
+
+am_fill_1 fails the check: it is equal to sky130_fd_sc_hs__fill_1 on every layer compared, and on n-well,
+licon, li1 and mcon as well, because a fill cell drawn to the row template is nothing but the rails, and the
+template's rails (met1 0.49 um, li1 0.17 um, mcon every 0.48 um) are the same as the platform's. It stays
+listed as a failure until the fill cell is drawn differently or the project decides otherwise.
