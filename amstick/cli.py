@@ -20,7 +20,9 @@ def main(argv=None) -> int:
     p.add_argument("submission")
     p.add_argument("--out")
     sub.add_parser("grade-all", help="grade every case in tests/cases/<lab>/")
-    sub.add_parser("build", help="build every lab into its views and run its sign-off gates")
+    p = sub.add_parser("build", help="build every lab into its views and run its sign-off gates")
+    p.add_argument("--update", action="store_true", help="copy the regenerated views over the committed ones")
+    sub.add_parser("bench", help="wall time and peak memory per stage of the main job")
     p = sub.add_parser("unmet", help="print (or --write) the list of unmet figures")
     p.add_argument("--write", action="store_true")
     a = ap.parse_args(argv)
@@ -37,7 +39,10 @@ def main(argv=None) -> int:
             return grade_all()
         elif a.cmd == "build":
             from . import pipeline
-            return pipeline.build_all()
+            return pipeline.build_all(update=a.update)
+        elif a.cmd == "bench":
+            from . import pipeline
+            return pipeline.bench()
         elif a.cmd == "unmet":
             from . import unmet
             if a.write:
