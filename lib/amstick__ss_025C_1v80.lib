@@ -1,7 +1,7 @@
 /*
  * amstick__ss_025C_1v80: Liberty of the amstick cells, written by amstick.liberty from ngspice runs
  * made by amstick.charz. Models: combined sky130 model library (libs.tech/combined/sky130.lib.spice), section ss,
- * 1.8 V, 25 C. Netlists: am_inv_1 tests/cases/charz/am_inv_1_standin.spice.
+ * 1.8 V, 25 C. Netlists: am_inv_1 build/main/pex/am_inv_1/am_inv_1_pex.spice.
  * Delays 50 % input to 50 % output; transitions 20-80 % of the supply
  * (input ramps applied linearly, 0-100 % time = transition / 0.6).
  * internal_power: energy drawn from VPWR and VPB during the edge minus 0.5 x C_load x V^2,
@@ -60,18 +60,18 @@ library ("amstick__ss_025C_1v80") {
     index_2 ("0.0005, 0.005, 0.02");
   }
   cell ("am_inv_1") {
-    /* netlist tests/cases/charz/am_inv_1_standin.spice; combined sky130 model library (libs.tech/combined/sky130.lib.spice) section ss */
+    /* netlist build/main/pex/am_inv_1/am_inv_1_pex.spice; combined sky130 model library (libs.tech/combined/sky130.lib.spice) section ss */
     area : 4.7952;
     /* cell_leakage_power: mean over the input states below, each state equally likely */
-    cell_leakage_power : 0.000999267;
+    cell_leakage_power : 0.000999335;
     leakage_power () {
-      /* source sum 6.80284e-05 nW, device sum 6.80222e-05 nW; source currents (into +): VGND 3.704e-14 A, VNB 7.252e-16 A, VPB -2.082e-17 A, VPWR -3.777e-14 A, A 0 A */
-      value : 6.80284e-05;
+      /* source sum 6.80877e-05 nW, device sum 6.8083e-05 nW; source currents (into +): VGND 3.704e-14 A, VNB 7.796e-16 A, VPB 0 A, VPWR -3.783e-14 A, A 0 A */
+      value : 6.80877e-05;
       when : "!A";
     }
     leakage_power () {
-      /* source sum 0.00193051 nW, device sum 0.00193051 nW; source currents (into +): VGND 1.073e-12 A, VNB 3.47e-23 A, VPB -1.072e-12 A, VPWR -2.637e-16 A, A 0 A */
-      value : 0.00193051;
+      /* source sum 0.00193058 nW, device sum 0.00193058 nW; source currents (into +): VGND 1.073e-12 A, VNB 3.759e-23 A, VPB -1.072e-12 A, VPWR -2.645e-16 A, A 0 A */
+      value : 0.00193058;
       when : "A";
     }
     pg_pin ("VGND") {
@@ -92,9 +92,9 @@ library ("amstick__ss_025C_1v80") {
     }
     pin ("A") {
       direction : "input";
-      capacitance : 0.00193262;
-      rise_capacitance : 0.00206953;
-      fall_capacitance : 0.00179572;
+      capacitance : 0.00210911;
+      rise_capacitance : 0.00224769;
+      fall_capacitance : 0.00197054;
       max_transition : 0.5;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
@@ -114,33 +114,33 @@ library ("amstick__ss_025C_1v80") {
           index_1 ("0.02, 0.1, 0.5");
           index_2 ("0.0005, 0.005, 0.02");
           values ( \
-            "0.033644, 0.075731, 0.210403", \
-            "0.071266, 0.114374, 0.249504", \
-            "0.188293, 0.287712, 0.451367");
+            "0.034893, 0.076847, 0.211468", \
+            "0.072879, 0.115520, 0.250603", \
+            "0.192735, 0.289811, 0.452495");
         }
         cell_fall ("delay_3x3") {
           index_1 ("0.02, 0.1, 0.5");
           index_2 ("0.0005, 0.005, 0.02");
           values ( \
-            "0.019138, 0.036798, 0.093560", \
-            "0.036446, 0.066534, 0.125588", \
-            "0.052386, 0.128936, 0.255363");
+            "0.019652, 0.037252, 0.094004", \
+            "0.037715, 0.067151, 0.126037", \
+            "0.055779, 0.130575, 0.256157");
         }
         rise_transition ("delay_3x3") {
           index_1 ("0.02, 0.1, 0.5");
           index_2 ("0.0005, 0.005, 0.02");
           values ( \
-            "0.023377, 0.079338, 0.265863", \
-            "0.032766, 0.079788, 0.265863", \
-            "0.089923, 0.147070, 0.284961");
+            "0.025079, 0.081045, 0.267568", \
+            "0.033852, 0.081431, 0.267567", \
+            "0.092479, 0.148415, 0.286421");
         }
         fall_transition ("delay_3x3") {
           index_1 ("0.02, 0.1, 0.5");
           index_2 ("0.0005, 0.005, 0.02");
           values ( \
-            "0.009633, 0.031488, 0.105616", \
-            "0.023462, 0.042484, 0.106124", \
-            "0.069718, 0.111708, 0.185717");
+            "0.010250, 0.032167, 0.106296", \
+            "0.024281, 0.042960, 0.106781", \
+            "0.071628, 0.112685, 0.186275");
         }
       }
       internal_power () {
@@ -149,17 +149,17 @@ library ("amstick__ss_025C_1v80") {
           index_1 ("0.02, 0.1, 0.5");
           index_2 ("0.0005, 0.005, 0.02");
           values ( \
-            "0.00698186, 0.0146553, 0.0391775", \
-            "0.00671302, 0.0142281, 0.0388636", \
-            "0.00677036, 0.0140734, 0.0384949");
+            "0.00766364, 0.0153114, 0.0398242", \
+            "0.00738478, 0.0148911, 0.0395171", \
+            "0.00743263, 0.0147364, 0.0391551");
         }
         fall_power ("energy_3x3") {
           index_1 ("0.02, 0.1, 0.5");
           index_2 ("0.0005, 0.005, 0.02");
           values ( \
-            "-0.00116022, -0.0081613, -0.0323634", \
-            "-0.0016009, -0.008516, -0.0325119", \
-            "-0.00165187, -0.00886049, -0.0328841");
+            "-0.00136004, -0.00838703, -0.0325937", \
+            "-0.00180158, -0.00873287, -0.0327393", \
+            "-0.00186741, -0.0090758, -0.0331053");
         }
       }
     }

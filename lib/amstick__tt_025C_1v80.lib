@@ -1,7 +1,7 @@
 /*
  * amstick__tt_025C_1v80: Liberty of the amstick cells, written by amstick.liberty from ngspice runs
  * made by amstick.charz. Models: combined sky130 model library (libs.tech/combined/sky130.lib.spice), section tt,
- * 1.8 V, 25 C. Netlists: am_inv_1 tests/cases/charz/am_inv_1_standin.spice.
+ * 1.8 V, 25 C. Netlists: am_inv_1 build/main/pex/am_inv_1/am_inv_1_pex.spice.
  * Delays 50 % input to 50 % output; transitions 20-80 % of the supply
  * (input ramps applied linearly, 0-100 % time = transition / 0.6).
  * internal_power: energy drawn from VPWR and VPB during the edge minus 0.5 x C_load x V^2,
@@ -60,18 +60,18 @@ library ("amstick__tt_025C_1v80") {
     index_2 ("0.0005, 0.005, 0.02");
   }
   cell ("am_inv_1") {
-    /* netlist tests/cases/charz/am_inv_1_standin.spice; combined sky130 model library (libs.tech/combined/sky130.lib.spice) section tt */
+    /* netlist build/main/pex/am_inv_1/am_inv_1_pex.spice; combined sky130 model library (libs.tech/combined/sky130.lib.spice) section tt */
     area : 4.7952;
     /* cell_leakage_power: mean over the input states below, each state equally likely */
-    cell_leakage_power : 0.00145638;
+    cell_leakage_power : 0.00145643;
     leakage_power () {
-      /* source sum 0.000204964 nW, device sum 0.000204958 nW; source currents (into +): VGND 1.131e-13 A, VNB 7.374e-16 A, VPB -2.082e-17 A, VPWR -1.138e-13 A, A 0 A */
-      value : 0.000204964;
+      /* source sum 0.000205 nW, device sum 0.000205 nW; source currents (into +): VGND 1.131e-13 A, VNB 7.919e-16 A, VPB 1.388e-17 A, VPWR -1.139e-13 A, A 0 A */
+      value : 0.000205;
       when : "!A";
     }
     leakage_power () {
-      /* source sum 0.00270779 nW, device sum 0.00270779 nW; source currents (into +): VGND 1.504e-12 A, VNB 4.15e-23 A, VPB -1.5e-12 A, VPWR -4.571e-15 A, A 0 A */
-      value : 0.00270779;
+      /* source sum 0.00270785 nW, device sum 0.00270785 nW; source currents (into +): VGND 1.504e-12 A, VNB 4.496e-23 A, VPB -1.5e-12 A, VPWR -4.57e-15 A, A 0 A */
+      value : 0.00270785;
       when : "A";
     }
     pg_pin ("VGND") {
@@ -92,9 +92,9 @@ library ("amstick__tt_025C_1v80") {
     }
     pin ("A") {
       direction : "input";
-      capacitance : 0.00199525;
-      rise_capacitance : 0.00213606;
-      fall_capacitance : 0.00185445;
+      capacitance : 0.00217156;
+      rise_capacitance : 0.00231409;
+      fall_capacitance : 0.00202903;
       max_transition : 0.5;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
@@ -114,33 +114,33 @@ library ("amstick__tt_025C_1v80") {
           index_1 ("0.02, 0.1, 0.5");
           index_2 ("0.0005, 0.005, 0.02");
           values ( \
-            "0.028123, 0.063002, 0.174545", \
-            "0.059970, 0.098957, 0.210552", \
-            "0.146224, 0.240081, 0.396988");
+            "0.029114, 0.063894, 0.175390", \
+            "0.061515, 0.099862, 0.211428", \
+            "0.150158, 0.242033, 0.397948");
         }
         cell_fall ("delay_3x3") {
           index_1 ("0.02, 0.1, 0.5");
           index_2 ("0.0005, 0.005, 0.02");
           values ( \
-            "0.016909, 0.032019, 0.080453", \
-            "0.029471, 0.058169, 0.110814", \
-            "0.030668, 0.101009, 0.219808");
+            "0.017328, 0.032392, 0.080816", \
+            "0.030645, 0.058740, 0.111183", \
+            "0.033633, 0.102490, 0.220537");
         }
         rise_transition ("delay_3x3") {
           index_1 ("0.02, 0.1, 0.5");
           index_2 ("0.0005, 0.005, 0.02");
           values ( \
-            "0.019152, 0.066366, 0.223697", \
-            "0.032561, 0.069096, 0.223696", \
-            "0.085159, 0.144620, 0.260094");
+            "0.020540, 0.067748, 0.225080", \
+            "0.033688, 0.070338, 0.225080", \
+            "0.087789, 0.145899, 0.261176");
         }
         fall_transition ("delay_3x3") {
           index_1 ("0.02, 0.1, 0.5");
           index_2 ("0.0005, 0.005, 0.02");
           values ( \
-            "0.008573, 0.026658, 0.090013", \
-            "0.022333, 0.040439, 0.091873", \
-            "0.064953, 0.106260, 0.177205");
+            "0.009047, 0.027217, 0.090570", \
+            "0.023093, 0.040868, 0.092395", \
+            "0.066758, 0.107165, 0.177708");
         }
       }
       internal_power () {
@@ -149,17 +149,17 @@ library ("amstick__tt_025C_1v80") {
           index_1 ("0.02, 0.1, 0.5");
           index_2 ("0.0005, 0.005, 0.02");
           values ( \
-            "0.00687488, 0.0145751, 0.0391424", \
-            "0.00668872, 0.0141546, 0.0387834", \
-            "0.00717459, 0.0143087, 0.0385631");
+            "0.00754528, 0.0152217, 0.0397782", \
+            "0.00734546, 0.0148064, 0.0394265", \
+            "0.00781626, 0.0149572, 0.0392115");
         }
         fall_power ("energy_3x3") {
           index_1 ("0.02, 0.1, 0.5");
           index_2 ("0.0005, 0.005, 0.02");
           values ( \
-            "-0.00135539, -0.00830563, -0.0324793", \
-            "-0.00175999, -0.00870273, -0.032662", \
-            "-0.00142326, -0.00882023, -0.0329794");
+            "-0.0015581, -0.00853589, -0.032715", \
+            "-0.00196927, -0.00892422, -0.0328942", \
+            "-0.00165521, -0.00904357, -0.0332056");
         }
       }
     }

@@ -65,6 +65,15 @@ def test_hdl21_venv_missing(tmp_path, monkeypatch):
     assert not out.exists()
 
 
+def test_hdl21_python_without_hdl21(tmp_path, monkeypatch):
+    """A python without hdl21 (the main venv's) must make the export fail, not pass."""
+    monkeypatch.setenv("AMSTICK_HDL21_PYTHON", str(util.ROOT / ".venv" / "bin" / "python"))
+    out = tmp_path / "x.cdl"
+    with pytest.raises(CheckError, match="(?s)CDL export .* failed.*No module named 'hdl21'"):
+        netlist.export_cdl(CELL, out)
+    assert not out.exists()
+
+
 def test_lab_source_missing(tmp_path):
     with pytest.raises(CheckError, match="missing or empty Hdl21 source"):
         netlist.export_cdl(str(tmp_path / CELL / f"{CELL}.py"), tmp_path / "x.cdl")

@@ -18,7 +18,7 @@ module am_inv_1 (
 );
     assign Y = ~A;
     specify
-        (A => Y) = (0.098957, 0.058169);
+        (A => Y) = (0.099862, 0.058740);
     endspecify
 endmodule
 `endcelldefine

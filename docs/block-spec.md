@@ -1,0 +1,130 @@
+# The am_chain block: specification
+
+The am_chain block is the library's place-and-route test: sixteen am_inv_1 in a chain from input `a` to output
+`y`, written in cells (the gate-level netlist of the block), placed and routed by OpenROAD-flow-scripts on the
+amstick platform (a copy of the flow's sky130hs platform holding the amstick cells), with am_tap_1 tap cells and
+am_fill_1 fill cells added by the flow.
+
+The tables below are read by `amstick.flow`: the timing constraints of the block must state exactly these
+values, and the flow's corner and RC set must be the ones named here; a difference in any value, on either side,
+fails (`amstick.flow.check_sdc_against_spec`, `amstick.flow.check_corners_against_spec`). Times are in ns,
+capacitances in pF, resistances per length in kOhm/um, capacitances per length in pF/um (the units of the
+Liberty files and of the platform's RC setup). Each table row is one value; a row the reader does not know fails.
+
+## Clock
+
+The block has no clock port. A virtual clock times the path from input to output: the input is launched by
+the clock with the input delay, the output is captured by the next edge less the output delay.
+
+| quantity | value |
+|---|---|
+| design | am_chain |
+| clock name | vclk |
+| clock kind | virtual |
+| period | 5.000 |
+| setup uncertainty | 0.100 |
+| hold uncertainty | 0.050 |
+
+## Input and output
+
+| quantity | port | value |
+|---|---|---|
+| input delay max | a | 1.000 |
+| input delay min | a | 0.200 |
+| output delay max | y | 1.000 |
+| output delay min | y | 0.200 |
+| input transition | a | 0.150 |
+| output load | y | 0.010 |
+
+## Derates
+
+One early and one late factor on every cell and net delay (on-chip variation), for data and clock paths.
+
+| quantity | value |
+|---|---|
+| early | 0.950 |
+| late | 1.050 |
+
+## Limits
+
+Design-rule limits on every net of the block (the Liberty's own limits apply too; the tighter one wins).
+
+| quantity | value |
+|---|---|
+| max transition | 1.000 |
+| max capacitance | 0.100 |
+| max fanout | 4 |
+
+## Corners and RC
+
+The flow (placement, routing, the flow's final timing report) runs at the one corner whose use is "flow". After
+the flow, OpenSTA times the final netlist at every corner whose use is "sign-off STA", with the parasitics the
+flow extracted (SPEF) and the block's constraints. The RC set is the platform's `set_layer_rc` values (the
+sky130hs platform's RC setup, kept unchanged in the amstick platform), used for the estimates during placement
+and routing; the extraction rules are the platform's OpenRCX rules, used for the SPEF of the final report and of
+the sign-off STA. The slow corner is timed with the same parasitics: the platform has one RC set.
+
+| corner | use | Liberty | RC set | extraction rules |
+|---|---|---|---|---|
+| tt_025C_1v80 | flow | amstick__tt_025C_1v80.lib | sky130hs | rcx_patterns.rules |
+| ss_025C_1v80 | sign-off STA | amstick__ss_025C_1v80.lib | sky130hs | rcx_patterns.rules |
+
+## RC set sky130hs
+
+| layer | resistance | capacitance |
+|---|---|---|
+| li1 | 7.176e-02 | 1.499e-04 |
+| met1 | 8.929e-04 | 1.72375E-04 |
+| met2 | 8.929e-04 | 1.36233E-04 |
+| met3 | 1.567e-04 | 2.14962E-04 |
+| met4 | 1.567e-04 | 1.48128E-04 |
+| met5 | 1.781e-05 | 1.54087E-04 |
+
+| via | resistance |
+|---|---|
+| mcon | 9.249146E-3 |
+| via | 4.5E-3 |
+| via2 | 3.368786E-3 |
+| via3 | 0.376635E-3 |
+| via4 | 0.00580E-3 |
+
+| wire | layer |
+|---|---|
+| signal | met2 |
+| clock | met5 |
+
+## Floorplan and taps
+
+Core 70 sites by 10 rows (33.60 x 33.30 um), die 43.20 x 46.62 um; the platform's power grid (met1 rails,
+met4 and met5 straps) needs a core of about 29 um each way. Tap cells: the flow's `tapcell` with am_tap_1 as
+tap and as end cell, at half the tap policy's distance (the checkerboard puts one tap every two distances in a
+row, every other row shifted by one). The tap policy (its
+own document, section Policy) sets the two distances, `amstick.template.TAP_MAX_DISTANCE` and
+`TAP_END_DISTANCE`. After the flow every row of the final DEF is checked:
+
+- every row holds at least one am_tap_1;
+- two neighbouring taps in a row are at most TAP_MAX_DISTANCE apart, left edge to left edge;
+- each end of the row is at most TAP_END_DISTANCE from the nearest tap's edge.
+
+## Flow and sign-off
+
+`amstick.flow.run_block` copies the flow's sky130hs platform into the run folder with the amstick cells' LEF,
+Liberty and GDS in place of the kit's cells, writes the design config from `flow/block/config.mk.in`, checks
+the SDC, the corner and the RC set against this specification, and runs the whole flow (`make` with
+NUM_CORES=2 and a fixed OR_SEED). The library has no buffer, no tie cell and no antenna diode; the flow steps
+that need one are taken out, and each is listed with the error the flow gave without it in the block's report
+and by `amstick.flow.unmet_lines()`. On the flow's result it then runs:
+
+- the tap check above, on 6_final.def;
+- the flow's final report figures (worst setup and hold slack, max transition, capacitance and fanout
+  violations at the flow corner, detailed-route violations, antenna violations);
+- OpenSTA at each sign-off STA corner (final netlist, the flow's SPEF, the block SDC): worst setup and hold
+  slack at least 0, every limit met;
+- Magic `drc(full)` on a flattened copy of 6_final.gds read into Magic;
+- the kit's KLayout deck (front end, back end, off-grid) on 6_final.gds, with the block's pin shapes (written
+  on the pin datatype only) copied to the drawing datatype;
+- netgen LVS (the kit's setup) of the netlist Magic extracts from 6_final.gds against 6_final.v written as
+  SPICE with the cells' CDL, each cell power pin tied to the net the platform's power grid script connects
+  it to.
+
+Any finding makes the run fail; the report (`am_chain_report.md` in the run folder) lists them.
