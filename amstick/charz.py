@@ -267,11 +267,8 @@ PHYSICAL_CELLS: dict[str, PhysicalCell] = {
     "am_fill_1": PhysicalCell("am_fill_1", 1, ("VGND", "VNB", "VPB", "VPWR")),
 }
 
-# Netlists the committed Liberty files are made from. am_inv_1 uses the hand-written stand-in until
-# the C-only extraction of the layout exists; change this line then and regenerate lib/*.lib.
-DEFAULT_NETLISTS: dict[str, Path] = {
-    "am_inv_1": ROOT / "tests" / "cases" / "charz" / "am_inv_1_standin.spice",
-}
+# The committed Liberty files are made from the C-only extraction of each cell's generated layout
+# (amstick.pipeline passes those netlists); there is no default netlist.
 
 
 def get_spec(cell: str) -> CellSpec:
@@ -966,7 +963,9 @@ def characterize(cell: str, netlist: Path, corner: str, workdir: Path) -> CellDa
 def characterize_library(corner: str, netlists: dict[str, Path] | None = None,
                          workdir: Path | None = None) -> list[CellData]:
     """Characterize every cell in SPECS at one corner; one run folder per corner."""
-    netlists = dict(DEFAULT_NETLISTS if netlists is None else netlists)
+    if netlists is None:
+        raise CheckError("characterize_library needs the cells' netlists (the C-only extraction of each layout)")
+    netlists = dict(netlists)
     workdir = Path(workdir) if workdir else BUILD / "charz" / corner
     out = []
     for cell in SPECS:

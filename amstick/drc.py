@@ -155,6 +155,20 @@ def strip_gds_copy_properties(text: str) -> str:
 
 # --------------------------------------------------------------------------- Magic DRC
 
+# Tcl that reads a cell and its subcells only from $magdir (shared by the DRC and GDS scripts).
+_MAGIC_LOAD_TCL = r"""    # Read every subcell before the top cell, so that no use keeps the box written in its parent.
+    foreach c $env(AMSTICK_SUBCELLS) {
+        load [file join $magdir $c]
+    }
+    load [file join $magdir $cell]
+    foreach c [cellname list allcells] {
+        if {$c eq "(UNNAMED)"} continue
+        if {![file exists [file join $magdir $c.mag]]} {
+            error "cell $c was not read from $magdir"
+        }
+    }
+"""
+
 _MAGIC_DRC_TCL = r"""# Magic DRC of one cell in the full rule style, on a flattened copy (written by amstick.drc).
 # Cell name and folder come from the environment: in batch mode $argv holds Magic's own options.
 if {[catch {
@@ -169,18 +183,7 @@ if {[catch {
     if {[drc list style] ne "drc(full)"} {
         error "DRC style is [drc list style], not drc(full)"
     }
-    # Read every subcell before the top cell, so that no use keeps the box written in its parent.
-    foreach c $env(AMSTICK_SUBCELLS) {
-        load [file join $magdir $c]
-    }
-    load [file join $magdir $cell]
-    foreach c [cellname list allcells] {
-        if {$c eq "(UNNAMED)"} continue
-        if {![file exists [file join $magdir $c.mag]]} {
-            error "cell $c was not read from $magdir"
-        }
-    }
-    set flat ${cell}__amstick_flat
+""" + _MAGIC_LOAD_TCL + r"""    set flat ${cell}__amstick_flat
     flatten $flat
     load $flat
     select top cell
@@ -291,18 +294,7 @@ if {[catch {
     if {![file exists [file join $magdir $cell.mag]]} {
         error "no file $cell.mag in $magdir"
     }
-    # Read every subcell before the top cell, so that no use keeps the box written in its parent.
-    foreach c $env(AMSTICK_SUBCELLS) {
-        load [file join $magdir $c]
-    }
-    load [file join $magdir $cell]
-    foreach c [cellname list allcells] {
-        if {$c eq "(UNNAMED)"} continue
-        if {![file exists [file join $magdir $c.mag]]} {
-            error "cell $c was not read from $magdir"
-        }
-    }
-    gds write $env(AMSTICK_GDS)
+""" + _MAGIC_LOAD_TCL + r"""    gds write $env(AMSTICK_GDS)
     puts "AMSTICK_GDS_DONE"
 } msg]} {
     puts "AMSTICK_TCL_ERROR $msg"

@@ -6,7 +6,7 @@ internal_power tables are energies in pF x V^2 = pJ.
   write_liberty(library_name, corner, cells, path)   cells: CellData and PhysicalCell objects
   parse_liberty(path) -> Group                        strict: anything not understood raises CheckError
   compare_liberty(a, b, rel=0.01, abs_ns=0.5e-3)      -> list of mismatches
-  build_library(corner) / build_all()                 characterize and (re)write lib/*.lib
+  build_library(corner, netlists=...) / build_all()   characterize and (re)write lib/*.lib
 """
 from __future__ import annotations
 
@@ -52,6 +52,15 @@ def _rel(p: Path) -> str:
         return str(p)
 
 
+def _netlist_title(p: Path) -> str:
+    """Where a cell's figures come from, the same whichever run folder the netlist sits in."""
+    p = Path(p)
+    if p.name.endswith("_pex.spice"):
+        cell = p.name[: -len("_pex.spice")]
+        return f"{p.name} (C-only Magic extraction of the layout built from labs/{cell}/{cell}.stick)"
+    return _rel(p)
+
+
 def _index(vals, fmt) -> str:
     return '"' + ", ".join(fmt(v) for v in vals) + '"'
 
@@ -82,7 +91,7 @@ def _cell_lines(cd: CellData) -> list[str]:
     spec = cd.spec
     i1, i2, i3 = "    ", "      ", "        "
     L = [f"  cell (\"{spec.name}\") {{",
-         i1 + f"/* netlist {_rel(cd.netlist)}; {charz.MODEL_LIB_TITLE} section {cd.corner.section} */",
+         i1 + f"/* netlist {_netlist_title(cd.netlist)}; {charz.MODEL_LIB_TITLE} section {cd.corner.section} */",
          i1 + f"area : {_g(spec.area)};",
          i1 + "/* cell_leakage_power: mean over the input states below, each state equally likely */",
          i1 + f"cell_leakage_power : {_g(cd.cell_leakage_power)};"]
@@ -165,7 +174,7 @@ def liberty_text(library_name: str, corner: Corner, cells: list) -> str:
         f" * {library_name}: Liberty of the amstick cells, written by amstick.liberty from ngspice runs",
         f" * made by amstick.charz. Models: {charz.MODEL_LIB_TITLE}, section {corner.section},",
         f" * {v:g} V, {corner.temp:g} C. Netlists: "
-        + "; ".join(f"{c.name} {_rel(c.netlist)}" for c in data) + ".",
+        + "; ".join(f"{c.name} {_netlist_title(c.netlist)}" for c in data) + ".",
         f" * Delays {charz.DELAY_PCT:g} % input to {charz.DELAY_PCT:g} % output; transitions "
         f"{charz.SLEW_LO_PCT:g}-{charz.SLEW_HI_PCT:g} % of the supply",
         f" * (input ramps applied linearly, 0-100 % time = transition / {ct / 100:g}).",

@@ -136,3 +136,20 @@ def write(path: Path | None = None) -> Path:
     path = Path(path or ROOT / "UNMET.md")
     path.write_text(render())
     return path
+
+
+def check_file(path: Path | None = None) -> list[str]:
+    """Problems with the committed list: missing, or not the rendering of this module (a row added, lost or
+    changed by hand, or an item built since and still listed)."""
+    path = Path(path or ROOT / "UNMET.md")
+    if not path.is_file():
+        return [f"{path} is missing"]
+    have = path.read_text()
+    want = render()
+    if have == want:
+        return []
+    hk = {l.split("|")[1].strip() for l in have.splitlines() if l.startswith("| ") and not l.startswith("| key")}
+    wk = {l.split("|")[1].strip() for l in want.splitlines() if l.startswith("| ") and not l.startswith("| key")}
+    probs = [f"listed but built or unknown: {k}" for k in sorted(hk - wk)]
+    probs += [f"unmet but not listed: {k}" for k in sorted(wk - hk)]
+    return probs or [f"{path} differs from the rendering of amstick/unmet.py (reasons or wording)"]

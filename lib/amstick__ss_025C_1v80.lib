@@ -1,7 +1,7 @@
 /*
  * amstick__ss_025C_1v80: Liberty of the amstick cells, written by amstick.liberty from ngspice runs
  * made by amstick.charz. Models: combined sky130 model library (libs.tech/combined/sky130.lib.spice), section ss,
- * 1.8 V, 25 C. Netlists: am_inv_1 build/main/pex/am_inv_1/am_inv_1_pex.spice.
+ * 1.8 V, 25 C. Netlists: am_inv_1 am_inv_1_pex.spice (C-only Magic extraction of the layout built from labs/am_inv_1/am_inv_1.stick).
  * Delays 50 % input to 50 % output; transitions 20-80 % of the supply
  * (input ramps applied linearly, 0-100 % time = transition / 0.6).
  * internal_power: energy drawn from VPWR and VPB during the edge minus 0.5 x C_load x V^2,
@@ -60,7 +60,7 @@ library ("amstick__ss_025C_1v80") {
     index_2 ("0.0005, 0.005, 0.02");
   }
   cell ("am_inv_1") {
-    /* netlist build/main/pex/am_inv_1/am_inv_1_pex.spice; combined sky130 model library (libs.tech/combined/sky130.lib.spice) section ss */
+    /* netlist am_inv_1_pex.spice (C-only Magic extraction of the layout built from labs/am_inv_1/am_inv_1.stick); combined sky130 model library (libs.tech/combined/sky130.lib.spice) section ss */
     area : 4.7952;
     /* cell_leakage_power: mean over the input states below, each state equally likely */
     cell_leakage_power : 0.000999335;

@@ -1,6 +1,7 @@
 """Characterization of am_inv_1 with ngspice (amstick.charz).
 
-The tables come from the stand-in netlist tests/cases/charz/am_inv_1_standin.spice (charz.DEFAULT_NETLISTS).
+The tables come from the stand-in netlist tests/cases/charz/am_inv_1_standin.spice, a fixed input for the
+method's tests (the committed Liberty comes from the extracted layout; tests/test_liberty.py checks that).
 Damaged inputs are copies made by the functions below; the product files are never changed.
 """
 from __future__ import annotations
@@ -13,19 +14,11 @@ import pytest
 from amstick import charz
 from amstick.charz import CheckError, LeakState
 from tests.pathfarm import path_without
+from tests.damage import damaged_copy
 
 CELL = "am_inv_1"
 CASES = Path(__file__).parent / "cases" / "charz"
 STANDIN = CASES / "am_inv_1_standin.spice"
-
-
-def damaged_copy(src: Path, dst: Path, old: str, new: str) -> Path:
-    """Copy `src` to `dst` with `old` replaced by `new` exactly once (a deliberate test bug)."""
-    text = src.read_text()
-    assert text.count(old) == 1, f"damage target {old!r} not found once in {src}"
-    dst.parent.mkdir(parents=True, exist_ok=True)
-    dst.write_text(text.replace(old, new))
-    return dst
 
 
 @pytest.fixture(scope="module")

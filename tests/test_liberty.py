@@ -13,6 +13,7 @@ import pytest
 
 from amstick import charz, liberty
 from amstick.charz import CheckError
+from tests.damage import damaged_copy
 
 CORNERS = ("tt", "ss")
 
@@ -24,16 +25,11 @@ def damaged_text(src: Path, old: str, new: str, count: int = 1) -> str:
     return text.replace(old, new)
 
 
-def damaged_copy(src: Path, dst: Path, old: str, new: str, count: int = 1) -> Path:
-    dst.parent.mkdir(parents=True, exist_ok=True)
-    dst.write_text(damaged_text(src, old, new, count))
-    return dst
-
-
 @pytest.fixture(scope="module")
-def regenerated(tmp_path_factory):
+def regenerated(tmp_path_factory, pex):
+    """Both corners characterized afresh from the C-only extraction of the layout built in this session."""
     out = tmp_path_factory.mktemp("lib_regen")
-    paths = liberty.build_all(out)
+    paths = liberty.build_all(out, netlists={"am_inv_1": pex})
     return {c: p for c, p in zip(charz.CORNERS, paths)}
 
 
@@ -45,6 +41,19 @@ def test_committed_liberty_matches_regeneration(regenerated, corner):
     assert committed.is_file(), f"missing {committed}"
     assert liberty.compare_liberty(committed, regenerated[corner]) == []
     assert liberty.compare_liberty(regenerated[corner], committed) == []
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+@pytest.mark.parametrize("factor,fails", [(1.012, True), (0.988, True), (1.008, False), (0.992, False)])
+def test_regeneration_compare_one_entry_each_side(regenerated, tmp_path, corner, factor, fails):
+    """One pin capacitance of the committed file moved just past (or just inside) the 1 % limit, up or down:
+    it alone is reported."""
+    t = liberty.lib_path(corner).read_text()
+    v = float(re.search(r"\n\s*rise_capacitance : ([0-9.eE+-]+);", t).group(1))
+    bad = tmp_path / "bad.lib"
+    bad.write_text(re.sub(r"(\n\s*rise_capacitance : )[0-9.eE+-]+;", lambda m: f"{m.group(1)}{v * factor:.9g};", t, 1))
+    probs = liberty.compare_liberty(bad, regenerated[corner])
+    assert (len(probs) == 1 and "rise_capacitance" in probs[0]) if fails else probs == []
 
 
 @pytest.mark.parametrize("corner", CORNERS)
@@ -116,7 +125,7 @@ def test_committed_liberty_content(corner):
 def test_committed_liberty_names_its_sources():
     text = liberty.lib_path("tt").read_text()
     assert "libs.tech/combined/sky130.lib.spice" in text and "section tt" in text
-    assert "tests/cases/charz/am_inv_1_standin.spice" in text
+    assert "am_inv_1_pex.spice (C-only Magic extraction of the layout built from labs/am_inv_1/am_inv_1.stick)" in text
     assert not re.search(r"\d{4}-\d{2}-\d{2}", text), "Liberty must carry no date"
 
 

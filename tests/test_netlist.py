@@ -12,6 +12,7 @@ import pytest
 
 from amstick import netlist, template, util
 from amstick.util import CheckError
+from tests.damage import damaged_copy
 
 CELL = "am_inv_1"
 LAB = util.LABS / CELL
@@ -19,15 +20,6 @@ CDL = LAB / f"{CELL}.cdl"
 SRC = LAB / f"{CELL}.py"
 PORTS = ["A", "VGND", "VNB", "VPB", "VPWR", "Y"]
 CASES = Path(__file__).parent / "cases" / "netlist"
-
-
-def damaged_copy(src: Path, dst: Path, old: str, new: str) -> Path:
-    """Copy `src` to `dst` with `old` replaced by `new` exactly once (a deliberate test bug)."""
-    text = src.read_text()
-    assert text.count(old) == 1, f"damage target {old!r} not found once in {src}"
-    dst.parent.mkdir(parents=True, exist_ok=True)
-    dst.write_text(text.replace(old, new))
-    return dst
 
 
 # ---------------------------------------------------------------- export

@@ -12,6 +12,7 @@ import pytest
 from amstick import liberty, sta
 from amstick.charz import CheckError
 from tests.pathfarm import path_without
+from tests.damage import damaged_copy
 
 CASES = Path(__file__).parent / "cases" / "charz"
 CHAIN = CASES / "am_inv_1_chain4.v"
@@ -19,15 +20,6 @@ ABSENT = CASES / "chain_with_absent_cell.v"
 TOP = "am_inv_1_chain4"
 LIBS = [liberty.lib_path("tt"), liberty.lib_path("ss")]
 FOUR = {"am_inv_1": 4}
-
-
-def damaged_copy(src: Path, dst: Path, old: str, new: str) -> Path:
-    """Copy `src` to `dst` with `old` replaced by `new` exactly once (a deliberate test bug)."""
-    text = src.read_text()
-    assert text.count(old) == 1, f"damage target {old!r} not found once in {src}"
-    dst.parent.mkdir(parents=True, exist_ok=True)
-    dst.write_text(text.replace(old, new))
-    return dst
 
 
 def test_committed_libraries_read_clean_and_time_the_chain(tmp_path):

@@ -14,19 +14,11 @@ from amstick import charz, liberty, verilog
 from amstick.charz import CheckError
 from amstick.util import LABS
 from tests.pathfarm import path_without
+from tests.damage import damaged_copy
 
 CELL = "am_inv_1"
 V = LABS / CELL / f"{CELL}.v"
 LIB = liberty.lib_path("tt")
-
-
-def damaged_copy(src: Path, dst: Path, old: str, new: str) -> Path:
-    """Copy `src` to `dst` with `old` replaced by `new` exactly once (a deliberate test bug)."""
-    text = src.read_text()
-    assert text.count(old) == 1, f"damage target {old!r} not found once in {src}"
-    dst.parent.mkdir(parents=True, exist_ok=True)
-    dst.write_text(text.replace(old, new))
-    return dst
 
 
 def specify_line() -> tuple[str, str, str]:

@@ -7,19 +7,22 @@ check use them. Program: `amstick.charz` (simulation), `amstick.liberty` (writer
 
 ## Regenerating
 
-    .venv/bin/python -c "from amstick import liberty, verilog; liberty.build_all(); \
-        verilog.write_verilog('am_inv_1', liberty.lib_path('tt'))"
+    make update-views        # python -m amstick build --update
 
-`liberty.build_all()` characterizes every cell of `charz.SPECS` at tt and ss from the netlists in
-`charz.DEFAULT_NETLISTS` (run folders `build/charz/tt/` and `build/charz/ss/`, one per corner, holding the
-decks and the ngspice logs) and writes `lib/amstick__<corner>_025C_1v80.lib`. To characterize from another
-netlist: `liberty.build_all(netlists={"am_inv_1": path})` or `charz.characterize("am_inv_1", path, "tt", folder)`.
+The main job (amstick.pipeline) builds each cell's layout from its stick file, extracts it with Magic
+(`ext2spice cthresh 0`: C-only parasitics, no resistance) and calls
+`liberty.build_library(corner, out, netlists={cell: extracted netlist})` for tt and ss (run folders
+`build/main/charz/<corner>/`, holding the decks and the ngspice logs); `--update` copies the result over
+`lib/amstick__<corner>_025C_1v80.lib` and rewrites the Verilog views from the tt file. There is no default
+netlist: characterization is always given one. `charz.characterize("am_inv_1", path, "tt", folder)` runs one
+cell from any netlist.
 
-**Netlist used for the committed files:** the hand-written stand-in `tests/cases/charz/am_inv_1_standin.spice`
-(nfet_01v8 W 0.65 / pfet_01v8_hvt W 1.0, L 0.15 um, diffusion areas and four small capacitors that are round
-guesses, not extracted). Every figure in the committed Liberty files and below comes from that stand-in. When
-the C-only extraction of the layout is the source, change `DEFAULT_NETLISTS` and regenerate; the Liberty header
-names the netlist each cell came from.
+**Netlist used for the committed files:** the C-only extraction of am_inv_1's generated layout; the Liberty
+header names it. tests/test_liberty.py characterizes that extraction afresh in every test run and compares it
+with the committed files (1 % or 0.5 ps). The figures quoted below under "Run time" and in the tests of
+tests/test_charz.py come from the hand-written stand-in `tests/cases/charz/am_inv_1_standin.spice` (nfet_01v8
+W 0.65 / pfet_01v8_hvt W 1.0, L 0.15 um, diffusion areas and four small capacitors that are round guesses),
+which those tests use as a fixed input.
 
 ## Set-up
 
@@ -159,8 +162,8 @@ read without a message; an unknown `pg_type` is an error; an unknown `timing_sen
 
 ## Run time
 
-Measured on this machine (8 cores shared with other work, two ngspice processes at once): both corners of the
-library, `liberty.build_all()`, 22.6 s and 24.7 s wall in two runs (about 10.5 s at tt and 12 s at ss in
+Measured on this machine (8 cores shared with other work, two ngspice processes at once), on the stand-in
+netlist: both corners of the library, `liberty.build_all(netlists=...)`, 22.6 s and 24.7 s wall in two runs (about 10.5 s at tt and 12 s at ss in
 the first; four decks per corner, each
 about 3.5 s of model loading plus its analyses). The specification's limit is 2 minutes. The tests of these
 four modules (tests/test_charz.py, test_liberty.py, test_verilog.py, test_sta.py, 132 tests) took 82 s.
