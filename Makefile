@@ -3,7 +3,7 @@
 PY := .venv/bin/python
 export PYTHONDONTWRITEBYTECODE := 1
 
-.PHONY: all test setup build grade unmet bench update-views clean
+.PHONY: all test setup build grade score unmet bench update-views clean
 
 # Main job: build every lab from source into its views, run its sign-off gates, grade every case.
 all: setup
@@ -22,6 +22,11 @@ build: setup
 
 grade: setup
 	$(PY) -m amstick grade-all
+
+# One submission: make score LAB=am_inv_1 SUB=path/to/attempt.stick [OUT=folder]
+score: setup
+	@test -n "$(LAB)" -a -n "$(SUB)" || { echo "usage: make score LAB=lab SUB=file.stick [OUT=dir]"; exit 2; }
+	$(PY) -m amstick grade $(LAB) $(SUB) $(if $(OUT),--out $(OUT))
 
 unmet: setup
 	$(PY) -m amstick unmet

@@ -1400,12 +1400,14 @@ def write_report(res: BlockResult) -> Path:
     if warns:
         L += ["## Flow warnings about the library", "", "| count | warning |", "|---|---|"]
         L += [f"| {n} | {k} |" for k, n in sorted(warns.items())]
-        L += ["", "ODB-0176: the cells' LEF (Magic `lef write -toplayer`) has pin shapes on nwell and pwell (VPB, "
-              "VNB, and the VPWR port of am_tap_1), layers the sky130hs technology LEF does not define; "
-              "OpenROAD drops them, and ODB-0034 then lists the pins left without a shape. The flow's power grid "
-              "connects the cells through their met1 rails, which the GDS carries; Magic DRC and LVS below read "
-              "the GDS.", "GRT-0246: there is no antenna diode cell; the antenna count below is the check's.",
-              ""]
+        L.append("")
+        if any(k.startswith("ODB") for k in warns):
+            L.append("ODB-0176/ODB-0034: OpenROAD dropped pin shapes of the cells' LEF on layers the platform's "
+                     "technology LEF does not define (the platform copy adds nwell and pwell; see "
+                     "amstick.flow.add_well_layers), and listed the pins left without a shape.")
+        if any(k.startswith("GRT-0246") for k in warns):
+            L.append("GRT-0246: there is no antenna diode cell; the antenna count below is the check's.")
+        L.append("")
     so = res.signoff
     if so is not None:
         t = so.taps

@@ -96,6 +96,16 @@ def items() -> list[Item]:
              "the XOR finds them equal (no diffusion, no poly, the same met1 rails); the fill cell is to be "
              "redrawn or the project is to decide; tests/test_originality.py holds that the check still fails",
              _never("tests/test_originality.py::test_fill_cell_listed_miss fails once the fill is original")),
+        Item("find:antenna-diode", "an antenna diode cell in the library",
+             "the library has none; the flow warns (GRT-0246) and its antenna check relies on wire ratios alone "
+             "(0 violations on am_chain)", _never("no diode cell yet")),
+        Item("find:ss-rc", "slow-corner parasitics for the block's ss timing",
+             "the sky130hs platform has one RC set; the ss timing of am_chain uses the parasitics the flow "
+             "extracted with it", _never("no second RC set")),
+        Item("find:density-fill", "metal density fill on the routed block", "not run: the flow's fill step is "
+             "off by default and no density rule is checked on am_chain", _never("not run")),
+        Item("find:ff-corner", "a fast corner (ff) and other voltages or temperatures in the Liberty",
+             "only tt and ss at 1.8 V, 25 C are characterized, as issue 2 asks", _never("not asked yet")),
         Item("later:segmented-rbl", "later release: a segmented read bitline", "planned for a later release",
              _never("later release")),
         Item("later:larger-arrays", "later release: larger arrays", "planned for a later release",

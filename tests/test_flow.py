@@ -880,3 +880,20 @@ def test_find_liberty(tmp_path):
         flow.find_liberty("amstick__ff_025C_1v80.lib", libs=[a])
     with pytest.raises(CheckError):
         flow.find_liberty("amstick__tt_025C_1v80.lib", lib_dir=tmp_path / "none")
+
+
+def test_no_pin_shape_dropped_by_openroad(block):
+    """The platform copy defines nwell and pwell, so OpenROAD keeps every pin shape of our LEF (no ODB-0176 or
+    ODB-0034 in the flow's logs)."""
+    logs = block.workdir / "logs" / flow.PLATFORM / flow.DESIGN / "base"
+    assert logs.is_dir()
+    assert [k for k in flow._log_warnings(logs) if k.startswith("ODB")] == []
+
+
+def test_add_well_layers():
+    tlef = (flow.KIT_PLATFORM / "lef" / "sky130_fd_sc_hs.tlef").read_text()
+    once = flow.add_well_layers(tlef)
+    assert once.index("LAYER nwell") < once.index("LAYER pwell") < once.index("LAYER li1")
+    assert flow.add_well_layers(once) == once
+    with pytest.raises(util.CheckError):
+        flow.add_well_layers(tlef.replace("LAYER li1", "LAYER lx1"))

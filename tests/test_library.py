@@ -140,3 +140,36 @@ def test_verilog_equals_regenerated_and_checks(tmp_path):
 def test_opensta_reads_committed_liberty(tmp_path, corner):
     chain = ROOT / "tests" / "cases" / "charz" / "am_inv_1_chain4.v"
     sta.sta_check(LIBS[corner], chain, "am_inv_1_chain4", tmp_path)
+
+
+def _cell_leakage(text: str) -> float:
+    return float(re.search(r"\n\s*cell_leakage_power : ([0-9.eE+-]+);", text).group(1))
+
+
+def judge_cell_leakage(meas, lib_text: str) -> tuple[bool, float, float]:
+    """cell_leakage_power is written as the mean over the input states: compare it with the mean of the states
+    re-simulated by the independent bench (sum over sources), within the bench's leakage tolerance."""
+    states = meas["leak"].states
+    mean_w = sum(s["sources"] for s in states.values()) / len(states)
+    lib_w = _cell_leakage(lib_text) * 1e-9          # leakage_power_unit 1nW
+    return abs(lib_w - mean_w) <= resim.leak_allowance(mean_w), lib_w, mean_w
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_cell_leakage_power_is_mean_of_resimulated_states(measured, corner):
+    ok, lib_w, mean_w = judge_cell_leakage(measured[corner], LIBS[corner].read_text())
+    assert ok, (lib_w, mean_w)
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+@pytest.mark.parametrize("pick", ["max", "min", "double"])
+def test_cell_leakage_power_damaged_fails(measured, corner, pick):
+    """The states differ by more than 10x, so writing the greatest or the least state (or twice the mean) in
+    place of the mean must fail."""
+    states = [s["sources"] for s in measured[corner]["leak"].states.values()]
+    assert max(states) > 2 * min(states)
+    text = LIBS[corner].read_text()
+    mean_nw = _cell_leakage(text)
+    new = {"max": max(states) * 1e9, "min": min(states) * 1e9, "double": 2 * mean_nw}[pick]
+    bad = re.sub(r"(\n\s*cell_leakage_power : )[0-9.eE+-]+;", lambda m: f"{m.group(1)}{new:.9g};", text, 1)
+    assert not judge_cell_leakage(measured[corner], bad)[0]

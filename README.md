@@ -29,7 +29,7 @@ then prints UNMET.md.
 | command | what it does |
 |---|---|
 | `python -m amstick layout CELL` | stick file -> `build/cells/CELL/CELL.mag` and `.gds` |
-| `python -m amstick grade LAB SUBMISSION.stick [--out DIR]` | score sheet `NAME.score.md` and `.json` (every check, its result and points; every check not run, with why) |
+| `python -m amstick grade LAB SUBMISSION.stick [--out DIR]` (`make score LAB=... SUB=...`) | score sheet `NAME.score.md` and `.json` (every check, its result and points; every check not run, with why) |
 | `python -m amstick grade-all` (`make grade`) | grade every case in `tests/cases/<lab>/`, compare with its `expected.json` |
 | `python -m amstick build [--update]` (`make build`, `make update-views`) | rebuild every lab and run its gates; `--update` rewrites the committed views |
 | `python -m amstick unmet` | print the list of unmet figures (UNMET.md is its rendering) |

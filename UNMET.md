@@ -31,6 +31,10 @@ no release is cut while it holds a row.
 | damage:inner-node-cut | damage kind: an inner node cut | am_inv_1 has no inner node; the cut of an input contact is built |
 | swing | reduced-swing cells reaching a stated swing, and cells with no logic passing a stated DC or transient test | no reduced-swing cell yet; the tap and fill cells have no electrical test beyond DRC and abutment |
 | orig:am_fill_1 | originality of am_fill_1: no kit cell equal on diffusion, poly and met1 | listed miss: am_fill_1 holds only the template's rails and wells, as sky130_fd_sc_hs__fill_1 does, so the XOR finds them equal (no diffusion, no poly, the same met1 rails); the fill cell is to be redrawn or the project is to decide; tests/test_originality.py holds that the check still fails |
+| find:antenna-diode | an antenna diode cell in the library | the library has none; the flow warns (GRT-0246) and its antenna check relies on wire ratios alone (0 violations on am_chain) |
+| find:ss-rc | slow-corner parasitics for the block's ss timing | the sky130hs platform has one RC set; the ss timing of am_chain uses the parasitics the flow extracted with it |
+| find:density-fill | metal density fill on the routed block | not run: the flow's fill step is off by default and no density rule is checked on am_chain |
+| find:ff-corner | a fast corner (ff) and other voltages or temperatures in the Liberty | only tt and ss at 1.8 V, 25 C are characterized, as issue 2 asks |
 | later:segmented-rbl | later release: a segmented read bitline | planned for a later release |
 | later:larger-arrays | later release: larger arrays | planned for a later release |
 | later:wider-comparators | later release: wider comparator labs | planned for a later release |
@@ -44,4 +48,4 @@ no release is cut while it holds a row.
 | flow:8 | flow step not run on the am_chain block: repair_timing after CTS (4_1) (SKIP_CTS_REPAIR_TIMING=1) | the library has no buffer: RSZ-0022 no buffers found |
 | flow:9 | flow step not run on the am_chain block: repair_design and repair_timing after global route (5_1) (SKIP_INCREMENTAL_REPAIR=1) | the library has no buffer: RSZ-0022 no buffers found |
 
-37 unmet.
+41 unmet.
