@@ -150,7 +150,7 @@ def write(path: Path | None = None) -> Path:
 
 def check_file(path: Path | None = None) -> list[str]:
     """Problems with the committed list: missing, or not the rendering of this module (a row added, lost or
-    changed by hand, or an item built since and still listed)."""
+    edited directly, or an item built since and still listed)."""
     path = Path(path or ROOT / "UNMET.md")
     if not path.is_file():
         return [f"{path} is missing"]

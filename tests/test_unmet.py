@@ -16,7 +16,7 @@ def test_missing_list_fails(tmp_path):
     assert unmet.check_file(tmp_path / "UNMET.md") == [f"{tmp_path / 'UNMET.md'} is missing"]
 
 
-def test_row_removed_by_hand_fails(tmp_path):
+def test_row_removed_directly_fails(tmp_path):
     text = (ROOT / "UNMET.md").read_text().splitlines()
     row = next(i for i, l in enumerate(text) if l.startswith("| cell:am_latz_1 "))
     bad = tmp_path / "UNMET.md"
@@ -31,7 +31,7 @@ def test_row_claimed_but_built_fails(tmp_path):
     assert unmet.check_file(bad) == ["listed but built or unknown: cell:am_inv_1"]
 
 
-def test_reason_changed_by_hand_fails(tmp_path):
+def test_reason_edited_directly_fails(tmp_path):
     bad = tmp_path / "UNMET.md"
     bad.write_text((ROOT / "UNMET.md").read_text().replace("planned for a later release", "done", 1))
     assert len(unmet.check_file(bad)) == 1

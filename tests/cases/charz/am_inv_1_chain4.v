@@ -1,4 +1,4 @@
-// Structural chain of four am_inv_1 (written by hand for the OpenSTA read check).
+// Structural chain of four am_inv_1 (written as text for the OpenSTA read check).
 module am_inv_1_chain4 (in, out);
   input in;
   output out;

@@ -1,5 +1,5 @@
-* Stand-in netlist for am_inv_1, written by hand for the characterization tests until the
-* C-only extraction of the am_inv_1 layout exists. Devices as the lab specifies
+* Stand-in netlist for am_inv_1, written as text as a fixed input for the
+* characterization method's tests (the committed Liberty comes from the C-only extraction). Devices as the lab specifies
 * (nfet_01v8 W 0.65 / pfet_01v8_hvt W 1.0, L 0.15, sizes in um as Magic writes them);
 * diffusion areas and the capacitors are round guesses, not extracted values.
 

@@ -1,4 +1,4 @@
-* Hand-written input for tests/test_netlist.py: the am_inv_1 netlist spelled with continuation
+* Input written as text for tests/test_netlist.py: the am_inv_1 netlist spelled with continuation
 * lines, lower- and upper-case dot-cards, inline $ comments, a comment line inside a continued
 * card, a parasitic C card and top-level .option / .end cards.
 .option scale=1e-6

@@ -1,4 +1,4 @@
-* Stand-in netlist of am_inv_1 for the re-simulation bench's own tests (written by hand, not extracted).
+* Stand-in netlist of am_inv_1 for the re-simulation bench's own tests (written as text, not extracted).
 * Devices as the lab specifies them; diffusion areas and perimeters as a one-finger layout with
 * 0.29 um contacted source/drain strips would give; two lumped wiring capacitors.
 .subckt am_inv_1 A VGND VNB VPB VPWR Y

@@ -20,7 +20,7 @@ cell from any netlist.
 **Netlist used for the committed files:** the C-only extraction of am_inv_1's generated layout; the Liberty
 header names it. tests/test_liberty.py characterizes that extraction afresh in every test run and compares it
 with the committed files (1 % or 0.5 ps). The figures quoted below under "Run time" and in the tests of
-tests/test_charz.py come from the hand-written stand-in `tests/cases/charz/am_inv_1_standin.spice` (nfet_01v8
+tests/test_charz.py come from the stand-in `tests/cases/charz/am_inv_1_standin.spice` (nfet_01v8
 W 0.65 / pfet_01v8_hvt W 1.0, L 0.15 um, diffusion areas and four small capacitors that are round guesses),
 which those tests use as a fixed input.
 
@@ -60,8 +60,8 @@ internal_power values are energies in pF x V^2 = pJ. `max_capacitance` of an out
   cell_rise / rise_transition. The output load is an ideal capacitor at the output pin.
 - All 9 points of an arc run in one ngspice session (`alter` of the source and the load between `tran` runs,
   `meas` after each), with a 1 ps step and 1 ps maximum step. The same deck with a 0.2 ps step moved every
-  timing figure by at most 0.3 % (0.03 ps, at the smallest fall transition); that comparison was run once, by
-  hand, on the stand-in at tt.
+  timing figure by at most 0.3 % (0.03 ps, at the smallest fall transition); that comparison was run once,
+  outside the tests, on the stand-in at tt.
 - Checks on each point: every measurement present and finite, no ngspice error line, and the output within 1 %
   of the expected rail before the first edge and at the end of each window (settled, right function).
 - Physics checks on the tables (`charz.check_monotone`, characterization fails if any is broken): every

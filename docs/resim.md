@@ -152,7 +152,7 @@ factor of 2 either way; 10 % for the RC items, which see each edge, so that rise
 swapped (about 13 % apart on this cell) fail the fall item (test_capacitance_rise_fall_swapped_fails).
 On the project's Liberty (characterized by delay matching through a resistor, from the extracted
 netlist) the RC items agreed within 2.3 % at tt and ss (lead's run of the main job's resim stage,
-2026-12-17); the hand-made stand-in Liberty of this bench, whose capacitances come from charge
+2026-12-17); the stand-in Liberty of this bench, whose capacitances come from charge
 integration, lies within 7.8 %.
 
 ## Leakage (`resim_leakage`)
@@ -190,7 +190,7 @@ high, 0.205 pW with A low), so swapped states, doubled and halved values fail (t
 
 - `am_inv_1_standin.spice`: the inverter as the lab specifies it (nfet_01v8 W 0.65, pfet_01v8_hvt
   W 1.0, L 0.15), diffusion areas for 0.29 um source/drain strips, two lumped wiring capacitors.
-  Written by hand; not an extraction.
+  Written as text for the tests; not an extraction.
 - `am_inv_1_standin_tt.lib`: a 3x3-table Liberty for it. Its timing, internal energy and leakage
   numbers were printed by this bench's own `measure_*` functions, so the stand-in passes by
   construction and shows only that reading, units, indexing and comparison work; its pin

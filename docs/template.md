@@ -16,7 +16,7 @@ multiple of it.
 | p-region | below 1.66; `pwell` drawn in Magic under the VNB label | LVS body node of the pull-downs |
 | n diffusion | strips start at y 0.36, top at most 1.32 | n-diffusion to n-well spacing 0.34; nsdm (Magic adds 0.125 round diffusion) stays 0.19 or more inside the row so abutting rows keep 0.38 nsdm spacing |
 | p diffusion | strips end at y 2.95, bottom at least 1.84 | n-well enclosure of p-diffusion 0.18; hvtp (0.18 round the pull-ups) ends at 3.13, so flipped rows keep the 0.38 hvtp spacing |
-| implants | nsdm, psdm and hvtp are written by Magic from the device and diffusion types | no implant is drawn by hand; their edges follow from the diffusion anchors above |
+| implants | nsdm, psdm and hvtp are written by Magic from the device and diffusion types | neither the stick file nor the generator draws an implant; their edges follow from the diffusion anchors above |
 | tap diffusion | p tap y 0.315..0.95, n tap y 2.38..3.015, one site wide | psdm/nsdm of taps in abutting rows keep 0.38 spacing; the p tap stays 0.235 from a neighbour's poly contact (licon.9 + psdm.5a) |
 | areaid.standardc (81/4) | the whole cell box | Magic writes it for cells with standard-cell transistors; the generator adds it with KLayout to the GDS of tap and fill cells |
 | devices | pull-downs `sky130_fd_pr__nfet_01v8`, pull-ups `sky130_fd_pr__pfet_01v8_hvt` | the project's rule; the netlist check and the LVS check reject any other device |
