@@ -904,10 +904,10 @@ def _parse_leak(spec: CellSpec, corner: Corner, nl: Netlist, vec, vals: dict, de
     return st
 
 
-def _prepare(cell: str, netlist: Path, corner: str, workdir: Path):
+def _prepare(cell: str, netlist: Path, corner: str, workdir: Path, spec: CellSpec | None = None):
     require_tool("ngspice")
     require_file(MODEL_LIB, "ngspice model library")
-    spec = get_spec(cell)
+    spec = spec or get_spec(cell)
     if corner not in CORNERS:
         raise CheckError(f"unknown corner {corner!r} (known: {sorted(CORNERS)})")
     cor = CORNERS[corner]
@@ -930,10 +930,11 @@ def measure_pin_caps(cell: str, netlist: Path, corner: str, workdir: Path) -> di
     return _parse_caps(spec, run_ngspice(deck, workdir), deck)
 
 
-def characterize(cell: str, netlist: Path, corner: str, workdir: Path) -> CellData:
-    """Characterize `cell` from `netlist` at `corner` ("tt" or "ss"); decks and logs go to `workdir`."""
+def characterize(cell: str, netlist: Path, corner: str, workdir: Path, spec: CellSpec | None = None) -> CellData:
+    """Characterize `cell` from `netlist` at `corner` ("tt" or "ss"); decks and logs go to `workdir`. `spec`
+    describes a cell outside SPECS (a kit cell characterized in the same bench for a datasheet)."""
     t0 = time.monotonic()
-    spec, cor, nl, workdir, sub = _prepare(cell, netlist, corner, workdir)
+    spec, cor, nl, workdir, sub = _prepare(cell, netlist, corner, workdir, spec)
     decks: dict[str, Path] = {}
     decks["timing"] = workdir / f"{cell}_timing.cir"
     decks["timing"].write_text(_timing_deck(spec, cor, sub))

@@ -23,6 +23,8 @@ def main(argv=None) -> int:
     p = sub.add_parser("build", help="build every lab into its views and run its sign-off gates")
     p.add_argument("--update", action="store_true", help="copy the regenerated views over the committed ones")
     sub.add_parser("bench", help="wall time and peak memory per stage of the main job")
+    p = sub.add_parser("datasheet", help="write labs/CELL/CELL_datasheet.md beside the nearest hd cell")
+    p.add_argument("cell")
     p = sub.add_parser("unmet", help="print (or --write) the list of unmet figures")
     p.add_argument("--write", action="store_true")
     a = ap.parse_args(argv)
@@ -43,6 +45,9 @@ def main(argv=None) -> int:
         elif a.cmd == "bench":
             from . import pipeline
             return pipeline.bench()
+        elif a.cmd == "datasheet":
+            from . import datasheet
+            print(datasheet.build(a.cell))
         elif a.cmd == "unmet":
             from . import unmet
             if a.write:

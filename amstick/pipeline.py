@@ -34,6 +34,7 @@ class Build:
     pex: dict = field(default_factory=dict)
     libs: dict = field(default_factory=dict)        # corner -> regenerated Liberty
     verilog: dict = field(default_factory=dict)
+    datasheets: dict = field(default_factory=dict)
     results: list = field(default_factory=list)     # (gate, cell, ok, details)
 
     def record(self, gate, cell, problems):
@@ -215,6 +216,14 @@ def s_resim(b: Build):
             b.record(f"independent re-simulation {corner}", c, probs)
 
 
+def s_datasheet(b: Build):
+    from . import datasheet
+    for c in LOGIC:
+        out = datasheet.build(c, b.root / "datasheet" / f"{c}_datasheet.md", b.root / "datasheet" / c)
+        b.record("datasheet equals the committed one", c, _same(LABS / c / f"{c}_datasheet.md", out, "datasheet"))
+        b.datasheets[c] = out
+
+
 def s_flow(b: Build):
     from . import flow
     r = flow.run_block(b.root / "flow", cells={c: b.views[c] for c in ALL}, lefs=b.lef,
@@ -224,7 +233,7 @@ def s_flow(b: Build):
 
 STAGES = [("netlist", s_netlist), ("layout", s_layout), ("drc", s_drc), ("lvs", s_lvs), ("lef", s_lef),
           ("originality", s_originality), ("pex", s_pex), ("liberty", s_liberty), ("views", s_views),
-          ("function", s_function), ("resim", s_resim), ("flow", s_flow)]
+          ("function", s_function), ("resim", s_resim), ("datasheet", s_datasheet), ("flow", s_flow)]
 
 
 def run_stages(b: Build, names=None) -> None:
@@ -286,11 +295,12 @@ def update_views(b: Build) -> None:
             shutil.copy(b.lef[c], LABS / c / f"{c}.lef")
     for corner, p in b.libs.items():
         shutil.copy(p, liberty_committed(corner))
-    # Verilog takes its delays from the committed tt Liberty, so it is written after the Liberty is copied
-    from . import verilog
+    # Verilog and the datasheet read the committed Liberty, so they are written after it is copied
+    from . import datasheet, verilog
     for c in LOGIC:
         if "tt" in b.libs:
             verilog.write_verilog(c, liberty_committed("tt"), LABS / c / f"{c}.v")
+            datasheet.build(c, LABS / c / f"{c}_datasheet.md", b.root / "datasheet" / c)
 
 
 def bench() -> int:

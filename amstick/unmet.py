@@ -57,7 +57,8 @@ def items() -> list[Item]:
                         lambda c=c: lab_built(c)))
     out += [
         Item("datasheet", "a one-page datasheet per cell with leakage per input state beside the nearest "
-             "sky130_fd_sc_hd cell", "not written for any cell yet, am_inv_1 included", datasheets_built),
+             "sky130_fd_sc_hd cell", "written for am_inv_1 only (labs/am_inv_1/am_inv_1_datasheet.md); the other cells "
+             "are not built", datasheets_built),
         Item("latz:spec", "am_latz_1: static latch with tri-state output, fewest VDD-GND paths, stacking at most "
              "2, L = 0.225 um (1.5 x minimum)", "am_latz_1 is not built", lambda: lab_built("am_latz_1")),
         Item("wrong:latch-d-gate", "wrong answer losing its points: a latch with D and GATE swapped",

@@ -16,7 +16,7 @@ no release is cut while it holds a row.
 | cell:am_eq2_1 | cell am_eq2_1 | not drawn yet: comes after the core cells pass and route |
 | cell:am_inv_lp_1 | cell am_inv_lp_1 | not drawn yet: comes after the core cells pass and route |
 | cell:am_buf_2 | cell am_buf_2 | not drawn yet: comes after the core cells pass and route |
-| datasheet | a one-page datasheet per cell with leakage per input state beside the nearest sky130_fd_sc_hd cell | not written for any cell yet, am_inv_1 included |
+| datasheet | a one-page datasheet per cell with leakage per input state beside the nearest sky130_fd_sc_hd cell | written for am_inv_1 only (labs/am_inv_1/am_inv_1_datasheet.md); the other cells are not built |
 | latz:spec | am_latz_1: static latch with tri-state output, fewest VDD-GND paths, stacking at most 2, L = 0.225 um (1.5 x minimum) | am_latz_1 is not built |
 | wrong:latch-d-gate | wrong answer losing its points: a latch with D and GATE swapped | no latch lab yet |
 | wrong:eq2-cut | wrong answer losing its points: am_eq2_1 with an inner node cut | no am_eq2_1 lab yet |
