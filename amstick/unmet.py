@@ -50,8 +50,8 @@ def _never(reason_kind: str) -> Callable[[], bool]:
 def items() -> list[Item]:
     out: list[Item] = []
     for c in CORE:
-        out.append(Item(f"cell:{c}", f"cell {c} (core)", "not drawn yet: issue 2 builds only am_inv_1 and the "
-                        "physical-only cells; the core cells come in later issues", lambda c=c: lab_built(c)))
+        out.append(Item(f"cell:{c}", f"cell {c} (core)", "not drawn yet: the spine issue (am_inv_1 from stick file to "
+                        "routed block) builds only am_inv_1 and the physical-only cells", lambda c=c: lab_built(c)))
     for c in MORE:
         out.append(Item(f"cell:{c}", f"cell {c}", "not drawn yet: comes after the core cells pass and route",
                         lambda c=c: lab_built(c)))
@@ -106,7 +106,7 @@ def items() -> list[Item]:
         Item("find:density-fill", "metal density fill on the routed block", "not run: the flow's fill step is "
              "off by default and no density rule is checked on am_chain", _never("not run")),
         Item("find:ff-corner", "a fast corner (ff) and other voltages or temperatures in the Liberty",
-             "only tt and ss at 1.8 V, 25 C are characterized, as issue 2 asks", _never("not asked yet")),
+             "only tt and ss at 1.8 V, 25 C are characterized, as the spine issue asks", _never("not asked yet")),
         Item("later:segmented-rbl", "later release: a segmented read bitline", "planned for a later release",
              _never("later release")),
         Item("later:larger-arrays", "later release: larger arrays", "planned for a later release",

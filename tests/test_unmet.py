@@ -50,7 +50,7 @@ def test_built_cell_leaves_the_list(monkeypatch, tmp_path):
 
 
 def test_every_issue_item_is_on_the_list():
-    """Section 8 of issue 2: every cell, the datasheet, the latch rows, the wrong answers, the leakage rows, the
+    """The unmet-list section of the spine issue (am_inv_1 from stick file to routed block): every cell, the datasheet, the latch rows, the wrong answers, the leakage rows, the
     SNM sweep, the block, the damage kinds, the swing and no-logic tests and the later releases."""
     keys = {i.key for i in unmet.items()}
     for c in unmet.CORE + unmet.MORE:

@@ -32,8 +32,9 @@ then prints UNMET.md.
 | `python -m amstick grade LAB SUBMISSION.stick [--out DIR]` (`make score LAB=... SUB=...`) | score sheet `NAME.score.md` and `.json` (every check, its result and points; every check not run, with why) |
 | `python -m amstick grade-all` (`make grade`) | grade every case in `tests/cases/<lab>/`, compare with its `expected.json` |
 | `python -m amstick build [--update]` (`make build`, `make update-views`) | rebuild every lab and run its gates; `--update` rewrites the committed views |
+| `python -m amstick datasheet CELL` | one-page datasheet `labs/CELL/CELL_datasheet.md`, beside the nearest sky130_fd_sc_hd cell run through the same bench |
 | `python -m amstick unmet` | print the list of unmet figures (UNMET.md is its rendering) |
-| `python -m amstick bench` (`make bench`) | wall time and peak memory per stage for am_inv_1 |
+| `python -m amstick bench` (`make bench`) | wall time and peak memory per stage of the main job (docs/benchmark.md) |
 
 ## Layout of the repository
 
@@ -44,4 +45,17 @@ then prints UNMET.md.
 - `flow/`: the OpenROAD-flow-scripts platform overlay and the test block.
 - `tests/cases/`: inputs the project writes itself (wrong submissions, damaged copies); `tests/fixtures/`: files
   taken from elsewhere; `tests/patches/`: deliberate test bugs applied to copies.
-- `docs/`: the template, the stick format, the tap policy, characterization, sign-off and the block specification.
+- `docs/`: template.md (the row template), stick-format.md, tap-policy.md (with the DRC gates and the
+  originality check), signoff.md (extraction, LVS, LEF), characterization.md, resim.md (the independent
+  benches), block-spec.md (the routed block's specification), benchmark.md.
+
+## What CI runs
+
+`.ci/run` runs the README's test command (`make test`): every lab is rebuilt from its stick file and Hdl21
+module in `build/test/`, and every gate runs on that build: Magic drc(full) and the kit's KLayout deck on the
+cell between taps and in a flipped 2 x 3 array, netgen LVS with the port-order compare, the LEF check, the
+function of the extracted netlist at tt and ss, a fresh characterization compared with the committed Liberty,
+the independent re-simulation of every Liberty entry type, OpenSTA, the originality XOR, the routed block
+(OpenROAD-flow-scripts, then Magic, KLayout and netgen on its GDS, and the tap count), the grader on every case,
+and the damaged copies each gate must catch. At its end it prints UNMET.md and the run's wall time and peak
+memory.

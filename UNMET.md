@@ -6,10 +6,10 @@ no release is cut while it holds a row.
 
 | key | item | reason |
 |---|---|---|
-| cell:am_einvp_1 | cell am_einvp_1 (core) | not drawn yet: issue 2 builds only am_inv_1 and the physical-only cells; the core cells come in later issues |
-| cell:am_latz_1 | cell am_latz_1 (core) | not drawn yet: issue 2 builds only am_inv_1 and the physical-only cells; the core cells come in later issues |
-| cell:am_dlclkp_1 | cell am_dlclkp_1 (core) | not drawn yet: issue 2 builds only am_inv_1 and the physical-only cells; the core cells come in later issues |
-| cell:am_xnor2_1 | cell am_xnor2_1 (core) | not drawn yet: issue 2 builds only am_inv_1 and the physical-only cells; the core cells come in later issues |
+| cell:am_einvp_1 | cell am_einvp_1 (core) | not drawn yet: the spine issue (am_inv_1 from stick file to routed block) builds only am_inv_1 and the physical-only cells |
+| cell:am_latz_1 | cell am_latz_1 (core) | not drawn yet: the spine issue (am_inv_1 from stick file to routed block) builds only am_inv_1 and the physical-only cells |
+| cell:am_dlclkp_1 | cell am_dlclkp_1 (core) | not drawn yet: the spine issue (am_inv_1 from stick file to routed block) builds only am_inv_1 and the physical-only cells |
+| cell:am_xnor2_1 | cell am_xnor2_1 (core) | not drawn yet: the spine issue (am_inv_1 from stick file to routed block) builds only am_inv_1 and the physical-only cells |
 | cell:am_xor2_1 | cell am_xor2_1 | not drawn yet: comes after the core cells pass and route |
 | cell:am_xnor2_2 | cell am_xnor2_2 | not drawn yet: comes after the core cells pass and route |
 | cell:am_xor3_1 | cell am_xor3_1 | not drawn yet: comes after the core cells pass and route |
@@ -34,7 +34,7 @@ no release is cut while it holds a row.
 | find:antenna-diode | an antenna diode cell in the library | the library has none; the flow warns (GRT-0246) and its antenna check relies on wire ratios alone (0 violations on am_chain) |
 | find:ss-rc | slow-corner parasitics for the block's ss timing | the sky130hs platform has one RC set; the ss timing of am_chain uses the parasitics the flow extracted with it |
 | find:density-fill | metal density fill on the routed block | not run: the flow's fill step is off by default and no density rule is checked on am_chain |
-| find:ff-corner | a fast corner (ff) and other voltages or temperatures in the Liberty | only tt and ss at 1.8 V, 25 C are characterized, as issue 2 asks |
+| find:ff-corner | a fast corner (ff) and other voltages or temperatures in the Liberty | only tt and ss at 1.8 V, 25 C are characterized, as the spine issue asks |
 | later:segmented-rbl | later release: a segmented read bitline | planned for a later release |
 | later:larger-arrays | later release: larger arrays | planned for a later release |
 | later:wider-comparators | later release: wider comparator labs | planned for a later release |
