@@ -18,9 +18,9 @@ PORTS = ["A", "VGND", "VNB", "VPB", "VPWR", "Y"]
 
 
 @pytest.fixture(scope="module")
-def cell(tmp_path_factory):
-    """Our cell, built by the generator into a folder of this test module."""
-    return gen.build_layout(CELL, out=tmp_path_factory.mktemp("cells") / CELL)
+def cell(cells):
+    """Our cell, built once per session by the generator (tests/conftest.py)."""
+    return cells[CELL]
 
 
 @pytest.fixture(scope="module")

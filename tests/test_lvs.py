@@ -25,8 +25,9 @@ TOL = 0.01
 # ---------------------------------------------------------------- fixtures
 
 @pytest.fixture(scope="module")
-def cell(tmp_path_factory):
-    return gen.build_layout(CELL, out=tmp_path_factory.mktemp("cells") / CELL)
+def cell(cells):
+    """Our cell, built once per session by the generator (tests/conftest.py)."""
+    return cells[CELL]
 
 
 @pytest.fixture(scope="module")
