@@ -111,3 +111,15 @@ def test_unknown_kit_cell_fails(tmp_path):
         datasheet.kit_subckt("sky130_fd_sc_hd__nokit_1", tmp_path / "x.spice")
     with pytest.raises(CheckError):
         datasheet.build("nokit_inv_1", tmp_path / "x.md", tmp_path / "w")
+
+
+@pytest.mark.parametrize("delta,fails", [(0.10, True), (-0.10, True), (0.03, False), (-0.03, False)])
+def test_figure_tolerance_each_side(regenerated, tmp_path, delta, fails):
+    """The sheet is written to 4 significant digits and judged within 0.06 %: the delay 99.86 ps moved by 0.10 ps
+    (0.1 %) either way fails, by 0.03 ps (0.03 %) passes."""
+    text = SHEET.read_text()
+    assert "| delay A to Y, Y rising (ps) | 99.86 |" in text
+    bad = tmp_path / "sheet.md"
+    bad.write_text(text.replace("| delay A to Y, Y rising (ps) | 99.86 |",
+                                f"| delay A to Y, Y rising (ps) | {99.86 + delta:.2f} |", 1))
+    assert bool(figures_agree(bad)) == fails
