@@ -787,7 +787,14 @@ _ERRLINE = re.compile(r"^\s*(error|fatal)\b", re.I)
 def run_ngspice(deck: Path, cwd: Path) -> dict[str, float]:
     """Run one deck in batch mode; return every `name = value` that `print` wrote.
     A non-zero exit, an error line or a missing end marker raises CheckError."""
-    p = run(["ngspice", "-b", deck.name], cwd=cwd, log=deck.with_suffix(".log"), stdin="")
+    # one run folder per ngspice process (two run at once): the deck's own folder, with the .spiceinit
+    deck = Path(deck).resolve()
+    own = Path(cwd) / f"run_{deck.stem}"
+    own.mkdir(parents=True, exist_ok=True)
+    init = Path(cwd) / ".spiceinit"
+    if init.is_file():
+        (own / ".spiceinit").write_text(init.read_text())
+    p = run(["ngspice", "-b", str(deck)], cwd=own, log=deck.with_suffix(".log"), stdin="")
     out = p.stdout
     errs = [ln for ln in out.splitlines() if _ERRLINE.match(ln) or "failed" in ln.lower()]
     if p.returncode != 0:
