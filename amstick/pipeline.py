@@ -133,18 +133,26 @@ def s_lef(b: Build):
         b.record("LEF", c, probs)
 
 
+# Listed misses of the originality check (UNMET.md keys), each with the only kit cell it may equal.
+ORIGINALITY_LISTED = {T.FILL_CELL: ("orig:am_fill_1", ("sky130_fd_sc_hs", "sky130_fd_sc_hs__fill_1"))}
+
+
 def s_originality(b: Build):
-    from . import originality
+    from . import originality, unmet
+    open_keys = {i.key for i in unmet.items() if not i.built()}
     for c in ALL:
-        try:
-            res = originality.check_original(b.views[c].gds, c)
+        res = originality.originality(b.views[c].gds, c)
+        copies = [(m.kit_lib, m.kit_cell) for m in res.copies()]
+        if res.compared == 0:
+            b.record("originality", c, [f"no kit cell of the size of {c} was compared: nothing decided"])
+        elif not copies:
             b.record("originality", c, [])
-        except CheckError as e:
-            if c == T.FILL_CELL:      # listed miss, UNMET.md key orig:am_fill_1
-                b.record("originality (listed miss, on UNMET.md)", c, [])
-                b.results[-1] = ("originality (listed miss, on UNMET.md)", c, False, [f"listed miss: {e}"])
-            else:
-                b.record("originality", c, [str(e)])
+        elif c in ORIGINALITY_LISTED and ORIGINALITY_LISTED[c][0] in open_keys \
+                and copies == [ORIGINALITY_LISTED[c][1]]:
+            b.results.append(("originality (listed miss, on UNMET.md)", c, False,
+                              [f"listed miss {ORIGINALITY_LISTED[c][0]}: {res.summary()}"]))
+        else:
+            b.record("originality", c, [res.summary()])
 
 
 def s_pex(b: Build):
