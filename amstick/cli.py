@@ -64,9 +64,16 @@ def grade_all() -> int:
     case with tests/cases/<lab>/expected.json."""
     from . import grade
     bad = 0
-    for exp in sorted((ROOT / "tests" / "cases").glob("*/expected.json")):
+    from .util import LABS
+    labs = sorted(d.name for d in LABS.iterdir() if (ROOT / "tests" / "cases" / d.name / "expected.json").is_file())
+    if not labs:
+        print("grade-all: no lab has tests/cases/<lab>/expected.json", file=sys.stderr)
+        return 1
+    for lab in labs:
+        exp = ROOT / "tests" / "cases" / lab / "expected.json"
         spec = json.loads(exp.read_text())
-        lab = spec["lab"]
+        if spec.get("lab") != lab:
+            raise CheckError(f"{exp}: names lab {spec.get('lab')!r}, expected {lab}")
         for case, want in spec["cases"].items():
             sheet = grade.grade(lab, exp.parent / case, out_dir=BUILD / "grade" / lab)
             lost = sorted(c["name"] for c in sheet["checks"] if c["points"] < c["max_points"])

@@ -10,13 +10,16 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import template as T
+from .util import CheckError
 
 Y_NAMES = ("vgnd", "vpwr", "n", "p")
 PIN_DIRS = ("input", "output", "inout")
 VTS = {"n": ("svt",), "p": ("hvt", "svt")}   # the format can draw these; the checks decide what is allowed
 
 
-class StickError(Exception):
+class StickError(CheckError):
+    """A stick file that does not parse (a CheckError: it fails whatever asked for the file)."""
+
     def __init__(self, path, line, msg):
         super().__init__(f"{path}:{line}: {msg}")
         self.path, self.line, self.msg = path, line, msg
