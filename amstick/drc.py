@@ -598,3 +598,32 @@ def measure_tap_distance(tap: str, logic: str, fill: str | None, sources: Path |
     else:
         raise util.CheckError("tap bisection did not converge")
     return TapMeasure(arrangement, runs[lo], runs[hi], [runs[k] for k in sorted(runs)])
+
+
+# --------------------------------------------------------------------------- sign-off arrangements
+
+def arrangements(cell: str, tap: str) -> dict[str, list[list[str]]]:
+    """The rows a logic cell is judged in: between two taps, and a 2 x 3 abutment array (second row flipped,
+    taps at the row ends)."""
+    return {"tap_cell_tap": [[tap, cell, tap]],
+            "array_2x3": [[tap, cell, cell, cell, tap], [tap, cell, cell, cell, tap]]}
+
+
+def rows_drc(rows: list[list[str]], top: str, mags: dict[str, Path], gds: dict[str, Path],
+             workdir: Path) -> tuple[DrcResult, DrcResult]:
+    """Magic drc(full) on the rows built as a Magic array, and the KLayout deck on the same rows placed in
+    KLayout from the cells' GDS (which carry areaid.standardc)."""
+    from . import gen
+    workdir = Path(workdir)
+    array_mag(rows, top, workdir, flip_rows=True, sources=mags)
+    m = magic_drc(workdir, top, workdir)
+    k = klayout_drc(gen.array_gds(rows, gds, top, workdir / f"{top}.gds"), top, workdir)
+    return m, k
+
+
+def describe(r: DrcResult, what: str) -> list[str]:
+    """Problems of one result for a report: empty when it is clean."""
+    if not r.count:
+        return []
+    rules = ", ".join(f"{rule} x{n}" for rule, n in sorted(r.by_rule().items()))
+    return [f"{what}: {r.count} errors ({rules})"]

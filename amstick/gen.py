@@ -270,13 +270,9 @@ def build_layout(cell: str, stick_path: Path | None = None, out: Path | None = N
     st = S.parse(stick_path)
     if st.name != cell:
         raise CheckError(f"{stick_path}: stick file names cell {st.name}, expected {cell}")
-    if not check_netlist:
-        pass
-    elif netlist is None:
-        cand = LABS / cell / f"{cell}.cdl"
-        netlist = cand if cand.exists() else None
-    if check_netlist and netlist is not None:
-        problems = check_against_netlist(st, netlist)
+    if check_netlist:
+        netlist = netlist or LABS / cell / f"{cell}.cdl"
+        problems = check_against_netlist(st, netlist)      # a missing netlist raises CheckError
         if problems:
             raise CheckError(f"{stick_path}: does not match netlist {netlist}: " + "; ".join(problems))
     out = Path(out or BUILD / "cells" / cell).resolve()

@@ -93,37 +93,15 @@ class Grader:
         tap = self._support()
         mags = {self.lab: self.views.mag, T.TAP_CELL: tap.mag}
         gds = {self.lab: self.views.gds, T.TAP_CELL: tap.gds}
-        c, t = self.lab, T.TAP_CELL
-        arrangements = {
-            "tap_cell_tap": [[t, c, t]],
-            "array_2x3": [[t, c, c, c, t], [t, c, c, c, t]],
-        }
         probs = []
-        for name, rows in arrangements.items():
-            d = self.work / "drc" / name
-            top = f"{self.lab}_{name}"
-            drc.array_mag(rows, top, d, flip_rows=True, sources=mags)
-            m = drc.magic_drc(d, top, d)
-            g = gen.array_gds(rows, gds, top, d / f"{top}.gds")
-            k = drc.klayout_drc(g, top, d)
-            for tool, r in (("Magic drc(full)", m), ("KLayout deck", k)):
-                if r.count:
-                    rules = ", ".join(f"{rule} x{n}" for rule, n in sorted(r.by_rule().items()))
-                    probs.append(f"{name}: {tool} {r.count} errors ({rules})")
+        for name, rows in drc.arrangements(self.lab, T.TAP_CELL).items():
+            m, k = drc.rows_drc(rows, f"{self.lab}_{name}", mags, gds, self.work / "drc" / name)
+            probs += drc.describe(m, f"{name}: Magic drc(full)") + drc.describe(k, f"{name}: KLayout deck")
         return probs
 
     def c_lvs(self):
-        from . import extract, lvs, netlist
-        d = self.work / "lvs"
-        spice = extract.extract_lvs(self.views.dir, self.lab, d)
-        probs = []
-        subs = netlist.parse_spice(spice)
-        if self.lab not in subs:
-            raise CheckError(f"{spice}: no subckt {self.lab}")
-        probs += [f"device: {p}" for p in netlist.check_devices(subs[self.lab])]
-        r = lvs.lvs(spice, self.cdl, self.lab, d)
-        probs += r.reasons
-        return probs
+        from . import lvs
+        return lvs.check_cell(self.views.dir, self.lab, self.cdl, self.work / "lvs")
 
     def c_lef(self):
         from . import lef

@@ -104,3 +104,15 @@ def lvs(layout_spice: Path, cdl: Path, cell: str, workdir: Path) -> LvsResult:
     _, reasons = netgen_verdict(text)
     reasons += port_order(layout_spice, cdl, cell)
     return LvsResult(ok=not reasons, reasons=reasons, report=report)
+
+
+def check_cell(mag_dir: Path, cell: str, cdl: Path, workdir: Path) -> list[str]:
+    """Extract the cell's layout, reject any device the library does not allow, then netgen LVS against the
+    CDL with the port-order compare. Empty list: pass."""
+    from . import extract, netlist
+    spice = extract.extract_lvs(mag_dir, cell, workdir)
+    sub = netlist.parse_spice(spice).get(cell)
+    if sub is None:
+        raise CheckError(f"{spice}: no subckt {cell}")
+    probs = [f"device: {p}" for p in netlist.check_devices(sub)]
+    return probs + lvs(spice, cdl, cell, workdir).reasons

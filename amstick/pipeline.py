@@ -67,41 +67,30 @@ def s_layout(b: Build):
 
 
 def s_drc(b: Build):
-    from . import drc, gen
+    from . import drc
     t = T.TAP_CELL
     mags = {c: v.mag for c, v in b.views.items()}
     gds = {c: v.gds for c, v in b.views.items()}
     for c in LOGIC:
-        for name, rows in {"tap_cell_tap": [[t, c, t]],
-                           "array_2x3": [[t, c, c, c, t], [t, c, c, c, t]]}.items():
-            d = b.root / "drc" / c / name
-            top = f"{c}_{name}"
-            drc.array_mag(rows, top, d, flip_rows=True, sources=mags)
-            m = drc.magic_drc(d, top, d)
-            k = drc.klayout_drc(gen.array_gds(rows, gds, top, d / f"{top}.gds"), top, d)
-            b.record(f"Magic drc(full) {name}", c, [f"{m.count} errors: {m.by_rule()}"] if m.count else [])
-            b.record(f"KLayout deck {name}", c, [f"{k.count} items: {k.by_rule()}"] if k.count else [])
-    # the physical cells in a row of their own: tap fill fill tap, and the fill between inverters
+        for name, rows in drc.arrangements(c, t).items():
+            m, k = drc.rows_drc(rows, f"{c}_{name}", mags, gds, b.root / "drc" / c / name)
+            b.record(f"Magic drc(full) {name}", c, drc.describe(m, "Magic"))
+            b.record(f"KLayout deck {name}", c, drc.describe(k, "KLayout"))
+    # the tap and fill cells in rows of their own, beside a logic cell
     rows = [[t, T.FILL_CELL, LOGIC[0], T.FILL_CELL, t], [t, LOGIC[0], T.FILL_CELL, LOGIC[0], t]]
-    d = b.root / "drc" / "physical"
-    drc.array_mag(rows, "physical_rows", d, flip_rows=True, sources=mags)
-    m = drc.magic_drc(d, "physical_rows", d)
-    k = drc.klayout_drc(gen.array_gds(rows, gds, "physical_rows", d / "physical_rows.gds"), "physical_rows", d)
-    b.record("Magic drc(full) rows with tap and fill", "am_tap_1 am_fill_1", [f"{m.count} errors"] if m.count else [])
-    b.record("KLayout deck rows with tap and fill", "am_tap_1 am_fill_1", [f"{k.count} items"] if k.count else [])
+    m, k = drc.rows_drc(rows, "physical_rows", mags, gds, b.root / "drc" / "physical")
+    b.record("Magic drc(full) rows with tap and fill", "am_tap_1 am_fill_1", drc.describe(m, "Magic"))
+    b.record("KLayout deck rows with tap and fill", "am_tap_1 am_fill_1", drc.describe(k, "KLayout"))
 
 
 def s_lvs(b: Build):
-    from . import extract, lvs, netlist
+    from . import extract, lvs
     for c in ALL:
         d = b.root / "lvs" / c
-        spice = extract.extract_lvs(b.views[c].dir, c, d)
-        sub = netlist.parse_spice(spice)[c]
         if c in LOGIC:
-            probs = [f"device: {p}" for p in netlist.check_devices(sub)]
-            probs += lvs.lvs(spice, b.cdl[c], c, d).reasons
+            probs = lvs.check_cell(b.views[c].dir, c, b.cdl[c], d)
         else:
-            probs = physical_lvs(spice, b.cdl[c], c)
+            probs = physical_lvs(extract.extract_lvs(b.views[c].dir, c, d), b.cdl[c], c)
         b.record("LVS", c, probs)
 
 
@@ -195,10 +184,11 @@ def liberty_committed(corner: str) -> Path:
 
 
 def s_function(b: Build):
-    from . import funcsim
+    from . import charz, funcsim
     for c in LOGIC:
-        spec_ports = ["A", "VGND", "VNB", "VPB", "VPWR", "Y"] if c == "am_inv_1" else None
-        r = funcsim.check_function(b.pex[c], LABS / c / f"{c}.v", c, spec_ports, ["A"], ["Y"], b.root / "func" / c)
+        spec = charz.get_spec(c)
+        r = funcsim.check_function(b.pex[c], LABS / c / f"{c}.v", c, list(spec.ports), list(spec.inputs),
+                                   list(spec.outputs), b.root / "func" / c)
         b.record("function of the extracted netlist at tt and ss", c, r.problems)
 
 
@@ -207,12 +197,20 @@ RESIM_POINTS = [(0, 0), (0, 2), (1, 1), (2, 0), (2, 2)]
 
 
 def resim_cell(netlist: Path, lib: Path, cell: str, corner: str, workdir: Path) -> list[str]:
-    """Every Liberty entry type of a one-input cell against amstick.resim's independent benches."""
-    from . import resim
-    m = resim.measure_transitions(netlist, lib, cell, "A", "Y", corner, workdir / "arc", RESIM_POINTS)
-    results = [resim.compare_arc(m, lib), resim.compare_internal_power(m, lib),
-               resim.resim_capacitance(netlist, lib, cell, "A", corner, workdir / "cap"),
-               resim.resim_leakage(netlist, lib, cell, corner, workdir / "leak")]
+    """Every Liberty entry type of a cell against amstick.resim's independent benches: each arc's timing and
+    internal energy, each input's capacitance, and leakage per input state."""
+    from . import charz, resim
+    spec = charz.get_spec(cell)
+    if len(spec.inputs) != 1:
+        raise CheckError(f"{cell}: the re-simulation stage handles one-input cells (side inputs not set yet)")
+    results = []
+    for arc in spec.arcs:
+        w = workdir / f"arc_{arc.related}_{arc.pin}"
+        m = resim.measure_transitions(netlist, lib, cell, arc.related, arc.pin, corner, w, RESIM_POINTS)
+        results += [resim.compare_arc(m, lib), resim.compare_internal_power(m, lib)]
+    for pin in spec.inputs:
+        results.append(resim.resim_capacitance(netlist, lib, cell, pin, corner, workdir / f"cap_{pin}"))
+    results.append(resim.resim_leakage(netlist, lib, cell, corner, workdir / "leak"))
     (workdir / "resim_report.txt").write_text("\n\n".join(r.report() for r in results) + "\n")
     return [f"{r.check}: {it.line()}" for r in results for it in r.failures]
 
@@ -265,7 +263,6 @@ def report(b: Build) -> str:
         res = "pass" if ok else ("listed miss" if det and det[0].startswith("listed miss") else "FAIL")
         d = "; ".join(x.replace("|", "/").replace("\n", " ")[:300] for x in det)
         lines.append(f"| {gate} | {cell} | {res} | {d} |")
-    ran = {name for name, _ in STAGES}
     lines += ["", f"Stages run: {', '.join(n for n, _ in STAGES)}."]
     return "\n".join(lines) + "\n"
 

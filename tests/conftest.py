@@ -30,3 +30,10 @@ def pex(cells):
     """C-only parasitic netlist of am_inv_1, extracted by Magic from the generated layout."""
     from amstick import extract
     return extract.extract_pex(cells["am_inv_1"].dir, "am_inv_1", TEST_BUILD / "pex" / "am_inv_1")
+
+
+@pytest.fixture(scope="session")
+def lvs_spice(cells):
+    """LVS netlist of am_inv_1 (Magic `ext2spice lvs`) from the generated layout; tests damage copies only."""
+    from amstick import extract
+    return extract.extract_lvs(cells["am_inv_1"].dir, "am_inv_1", TEST_BUILD / "lvs" / "am_inv_1")

@@ -24,13 +24,13 @@ def cell(cells):
 
 
 @pytest.fixture(scope="module")
-def lvs_net(cell, tmp_path_factory):
-    return extract.extract_lvs(cell.dir, CELL, tmp_path_factory.mktemp("ext"))
+def lvs_net(lvs_spice):
+    return lvs_spice
 
 
 @pytest.fixture(scope="module")
-def pex_net(cell, tmp_path_factory):
-    return extract.extract_pex(cell.dir, CELL, tmp_path_factory.mktemp("pex"))
+def pex_net(pex):
+    return pex
 
 
 def copy_cell(cell, dst: Path) -> Path:

@@ -31,8 +31,8 @@ def cell(cells):
 
 
 @pytest.fixture(scope="module")
-def layout_net(cell, tmp_path_factory):
-    return extract.extract_lvs(cell.dir, CELL, tmp_path_factory.mktemp("ext"))
+def layout_net(lvs_spice):
+    return lvs_spice
 
 
 @pytest.fixture(scope="module")

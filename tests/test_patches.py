@@ -40,8 +40,8 @@ def test_property_error_branch_is_what_fails_a_wl_change(tmp_path):
     assert ok, reasons
 
 
-def test_port_order_compare_is_what_fails_a_port_swap(cells, tmp_path):
-    spice = extract.extract_lvs(cells["am_inv_1"].dir, "am_inv_1", tmp_path / "ext")
+def test_port_order_compare_is_what_fails_a_port_swap(lvs_spice, tmp_path):
+    spice = lvs_spice
     cdl = tmp_path / "am_inv_1.cdl"
     src = (LABS / "am_inv_1" / "am_inv_1.cdl").read_text()
     assert ".SUBCKT am_inv_1 A VGND VNB VPB VPWR Y" in src

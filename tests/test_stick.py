@@ -112,3 +112,9 @@ def test_contact_stacking():
     ys = gen._contact_ys(0.36, 1.01, T.DIFF_ENC_LICON)
     assert len(ys) == 2 and abs((ys[0] + ys[1]) / 2 - 0.685) < 0.005
     assert gen._contact_ys(0.36, 0.60, T.DIFF_ENC_LICON) == []
+
+
+def test_missing_netlist_fails_the_generator(tmp_path):
+    """The generator's read-only netlist check cannot run without the netlist: that is a failure, not a skip."""
+    with pytest.raises(CheckError, match="netlist"):
+        gen.build_layout("am_inv_1", out=tmp_path / "o", netlist=tmp_path / "none.cdl")
