@@ -163,9 +163,9 @@ read without a message; an unknown `pg_type` is an error; an unknown `timing_sen
 ## Run time
 
 Measured on this machine (8 cores shared with other work, two ngspice processes at once), on the stand-in
-netlist: both corners of the library, `liberty.build_all(netlists=...)`, 22.6 s and 24.7 s wall in two runs (about 10.5 s at tt and 12 s at ss in
+netlist: both corners of the library, `liberty.build_all(netlists=...)`, 22.6 s and 24.7 s wall in two runs of 2026-12-17 made while the characterization was written (about 10.5 s at tt and 12 s at ss in
 the first; four decks per corner, each
-about 3.5 s of model loading plus its analyses). The specification's limit is 2 minutes. The tests of these
+about 3.5 s of model loading plus its analyses). The tests of these
 four modules (tests/test_charz.py, test_liberty.py, test_verilog.py, test_sta.py, 132 tests) took 82 s.
 
 ## Not done

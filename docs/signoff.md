@@ -111,6 +111,9 @@ Run: `.venv/bin/python -m pytest -q tests/test_extract.py tests/test_lvs.py test
 
 ### Not run here
 
-- LVS of am_tap_1 and am_fill_1: there is no CDL for them yet. Their LEF views are checked.
+- netgen LVS of am_tap_1 and am_fill_1: netgen reports "Not checked" for a cell with no devices, so the main
+  job (amstick.pipeline.physical_lvs) compares their extracted netlist with their CDL directly: no device on
+  either side, the same ports in the same order. Their connection to the rails is checked by the routed
+  block's LVS.
 - Hierarchical layouts: `check_lef` refuses a .mag with subcells; extraction reads them but the tests use
   flat cells only.
