@@ -12,7 +12,7 @@ all: setup
 
 # Tests (what CI runs).
 test: setup
-	$(PY) -m pytest -q -p no:cacheprovider tests
+	$(PY) -m pytest -q -p no:cacheprovider -n auto --dist loadscope --durations=25 tests
 
 setup:
 	bash scripts/setup.sh

@@ -6,7 +6,7 @@ import json
 import sys
 from pathlib import Path
 
-from .util import BUILD, ROOT, CheckError
+from amstick.util import BUILD, ROOT, CheckError
 
 
 def main(argv=None) -> int:
@@ -30,26 +30,26 @@ def main(argv=None) -> int:
     a = ap.parse_args(argv)
     try:
         if a.cmd == "layout":
-            from . import gen
+            from amstick.layout import gen
             v = gen.build_layout(a.cell, a.stick)
             print(v.mag, v.gds)
         elif a.cmd == "grade":
-            from . import grade
+            from amstick.grade import grader as grade
             sheet = grade.grade(a.lab, Path(a.submission), Path(a.out) if a.out else None)
             print(f"{a.lab} {a.submission}: {sheet['score']} / {sheet['max_score']}")
         elif a.cmd == "grade-all":
             return grade_all()
         elif a.cmd == "build":
-            from . import pipeline
+            from amstick.pipeline import main as pipeline
             return pipeline.build_all(update=a.update)
         elif a.cmd == "bench":
-            from . import pipeline
+            from amstick.pipeline import main as pipeline
             return pipeline.bench()
         elif a.cmd == "datasheet":
-            from . import datasheet
+            from amstick.characterize import datasheet
             print(datasheet.build(a.cell))
         elif a.cmd == "unmet":
-            from . import unmet
+            from amstick.pipeline import unmet
             if a.write:
                 unmet.write()
             print(unmet.render(), end="")
@@ -62,9 +62,9 @@ def main(argv=None) -> int:
 def grade_all() -> int:
     """Grade every case of every lab; each score sheet goes to build/grade/<lab>/; the summary compares each
     case with tests/cases/<lab>/expected.json."""
-    from . import grade
+    from amstick.grade import grader as grade
     bad = 0
-    from .util import LABS
+    from amstick.util import LABS
     labs = sorted(d.name for d in LABS.iterdir() if (ROOT / "tests" / "cases" / d.name / "expected.json").is_file())
     if not labs:
         print("grade-all: no lab has tests/cases/<lab>/expected.json", file=sys.stderr)

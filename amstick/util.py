@@ -10,10 +10,6 @@ ROOT = Path(__file__).resolve().parent.parent
 LABS = ROOT / "labs"
 LIB = ROOT / "lib"
 BUILD = Path(os.environ.get("AMSTICK_BUILD", ROOT / "build"))
-PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-PDK = os.environ.get("PDK", "sky130A")
-FLOW_HOME = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow"))
-MAGICRC = PDK_ROOT / PDK / "libs.tech" / "magic" / f"{PDK}.magicrc"
 
 
 class CheckError(Exception):
@@ -48,6 +44,9 @@ def run(cmd: list[str], cwd: Path, env: dict | None = None, log: Path | None = N
     if log:
         Path(log).write_text(p.stdout)
     return p
+
+
+from amstick.kit import MAGICRC  # noqa: E402
 
 
 def magic(script: Path, cwd: Path, env: dict | None = None, log: Path | None = None):

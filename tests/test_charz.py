@@ -11,8 +11,8 @@ from pathlib import Path
 
 import pytest
 
-from amstick import charz
-from amstick.charz import CheckError, LeakState
+from amstick.characterize import charz
+from amstick.characterize.charz import CheckError, LeakState
 from tests.pathfarm import path_without
 from tests.damage import damaged_copy
 
@@ -117,8 +117,8 @@ def test_leakage_gate_catches_an_uncounted_current(data, damage):
     cd = data["tt"]
     deck = cd.workdir / f"{CELL}_leak_1.cir"
     vals = charz.run_ngspice(deck, cd.workdir)
-    nl = charz.read_netlist(STANDIN, CELL, charz.SPECS[CELL].ports)
-    spec, cor = charz.SPECS[CELL], charz.CORNERS["tt"]
+    nl = charz.read_netlist(STANDIN, CELL, charz.get_spec(CELL).ports)
+    spec, cor = charz.get_spec(CELL), charz.CORNERS["tt"]
     good = charz._parse_leak(spec, cor, nl, (1,), vals, deck)
     assert good.source_nw > 0
     bad = dict(vals)
@@ -222,7 +222,7 @@ def test_garbled_netlist_fails(tmp_path, name, old, new):
 
 
 def test_standin_reads_clean():
-    nl = charz.read_netlist(STANDIN, CELL, charz.SPECS[CELL].ports)
+    nl = charz.read_netlist(STANDIN, CELL, charz.get_spec(CELL).ports)
     assert [d.model for d in nl.devices] == ["sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8_hvt"]
     assert [(d.params["w"], d.params["l"]) for d in nl.devices] == [(0.65, 0.15), (1.0, 0.15)]
     assert len(nl.caps) == 4

@@ -2,7 +2,9 @@
 with expected.json; unmet prints the rendering; layout writes the views."""
 import json
 
-from amstick import cli, grade, unmet
+from amstick import cli
+from amstick.grade import grader as grade
+from amstick.pipeline import unmet
 from amstick.util import ROOT
 
 

@@ -6,11 +6,13 @@ from pathlib import Path
 
 import pytest
 
-from amstick import datasheet, liberty, resim
+from amstick.characterize import datasheet
+from amstick.formats import liberty
+from amstick.verify import resim
 from amstick.util import BUILD, LABS, CheckError
 
 CELL = "am_inv_1"
-KIT = datasheet.NEAREST_HD[CELL]
+KIT = datasheet.nearest_hd(CELL)
 SHEET = LABS / CELL / f"{CELL}_datasheet.md"
 WORK = BUILD / "test" / "datasheet"
 

@@ -13,10 +13,13 @@ from pathlib import Path
 
 import pytest
 
-from amstick import drc, gen, util
+from amstick import kit
+from amstick.signoff import drc
+from amstick.layout import gen
+from amstick import util
 
 CASES = Path(__file__).parent / "cases" / "drc"
-KIT_MAG = util.PDK_ROOT / util.PDK / "libs.ref" / "sky130_fd_sc_hd" / "mag"
+KIT_MAG = kit.HD / "mag"
 T, I, F = "am_tap_1", "am_inv_1", "am_fill_1"
 KT, KI = "sky130_fd_sc_hd__tapvpwrvgnd_1", "sky130_fd_sc_hd__inv_1"
 TAP_RULE_TAGS = ("(nwell.4)", "(LU.2)", "(LU.3)")

@@ -10,7 +10,11 @@ from pathlib import Path
 
 import pytest
 
-from amstick import extract, gen, template, util
+from amstick import kit
+from amstick.signoff import extract
+from amstick.layout import gen
+from amstick.layout import template
+from amstick import util
 from amstick.util import CheckError
 
 CELL = "am_inv_1"
@@ -183,7 +187,7 @@ def test_kit_cell_substitution_fails(tmp_path):
         extract.extract_lvs(src, "wrap", tmp_path / "work")
     # `extract path` kept the kit cell's .ext in the work folder, not beside the kit's .mag
     assert (tmp_path / "work" / "sky130_fd_sc_hd__inv_1.ext").is_file()
-    assert not (util.PDK_ROOT / util.PDK / "libs.ref" / "sky130_fd_sc_hd" / "mag"
+    assert not (kit.HD / "mag"
                 / "sky130_fd_sc_hd__inv_1.ext").exists()
 
 

@@ -12,7 +12,11 @@ from pathlib import Path
 
 import pytest
 
-from amstick import flow, template, util
+from amstick import cells as registry
+from amstick import kit
+from amstick.block import flow
+from amstick.layout import template
+from amstick import util
 from amstick.util import CheckError
 
 CASES = Path(__file__).parent / "cases" / "flow"
@@ -793,7 +797,7 @@ def test_signoff_catches_a_planted_drc_error(block, tmp_path):
 
 
 def test_lvs_catches_a_miswired_netlist(block, tmp_path):
-    from amstick import lvs
+    from amstick.signoff import lvs
     v = tmp_path / "6_final.v"
     text = (block.results_dir / "6_final.v").read_text()
     # deliberate test damage: u3 fed from n2 instead of n3
@@ -827,7 +831,7 @@ def test_each_skip_is_needed(block, tmp_path, skip, cfg):
     assert len(kept) == len(lines) - 1
     config = tmp_path / "config.mk"
     config.write_text("\n".join(kept) + "\n")
-    p = util.run(["make", "-f", str(util.FLOW_HOME / "Makefile"), f"DESIGN_CONFIG={config}",
+    p = util.run(["make", "-f", str(kit.FLOW_MAKEFILE), f"DESIGN_CONFIG={config}",
                   f"NUM_CORES={flow.NUM_CORES}"], cwd=tmp_path, log=tmp_path / "make.log", stdin="")
     logs = "\n".join(l.read_text(errors="replace") for l in tmp_path.glob("logs/**/*.log"))
     assert p.returncode != 0
@@ -839,7 +843,7 @@ def test_each_skip_is_needed(block, tmp_path, skip, cfg):
 def _fake_views(tmp_path: Path):
     from types import SimpleNamespace
     cells, lefs = {}, {}
-    for c in flow.CELLS:
+    for c in registry.names():
         d = tmp_path / "gen" / c
         d.mkdir(parents=True)
         (d / f"{c}.gds").write_bytes(b"gds of " + c.encode())
@@ -853,7 +857,7 @@ def _fake_views(tmp_path: Path):
 def test_cell_views_from_layout_views_and_lefs(tmp_path):
     cells, lefs = _fake_views(tmp_path)
     v = flow.cell_views(cells=cells, lefs=lefs)
-    for c in flow.CELLS:
+    for c in registry.names():
         assert v[c]["gds"] == cells[c].gds and v[c]["lef"] == lefs[c]
     assert v["am_inv_1"]["cdl"] == util.LABS / "am_inv_1" / "am_inv_1.cdl"
 

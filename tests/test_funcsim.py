@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from amstick import funcsim
+from amstick.verify import funcsim
 from amstick.util import LABS, CheckError
 
 PORTS = ["A", "VGND", "VNB", "VPB", "VPWR", "Y"]
@@ -41,9 +41,9 @@ def test_one_vector_one_corner_failing_is_caught(pex, tmp_path):
 
 
 def test_level_thresholds_each_side():
-    vdd = funcsim.VDD
-    assert funcsim.level(0.9 * vdd) == "1" and funcsim.level(0.9 * vdd - 1e-3) == "x"
-    assert funcsim.level(0.1 * vdd) == "0" and funcsim.level(0.1 * vdd + 1e-3) == "x"
+    vdd = 1.8
+    assert funcsim.level(0.9 * vdd, vdd) == "1" and funcsim.level(0.9 * vdd - 1e-3, vdd) == "x"
+    assert funcsim.level(0.1 * vdd, vdd) == "0" and funcsim.level(0.1 * vdd + 1e-3, vdd) == "x"
 
 
 def test_missing_netlist_fails(tmp_path):

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from amstick import grade
+from amstick.grade import grader as grade
 from amstick.util import BUILD
 
 CASES = Path(__file__).parent / "cases" / "am_inv_1"

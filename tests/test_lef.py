@@ -10,7 +10,12 @@ from pathlib import Path
 
 import pytest
 
-from amstick import extract, gen, lef, lvs, template, util
+from amstick.signoff import extract
+from amstick.layout import gen
+from amstick.signoff import lef
+from amstick.signoff import lvs
+from amstick.layout import template
+from amstick import util
 from amstick.util import CheckError
 
 CELL = "am_inv_1"

@@ -11,8 +11,9 @@ from pathlib import Path
 
 import pytest
 
-from amstick import charz, liberty
-from amstick.charz import CheckError
+from amstick.characterize import charz
+from amstick.formats import liberty
+from amstick.characterize.charz import CheckError
 from tests.damage import damaged_copy
 
 CORNERS = ("tt", "ss")
@@ -290,7 +291,7 @@ def test_lint_catches_one_planted_fault(tmp_path, name, pattern, repl):
 # ---------------------------------------------------------------- writer refusals
 
 def test_writer_refusals(tmp_path):
-    cd_like = charz.PHYSICAL_CELLS["am_tap_1"]
+    cd_like = next(p for p in charz.physical_cells() if p.name == "am_tap_1")
     with pytest.raises(CheckError):
         liberty.write_liberty("x", "tt", [cd_like, cd_like], tmp_path / "x.lib")
     with pytest.raises(CheckError):

@@ -7,8 +7,11 @@ from pathlib import Path
 
 import pytest
 
-from amstick import liberty, resim, sta, verilog
-from amstick.pipeline import RESIM_POINTS
+from amstick.formats import liberty
+from amstick.verify import resim
+from amstick.verify import sta
+from amstick.formats import verilog
+from amstick.pipeline.main import RESIM_POINTS
 from amstick.util import BUILD, LABS, ROOT
 
 CELL = "am_inv_1"

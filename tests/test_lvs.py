@@ -12,7 +12,11 @@ from pathlib import Path
 
 import pytest
 
-from amstick import extract, gen, lef, lvs, util
+from amstick.signoff import extract
+from amstick.layout import gen
+from amstick.signoff import lef
+from amstick.signoff import lvs
+from amstick import util
 from amstick.util import CheckError
 
 CELL = "am_inv_1"

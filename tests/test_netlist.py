@@ -10,7 +10,9 @@ from pathlib import Path
 
 import pytest
 
-from amstick import netlist, template, util
+from amstick.formats import netlist
+from amstick.layout import template
+from amstick import util
 from amstick.util import CheckError
 from tests.damage import damaged_copy
 

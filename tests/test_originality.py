@@ -9,9 +9,12 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from amstick import gen, originality as O, util
+from amstick import kit
+from amstick.layout import gen
+from amstick.signoff import originality as O
+from amstick import util
 
-HS_GDS = util.FLOW_HOME / "platforms" / "sky130hs" / "gds" / "sky130_fd_sc_hs.gds"
+HS_GDS = kit.HS_GDS
 HS_INV = "sky130_fd_sc_hs__inv_1"            # 1.44 x 3.33 um, the size of our 3-site inverter
 
 
@@ -150,7 +153,7 @@ def test_fill_cell_listed_miss(tmp_path):
     sky130_fd_sc_hs__fill_1, so the two are equal on diffusion (none), poly (none) and met1 (the rails). The
     check runs and fails; this test holds that it still fails in exactly that way, so that the unmet row is
     removed when the fill cell is redrawn (then this test fails and must be turned into the plain check)."""
-    from amstick import unmet
+    from amstick.pipeline import unmet
     v = gen.build_layout("am_fill_1", out=tmp_path / "am_fill_1")
     with pytest.raises(util.CheckError) as e:
         O.check_original(v.gds, "am_fill_1")

@@ -8,7 +8,8 @@ from pathlib import Path
 
 import pytest
 
-from amstick import extract, lvs
+from amstick.signoff import extract
+from amstick.signoff import lvs
 from amstick.util import LABS, ROOT
 
 PATCHES = ROOT / "tests" / "patches"
@@ -26,7 +27,7 @@ def patched_package(tmp_path: Path, patch: str, tag: str):
     (root / "amstick").rename(root / name)
     sys.path.insert(0, str(root))
     try:
-        return importlib.import_module(f"{name}.lvs")
+        return importlib.import_module(f"{name}.signoff.lvs")
     finally:
         sys.path.remove(str(root))
 

@@ -2,8 +2,9 @@
 extracted netlist is compared with the CDL directly (no device, the same ports in the same order)."""
 import pytest
 
-from amstick import extract, lvs
-from amstick.pipeline import physical_lvs
+from amstick.signoff import extract
+from amstick.signoff import lvs
+from amstick.pipeline.main import physical_lvs
 from amstick.util import BUILD, LABS, CheckError
 
 CELLS = ("am_tap_1", "am_fill_1")

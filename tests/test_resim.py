@@ -12,7 +12,9 @@ from pathlib import Path
 
 import pytest
 
-from amstick import resim, util
+from amstick import kit
+from amstick.verify import resim
+from amstick import util
 from amstick.util import CheckError
 
 CASES = Path(__file__).resolve().parent / "cases" / "resim"
@@ -754,7 +756,7 @@ def test_reader_rejects_garbled_liberty(tmp_path, garble):
 
 def test_reader_reads_the_kits_liberty():
     """A real, large Liberty file from the kit (read in place, not copied)."""
-    path = util.PDK_ROOT / util.PDK / "libs.ref" / "sky130_fd_sc_hd" / "lib" / "sky130_fd_sc_hd__tt_025C_1v80.lib"
+    path = kit.HD / "lib" / "sky130_fd_sc_hd__tt_025C_1v80.lib"
     lib = resim.Liberty(util.require_file(path, "kit Liberty"))
     sense, t = lib.timing_tables("sky130_fd_sc_hd__inv_1", "A", "Y")
     assert sense == "negative_unate" and len(t["cell_rise"].index_1) == 7

@@ -9,8 +9,9 @@ from pathlib import Path
 
 import pytest
 
-from amstick import liberty, sta
-from amstick.charz import CheckError
+from amstick.formats import liberty
+from amstick.verify import sta
+from amstick.characterize.charz import CheckError
 from tests.pathfarm import path_without
 from tests.damage import damaged_copy
 

@@ -6,8 +6,9 @@ from pathlib import Path
 
 import pytest
 
-from amstick import gen, stick
-from amstick import template as T
+from amstick.layout import gen
+from amstick.formats import stick
+from amstick.layout import template as T
 from amstick.util import LABS, CheckError
 
 CASES = Path(__file__).parent / "cases" / "stick"

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from amstick import unmet
+from amstick.pipeline import unmet
 from amstick.util import ROOT
 
 
@@ -63,7 +63,7 @@ def test_every_issue_item_is_on_the_list():
 
 
 def test_flow_skips_are_listed():
-    from amstick import flow
+    from amstick.block import flow
     text = unmet.render()
     for s, _ in flow.SKIPS:
         assert s.step in text

@@ -10,8 +10,10 @@ from pathlib import Path
 
 import pytest
 
-from amstick import charz, liberty, verilog
-from amstick.charz import CheckError
+from amstick.characterize import charz
+from amstick.formats import liberty
+from amstick.formats import verilog
+from amstick.characterize.charz import CheckError
 from amstick.util import LABS
 from tests.pathfarm import path_without
 from tests.damage import damaged_copy

@@ -16,7 +16,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[3]
 sys.path.insert(0, str(ROOT))
 
-from amstick import resim  # noqa: E402
+from amstick.verify import resim  # noqa: E402
 
 HERE = Path(__file__).resolve().parent
 NETLIST = HERE / "am_inv_1_standin.spice"

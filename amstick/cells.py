@@ -1,0 +1,225 @@
+"""The list of cells: every folder labs/<cell>/ with a definition file labs/<cell>/<cell>.json.
+
+Reads labs/*/<cell>.json (nothing else); writes nothing. This module is the only list of cells: the main job,
+characterization, the Liberty writer, the datasheet, the block flow, the unmet list and the test fixtures all
+take their cells from it. A definition file holds, in the spirit of the kit's per-cell definition.json:
+
+- name: the folder's name;
+- kind: combinational | sequential | tri-state | physical-only;
+- role (physical-only cells): tap | fill;
+- sites: width in 0.48 um sites of the 3.33 um row;
+- ports, in the subcircuit's order: name, kind (signal | power | ground | well), direction (input | output |
+  inout), and for an output its Liberty function;
+- arcs: related pin, pin and timing sense of each timing arc;
+- nearest_hd: the sky130_fd_sc_hd cell the datasheet compares with (null for physical-only cells);
+- description: one line.
+
+Anything else in the file, a missing key, or a value out of its set is a CheckError naming the file.
+"""
+from __future__ import annotations
+
+import json
+from dataclasses import dataclass
+from pathlib import Path
+
+from amstick.util import LABS, CheckError
+
+KINDS = ("combinational", "sequential", "tri-state", "physical-only")
+ROLES = ("tap", "fill")
+PORT_KINDS = ("signal", "power", "ground", "well")
+DIRECTIONS = ("input", "output", "inout")
+SENSES = ("negative_unate", "positive_unate", "non_unate")
+KEYS = {"name", "kind", "role", "sites", "ports", "arcs", "nearest_hd", "description"}
+PORT_KEYS = {"name", "kind", "direction", "function"}
+ARC_KEYS = {"related", "pin", "sense"}
+MAX_SITES = 64
+MAX_PORTS = 32
+
+
+@dataclass(frozen=True)
+class Port:
+    name: str
+    kind: str
+    direction: str
+    function: str | None = None
+
+
+@dataclass(frozen=True)
+class Arc:
+    related: str
+    pin: str
+    sense: str
+
+
+@dataclass(frozen=True)
+class Cell:
+    name: str
+    kind: str
+    role: str | None
+    sites: int
+    ports: tuple[Port, ...]
+    arcs: tuple[Arc, ...]
+    nearest_hd: str | None
+    description: str
+    folder: Path
+
+    @property
+    def logic(self) -> bool:
+        """A cell with devices (anything but a tap or a fill)."""
+        return self.kind != "physical-only"
+
+    @property
+    def port_names(self) -> tuple[str, ...]:
+        return tuple(p.name for p in self.ports)
+
+    @property
+    def inputs(self) -> tuple[str, ...]:
+        return tuple(p.name for p in self.ports if p.kind == "signal" and p.direction == "input")
+
+    @property
+    def outputs(self) -> tuple[str, ...]:
+        return tuple(p.name for p in self.ports if p.kind == "signal" and p.direction == "output")
+
+    @property
+    def functions(self) -> tuple[tuple[str, str], ...]:
+        return tuple((p.name, p.function) for p in self.ports if p.function is not None)
+
+    @property
+    def pg_pins(self) -> tuple[str, ...]:
+        return tuple(p.name for p in self.ports if p.kind != "signal")
+
+    def view(self, ext: str) -> Path:
+        """labs/<cell>/<cell><ext>: every view is named after the cell."""
+        return self.folder / f"{self.name}{ext}"
+
+
+def _fail(path: Path, msg: str):
+    raise CheckError(f"{path}: {msg}")
+
+
+def _only(d: dict, keys: set, path: Path, what: str):
+    if not isinstance(d, dict):
+        _fail(path, f"{what} must be an object")
+    extra = sorted(set(d) - keys)
+    if extra:
+        _fail(path, f"{what}: unknown key(s) {', '.join(extra)} (known: {', '.join(sorted(keys))})")
+
+
+def _one_of(value, allowed, path: Path, what: str):
+    if value not in allowed:
+        _fail(path, f"{what} is {value!r}, expected one of {', '.join(allowed)}")
+
+
+def load(path: Path) -> Cell:
+    """Read and check one definition file."""
+    path = Path(path)
+    try:
+        d = json.loads(path.read_text(encoding="utf-8"))
+    except (OSError, UnicodeDecodeError, json.JSONDecodeError) as e:
+        _fail(path, f"not a readable JSON definition: {e}")
+    _only(d, KEYS, path, "definition")
+    for k in ("name", "kind", "sites", "ports", "arcs", "nearest_hd", "description"):
+        if k not in d:
+            _fail(path, f"missing key {k!r}")
+    name = d["name"]
+    if name != path.parent.name or path.name != f"{name}.json":
+        _fail(path, f"names cell {name!r}; a definition is labs/<cell>/<cell>.json")
+    _one_of(d["kind"], KINDS, path, "kind")
+    role = d.get("role")
+    if d["kind"] == "physical-only":
+        _one_of(role, ROLES, path, "role of a physical-only cell")
+    elif role is not None:
+        _fail(path, "role is for physical-only cells")
+    if not isinstance(d["sites"], int) or isinstance(d["sites"], bool) or not 1 <= d["sites"] <= MAX_SITES:
+        _fail(path, f"sites must be a whole number from 1 to {MAX_SITES}")
+    if not isinstance(d["ports"], list) or not 1 <= len(d["ports"]) <= MAX_PORTS:
+        _fail(path, f"ports must be a list of 1 to {MAX_PORTS} ports")
+    ports = []
+    for i, p in enumerate(d["ports"]):
+        _only(p, PORT_KEYS, path, f"port {i}")
+        for k in ("name", "kind", "direction"):
+            if k not in p:
+                _fail(path, f"port {i}: missing key {k!r}")
+        _one_of(p["kind"], PORT_KINDS, path, f"port {p['name']} kind")
+        _one_of(p["direction"], DIRECTIONS, path, f"port {p['name']} direction")
+        fn = p.get("function")
+        if fn is not None and not (p["kind"] == "signal" and p["direction"] == "output"):
+            _fail(path, f"port {p['name']}: only a signal output has a function")
+        ports.append(Port(p["name"], p["kind"], p["direction"], fn))
+    names = [p.name for p in ports]
+    if len(set(names)) != len(names):
+        _fail(path, f"a port is named twice: {names}")
+    arcs = []
+    for i, a in enumerate(d["arcs"]):
+        _only(a, ARC_KEYS, path, f"arc {i}")
+        if set(a) != ARC_KEYS:
+            _fail(path, f"arc {i}: needs related, pin and sense")
+        for k in ("related", "pin"):
+            if a[k] not in names:
+                _fail(path, f"arc {i}: {k} {a[k]!r} is not a port")
+        _one_of(a["sense"], SENSES, path, f"arc {i} sense")
+        arcs.append(Arc(a["related"], a["pin"], a["sense"]))
+    cell = Cell(name, d["kind"], role, d["sites"], tuple(ports), tuple(arcs), d["nearest_hd"],
+                str(d["description"]), path.parent)
+    if cell.logic:
+        if not cell.outputs or any(f is None for o, f in ((p.name, p.function) for p in ports
+                                                          if p.kind == "signal" and p.direction == "output")):
+            _fail(path, "a logic cell needs signal outputs, each with its function")
+        if not cell.arcs:
+            _fail(path, "a logic cell needs its timing arcs")
+        if not isinstance(cell.nearest_hd, str) or not cell.nearest_hd.startswith("sky130_fd_sc_hd__"):
+            _fail(path, "nearest_hd must name a sky130_fd_sc_hd cell")
+    elif cell.arcs or cell.nearest_hd is not None or any(p.kind == "signal" for p in ports):
+        _fail(path, "a physical-only cell has no signal ports, no arcs and no nearest_hd")
+    return cell
+
+
+def all_cells(labs: Path | None = None) -> list[Cell]:
+    """Every cell with a definition file, logic cells first, each group by name. A folder of labs/ without its
+    definition file is an error, not a cell left out."""
+    labs = Path(labs or LABS)
+    out = []
+    for d in sorted(p for p in labs.iterdir() if p.is_dir() and not p.name.startswith((".", "_"))):
+        f = d / f"{d.name}.json"
+        if not f.is_file():
+            raise CheckError(f"{d}: a lab folder without its definition file {f.name}")
+        out.append(load(f))
+    if not out:
+        raise CheckError(f"{labs}: no cell folders")
+    return sorted(out, key=lambda c: (not c.logic, c.name))
+
+
+def names(labs: Path | None = None) -> list[str]:
+    return [c.name for c in all_cells(labs)]
+
+
+def get(name: str, labs: Path | None = None) -> Cell:
+    """The cell of that name; a name that is not a folder of labs/ is a CheckError, and nothing is looked up on
+    disk by that name before it is found in the list (so no path can be built from it)."""
+    for c in all_cells(labs):
+        if c.name == name:
+            return c
+    raise CheckError(f"no cell named {name!r} (cells: {', '.join(names(labs))})")
+
+
+def logic(labs: Path | None = None) -> list[Cell]:
+    return [c for c in all_cells(labs) if c.logic]
+
+
+def physical(labs: Path | None = None) -> list[Cell]:
+    return [c for c in all_cells(labs) if not c.logic]
+
+
+def by_role(role: str, labs: Path | None = None) -> Cell:
+    found = [c for c in all_cells(labs) if c.role == role]
+    if len(found) != 1:
+        raise CheckError(f"expected one {role} cell, found {[c.name for c in found]}")
+    return found[0]
+
+
+def tap(labs: Path | None = None) -> Cell:
+    return by_role("tap", labs)
+
+
+def fill(labs: Path | None = None) -> Cell:
+    return by_role("fill", labs)

@@ -1,0 +1,334 @@
+"""Stick file -> Magic layout (.mag), then GDS in the build folder.
+
+The generator writes a Magic Tcl script of box/paint/label commands from the stick file and the template, runs
+Magic in batch to save the .mag, then streams GDS from that .mag in a second Magic run. It reads the netlist only
+to check the stick file against it, never to change it.
+"""
+from __future__ import annotations
+
+import math
+import re
+import shutil
+from dataclasses import dataclass
+from pathlib import Path
+
+from amstick.formats import stick as S
+from amstick.layout import template as T
+from amstick.util import BUILD, LABS, CheckError, magic, require_file
+
+
+@dataclass
+class LayoutViews:
+    cell: str
+    dir: Path
+    mag: Path
+    gds: Path
+
+
+# Magic's standard-cell device types; sky130A extracts them as sky130_fd_pr__nfet_01v8, __pfet_01v8_hvt and
+# __pfet_01v8. The svt pull-up exists so that a submission can draw the wrong device; the checks reject it.
+DEVICE_LAYER = {("n", "svt"): "scnmos", ("p", "hvt"): "scpmoshvt", ("p", "svt"): "scpmos"}
+
+
+def iu(x: float) -> int:
+    """um -> Magic internal units (0.005 um); refuses a value off the grid."""
+    v = x / T.UNIT
+    r = round(v)
+    if abs(v - r) > 1e-6:
+        raise CheckError(f"{x} um is off the {T.UNIT} um grid")
+    return int(r)
+
+
+class Shapes:
+    def __init__(self):
+        self.items: list[tuple[str, tuple[float, float, float, float]]] = []
+
+    def add(self, layer, x0, y0, x1, y1):
+        self.items.append((layer, (min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1))))
+
+
+def _strip_y(d: S.Diff):
+    if d.kind == "n":
+        return T.NDIFF_Y0, round(T.NDIFF_Y0 + d.w, 3)
+    return round(T.PDIFF_Y1 - d.w, 3), T.PDIFF_Y1
+
+
+def _contact_ys(y0: float, y1: float, enc: float) -> list[float]:
+    """Centres of licon cuts stacked along a strip from y0 to y1, centred, at the template's pitch."""
+    room = (y1 - y0) - 2 * enc - T.LICON
+    if room < -1e-9:
+        return []
+    n = int(math.floor(room / T.LICON_PITCH + 1e-9)) + 1
+    span = T.LICON + (n - 1) * T.LICON_PITCH
+    first = y0 + ((y1 - y0) - span) / 2 + T.LICON / 2
+    # keep every cut on the 0.005 grid
+    first = round(round(first / T.UNIT) * T.UNIT, 3)
+    return [round(first + k * T.LICON_PITCH, 3) for k in range(n)]
+
+
+def shapes_for(st: S.Stick) -> tuple[Shapes, list[tuple], float]:
+    """Every box of the cell as (magic layer, um box), the labels, and the width."""
+    W = round(st.sites * T.SITE_W, 3)
+    sh = Shapes()
+    labels = []
+    h = T.LICON / 2
+    strips = {d.kind: (d, *_strip_y(d)) for d in st.diffs}
+
+    def yval(y, kind_hint=None):
+        if y == "vgnd":
+            return T.VGND_Y
+        if y == "vpwr":
+            return T.VPWR_Y
+        if y in ("n", "p"):
+            _, a, b = strips[y]
+            return round((a + b) / 2, 3)
+        return T.track_y(y)
+
+    # wells
+    sh.add("nwell", -T.NWELL_EXT, T.NWELL_Y0, W + T.NWELL_EXT, T.ROW_H + T.NWELL_EXT)
+    has_devices = bool(st.gates)
+    # rails: li1 and met1 straps on both edges, mcon every site
+    for y in (T.VGND_Y, T.VPWR_Y):
+        sh.add("locali", 0, y - T.RAIL_LI_HALF, W, y + T.RAIL_LI_HALF)
+        sh.add("metal1", 0, y - T.RAIL_M1_HALF, W, y + T.RAIL_M1_HALF)
+    # diffusion strips (painted before gates so that the gate paint wins)
+    for d, y0, y1 in strips.values():
+        x0 = T.col_x(d.c0) - h - T.DIFF_ENC_LICON
+        x1 = T.col_x(d.c1) + h + T.DIFF_ENC_LICON
+        sh.add("ndiff" if d.kind == "n" else "pdiff", x0, y0, x1, y1)
+    # poly contacts and their straps to gate columns
+    pc_span = {}
+    for p in st.pcs:
+        cx, cy = T.col_x(p.col), T.track_y(p.track)
+        ex, ey = T.PC_POLY_ENC
+        sh.add("poly", cx - h - ex, cy - h - ey, cx + h + ex, cy + h + ey)
+        if p.to is not None and p.to != p.col:
+            gx = T.col_x(p.to)
+            sh.add("poly", min(cx, gx), cy - h - ey, max(cx, gx), cy + h + ey)
+            pc_span.setdefault(p.to, []).append((cy - h - ey, cy + h + ey))
+        sh.add("locali", cx - h - T.LI_ENC_END, cy - h, cx + h + T.LI_ENC_END, cy + h)
+    # gates: poly column with end caps, and the transistor where it crosses a strip
+    for g in st.gates:
+        gx = T.col_x(g.col)
+        ys = []
+        for k in g.over:
+            _, y0, y1 = strips[k]
+            ys += [y0 - T.POLY_ENDCAP, y1 + T.POLY_ENDCAP]
+        for a, b in pc_span.get(g.col, []):
+            ys += [a, b]
+        sh.add("poly", gx - g.l / 2, min(ys), gx + g.l / 2, max(ys))
+    for g in st.gates:
+        gx = T.col_x(g.col)
+        for k in g.over:
+            _, y0, y1 = strips[k]
+            d = strips[k][0]
+            sh.add(DEVICE_LAYER[(k, d.vt)], gx - g.l / 2, y0, gx + g.l / 2, y1)
+    # diffusion contacts with an li1 strap over them
+    cuts = []
+    for c in st.cts:
+        _, y0, y1 = strips[c.kind]
+        cx = T.col_x(c.col)
+        ys = _contact_ys(y0, y1, T.DIFF_ENC_LICON)
+        if not ys:
+            raise CheckError(f"{st.path}:{c.line}: strip too narrow for a contact")
+        for y in ys:
+            cuts.append(("ndiffc" if c.kind == "n" else "pdiffc", cx - h, y - h, cx + h, y + h))
+        sh.add("locali", cx - h, ys[0] - h - T.LI_ENC_END, cx + h, ys[-1] + h + T.LI_ENC_END)
+    # taps: diffusion one site wide centred on the column, contacts, li1 strap to the rail
+    for t in st.taps:
+        cx = T.col_x(t.col)
+        y0, y1 = (T.PTAP_Y0, T.PTAP_Y1) if t.kind == "p" else (T.NTAP_Y0, T.NTAP_Y1)
+        sh.add("psubdiff" if t.kind == "p" else "nsubdiff", cx - T.COL_W, y0, cx + T.COL_W, y1)
+        ys = _contact_ys(y0, y1, T.DIFF_ENC_LICON)
+        for y in ys:
+            cuts.append(("psubdiffcont" if t.kind == "p" else "nsubdiffcont", cx - h, y - h, cx + h, y + h))
+        rail = T.VGND_Y if t.kind == "p" else T.VPWR_Y
+        lo = min(rail, ys[0] - h - T.LI_ENC_END)
+        hi = max(rail, ys[-1] + h + T.LI_ENC_END)
+        sh.add("locali", cx - h, lo, cx + h, hi)
+    # straps
+    for s_ in st.straps:
+        xa, xb = sorted((T.col_x(s_.c0), T.col_x(s_.c1)))
+        ya, yb = sorted((yval(s_.y0), yval(s_.y1)))
+        if s_.layer == "li":
+            sh.add("locali", xa - h, ya - h, xb + h, yb + h)
+        else:
+            mx, my = T.M1_ENC_MCON
+            sh.add("metal1", xa - h - mx, ya - h - mx, xb + h + mx, yb + h + mx)
+    for v in st.vias:
+        cx, cy = T.col_x(v.col), T.track_y(v.track)
+        mx, my = T.M1_ENC_MCON
+        sh.add("locali", cx - h, cy - h, cx + h, cy + h)
+        sh.add("metal1", cx - h - mx, cy - h - my, cx + h + mx, cy + h + my)
+        cuts.append(("viali", cx - h, cy - h, cx + h, cy + h))
+    # rail mcons, one per site
+    for k in range(st.sites):
+        cx = T.RAIL_MCON_X0 + k * T.SITE_W
+        for y in (T.VGND_Y, T.VPWR_Y):
+            cuts.append(("viali", cx - h, y - h, cx + h, y + h))
+    # poly contact cuts
+    for p in st.pcs:
+        cx, cy = T.col_x(p.col), T.track_y(p.track)
+        cuts.append(("polycont", cx - h, cy - h, cx + h, cy + h))
+    for c in cuts:
+        sh.add(*c)
+    # labels: (name, magic layer, box, port class, port use)
+    for p in st.pins:
+        cx, cy = T.col_x(p.col), T.track_y(p.track)
+        layer = "locali" if p.layer == "li" else "metal1"
+        labels.append((p.name, layer, (cx - h, cy - h, cx + h, cy + h), p.direction, "signal"))
+    labels.append(("VGND", "metal1", (0, -T.RAIL_M1_HALF, W, T.RAIL_M1_HALF), "bidirectional", "ground"))
+    labels.append(("VPWR", "metal1", (0, T.ROW_H - T.RAIL_M1_HALF, W, T.ROW_H + T.RAIL_M1_HALF),
+                   "bidirectional", "power"))
+    if has_devices or not st.taps:
+        labels.append(("VNB", "pwell", (0.155, 0.155 + 0.0, 0.325, 0.325), "bidirectional", "ground"))
+        labels.append(("VPB", "nwell", (0.155, T.ROW_H - 0.325, 0.325, T.ROW_H - 0.155), "bidirectional",
+                       "power"))
+        sh.items.insert(1, ("pwell", (0, 0, W, T.NWELL_Y0)))
+    return sh, labels, W
+
+
+def port_order(st: S.Stick, labels) -> list[str]:
+    """Kit order: inputs as listed, then VGND VNB VPB VPWR, then outputs and inouts as listed."""
+    names = [l[0] for l in labels]
+    ins = [p.name for p in st.pins if p.direction == "input"]
+    outs = [p.name for p in st.pins if p.direction != "input"]
+    return ins + [n for n in T.POWER_PINS if n in names] + outs
+
+
+def lef_class(st: S.Stick) -> str:
+    if st.gates:
+        return "CORE"
+    return "CORE WELLTAP" if st.taps else "CORE SPACER"
+
+
+def magic_script(st: S.Stick) -> str:
+    sh, labels, W = shapes_for(st)
+    out = ["tech unlock *", "snap internal", "drc off", f"load {st.name} -silent"]
+    for layer, (x0, y0, x1, y1) in sh.items:
+        out.append(f"box values {iu(x0)} {iu(y0)} {iu(x1)} {iu(y1)}")
+        out.append(f"paint {layer}")
+    order = port_order(st, labels)
+    for name, layer, (x0, y0, x1, y1), pclass, use in labels:
+        out.append(f"box values {iu(x0)} {iu(y0)} {iu(x1)} {iu(y1)}")
+        out.append(f"label {name} c {layer}")
+        out.append("select area label")
+        out.append(f"port make {order.index(name) + 1}")
+        out.append(f"port class {pclass}")
+        out.append(f"port use {use}")
+        if layer == "metal1" and use in ("power", "ground"):
+            out.append("port shape abutment")
+        out.append("select clear")
+    out.append(f"property FIXED_BBOX \"0 0 {iu(W)} {iu(T.ROW_H)}\"")
+    out.append(f"property LEFclass \"{lef_class(st)}\"")
+    out.append(f"property LEFsite {T.SITE_NAME}")
+    out.append("property LEFsymmetry \"X Y\"")
+    out.append(f"save {st.name}")
+    out.append("puts \"AMSTICK-GEN-DONE\"")
+    out.append("quit -noprompt")
+    return "\n".join(out) + "\n"
+
+
+def gds_script(cell: str) -> str:
+    return "\n".join([
+        "drc off", "gds compress 0",
+        f"if {{![file exists {cell}.mag]}} {{ puts \"AMSTICK-NO-MAG\"; quit -noprompt }}",
+        f"load {cell} -silent", f"gds write {cell}.gds", "puts \"AMSTICK-GDS-DONE\"", "quit -noprompt", ""])
+
+
+def _normalise_mag(path: Path):
+    """A fixed timestamp so that a regenerated .mag compares equal to the committed one."""
+    txt = path.read_text()
+    txt = re.sub(r"^timestamp \d+$", "timestamp 0", txt, count=1, flags=re.M)
+    if re.search(r"GDS_(FILE|START|END)", txt):
+        raise CheckError(f"{path}: generated .mag carries GDS_FILE/GDS_START/GDS_END")
+    path.write_text(txt)
+
+
+def add_areaid(gds: Path, cell: str, width: float):
+    """Every cell carries areaid.standardc (81/4) over its whole box; Magic writes it only for cells with
+    standard-cell transistors, so it is added here where it is missing."""
+    import klayout.db as db
+    ly = db.Layout()
+    ly.read(str(gds))
+    top = ly.cell(cell)
+    if top is None:
+        raise CheckError(f"{gds}: no cell {cell}")
+    li = ly.layer(81, 4)
+    box = db.Box(0, 0, int(round(width / ly.dbu)), int(round(T.ROW_H / ly.dbu)))
+    reg = db.Region(top.begin_shapes_rec(li))
+    if not (db.Region(box) - reg).is_empty():
+        top.shapes(li).insert(box)
+    ly.write(str(gds))
+
+
+def build_layout(cell: str, stick_path: Path | None = None, out: Path | None = None,
+                 netlist: Path | None = None, check_netlist: bool = True) -> LayoutViews:
+    """Generate cell's .mag and GDS into `out` (default build/cells/<cell>/). With check_netlist, the stick file
+    is first compared with the lab's netlist (read only); the grader runs that comparison as its own check."""
+    stick_path = Path(stick_path or LABS / cell / f"{cell}.stick")
+    st = S.parse(stick_path)
+    if st.name != cell:
+        raise CheckError(f"{stick_path}: stick file names cell {st.name}, expected {cell}")
+    if check_netlist:
+        netlist = netlist or LABS / cell / f"{cell}.cdl"
+        from amstick.layout.netcheck import check_against_netlist
+        problems = check_against_netlist(st, netlist)      # a missing netlist raises CheckError
+        if problems:
+            raise CheckError(f"{stick_path}: does not match netlist {netlist}: " + "; ".join(problems))
+    out = Path(out or BUILD / "cells" / cell).resolve()
+    if out.exists():
+        shutil.rmtree(out)
+    out.mkdir(parents=True)
+    (out / "gen.tcl").write_text(magic_script(st))
+    p = magic(out / "gen.tcl", cwd=out, log=out / "gen.log")
+    mag = out / f"{cell}.mag"
+    if "AMSTICK-GEN-DONE" not in p.stdout or not mag.exists():
+        raise CheckError(f"Magic did not write {mag}; see {out / 'gen.log'}")
+    _normalise_mag(mag)
+    (out / "gds.tcl").write_text(gds_script(cell))
+    p = magic(out / "gds.tcl", cwd=out, log=out / "gds.log")
+    gds = out / f"{cell}.gds"
+    if "AMSTICK-GDS-DONE" not in p.stdout or "Generating output" not in p.stdout or not gds.exists():
+        raise CheckError(f"Magic did not generate {gds} from the edited layout; see {out / 'gds.log'}")
+    add_areaid(gds, cell, st.sites * T.SITE_W)
+    return LayoutViews(cell, out, mag, gds)
+
+
+def array_gds(rows: list[list[str]], gds: dict[str, Path], name: str, out: Path) -> Path:
+    """Place cells by abutment in KLayout from their GDS files (so each keeps its areaid.standardc): row 0 at
+    the bottom, every odd row mirrored about x so that abutting rows share a rail, as in a placed block."""
+    import klayout.db as db
+    ly = db.Layout()
+    ly.dbu = 0.001
+    top = ly.create_cell(name)
+    idx = {}
+    for c in sorted({c for r in rows for c in r}):
+        src = db.Layout()
+        src.read(str(require_file(gds[c], f"GDS of {c}")))
+        if src.cell(c) is None:
+            raise CheckError(f"{gds[c]}: no cell {c}")
+        new = ly.create_cell(c)
+        new.copy_tree(src.cell(c))
+        idx[c] = new
+    h = int(round(T.ROW_H / ly.dbu))
+    for i, row in enumerate(rows):
+        x = 0
+        for c in row:
+            bb = _cell_width(idx[c], ly)
+            t = db.Trans(db.Trans.R0, x, i * h) if i % 2 == 0 else db.Trans(db.Trans.M0, x, (i + 1) * h)
+            top.insert(db.CellInstArray(idx[c].cell_index(), t))
+            x += bb
+    out = Path(out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    ly.write(str(out))
+    return out
+
+
+def _cell_width(cell, ly) -> int:
+    """Width of a cell from its areaid.standardc box (the cell box; n-well overhangs past it)."""
+    import klayout.db as db
+    r = db.Region(cell.begin_shapes_rec(ly.layer(81, 4))).merged()
+    if r.is_empty():
+        raise CheckError(f"cell {cell.name} has no areaid.standardc box to take its width from")
+    return r.bbox().width()

@@ -1,0 +1,166 @@
+"""The list of unmet figures: every figure not yet met and every row, cell and fault of the issues that isn't
+built yet, each with a plain reason. UNMET.md at the repository root is rendered from this module; a test checks
+that the file equals the rendering and that every item's probe agrees with where it stands.
+
+An item leaves the list only when its probe finds it built. A probe looks at files of the repository (a lab's
+stick file and netlist, a test case, a datasheet), never at a flag that says "done".
+"""
+from __future__ import annotations
+
+from dataclasses import dataclass
+from pathlib import Path
+from typing import Callable
+
+from amstick.util import LABS, ROOT
+
+CORE = ["am_einvp_1", "am_latz_1", "am_dlclkp_1", "am_xnor2_1"]
+MORE = ["am_xor2_1", "am_xnor2_2", "am_xor3_1", "am_eq2_1", "am_inv_lp_1", "am_buf_2"]
+LOGIC_BUILT_OR_PLANNED = ["am_inv_1"] + CORE + MORE
+
+
+def lab_built(cell: str) -> bool:
+    d = LABS / cell
+    return (d / f"{cell}.stick").is_file() and (d / f"{cell}.py").is_file()
+
+
+def case_exists(lab: str, case: str) -> bool:
+    return (ROOT / "tests" / "cases" / lab / f"{case}.stick").is_file()
+
+
+def datasheets_built() -> bool:
+    return all((LABS / c / f"{c}_datasheet.md").is_file() for c in LOGIC_BUILT_OR_PLANNED)
+
+
+@dataclass
+class Item:
+    key: str
+    what: str
+    reason: str
+    built: Callable[[], bool]
+
+
+def _never(reason_kind: str) -> Callable[[], bool]:
+    """Probe for work that has no artefact yet: it reports not built until the item's own probe is written."""
+    def probe() -> bool:
+        return False
+    probe.__doc__ = reason_kind
+    return probe
+
+
+def items() -> list[Item]:
+    out: list[Item] = []
+    for c in CORE:
+        out.append(Item(f"cell:{c}", f"cell {c} (core)", "not drawn yet: the spine issue (am_inv_1 from stick file to "
+                        "routed block) builds only am_inv_1 and the physical-only cells", lambda c=c: lab_built(c)))
+    for c in MORE:
+        out.append(Item(f"cell:{c}", f"cell {c}", "not drawn yet: comes after the core cells pass and route",
+                        lambda c=c: lab_built(c)))
+    out += [
+        Item("datasheet", "a one-page datasheet per cell with leakage per input state beside the nearest "
+             "sky130_fd_sc_hd cell", "written for am_inv_1 only (labs/am_inv_1/am_inv_1_datasheet.md); the other cells "
+             "are not built", datasheets_built),
+        Item("latz:spec", "am_latz_1: static latch with tri-state output, fewest VDD-GND paths, stacking at most "
+             "2, L = 0.225 um (1.5 x minimum)", "am_latz_1 is not built", lambda: lab_built("am_latz_1")),
+        Item("wrong:latch-d-gate", "wrong answer losing its points: a latch with D and GATE swapped",
+             "no latch lab yet", lambda: case_exists("am_latz_1", "d_gate_swapped")),
+        Item("wrong:eq2-cut", "wrong answer losing its points: am_eq2_1 with an inner node cut",
+             "no am_eq2_1 lab yet", lambda: case_exists("am_eq2_1", "inner_node_cut")),
+        Item("wrong:latz-short-l", "wrong answer losing its points: am_latz_1 drawn at 0.15 um against a "
+             "0.225 um netlist", "no am_latz_1 lab yet", lambda: case_exists("am_latz_1", "l_0p15")),
+        Item("wrong:row-no-tap", "wrong answer losing its points: a row missing its tap",
+             "the grader scores single cells; a row submission format does not exist yet",
+             _never("row submissions")),
+        Item("leak:held-states", "leakage per held input state in one ngspice session at tt and ss, 1.8 V, "
+             "25 C, from supply current and from summed device currents, each Liberty leakage_power entry "
+             "matching both, for the sequential cells' held states",
+             "no sequential cell yet (am_inv_1's two input states are characterized this way)",
+             lambda: lab_built("am_latz_1")),
+        Item("leak:stretched", "the stretched latch leaking less than an unstretched copy of itself in every "
+             "held state", "am_latz_1 is not built", _never("needs am_latz_1 and its bench")),
+        Item("leak:dlxtp-ratio", "the ratio against sky130_fd_sc_hd__dlxtp_1 and the documents' 50 % claim, "
+             "reported", "am_latz_1 is not built", _never("needs am_latz_1 and its bench")),
+        Item("snm:hold", "a hold-SNM sweep reporting am_latz_1's lowest retention supply",
+             "am_latz_1 is not built", _never("needs am_latz_1")),
+        Item("block:latch-array", "the routed block: a latch array with clock-gate write, tri-state read and a "
+             "parity bit, using every core cell", "the core cells are not built; the flow runs a chain of "
+             "am_inv_1 only", _never("needs every core cell")),
+        Item("damage:inputs-swapped", "damage kind: two inputs of an asymmetric cell swapped",
+             "no cell with two inputs yet", _never("needs an asymmetric cell")),
+        Item("damage:inner-node-cut", "damage kind: an inner node cut",
+             "am_inv_1 has no inner node; the cut of an input contact is built", _never("needs a cell with an "
+                                                                                       "inner node")),
+        Item("swing", "reduced-swing cells reaching a stated swing, and cells with no logic passing a stated DC "
+             "or transient test", "no reduced-swing cell yet; the tap and fill cells have no electrical test "
+             "beyond DRC and abutment", _never("no such test yet")),
+        Item("orig:am_fill_1", "originality of am_fill_1: no kit cell equal on diffusion, poly and met1",
+             "listed miss: am_fill_1 holds only the template's rails and wells, as sky130_fd_sc_hs__fill_1 does, so "
+             "the XOR finds them equal (no diffusion, no poly, the same met1 rails); the fill cell is to be "
+             "redrawn or the project is to decide; tests/test_originality.py holds that the check still fails",
+             _never("tests/test_originality.py::test_fill_cell_listed_miss fails once the fill is original")),
+        Item("find:antenna-diode", "an antenna diode cell in the library",
+             "the library has none; the flow warns (GRT-0246) and its antenna check relies on wire ratios alone "
+             "(0 violations on am_chain)", _never("no diode cell yet")),
+        Item("find:ss-rc", "slow-corner parasitics for the block's ss timing",
+             "the sky130hs platform has one RC set; the ss timing of am_chain uses the parasitics the flow "
+             "extracted with it", _never("no second RC set")),
+        Item("find:density-fill", "metal density fill on the routed block", "not run: the flow's fill step is "
+             "off by default and no density rule is checked on am_chain", _never("not run")),
+        Item("find:ff-corner", "a fast corner (ff) and other voltages or temperatures in the Liberty",
+             "only tt and ss at 1.8 V, 25 C are characterized, as the spine issue asks", _never("not asked yet")),
+        Item("later:segmented-rbl", "later release: a segmented read bitline", "planned for a later release",
+             _never("later release")),
+        Item("later:larger-arrays", "later release: larger arrays", "planned for a later release",
+             _never("later release")),
+        Item("later:wider-comparators", "later release: wider comparator labs", "planned for a later release",
+             _never("later release")),
+    ]
+    return out
+
+
+def flow_items() -> list[tuple[str, str, str]]:
+    """Steps of the place-and-route flow that the block skips, from amstick.flow (each with its reason)."""
+    from amstick.block import flow
+    return [(f"flow:{i}", f"flow step not run on the am_chain block: {s.step} ({s.how})", s.reason)
+            for i, (s, _) in enumerate(flow.SKIPS, 1)]
+
+
+def extra_items() -> list[tuple[str, str, str]]:
+    """Finds recorded by the gates themselves: each module that knows of an unmet figure lists it here."""
+    return list(flow_items())
+
+
+def render() -> str:
+    lines = ["# Unmet figures and unbuilt items", "",
+             "Generated by `python -m amstick unmet` from amstick/pipeline/unmet.py; CI prints this file at its end.",
+             "Every item here is not built or not met, with its reason. The list is empty only when all are built;",
+             "no release is cut while it holds a row.", "",
+             "| key | item | reason |", "|---|---|---|"]
+    rows = [(i.key, i.what, i.reason) for i in items() if not i.built()]
+    rows += extra_items()
+    for k, w, r in rows:
+        lines.append(f"| {k} | {w} | {r} |")
+    lines += ["", f"{len(rows)} unmet."]
+    return "\n".join(lines) + "\n"
+
+
+def write(path: Path | None = None) -> Path:
+    path = Path(path or ROOT / "UNMET.md")
+    path.write_text(render())
+    return path
+
+
+def check_file(path: Path | None = None) -> list[str]:
+    """Problems with the committed list: missing, or not the rendering of this module (a row added, lost or
+    edited directly, or an item built since and still listed)."""
+    path = Path(path or ROOT / "UNMET.md")
+    if not path.is_file():
+        return [f"{path} is missing"]
+    have = path.read_text()
+    want = render()
+    if have == want:
+        return []
+    hk = {l.split("|")[1].strip() for l in have.splitlines() if l.startswith("| ") and not l.startswith("| key")}
+    wk = {l.split("|")[1].strip() for l in want.splitlines() if l.startswith("| ") and not l.startswith("| key")}
+    probs = [f"listed but built or unknown: {k}" for k in sorted(hk - wk)]
+    probs += [f"unmet but not listed: {k}" for k in sorted(wk - hk)]
+    return probs or [f"{path} differs from the rendering of amstick/pipeline/unmet.py (reasons or wording)"]

@@ -1,0 +1,629 @@
+"""Design-rule gates: Magic's full DRC style, the kit's KLayout deck, and arrays of cells for both.
+
+Magic (sky130A tech, `drc style drc(full)`) is the only tool here that checks the well-tap rules
+(nwell.4) and the latch-up rules (LU.2, LU.3); the KLayout deck checks widths, spacings and
+enclosures of the front and back end but has no tap rules. Each gate raises util.CheckError when it
+could not run or its output cannot be read: a missing tool, file or report section is never a pass.
+"""
+from __future__ import annotations
+
+import os
+import re
+import shutil
+import xml.etree.ElementTree as ET
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from amstick import kit, util
+from amstick.layout.template import UNIT
+
+SENTINEL = "AMSTICK_DRC_COUNT"
+ERROR_TAG = "AMSTICK_DRC_ERROR"
+TCL_ERROR_TAG = "AMSTICK_TCL_ERROR"
+GDS_DONE_TAG = "AMSTICK_GDS_DONE"
+MAGIC_STYLE = "drc(full)"
+KLAYOUT_DECK = kit.KLAYOUT_DRC_DECK
+# Categories that must be in a KLayout report: one front-end and one back-end rule, so that a
+# run without feol=1 or beol=1 (which writes a report with fewer or no categories) is caught.
+KLAYOUT_REQUIRED_CATEGORIES = ("poly.1a", "m1.1")
+# Magic properties that make `gds write` copy an old file instead of writing the drawn layout.
+GDS_COPY_PROPERTIES = ("GDS_FILE", "GDS_START", "GDS_END")
+
+Box = tuple[float, float, float, float]
+
+
+@dataclass
+class DrcResult:
+    """Result of one DRC run: number of error shapes and (rule text, bbox in um) for each."""
+    count: int
+    errors: list[tuple[str, Box]] = field(default_factory=list)
+    tool: str = ""
+    log: Path | None = None
+
+    def by_rule(self) -> dict[str, int]:
+        out: dict[str, int] = {}
+        for rule, _ in self.errors:
+            out[rule] = out.get(rule, 0) + 1
+        return out
+
+    @property
+    def clean(self) -> bool:
+        return self.count == 0
+
+
+# --------------------------------------------------------------------------- .mag reading helpers
+
+def mag_uses(mag: Path) -> list[str]:
+    """Names of the cells instantiated (`use` lines) in a .mag file."""
+    out = []
+    for line in util.require_file(mag, "Magic cell").read_text().splitlines():
+        if line.startswith("use "):
+            parts = line.split()
+            if len(parts) < 3:
+                raise util.CheckError(f"unreadable use line in {mag}: {line!r}")
+            out.append(parts[1])
+    return out
+
+
+def mag_hierarchy(mag_dir: Path, cell: str) -> list[str]:
+    """The cell and every cell below it; each must have its own .mag in mag_dir."""
+    seen: list[str] = []
+    todo = [cell]
+    for _ in range(10000):          # bounded walk; a deeper hierarchy is an error
+        if not todo:
+            return seen
+        c = todo.pop()
+        if c in seen:
+            continue
+        path = Path(mag_dir) / f"{c}.mag"
+        if not path.is_file():
+            raise util.CheckError(
+                f"cell {c} (under {cell}) has no .mag in {mag_dir}; Magic would create an empty cell "
+                f"or take a kit cell of that name from its search path")
+        seen.append(c)
+        todo.extend(mag_uses(path))
+    raise util.CheckError(f"hierarchy of {cell} has more than 10000 cells")
+
+
+def mag_property(mag: Path, name: str) -> str | None:
+    for line in util.require_file(mag, "Magic cell").read_text().splitlines():
+        parts = line.split(None, 2)
+        if len(parts) == 3 and parts[0] == "string" and parts[1] == name:
+            return parts[2].strip()
+    return None
+
+
+def mag_fixed_bbox(mag: Path) -> tuple[int, int, int, int]:
+    """FIXED_BBOX of a .mag in Magic internal units (0.005 um with magscale 1 2)."""
+    text = util.require_file(mag, "Magic cell").read_text()
+    if not re.search(r"^magscale 1 2$", text, re.M):
+        raise util.CheckError(f"{mag}: not written with 'magscale 1 2'; its units are not 0.005 um")
+    v = mag_property(mag, "FIXED_BBOX")
+    if v is None:
+        raise util.CheckError(f"{mag}: no FIXED_BBOX property; cell width unknown")
+    try:
+        llx, lly, urx, ury = (int(t) for t in v.split())
+    except ValueError as e:
+        raise util.CheckError(f"{mag}: unreadable FIXED_BBOX {v!r}") from e
+    if urx <= llx or ury <= lly:
+        raise util.CheckError(f"{mag}: empty FIXED_BBOX {v!r}")
+    return llx, lly, urx, ury
+
+
+def mag_paint_bbox(mag: Path) -> tuple[int, int, int, int]:
+    """Bounding box of the paint of a flat .mag (internal units), as Magic computes it."""
+    xs: list[int] = []
+    ys: list[int] = []
+    section = None
+    for line in util.require_file(mag, "Magic cell").read_text().splitlines():
+        m = re.match(r"^<< (.+) >>$", line)
+        if m:
+            section = m.group(1)
+            continue
+        if line.startswith("rect ") and section not in (None, "labels", "properties", "checkpaint"):
+            try:
+                x1, y1, x2, y2 = (int(t) for t in line.split()[1:5])
+            except ValueError as e:
+                raise util.CheckError(f"{mag}: unreadable line {line!r}") from e
+            xs += [x1, x2]
+            ys += [y1, y2]
+    if not xs:
+        raise util.CheckError(f"{mag}: no paint")
+    return min(xs), min(ys), max(xs), max(ys)
+
+
+def _has_paint(mag: Path) -> bool:
+    try:
+        mag_paint_bbox(mag)
+    except util.CheckError as e:
+        if "no paint" in str(e):
+            return False
+        raise
+    return True
+
+
+def mag_timestamp(mag: Path) -> int:
+    m = re.search(r"^timestamp (\d+)$", util.require_file(mag, "Magic cell").read_text(), re.M)
+    return int(m.group(1)) if m else 0
+
+
+def strip_gds_copy_properties(text: str) -> str:
+    """A .mag text without GDS_FILE/GDS_START/GDS_END (for scratch copies of kit stand-ins)."""
+    return "".join(line for line in text.splitlines(keepends=True)
+                   if not any(line.startswith(f"string {p} ") for p in GDS_COPY_PROPERTIES))
+
+
+# --------------------------------------------------------------------------- Magic DRC
+
+# Tcl that reads a cell and its subcells only from $magdir (shared by the DRC and GDS scripts).
+_MAGIC_LOAD_TCL = r"""    # Read every subcell before the top cell, so that no use keeps the box written in its parent.
+    foreach c $env(AMSTICK_SUBCELLS) {
+        load [file join $magdir $c]
+    }
+    load [file join $magdir $cell]
+    foreach c [cellname list allcells] {
+        if {$c eq "(UNNAMED)"} continue
+        if {![file exists [file join $magdir $c.mag]]} {
+            error "cell $c was not read from $magdir"
+        }
+    }
+"""
+
+_MAGIC_DRC_TCL = r"""# Magic DRC of one cell in the full rule style, on a flattened copy (written by amstick.drc).
+# Cell name and folder come from the environment: in batch mode $argv holds Magic's own options.
+if {[catch {
+    set cell $env(AMSTICK_CELL)
+    set magdir $env(AMSTICK_MAG_DIR)
+    # Only our folder on the search path: the kit's mag/ folders must not supply a cell.
+    path search $magdir
+    if {![file exists [file join $magdir $cell.mag]]} {
+        error "no file $cell.mag in $magdir"
+    }
+    drc style drc(full)
+    if {[drc list style] ne "drc(full)"} {
+        error "DRC style is [drc list style], not drc(full)"
+    }
+""" + _MAGIC_LOAD_TCL + r"""    set flat ${cell}__amstick_flat
+    flatten $flat
+    load $flat
+    select top cell
+    select area
+    if {[llength [lindex [what -list] 0]] == 0} {
+        error "cell $cell is empty: no paint after flattening"
+    }
+    select clear
+    select top cell
+    # Magic keeps only error markers inside the checked box, and a width marker lies outside the
+    # shape: a too-narrow bar at the cell's right or top edge was dropped (measured). Check a margin.
+    box grow c 20um
+    drc check
+    drc catchup
+    units microns
+    set n 0
+    foreach {rule boxes} [drc listall why] {
+        foreach bx $boxes {
+            puts "AMSTICK_DRC_ERROR\t$rule\t$bx"
+            incr n
+        }
+    }
+    puts "AMSTICK_DRC_COUNT $n"
+} msg]} {
+    puts "AMSTICK_TCL_ERROR $msg"
+}
+quit -noprompt
+"""
+
+
+def _magic_log_problems(text: str) -> list[str]:
+    bad = []
+    for phrase in ("Creating new cell", "couldn't be read", "Segmentation", "Fatal"):
+        if phrase in text:
+            bad.append(phrase)
+    return bad
+
+
+def magic_drc(mag_dir: Path, cell: str, workdir: Path) -> DrcResult:
+    """Run Magic's drc(full) style on a flattened copy of `cell` (from mag_dir/<cell>.mag)."""
+    util.require_tool("magic")
+    mag_dir = Path(mag_dir).resolve()
+    workdir = Path(workdir).resolve()
+    util.require_file(mag_dir / f"{cell}.mag", f"Magic layout of {cell}")
+    cells = mag_hierarchy(mag_dir, cell)
+    if not any(_has_paint(mag_dir / f"{c}.mag") for c in cells):
+        raise util.CheckError(f"cell {cell} is empty: no paint in it or below it")
+    return run_magic_drc_script(mag_dir, cell, list(reversed(cells[1:])), workdir)
+
+
+def run_magic_drc_script(mag_dir: Path, cell: str, subcells: list[str], workdir: Path) -> DrcResult:
+    """The Magic part of magic_drc alone (no checks in Python first); subcells are read before cell."""
+    mag_dir = Path(mag_dir).resolve()
+    workdir = Path(workdir).resolve()
+    workdir.mkdir(parents=True, exist_ok=True)
+    script = workdir / f"magic_drc_{cell}.tcl"
+    script.write_text(_MAGIC_DRC_TCL)
+    log = workdir / f"magic_drc_{cell}.log"
+    p = util.magic(script, cwd=workdir, env={"AMSTICK_CELL": cell, "AMSTICK_MAG_DIR": str(mag_dir),
+                                             "AMSTICK_SUBCELLS": " ".join(subcells)},
+                   log=log)
+    return parse_magic_drc_log(p.stdout, p.returncode, log)
+
+
+def parse_magic_drc_log(text: str, returncode: int = 0, log: Path | None = None) -> DrcResult:
+    """Read the error lines and the count sentinel written by the Magic DRC script."""
+    where = f" (log {log})" if log else ""
+    if returncode != 0:
+        raise util.CheckError(f"Magic exited with status {returncode}{where}")
+    errors: list[tuple[str, Box]] = []
+    count = None
+    for line in text.splitlines():
+        if line.startswith(TCL_ERROR_TAG):
+            raise util.CheckError(f"Magic DRC script error: {line[len(TCL_ERROR_TAG):].strip()}{where}")
+        if line.startswith(ERROR_TAG + "\t"):
+            parts = line.split("\t")
+            if len(parts) != 3:
+                raise util.CheckError(f"unreadable Magic DRC line {line!r}{where}")
+            try:
+                bx = tuple(float(t) for t in parts[2].split())
+            except ValueError as e:
+                raise util.CheckError(f"unreadable Magic DRC box {line!r}{where}") from e
+            if len(bx) != 4:
+                raise util.CheckError(f"unreadable Magic DRC box {line!r}{where}")
+            errors.append((parts[1], bx))
+        elif line.startswith(SENTINEL):
+            parts = line.split()
+            if len(parts) != 2 or not parts[1].isdigit() or count is not None:
+                raise util.CheckError(f"unreadable or repeated count line {line!r}{where}")
+            count = int(parts[1])
+    if count is None:
+        raise util.CheckError(f"Magic DRC did not finish: no '{SENTINEL}' line{where}")
+    problems = _magic_log_problems(text)
+    if problems:
+        raise util.CheckError(f"Magic DRC log says {problems}{where}")
+    if count != len(errors):
+        raise util.CheckError(f"Magic DRC count {count} but {len(errors)} error lines{where}")
+    return DrcResult(count=count, errors=errors, tool="magic drc(full)", log=log)
+
+
+# --------------------------------------------------------------------------- GDS from Magic
+
+_MAGIC_GDS_TCL = r"""# Write GDS of one cell and its subcells from Magic (written by amstick.drc).
+if {[catch {
+    set cell $env(AMSTICK_CELL)
+    set magdir $env(AMSTICK_MAG_DIR)
+    path search $magdir
+    if {![file exists [file join $magdir $cell.mag]]} {
+        error "no file $cell.mag in $magdir"
+    }
+""" + _MAGIC_LOAD_TCL + r"""    gds write $env(AMSTICK_GDS)
+    puts "AMSTICK_GDS_DONE"
+} msg]} {
+    puts "AMSTICK_TCL_ERROR $msg"
+}
+quit -noprompt
+"""
+
+
+def magic_gds(mag_dir: Path, cell: str, gds: Path, workdir: Path) -> Path:
+    """Write `gds` from mag_dir/<cell>.mag with Magic; every cell must be generated, none copied."""
+    util.require_tool("magic")
+    mag_dir = Path(mag_dir).resolve()
+    workdir = Path(workdir).resolve()
+    gds = Path(gds).resolve()
+    util.require_file(mag_dir / f"{cell}.mag", f"Magic layout of {cell}")
+    cells = mag_hierarchy(mag_dir, cell)
+    workdir.mkdir(parents=True, exist_ok=True)
+    if gds.exists():
+        gds.unlink()
+    script = workdir / f"magic_gds_{cell}.tcl"
+    script.write_text(_MAGIC_GDS_TCL)
+    log = workdir / f"magic_gds_{cell}.log"
+    p = util.magic(script, cwd=workdir, env={"AMSTICK_CELL": cell, "AMSTICK_MAG_DIR": str(mag_dir),
+                                             "AMSTICK_SUBCELLS": " ".join(reversed(cells[1:])),
+                                             "AMSTICK_GDS": str(gds)}, log=log)
+    text = p.stdout
+    if p.returncode != 0:
+        raise util.CheckError(f"Magic exited with status {p.returncode} (log {log})")
+    for line in text.splitlines():
+        if line.startswith(TCL_ERROR_TAG):
+            raise util.CheckError(f"Magic GDS script error: {line[len(TCL_ERROR_TAG):].strip()} (log {log})")
+    if GDS_DONE_TAG not in text:
+        raise util.CheckError(f"Magic GDS write did not finish (log {log})")
+    problems = _magic_log_problems(text)
+    if problems:
+        raise util.CheckError(f"Magic GDS log says {problems} (log {log})")
+    if "Copying output" in text:
+        raise util.CheckError(f"Magic copied old GDS for a cell instead of writing its layout "
+                              f"(GDS_FILE property?) (log {log})")
+    for c in cells:
+        if f"Generating output for cell {c}" not in text:
+            raise util.CheckError(f"Magic did not generate output for cell {c} (log {log})")
+    util.require_file(gds, "GDS written by Magic")
+    return gds
+
+
+# --------------------------------------------------------------------------- arrays
+
+def array_mag(cells_rows: list[list[str]], name: str, out_dir: Path, flip_rows: bool = True,
+              sources: Path | dict[str, Path] | None = None) -> Path:
+    """Write out_dir/<name>.mag placing cells by abutment, row 0 at the bottom.
+
+    Each row is a list of cell names placed left to right; widths come from each cell's
+    FIXED_BBOX. With flip_rows, every odd row is mirrored about x so that it shares its bottom
+    rail with the row below (VPWR to VPWR, VGND to VGND), as in a placed block. The cells' .mag
+    files are copied into out_dir from `sources` (a folder, or a {cell: .mag path} map; default
+    out_dir itself), so that out_dir holds the whole hierarchy for magic_drc and magic_gds.
+    """
+    out_dir = Path(out_dir).resolve()
+    out_dir.mkdir(parents=True, exist_ok=True)
+    if not cells_rows or any(not row for row in cells_rows):
+        raise util.CheckError(f"array {name}: empty row list or empty row")
+    names = sorted({c for row in cells_rows for c in row})
+    if name in names:
+        raise util.CheckError(f"array {name}: the array has the name of one of its cells")
+    src: dict[str, Path] = {}
+    for c in names:
+        if sources is None:
+            p = out_dir / f"{c}.mag"
+        elif isinstance(sources, dict):
+            if c not in sources:
+                raise util.CheckError(f"array {name}: no source .mag given for {c}")
+            p = Path(sources[c])
+        else:
+            p = Path(sources) / f"{c}.mag"
+        util.require_file(p, f"Magic layout of {c}")
+        if p.stem != c:
+            raise util.CheckError(f"array {name}: {p} does not hold a cell named {c}")
+        src[c] = p.resolve()
+    for c, p in src.items():
+        dst = out_dir / f"{c}.mag"
+        if p != dst:
+            shutil.copyfile(p, dst)
+        subs = mag_uses(dst)
+        if subs:
+            raise util.CheckError(f"array {name}: cell {c} has subcells {subs}; only flat cells are arrayed")
+    bbox = {c: mag_fixed_bbox(out_dir / f"{c}.mag") for c in names}
+    heights = {bbox[c][3] - bbox[c][1] for c in names}
+    if len(heights) != 1:
+        raise util.CheckError(f"array {name}: cells of different heights {sorted(heights)} (internal units)")
+    h = heights.pop()
+    paint = {c: mag_paint_bbox(out_dir / f"{c}.mag") for c in names}
+    stamps = {c: mag_timestamp(out_dir / f"{c}.mag") for c in names}
+    # The `box` of a use line must be the child's real extent: Magic trusts it until the child is
+    # read; use boxes set to FIXED_BBOX gave 40 false errors along the row edges of a flattened
+    # tap|inv|tap of kit stand-ins (measured; magic_drc also reads every subcell first).
+    lines = ["magic", "tech sky130A", "magscale 1 2", f"timestamp {max(stamps.values()) or 1}"]
+    width = None
+    for r, row in enumerate(cells_rows):
+        y0 = r * h
+        flip = flip_rows and r % 2 == 1
+        x0 = 0
+        for k, c in enumerate(row):
+            llx, lly, urx, ury = bbox[c]
+            if flip:
+                tr = (1, 0, x0 - llx, 0, -1, y0 + ury)
+            else:
+                tr = (1, 0, x0 - llx, 0, 1, y0 - lly)
+            lines += [f"use {c}  {c}_r{r}c{k}",
+                      f"timestamp {stamps[c]}",
+                      "transform " + " ".join(str(t) for t in tr),
+                      "box " + " ".join(str(t) for t in paint[c])]
+            x0 += urx - llx
+        width = x0 if width is None else max(width, x0)
+    lines += ["<< properties >>", f"string FIXED_BBOX 0 0 {width} {h * len(cells_rows)}", "<< end >>", ""]
+    out = out_dir / f"{name}.mag"
+    out.write_text("\n".join(lines))
+    return out
+
+
+# --------------------------------------------------------------------------- KLayout DRC
+
+def klayout_drc(gds: Path, top: str, workdir: Path) -> DrcResult:
+    """Run the kit's KLayout deck (front end, back end, off-grid) on `top` in `gds`; count items."""
+    util.require_tool("klayout")
+    gds = util.require_file(Path(gds).resolve(), "GDS")
+    util.require_file(KLAYOUT_DECK, "KLayout DRC deck of the kit")
+    workdir = Path(workdir).resolve()
+    workdir.mkdir(parents=True, exist_ok=True)
+    report = workdir / f"{top}.lyrdb"
+    if report.exists():
+        report.unlink()       # a report left from an earlier run must not be read as this one
+    log = workdir / f"klayout_drc_{top}.log"
+    p = util.run(["klayout", "-b", "-r", str(KLAYOUT_DECK),
+                  "-rd", f"input={gds}", "-rd", f"report={report}", "-rd", f"top_cell={top}",
+                  "-rd", "feol=1", "-rd", "beol=1", "-rd", "offgrid=1", "-rd", "thr=1"],
+                 cwd=workdir, log=log)
+    if p.returncode != 0:
+        raise util.CheckError(f"KLayout exited with status {p.returncode} (log {log})")
+    return parse_lyrdb(report, top)
+
+
+_NUM = re.compile(r"-?\d+(?:\.\d+)?(?:[eE][-+]?\d+)?")
+
+
+def _value_bbox(text: str) -> Box | None:
+    # values look like "edge-pair: (x,y;x,y)|(x,y;x,y)" or "polygon: (x,y;x,y;...)"
+    body = text.split(":", 1)[1] if ":" in text else text
+    nums = [float(t) for t in _NUM.findall(body)]
+    if len(nums) < 2 or len(nums) % 2:
+        return None
+    xs, ys = nums[0::2], nums[1::2]
+    return (min(xs), min(ys), max(xs), max(ys))
+
+
+def parse_lyrdb(report: Path, top: str | None = None) -> DrcResult:
+    """Count the items of a KLayout report database; refuse reports that cannot be a full run."""
+    report = util.require_file(Path(report), "KLayout DRC report")
+    try:
+        root = ET.parse(report).getroot()
+    except ET.ParseError as e:
+        raise util.CheckError(f"unreadable KLayout report {report}: {e}") from e
+    if root.tag != "report-database":
+        raise util.CheckError(f"{report}: not a KLayout report database (root <{root.tag}>)")
+    if top is not None:
+        t = root.findtext("top-cell")
+        if t != top:
+            raise util.CheckError(f"{report}: report is for top cell {t!r}, not {top!r}")
+    cats = root.find("categories")
+    names = set()
+    if cats is not None:
+        for c in cats.iter("category"):
+            n = (c.findtext("name") or "").strip().strip("'")
+            if n:
+                names.add(n)
+    if not names:
+        raise util.CheckError(f"{report}: no rule categories: the deck ran no checks")
+    missing = [c for c in KLAYOUT_REQUIRED_CATEGORIES if c not in names]
+    if missing:
+        raise util.CheckError(f"{report}: rule categories {missing} missing (front or back end not run?)")
+    items = root.find("items")
+    if items is None:
+        raise util.CheckError(f"{report}: no <items> section")
+    errors: list[tuple[str, Box]] = []
+    for it in items.findall("item"):
+        cat = (it.findtext("category") or "").strip().strip("'")
+        if not cat:
+            raise util.CheckError(f"{report}: item without category")
+        if cat not in names:
+            raise util.CheckError(f"{report}: item in unknown category {cat!r}")
+        bx = None
+        vals = it.find("values")
+        if vals is not None:
+            for v in vals.findall("value"):
+                b = _value_bbox(v.text or "")
+                if b is not None:
+                    bx = b if bx is None else (min(bx[0], b[0]), min(bx[1], b[1]),
+                                               max(bx[2], b[2]), max(bx[3], b[3]))
+        if bx is None:
+            raise util.CheckError(f"{report}: item of {cat!r} with no readable shape")
+        errors.append((cat, bx))
+    return DrcResult(count=len(errors), errors=errors, tool="klayout sky130A_mr.drc", log=report)
+
+
+# --------------------------------------------------------------------------- tap distance
+
+TAP_RULES = ("LU.2", "LU.3", "nwell.4")
+# Tap policy (docs/tap-policy.md): logic cells carry no taps; along every row a tap cell at least every
+# TAP_POLICY_UM um (left edge to left edge), and the first and last tap cell of a row no more than
+# TAP_POLICY_UM / 2 from the row's ends. Measured limits on our cells: 29.28 um between taps, 14.88 um
+# from a tap to the far edge of a logic cell (Magic drc(full), LU.2 / LU.3).
+TAP_POLICY_UM = 25.0
+
+
+def _tap_rule(rule_text: str) -> bool:
+    return any(f"({r})" in rule_text for r in TAP_RULES)
+
+
+@dataclass
+class TapRun:
+    """One row tried by measure_tap_distance."""
+    arrangement: str
+    count: int                 # cells between the taps (or after the one tap)
+    row: list[str]
+    span_um: float             # see measure_tap_distance
+    tap_errors: dict[str, int]
+
+    @property
+    def passed(self) -> bool:
+        return not self.tap_errors
+
+
+@dataclass
+class TapMeasure:
+    arrangement: str
+    largest_pass: TapRun
+    first_fail: TapRun
+    runs: list[TapRun]
+
+
+def _tap_row(arrangement: str, tap: str, logic: str, fill: str | None, k: int) -> list[str]:
+    if arrangement == "one_tap_fill":        # tap, k fill cells, one logic cell
+        return [tap] + [fill] * k + [logic]
+    if arrangement == "two_taps_fill":       # tap, fill, one logic cell, fill, tap (k fill in all)
+        a = k // 2
+        return [tap] + [fill] * a + [logic] + [fill] * (k - a) + [tap]
+    if arrangement == "two_taps_logic":      # tap, k logic cells, tap
+        return [tap] + [logic] * k + [tap]
+    raise ValueError(arrangement)
+
+
+def measure_tap_distance(tap: str, logic: str, fill: str | None, sources: Path | dict[str, Path],
+                         workdir: Path, arrangement: str, max_count: int = 64) -> TapMeasure:
+    """Largest row that passes Magic's LU.2, LU.3 and nwell.4 (drc(full)), by bisection on count.
+
+    Arrangements: "one_tap_fill" (tap, k fill, logic: span = distance from the tap cell's inner edge
+    to the far edge of the logic cell), "two_taps_fill" (tap, k fill with one logic cell in the
+    middle, tap) and "two_taps_logic" (tap, k logic cells, tap); for both two-tap rows span = the
+    distance between the inner edges of the two tap cells. Any other DRC error in a trial row makes
+    the measurement invalid (CheckError). count 0 must pass and max_count must fail.
+    """
+    workdir = Path(workdir).resolve()
+    mag_dir = workdir / "mag"
+    names = [c for c in (tap, logic, fill) if c]
+    if isinstance(sources, dict):
+        srcs = {c: Path(sources[c]) for c in names}
+    else:
+        srcs = {c: Path(sources) / f"{c}.mag" for c in names}
+    width = {c: (lambda b: (b[2] - b[0]) * UNIT)(mag_fixed_bbox(srcs[c])) for c in names}
+    runs: dict[int, TapRun] = {}
+
+    def trial(k: int) -> TapRun:
+        if k in runs:
+            return runs[k]
+        row = _tap_row(arrangement, tap, logic, fill, k)
+        name = f"taprow_{arrangement}_{k}"
+        array_mag([row], name, mag_dir, flip_rows=False, sources=srcs)
+        res = magic_drc(mag_dir, name, workdir / "runs")
+        other = {r: n for r, n in res.by_rule().items() if not _tap_rule(r)}
+        if other:
+            raise util.CheckError(f"tap trial {name}: errors other than tap rules {other}")
+        inner = row[1:-1] if row[-1] == tap else row[1:]   # cells after the first tap (and before the last)
+        span = sum(width[c] for c in inner)
+        runs[k] = TapRun(arrangement, k, row, round(span, 3),
+                         {r: n for r, n in res.by_rule().items() if _tap_rule(r)})
+        return runs[k]
+
+    lo, hi = 0, max_count
+    if not trial(lo).passed:
+        raise util.CheckError(f"tap trial {arrangement}: the shortest row already fails {runs[lo].tap_errors}")
+    if trial(hi).passed:
+        raise util.CheckError(f"tap trial {arrangement}: still passing at {hi} cells; raise max_count")
+    for _ in range(64):                        # bisection, bounded by count
+        if hi - lo <= 1:
+            break
+        mid = (lo + hi) // 2
+        if trial(mid).passed:
+            lo = mid
+        else:
+            hi = mid
+    else:
+        raise util.CheckError("tap bisection did not converge")
+    return TapMeasure(arrangement, runs[lo], runs[hi], [runs[k] for k in sorted(runs)])
+
+
+# --------------------------------------------------------------------------- sign-off arrangements
+
+def arrangements(cell: str, tap: str) -> dict[str, list[list[str]]]:
+    """The rows a logic cell is judged in: between two taps, and a 2 x 3 abutment array (second row flipped,
+    taps at the row ends)."""
+    return {"tap_cell_tap": [[tap, cell, tap]],
+            "array_2x3": [[tap, cell, cell, cell, tap], [tap, cell, cell, cell, tap]]}
+
+
+def rows_drc(rows: list[list[str]], top: str, mags: dict[str, Path], gds: dict[str, Path],
+             workdir: Path) -> tuple[DrcResult, DrcResult]:
+    """Magic drc(full) on the rows built as a Magic array, and the KLayout deck on the same rows placed in
+    KLayout from the cells' GDS (which carry areaid.standardc)."""
+    from amstick.layout import gen
+    workdir = Path(workdir)
+    array_mag(rows, top, workdir, flip_rows=True, sources=mags)
+    m = magic_drc(workdir, top, workdir)
+    k = klayout_drc(gen.array_gds(rows, gds, top, workdir / f"{top}.gds"), top, workdir)
+    return m, k
+
+
+def describe(r: DrcResult, what: str) -> list[str]:
+    """Problems of one result for a report: empty when it is clean."""
+    if not r.count:
+        return []
+    rules = ", ".join(f"{rule} x{n}" for rule, n in sorted(r.by_rule().items()))
+    return [f"{what}: {r.count} errors ({rules})"]
