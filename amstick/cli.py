@@ -22,6 +22,8 @@ def main(argv=None) -> int:
     sub.add_parser("grade-all", help="grade every case in tests/cases/<lab>/")
     p = sub.add_parser("build", help="build every lab into its views and run its sign-off gates")
     p.add_argument("--update", action="store_true", help="copy the regenerated views over the committed ones")
+    p.add_argument("--cell", action="append", help="only this cell (repeatable; default: every cell of labs/)")
+    p.add_argument("--stage", action="append", help="only this stage and the stages it needs (repeatable)")
     sub.add_parser("bench", help="wall time and peak memory per stage of the main job")
     p = sub.add_parser("datasheet", help="write labs/CELL/CELL_datasheet.md beside the nearest hd cell")
     p.add_argument("cell")
@@ -41,7 +43,7 @@ def main(argv=None) -> int:
             return grade_all()
         elif a.cmd == "build":
             from amstick.pipeline import main as pipeline
-            return pipeline.build_all(update=a.update)
+            return pipeline.build_all(update=a.update, cells=a.cell, stages=a.stage)
         elif a.cmd == "bench":
             from amstick.pipeline import main as pipeline
             return pipeline.bench()
