@@ -13,9 +13,11 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
+# the build folder of the whole run (the main job's record goes there, where `amstick unmet` reads it)
+os.environ.setdefault("AMSTICK_BUILD_BASE", os.environ.get("AMSTICK_BUILD", str(ROOT / "build")))
 _WORKER = os.environ.get("PYTEST_XDIST_WORKER")
 if _WORKER:
-    os.environ["AMSTICK_BUILD"] = str(Path(os.environ.get("AMSTICK_BUILD", ROOT / "build")) / "xdist" / _WORKER)
+    os.environ["AMSTICK_BUILD"] = str(Path(os.environ["AMSTICK_BUILD_BASE"]) / "xdist" / _WORKER)
 
 from amstick import cells as registry  # noqa: E402
 from amstick.layout import gen  # noqa: E402

@@ -37,16 +37,15 @@ def test_reason_edited_directly_fails(tmp_path):
     assert len(unmet.check_file(bad)) == 1
 
 
-def test_built_cell_leaves_the_list(monkeypatch, tmp_path):
-    """A lab folder with a stick file and a netlist module takes its cell off the list, and only that row."""
-    labs = tmp_path / "labs"
-    for c in ("am_einvp_1",):
-        (labs / c).mkdir(parents=True)
-        (labs / c / f"{c}.stick").write_text("cell am_einvp_1 sites 4\n")
-        (labs / c / f"{c}.py").write_text("")
-    monkeypatch.setattr(unmet, "LABS", labs)
-    keys = {i.key for i in unmet.items() if not i.built()}
-    assert "cell:am_einvp_1" not in keys and "cell:am_latz_1" in keys
+def test_built_cell_leaves_the_list_only_on_a_passing_record(tmp_path):
+    """Files alone build nothing: a cell leaves the list when the run's record says its gates ran and passed,
+    and only its row leaves."""
+    everything = {i.key for i in unmet.items(tmp_path / "no_record.json") if not i.built()}
+    assert "cell:am_einvp_1" in everything and "cell:am_inv_1" in everything
+    keys = {i.key for i in unmet.items({"am_einvp_1": True}) if not i.built()}
+    assert keys == everything - {"cell:am_einvp_1"}
+    keys = {i.key for i in unmet.items({"am_einvp_1": False}) if not i.built()}
+    assert keys == everything
 
 
 def test_every_issue_item_is_on_the_list():

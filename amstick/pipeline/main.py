@@ -1,46 +1,95 @@
 """The main job: build every lab from source into its views and run its sign-off gates.
 
-Each stage is a function of a Build (the run folder and what earlier stages made). `build_all` runs them in
-order, writes build/report/build.md (every gate, its result, what it read) and returns non-zero if any gate
-failed or could not run. `--update` copies the regenerated views over the committed ones. `bench` runs the stages
-of am_inv_1 one by one in child processes and prints wall time and peak memory per stage.
+Reads the labs (amstick.cells: labs/<cell>/<cell>.json, .py, .stick and the committed views), lib/*.lib and the
+flow sources; writes a run folder build/main/ (one sub-folder per stage and cell), the report
+build/report/build.md and its records as JSON, build/report/build.json (amstick.result.Record per gate, and a
+verdict per cell: every gate of the cell ran in this run and passed). `python -m amstick unmet` reads that JSON:
+a cell counts as built only when its gates ran and passed in the run that wrote it.
+
+Each stage is a function of a Build (the run folder and what earlier stages made) and the cells it works on.
+A stage prints a line as it starts and ends for each cell; a tool that runs long prints a heartbeat
+(amstick.tools.runner). `--cell X` limits the per-cell stages to X (stages over the whole library, such as the
+Liberty, still take every logic cell); `--stage S` runs S and the stages it needs. `--update` copies the
+regenerated views over the committed ones. `bench` runs the stages one by one in child processes and prints
+wall time and peak memory per stage.
 """
 from __future__ import annotations
 
 import json
-import resource
+import os
 import shutil
 import subprocess
 import sys
 import time
 import traceback
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from amstick import cells
-from amstick.layout import template as T
-from amstick.util import BUILD, LABS, LIB, ROOT, CheckError
+from amstick import cells as registry
+from amstick import corners
+from amstick.result import Record, md_cell
+from amstick.util import BUILD, ROOT, CheckError
 
-LOGIC = [c.name for c in cells.logic()]        # cells with devices (amstick.cells: labs/*/<cell>.json)
-PHYSICAL = [c.name for c in cells.physical()]  # physical-only cells (tap, fill)
-ALL = LOGIC + PHYSICAL
-TAP, FILL = cells.tap().name, cells.fill().name
+
+def _names(logic: bool | None = None) -> list[str]:
+    return [c.name for c in registry.all_cells() if logic is None or c.logic == logic]
 
 
 @dataclass
 class Build:
     root: Path
-    views: dict = field(default_factory=dict)       # cell -> gen.LayoutViews
-    cdl: dict = field(default_factory=dict)         # cell -> regenerated CDL
+    cells: list[str] = field(default_factory=list)      # the cells this run judges
+    views: dict = field(default_factory=dict)           # cell -> gen.LayoutViews
+    cdl: dict = field(default_factory=dict)             # cell -> regenerated CDL
     lef: dict = field(default_factory=dict)
     pex: dict = field(default_factory=dict)
-    libs: dict = field(default_factory=dict)        # corner -> regenerated Liberty
+    libs: dict = field(default_factory=dict)            # corner -> regenerated Liberty
     verilog: dict = field(default_factory=dict)
     datasheets: dict = field(default_factory=dict)
-    results: list = field(default_factory=list)     # (gate, cell, ok, details)
+    records: list = field(default_factory=list)         # amstick.result.Record
+    stages_run: list = field(default_factory=list)
 
-    def record(self, gate, cell, problems):
-        self.results.append((gate, cell, not problems, list(problems)))
+    def record(self, gate, cell, problems, corner=None, log=None):
+        self.records.append(Record.from_problems(gate, cell, problems, corner, log))
+
+    def listed_miss(self, gate, cell, details):
+        self.records.append(Record(gate, cell, "listed miss", list(details)))
+
+    @property
+    def logic(self) -> list[str]:
+        return [c for c in self.cells if registry.get(c).logic]
+
+    @property
+    def results(self):
+        """(gate, cell, ok, details) per record, for callers of the earlier tuple form."""
+        return [(r.gate, r.cell, r.ok, r.details) for r in self.records]
+
+
+def say(msg: str) -> None:
+    print(f"amstick build: {msg}", flush=True)
+
+
+def per_cell(b: Build, stage: str, cells: list[str], fn) -> None:
+    """Run fn(cell) for each cell, several at once (each tool run in a folder of its own), with a line as each
+    starts and ends. An exception in one cell is recorded as that cell's error; the others go on."""
+    def one(c):
+        t0 = time.monotonic()
+        say(f"[{stage}] {c}: start")
+        try:
+            fn(c)
+            bad = [r for r in b.records if r.cell == c and not r.ok and r.status != "listed miss"]
+            say(f"[{stage}] {c}: end ({time.monotonic() - t0:.1f} s)")
+            return bad
+        except CheckError as e:
+            b.records.append(Record(f"stage {stage}", c, "error", [str(e)]))
+            say(f"[{stage}] {c}: could not run ({time.monotonic() - t0:.1f} s): {e}")
+        except Exception as e:  # a crash is recorded as an error of that cell's stage, never a pass
+            b.records.append(Record(f"stage {stage}", c, "error", [repr(e), traceback.format_exc(limit=4)]))
+            say(f"[{stage}] {c}: crashed: {e!r}")
+    workers = max(1, min(len(cells), os.cpu_count() or 1))
+    with ThreadPoolExecutor(max_workers=workers) as ex:
+        list(ex.map(one, cells))
 
 
 def _same(a: Path, b: Path, what: str) -> list[str]:
@@ -49,52 +98,77 @@ def _same(a: Path, b: Path, what: str) -> list[str]:
     return [] if Path(a).read_text() == Path(b).read_text() else [f"committed {what} {a} differs from regenerated {b}"]
 
 
-def s_netlist(b: Build):
+# ------------------------------------------------------------------------------------------------- stages
+
+def s_netlist(b: Build, cells: list[str]):
     from amstick.formats import netlist
-    for c in ALL:
+
+    def one(c):
         out = netlist.export_cdl(c, b.root / "cdl" / f"{c}.cdl")
         b.cdl[c] = out
-        b.record("cdl equals the Hdl21 export", c, _same(LABS / c / f"{c}.cdl", out, "CDL"))
-        if c in LOGIC:
+        b.record("cdl equals the Hdl21 export", c, _same(registry.get(c).view(".cdl"), out, "CDL"))
+        if registry.get(c).logic:
             sub = netlist.parse_spice(out)[c]
             b.record("netlist devices", c, netlist.check_devices(sub))
+    per_cell(b, "netlist", cells, one)
 
 
-def s_layout(b: Build):
+def s_layout(b: Build, cells: list[str]):
     from amstick.layout import gen
-    for c in ALL:
+
+    def one(c):
         v = gen.build_layout(c, out=b.root / "cells" / c, netlist=b.cdl.get(c))
         b.views[c] = v
-        b.record("mag equals the stick file's", c, _same(LABS / c / f"{c}.mag", v.mag, ".mag"))
+        b.record("mag equals the stick file's", c, _same(registry.get(c).view(".mag"), v.mag, ".mag"))
+    per_cell(b, "layout", cells, one)
 
 
-def s_drc(b: Build):
+def ensure_views(b: Build, names: list[str]) -> None:
+    """Layouts of cells that a stage needs beside the cells it judges (the tap and fill in the DRC rows, every
+    cell of the block), built into this run's folder from their stick files."""
+    from amstick.layout import gen
+    for c in names:
+        if c not in b.views:
+            b.views[c] = gen.build_layout(c, out=b.root / "cells" / c)
+
+
+def s_drc(b: Build, cells: list[str]):
     from amstick.signoff import drc
-    t = TAP
-    mags = {c: v.mag for c, v in b.views.items()}
-    gds = {c: v.gds for c, v in b.views.items()}
-    for c in LOGIC:
-        for name, rows in drc.arrangements(c, t).items():
-            m, k = drc.rows_drc(rows, f"{c}_{name}", mags, gds, b.root / "drc" / c / name)
-            b.record(f"Magic drc(full) {name}", c, drc.describe(m, "Magic"))
-            b.record(f"KLayout deck {name}", c, drc.describe(k, "KLayout"))
-    # the tap and fill cells in rows of their own, beside a logic cell
-    rows = [[t, FILL, LOGIC[0], FILL, t], [t, LOGIC[0], FILL, LOGIC[0], t]]
-    m, k = drc.rows_drc(rows, "physical_rows", mags, gds, b.root / "drc" / "physical")
-    b.record("Magic drc(full) rows with tap and fill", "am_tap_1 am_fill_1", drc.describe(m, "Magic"))
-    b.record("KLayout deck rows with tap and fill", "am_tap_1 am_fill_1", drc.describe(k, "KLayout"))
+    tap, fill = registry.tap().name, registry.fill().name
+    ensure_views(b, [tap, fill])
+
+    def one(c):
+        mags = {k: v.mag for k, v in b.views.items()}
+        gds = {k: v.gds for k, v in b.views.items()}
+        if registry.get(c).logic:
+            for name, rows in drc.arrangements(c, tap).items():
+                m, k = drc.rows_drc(rows, f"{c}_{name}", mags, gds, b.root / "drc" / c / name)
+                b.record(f"Magic drc(full) {name}", c, drc.describe(m, "Magic"), log=m.log)
+                b.record(f"KLayout deck {name}", c, drc.describe(k, "KLayout"), log=k.log)
+        else:
+            # a physical-only cell in rows of its own beside a logic cell
+            logic = _names(logic=True)[0]
+            ensure_views(b, [logic])
+            mags = {k: v.mag for k, v in b.views.items()}
+            gds = {k: v.gds for k, v in b.views.items()}
+            rows = [[tap, fill, logic, fill, tap], [tap, logic, fill, logic, tap]]
+            m, k = drc.rows_drc(rows, f"{c}_physical_rows", mags, gds, b.root / "drc" / c / "physical")
+            b.record("Magic drc(full) rows with tap and fill", c, drc.describe(m, "Magic"), log=m.log)
+            b.record("KLayout deck rows with tap and fill", c, drc.describe(k, "KLayout"), log=k.log)
+    per_cell(b, "drc", cells, one)
 
 
-def s_lvs(b: Build):
-    from amstick.signoff import extract
-    from amstick.signoff import lvs
-    for c in ALL:
+def s_lvs(b: Build, cells: list[str]):
+    from amstick.signoff import extract, lvs
+
+    def one(c):
         d = b.root / "lvs" / c
-        if c in LOGIC:
+        if registry.get(c).logic:
             probs = lvs.check_cell(b.views[c].dir, c, b.cdl[c], d)
         else:
             probs = physical_lvs(extract.extract_lvs(b.views[c].dir, c, d), b.cdl[c], c)
-        b.record("LVS", c, probs)
+        b.record("LVS", c, probs, log=d)
+    per_cell(b, "lvs", cells, one)
 
 
 def physical_lvs(layout_spice: Path, cdl: Path, cell: str) -> list[str]:
@@ -114,26 +188,29 @@ def physical_lvs(layout_spice: Path, cdl: Path, cell: str) -> list[str]:
     return probs
 
 
-def s_lef(b: Build):
+def s_lef(b: Build, cells: list[str]):
     from amstick.signoff import lef
-    for c in ALL:
+
+    def one(c):
         path = lef.write_lef(b.views[c].dir, c, b.root / "lef" / c)
         b.lef[c] = path
         probs = list(lef.check_lef(path, b.views[c].mag, c).reasons)
-        probs += lef.lef_diff(LABS / c / f"{c}.lef", path) if (LABS / c / f"{c}.lef").is_file() else \
-            [f"committed LEF labs/{c}/{c}.lef is missing"]
+        committed = registry.get(c).view(".lef")
+        probs += lef.lef_diff(committed, path) if committed.is_file() else [f"committed LEF {committed} is missing"]
         b.record("LEF", c, probs)
+    per_cell(b, "lef", cells, one)
 
 
 # Listed misses of the originality check (UNMET.md keys), each with the only kit cell it may equal.
 ORIGINALITY_LISTED = {"am_fill_1": ("orig:am_fill_1", ("sky130_fd_sc_hs", "sky130_fd_sc_hs__fill_1"))}
 
 
-def s_originality(b: Build):
-    from amstick.signoff import originality
+def s_originality(b: Build, cells: list[str]):
     from amstick.pipeline import unmet
-    open_keys = {i.key for i in unmet.items() if not i.built()}
-    for c in ALL:
+    from amstick.signoff import originality
+    open_keys = {i.key for i in unmet.items(record=unmet.ALL_DEFINED_PASS) if not i.built()}
+
+    def one(c):
         res = originality.originality(b.views[c].gds, c)
         copies = [(m.kit_lib, m.kit_cell) for m in res.copies()]
         if res.compared == 0:
@@ -142,46 +219,38 @@ def s_originality(b: Build):
             b.record("originality", c, [])
         elif c in ORIGINALITY_LISTED and ORIGINALITY_LISTED[c][0] in open_keys \
                 and copies == [ORIGINALITY_LISTED[c][1]]:
-            b.results.append(("originality (listed miss, on UNMET.md)", c, False,
-                              [f"listed miss {ORIGINALITY_LISTED[c][0]}: {res.summary()}"]))
+            b.listed_miss("originality", c, [f"listed miss {ORIGINALITY_LISTED[c][0]}: {res.summary()}"])
         else:
             b.record("originality", c, [res.summary()])
+    per_cell(b, "originality", cells, one)
 
 
-def s_pex(b: Build):
+def s_pex(b: Build, cells: list[str]):
     from amstick.signoff import extract
-    for c in LOGIC:
+
+    def one(c):
         b.pex[c] = extract.extract_pex(b.views[c].dir, c, b.root / "pex" / c)
+    per_cell(b, "pex", [c for c in cells if registry.get(c).logic], one)
 
 
-def s_liberty(b: Build):
-    from amstick.characterize import charz
+def s_liberty(b: Build, cells: list[str]):
+    """The library's Liberty at every corner (amstick.corners), from every logic cell's extraction: a library
+    stage, so the cells outside --cell are extracted too."""
     from amstick.formats import liberty
-    for corner in charz.CORNERS:
-        out = b.root / "lib" / f"{charz.CORNERS[corner].library_name}.lib"
-        b.libs[corner] = liberty.build_library(corner, out, netlists=dict(b.pex), workdir=b.root / "charz" / corner)
+    missing = [c for c in _names(logic=True) if c not in b.pex]
+    if missing:
+        ensure_views(b, missing)
+        s_pex(b, missing)
+
+    def one(corner):
+        cor = corners.get(corner)
+        out = b.root / "lib" / f"{cor.library_name}.lib"
+        b.libs[corner] = liberty.build_library(corner, out, netlists=dict(b.pex),
+                                               workdir=b.root / "charz" / corner)
         committed = liberty.lib_path(corner)
         probs = liberty.compare_liberty(committed, out) if committed.is_file() else [f"{committed} is missing"]
-        b.record(f"Liberty {corner} within 1 % / 0.5 ps of regenerated", "library", probs)
-
-
-def s_views(b: Build):
-    from amstick.verify import sta
-    from amstick.formats import verilog
-    tt = b.libs["tt"]
-    for c in LOGIC:
-        v = verilog.write_verilog(c, tt, b.root / "verilog" / f"{c}.v")
-        b.verilog[c] = v
-        probs = _same(LABS / c / f"{c}.v", v, "Verilog")
-        probs += verilog.check_verilog(LABS / c / f"{c}.v", liberty_committed("tt"), c, b.root / "verilog" / c)
-        b.record("Verilog", c, probs)
-    chain = ROOT / "tests" / "cases" / "charz" / "am_inv_1_chain4.v"
-    for corner in b.libs:
-        try:
-            sta.sta_check(liberty_committed(corner), chain, "am_inv_1_chain4", b.root / "sta" / corner)
-            b.record(f"OpenSTA reads Liberty {corner}", "library", [])
-        except CheckError as e:
-            b.record(f"OpenSTA reads Liberty {corner}", "library", [str(e)])
+        b.record(f"Liberty {corner} within 1 % / 0.5 ps of regenerated", "library", probs, corner=corner)
+    per_cell(b, "liberty", list(corners.CORNERS), one)
 
 
 def liberty_committed(corner: str) -> Path:
@@ -189,14 +258,36 @@ def liberty_committed(corner: str) -> Path:
     return liberty.lib_path(corner)
 
 
-def s_function(b: Build):
-    from amstick.characterize import charz
+def s_views(b: Build, cells: list[str]):
+    from amstick.formats import verilog
+    from amstick.verify import sta
+
+    def one(c):
+        v = verilog.write_verilog(c, liberty_committed("tt"), b.root / "verilog" / f"{c}.v")
+        b.verilog[c] = v
+        committed = registry.get(c).view(".v")
+        probs = _same(committed, v, "Verilog")
+        probs += verilog.check_verilog(committed, liberty_committed("tt"), c, b.root / "verilog" / c)
+        b.record("Verilog", c, probs)
+    per_cell(b, "views", [c for c in cells if registry.get(c).logic], one)
+    chain = ROOT / "tests" / "cases" / "charz" / "am_inv_1_chain4.v"
+    for corner in corners.CORNERS:
+        try:
+            sta.sta_check(liberty_committed(corner), chain, "am_inv_1_chain4", b.root / "sta" / corner)
+            b.record(f"OpenSTA reads Liberty {corner}", "library", [], corner=corner)
+        except CheckError as e:
+            b.record(f"OpenSTA reads Liberty {corner}", "library", [str(e)], corner=corner)
+
+
+def s_function(b: Build, cells: list[str]):
     from amstick.verify import funcsim
-    for c in LOGIC:
-        spec = charz.get_spec(c)
-        r = funcsim.check_function(b.pex[c], LABS / c / f"{c}.v", c, list(spec.ports), list(spec.inputs),
-                                   list(spec.outputs), b.root / "func" / c)
-        b.record("function of the extracted netlist at tt and ss", c, r.problems)
+
+    def one(c):
+        cell = registry.get(c)
+        r = funcsim.check_function(b.pex[c], cell.view(".v"), c, list(cell.port_names), list(cell.inputs),
+                                   list(cell.outputs), b.root / "func" / c)
+        b.record("function of the extracted netlist at every corner", c, r.problems)
+    per_cell(b, "function", [c for c in cells if registry.get(c).logic], one)
 
 
 # table points re-simulated for every arc: the four corners of the 3 x 3 table and its middle
@@ -204,117 +295,224 @@ RESIM_POINTS = [(0, 0), (0, 2), (1, 1), (2, 0), (2, 2)]
 
 
 def resim_cell(netlist: Path, lib: Path, cell: str, corner: str, workdir: Path) -> list[str]:
-    """Every Liberty entry type of a cell against amstick.resim's independent benches: each arc's timing and
-    internal energy, each input's capacitance, and leakage per input state."""
-    from amstick.characterize import charz
+    """Every Liberty entry type of a cell against amstick.verify.resim's independent benches: each arc's timing
+    and internal energy, each input's capacitance, and leakage per input state."""
     from amstick.verify import resim
-    spec = charz.get_spec(cell)
-    if len(spec.inputs) != 1:
+    c = registry.get(cell)
+    if len(c.inputs) != 1:
         raise CheckError(f"{cell}: the re-simulation stage handles one-input cells (side inputs not set yet)")
     results = []
-    for arc in spec.arcs:
+    for arc in c.arcs:
         w = workdir / f"arc_{arc.related}_{arc.pin}"
         m = resim.measure_transitions(netlist, lib, cell, arc.related, arc.pin, corner, w, RESIM_POINTS)
         results += [resim.compare_arc(m, lib), resim.compare_internal_power(m, lib)]
-    for pin in spec.inputs:
+    for pin in c.inputs:
         results.append(resim.resim_capacitance(netlist, lib, cell, pin, corner, workdir / f"cap_{pin}"))
     results.append(resim.resim_leakage(netlist, lib, cell, corner, workdir / "leak"))
     (workdir / "resim_report.txt").write_text("\n\n".join(r.report() for r in results) + "\n")
     return [f"{r.check}: {it.line()}" for r in results for it in r.failures]
 
 
-def s_resim(b: Build):
-    for c in LOGIC:
-        for corner in ("tt", "ss"):
-            probs = resim_cell(b.pex[c], liberty_committed(corner), c, corner, b.root / "resim" / c / corner)
-            b.record(f"independent re-simulation {corner}", c, probs)
+def s_resim(b: Build, cells: list[str]):
+    jobs = [(c, corner) for c in cells if registry.get(c).logic for corner in corners.CORNERS]
+
+    def one(job):
+        c, corner = job
+        w = b.root / "resim" / c / corner
+        probs = resim_cell(b.pex[c], liberty_committed(corner), c, corner, w)
+        b.record(f"independent re-simulation {corner}", c, probs, corner=corner, log=w / "resim_report.txt")
+    per_cell(b, "resim", jobs, one)
 
 
-def s_datasheet(b: Build):
+def s_datasheet(b: Build, cells: list[str]):
     from amstick.characterize import datasheet
-    for c in LOGIC:
+
+    def one(c):
         out = datasheet.build(c, b.root / "datasheet" / f"{c}_datasheet.md", b.root / "datasheet" / c)
-        b.record("datasheet equals the committed one", c, _same(LABS / c / f"{c}_datasheet.md", out, "datasheet"))
+        b.record("datasheet equals the committed one", c, _same(registry.get(c).view("_datasheet.md"), out,
+                                                                 "datasheet"))
         b.datasheets[c] = out
+    per_cell(b, "datasheet", [c for c in cells if registry.get(c).logic], one)
 
 
-def s_flow(b: Build):
+def s_flow(b: Build, cells: list[str]):
     from amstick.block import flow
-    r = flow.run_block(b.root / "flow", cells={c: b.views[c] for c in ALL}, lefs=b.lef,
+    from amstick.signoff import lef
+    names = _names()
+    ensure_views(b, names)
+    for c in names:
+        if c not in b.lef:
+            b.lef[c] = lef.write_lef(b.views[c].dir, c, b.root / "lef" / c)
+    say("[flow] block: start")
+    t0 = time.monotonic()
+    r = flow.run_block(b.root / "flow", cells={c: b.views[c] for c in names}, lefs=b.lef,
                        libs=[liberty_committed("tt")])
-    b.record("routed block (am_chain)", "block", r.problems)
+    b.record("routed block (am_chain)", "block", r.problems, log=b.root / "flow")
+    say(f"[flow] block: end ({time.monotonic() - t0:.1f} s)")
 
 
-STAGES = [("netlist", s_netlist), ("layout", s_layout), ("drc", s_drc), ("lvs", s_lvs), ("lef", s_lef),
-          ("originality", s_originality), ("pex", s_pex), ("liberty", s_liberty), ("views", s_views),
-          ("function", s_function), ("resim", s_resim), ("datasheet", s_datasheet), ("flow", s_flow)]
+@dataclass(frozen=True)
+class Stage:
+    name: str
+    fn: object
+    needs: tuple[str, ...]
+    per_cell: bool = True       # False: a stage of the block (runs only when asked for or with every cell)
+
+
+STAGES = [
+    Stage("netlist", s_netlist, ()),
+    Stage("layout", s_layout, ("netlist",)),
+    Stage("drc", s_drc, ("layout",)),
+    Stage("lvs", s_lvs, ("layout",)),
+    Stage("lef", s_lef, ("layout",)),
+    Stage("originality", s_originality, ("layout",)),
+    Stage("pex", s_pex, ("layout",)),
+    Stage("liberty", s_liberty, ("pex",)),
+    Stage("views", s_views, ()),
+    Stage("function", s_function, ("pex",)),
+    Stage("resim", s_resim, ("pex",)),
+    Stage("datasheet", s_datasheet, ()),
+    Stage("flow", s_flow, (), per_cell=False),
+]
+STAGE_NAMES = [s.name for s in STAGES]
+
+# the gates a cell must pass in one run to count as built (amstick.pipeline.unmet)
+GATES_LOGIC = ("netlist", "layout", "drc", "lvs", "lef", "originality", "pex", "liberty", "views", "function",
+               "resim", "datasheet")
+GATES_PHYSICAL = ("netlist", "layout", "drc", "lvs", "lef", "originality")
+
+
+def plan(stages: list[str] | None) -> list[Stage]:
+    """The stages to run, in order: the ones asked for and every stage they need (all when none is named)."""
+    if not stages:
+        return list(STAGES)
+    unknown = [s for s in stages if s not in STAGE_NAMES]
+    if unknown:
+        raise CheckError(f"unknown stage(s) {unknown} (stages: {', '.join(STAGE_NAMES)})")
+    want = set()
+
+    def add(n):
+        if n not in want:
+            want.add(n)
+            for d in next(s for s in STAGES if s.name == n).needs:
+                add(d)
+    for s in stages:
+        add(s)
+    return [s for s in STAGES if s.name in want]
 
 
 def run_stages(b: Build, names=None) -> None:
-    for name, fn in STAGES:
-        if names and name not in names:
+    """Run the planned stages on b.cells. A stage that cannot run at all is recorded and stops the run."""
+    for st in plan(names):
+        if not st.per_cell and names is None and set(b.cells) != set(_names()):
+            b.records.append(Record(f"stage {st.name}", "block", "not run",
+                                    ["not run: the block is built only when every cell is, or with --stage"]))
             continue
         try:
-            fn(b)
+            st.fn(b, list(b.cells))
+            b.stages_run.append(st.name)
         except CheckError as e:
-            b.record(f"stage {name} could not run", "-", [str(e)])
+            b.records.append(Record(f"stage {st.name}", "-", "error", [str(e)]))
             raise
         except Exception as e:
-            b.record(f"stage {name} crashed", "-", [repr(e), traceback.format_exc(limit=4)])
+            b.records.append(Record(f"stage {st.name}", "-", "error", [repr(e), traceback.format_exc(limit=4)]))
             raise
+
+
+def verdicts(b: Build) -> dict:
+    """Per cell: the gates it needs, which ran, which failed, and `passed` (every needed gate ran in this run and
+    no record of the cell, or of the library, failed; a listed miss is on UNMET.md already)."""
+    lib_bad = [r.gate for r in b.records if r.cell in ("library", "-") and r.status in ("fail", "error")]
+    out = {}
+    for c in b.cells:
+        need = GATES_LOGIC if registry.get(c).logic else GATES_PHYSICAL
+        ran = [s for s in need if s in b.stages_run]
+        bad = [r.gate for r in b.records if r.cell == c and r.status in ("fail", "error")]
+        if registry.get(c).logic:
+            bad += lib_bad
+        out[c] = {"needs": list(need), "ran": ran, "failed": bad,
+                  "passed": not bad and len(ran) == len(need)}
+    return out
 
 
 def report(b: Build) -> str:
-    lines = ["# Build report", "", f"Run folder: `{b.root}`", "", "| gate | cell | result | details |",
-             "|---|---|---|---|"]
-    for gate, cell, ok, det in b.results:
-        res = "pass" if ok else ("listed miss" if det and det[0].startswith("listed miss") else "FAIL")
-        d = "; ".join(x.replace("|", "/").replace("\n", " ")[:300] for x in det)
-        lines.append(f"| {gate} | {cell} | {res} | {d} |")
-    lines += ["", f"Stages run: {', '.join(n for n, _ in STAGES)}."]
+    lines = ["# Build report", "", f"Run folder: `{b.root}`", "", f"Cells: {', '.join(b.cells)}.", "",
+             "| gate | cell | corner | result | details |", "|---|---|---|---|---|"]
+    for r in b.records:
+        res = "pass" if r.ok else r.status.upper() if r.status in ("fail", "error") else r.status
+        d = "; ".join(md_cell(x) for x in r.details)
+        lines.append(f"| {md_cell(r.gate)} | {r.cell} | {r.corner or ''} | {res} | {d} |")
+    v = verdicts(b)
+    lines += ["", "| cell | every gate ran and passed in this run | not run | failed |", "|---|---|---|---|"]
+    for c, x in v.items():
+        notrun = [g for g in x["needs"] if g not in x["ran"]]
+        lines.append(f"| {c} | {'yes' if x['passed'] else 'no'} | {', '.join(notrun) or '-'} | "
+                     f"{md_cell(', '.join(x['failed'])) or '-'} |")
+    lines += ["", f"Stages run: {', '.join(b.stages_run) or 'none'}.",
+              f"Stages not run: {', '.join(s for s in STAGE_NAMES if s not in b.stages_run) or 'none'}."]
     return "\n".join(lines) + "\n"
 
 
-def build_all(update: bool = False) -> int:
-    b = Build(BUILD / "main")
+def report_json(b: Build) -> dict:
+    return {"run_folder": str(b.root), "cells": b.cells, "stages_run": b.stages_run,
+            "records": [r.as_dict() for r in b.records], "verdicts": verdicts(b)}
+
+
+def build_all(update: bool = False, cells: list[str] | None = None, stages: list[str] | None = None) -> int:
+    names = [registry.get(c).name for c in cells] if cells else _names()   # unknown names fail here
+    plan(stages)                                                           # unknown stages fail here
+    b = Build(BUILD / "main", cells=names)
     if b.root.exists():
         shutil.rmtree(b.root)
     b.root.mkdir(parents=True)
     rc = 0
+    t0 = time.monotonic()
+    say(f"cells {', '.join(names)}; stages {', '.join(s.name for s in plan(stages))}")
     try:
-        run_stages(b)
+        run_stages(b, stages)
     except Exception as e:
-        print(f"amstick build: stopped: {e}", file=sys.stderr)
+        say(f"stopped: {e}")
         rc = 1
-    text = report(b)
     out = BUILD / "report" / "build.md"
     out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(text)
-    print(text)
-    bad = [r for r in b.results if not r[2] and not (r[3] and r[3][0].startswith("listed miss"))]
+    out.write_text(report(b))
+    js = out.with_suffix(".json")
+    js.write_text(json.dumps(report_json(b), indent=1) + "\n")
+    print(report(b))
+    bad = [r for r in b.records if r.status in ("fail", "error")]
     if update:
         update_views(b)
+    say(f"done in {time.monotonic() - t0:.0f} s: {len(bad)} gate(s) failed or could not run")
+    say(f"report {out} and {js}")
+    for c, v in b.views.items():
+        say(f"GDS {v.gds}")
+    for corner, p in b.libs.items():
+        say(f"Liberty ({corner}, regenerated) {p}; committed {liberty_committed(corner)}")
+    for c, p in b.datasheets.items():
+        say(f"datasheet {p}; committed {registry.get(c).view('_datasheet.md')}")
     return 1 if (bad or rc) else 0
 
 
 def update_views(b: Build) -> None:
-    """Copy the regenerated views over the committed ones (CDL, .mag, LEF, Liberty, Verilog)."""
-    for c in ALL:
+    """Copy the regenerated views over the committed ones (CDL, .mag, LEF, Liberty, Verilog, datasheet)."""
+    for c in b.cells:
+        cell = registry.get(c)
         if c in b.cdl:
-            shutil.copy(b.cdl[c], LABS / c / f"{c}.cdl")
+            shutil.copy(b.cdl[c], cell.view(".cdl"))
         if c in b.views:
-            shutil.copy(b.views[c].mag, LABS / c / f"{c}.mag")
+            shutil.copy(b.views[c].mag, cell.view(".mag"))
         if c in b.lef:
-            shutil.copy(b.lef[c], LABS / c / f"{c}.lef")
+            shutil.copy(b.lef[c], cell.view(".lef"))
     for corner, p in b.libs.items():
         shutil.copy(p, liberty_committed(corner))
     # Verilog and the datasheet read the committed Liberty, so they are written after it is copied
     from amstick.characterize import datasheet
     from amstick.formats import verilog
-    for c in LOGIC:
-        if "tt" in b.libs:
-            verilog.write_verilog(c, liberty_committed("tt"), LABS / c / f"{c}.v")
-            datasheet.build(c, LABS / c / f"{c}_datasheet.md", b.root / "datasheet" / c)
+    for c in b.logic:
+        if "tt" in b.libs or "views" in b.stages_run:
+            verilog.write_verilog(c, liberty_committed("tt"), registry.get(c).view(".v"))
+        if "datasheet" in b.stages_run:
+            datasheet.build(c, registry.get(c).view("_datasheet.md"), b.root / "datasheet" / c)
 
 
 def bench() -> int:
@@ -326,13 +524,14 @@ def bench() -> int:
     root.mkdir(parents=True)
     state = root / "state.pickle"
     rows = []
-    for i, (name, _) in enumerate(STAGES):
+    for i, st in enumerate(STAGES):
         code = ("import time, resource, json, pickle\n"
                 "from amstick.pipeline import main as P\n"
                 f"st = {str(state)!r}\n"
-                f"b = pickle.load(open(st, 'rb')) if {i} else P.Build(P.BUILD / 'bench' / 'run')\n"
+                f"b = pickle.load(open(st, 'rb')) if {i} else P.Build(P.BUILD / 'bench' / 'run', cells=P._names())\n"
                 "t = time.time()\n"
-                f"P.run_stages(b, [{name!r}])\n"
+                f"next(s for s in P.STAGES if s.name == {st.name!r}).fn(b, list(b.cells))\n"
+                f"b.stages_run.append({st.name!r})\n"
                 "w = time.time() - t\n"
                 "pickle.dump(b, open(st, 'wb'))\n"
                 "m = max(resource.getrusage(resource.RUSAGE_SELF).ru_maxrss,"
@@ -341,11 +540,11 @@ def bench() -> int:
         p = subprocess.run([sys.executable, "-c", code], cwd=ROOT, text=True, capture_output=True)
         got = [l for l in p.stdout.splitlines() if l.startswith("BENCH ")]
         if p.returncode or not got:
-            print(f"bench: stage {name} failed:\n{p.stdout[-2000:]}\n{p.stderr[-2000:]}", file=sys.stderr)
+            print(f"bench: stage {st.name} failed:\n{p.stdout[-2000:]}\n{p.stderr[-2000:]}", file=sys.stderr)
             return 1
         w, m = json.loads(got[0][6:])
-        rows.append((name, w, m))
-        print(f"bench: {name}: {w:.1f} s, {m / 1024:.0f} MB", flush=True)
+        rows.append((st.name, w, m))
+        print(f"bench: {st.name}: {w:.1f} s, {m / 1024:.0f} MB", flush=True)
     print("| stage | wall s | peak memory MB (largest single process) |")
     print("|---|---|---|")
     for name, w, m in rows:

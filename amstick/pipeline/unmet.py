@@ -2,33 +2,55 @@
 built yet, each with a plain reason. UNMET.md at the repository root is rendered from this module; a test checks
 that the file equals the rendering and that every item's probe agrees with where it stands.
 
-An item leaves the list only when its probe finds it built. A probe looks at files of the repository (a lab's
-stick file and netlist, a test case, a datasheet), never at a flag that says "done".
+Reads the cells' definition files (amstick.cells), test cases in tests/cases/, and the record of the last main
+job, build/report/build.json (written by amstick.pipeline.main); writes UNMET.md with --write. A cell counts as
+built only when the record says that every gate the cell needs ran in that run and passed; a cell that has a
+folder but no passing record is listed with the reason. CI renders the list after its run of the main job, so
+the list it prints is that run's. Other items leave the list only when their probe finds them built, never
+on a flag that says "done".
 """
 from __future__ import annotations
 
+import json
 from dataclasses import dataclass
 from pathlib import Path
 from typing import Callable
 
-from amstick.util import LABS, ROOT
+from amstick import cells as registry
+from amstick.util import BUILD, LABS, ROOT, CheckError
 
 CORE = ["am_einvp_1", "am_latz_1", "am_dlclkp_1", "am_xnor2_1"]
 MORE = ["am_xor2_1", "am_xnor2_2", "am_xor3_1", "am_eq2_1", "am_inv_lp_1", "am_buf_2"]
 LOGIC_BUILT_OR_PLANNED = ["am_inv_1"] + CORE + MORE
+RECORD = BUILD / "report" / "build.json"
+# A record in which every defined cell passed: what the committed UNMET.md is rendered against (the list as it
+# stands once the main job passes), and what the test of the committed file compares with.
+ALL_DEFINED_PASS = "all-defined-pass"
 
 
-def lab_built(cell: str) -> bool:
-    d = LABS / cell
-    return (d / f"{cell}.stick").is_file() and (d / f"{cell}.py").is_file()
+def load_record(record=None) -> dict:
+    """{cell: passed} from the main job's record (default build/report/build.json); {} when there is none (then
+    no cell counts as built). ALL_DEFINED_PASS gives every cell of labs/ as passed."""
+    if record == ALL_DEFINED_PASS:
+        return {c: True for c in registry.names(LABS)}
+    if isinstance(record, dict):
+        return record
+    path = Path(record or RECORD)
+    if not path.is_file():
+        return {}
+    try:
+        data = json.loads(path.read_text())
+        return {c: bool(v["passed"]) for c, v in data["verdicts"].items()}
+    except (ValueError, KeyError, TypeError, AttributeError) as e:
+        raise CheckError(f"{path}: not a main-job record ({e!r})")
+
+
+def defined(cell: str) -> bool:
+    return (LABS / cell / f"{cell}.json").is_file()
 
 
 def case_exists(lab: str, case: str) -> bool:
     return (ROOT / "tests" / "cases" / lab / f"{case}.stick").is_file()
-
-
-def datasheets_built() -> bool:
-    return all((LABS / c / f"{c}_datasheet.md").is_file() for c in LOGIC_BUILT_OR_PLANNED)
 
 
 @dataclass
@@ -47,20 +69,37 @@ def _never(reason_kind: str) -> Callable[[], bool]:
     return probe
 
 
-def items() -> list[Item]:
+def items(record=None) -> list[Item]:
+    passed = load_record(record)
+
+    def built(c):
+        return bool(passed.get(c))
+
+    def cell_reason(c, planned: str) -> str:
+        if not defined(c):
+            return planned
+        if c not in passed:
+            return f"labs/{c}/ is there but its gates did not run in this run (no record of it in {RECORD.name})"
+        return f"labs/{c}/ is there but not every gate it needs ran and passed in this run ({RECORD.name})"
+
     out: list[Item] = []
+    core_why = ("not drawn yet: the spine issue (am_inv_1 from stick file to routed block) builds only am_inv_1 "
+                "and the physical-only cells")
     for c in CORE:
-        out.append(Item(f"cell:{c}", f"cell {c} (core)", "not drawn yet: the spine issue (am_inv_1 from stick file to "
-                        "routed block) builds only am_inv_1 and the physical-only cells", lambda c=c: lab_built(c)))
+        out.append(Item(f"cell:{c}", f"cell {c} (core)", cell_reason(c, core_why), lambda c=c: built(c)))
     for c in MORE:
-        out.append(Item(f"cell:{c}", f"cell {c}", "not drawn yet: comes after the core cells pass and route",
-                        lambda c=c: lab_built(c)))
+        out.append(Item(f"cell:{c}", f"cell {c}", cell_reason(c, "not drawn yet: comes after the core cells pass "
+                                                                  "and route"), lambda c=c: built(c)))
+    planned = set(CORE + MORE)
+    for c in registry.names(LABS):
+        if c not in planned:
+            out.append(Item(f"cell:{c}", f"cell {c}", cell_reason(c, ""), lambda c=c: built(c)))
     out += [
         Item("datasheet", "a one-page datasheet per cell with leakage per input state beside the nearest "
              "sky130_fd_sc_hd cell", "written for am_inv_1 only (labs/am_inv_1/am_inv_1_datasheet.md); the other cells "
-             "are not built", datasheets_built),
+             "are not built", lambda: all(built(c) for c in LOGIC_BUILT_OR_PLANNED)),
         Item("latz:spec", "am_latz_1: static latch with tri-state output, fewest VDD-GND paths, stacking at most "
-             "2, L = 0.225 um (1.5 x minimum)", "am_latz_1 is not built", lambda: lab_built("am_latz_1")),
+             "2, L = 0.225 um (1.5 x minimum)", "am_latz_1 is not built", lambda: built("am_latz_1")),
         Item("wrong:latch-d-gate", "wrong answer losing its points: a latch with D and GATE swapped",
              "no latch lab yet", lambda: case_exists("am_latz_1", "d_gate_swapped")),
         Item("wrong:eq2-cut", "wrong answer losing its points: am_eq2_1 with an inner node cut",
@@ -74,7 +113,7 @@ def items() -> list[Item]:
              "25 C, from supply current and from summed device currents, each Liberty leakage_power entry "
              "matching both, for the sequential cells' held states",
              "no sequential cell yet (am_inv_1's two input states are characterized this way)",
-             lambda: lab_built("am_latz_1")),
+             lambda: built("am_latz_1")),
         Item("leak:stretched", "the stretched latch leaking less than an unstretched copy of itself in every "
              "held state", "am_latz_1 is not built", _never("needs am_latz_1 and its bench")),
         Item("leak:dlxtp-ratio", "the ratio against sky130_fd_sc_hd__dlxtp_1 and the documents' 50 % claim, "
@@ -129,13 +168,13 @@ def extra_items() -> list[tuple[str, str, str]]:
     return list(flow_items())
 
 
-def render() -> str:
+def render(record=None) -> str:
     lines = ["# Unmet figures and unbuilt items", "",
              "Generated by `python -m amstick unmet` from amstick/pipeline/unmet.py; CI prints this file at its end.",
              "Every item here is not built or not met, with its reason. The list is empty only when all are built;",
              "no release is cut while it holds a row.", "",
              "| key | item | reason |", "|---|---|---|"]
-    rows = [(i.key, i.what, i.reason) for i in items() if not i.built()]
+    rows = [(i.key, i.what, i.reason) for i in items(record) if not i.built()]
     rows += extra_items()
     for k, w, r in rows:
         lines.append(f"| {k} | {w} | {r} |")
@@ -143,20 +182,20 @@ def render() -> str:
     return "\n".join(lines) + "\n"
 
 
-def write(path: Path | None = None) -> Path:
+def write(path: Path | None = None, record=ALL_DEFINED_PASS) -> Path:
     path = Path(path or ROOT / "UNMET.md")
-    path.write_text(render())
+    path.write_text(render(record))
     return path
 
 
-def check_file(path: Path | None = None) -> list[str]:
+def check_file(path: Path | None = None, record=ALL_DEFINED_PASS) -> list[str]:
     """Problems with the committed list: missing, or not the rendering of this module (a row added, lost or
     edited directly, or an item built since and still listed)."""
     path = Path(path or ROOT / "UNMET.md")
     if not path.is_file():
         return [f"{path} is missing"]
     have = path.read_text()
-    want = render()
+    want = render(record)
     if have == want:
         return []
     hk = {l.split("|")[1].strip() for l in have.splitlines() if l.startswith("| ") and not l.startswith("| key")}
