@@ -82,3 +82,9 @@ def test_unmet_garbled_record_fails(tmp_path):
     p.write_text("{\"verdicts\": 3}")
     with pytest.raises(CheckError):
         unmet.items(p)
+
+
+def test_a_stage_that_could_not_run_fails_every_cell():
+    recs = [Record("LVS", "am_inv_1", "pass"), Record("stage flow", "-", "error", ["magic crashed"])]
+    v = pipeline.verdicts(_build(recs, pipeline.STAGE_NAMES))
+    assert not v["am_inv_1"]["passed"] and not v["am_tap_1"]["passed"]

@@ -20,6 +20,7 @@ import os
 import shutil
 import subprocess
 import sys
+import threading
 import time
 import traceback
 from concurrent.futures import ThreadPoolExecutor
@@ -66,27 +67,34 @@ class Build:
         return [(r.gate, r.cell, r.ok, r.details) for r in self.records]
 
 
+_SAY = threading.Lock()
+
+
 def say(msg: str) -> None:
-    print(f"amstick build: {msg}", flush=True)
+    """One whole line on stdout (stages of several cells print at once)."""
+    with _SAY:
+        sys.stdout.write(f"amstick build: {msg}\n")
+        sys.stdout.flush()
 
 
-def per_cell(b: Build, stage: str, cells: list[str], fn) -> None:
+def per_cell(b: Build, stage: str, cells: list, fn, owner: str | None = None) -> None:
     """Run fn(cell) for each cell, several at once (each tool run in a folder of its own), with a line as each
     starts and ends. An exception in one cell is recorded as that cell's error; the others go on."""
     def one(c):
+        # a job is a cell, or a (cell, corner) pair; a library stage's job is a corner
+        label = c if isinstance(c, str) else " ".join(c)
+        who = owner or (c if isinstance(c, str) else c[0])
         t0 = time.monotonic()
-        say(f"[{stage}] {c}: start")
+        say(f"[{stage}] {label}: start")
         try:
             fn(c)
-            bad = [r for r in b.records if r.cell == c and not r.ok and r.status != "listed miss"]
-            say(f"[{stage}] {c}: end ({time.monotonic() - t0:.1f} s)")
-            return bad
+            say(f"[{stage}] {label}: end ({time.monotonic() - t0:.1f} s)")
         except CheckError as e:
-            b.records.append(Record(f"stage {stage}", c, "error", [str(e)]))
-            say(f"[{stage}] {c}: could not run ({time.monotonic() - t0:.1f} s): {e}")
+            b.records.append(Record(f"stage {stage}", who, "error", [str(e)]))
+            say(f"[{stage}] {label}: could not run ({time.monotonic() - t0:.1f} s): {e}")
         except Exception as e:  # a crash is recorded as an error of that cell's stage, never a pass
-            b.records.append(Record(f"stage {stage}", c, "error", [repr(e), traceback.format_exc(limit=4)]))
-            say(f"[{stage}] {c}: crashed: {e!r}")
+            b.records.append(Record(f"stage {stage}", who, "error", [repr(e), traceback.format_exc(limit=4)]))
+            say(f"[{stage}] {label}: crashed: {e!r}")
     workers = max(1, min(len(cells), os.cpu_count() or 1))
     with ThreadPoolExecutor(max_workers=workers) as ex:
         list(ex.map(one, cells))
@@ -250,7 +258,7 @@ def s_liberty(b: Build, cells: list[str]):
         committed = liberty.lib_path(corner)
         probs = liberty.compare_liberty(committed, out) if committed.is_file() else [f"{committed} is missing"]
         b.record(f"Liberty {corner} within 1 % / 0.5 ps of regenerated", "library", probs, corner=corner)
-    per_cell(b, "liberty", list(corners.CORNERS), one)
+    per_cell(b, "liberty", list(corners.CORNERS), one, owner="library")
 
 
 def liberty_committed(corner: str) -> Path:
@@ -421,13 +429,15 @@ def run_stages(b: Build, names=None) -> None:
 
 def verdicts(b: Build) -> dict:
     """Per cell: the gates it needs, which ran, which failed, and `passed` (every needed gate ran in this run and
-    no record of the cell, or of the library, failed; a listed miss is on UNMET.md already)."""
-    lib_bad = [r.gate for r in b.records if r.cell in ("library", "-") and r.status in ("fail", "error")]
+    no record of the cell, of the library (for a logic cell) or of the run as a whole ("-": a stage that could
+    not run) failed; a listed miss is on UNMET.md already). The block's own records fail the run, not a cell."""
+    lib_bad = [r.gate for r in b.records if r.cell == "library" and r.status in ("fail", "error")]
+    run_bad = [r.gate for r in b.records if r.cell == "-" and r.status in ("fail", "error")]
     out = {}
     for c in b.cells:
         need = GATES_LOGIC if registry.get(c).logic else GATES_PHYSICAL
         ran = [s for s in need if s in b.stages_run]
-        bad = [r.gate for r in b.records if r.cell == c and r.status in ("fail", "error")]
+        bad = [r.gate for r in b.records if r.cell == c and r.status in ("fail", "error")] + run_bad
         if registry.get(c).logic:
             bad += lib_bad
         out[c] = {"needs": list(need), "ran": ran, "failed": bad,
