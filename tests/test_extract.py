@@ -15,7 +15,9 @@ from amstick.signoff import extract
 from amstick.layout import gen
 from amstick.layout import template
 from amstick import util
+from amstick.tools import runner
 from amstick.util import CheckError
+from tests.signoff_garble import MESSAGE, MODES, damaged_templates, garbling_path
 
 CELL = "am_inv_1"
 PORTS = ["A", "VGND", "VNB", "VPB", "VPWR", "Y"]
@@ -141,25 +143,62 @@ def test_garbled_mag_fails(cell, tmp_path):
         extract.extract_lvs(src, CELL, tmp_path / "work")
 
 
-def test_missing_sentinel_fails(cell, tmp_path, monkeypatch):
-    """A script that stops before its end (here: an unknown command) leaves no sentinel."""
-    monkeypatch.setattr(extract, "_TCL_LVS", extract._TCL_LVS + "no_such_command_am\n")
-    with pytest.raises(CheckError, match="error|did not finish"):
+def test_script_error_fails(cell, tmp_path, monkeypatch):
+    """A script with an unknown command (a damaged copy of the template): Magic's Tcl error is an error line
+    and the script stops before the end marker."""
+    damaged_templates(tmp_path / "tcl", monkeypatch, "extract_lvs.tcl", "ext2spice lvs\n",
+                      "ext2spice lvs\nno_such_command_am\n")
+    with pytest.raises(CheckError, match="reported errors.*invalid command name"):
         extract.extract_lvs(cell.dir, CELL, tmp_path / "work")
 
 
-def test_missing_sentinel_alone_fails():
-    log = f"Cell {CELL} read from path /x\nexttospice finished.\n"
-    with pytest.raises(CheckError, match="did not finish"):
-        extract.check_magic_log(log, CELL, Path("/x"))
-    extract.check_magic_log(log + extract.SENTINEL + "\n", CELL, Path("/x"))
+@pytest.mark.parametrize("kind,fn", [("lvs", extract.extract_lvs), ("pex", extract.extract_pex)])
+def test_script_stopped_before_marker_fails(cell, tmp_path, monkeypatch, kind, fn):
+    """A script that quits before its last line prints no end marker: not finished, whatever it wrote."""
+    marker = f'puts "@DONE_MARKER@"\n'
+    damaged_templates(tmp_path / "tcl", monkeypatch, f"extract_{kind}.tcl", marker, "quit -noprompt\n" + marker)
+    with pytest.raises(CheckError, match=f"did not finish: no '{runner.DONE_MARKER}' line"):
+        fn(cell.dir, CELL, tmp_path / "work")
 
 
 def test_no_netlist_written_fails(cell, tmp_path, monkeypatch):
-    """ext2spice with a missing .ext prints nothing and writes nothing: the missing file must fail."""
-    monkeypatch.setattr(extract, "_TCL_LVS", "ext2spice lvs\n")
+    """ext2spice never asked to write: Magic prints nothing wrong and writes nothing; the missing file fails."""
+    damaged_templates(tmp_path / "tcl", monkeypatch, "extract_lvs.tcl",
+                      "ext2spice -o [file join $wd $env(AMSTICK_OUT)]\n", "")
     with pytest.raises(CheckError, match="missing or empty lvs netlist"):
         extract.extract_lvs(cell.dir, CELL, tmp_path / "work")
+
+
+@pytest.mark.parametrize("kind,fn", [("lvs", extract.extract_lvs), ("pex", extract.extract_pex)])
+@pytest.mark.parametrize("mode", MODES)
+def test_garbled_magic_run_fails(cell, tmp_path, monkeypatch, kind, fn, mode):
+    """The runner's rule on each extraction: the real Magic run with its output garbled (end marker taken
+    out, an error line added, exit status 3) fails, although the netlist was written."""
+    monkeypatch.setenv("PATH", garbling_path(tmp_path / "bin", "magic", mode))
+    with pytest.raises(CheckError, match=MESSAGE[mode]):
+        fn(cell.dir, CELL, tmp_path / "work")
+    assert (tmp_path / "work" / f"{CELL}_{kind}.spice").is_file()
+
+
+def test_read_from_check_alone():
+    log = f"Cell {CELL} read from path /x\nexttospice finished.\n"
+    extract.check_read_from(log, CELL, Path("/x"))
+    with pytest.raises(CheckError, match="not from /y"):
+        extract.check_read_from(log, CELL, Path("/y"))
+    with pytest.raises(CheckError, match="does not say where cell am_inv_1 was read from"):
+        extract.check_read_from("exttospice finished.\n", CELL, Path("/x"))
+    with pytest.raises(CheckError, match="read from the work folder"):
+        extract.check_read_from(f"Cell {CELL} read from current working directory\n", CELL, Path("/x"))
+
+
+def test_folder_with_blank_in_its_name(cell, tmp_path):
+    """Magic's search path splits on blanks: the cell is loaded by its full path, and the read-from check
+    still sees the right folder."""
+    src = copy_cell(cell, tmp_path / "lab folder" / "src")
+    out = extract.extract_lvs(src, CELL, tmp_path / "work folder")
+    assert extract.subckt_ports(out, CELL) == PORTS
+    assert len(cards(out, "X")) == 2
+    assert sorted(p.name for p in src.iterdir()) == [f"{CELL}.mag"]
 
 
 def test_layout_without_ports_fails(cell, tmp_path):
@@ -196,7 +235,8 @@ def test_stale_netlist_is_not_reused(cell, tmp_path, monkeypatch):
     work = tmp_path / "work"
     good = extract.extract_lvs(cell.dir, CELL, work)
     assert good.is_file()
-    monkeypatch.setattr(extract, "_TCL_LVS", "ext2spice lvs\n")
+    damaged_templates(tmp_path / "tcl", monkeypatch, "extract_lvs.tcl",
+                      "ext2spice -o [file join $wd $env(AMSTICK_OUT)]\n", "")
     with pytest.raises(CheckError, match="missing or empty lvs netlist"):
         extract.extract_lvs(cell.dir, CELL, work)
 

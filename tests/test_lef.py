@@ -17,6 +17,7 @@ from amstick.signoff import lvs
 from amstick.layout import template
 from amstick import util
 from amstick.util import CheckError
+from tests.signoff_garble import MESSAGE, MODES, damaged_templates, garbling_path
 
 CELL = "am_inv_1"
 CELLS = ["am_inv_1", "am_tap_1", "am_fill_1"]
@@ -255,6 +256,134 @@ def test_tap_class_must_be_welltap(built, tmp_path):
     assert r.reasons == ["CLASS is CORE, expected CORE WELLTAP"]
 
 
+# ---------------------------------------------------------------- DIRECTION and USE against the cell's definition
+
+def edit_pin_attr(src: Path, dst: Path, pin: str, key: str, old: str, new: str | None) -> Path:
+    """Deliberate test bug: copy the LEF with PIN `pin`'s `key` line (DIRECTION or USE) changed from `old` to
+    `new` (the line removed when new is None)."""
+    lines = src.read_text().splitlines()
+    a, b = pin_span(lines, pin)
+    hits = [i for i in range(a, b) if lines[i].strip() == f"{key} {old} ;"]
+    assert len(hits) == 1, f"damage target: PIN {pin} {key} {old} not found once"
+    if new is None:
+        del lines[hits[0]]
+    else:
+        lines[hits[0]] = lines[hits[0]].replace(f"{key} {old} ;", f"{key} {new} ;")
+    dst.write_text("\n".join(lines) + "\n")
+    return dst
+
+
+DEFINITION = "the definition labs/am_inv_1/am_inv_1.json"
+
+
+@pytest.mark.parametrize("pin,old,new,says", [
+    ("A", "INPUT", "INOUT", "input (INPUT)"),          # input -> inout
+    ("Y", "OUTPUT", "INOUT", "output (OUTPUT)"),       # output -> inout
+    ("A", "INPUT", "OUTPUT", "input (INPUT)"),
+    ("Y", "OUTPUT", "INPUT", "output (OUTPUT)"),
+    ("VGND", "INOUT", "INPUT", "inout (INOUT)"),
+])
+def test_pin_direction_changed_fails(inv, tmp_path, pin, old, new, says):
+    """A pin's DIRECTION changed in a copy of the LEF: the LEF check alone names that pin."""
+    v, l = inv
+    bad = edit_pin_attr(l, tmp_path / f"{CELL}.lef", pin, "DIRECTION", old, new)
+    r = lef.check_lef(bad, v.mag, CELL)
+    assert r.reasons == [f"pin {pin} DIRECTION {new}, but {DEFINITION} says {says}"], r.reasons
+
+
+def test_pin_direction_missing_fails(inv, tmp_path):
+    v, l = inv
+    bad = edit_pin_attr(l, tmp_path / f"{CELL}.lef", "Y", "DIRECTION", "OUTPUT", None)
+    r = lef.check_lef(bad, v.mag, CELL)
+    assert r.reasons == [f"pin Y has no DIRECTION; {DEFINITION} says output (OUTPUT)"], r.reasons
+
+
+@pytest.mark.parametrize("pin,old,new,kind", [
+    ("A", "SIGNAL", "POWER", "signal"),
+    ("VPWR", "POWER", "GROUND", "power"),
+    ("VGND", "GROUND", "SIGNAL", "ground"),
+    ("VNB", "GROUND", "POWER", "well"),       # pwell: GROUND
+    ("VPB", "POWER", "GROUND", "well"),       # nwell: POWER
+])
+def test_pin_use_changed_fails(inv, tmp_path, pin, old, new, kind):
+    v, l = inv
+    bad = edit_pin_attr(l, tmp_path / f"{CELL}.lef", pin, "USE", old, new)
+    r = lef.check_lef(bad, v.mag, CELL)
+    assert r.reasons == [f"pin {pin} USE {new}, but {DEFINITION} says kind {kind} (USE {old})"], r.reasons
+
+
+@pytest.mark.parametrize("c,pin", [("am_tap_1", "VPWR"), ("am_fill_1", "VGND")])
+def test_physical_cell_pin_direction_changed_fails(built, tmp_path, c, pin):
+    v, l = built[c]
+    bad = edit_pin_attr(l, tmp_path / f"{c}.lef", pin, "DIRECTION", "INOUT", "INPUT")
+    r = lef.check_lef(bad, v.mag, c)
+    assert not r.ok and len(r.reasons) == 1 and r.reasons[0].startswith(f"pin {pin} DIRECTION INPUT"), r.reasons
+
+
+def test_direction_change_passes_lvs_alone(inv, tmp_path):
+    """Why the LEF compares DIRECTION: the layout's LVS knows no pin directions."""
+    v, l = inv
+    bad = edit_pin_attr(l, tmp_path / f"{CELL}.lef", "Y", "DIRECTION", "OUTPUT", "INOUT")
+    assert not lef.check_lef(bad, v.mag, CELL).ok
+    net = extract.extract_lvs(v.dir, CELL, tmp_path / "ext")
+    assert lvs.lvs(net, util.LABS / CELL / f"{CELL}.cdl", CELL, tmp_path / "lvs").ok
+
+
+NODEF = "am_nodef_1"     # a name with no folder in labs/: judged by a CDL's *.PININFO
+
+
+@pytest.fixture
+def nodef(inv, tmp_path):
+    """Copies of am_inv_1's .mag, LEF and CDL under a name that has no cell definition."""
+    v, l = inv
+    assert NODEF not in __import__("amstick.cells", fromlist=["names"]).names()
+    d = tmp_path / "nodef"
+    d.mkdir()
+    (d / f"{NODEF}.mag").write_text(v.mag.read_text())
+    text = l.read_text()
+    assert text.count(CELL) == 3          # MACRO, FOREIGN, END
+    (d / f"{NODEF}.lef").write_text(text.replace(CELL, NODEF))
+    cdl = (util.LABS / CELL / f"{CELL}.cdl").read_text()
+    assert "*.PININFO A:I VGND:B VNB:B VPB:B VPWR:B Y:O" in cdl
+    (d / f"{NODEF}.cdl").write_text(cdl.replace(CELL, NODEF))
+    return d
+
+
+def test_cell_without_definition_judged_by_pininfo(nodef):
+    r = lef.check_lef(nodef / f"{NODEF}.lef", nodef / f"{NODEF}.mag", NODEF, cls="CORE",
+                      cdl=nodef / f"{NODEF}.cdl")
+    assert r.ok, r.reasons
+
+
+@pytest.mark.parametrize("old,new,pin", [("Y:O", "Y:B", "Y"), ("A:I", "A:B", "A")])
+def test_pininfo_direction_differs_fails(nodef, old, new, pin):
+    cdl = nodef / f"{NODEF}.cdl"
+    cdl.write_text(cdl.read_text().replace(old, new))
+    r = lef.check_lef(nodef / f"{NODEF}.lef", nodef / f"{NODEF}.mag", NODEF, cls="CORE", cdl=cdl)
+    assert len(r.reasons) == 1 and r.reasons[0].startswith(f"pin {pin} DIRECTION "), r.reasons
+    assert f"the *.PININFO of {cdl}" in r.reasons[0]
+
+
+def test_no_definition_and_no_cdl_raises(nodef):
+    with pytest.raises(CheckError, match="no cell definition .* and no CDL"):
+        lef.check_lef(nodef / f"{NODEF}.lef", nodef / f"{NODEF}.mag", NODEF, cls="CORE")
+
+
+@pytest.mark.parametrize("old,new,msg", [
+    ("*.PININFO A:I VGND:B VNB:B VPB:B VPWR:B Y:O\n", "", "no \\*.PININFO line"),
+    ("Y:O", "Y:Q", "unreadable \\*.PININFO item 'Y:Q'"),
+    ("Y:O", "Y:O Y:I", "two directions"),
+    (f".SUBCKT {NODEF} ", ".SUBCKT am_other_1 ", f"no .SUBCKT {NODEF}"),
+])
+def test_unreadable_pininfo_raises(nodef, old, new, msg):
+    cdl = nodef / f"{NODEF}.cdl"
+    text = cdl.read_text()
+    assert text.count(old) == 1
+    cdl.write_text(text.replace(old, new))
+    with pytest.raises(CheckError, match=msg):
+        lef.check_lef(nodef / f"{NODEF}.lef", nodef / f"{NODEF}.mag", NODEF, cls="CORE", cdl=cdl)
+
+
 # ---------------------------------------------------------------- garbled or missing inputs
 
 def test_truncated_lef_raises(inv, tmp_path):
@@ -364,6 +493,35 @@ def test_write_lef_missing_mag_raises(tmp_path):
     (tmp_path / "src").mkdir()
     with pytest.raises(CheckError, match="missing or empty Magic layout"):
         lef.write_lef(tmp_path / "src", CELL, tmp_path / "lef")
+
+
+@pytest.mark.parametrize("mode", MODES)
+def test_write_lef_garbled_magic_run_fails(inv, tmp_path, monkeypatch, mode):
+    """The runner's rule on write_lef: the real Magic run with its output garbled (end marker taken out, an
+    error line added, exit status 3) fails, although the LEF was written."""
+    v, _ = inv
+    monkeypatch.setenv("PATH", garbling_path(tmp_path / "bin", "magic", mode))
+    with pytest.raises(CheckError, match=MESSAGE[mode]):
+        lef.write_lef(v.dir, CELL, tmp_path / "lef")
+    assert (tmp_path / "lef" / f"{CELL}.lef").is_file()
+
+
+def test_write_lef_script_error_fails(inv, tmp_path, monkeypatch):
+    """A damaged copy of the template (an unknown option to `lef write`): Magic prints the command's usage
+    text instead of writing, and that is an error line."""
+    v, _ = inv
+    damaged_templates(tmp_path / "tcl", monkeypatch, "lef_write.tcl", "$cell] -toplayer", "$cell] -nokit_option")
+    with pytest.raises(CheckError, match='reported errors.*The "lef" options are:'):
+        lef.write_lef(v.dir, CELL, tmp_path / "lef")
+
+
+def test_write_lef_folder_with_blank_in_its_name(inv, tmp_path):
+    v, l = inv
+    src = tmp_path / "lab folder"
+    src.mkdir()
+    (src / f"{CELL}.mag").write_text(v.mag.read_text())
+    out = lef.write_lef(src, CELL, tmp_path / "work folder")
+    assert lef.lef_equal(l, out)
 
 
 # ---------------------------------------------------------------- committed equals regenerated

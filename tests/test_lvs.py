@@ -18,6 +18,7 @@ from amstick.signoff import lef
 from amstick.signoff import lvs
 from amstick import util
 from amstick.util import CheckError
+from tests.signoff_garble import MESSAGE, MODES, garbling_path
 
 CELL = "am_inv_1"
 PORTS = ["A", "VGND", "VNB", "VPB", "VPWR", "Y"]
@@ -361,9 +362,11 @@ def test_wrong_cell_name_fails(layout_net, tmp_path):
 
 
 def test_wrong_cell_name_netgen_writes_no_report(layout_net, tmp_path):
-    """Netgen itself exits 0 and writes nothing for an unknown cell: run_netgen must raise."""
-    with pytest.raises(CheckError, match="wrote no report"):
+    """Netgen itself exits 0 and writes no report for an unknown cell; it says "Cannot find cell", which is one
+    of the wrapper's error lines, so run_netgen raises."""
+    with pytest.raises(CheckError, match="reported errors.*Cannot find cell am_inv_2"):
         lvs.run_netgen(layout_net, CDL, "am_inv_2", tmp_path)
+    assert not (tmp_path / "am_inv_2_lvs.txt").exists()
 
 
 def test_netgen_missing_on_path_fails(layout_net, tmp_path, monkeypatch):
@@ -379,8 +382,100 @@ def test_stale_report_is_not_reused(layout_net, tmp_path):
     assert r.ok and r.report.is_file()
     other = tmp_path / "other.spice"
     other.write_text(layout_net.read_text().replace(f".subckt {CELL} ", ".subckt am_other "))
-    with pytest.raises(CheckError, match="wrote no report"):
+    with pytest.raises(CheckError, match="Cannot find cell am_inv_1"):
         lvs.run_netgen(other, CDL, CELL, tmp_path)
+    assert not r.report.exists() and not r.report.with_suffix(".json").exists()
+
+
+# ---------------------------------------------------------------- the runner's rule on the netgen run
+
+@pytest.mark.parametrize("mode", MODES)
+def test_garbled_netgen_run_fails(layout_net, tmp_path, monkeypatch, mode):
+    """The real netgen run with its output garbled (end marker taken out, an error line added, exit status 3)
+    fails, although netgen wrote a matching report."""
+    monkeypatch.setenv("PATH", garbling_path(tmp_path / "bin", "netgen", mode))
+    with pytest.raises(CheckError, match=MESSAGE[mode]):
+        lvs.lvs(layout_net, CDL, CELL, tmp_path / "lvs")
+    assert "Circuits match uniquely." in (tmp_path / "lvs" / f"{CELL}_lvs.txt").read_text()
+
+
+def test_netgen_claiming_done_without_report_fails(layout_net, tmp_path, monkeypatch):
+    """A netgen that prints the end marker and writes nothing: no report is a CheckError."""
+    monkeypatch.setenv("PATH", garbling_path(tmp_path / "bin", "netgen", "marker_only"))
+    with pytest.raises(CheckError, match="wrote no report"):
+        lvs.lvs(layout_net, CDL, CELL, tmp_path / "lvs")
+
+
+def test_netgen_report_without_final_result_fails(layout_net, tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", garbling_path(tmp_path / "bin", "netgen", "no_final_result"))
+    with pytest.raises(CheckError, match="no 'Final result:' line"):
+        lvs.lvs(layout_net, CDL, CELL, tmp_path / "lvs")
+
+
+def test_folder_with_blank_in_its_name(layout_net, tmp_path):
+    """Each "file cell" pair reaches netgen as a Tcl list: a path with a blank stays one file name."""
+    d = tmp_path / "lab folder"
+    d.mkdir()
+    lay = d / "layout net.spice"
+    lay.write_text(layout_net.read_text())
+    r = lvs.lvs(lay, CDL, CELL, tmp_path / "work folder")
+    assert r.ok, r.reasons
+
+
+# ---------------------------------------------------------------- what a failed LVS says
+
+def test_failure_gives_counts_and_paths(layout_net, tmp_path):
+    """One device (and net) more in the reference: the reasons give both sides' device and net counts as
+    netgen counted them, and the report and log paths."""
+    text = CDL.read_text()
+    extra = tmp_path / "extra.cdl"
+    extra.write_text(text.replace(".ENDS", "XMN1 n1 A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15\n.ENDS"))
+    assert extra.read_text().count("XMN1") == 1
+    r = lvs.lvs(layout_net, extra, CELL, tmp_path / "lvs")
+    assert not r.ok
+    assert "netgen: Netlists do not match." in r.reasons
+    assert ("netgen counts: layout (circuit 1) 2 devices, 6 nets; reference (circuit 2) 3 devices, 7 nets"
+            in r.reasons), r.reasons
+    assert f"netgen report {r.report}, log {r.log}" in r.reasons
+    assert r.report.is_file() and r.log.is_file()
+
+
+@pytest.mark.parametrize("side", ["layout", "cdl"])
+def test_line_number_names_its_file(layout_net, tmp_path, side):
+    """netgen's "line number N" is a line of one of the two netlists: the reason says which. A token netgen
+    does not read ("junk") on the pull-down's line of one side, and the CDL's pull-down W past the tolerance
+    so that the LVS fails."""
+    cdl = set_device_param(CDL, tmp_path / "w.cdl", "nfet_01v8 ", "w", 0.66)
+    lay = layout_net
+    if side == "layout":
+        lines = layout_net.read_text().splitlines()
+        i = next(k for k, l in enumerate(lines) if "nfet_01v8 " in l)
+        lines[i] += " junk"
+        lay = tmp_path / "junk.spice"
+        lay.write_text("\n".join(lines) + "\n")
+        where = f"line {i + 1} of the extracted layout netlist {lay.resolve()}"
+    else:
+        lines = cdl.read_text().splitlines()
+        i = next(k for k, l in enumerate(lines) if "nfet_01v8 " in l)
+        lines[i] += " junk"
+        cdl.write_text("\n".join(lines) + "\n")
+        where = f"line {i + 1} of the CDL (reference netlist) {cdl.resolve()}"
+    r = lvs.lvs(lay, cdl, CELL, tmp_path / "lvs")
+    assert not r.ok
+    named = [s for s in r.reasons if "line number" in s]
+    assert len(named) == 1 and named[0].endswith(f"({where})"), r.reasons
+    assert 'Token "junk" is not a parameter!' in named[0]
+
+
+def test_counts_from_stored_reports():
+    assert lvs.netgen_counts(case("pin_fail.txt"), "", CELL) == \
+        "netgen counts: layout (circuit 1) 2 devices, 6 nets; reference (circuit 2) 2 devices, 6 nets"
+    assert lvs.netgen_counts(case("pin_fail.txt"), "", "am_other") is None
+    log = "Circuit 1 contains 1 devices, Circuit 2 contains 2 devices. *** MISMATCH ***\n" \
+          "Circuit 1 contains 4 nets,    Circuit 2 contains 6 nets. *** MISMATCH ***\n"
+    assert lvs.netgen_counts("Final result: Netlists do not match.\n", log) == \
+        "netgen counts: layout (circuit 1) 1 devices, 4 nets; reference (circuit 2) 2 devices, 6 nets"
+    assert lvs.netgen_counts("Final result: Netlists do not match.\n", "") is None
 
 
 def test_missing_netgen_setup_fails(layout_net, tmp_path, monkeypatch):

@@ -1,12 +1,18 @@
 """Layout versus schematic with netgen and the kit's setup, plus a port-order compare.
 
-netgen -batch lvs "layout.spice cell" "ref.cdl cell" $PDK_ROOT/sky130A/libs.tech/netgen/sky130A_setup.tcl
-       out.txt -json
+Reads the extracted layout netlist, the CDL and the kit's netgen setup; writes into the work folder the
+netgen script, <cell>_lvs.txt (netgen's report), <cell>_lvs.json and <cell>_netgen.log. Netgen runs through
+amstick.tools.netgen (template amstick/tools/tcl/netgen_lvs.tcl), i.e. under amstick.tools.runner's rule:
+
+    netgen -batch source netgen_lvs.tcl     (lvs {layout.spice cell} {ref.cdl cell} sky130A_setup.tcl
+                                             <cell>_lvs.txt -json, then the end marker)
 
 Netgen's exit status is 0 whatever happens (also when a file is missing or the cell name is wrong: then no
-report is written), so the verdict is read from the report: the text after the LAST "Final result:" must
-start with "Circuits match uniquely." and must not be followed by "Property errors were found". A missing
-report or a report without "Final result:" is a CheckError, never a pass.
+report is written), so besides the runner's rule the verdict is read from the report: the text after the
+LAST "Final result:" must start with "Circuits match uniquely." and must not be followed by "Property errors
+were found". A missing report or a report without "Final result:" is a CheckError, never a pass. A failed
+verdict comes with the device and net counts of both sides, netgen's lines that name a line number (with the
+file that line is in: the extracted layout netlist or the CDL) and the paths of the report and the log.
 
 Netgen matches pins by name, so two ports swapped in a `.subckt` line are not flagged by netgen. The port
 order of the layout's `.subckt` line is therefore compared with the reference's; any difference fails and
@@ -20,7 +26,8 @@ from pathlib import Path
 
 from amstick.signoff.extract import subckt_ports
 from amstick import kit
-from amstick.util import CheckError, require_file, run
+from amstick.tools import netgen, runner
+from amstick.util import CheckError, require_file
 
 SETUP = kit.NETGEN_SETUP
 MATCH = "Circuits match uniquely."
@@ -32,6 +39,7 @@ class LvsResult:
     ok: bool
     reasons: list[str] = field(default_factory=list)
     report: Path | None = None
+    log: Path | None = None
 
     def __bool__(self) -> bool:  # a result is truthy only when it passed
         return self.ok
@@ -77,34 +85,106 @@ def port_order(layout_spice: Path, cdl: Path, cell: str) -> list[str]:
     return reasons
 
 
-def run_netgen(layout_spice: Path, cdl: Path, cell: str, workdir: Path) -> tuple[Path, str]:
-    """Run netgen LVS; returns (report path, report text). CheckError when no report was written."""
+def _netgen(layout_spice: Path, cdl: Path, cell: str, workdir: Path) -> tuple[Path, str, runner.ToolRun]:
     layout_spice = require_file(Path(layout_spice).resolve(), "layout netlist")
     cdl = require_file(Path(cdl).resolve(), "reference netlist (CDL)")
     require_file(SETUP, "netgen setup of the kit")
     workdir = Path(workdir).resolve()
-    workdir.mkdir(parents=True, exist_ok=True)
-    report = workdir / f"{cell}_lvs.txt"
-    report.unlink(missing_ok=True)
-    (workdir / f"{cell}_lvs.json").unlink(missing_ok=True)
-    p = run(["netgen", "-batch", "lvs", f"{layout_spice} {cell}", f"{cdl} {cell}", str(SETUP),
-             str(report), "-json"], cwd=workdir, log=workdir / f"{cell}_netgen.log", stdin="")
-    if p.returncode != 0:
-        raise CheckError(f"netgen exited with status {p.returncode}")
-    if not report.is_file() or report.stat().st_size == 0:
-        raise CheckError(f"netgen wrote no report {report} (a file missing or a wrong cell name?)")
-    return report, report.read_text()
+    return netgen.lvs(layout_spice, cell, cdl, cell, workdir / f"{cell}_lvs.txt", workdir,
+                      log=workdir / f"{cell}_netgen.log", setup=SETUP)
+
+
+def run_netgen(layout_spice: Path, cdl: Path, cell: str, workdir: Path) -> tuple[Path, str]:
+    """Run netgen LVS (layout is circuit 1, the CDL circuit 2) through amstick.tools.netgen; returns (report
+    path, report text). CheckError when the run breaks the runner's rule or writes no report."""
+    report, text, _ = _netgen(layout_spice, cdl, cell, workdir)
+    return report, text
+
+
+_COUNT = re.compile(r"^Number of (devices|nets):\s*(\d+)")
+_LOG_COUNT = re.compile(r"^Circuit 1 contains (\d+) (devices|nets),\s*Circuit 2 contains (\d+) \2")
+_LINE_NO = re.compile(r"\bline(?: number)? (\d+)\b")
+
+
+def netgen_counts(report_text: str, log_text: str = "", cell: str | None = None) -> str | None:
+    """Devices and nets of both sides as netgen counted them: from the report's last "Subcircuit summary" (of
+    `cell` when given), else from the log's "Circuit 1 contains N devices, Circuit 2 contains M devices"
+    lines. None when neither has them."""
+    counts: dict[str, tuple[str, str]] = {}
+    lines = report_text.splitlines()
+    starts = [i for i, l in enumerate(lines) if l.strip() == "Subcircuit summary:"]
+    for i in reversed(starts):
+        head = lines[i + 1].split("|") if i + 1 < len(lines) else []
+        if cell is not None and (len(head) != 2 or head[0].split()[-1:] != [cell]):
+            continue
+        for line in lines[i + 2:]:
+            if line.startswith("----") and counts:
+                break
+            parts = line.split("|")
+            if len(parts) != 2:
+                continue
+            a, b = _COUNT.match(parts[0].strip()), _COUNT.match(parts[1].strip())
+            if a and b and a.group(1) == b.group(1):
+                counts[a.group(1)] = (a.group(2), b.group(2))
+        if counts:
+            break
+    if len(counts) < 2:
+        counts = {}
+        for line in log_text.splitlines():
+            m = _LOG_COUNT.match(line.strip())
+            if m:
+                counts[m.group(2)] = (m.group(1), m.group(3))
+    if set(counts) != {"devices", "nets"}:
+        return None
+    d, n = counts["devices"], counts["nets"]
+    return (f"netgen counts: layout (circuit 1) {d[0]} devices, {n[0]} nets; "
+            f"reference (circuit 2) {d[1]} devices, {n[1]} nets")
+
+
+def netlist_lines(text: str, files: dict[Path, str]) -> list[str]:
+    """netgen's lines that name a line number ("line number 4 = '...'"), each with the file it belongs to:
+    netgen says "Reading netlist file <path>" before it reads one, and `files` names each path (the
+    extracted layout netlist, the CDL)."""
+    out: list[str] = []
+    current = None
+    prev = ""
+    for raw in text.splitlines():
+        line = raw.strip()
+        if line.startswith("Reading netlist file "):
+            rest = line[len("Reading netlist file "):]
+            current = next((f for f in files if rest.startswith(str(f))), None)
+        elif line.startswith("Reading setup file "):
+            current = None
+        else:
+            m = _LINE_NO.search(line)
+            if m:
+                what = f"line {m.group(1)} of the {files[current]} {current}" if current is not None else \
+                    f"line {m.group(1)} of a file netgen read (which one its log does not say)"
+                said = f"{prev} {line}" if prev and not _LINE_NO.search(prev) else line
+                out.append(f"netgen: {said} ({what})")
+        prev = line
+    return list(dict.fromkeys(out))
 
 
 def lvs(layout_spice: Path, cdl: Path, cell: str, workdir: Path) -> LvsResult:
-    """Netgen LVS of the layout netlist against the CDL, then the port-order compare."""
+    """Netgen LVS of the layout netlist against the CDL, then the port-order compare.
+
+    When netgen's verdict fails, the reasons also give the device and net counts of both sides, the lines
+    where netgen names a line number (with the file it is in) and the paths of the report and the log."""
     # both headers must exist before netgen runs (a wrong cell name makes netgen write nothing)
     subckt_ports(require_file(layout_spice, "layout netlist"), cell)
     subckt_ports(require_file(cdl, "reference netlist (CDL)"), cell)
-    report, text = run_netgen(layout_spice, cdl, cell, workdir)
-    _, reasons = netgen_verdict(text)
+    report, text, run = _netgen(layout_spice, cdl, cell, workdir)
+    ok, reasons = netgen_verdict(text)
+    if not ok:
+        counts = netgen_counts(text, run.output, cell)
+        reasons.append(counts or "netgen: no device or net counts in its report or its log")
+        files = {Path(layout_spice).resolve(): "extracted layout netlist",
+                 Path(cdl).resolve(): "CDL (reference netlist)"}
+        reasons += netlist_lines(run.output + "\n" + text, files)
+        reasons.append(f"netgen report {report}, log {run.log}")
     reasons += port_order(layout_spice, cdl, cell)
-    return LvsResult(ok=not reasons, reasons=reasons, report=report)
+    return LvsResult(ok=not reasons, reasons=reasons, report=report, log=run.log)
 
 
 def check_cell(mag_dir: Path, cell: str, cdl: Path, workdir: Path) -> list[str]:

@@ -2,15 +2,41 @@
 
 ## LVS, extraction and the LEF view
 
-Three modules: `amstick.extract` (netlists from the Magic layout), `amstick.lvs` (netgen with the kit's
-setup, plus a port-order compare) and `amstick.lef` (the LEF view: written by Magic, judged against the
-layout, committed copy compared with a fresh one). Every check that cannot run raises `CheckError`: a
-missing tool, file or report section is a failure, never a pass.
+Four modules: `amstick.signoff.extract` (netlists from the Magic layout), `amstick.signoff.lvs` (netgen
+with the kit's setup, plus a port-order compare), `amstick.signoff.lef` (the LEF view: written by Magic,
+judged against the layout and the cell's definition, committed copy compared with a fresh one) and
+`amstick.signoff.originality` (our cell against kit cells of its size). Every check that cannot run raises
+`CheckError`: a missing tool, file or report section is a failure, never a pass.
+
+### How the tools are run
+
+Every Magic and netgen run of these modules goes through `amstick.tools.magic` / `amstick.tools.netgen` and
+so through `amstick.tools.runner.run`: the program must be on PATH, exit with status 0, print no line that
+matches the wrapper's error patterns and print the end marker `AMSTICK_DONE` (`runner.DONE_MARKER`, the
+last line of each script); otherwise `CheckError` naming the program and its log. The scripts are Tcl
+templates kept as files and filled by `runner.script` (the marker is the placeholder `@DONE_MARKER@`):
+
+| template (amstick/tools/tcl/) | run by | what it does |
+|---|---|---|
+| `extract_lvs.tcl` | `extract.extract_lvs` | `extract all; ext2spice lvs; ext2spice -o ...` |
+| `extract_pex.tcl` | `extract.extract_pex` | `extract all; ext2spice cthresh 0; subcircuit top on` |
+| `lef_write.tcl` | `lef.write_lef` | `lef write ... -toplayer` |
+| `netgen_lvs.tcl` | `tools.netgen.lvs` (used by `lvs.run_netgen`) | `lvs {layout cell} {cdl cell} setup report -json` |
+
+Values (cell, folders, file names) reach the scripts through the environment, never pasted into the Tcl, so
+a folder with a blank in its name stays one word. Magic's search path splits on blanks and colons: the cell
+is loaded by its full path, and its folder goes first on the search path only when its name has neither.
+Each netlist reaches netgen as a Tcl list `{file cell}`. The tests extract, write the LEF and run LVS from
+folders named "lab folder" / "work folder".
+
+`amstick.signoff.originality` runs no external program: it reads GDS with KLayout's Python module in the
+same process.
 
 ### Extraction
 
-- `extract_lvs(mag_dir, cell, workdir)` runs Magic in batch with the kit's magicrc:
-  `extract path <workdir>; extract all; ext2spice lvs; ext2spice` and returns `<workdir>/<cell>_lvs.spice`:
+- `extract_lvs(mag_dir, cell, workdir)` runs Magic in batch with the kit's magicrc (template
+  `extract_lvs.tcl`): `extract path <workdir>; extract all; ext2spice lvs; ext2spice` and returns
+  `<workdir>/<cell>_lvs.spice`:
   one `.subckt` with X-cards named `sky130_fd_pr__nfet_01v8` / `sky130_fd_pr__pfet_01v8_hvt`, W and L in
   um (the kit magicrc sets `ext2spice scale off`).
 - `extract_pex(mag_dir, cell, workdir)` does the same extraction with `ext2spice cthresh 0` and
@@ -21,31 +47,48 @@ missing tool, file or report section is a failure, never a pass.
   overstates C; a delay from `extract_pex` is a C-only figure and is to be labelled so.
 - The cell's folder goes first on Magic's search path and `extract path` is the work folder, so no .ext
   lands beside the source .mag or beside a kit cell. The work folder may not be the layout's folder.
-- A run fails when: the .mag is missing; Magic's log lacks the end-of-script sentinel; the log has an
-  error line, "Creating new cell" or "couldn't be read"; any cell was read from a folder other than the one
-  given (Magic silently loads a kit cell of the same name when a subcell is missing locally); the netlist
-  is missing, has no `.subckt` for the cell, no `.ends` or no ports. An old netlist in the work folder is
-  deleted before each run.
+- A run fails when: the .mag is missing; by the runner's rule, Magic is not on PATH, exits with a status
+  other than 0, does not print `AMSTICK_DONE`, or prints an error line (`extract.ERRORS`: the patterns of
+  `amstick.tools.magic` plus the word "error" outside a path, e.g. "contained format error", "couldn't be
+  read", and a command's usage text `The "lef" options are:` that Magic prints instead of running a command
+  given a wrong option); any cell was read from a folder other than the one given (`check_read_from`: Magic
+  silently loads a kit cell of the same name when a subcell is missing locally); the netlist is missing,
+  has no `.subckt` for the cell, no `.ends` or no ports. An old netlist in the work folder is deleted before
+  each run.
 - Port order: Magic orders the `.subckt` ports by the labels' `port N` indices. `extract_*` read that order
   from the .mag (a name with two indices or an index used twice fails) and fail if the `.subckt` line
   differs from it.
 
 ### LVS
 
-`lvs(layout_spice, cdl, cell, workdir) -> LvsResult(ok, reasons, report)` runs
+`lvs(layout_spice, cdl, cell, workdir) -> LvsResult(ok, reasons, report, log)` runs, through
+`amstick.tools.netgen.lvs`,
 
-    netgen -batch lvs "layout.spice cell" "ref.cdl cell" $PDK_ROOT/sky130A/libs.tech/netgen/sky130A_setup.tcl out.txt -json
+    netgen -batch source netgen_lvs.tcl
+    # lvs {layout.spice cell} {ref.cdl cell} $PDK_ROOT/sky130A/libs.tech/netgen/sky130A_setup.tcl <cell>_lvs.txt -json
+    # puts AMSTICK_DONE
 
-Netgen's exit status is 0 whatever happens, and with a missing file or a wrong cell name it writes no
-report. So:
+The layout is netgen's circuit 1, the CDL circuit 2. Netgen's exit status is 0 whatever happens, and with
+a missing file or a wrong cell name it writes no report. So:
 
-- both `.subckt` headers are read before netgen runs (missing file or cell: `CheckError`); the report is
-  deleted before the run and a run that leaves none is a `CheckError`;
+- both `.subckt` headers are read before netgen runs (missing file or cell: `CheckError`); the report and
+  its .json are deleted before the run; by the runner's rule a run fails without the end marker (a file
+  netgen cannot read is a Tcl error that stops the script), with a status other than 0, or with an error
+  line (`tools.netgen.ERRORS`: "Error ...", "cannot open", "no such file", "Cannot find cell ..."); a run
+  that leaves no report, or a report without "Final result:", is a `CheckError`;
 - the verdict is the text after the **last** "Final result:". It passes only on exactly
   "Circuits match uniquely." with no "Property errors were found" after it. No "Final result:" or nothing
   after it: `CheckError`. Any other verdict fails, with netgen's lines on disconnected nodes, port errors
   and per-device property differences (e.g. `w circuit1: 0.65 circuit2: 0.6434 (delta=1.02%, cutoff=1%)`)
   as reasons;
+- a failed verdict also gives: the device and net counts of both sides as netgen counted them (`netgen
+  counts: layout (circuit 1) 2 devices, 6 nets; reference (circuit 2) 3 devices, 7 nets`, from the
+  report's last "Subcircuit summary" of the cell, else from the log's "Circuit 1 contains N devices,
+  Circuit 2 contains M devices"); each of netgen's lines that names a line number, with the file that line
+  belongs to (`... line number 6 = '...' (line 6 of the CDL (reference netlist) /path/am_inv_1.cdl)`;
+  netgen says "Reading netlist file <path>" before it reads each file); and `netgen report <path>, log
+  <path>`. These lines are given only when netgen's verdict fails (netgen passes a netlist with a token it
+  does not read, e.g. a stray "junk" after `l=0.15`: it prints the line and matches);
 - then the port order of the layout's `.subckt` line is compared with the CDL's. Netgen matches pins by
   name and does not flag two ports swapped in a `.subckt` line (the test suite runs netgen alone on such a
   swap and it reports a match, on the layout side and on the CDL side). Any difference fails and names the
@@ -59,17 +102,25 @@ and the LEF check.
 
 ### LEF
 
-- `write_lef(mag_dir, cell, workdir)`: Magic `lef write <workdir>/<cell> -toplayer`, the kit's MACRO style
+- `write_lef(mag_dir, cell, workdir)`: Magic `lef write <workdir>/<cell> -toplayer` (template
+  `lef_write.tcl`; the runner's rule and the read-from check as for extraction), the kit's MACRO style
   (each pin's geometry on its top layer; the li1 rails go to OBS). Plain `lef write` folds the power
   straps into the pins; `-pinonly` and `-hide` give views unfit for placement; neither is used. The output
   must parse (below) or the call fails.
-- `check_lef(lef, mag, cell, site=SITE_NAME, cls=None) -> LefResult(ok, reasons)` reads the LEF (only the
+- `check_lef(lef, mag, cell, site=SITE_NAME, cls=None, cdl=None) -> LefResult(ok, reasons)` reads the LEF (only the
   statements Magic writes; any other line is a `CheckError`) and the cell's .mag, and judges:
   MACRO and FOREIGN name the cell; CLASS is CORE (CORE WELLTAP for the template's tap cell, CORE SPACER for
   its fill cell); SITE is the template's (`unit`); the .mag's FIXED_BBOX starts at 0 0, ORIGIN is 0 0 and
   SIZE equals FIXED_BBOX; the LEF pins are exactly the .mag's port labels; every pin has at least one RECT;
   every pin RECT lies wholly on layout shapes of the same layer that belong to the net carrying that pin's
-  label. Nets are traced in the .mag with the connectivity of the kit's Magic technology file (its `types`,
+  label; each pin's DIRECTION is the direction of that port in the cell's definition
+  (`amstick.cells.get(cell).ports`: input INPUT, output OUTPUT, inout INOUT; OUTPUT TRISTATE is also
+  taken for an output of a tri-state cell) and its USE follows the port's kind (signal SIGNAL, power POWER,
+  ground GROUND; a well port POWER when its RECTs are on nwell, GROUND when on pwell, as the kit's LEFs
+  give VPB and VNB); every port of the definition has a pin. A cell with no definition is judged by the
+  `*.PININFO` line of `.SUBCKT cell` in the `cdl` given (I, O, B); a CDL has no port kinds, so USE is then
+  not judged. No definition and no CDL, a CDL without the subcircuit or its PININFO, an unreadable
+  PININFO item or a pin with two directions there: `CheckError`. Nets are traced in the .mag with the connectivity of the kit's Magic technology file (its `types`,
   `contact`, `aliases`, `connect` and `lef` sections: contacts join their residue layers, wells join their
   taps), not with Magic's extractor. The .mag is read rather than the GDS because pwell, the layer of VNB,
   is not a drawn GDS layer. A RECT off the 0.005 um grid, a LEF layer the technology does not name, a
@@ -82,11 +133,19 @@ and the LEF check.
 All run on our cells built by `gen.build_layout` into pytest's temporary folders; every damaged input is a
 copy made by a function in the test (a deliberate test bug), never a switch in the product.
 
+- The runner's rule on each tool call (tests/signoff_garble.py): a fake `magic` or `netgen` first on PATH
+  in the test's folder runs the real program and then garbles its output: the end marker taken out, an
+  error line ("Error: planted ...") added, or exit status 3. Each fails with `CheckError` for
+  `extract_lvs`, `extract_pex`, `write_lef` and `lvs` (run_netgen), although the real program wrote its
+  netlist, LEF or matching report. A fake netgen that only prints the marker (no report) and one that
+  writes a report without "Final result:" fail too. Damaged copies of the templates (runner.TCL_DIR
+  pointed at a copy for one test): an unknown command, a `quit` before the marker, the `ext2spice -o`
+  line removed, an unknown option to `lef write`.
 - Extraction: devices, ports, sizes in um; the C-only netlist has capacitors and no resistors and the same
   devices; no .ext beside the layout; a subcell only the kit has is refused and its .ext stays in the work
-  folder; port indices swapped in the .mag give a swapped `.subckt` line; missing .mag, Magic missing on
-  PATH, a garbled .mag, a script stopped before its sentinel, no netlist written, a stale netlist, a layout
-  without port labels: all fail.
+  folder; port indices swapped in the .mag give a swapped `.subckt` line; folders with a blank in their
+  names work; missing .mag, Magic missing on PATH, a garbled .mag, a script stopped before its end marker,
+  no netlist written, a stale netlist, a layout without port labels: all fail.
 - LVS: the undamaged cell passes. The poly contact of A replaced by poly + li1 fails ("disconnected node:
   A"); all diffusion contacts of one node replaced by diffusion + li1 (pull-down and pull-up drain to Y,
   pull-down source to VGND, pull-up source to VPWR) fail. W and L of each device just inside and just past
@@ -95,7 +154,15 @@ copy made by a function in the test (a deliberate test bug), never a switch in t
   tests/cases/lvs/ (match, property error, pin-matching failure) are read as they are, truncated, stripped
   of "Final result", and concatenated in both orders (the last verdict counts). Missing layout netlist,
   missing or empty CDL, missing netgen setup, wrong cell name, netgen missing on PATH, a stale report, one
-  device too many: all fail.
+  device too many: all fail. A reference with one device and one net more fails with both sides' counts
+  (2 devices, 6 nets against 3 devices, 7 nets) and the report and log paths; a stray token on the
+  pull-down's line of the layout netlist, and of the CDL, with the CDL's W past the tolerance: the reason
+  with netgen's "line number N" names that file.
+- Deliberate test bugs (tests/test_patches.py applies each to a copy of the package, never to the product):
+  `tests/patches/lvs_ignores_property_errors.patch` takes the "Property errors" branch out of
+  `netgen_verdict` (the copy passes the stored 1.02 % report the real module fails);
+  `tests/patches/lvs_no_port_order.patch` takes the port-order compare out of `lvs` (the copy passes the A/Y
+  swap the real module fails).
 - LEF: the LEFs of am_inv_1, am_tap_1 and am_fill_1 pass. Each pin of each cell moved by one grid step
   (0.005 um) in each of the four directions fails, naming that pin alone; a pin put on another net's li1,
   into empty space, or declared on the wrong layer fails; a pin with no RECT, a missing pin, SIZE one step
@@ -103,11 +170,18 @@ copy made by a function in the test (a deliberate test bug), never a switch in t
   fail. Truncated LEF, no END LIBRARY, an unknown statement, an off-grid RECT, an unknown layer, a wrong
   MACRO name, missing LEF/.mag, a GDS given instead of the .mag, a truncated .mag, no FIXED_BBOX, a missing
   technology file, Magic missing on PATH for `write_lef`: all raise. A moved pin leaves LVS passing.
+- LEF DIRECTION and USE: a copy of am_inv_1's LEF with A's DIRECTION INPUT -> INOUT, Y's OUTPUT -> INOUT
+  (the grader's finding), A -> OUTPUT, Y -> INPUT, VGND INOUT -> INPUT, or Y's DIRECTION line removed fails
+  with that one reason; the tap's VPWR and the fill's VGND INOUT -> INPUT fail; USE changed on A, VPWR,
+  VGND, VNB and VPB fails; LVS passes the layout whose LEF had Y -> INOUT (LVS knows no directions). A copy
+  of am_inv_1 under a name with no definition passes by its CDL's PININFO and fails with A:B or Y:B there;
+  no CDL, no PININFO, an item `Y:Q`, a pin given two directions, or a CDL without the subcircuit raise.
 - `test_committed_lef_equals_regenerated` compares labs/<cell>/<cell>.lef with a fresh `write_lef`; it
   fails while those files are not committed.
 
-Run: `.venv/bin/python -m pytest -q tests/test_extract.py tests/test_lvs.py tests/test_lef.py`
-(about 16 s on this machine).
+Run: `AMSTICK_BUILD=/tmp/signoff/build .venv/bin/python -m pytest -q -p no:cacheprovider -n 3
+tests/test_extract.py tests/test_lvs.py tests/test_lef.py tests/test_originality.py tests/test_patches.py
+tests/test_physical.py`.
 
 ### Not run here
 
