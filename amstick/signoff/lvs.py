@@ -103,13 +103,13 @@ def run_netgen(layout_spice: Path, cdl: Path, cell: str, workdir: Path) -> tuple
 
 _COUNT = re.compile(r"^Number of (devices|nets):\s*(\d+)")
 _LOG_COUNT = re.compile(r"^Circuit 1 contains (\d+) (devices|nets),\s*Circuit 2 contains (\d+) \2")
+_CONTENTS = re.compile(r"^Contents of circuit ([12]):\s*Circuit: '(\S+)'")
+_CONTENTS_DEVICES = re.compile(r"^Circuit (\S+) contains (\d+) device instances\.")
+_CONTENTS_NETS = re.compile(r"^Circuit contains (\d+) nets\b")
 _LINE_NO = re.compile(r"\bline(?: number)? (\d+)\b")
 
 
-def netgen_counts(report_text: str, log_text: str = "", cell: str | None = None) -> str | None:
-    """Devices and nets of both sides as netgen counted them: from the report's last "Subcircuit summary" (of
-    `cell` when given), else from the log's "Circuit 1 contains N devices, Circuit 2 contains M devices"
-    lines. None when neither has them."""
+def _summary_counts(report_text: str, cell: str | None) -> dict[str, tuple[str, str]]:
     counts: dict[str, tuple[str, str]] = {}
     lines = report_text.splitlines()
     starts = [i for i, l in enumerate(lines) if l.strip() == "Subcircuit summary:"]
@@ -128,12 +128,49 @@ def netgen_counts(report_text: str, log_text: str = "", cell: str | None = None)
                 counts[a.group(1)] = (a.group(2), b.group(2))
         if counts:
             break
-    if len(counts) < 2:
-        counts = {}
-        for line in log_text.splitlines():
-            m = _LOG_COUNT.match(line.strip())
-            if m:
-                counts[m.group(2)] = (m.group(1), m.group(3))
+    return counts
+
+
+def _log_counts(log_text: str, cell: str | None) -> dict[str, tuple[str, str]]:
+    counts: dict[str, tuple[str, str]] = {}
+    for line in log_text.splitlines():
+        m = _LOG_COUNT.match(line.strip())
+        if m:
+            counts[m.group(2)] = (m.group(1), m.group(3))
+    if set(counts) == {"devices", "nets"}:
+        return counts
+    # netgen's "Contents of circuit N" blocks (also printed for a cell with no devices, where the lines above
+    # are not): the last block of each side for the cell
+    side: dict[str, dict[str, str]] = {}
+    current = None
+    for line in log_text.splitlines():
+        line = line.strip()
+        m = _CONTENTS.match(line)
+        if m:
+            current = m.group(1) if cell is None or m.group(2) == cell else None
+            if current:
+                side[current] = {}
+            continue
+        if current is None:
+            continue
+        d, n = _CONTENTS_DEVICES.match(line), _CONTENTS_NETS.match(line)
+        if d:
+            side[current]["devices"] = d.group(2)
+        elif n:
+            side[current]["nets"] = n.group(1)
+            current = None
+    if all(len(side.get(k, {})) == 2 for k in ("1", "2")):
+        return {what: (side["1"][what], side["2"][what]) for what in ("devices", "nets")}
+    return {}
+
+
+def netgen_counts(report_text: str, log_text: str = "", cell: str | None = None) -> str | None:
+    """Devices and nets of both sides as netgen counted them: from the report's last "Subcircuit summary" (of
+    `cell` when given), else from the log ("Circuit 1 contains N devices, Circuit 2 contains M devices", or
+    the last "Contents of circuit 1/2" blocks). None when neither has them."""
+    counts = _summary_counts(report_text, cell)
+    if set(counts) != {"devices", "nets"}:
+        counts = _log_counts(log_text, cell)
     if set(counts) != {"devices", "nets"}:
         return None
     d, n = counts["devices"], counts["nets"]
