@@ -84,7 +84,9 @@ a missing file or a wrong cell name it writes no report. So:
 - a failed verdict also gives: the device and net counts of both sides as netgen counted them (`netgen
   counts: layout (circuit 1) 2 devices, 6 nets; reference (circuit 2) 3 devices, 7 nets`, from the
   report's last "Subcircuit summary" of the cell, else from the log's "Circuit 1 contains N devices,
-  Circuit 2 contains M devices"); each of netgen's lines that names a line number, with the file that line
+  Circuit 2 contains M devices", else from the log's last "Contents of circuit 1/2" blocks of the cell,
+  which netgen also prints for a cell with no devices; when none of these is there the reason says so);
+  each of netgen's lines that names a line number, with the file that line
   belongs to (`... line number 6 = '...' (line 6 of the CDL (reference netlist) /path/am_inv_1.cdl)`;
   netgen says "Reading netlist file <path>" before it reads each file); and `netgen report <path>, log
   <path>`. These lines are given only when netgen's verdict fails (netgen passes a netlist with a token it
@@ -152,7 +154,8 @@ copy made by a function in the test (a deliberate test bug), never a switch in t
   the tolerance on each side, as above. Ports swapped (A/Y, VNB/VPB) on the layout side and on the CDL side
   fail by the port-order compare alone, and netgen alone passes them. Stored netgen reports in
   tests/cases/lvs/ (match, property error, pin-matching failure) are read as they are, truncated, stripped
-  of "Final result", and concatenated in both orders (the last verdict counts). Missing layout netlist,
+  of "Final result", and concatenated in both orders (the last verdict counts); two more (a report with one
+  device more, the tap cell's netgen log, the log also cut before the second side) give the counts. Missing layout netlist,
   missing or empty CDL, missing netgen setup, wrong cell name, netgen missing on PATH, a stale report, one
   device too many: all fail. A reference with one device and one net more fails with both sides' counts
   (2 devices, 6 nets against 3 devices, 7 nets) and the report and log paths; a stray token on the
