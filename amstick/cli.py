@@ -1,4 +1,10 @@
-"""Command line: `python -m amstick COMMAND ...` (see README)."""
+"""Command line: `python -m amstick COMMAND ...` (see README).
+
+Exit status: 0 when the command did its work (for `grade`: a score sheet was written, whatever the score); 1 when a
+check could not run or, for `grade-all`, a case did not score as its expected.json says; 2 for a usage error
+(argparse's own, and for `grade`: no lab of that name, a submission that does not exist or is not UTF-8 text, an
+`--out` that names an existing file), with one line on stderr and no score sheet written.
+"""
 from __future__ import annotations
 
 import argparse
@@ -37,8 +43,14 @@ def main(argv=None) -> int:
             print(v.mag, v.gds)
         elif a.cmd == "grade":
             from amstick.grade import grader as grade
-            sheet = grade.grade(a.lab, Path(a.submission), Path(a.out) if a.out else None)
-            print(f"{a.lab} {a.submission}: {sheet['score']} / {sheet['max_score']}")
+            try:
+                sheet = grade.grade(a.lab, Path(a.submission), Path(a.out) if a.out else None)
+            except grade.UsageError as e:
+                print(f"amstick grade: {e}", file=sys.stderr)
+                return 2
+            where = Path(a.out) if a.out else Path(sheet["run_folder"])
+            print(f"{a.lab} {a.submission}: {sheet['score']} / {sheet['max_score']} "
+                  f"(sheet {where / (Path(a.submission).stem + '.score.md')})")
         elif a.cmd == "grade-all":
             return grade_all()
         elif a.cmd == "build":
@@ -63,11 +75,12 @@ def main(argv=None) -> int:
 
 def grade_all() -> int:
     """Grade every case of every lab; each score sheet goes to build/grade/<lab>/; the summary compares each
-    case with tests/cases/<lab>/expected.json."""
+    case with tests/cases/<lab>/expected.json. Its "planted" cases need a deliberately patched copy of the
+    package (tests/patches/), so tests/test_grade.py grades them; here they are named, not graded."""
+    from amstick import cells
     from amstick.grade import grader as grade
     bad = 0
-    from amstick.util import LABS
-    labs = sorted(d.name for d in LABS.iterdir() if (ROOT / "tests" / "cases" / d.name / "expected.json").is_file())
+    labs = [c for c in cells.names() if (ROOT / "tests" / "cases" / c / "expected.json").is_file()]
     if not labs:
         print("grade-all: no lab has tests/cases/<lab>/expected.json", file=sys.stderr)
         return 1
@@ -83,4 +96,6 @@ def grade_all() -> int:
             tag = "as expected" if ok else ("listed miss" if case in spec.get("listed_misses", {}) else "UNEXPECTED")
             print(f"{lab}/{case}: {sheet['score']}/{sheet['max_score']}, lost {lost or 'nothing'} ({tag})")
             bad += tag == "UNEXPECTED"
+        for case, want in spec.get("planted", {}).items():
+            print(f"{lab}/{case}: planted ({want['patch']} on a copy of the package), graded by tests/test_grade.py")
     return 1 if bad else 0

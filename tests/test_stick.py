@@ -9,6 +9,7 @@ import pytest
 from amstick.layout import gen
 from amstick.formats import stick
 from amstick.layout import template as T
+from amstick.cells import MAX_SITES
 from amstick.util import LABS, CheckError
 
 CASES = Path(__file__).parent / "cases" / "stick"
@@ -42,16 +43,153 @@ def test_missing_file_is_an_error():
 
 
 def test_n_strip_limit_each_side():
-    """The n strip may reach the template's limit (0.96 um from 0.36 to 1.32) and not one grid step more."""
+    """The n strip may reach the template's limit (0.96 um from 0.36 to 1.32) and not one device-grid step
+    (0.01 um, the finest step a width may take) more; the same for the p strip."""
     base = "cell x sites 3\n"
+    step = stick.DEVICE_GRID
     w_ok = round(T.NDIFF_Y1_MAX - T.NDIFF_Y0, 3)
     stick.parse("t", base + f"diff n 2 4 w {w_ok}\n")
-    with pytest.raises(stick.StickError):
-        stick.parse("t", base + f"diff n 2 4 w {w_ok + T.UNIT:.3f}\n")
+    with pytest.raises(stick.StickError, match="n-well spacing"):
+        stick.parse("t", base + f"diff n 2 4 w {w_ok + step:.3f}\n")
     w_ok = round(T.PDIFF_Y1 - T.PDIFF_Y0_MIN, 3)
     stick.parse("t", base + f"diff p 2 4 w {w_ok}\n")
-    with pytest.raises(stick.StickError):
-        stick.parse("t", base + f"diff p 2 4 w {w_ok + T.UNIT:.3f}\n")
+    with pytest.raises(stick.StickError, match="n-well enclosure"):
+        stick.parse("t", base + f"diff p 2 4 w {w_ok + step:.3f}\n")
+
+
+REF = (LABS / "am_inv_1" / "am_inv_1.stick").read_text()
+
+
+@pytest.mark.parametrize("old,ok,bad", [
+    ("diff n 2 4 w 0.65", "diff n 2 4 w 0.33", "diff n 2 4 w 0.325"),
+    ("diff p 2 4 w 1.00", "diff p 2 4 w 0.99", "diff p 2 4 w 0.995"),
+    ("gate 3 np l 0.15", "gate 3 np l 0.16", "gate 3 np l 0.155"),
+])
+def test_width_and_length_on_the_device_grid_each_side(old, ok, bad):
+    """W and L are drawn centred, so they must be multiples of 2 x 0.005 um; one 0.005 um step off is refused at
+    parse with the rule in the message (not left to the layout step's off-grid error)."""
+    assert old in REF
+    stick.parse("t", REF.replace(old, ok))
+    with pytest.raises(stick.StickError, match=r"not a multiple of 0\.01 um.*centred") as e:
+        stick.parse("t", REF.replace(old, bad))
+    assert e.value.line == next(i for i, l in enumerate(REF.splitlines(), 1) if l.startswith(old))
+
+
+def test_width_fault_is_a_parse_error_not_a_layout_error(tmp_path):
+    with pytest.raises(stick.StickError, match="multiple of 0.01"):
+        gen.build_layout("am_inv_1", CASES / "n_width_off_device_grid.stick", out=tmp_path / "o",
+                         check_netlist=False)
+    assert not (tmp_path / "o").exists()
+
+
+@pytest.mark.parametrize("tok", ["inf", "nan", "1e308", "-0.65", "0", "3.34"])
+def test_width_out_of_range_is_a_parse_error(tok):
+    with pytest.raises(stick.StickError) as e:
+        stick.parse("t", f"cell x sites 3\ndiff n 2 4 w {tok}\n")
+    assert e.value.line == 2
+
+
+def test_sites_limit_each_side():
+    stick.parse("t", f"cell x sites {MAX_SITES}\n")
+    for n in (MAX_SITES + 1, 0, 99999999, 10 ** 40):
+        with pytest.raises(stick.StickError, match="sites") as e:
+            stick.parse("t", f"cell x sites {n}\n")
+        assert e.value.line == 1
+
+
+def test_the_30_byte_file_fails_on_line_1_without_drawing():
+    """cell am_inv_1 sites 99999999 (issue 5: 20 GB of memory) fails on its first line, by count."""
+    import tracemalloc
+    tracemalloc.start()
+    try:
+        with pytest.raises(stick.StickError) as e:
+            stick.parse(Path(__file__).parent / "cases" / "grade" / "am_inv_1.stick")
+        peak = tracemalloc.get_traced_memory()[1]
+    finally:
+        tracemalloc.stop()
+    assert e.value.line == 1 and f"1 to {MAX_SITES} sites" in str(e.value)
+    assert peak < 1e6, peak
+
+
+def test_column_limit_each_side():
+    stick.parse("t", "cell x sites 3\nli 6 0 6 1\n")
+    with pytest.raises(stick.StickError, match="column 7 outside 0..6") as e:
+        stick.parse("t", "cell x sites 3\nli 7 0 7 1\n")
+    assert e.value.line == 2
+    with pytest.raises(stick.StickError, match="whole number"):
+        stick.parse("t", "cell x sites 3\nli " + "9" * 50 + " 0 6 0\n")
+
+
+def test_track_limit_each_side():
+    stick.parse("t", f"cell x sites 3\nli 1 0 1 {T.N_TRACKS - 1}\n")
+    with pytest.raises(stick.StickError, match="track"):
+        stick.parse("t", f"cell x sites 3\nli 1 0 1 {T.N_TRACKS}\n")
+
+
+def test_statement_limit_each_side():
+    ok = "cell x sites 3\n" + "li 0 0 0 0\n" * (stick.MAX_STATEMENTS - 1)
+    stick.parse("t", ok)
+    with pytest.raises(stick.StickError, match=f"more than {stick.MAX_STATEMENTS} statements") as e:
+        stick.parse("t", ok + "li 0 0 0 0\n")
+    assert e.value.line == stick.MAX_STATEMENTS + 1
+
+
+def test_line_length_limit_each_side():
+    stick.parse("t", "cell x sites 3 #" + "x" * (stick.MAX_LINE - 16) + "\n")
+    with pytest.raises(stick.StickError, match=f"limit is {stick.MAX_LINE}") as e:
+        stick.parse("t", "cell x sites 3\n#" + "x" * stick.MAX_LINE + "\n")
+    assert e.value.line == 2
+
+
+def test_file_size_limit_each_side(tmp_path):
+    head = "cell x sites 3\n"
+    line = "#" + "x" * 98 + "\n"                       # 100 bytes
+    body = head + line * ((stick.MAX_BYTES - len(head)) // 100)
+    body += "#" * (stick.MAX_BYTES - len(body) - 1) + "\n"
+    f = tmp_path / "a.stick"
+    f.write_text(body)
+    assert f.stat().st_size == stick.MAX_BYTES
+    stick.parse(f)
+    f.write_text(body + "\n")
+    with pytest.raises(stick.StickError, match=f"larger than {stick.MAX_BYTES} bytes") as e:
+        stick.parse(f)
+    assert str(e.value).startswith(f"{f}:0: ")
+
+
+@pytest.mark.parametrize("data,msg,line", [
+    (b"cell x sites 3\n\xff\xfe\n", "not UTF-8 text at byte 15", 2),
+    (b"\x89PNG\r\n", "not UTF-8 text at byte 0", 1),
+    (b"cell x sites 3\n# caf\xc3\xa9 ok\nli 0 0 0 0\x00\n", "not text: control character U+0000 at byte 36", 3),
+])
+def test_non_text_is_one_line_naming_the_byte(data, msg, line, tmp_path):
+    f = tmp_path / "b.stick"
+    f.write_bytes(data)
+    with pytest.raises(stick.StickError) as e:
+        stick.parse(f)
+    assert str(e.value) == f"{f}:{line}: {msg}"
+
+
+def test_exact_repeats_draw_once():
+    """A statement repeated with the same values (even spelt differently) draws one shape and counts once; a
+    second strip or pin with other values is still an error."""
+    lines = REF.splitlines()
+    g = lines.index("gate 3 np l 0.15         # one poly column over both strips")
+    text = "\n".join(lines[:g + 1] + ["gate 3 np l 0.150"] + lines[g + 1:] + ["ct n 2", "pin Y 5 3 output",
+                                                                             "diff n 2 4 w 0.650"]) + "\n"
+    s = stick.parse("t", text)
+    ref = stick.parse("r", REF)
+    assert len(s.gates) == len(ref.gates) == 1 and len(s.cts) == len(ref.cts) and len(s.diffs) == 2
+    at = {l.split("#")[0].strip(): i for i, l in reversed(list(enumerate(text.splitlines(), 1)))}   # first line
+    n = len(lines) + 1                                                       # lines before the appended ones
+    assert s.repeats == [(g + 2, g + 1), (n + 1, at["ct n 2"]), (n + 2, at["pin Y 5 3 output"]),
+                         (n + 3, at["diff n 2 4 w 0.65"])], s.repeats
+    assert gen.magic_script(s) == gen.magic_script(ref)
+    with pytest.raises(stick.StickError, match="second n diffusion strip"):
+        stick.parse("t", REF + "diff n 2 4 w 0.66\n")
+    with pytest.raises(stick.StickError, match="pin Y given twice"):
+        stick.parse("t", REF + "pin Y 5 4 output\n")
+    with pytest.raises(stick.StickError, match="second 'cell'"):
+        stick.parse("t", REF + "cell am_inv_1 sites 3\n")
 
 
 def test_generated_mag_has_no_gds_pointers_and_fixed_box(cells):

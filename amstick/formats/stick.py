@@ -3,14 +3,32 @@
 A stick file places diffusion strips, gate columns, contacts, li1 and met1 straps and pins on the template's
 grid: x in columns (half sites, 0.24 um), y in tracks (0.185 + 0.37 t um) or named places. Every error names the
 file and line; nothing is written for a file that does not parse.
+
+Reads the stick file (or the text given); writes nothing. Limits are by count, checked as the file is read, so no
+input can make the parser (or the generator after it) hold more than a few statements' worth of memory: the file's
+size (MAX_BYTES), a line's length (MAX_LINE), the number of statements (MAX_STATEMENTS), the cell's width in sites
+(amstick.cells.MAX_SITES), columns (0 .. 2 x sites), tracks (0 .. N_TRACKS - 1) and widths and lengths (at most
+the row height). The file must be UTF-8 text without control characters. A drawing statement given twice with the
+same values draws one shape and counts once (Stick.repeats records where).
 """
 from __future__ import annotations
 
+import math
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from amstick.cells import MAX_SITES
 from amstick.layout import template as T
 from amstick.util import CheckError
+
+MAX_BYTES = 64 * 1024          # a stick file's size; the reference is about 1 kB
+MAX_LINE = 400                 # characters in one line, comment included
+MAX_STATEMENTS = 2000          # statements in one file
+MAX_UM = T.ROW_H               # no width or length is larger than the row
+# W and L are drawn centred (a strip's centre is where `n` and `p` straps land, a gate's poly is its column
+# +- L/2), so W/2 and L/2 must be on Magic's grid: W and L are multiples of twice the grid.
+DEVICE_GRID = 2 * T.UNIT
+CONTROL_OK = "\t\n\r\f"
 
 Y_NAMES = ("vgnd", "vpwr", "n", "p")
 PIN_DIRS = ("input", "output", "inout")
@@ -105,6 +123,7 @@ class Stick:
     vias: list = field(default_factory=list)
     taps: list = field(default_factory=list)
     pins: list = field(default_factory=list)
+    repeats: list = field(default_factory=list)   # (line, line it repeats): exact repeats, drawn once
 
     @property
     def ncols(self) -> int:
@@ -115,21 +134,32 @@ class Stick:
 
 
 def _int(tok, path, ln, what):
-    try:
-        return int(tok)
-    except ValueError:
-        raise StickError(path, ln, f"{what} must be a whole number, got {tok!r}") from None
+    if not (tok.isdigit() or (tok[:1] in "+-" and tok[1:].isdigit())) or len(tok) > 12:
+        raise StickError(path, ln, f"{what} must be a whole number, got {tok[:20]!r}")
+    return int(tok)
+
+
+def _col(tok, s, path, ln, what):
+    c = _int(tok, path, ln, what)
+    if not 0 <= c <= s.ncols:
+        raise StickError(path, ln, f"{what} column {c} outside 0..{s.ncols}")
+    return c
 
 
 def _float(tok, path, ln, what):
     try:
         v = float(tok)
     except ValueError:
-        raise StickError(path, ln, f"{what} must be a number in um, got {tok!r}") from None
-    if v <= 0:
-        raise StickError(path, ln, f"{what} must be positive, got {tok!r}")
+        raise StickError(path, ln, f"{what} must be a number in um, got {tok[:20]!r}") from None
+    if not math.isfinite(v) or v <= 0:
+        raise StickError(path, ln, f"{what} must be positive, got {tok[:20]!r}")
+    if v > MAX_UM:
+        raise StickError(path, ln, f"{what} {tok} um is larger than the row ({MAX_UM} um)")
     if abs(round(v / T.UNIT) * T.UNIT - v) > 1e-9:
         raise StickError(path, ln, f"{what} {tok} is off the {T.UNIT} um grid")
+    if abs(round(v / DEVICE_GRID) * DEVICE_GRID - v) > 1e-9:
+        raise StickError(path, ln, f"{what} {tok} is not a multiple of {DEVICE_GRID:g} um: the template draws "
+                         f"{what} centred, so {what}/2 must be on the {T.UNIT} um grid")
     return v
 
 
@@ -147,19 +177,75 @@ def _expect(toks, n, path, ln, form):
         raise StickError(path, ln, f"expected '{form}', got {len(toks)} fields")
 
 
+def _line_of(data: bytes, i: int) -> int:
+    return data.count(b"\n", 0, i) + 1
+
+
+def decode(path, data: bytes, final: bool = True) -> str:
+    """The bytes of a stick file as text: StickError unless they are UTF-8 without control characters (tab, line
+    breaks and form feed excepted), naming the byte (counted from 0) and its line. With final=False the bytes are
+    a file's first part (a character cut at the end is not an error)."""
+    import codecs
+    try:
+        text = codecs.getincrementaldecoder("utf-8")().decode(data, final=final)
+    except UnicodeDecodeError as e:
+        raise StickError(path, _line_of(data, e.start), f"not UTF-8 text at byte {e.start}") from None
+    for i, ch in enumerate(text):
+        if (ord(ch) < 32 and ch not in CONTROL_OK) or ord(ch) == 127:
+            b = len(text[:i].encode())
+            raise StickError(path, _line_of(data, b), f"not text: control character U+{ord(ch):04X} at byte {b}")
+    return text
+
+
+def read(path) -> str:
+    """The text of a stick file, within MAX_BYTES; StickError (line 0) for a missing, unreadable, too large or
+    non-text file."""
+    p = Path(path)
+    try:
+        with open(p, "rb") as f:
+            data = f.read(MAX_BYTES + 1)
+    except OSError as e:
+        raise StickError(path, 0, f"cannot read stick file: {e.strerror}") from None
+    if len(data) > MAX_BYTES:
+        raise StickError(path, 0, f"the file is larger than {MAX_BYTES} bytes (the limit of a stick file)")
+    return decode(path, data)
+
+
+def _same(a, b) -> bool:
+    """Two statements with the same values (the line they are on aside)."""
+    return type(a) is type(b) and {k: v for k, v in vars(a).items() if k != "line"} == \
+        {k: v for k, v in vars(b).items() if k != "line"}
+
+
+def _add(s: Stick, items: list, new) -> None:
+    """Append a drawing statement, or note an exact repeat of one already given (drawn once)."""
+    for old in items:
+        if _same(old, new):
+            s.repeats.append((new.line, old.line))
+            return
+    items.append(new)
+
+
 def parse(path: Path | str, text: str | None = None) -> Stick:
     path = str(path)
     if text is None:
-        try:
-            text = Path(path).read_text()
-        except OSError as e:
-            raise StickError(path, 0, f"cannot read stick file: {e.strerror}") from None
+        text = read(path)
+    elif len(text.encode("utf-8", "replace")) > MAX_BYTES:
+        raise StickError(path, 0, f"the text is larger than {MAX_BYTES} bytes (the limit of a stick file)")
+    else:
+        text = decode(path, text.encode("utf-8", "surrogatepass"))
     s = Stick(path=path)
     seen_cell = False
+    statements = 0
     for ln, raw in enumerate(text.splitlines(), 1):
+        if len(raw) > MAX_LINE:
+            raise StickError(path, ln, f"line is {len(raw)} characters long, the limit is {MAX_LINE}")
         line = raw.split("#", 1)[0].strip()
         if not line:
             continue
+        statements += 1
+        if statements > MAX_STATEMENTS:
+            raise StickError(path, ln, f"more than {MAX_STATEMENTS} statements (the limit of a stick file)")
         toks = line.split()
         kw = toks[0]
         if kw != "cell" and not seen_cell:
@@ -170,11 +256,11 @@ def parse(path: Path | str, text: str | None = None) -> Stick:
                 raise StickError(path, ln, "second 'cell' statement")
             if toks[2] != "sites":
                 raise StickError(path, ln, "expected 'cell NAME sites N'")
-            if not toks[1].replace("_", "").isalnum():
-                raise StickError(path, ln, f"bad cell name {toks[1]!r}")
+            if not toks[1].replace("_", "").isalnum() or not toks[1].isascii() or len(toks[1]) > 64:
+                raise StickError(path, ln, f"bad cell name {toks[1][:40]!r}")
             s.name, s.sites = toks[1], _int(toks[3], path, ln, "sites")
-            if s.sites < 1:
-                raise StickError(path, ln, "a cell is at least one site wide")
+            if not 1 <= s.sites <= MAX_SITES:
+                raise StickError(path, ln, f"sites {s.sites}: a cell is 1 to {MAX_SITES} sites wide")
             seen_cell = True
         elif kw == "diff":
             if len(toks) not in (6, 8):
@@ -184,10 +270,14 @@ def parse(path: Path | str, text: str | None = None) -> Stick:
             vt = toks[7] if len(toks) == 8 else ("hvt" if toks[1] == "p" else "svt")
             if vt not in VTS[toks[1]]:
                 raise StickError(path, ln, f"{toks[1]} strip vt {vt!r}: use one of {', '.join(VTS[toks[1]])}")
-            if s.diff(toks[1]):
-                raise StickError(path, ln, f"second {toks[1]} diffusion strip (one per kind)")
-            d = Diff(toks[1], _int(toks[2], path, ln, "C0"), _int(toks[3], path, ln, "C1"),
+            d = Diff(toks[1], _col(toks[2], s, path, ln, "strip"), _col(toks[3], s, path, ln, "strip"),
                      _float(toks[5], path, ln, "w"), ln, vt)
+            old = s.diff(toks[1])
+            if old and _same(old, d):
+                s.repeats.append((ln, old.line))
+                continue
+            if old:
+                raise StickError(path, ln, f"second {toks[1]} diffusion strip (one per kind)")
             if d.c1 <= d.c0:
                 raise StickError(path, ln, "a strip runs from a lower to a higher column")
             s.diffs.append(d)
@@ -201,7 +291,7 @@ def parse(path: Path | str, text: str | None = None) -> Stick:
                 if toks[3] != "l":
                     raise StickError(path, ln, "expected 'gate C n|p|np [l L]'")
                 l = _float(toks[4], path, ln, "l")
-            s.gates.append(Gate(_int(toks[1], path, ln, "C"), toks[2], l, ln))
+            _add(s, s.gates, Gate(_col(toks[1], s, path, ln, "gate"), toks[2], l, ln))
         elif kw == "pc":
             if len(toks) not in (3, 5):
                 raise StickError(path, ln, "expected 'pc C T [to GATECOL]'")
@@ -209,54 +299,61 @@ def parse(path: Path | str, text: str | None = None) -> Stick:
             if len(toks) == 5:
                 if toks[3] != "to":
                     raise StickError(path, ln, "expected 'pc C T [to GATECOL]'")
-                to = _int(toks[4], path, ln, "GATECOL")
+                to = _col(toks[4], s, path, ln, "GATECOL")
             t = _y(toks[2], path, ln)
             if not isinstance(t, int):
                 raise StickError(path, ln, "a poly contact sits on a numbered track")
-            s.pcs.append(PolyContact(_int(toks[1], path, ln, "C"), t, to, ln))
+            _add(s, s.pcs, PolyContact(_col(toks[1], s, path, ln, "poly contact"), t, to, ln))
         elif kw == "ct":
             _expect(toks, 3, path, ln, "ct n|p C")
             if toks[1] not in ("n", "p"):
                 raise StickError(path, ln, "expected 'ct n|p C'")
-            s.cts.append(DiffContact(toks[1], _int(toks[2], path, ln, "C"), ln))
+            _add(s, s.cts, DiffContact(toks[1], _col(toks[2], s, path, ln, "contact"), ln))
         elif kw in ("li", "m1"):
             _expect(toks, 5, path, ln, f"{kw} C0 Y0 C1 Y1")
-            st = Strap(kw, _int(toks[1], path, ln, "C0"), _y(toks[2], path, ln),
-                       _int(toks[3], path, ln, "C1"), _y(toks[4], path, ln), ln)
+            st = Strap(kw, _col(toks[1], s, path, ln, "strap"), _y(toks[2], path, ln),
+                       _col(toks[3], s, path, ln, "strap"), _y(toks[4], path, ln), ln)
             if st.c0 != st.c1 and st.y0 != st.y1:
                 raise StickError(path, ln, "a strap runs along one column or one track")
             if kw == "m1" and not all(isinstance(y, int) for y in (st.y0, st.y1)):
                 raise StickError(path, ln, "met1 straps sit on numbered tracks")
-            s.straps.append(st)
+            _add(s, s.straps, st)
         elif kw == "mcon":
             _expect(toks, 3, path, ln, "mcon C T")
             t = _y(toks[2], path, ln)
             if not isinstance(t, int):
                 raise StickError(path, ln, "an mcon sits on a numbered track")
-            s.vias.append(Via(_int(toks[1], path, ln, "C"), t, ln))
+            _add(s, s.vias, Via(_col(toks[1], s, path, ln, "mcon"), t, ln))
         elif kw == "tap":
             _expect(toks, 3, path, ln, "tap n|p C")
             if toks[1] not in ("n", "p"):
                 raise StickError(path, ln, "expected 'tap n|p C'")
-            s.taps.append(Tap(toks[1], _int(toks[2], path, ln, "C"), ln))
+            _add(s, s.taps, Tap(toks[1], _col(toks[2], s, path, ln, "tap"), ln))
         elif kw == "pin":
             if len(toks) not in (5, 6):
                 raise StickError(path, ln, "expected 'pin NAME C T input|output|inout [li|m1]'")
             if toks[4] not in PIN_DIRS:
-                raise StickError(path, ln, f"pin direction {toks[4]!r}: use input, output or inout")
+                raise StickError(path, ln, f"pin direction {toks[4][:20]!r}: use input, output or inout")
             layer = toks[5] if len(toks) == 6 else "li"
             if layer not in ("li", "m1"):
-                raise StickError(path, ln, f"pin layer {layer!r}: use li or m1")
+                raise StickError(path, ln, f"pin layer {layer[:20]!r}: use li or m1")
+            if not toks[1].replace("_", "").isalnum() or not toks[1].isascii() or len(toks[1]) > 64:
+                raise StickError(path, ln, f"bad pin name {toks[1][:40]!r}")
             if toks[1] in T.POWER_PINS:
                 raise StickError(path, ln, f"{toks[1]} is a power pin; the template draws it")
-            if any(p.name == toks[1] for p in s.pins):
-                raise StickError(path, ln, f"pin {toks[1]} given twice")
             t = _y(toks[3], path, ln)
             if not isinstance(t, int):
                 raise StickError(path, ln, "a pin sits on a numbered track")
-            s.pins.append(Pin(toks[1], _int(toks[2], path, ln, "C"), t, toks[4], layer, ln))
+            pin = Pin(toks[1], _col(toks[2], s, path, ln, "pin"), t, toks[4], layer, ln)
+            old = next((p for p in s.pins if p.name == pin.name), None)
+            if old and _same(old, pin):
+                s.repeats.append((ln, old.line))
+                continue
+            if old:
+                raise StickError(path, ln, f"pin {toks[1]} given twice")
+            s.pins.append(pin)
         else:
-            raise StickError(path, ln, f"unknown statement {kw!r}")
+            raise StickError(path, ln, f"unknown statement {kw[:40]!r}")
     if not seen_cell:
         raise StickError(path, 0, "no 'cell NAME sites N' statement")
     _check_ranges(s)

@@ -1,19 +1,60 @@
-"""The stick file against the lab's netlist, read-only: pins, device counts, gate lengths.
+"""The stick file against the lab's netlist, read-only: pins and their directions, device counts, gate lengths.
 
-Reads a parsed stick file (amstick.formats.stick) and the lab's CDL; writes nothing. The layout generator runs it
-before drawing (it never edits the netlist) and the grader scores it as its netlist check.
+Reads a parsed stick file (amstick.formats.stick) and the lab's CDL (its `.SUBCKT` and the `*.PININFO` comment
+line that follows it, which gives each port's direction: I input, O output, B inout); writes nothing. The layout
+generator runs it before drawing (it never edits the netlist) and the grader scores it as its netlist check. A
+CDL with no `*.PININFO` line for the cell cannot be compared and raises CheckError (never a pass).
 """
 from __future__ import annotations
 
 from pathlib import Path
 
 from amstick.formats import stick as S
+from amstick.layout import template as T
 from amstick.layout.gen import port_order, shapes_for
-from amstick.util import require_file
+from amstick.util import CheckError, require_file
+
+# the stick file's pin directions in the CDL's *.PININFO letters; the template's power pins are inouts
+PININFO_LETTER = {"input": "I", "output": "O", "inout": "B"}
+PININFO_WORD = {v: k for k, v in PININFO_LETTER.items()}
+
+
+def pininfo(netlist: Path, cell: str) -> dict[str, str]:
+    """{port: direction letter} from the `*.PININFO` line(s) of `.SUBCKT cell` (continuation `*+` lines too).
+    CheckError when the cell has none, or a port is given twice or with a letter other than I, O, B."""
+    text = require_file(netlist, "netlist").read_text(errors="replace")
+    inside, found, out = False, False, {}
+    for no, raw in enumerate(text.splitlines(), 1):
+        tok = raw.split()
+        if not tok:
+            continue
+        head = tok[0].lower()
+        if head == ".subckt":
+            inside = len(tok) > 1 and tok[1] == cell
+            continue
+        if not inside:
+            continue
+        if head == ".ends":
+            break
+        if head == "*.pininfo" or (found and head == "*+"):
+            found = True
+            for t in tok[1:]:
+                name, sep, letter = t.rpartition(":")
+                if not sep or letter.upper() not in PININFO_WORD:
+                    raise CheckError(f"{netlist}:{no}: *.PININFO entry {t!r} is not NAME:I, NAME:O or NAME:B")
+                if name in out:
+                    raise CheckError(f"{netlist}:{no}: *.PININFO gives port {name} twice")
+                out[name] = letter.upper()
+        elif found and not raw.lstrip().startswith("*"):
+            break
+    if not found:
+        raise CheckError(f"{netlist}: no *.PININFO line for .SUBCKT {cell}: pin directions cannot be compared")
+    return out
 
 
 def check_against_netlist(st: S.Stick, netlist: Path) -> list[str]:
-    """Read-only comparison of the stick file with the cell's netlist: pin names, device counts, gate L."""
+    """Read-only comparison of the stick file with the cell's netlist: pin names and directions, device
+    counts, gate L."""
     from amstick.formats.netlist import parse_spice
     require_file(netlist, "netlist")
     subs = parse_spice(netlist)
@@ -25,6 +66,16 @@ def check_against_netlist(st: S.Stick, netlist: Path) -> list[str]:
     pins = set(port_order(st, labels))
     if set(sub.ports) != pins:
         probs.append(f"pins {sorted(pins)} vs netlist ports {sorted(sub.ports)}")
+    info = pininfo(netlist, st.name)
+    dirs = {p.name: (PININFO_LETTER[p.direction], f"line {p.line}") for p in st.pins}
+    dirs.update({n: ("B", "drawn by the template") for n in T.POWER_PINS if n in pins})
+    for name in sub.ports:
+        if name not in info:
+            probs.append(f"netlist port {name} has no direction in *.PININFO of {netlist}")
+        elif name in dirs and dirs[name][0] != info[name]:
+            have, where = dirs[name]
+            probs.append(f"pin {name} ({where}) is {PININFO_WORD[have]}, the netlist's *.PININFO gives "
+                         f"{name}:{info[name]} ({PININFO_WORD[info[name]]})")
     want = {"n": 0, "p": 0}
     for g in st.gates:
         for k in g.over:

@@ -29,12 +29,18 @@ then prints UNMET.md.
 | command | what it does |
 |---|---|
 | `python -m amstick layout CELL` | stick file -> `build/cells/CELL/CELL.mag` and `.gds` |
-| `python -m amstick grade LAB SUBMISSION.stick [--out DIR]` (`make score LAB=... SUB=...`) | score sheet `NAME.score.md` and `.json` (every check, its result and points; every check not run, with why) |
+| `python -m amstick grade LAB SUBMISSION.stick [--out DIR]` (`make score LAB=... SUB=...`) | score sheet `NAME.score.md` and `.json` (every check, its result and points; every check not run, with why) in DIR, or in the run's own new folder `build/grade/LAB/run-*/` (its path is printed); exit status below |
 | `python -m amstick grade-all` (`make grade`) | grade every case in `tests/cases/<lab>/`, compare with its `expected.json` |
 | `python -m amstick build [--update]` (`make build`, `make update-views`) | rebuild every lab and run its gates; `--update` rewrites the committed views |
 | `python -m amstick datasheet CELL` | one-page datasheet `labs/CELL/CELL_datasheet.md`, beside the nearest sky130_fd_sc_hd cell run through the same bench |
 | `python -m amstick unmet` | print the list of unmet figures (UNMET.md is its rendering) |
 | `python -m amstick bench` (`make bench`) | wall time and peak memory per stage of the main job (docs/benchmark.md) |
+
+`grade` exits 0 whenever it wrote a score sheet, whatever the score; 2 for a usage error, with one line on stderr
+and no sheet: a lab that is not in the list of cells (labs/<cell>/<cell>.json), a submission that does not exist,
+is not a file or is not UTF-8 text (`not UTF-8 text at byte N`), or an `--out` that names an existing file; 1 when
+it could not run at all. Each grading works in a run folder of its own and deletes nothing; the submission is
+copied there as `submission.stick`, so its file name never reaches Magic, Tcl or netgen.
 
 ## Layout of the repository
 
