@@ -1,12 +1,14 @@
 """The committed library against am_inv_1 as built from source in this run: every Liberty entry type agrees
-with the independent benches of amstick.resim at tt and ss on the C-only extraction of the layout, and damaged
-copies of the committed Liberty fail those benches (tests/test_liberty.py compares the files with a fresh
-characterization). The damage is done to copies in tmp folders by the functions below."""
+with the independent benches of amstick.verify.resim at every corner of amstick.corners (tt, ss) on the C-only
+extraction of the layout, and damaged copies of the committed Liberty fail those benches (tests/test_liberty.py
+compares the files with a fresh characterization). The damage is done to copies in tmp folders by the functions
+below."""
 import re
 from pathlib import Path
 
 import pytest
 
+from amstick import corners
 from amstick.formats import liberty
 from amstick.verify import resim
 from amstick.verify import sta
@@ -15,7 +17,7 @@ from amstick.pipeline.main import RESIM_POINTS
 from amstick.util import BUILD, LABS, ROOT
 
 CELL = "am_inv_1"
-CORNERS = ("tt", "ss")
+CORNERS = tuple(corners.CORNERS)
 LIBS = {c: liberty.lib_path(c) for c in CORNERS}
 TEST_BUILD = BUILD / "test" / "library"
 

@@ -1,4 +1,4 @@
-"""Tests of the independent re-simulation bench (amstick.resim).
+"""Tests of the independent re-simulation bench (amstick.verify.resim).
 
 The stand-in netlist and Liberty live in tests/cases/resim/. Simulations run once per module
 (fixtures below) and are judged against damaged copies of the stand-in Liberty written to tmp_path.
@@ -6,13 +6,16 @@ The stand-in netlist and Liberty live in tests/cases/resim/. Simulations run onc
 from __future__ import annotations
 
 import math
+import os
 import random
 import re
+import shutil
 from pathlib import Path
 
 import pytest
 
-from amstick import kit
+from amstick import corners, kit
+from amstick.tools import runner
 from amstick.verify import resim
 from amstick import util
 from amstick.util import CheckError
@@ -25,6 +28,7 @@ POINTS = [(0, 1), (1, 2), (2, 0)]      # off-diagonal, so a transposed table sho
 WORK = util.BUILD / "resim" / "pytest"
 
 UNIT = {"s": 1e-9, "J": 1e-12, "F": 1e-12, "W": 1e-9}   # SI per stand-in Liberty unit
+VDD = corners.get("tt").vdd                              # the stand-in Liberty's corner
 
 
 # ------------------------------------------------------------------------------------------
@@ -174,8 +178,8 @@ def test_internal_energy_definition(power):
     v, pts = power.measurement.values, power.measurement.setup.points
     for pt, (tr, cl) in pts.items():
         for e in ("rise", "fall"):
-            assert v[(pt, f"{e}_power")] == pytest.approx(v[(pt, f"{e}_supply_energy")] - 0.5 * cl * 1.8 ** 2)
-        assert cl * 1.8 ** 2 < v[(pt, "rise_supply_energy")] < cl * 1.8 ** 2 + 20e-15
+            assert v[(pt, f"{e}_power")] == pytest.approx(v[(pt, f"{e}_supply_energy")] - 0.5 * cl * VDD ** 2)
+        assert cl * VDD ** 2 < v[(pt, "rise_supply_energy")] < cl * VDD ** 2 + 20e-15
         assert abs(v[(pt, "fall_supply_energy")]) < 5e-15
 
 
@@ -454,8 +458,32 @@ def test_ss_corner_does_not_match_tt_liberty():
 
 
 def test_unknown_corner_fails():
-    with pytest.raises(CheckError, match="not a section"):
+    with pytest.raises(CheckError, match="unknown corner"):
         resim.resim_arc(NETLIST, LIB, CELL, "A", "Y", "nokit", WORK, point=(0, 0))
+
+
+def test_corner_whose_section_the_models_lack_fails():
+    """A corner (as amstick.corners would give it) naming a model section the kit's library does not have."""
+    with pytest.raises(CheckError, match="not a section"):
+        resim.resim_arc(NETLIST, LIB, CELL, "A", "Y", corners.Corner("nokit", "nokit", VDD, 25.0), WORK,
+                        point=(0, 0))
+
+
+def test_corner_voltage_and_temperature_come_from_corners(tmp_path, monkeypatch):
+    """The bench runs the corner's supply and temperature (amstick.corners), not numbers of its own: a corner at
+    another voltage is refused against the 1.8 V stand-in Liberty, and one at the Liberty's conditions writes
+    them into the deck (ngspice kept off PATH: the call fails after writing the deck)."""
+    tt = corners.get("tt")
+    with pytest.raises(CheckError, match="nom_voltage"):
+        resim.measure_leakage(NETLIST, LIB, CELL, corners.Corner("tt", tt.section, 1.6, tt.temp), tmp_path)
+    with pytest.raises(CheckError, match="nom_temperature"):
+        resim.measure_leakage(NETLIST, LIB, CELL, corners.Corner("tt", tt.section, tt.vdd, 85.0), tmp_path)
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(CheckError, match="ngspice"):
+        resim.measure_leakage(NETLIST, LIB, CELL, "tt", tmp_path)
+    deck = (tmp_path / "leak_tt" / "leakage.cir").read_text()
+    assert f".temp {tt.temp:g}" in deck and f'{resim.MODEL_LIB}" {tt.section}' in deck
+    assert re.search(rf"^vvpwr_s0 vpwr_s0 0 {tt.vdd:g}$", deck, re.M)
 
 
 def test_liberty_at_other_voltage_fails(arc, tmp_path):
@@ -554,6 +582,49 @@ def test_ngspice_error_fails(tmp_path):
                         point=(0, 0))
 
 
+# ngspice's output garbled by a stand-in program on PATH that runs the real ngspice and changes what it printed
+GARBLE = {
+    "unchanged": ("cat out.txt; exit $rc", None),
+    "no end marker": (f"grep -v '^{runner.DONE_MARKER}$' out.txt; exit $rc", "did not finish"),
+    "an error line": (f"sed 's/^{runner.DONE_MARKER}$/Error: garbled by the test\\n{runner.DONE_MARKER}/' out.txt; "
+                      "exit $rc", "reported errors"),
+    "non-zero exit": ("cat out.txt; exit 3", "exited with status 3"),
+    "a value missing": ("grep -v '^i_vvpb_s0 ' out.txt; exit $rc", "no value for i_vvpb_s0"),
+    "a value not a number": ("sed 's/^\\(i_vvpb_s0 = \\).*/\\1nan/' out.txt; exit $rc", "i_vvpb_s0"),
+}
+
+
+@pytest.mark.parametrize("garble", sorted(GARBLE))
+def test_garbled_ngspice_output_fails(tmp_path, monkeypatch, garble):
+    real = shutil.which("ngspice")
+    assert real, "ngspice not on PATH"
+    tail, error = GARBLE[garble]
+    bindir = tmp_path / "bin"
+    bindir.mkdir()
+    fake = bindir / "ngspice"
+    fake.write_text(f'#!/bin/sh\n"{real}" "$@" > out.txt 2>&1\nrc=$?\n{tail}\n')
+    fake.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{bindir}{os.pathsep}{os.environ['PATH']}")
+    if error is None:                 # the stand-in program itself changes nothing: the run passes
+        r = resim.resim_leakage(NETLIST, LIB, CELL, "tt", tmp_path / "w")
+        assert r.passed, r.report()
+        return
+    with pytest.raises(CheckError, match=error):
+        resim.resim_leakage(NETLIST, LIB, CELL, "tt", tmp_path / "w")
+
+
+def test_decks_end_with_the_marker_and_run_in_folders_of_their_own(arc, cap, leak):
+    """Every deck's control block echoes the end marker last; each run has its own folder with one thread."""
+    for folder, tag in (("arc_tt", "transitions"), ("cap_tt", "capacitance"), ("leak_tt", "leakage")):
+        work = WORK.resolve() / folder
+        lines = (work / f"{tag}.cir").read_text().splitlines()
+        assert lines[-3:] == [f"echo {runner.DONE_MARKER}", ".endc", ".end"], tag
+        assert lines.count(".control") == 1 and lines.count(".endc") == 1
+        init = (work / f"run_{tag}" / ".spiceinit").read_text().splitlines()
+        assert "set num_threads=1" in init and "set ngbehavior=hsa" in init, tag
+        assert runner.has_marker((work / f"{tag}.log").read_text()), tag
+
+
 def test_failed_measurement_fails(tmp_path):
     """A Liberty that calls the inverter positive_unate makes the bench wait for an edge that never
     comes: the measurement fails and so does the check."""
@@ -581,6 +652,32 @@ def test_foreign_device_fails_the_device_sum(tmp_path):
 # ------------------------------------------------------------------------------------------
 # pieces without ngspice
 # ------------------------------------------------------------------------------------------
+
+FOREIGN = ("amstick.characterize", "amstick.formats")      # the bench must not use their methods
+
+
+def test_bench_imports_nothing_of_characterization_or_the_project_liberty():
+    """Read every module of the package for its imports, and import the package alone in a fresh process."""
+    import ast
+    import subprocess
+    import sys
+    pkg = Path(resim.__file__).parent
+    files = sorted(pkg.glob("*.py"))
+    assert len(files) >= 8
+    for f in files:
+        for node in ast.walk(ast.parse(f.read_text())):
+            if isinstance(node, ast.Import):
+                names = [a.name for a in node.names]
+            elif isinstance(node, ast.ImportFrom):
+                names = [f"{node.module}.{a.name}" for a in node.names] + [node.module or ""]
+            else:
+                continue
+            bad = [n for n in names if n.startswith(FOREIGN)]
+            assert not bad, (f.name, bad)
+    out = subprocess.run([sys.executable, "-c", "import sys, amstick.verify.resim; "
+                          "print(sorted(m for m in sys.modules if m.startswith(%r)))" % (FOREIGN,)],
+                         cwd=util.ROOT, capture_output=True, text=True, check=True).stdout.strip()
+    assert out == "[]", out
 
 def _it(name, measured, liberty, allowed):
     return resim.Item(name, measured, liberty, allowed, "s")
@@ -664,10 +761,10 @@ def test_ac_checks(c_ref, c_min, ok):
                                                 (float("nan"), 0.0, False)])
 def test_level_check(value, expected, ok):
     if ok:
-        resim.check_level(value, expected, resim.SETTLE_TOL, "Y")
+        resim.check_level(value, expected, resim.SETTLE_TOL, "Y", VDD)
     else:
         with pytest.raises(CheckError, match="Y"):
-            resim.check_level(value, expected, resim.SETTLE_TOL, "Y")
+            resim.check_level(value, expected, resim.SETTLE_TOL, "Y", VDD)
 
 
 def test_bsim4_terminal_currents_obey_kcl_in_both_modes():

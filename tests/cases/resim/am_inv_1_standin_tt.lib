@@ -1,5 +1,5 @@
 /* Stand-in Liberty for the re-simulation bench's own tests: am_inv_1 only, tt, 1.8 V, 25 C.
-   Written as text for the bench's own tests. Numbers: timing, internal energy and leakage from amstick.resim's measure_*
+   Written as text for the bench's own tests. Numbers: timing, internal energy and leakage from amstick.verify.resim's measure_*
    functions on tests/cases/resim/am_inv_1_standin.spice (combined sky130 models, section tt);
    pin capacitances from a charge-integration bench (input current over a 0.1 ns ramp, 5 fF load).
    standin_numbers.py in this folder prints them again. Not a characterization of the real cell. */

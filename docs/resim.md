@@ -1,19 +1,41 @@
-# Independent re-simulation of Liberty figures (amstick/resim.py)
+# Independent re-simulation of Liberty figures (amstick/verify/resim/)
 
 The re-simulation bench measures single points of a cell's Liberty again from the cell's SPICE
 netlist with ngspice, and compares. It is written apart from the characterization step: its own
 decks, its own measurement methods and its own Liberty reader, and it imports nothing from the
-characterization modules. A figure that both agree on has been obtained twice by different means; a
-figure they disagree on is a finding for one of them.
+characterization modules (amstick.characterize) or the project's Liberty reader and writer
+(amstick.formats.liberty). A figure that both agree on has been obtained twice by different means; a
+figure they disagree on is a finding for one of them. From elsewhere it takes only facts and the process
+runner: the path of the kit's model library (amstick.kit), each corner's model section, supply voltage and
+temperature (amstick.corners), and ngspice's run rule (amstick.tools.ngspice, amstick.tools.runner).
+
+## Parts
+
+`amstick/verify/resim/` is a package; `from amstick.verify import resim` gives every name below.
+
+| module | role |
+|---|---|
+| `setup.py` | the corner a bench runs (`conditions`), tolerances, bench constants |
+| `results.py` | `Item`, `Result`, the allowances, the bench's own checks (`check_level`, `check_reference`, `check_ac`, `check_leak_ways`) |
+| `libreader.py` | the Liberty reader and Liberty boolean expressions (`eval_bool`, `state_of`) |
+| `netlist.py` | the `.subckt` reader |
+| `bench.py` | deck heads, the ngspice run (`run_ngspice`), reading printed values |
+| `transitions.py` | delays, transitions and internal energy: `measure_transitions`, `compare_arc`, `compare_internal_power` |
+| `capacitance.py` | input capacitance: `measure_capacitance`, `compare_capacitance` |
+| `leakage.py` | leakage per state: `measure_leakage`, `compare_leakage` |
+
+The AC sweep's control lines are the template `amstick/tools/tcl/resim_cap_ac.sp`; the other decks are
+written line by line from the netlist and the Liberty.
 
 ## Calls
 
 All four take a netlist path (a file holding `.subckt <cell> ...`), a Liberty path, the cell name, a
-model corner (a section of the kit's combined ngspice library: `tt`, `ss`) and a work folder (decks
-and logs go to `<workdir>/<check>_<corner>/`).
+corner (a name in amstick.corners, `tt` or `ss`, or a `corners.Corner`: it gives the section of the kit's
+combined ngspice library, the supply voltage and the temperature) and a work folder (decks and logs go to
+`<workdir>/<check>_<corner>/`, each ngspice process runs in `<workdir>/<check>_<corner>/run_<deck>/`).
 
 ```python
-from amstick import resim
+from amstick.verify import resim
 r = resim.resim_arc(netlist, liberty, "am_inv_1", "A", "Y", "tt", workdir, point=(i, j))
 r = resim.resim_internal_power(netlist, liberty, "am_inv_1", "A", "Y", "tt", workdir, point=(i, j))
 r = resim.resim_capacitance(netlist, liberty, "am_inv_1", "A", "tt", workdir)
@@ -26,26 +48,35 @@ takes several points in one ngspice session. Every call returns a `Result` whose
 compared figures (re-simulated value, Liberty value, allowed deviation, all SI); `passed` is true only
 if there is at least one item and every item is within its allowance; `worst` is the item with the
 greatest |Liberty - re-simulation| / allowed. A figure that cannot be obtained raises
-`util.CheckError`, never a pass: ngspice missing from PATH, ngspice exiting non-zero or printing an
-error, a `meas` that fails, an output that does not start at or settle to its rail, a missing file,
-cell, pin, group, table or attribute, a Liberty line the reader cannot parse, a table that does not
-fit its indices.
+`util.CheckError`, never a pass: an unknown corner, ngspice missing from PATH, ngspice exiting non-zero,
+printing an error line or not printing the end marker, a `meas` that fails, a printed value missing or not
+a number, an output that does not start at or settle to its rail, a missing file, cell, pin, group, table
+or attribute, a Liberty line the reader cannot parse, a table that does not fit its indices.
 
 Each `resim_*` is `measure_*()` then `compare_*()`; the measurement is kept in `Result.measurement`,
 so one simulation can be judged against several Liberty files. `compare_*` refuses (CheckError) a
 Liberty whose indices, thresholds, timing sense, voltage or temperature differ from those the
-simulation used.
+simulation used (the measurement keeps the corner's supply and temperature it ran at).
 
 ## Simulation setup
 
-- ngspice in batch mode, one session per call, one thread (`set num_threads=1` in a `.spiceinit`
-  written to the work folder, with `ngbehavior=hsa` and `ng_nomodcheck` as the kit's spinit sets).
-- Models: the kit's combined library `libs.tech/combined/sky130.lib.spice`, the section named by
-  `corner`; the models set `scale=1e-6`, so W/L in the netlist are microns.
-- 1.8 V and 25 C. The Liberty's `nom_voltage` and `nom_temperature` must be these, else CheckError.
+- ngspice in batch mode, one session per call, run by `amstick.tools.ngspice.run`: one run folder per
+  process (`run_<deck>/` in the work folder) with a `.spiceinit` that sets `num_threads=1`, and here also
+  `ngbehavior=hsa` and `ng_nomodcheck` as the kit's spinit sets. The deck is `<tag>.cir` in the work
+  folder, its output `<tag>.log`. Every deck's control block ends with `echo AMSTICK_DONE`
+  (`runner.DONE_MARKER`). `amstick.tools.runner` judges the run: exit status 0, the end marker printed,
+  and no line matching ngspice's error patterns (`amstick.tools.ngspice.ERRORS`) or the bench's wider
+  ones (any line holding `error`, `failed`, `timestep too small`, `singular matrix`, `no convergence`,
+  `unknown subckt`, `could not find` or `not found`, in any case). The values the deck printed are read
+  by the bench's own parser (`name = number` lines; every wanted name present and finite).
+- Models: the kit's combined library `libs.tech/combined/sky130.lib.spice` (`amstick.kit.MODEL_LIB`),
+  the section the corner names; a section the library does not hold raises CheckError. The models set
+  `scale=1e-6`, so W/L in the netlist are microns.
+- The corner's supply voltage and temperature from amstick.corners (tt and ss: 1.8 V, 25 C). The
+  Liberty's `nom_voltage` and `nom_temperature` must be these, else CheckError.
 - The cell is instantiated by port name, from the `.subckt` header; only that `.subckt ... .ends`
   block of the netlist file is copied into the deck. Every port must be a Liberty pin or pg pin and
-  every Liberty pin a port. pg pins are set from their `pg_type` (primary_power and nwell at 1.8 V,
+  every Liberty pin a port. pg pins are set from their `pg_type` (primary_power and nwell at the supply,
   primary_ground and pwell at 0 V); a cell without pg_pin groups gets the kit's VPWR/VPB high and
   VGND/VNB low. Every instance has its own supply, body and input sources.
 - Element lines inside the cell: X (kit MOSFETs), C and R; anything else raises CheckError.
@@ -85,14 +116,15 @@ One transient run; for each point two instances, one with a rising and one with 
   output edge, divided by `slew_derate_from_library`.
 - The output must sit within 5 % of VDD of its starting rail before the edge and within 0.1 % of
   its final rail at the end of the window (2 ns + 100 kOhm x load after the ramp), else CheckError.
-- Largest time step 1 ps (or 1/50 of the shortest ramp). Measured on the stand-in at 9 points: a
-  0.2 ps step moved every delay and transition by less than 0.06 %.
+- Largest time step 1 ps (or 1/50 of the shortest ramp). On the stand-in at 9 points, tt, a 0.2 ps step
+  moved every delay and transition by less than 0.06 % (largest 0.052 %; `.venv/bin/python tests/cases/resim/doc_figures.py`, 2026-12-18).
 - Tolerance: |Liberty - re-simulation| <= max(5 % of the re-simulated value, 2 ps). A factor of 2
   in either direction is outside it at every point. At the three test points the stand-in's rise
-  values exceed the fall values by 35 % to 222 % (more than twice the allowance; a test checks this),
-  so a rise/fall swap fails. A table transposed (transition and load exchanged) fails where the
-  table is far from symmetric: at (2, 0) of the stand-in, whose cell_rise is 143 ps against 175 ps
-  at (0, 2).
+  values (delay and transition) exceed the fall values by 34.5 % to 222 % (`.venv/bin/python tests/cases/resim/doc_figures.py`, 2026-12-18; more than twice
+  the allowance, which test_test_points_separate_rise_from_fall checks on every run), so a rise/fall
+  swap fails. A table transposed (transition and load exchanged) fails where the table is far from
+  symmetric: at (2, 0) of the stand-in, whose cell_rise is 143 ps against 175 ps at (0, 2) (read from
+  `tests/cases/resim/am_inv_1_standin_tt.lib`).
 
 ## Internal energy (`resim_internal_power`)
 
@@ -104,13 +136,14 @@ From the same kind of transient run. For each edge:
 Sources at 0 V carry no energy. The n-well (VPB) source is counted: the output's junction to the
 n-well is charged from it on every output fall. Subtracting half the load's C x VDD^2 on both edges is
 the split that static power tools assume when they add a switching energy of C x VDD^2 / 2 per
-output toggle (OpenSTA's power report does); the kit's own Liberty follows it (sky130_fd_sc_hd inv_1,
-tt: fall_power at 0.1813 pF is -0.2942 pJ, and -0.1813 pF x 1.8^2 / 2 = -0.2937 pJ). A Liberty that
+output toggle (OpenSTA's power report does); the kit's own Liberty follows it (read from
+`sky130_fd_sc_hd__tt_025C_1v80.lib`, inv_1: fall_power at 0.1813 pF is -0.2942 to -0.2945 pJ over its
+input transitions, and -0.1813 pF x 1.8^2 / 2 = -0.2937 pJ; printed by `.venv/bin/python tests/cases/resim/doc_figures.py`, 2026-12-18). A Liberty that
 subtracts the full C x VDD^2 from the rising edge and nothing from the falling edge, or that leaves
 out the n-well source, disagrees with this bench at small loads, and is reported as failing.
 
-Tolerance: max(15 % of |re-simulated value|, 0.1 fJ). At the stand-in's test points rise is +8 to
-+39 fJ and fall -2.7 to -33 fJ, so halving, doubling and a rise/fall swap all fail (tests). Where a
+Tolerance: max(15 % of |re-simulated value|, 0.1 fJ). At the stand-in's test points rise is +8.4 to
++39.3 fJ and fall -2.7 to -33 fJ (`.venv/bin/python tests/cases/resim/doc_figures.py`, 2026-12-18), so halving, doubling and a rise/fall swap all fail (tests). Where a
 fall value is within a few 0.1 fJ of zero (small loads, slow inputs on some cells) a factor of 2
 cannot be seen with the 0.1 fJ floor; choose test points with |value| well above it.
 
@@ -125,18 +158,19 @@ attribute the pin gives; outputs carry 5 fF in both.
    reference must come out within 1 % of R C ln(1/(1-x)), else CheckError. Rising and falling steps
    give the figures for `rise_capacitance` and `fall_capacitance`; `capacitance` is compared with
    their mean.
-2. AC over bias: the pin is held by a DC source stepped from 0 to 1.8 V in 10 mV steps; at each bias
+2. AC over bias: the pin is held by a DC source stepped from 0 V to the corner's supply in 180 steps
+   (10 mV at 1.8 V; control lines in `amstick/tools/tcl/resim_cap_ac.sp`); at each bias
    an AC analysis at 1 MHz gives C(V) = -Im(I)/(2 pi f) at the pin; the mean of C(V) over the swing
    (trapezoid rule) is the quasi-static charge per volt, with the output following its DC transfer
    curve. It is one number, compared with all three attributes. A 2 fF reference capacitor on its
    own AC source must read within 1 %, and C(V) must be positive at every bias, else CheckError.
-   180 steps and 720 steps gave the same value within 0.002 % on the stand-in.
+   180 steps and 720 steps gave the same value within 0.002 % on the stand-in (0.0016 %; `.venv/bin/python tests/cases/resim/doc_figures.py`, 2026-12-18).
 
 The Liberty header of the characterization step's output says its pin capacitance comes from delay
 matching against an ideal capacitor through 50 kOhm; the RC item above is a method of the same kind
 (different resistor and arithmetic), so the AC item is the one that is independent in kind.
 
-Spread measured on the stand-in netlist (tt), fF:
+Spread on the stand-in netlist (tt), fF (`.venv/bin/python tests/cases/resim/doc_figures.py`, 2026-12-18):
 
 | method | conditions | rise | fall |
 |---|---|---|---|
@@ -146,27 +180,32 @@ Spread measured on the stand-in netlist (tt), fF:
 | charge over the input ramp | 20 / 100 / 400 ps, 1 / 5 / 20 fF | 1.87 - 2.18 | 1.82 - 2.17 |
 
 Charge integration under any of those conditions lies between -7 % and +23 % of the default RC
-figures and between -17 % and 0 % of the AC figure. Tolerances: 30 % of the re-simulated value for
-the AC item, which sees one value for both edges and leaves room for that spread while still failing a
-factor of 2 either way; 10 % for the RC items, which see each edge, so that rise and fall capacitance
-swapped (about 13 % apart on this cell) fail the fall item (test_capacitance_rise_fall_swapped_fails).
-On the project's Liberty (characterized by delay matching through a resistor, from the extracted
-netlist) the RC items agreed within 2.3 % at tt and ss (lead's run of the main job's resim stage,
-2026-12-17); the stand-in Liberty of this bench, whose capacitances come from charge
-integration, lies within 7.8 %.
+figures and between -17 % and 0 % of the AC figure (same run). Tolerances: 30 % of the re-simulated
+value for the AC item, which sees one value for both edges and leaves room for that spread while still
+failing a factor of 2 either way; 10 % for the RC items, which see each edge, so that rise and fall
+capacitance swapped fail the fall item (test_capacitance_rise_fall_swapped_fails): they are 14 % apart in
+the bench's RC figures of the stand-in, 11 % in the stand-in Liberty (same run) and 14 % in the project's
+`lib/amstick__tt_025C_1v80.lib` (read from the file). On the project's Liberty (characterized by delay
+matching through a resistor, from the extracted netlist) the RC items agreed within 2.4 % at tt and 1.7 %
+at ss, on the C-only extraction of am_inv_1 that a run of `tests/test_library.py` built (its
+`test/pex/am_inv_1/am_inv_1_pex.spice`, given as
+`.venv/bin/python tests/cases/resim/doc_figures.py --pex <that file>`, 2026-12-18); the stand-in Liberty
+of this bench, whose capacitances come from charge integration, lies within 7.8 % (`.venv/bin/python tests/cases/resim/doc_figures.py`, 2026-12-18).
 
 ## Leakage (`resim_leakage`)
 
 One DC operating point per `when` state, each state in its own instance with its own sources, with
-`.option gmin=1e-18 abstol=1e-15` (with ngspice's default gmin each junction shows about 1.8 pA of
-false current, larger than this cell's leakage) and a `.nodeset` on every port (inputs at their
+`.option gmin=1e-18 abstol=1e-15` (`LEAK_OPTIONS`; ngspice's default gmin, 1e-12 S, across a junction
+at 1.8 V passes 1.8 pA, more than this cell's leakage: without the option line the stand-in's source
+sums read 5.95 pW with A high and 3.45 pW with A low, against 2.71 and 0.205 pW with it; `.venv/bin/python tests/cases/resim/doc_figures.py`, 2026-12-18) and a
+`.nodeset` on every port (inputs at their
 values, outputs at the value of their Liberty `function`). The output must be within 5 % of VDD of
 that value, else CheckError. The `when` must select exactly one full input state.
 
 Two sums, each compared with the Liberty's `value` for the state:
 
 1. Sources: sum over every supply, body and input source of -V x I (power delivered). On the
-   stand-in, state A, 99.7 % of it comes from the n-well (VPB) source.
+   stand-in, state A, 99.7 % of it comes from the n-well (VPB) source (`.venv/bin/python tests/cases/resim/doc_figures.py`, 2026-12-18).
 2. Devices: sum over the MOSFETs of sum over the four terminals of V x (current into the terminal),
    plus V x I of any resistor. ngspice-45 reports no terminal currents for these BSIM4 devices
    (`@m...[is]`, `[ig]`, `[ib]` do not exist); the terminal currents are built from what it does
@@ -181,10 +220,10 @@ Two sums, each compared with the Liberty's `value` for the state:
    The four sum to zero (a test draws random values for both modes).
 
 The two sums must agree within 2 % (on the stand-in they agree within 0.02 %, also with drain and
-source written the other way round, which puts the off device in reverse mode), else CheckError: a
-bench that disagrees with itself gives no verdict. Tolerance against the Liberty: max(10 % of the
-re-simulated value, 0.01 pW). The stand-in's two states differ by a factor of 13 (2.71 pW with A
-high, 0.205 pW with A low), so swapped states, doubled and halved values fail (tests).
+source written the other way round, which puts the off device in reverse mode; `.venv/bin/python tests/cases/resim/doc_figures.py`, 2026-12-18), else
+CheckError: a bench that disagrees with itself gives no verdict. Tolerance against the Liberty: max(10 %
+of the re-simulated value, 0.01 pW). The stand-in's two states differ by a factor of 13 (2.71 pW with A
+high, 0.205 pW with A low; same run), so swapped states, doubled and halved values fail (tests).
 
 ## Stand-in cases (tests/cases/resim/)
 
@@ -196,14 +235,20 @@ high, 0.205 pW with A low), so swapped states, doubled and halved values fail (t
   construction and shows only that reading, units, indexing and comparison work; its pin
   capacitances come from a charge-integration bench (`standin_numbers.py`), a different method from
   the one that checks them.
-- `standin_numbers.py` prints the numbers again (about 20 s).
+- `standin_numbers.py` prints the numbers again (21.9 s wall for
+  `.venv/bin/python tests/cases/resim/standin_numbers.py`, 2026-12-18; it printed the stand-in Liberty's
+  timing, energy and leakage values digit for digit and its pin capacitances).
+- `doc_figures.py` prints every figure this page quotes about the stand-in (and, with `--pex NETLIST`, the
+  RC agreement of the project's Liberty at every corner); variants it needs (a 0.2 ps step, 720 AC steps,
+  the default gmin) change one constant of the package in its own process only. 49 s wall without
+  `--pex`, 133 s with it, up to 3 ngspice runs at a time (2026-12-18).
 
 ## Tests (tests/test_resim.py)
 
-`/work/main/.venv/bin/python -m pytest tests/test_resim.py` (about 45 s on this machine; eight ngspice sessions).
-The four end-to-end runs on the stand-in are module fixtures; damaged copies of the stand-in Liberty
-are judged against their measurements: cell_rise halved and doubled, cell_rise/cell_fall swapped,
-transitions swapped, rise_transition doubled, min or max of rise and fall in both tables, transposed
+`AMSTICK_BUILD=/tmp/resim/build .venv/bin/python -m pytest -q -p no:cacheprovider -n 3 tests/test_resim.py`:
+140 passed in 78 s (2026-12-18, 3 workers). The four end-to-end runs on the stand-in are module fixtures;
+damaged copies of the stand-in Liberty are judged against their measurements: cell_rise halved and
+doubled, cell_rise/cell_fall swapped, transitions swapped, rise_transition doubled, min or max of rise and fall in both tables, transposed
 tables, internal energy halved and swapped, capacitance doubled and halved, leakage states swapped,
 doubled, and min or max in both states. One item per check (a timing entry where the 2 ps floor
 governs, one where 5 % governs, a transition, two energy entries, each leakage state) is planted at
@@ -212,9 +257,16 @@ each capacitance attribute is planted 2 % of the allowance past and inside the t
 items' limits on each side. Failing inputs: missing timing group, internal_power group, tables,
 capacitance, leakage state, Liberty file, netlist; truncated and garbled Liberty; netlist without the
 cell or without `.ends`; an extra netlist port; an unsupported element; ngspice missing from PATH;
-an ngspice error (unknown device model); a failed measurement; an unknown corner; another
-nom_voltage. The ss corner run against the tt stand-in fails. The reader also reads the kit's
-sky130_fd_sc_hd tt Liberty in place.
+an ngspice error (unknown device model); a failed measurement; an unknown corner; a corner whose model
+section the library lacks; another nom_voltage; a corner at another supply or temperature than the
+Liberty's. ngspice's output garbled by a stand-in program on PATH that runs the real ngspice and then
+drops the end marker, adds an error line, exits with status 3, drops a printed value or makes one `nan`:
+each fails with CheckError, and the same program passing the output unchanged passes. Every deck ends
+its control block with the end marker, and every run has its own folder with `num_threads=1`. The ss
+corner run against the tt stand-in fails. The reader also reads the kit's sky130_fd_sc_hd tt Liberty in
+place. A test reads every module of the package for its imports and imports the package alone: nothing
+of amstick.characterize or amstick.formats. tests/test_library.py judges the committed Liberty files with this bench at every corner, and
+tests/test_datasheet.py the kit cell's bench Liberty.
 
 ## Limits
 
