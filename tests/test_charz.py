@@ -1,4 +1,4 @@
-"""Characterization of am_inv_1 with ngspice (amstick.charz).
+"""Characterization of am_inv_1 with ngspice (amstick.characterize: charz and its modules).
 
 The tables come from the stand-in netlist tests/cases/charz/am_inv_1_standin.spice, a fixed input for the
 method's tests (the committed Liberty comes from the extracted layout; tests/test_liberty.py checks that).
@@ -11,8 +11,11 @@ from pathlib import Path
 
 import pytest
 
-from amstick.characterize import charz
-from amstick.characterize.charz import CheckError, LeakState
+from amstick import corners
+from amstick.characterize import charz, data as cdata, leakage, netlist_read, spec as cspec
+from amstick.characterize.data import POWER_TABLES, TIMING_TABLES, LeakState
+from amstick.util import CheckError
+from tests.charz_garble import EXPECT, HOWS, garbled_path
 from tests.pathfarm import path_without
 from tests.damage import damaged_copy
 
@@ -35,19 +38,19 @@ def data(tmp_path_factory):
 @pytest.mark.parametrize("corner", ["tt", "ss"])
 def test_tables_complete_and_physical(data, corner):
     cd = data[corner]
-    assert cd.slews == charz.SLEWS and cd.loads == charz.LOADS
+    assert cd.slews == corners.SLEWS and cd.loads == corners.LOADS
     assert len(cd.arcs) == 1
     ad = cd.arcs[0]
     assert (ad.arc.related, ad.arc.pin, ad.arc.sense) == ("A", "Y", "negative_unate")
-    for name in charz.TIMING_TABLES + charz.POWER_TABLES:
+    for name in TIMING_TABLES + POWER_TABLES:
         tab = ad.tables[name]
         assert len(tab) == 3 and all(len(r) == 3 for r in tab)
-    assert charz.check_monotone(cd) == []
-    for name in charz.TIMING_TABLES:
+    assert cdata.check_monotone(cd) == []
+    for name in TIMING_TABLES:
         for row in ad.tables[name]:
             assert row[0] < row[1] < row[2], f"{name} does not grow with load: {row}"
     # every delay and transition positive and below 1 ns in this range
-    for name in charz.TIMING_TABLES:
+    for name in TIMING_TABLES:
         for row in ad.tables[name]:
             assert all(0 < v < 1.0 for v in row)
     # rise energy exceeds fall energy at every point (the rising edge charges the cell's own nodes)
@@ -61,7 +64,7 @@ def test_internal_energy_split(data, corner):
     """0.5 x C x V^2 comes off both edges: at the largest load fall_power is close to -0.5 C V^2 and
     rise_power to +0.5 C V^2 (the cell's own share is a few fJ)."""
     cd = data[corner]
-    half = 0.5 * charz.LOADS[2] * cd.corner.vdd ** 2          # pJ
+    half = 0.5 * corners.LOADS[2] * cd.corner.vdd ** 2          # pJ
     for i in range(3):
         assert abs(cd.arcs[0].tables["fall_power"][i][2] + half) < 0.003
         assert abs(cd.arcs[0].tables["rise_power"][i][2] - half) < 0.01
@@ -101,7 +104,7 @@ def test_leakage_both_sums_agree_and_body_carries_it(data, corner):
     assert [s.when for s in cd.leakage] == ["!A", "A"]
     for s in cd.leakage:
         assert s.source_nw > 0 and s.device_nw > 0
-        assert charz.leakage_agrees(s.source_nw, s.device_nw)
+        assert leakage.leakage_agrees(s.source_nw, s.device_nw)
         assert set(s.source_currents) == {"VGND", "VNB", "VPB", "VPWR", "A"}
     hi = cd.leakage[1]        # A = 1: output at 0, the off PMOS drain at a hard 0
     vdd = cd.corner.vdd
@@ -117,9 +120,9 @@ def test_leakage_gate_catches_an_uncounted_current(data, damage):
     cd = data["tt"]
     deck = cd.workdir / f"{CELL}_leak_1.cir"
     vals = charz.run_ngspice(deck, cd.workdir)
-    nl = charz.read_netlist(STANDIN, CELL, charz.get_spec(CELL).ports)
-    spec, cor = charz.get_spec(CELL), charz.CORNERS["tt"]
-    good = charz._parse_leak(spec, cor, nl, (1,), vals, deck)
+    nl = netlist_read.read_netlist(STANDIN, CELL, cspec.get_spec(CELL).ports)
+    spec, cor = cspec.get_spec(CELL), corners.get("tt")
+    good = leakage.parse(spec, cor, nl, (1,), vals, deck)
     assert good.source_nw > 0
     bad = dict(vals)
     if damage == "drop_vpb_source":
@@ -128,7 +131,7 @@ def test_leakage_gate_catches_an_uncounted_current(data, damage):
         k = [d.model for d in nl.devices].index("sky130_fd_pr__pfet_01v8_hvt")
         bad[f"ld_{k}b_i"] = 0.0                # the PMOS body terminal left out of the device sum
     with pytest.raises(CheckError, match="disagree"):
-        charz._parse_leak(spec, cor, nl, (1,), bad, deck)
+        leakage.parse(spec, cor, nl, (1,), bad, deck)
 
 
 def _st(nw: float, when: str) -> LeakState:
@@ -140,16 +143,16 @@ def test_cell_leakage_is_mean_and_max_state_is_greatest(order):
     states = [_st(1.0, "lo"), _st(3.0, "hi")]
     if order:
         states.reverse()
-    assert charz.cell_leakage_power(states) == pytest.approx(2.0)
-    assert charz.max_leakage_state(states).when == "hi"
-    assert charz.max_leakage_state(states).source_nw == 3.0
+    assert cdata.cell_leakage_power(states) == pytest.approx(2.0)
+    assert cdata.max_leakage_state(states).when == "hi"
+    assert cdata.max_leakage_state(states).source_nw == 3.0
 
 
 def test_leakage_summaries_refuse_empty():
     with pytest.raises(CheckError):
-        charz.cell_leakage_power([])
+        cdata.cell_leakage_power([])
     with pytest.raises(CheckError):
-        charz.max_leakage_state([])
+        cdata.max_leakage_state([])
 
 
 @pytest.mark.parametrize("a,b,ok", [
@@ -158,17 +161,17 @@ def test_leakage_summaries_refuse_empty():
     (1.0, -1.0, False), (0.0, 0.0, False), (-1.0, -1.0, False),
 ])
 def test_leakage_agreement_gate(a, b, ok):
-    assert charz.leakage_agrees(a, b) is ok
+    assert leakage.leakage_agrees(a, b) is ok
 
 
 # ---------------------------------------------------------------- physics gate on planted tables
 
-@pytest.mark.parametrize("table", charz.TIMING_TABLES)
+@pytest.mark.parametrize("table", TIMING_TABLES)
 def test_monotone_gate_catches_one_planted_fault(data, table):
     cd = copy.deepcopy(data["tt"])
     row = cd.arcs[0].tables[table][1]
     row[2] = row[1] * 0.99                     # the largest load now gives less than the middle one
-    probs = charz.check_monotone(cd)
+    probs = cdata.check_monotone(cd)
     assert len(probs) == 1 and table in probs[0] and "load" in probs[0], probs
 
 
@@ -176,21 +179,21 @@ def test_monotone_gate_flat_is_a_fault(data):
     cd = copy.deepcopy(data["tt"])
     row = cd.arcs[0].tables["cell_fall"][0]
     row[1] = row[0]
-    assert len(charz.check_monotone(cd)) == 1
+    assert len(cdata.check_monotone(cd)) == 1
 
 
 def test_monotone_gate_transition_against_input_transition(data):
     cd = copy.deepcopy(data["tt"])
     tab = cd.arcs[0].tables["fall_transition"]
     tab[2][0] = tab[1][0] * 0.5               # smaller than the 0.1 ns point, still below the 2nd load
-    probs = charz.check_monotone(cd)
+    probs = cdata.check_monotone(cd)
     assert len(probs) == 1 and "input transition" in probs[0], probs
 
 
 def test_monotone_gate_pin_cap(data):
     cd = copy.deepcopy(data["tt"])
     cd.pin_caps["A"] = (cd.pin_caps["A"][0], 0.0)
-    probs = charz.check_monotone(cd)
+    probs = cdata.check_monotone(cd)
     assert len(probs) == 1 and "capacitance" in probs[0]
 
 
@@ -222,7 +225,7 @@ def test_garbled_netlist_fails(tmp_path, name, old, new):
 
 
 def test_standin_reads_clean():
-    nl = charz.read_netlist(STANDIN, CELL, charz.get_spec(CELL).ports)
+    nl = netlist_read.read_netlist(STANDIN, CELL, cspec.get_spec(CELL).ports)
     assert [d.model for d in nl.devices] == ["sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8_hvt"]
     assert [(d.params["w"], d.params["l"]) for d in nl.devices] == [(0.65, 0.15), (1.0, 0.15)]
     assert len(nl.caps) == 4
@@ -260,22 +263,47 @@ def test_stuck_output_fails(tmp_path):
         charz.characterize(CELL, bad, "tt", tmp_path / "run")
 
 
+SMALL_DECK = "* small deck\nV1 a 0 1\nR1 a 0 1k\n.control\nop\nprint v(a)\necho AMSTICK_DONE\n.endc\n.end\n"
+
+
+def test_small_deck_runs_and_prints(tmp_path):
+    deck = tmp_path / "small.cir"
+    deck.write_text(SMALL_DECK)
+    assert charz.run_ngspice(deck, tmp_path) == {"v(a)": 1.0}
+    assert (tmp_path / "run_small" / ".spiceinit").read_text().startswith("set num_threads=1\n")
+
+
 def test_ngspice_error_in_deck_fails(tmp_path):
-    (tmp_path / ".spiceinit").write_text(charz.SPICEINIT)
     deck = tmp_path / "bad.cir"
     deck.write_text("* deck with a missing include\n.include \"/nonexistent/nokit.spice\"\nV1 a 0 1\n"
-                    "R1 a 0 1k\n.control\nop\nprint v(a)\necho AMSTICK_END\n.endc\n.end\n")
+                    "R1 a 0 1k\n.control\nop\nprint v(a)\necho AMSTICK_DONE\n.endc\n.end\n")
     with pytest.raises(CheckError):
         charz.run_ngspice(deck, tmp_path)
 
 
 def test_ngspice_without_end_marker_fails(tmp_path):
-    (tmp_path / ".spiceinit").write_text(charz.SPICEINIT)
     deck = tmp_path / "noend.cir"
     deck.write_text("* deck that never prints the end marker\nV1 a 0 1\nR1 a 0 1k\n.control\nop\n"
                     "print v(a)\n.endc\n.end\n")
-    with pytest.raises(CheckError, match="end marker"):
+    with pytest.raises(CheckError, match="AMSTICK_DONE"):
         charz.run_ngspice(deck, tmp_path)
+
+
+@pytest.mark.parametrize("how", HOWS)
+def test_garbled_ngspice_output_fails(tmp_path, monkeypatch, how):
+    """The bench's ngspice run with ngspice's output garbled (end marker dropped, an error line added, exit
+    status 3) on a deck that passes as it is."""
+    deck = tmp_path / "small.cir"
+    deck.write_text(SMALL_DECK)
+    monkeypatch.setenv("PATH", garbled_path(tmp_path, "ngspice", how))
+    with pytest.raises(CheckError, match=EXPECT[how]):
+        charz.run_ngspice(deck, tmp_path / "run")
+
+
+def test_garbled_ngspice_fails_characterization(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", garbled_path(tmp_path, "ngspice", "exit_code"))
+    with pytest.raises(CheckError, match="status 3"):
+        charz.characterize(CELL, STANDIN, "tt", tmp_path / "run")
 
 
 # ---------------------------------------------------------------- functions
@@ -286,15 +314,15 @@ def test_ngspice_without_end_marker_fails(tmp_path):
     ("A^B", {"A": 1, "B": 1}, 0), ("(A+B)*C'", {"A": 0, "B": 1, "C": 0}, 1),
 ])
 def test_function_eval(expr, vals, want):
-    assert charz.eval_function(expr, vals) == want
+    assert cspec.eval_function(expr, vals) == want
 
 
 @pytest.mark.parametrize("expr", ["A &", "(A", "A B", "", "A & 3"])
 def test_function_garbage(expr):
     with pytest.raises(CheckError):
-        charz.parse_function(expr)
+        cspec.parse_function(expr)
 
 
 def test_function_to_verilog():
-    assert charz.function_to_verilog("(!A)") == "~A"
-    assert charz.function_to_verilog("!(A&B)") == "~((A & B))"
+    assert cspec.function_to_verilog("(!A)") == "~A"
+    assert cspec.function_to_verilog("!(A&B)") == "~((A & B))"

@@ -6,6 +6,7 @@ import pytest
 
 from amstick.verify import funcsim
 from amstick.util import LABS, CheckError
+from tests.charz_garble import EXPECT, HOWS, garbled_path
 
 PORTS = ["A", "VGND", "VNB", "VPB", "VPWR", "Y"]
 V = LABS / "am_inv_1" / "am_inv_1.v"
@@ -64,3 +65,16 @@ def test_missing_tool_fails(tool, pex, tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", path_without(tmp_path / "bin", {tool}))
     with pytest.raises(CheckError, match=tool):
         funcsim.check_function(pex, V, "am_inv_1", PORTS, ["A"], ["Y"], tmp_path / "w")
+
+
+GARBLES = ([("ngspice", h) for h in HOWS] + [("vvp", h) for h in HOWS] +
+           [("iverilog", "error_line"), ("iverilog", "exit_code")])
+
+
+@pytest.mark.parametrize("tool,how", GARBLES, ids=[f"{t}-{h}" for t, h in GARBLES])
+def test_garbled_tool_output_fails(pex, tmp_path, monkeypatch, tool, how):
+    """Each tool run of the check with its output garbled (end marker dropped, an error line added, exit status
+    3; iverilog prints no end marker of its own) on inputs that pass as they are."""
+    monkeypatch.setenv("PATH", garbled_path(tmp_path, tool, how))
+    with pytest.raises(CheckError, match=EXPECT[how]):
+        funcsim.check_function(pex, V, "am_inv_1", PORTS, ["A"], ["Y"], tmp_path / "w", corners=("tt",))

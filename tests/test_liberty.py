@@ -11,9 +11,12 @@ from pathlib import Path
 
 import pytest
 
-from amstick.characterize import charz
+from amstick import corners
+from amstick.characterize import bench
+from amstick.characterize.data import POWER_TABLES, TIMING_TABLES
+from amstick.characterize.spec import physical_cells
 from amstick.formats import liberty
-from amstick.characterize.charz import CheckError
+from amstick.util import CheckError
 from tests.damage import damaged_copy
 
 CORNERS = ("tt", "ss")
@@ -31,7 +34,7 @@ def regenerated(tmp_path_factory, pex):
     """Both corners characterized afresh from the C-only extraction of the layout built in this session."""
     out = tmp_path_factory.mktemp("lib_regen")
     paths = liberty.build_all(out, netlists={"am_inv_1": pex})
-    return {c: p for c, p in zip(charz.CORNERS, paths)}
+    return {c: p for c, p in zip(corners.CORNERS, paths)}
 
 
 # ---------------------------------------------------------------- committed files
@@ -42,6 +45,9 @@ def test_committed_liberty_matches_regeneration(regenerated, corner):
     assert committed.is_file(), f"missing {committed}"
     assert liberty.compare_liberty(committed, regenerated[corner]) == []
     assert liberty.compare_liberty(regenerated[corner], committed) == []
+    # the cells in the same order too (the comparison pairs groups by name, whatever their order)
+    names = [[c.name for c in liberty.parse_liberty(p).sub("cell")] for p in (committed, regenerated[corner])]
+    assert names[0] == names[1]
 
 
 @pytest.mark.parametrize("corner", CORNERS)
@@ -59,7 +65,7 @@ def test_regeneration_compare_one_entry_each_side(regenerated, tmp_path, corner,
 
 @pytest.mark.parametrize("corner", CORNERS)
 def test_committed_liberty_content(corner):
-    cor = charz.CORNERS[corner]
+    cor = corners.get(corner)
     lib = liberty.parse_liberty(liberty.lib_path(corner))
     assert lib.type == "library" and lib.name == cor.library_name
     a = lib.attrs
@@ -67,10 +73,10 @@ def test_committed_liberty_content(corner):
         ("1ns", "1V", "1mA", "1nW")
     assert ("capacitive_load_unit", ["1", "pf"]) in lib.complex
     for e in ("rise", "fall"):
-        assert float(a[f"input_threshold_pct_{e}"]) == charz.DELAY_PCT
-        assert float(a[f"output_threshold_pct_{e}"]) == charz.DELAY_PCT
-        assert float(a[f"slew_lower_threshold_pct_{e}"]) == charz.SLEW_LO_PCT
-        assert float(a[f"slew_upper_threshold_pct_{e}"]) == charz.SLEW_HI_PCT
+        assert float(a[f"input_threshold_pct_{e}"]) == bench.DELAY_PCT
+        assert float(a[f"output_threshold_pct_{e}"]) == bench.DELAY_PCT
+        assert float(a[f"slew_lower_threshold_pct_{e}"]) == bench.SLEW_LO_PCT
+        assert float(a[f"slew_upper_threshold_pct_{e}"]) == bench.SLEW_HI_PCT
     oc = lib.one("operating_conditions", cor.op_cond_name)
     assert float(oc.attr("voltage")) == 1.8 and float(oc.attr("temperature")) == 25
     assert a["default_operating_conditions"] == cor.op_cond_name
@@ -78,8 +84,8 @@ def test_committed_liberty_content(corner):
     assert vmap == {"VPWR": 1.8, "VGND": 0.0, "VPB": 1.8, "VNB": 0.0}
     for kind, tname in (("lu_table_template", "delay_3x3"), ("power_lut_template", "energy_3x3")):
         t = lib.one(kind, tname)
-        assert liberty.floats(t.cplx("index_1")[0]) == list(charz.SLEWS)
-        assert liberty.floats(t.cplx("index_2")[0]) == list(charz.LOADS)
+        assert liberty.floats(t.cplx("index_1")[0]) == list(corners.SLEWS)
+        assert liberty.floats(t.cplx("index_2")[0]) == list(corners.LOADS)
     # cells and areas: sites x 0.48 x 3.33
     names = [c.name for c in lib.sub("cell")]
     assert names == ["am_inv_1", "am_tap_1", "am_fill_1"]
@@ -98,18 +104,18 @@ def test_committed_liberty_content(corner):
     y = inv.one("pin", "Y")
     assert y.attr("function") == "(!A)"
     # the limits written are the GREATEST table indices
-    assert float(y.attr("max_capacitance")) == max(charz.LOADS) == 0.02
-    assert float(inv.one("pin", "A").attr("max_transition")) == max(charz.SLEWS) == 0.5
+    assert float(y.attr("max_capacitance")) == max(corners.LOADS) == 0.02
+    assert float(inv.one("pin", "A").attr("max_transition")) == max(corners.SLEWS) == 0.5
     assert float(a["default_max_transition"]) == 0.5
     t = liberty.timing_group(inv, "Y", "A")
     assert t.attr("timing_sense") == "negative_unate"
-    for tab in charz.TIMING_TABLES:
+    for tab in TIMING_TABLES:
         i1, i2, rows = liberty.table_values(t.one(tab))
-        assert (i1, i2) == (list(charz.SLEWS), list(charz.LOADS))
+        assert (i1, i2) == (list(corners.SLEWS), list(corners.LOADS))
         for r in rows:
             assert r[0] < r[1] < r[2]
     pw = y.one("internal_power")
-    for tab in charz.POWER_TABLES:
+    for tab in POWER_TABLES:
         liberty.table_values(pw.one(tab))
     # leakage: one group per input state, cell_leakage_power is their mean
     leaks = {g.attr("when"): float(g.attr("value")) for g in inv.sub("leakage_power")}
@@ -173,7 +179,7 @@ def test_truncated_and_missing_liberty(tmp_path):
 def _edit_value(lib: liberty.Group, table: str, row: int, col: int, new: float) -> float:
     """Set one value of am_inv_1's A->Y table (timing or power) in a parsed copy; return the old."""
     inv = lib.one("cell", "am_inv_1")
-    if table in charz.TIMING_TABLES:
+    if table in TIMING_TABLES:
         g = liberty.timing_group(inv, "Y", "A").one(table)
     else:
         g = inv.one("pin", "Y").one("internal_power").one(table)
@@ -291,7 +297,7 @@ def test_lint_catches_one_planted_fault(tmp_path, name, pattern, repl):
 # ---------------------------------------------------------------- writer refusals
 
 def test_writer_refusals(tmp_path):
-    cd_like = next(p for p in charz.physical_cells() if p.name == "am_tap_1")
+    cd_like = next(p for p in physical_cells() if p.name == "am_tap_1")
     with pytest.raises(CheckError):
         liberty.write_liberty("x", "tt", [cd_like, cd_like], tmp_path / "x.lib")
     with pytest.raises(CheckError):

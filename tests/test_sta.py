@@ -11,7 +11,8 @@ import pytest
 
 from amstick.formats import liberty
 from amstick.verify import sta
-from amstick.characterize.charz import CheckError
+from amstick.util import CheckError
+from tests.charz_garble import EXPECT, HOWS, garbled_path
 from tests.pathfarm import path_without
 from tests.damage import damaged_copy
 
@@ -114,3 +115,12 @@ def test_report_parsing_needs_both_sections():
         sta._section("AMSTICK_MAX\nsomething\n", "AMSTICK_MAX", "AMSTICK_MIN")
     with pytest.raises(CheckError):
         sta._path(["   0.1   data arrival time"], "max")
+
+
+@pytest.mark.parametrize("how", HOWS)
+def test_garbled_opensta_output_fails(tmp_path, monkeypatch, how):
+    """OpenSTA with its output garbled (end marker dropped, an error line added, exit status 3) on the committed
+    tt Liberty and the chain, which pass as they are."""
+    monkeypatch.setenv("PATH", garbled_path(tmp_path, "sta", how))
+    with pytest.raises(CheckError, match=EXPECT[how]):
+        sta.sta_check(LIBS[0], CHAIN, TOP, tmp_path / "w", expect_cells=FOUR)

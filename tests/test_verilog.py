@@ -10,11 +10,12 @@ from pathlib import Path
 
 import pytest
 
-from amstick.characterize import charz
+from amstick import corners
 from amstick.formats import liberty
 from amstick.formats import verilog
-from amstick.characterize.charz import CheckError
+from amstick.util import CheckError
 from amstick.util import LABS
+from tests.charz_garble import EXPECT, garbled_path
 from tests.pathfarm import path_without
 from tests.damage import damaged_copy
 
@@ -39,7 +40,7 @@ def test_committed_verilog_passes(tmp_path):
 
 def test_specify_numbers_are_the_liberty_middle_point():
     paths, point, name = verilog.read_specify(V)
-    assert point == (charz.SLEWS[1], charz.LOADS[1])
+    assert point == (corners.SLEWS[1], corners.LOADS[1])
     assert name == liberty.parse_liberty(LIB).name
     inv = liberty.find_cell(liberty.parse_liberty(LIB), CELL)
     t = liberty.timing_group(inv, "Y", "A")
@@ -112,4 +113,17 @@ def test_missing_verilog_or_liberty(tmp_path):
 def test_simulator_missing_on_path(tmp_path, monkeypatch, tool):
     monkeypatch.setenv("PATH", path_without(tmp_path / "bin", {tool}))
     with pytest.raises(CheckError, match=tool):
+        verilog.check_verilog(V, LIB, CELL, tmp_path / "w")
+
+
+GARBLES = [("iverilog", "error_line"), ("iverilog", "exit_code"),
+           ("vvp", "no_marker"), ("vvp", "error_line"), ("vvp", "exit_code")]
+
+
+@pytest.mark.parametrize("tool,how", GARBLES, ids=[f"{t}-{h}" for t, h in GARBLES])
+def test_garbled_simulator_output_fails(tmp_path, monkeypatch, tool, how):
+    """iverilog or vvp with its output garbled (an error line added, exit status 3, vvp's end marker dropped)
+    on the committed Verilog, which passes as it is. iverilog prints no end marker of its own."""
+    monkeypatch.setenv("PATH", garbled_path(tmp_path, tool, how))
+    with pytest.raises(CheckError, match=f"{tool} {EXPECT[how]}"):
         verilog.check_verilog(V, LIB, CELL, tmp_path / "w")

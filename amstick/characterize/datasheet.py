@@ -2,10 +2,14 @@
 
 Our figures are read from the committed Liberty files (characterized from the C-only extraction of the layout).
 The kit cell's figures come from its own SPICE netlist (the kit's sky130_fd_sc_hd.spice, no layout parasitics)
-run through the same characterization bench (amstick.charz, same models, corners, thresholds, table points), not
+run through the same characterization bench (amstick.characterize.charz, same models, corners, thresholds, table points), not
 from the kit's Liberty, whose leakage matches no definition (toolchain notes) and whose delays come from other
 model files. The kit cell's figures are also written as a Liberty file in the run folder, so that the
-independent benches of amstick.resim can judge them (tests/test_datasheet.py).
+independent benches of amstick.verify.resim can judge them (tests/test_datasheet.py).
+
+Reads the committed Liberty files (amstick.formats.liberty's reader), the kit's SPICE and LEF (amstick.kit) and
+the cell's definition (amstick.cells); writes labs/<cell>/<cell>_datasheet.md (or the path given) and, in the
+run folder, the kit cell's subckt, decks, logs and bench Liberty files.
 """
 from __future__ import annotations
 
@@ -14,6 +18,7 @@ import re
 from pathlib import Path
 
 from amstick.characterize import charz
+from amstick.characterize.spec import get_spec
 from amstick.formats import liberty
 from amstick.layout import template as T
 from amstick import cells, corners, kit
@@ -21,7 +26,7 @@ from amstick.util import BUILD, LABS, CheckError, require_file
 
 HD_SPICE = kit.HD_SPICE
 HD_LEF = kit.HD_LEF
-# the table point every datasheet quotes (index into charz.SLEWS / charz.LOADS)
+# the table point every datasheet quotes (index into amstick.corners.SLEWS / LOADS)
 POINT = (1, 1)
 CORNERS = tuple(corners.CORNERS)
 
@@ -53,12 +58,12 @@ def kit_area(kit_cell: str) -> tuple[float, float]:
 def characterize_kit(cell: str, workdir: Path) -> dict:
     """The nearest kit cell through our bench at each corner: {corner: (CellData, Liberty path)}."""
     kit = nearest_hd(cell)
-    spec = dataclasses.replace(charz.get_spec(cell), name=kit)
+    spec = dataclasses.replace(get_spec(cell), name=kit)
     net = kit_subckt(kit, workdir / f"{kit}.spice")
     out = {}
     for corner in CORNERS:
         cd = charz.characterize(kit, net, corner, workdir / "charz" / corner, spec=spec)
-        cor = charz.CORNERS[corner]
+        cor = corners.get(corner)
         lib = liberty.write_liberty(f"kit_bench__{corner}", cor, [cd], workdir / f"{kit}_{corner}.lib")
         out[corner] = (cd, lib)
     return out
@@ -100,15 +105,16 @@ ROWS = [("cap_rise_fF", "input capacitance A, rise", "fF"), ("cap_fall_fF", "inp
 
 def render(cell: str, ours: dict, kit: dict, areas: tuple[float, float]) -> str:
     kit_cell = nearest_hd(cell)
-    spec = charz.get_spec(cell)
-    slew, load = charz.SLEWS[POINT[0]], charz.LOADS[POINT[1]]
+    spec = get_spec(cell)
+    slew, load = corners.SLEWS[POINT[0]], corners.LOADS[POINT[1]]
     L = [f"# {cell} datasheet", "",
          f"Function {', '.join(f'{p} = {fn}' for p, fn in spec.functions)}. Nearest kit cell: {kit_cell}.", "",
          f"| | {cell} | {kit_cell} | ratio |", "|---|---|---|---|",
          f"| area (um2) | {areas[0]:.4g} | {areas[1]:.4g} | {areas[0] / areas[1]:.2f} |", ""]
     for corner in CORNERS:
         o, k = ours[corner], kit[corner]
-        L += [f"## {corner}, 1.8 V, 25 C; input transition {slew:g} ns, load {load * 1e3:g} fF", "",
+        cor = corners.get(corner)
+        L += [f"## {corner}, {cor.vdd:g} V, {cor.temp:g} C; input transition {slew:g} ns, load {load * 1e3:g} fF", "",
               f"| figure | {cell} | {kit_cell} | ratio |", "|---|---|---|---|"]
         for key, title, unit in ROWS:
             L.append(f"| {title} ({unit}) | {o[key]:.4g} | {k[key]:.4g} | {o[key] / k[key]:.2f} |")
@@ -117,9 +123,9 @@ def render(cell: str, ours: dict, kit: dict, areas: tuple[float, float]) -> str:
             L.append(f"| leakage, input state {when} (pW) | {o[key]:.4g} | {k[key]:.4g} | {o[key] / k[key]:.2f} |")
         L.append("")
     L += ["## Sources", "",
-          f"- {cell}: lib/amstick__tt_025C_1v80.lib and lib/amstick__ss_025C_1v80.lib, characterized by amstick.charz "
+          f"- {cell}: {' and '.join(f'lib/{corners.get(c).library_name}.lib' for c in CORNERS)}, characterized by amstick.charz "
           f"from the C-only Magic extraction of the layout built from labs/{cell}/{cell}.stick. Area: "
-          f"{charz.get_spec(cell).sites} sites of {T.SITE_W} x {T.ROW_H} um.",
+          f"{get_spec(cell).sites} sites of {T.SITE_W} x {T.ROW_H} um.",
           f"- {kit_cell}: its .subckt in the kit's sky130_fd_sc_hd.spice (no layout parasitics) through the same "
           "bench (combined sky130 models, same corners, thresholds and table point); area from the kit's LEF "
           "(SIZE). The kit's own Liberty figures are not used.",
@@ -143,7 +149,7 @@ def build(cell: str, out: Path | None = None, workdir: Path | None = None) -> Pa
         if set(ours[c]) != set(kits[c]):
             raise CheckError(f"{cell} and {nearest_hd(cell)} have different figures: {set(ours[c]) ^ set(kits[c])}")
     w, h = kit_area(nearest_hd(cell))
-    areas = (charz.get_spec(cell).area, round(w * h, 6))
+    areas = (get_spec(cell).area, round(w * h, 6))
     out = Path(out or LABS / cell / f"{cell}_datasheet.md")
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(render(cell, ours, kits, areas))
@@ -155,7 +161,7 @@ def read_figures(path: Path) -> dict[tuple[str, str], tuple[float, float]]:
     corner = None
     out = {}
     for no, line in enumerate(require_file(path, "datasheet").read_text().splitlines(), 1):
-        m = re.match(r"^## (tt|ss),", line)
+        m = re.match(rf"^## ({'|'.join(map(re.escape, CORNERS))}),", line)
         if m:
             corner = m.group(1)
             continue

@@ -1,4 +1,9 @@
-"""Liberty: write the library of one corner from characterization results, read it back, compare.
+"""Liberty: write the library of one corner from characterization results, read it back, compare, lint.
+
+Reads CellData from amstick.characterize and Liberty files (ours, and any other the caller names); writes
+lib/<library_name>.lib (or the path given). The reader is our own, strict one: the maintained package
+liberty-parser was tried on our files and on the kit's hd Liberty and not taken (docs/characterization.md,
+"Reading back and comparing"). The independent re-simulation (amstick.verify.resim) keeps a reader of its own.
 
 Units written: time 1ns, capacitance 1pf, voltage 1V, current 1mA, resistance 1kohm, leakage power 1nW;
 internal_power tables are energies in pF x V^2 = pJ.
@@ -14,8 +19,11 @@ import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from amstick.characterize import charz
-from amstick.characterize.charz import CellData, Corner, PhysicalCell
+from amstick import corners, kit
+from amstick.characterize import bench, capacitance, charz
+from amstick.characterize.data import POWER_TABLES, TIMING_TABLES, CellData
+from amstick.characterize.spec import PhysicalCell, parse_function
+from amstick.corners import Corner
 from amstick.util import LIB, ROOT, BUILD, CheckError, require_file
 
 DELAY_TEMPLATE = "delay_3x3"
@@ -24,11 +32,11 @@ ENERGY_TEMPLATE = "energy_3x3"
 PG_TYPES = {"VGND": "primary_ground", "VPWR": "primary_power", "VNB": "pwell", "VPB": "nwell"}
 
 # Tables whose numbers are times (ns): compare_liberty lets these match within abs_ns as well
-TIME_TABLES = set(charz.TIMING_TABLES)
+TIME_TABLES = set(TIMING_TABLES)
 
 
 def lib_path(corner: str) -> Path:
-    return LIB / f"{charz.CORNERS[corner].library_name}.lib"
+    return LIB / f"{corners.get(corner).library_name}.lib"
 
 
 # ---------------------------------------------------------------------------------------------
@@ -91,7 +99,7 @@ def _cell_lines(cd: CellData) -> list[str]:
     spec = cd.spec
     i1, i2, i3 = "    ", "      ", "        "
     L = [f"  cell (\"{spec.name}\") {{",
-         i1 + f"/* netlist {_netlist_title(cd.netlist)}; {charz.MODEL_LIB_TITLE} section {cd.corner.section} */",
+         i1 + f"/* netlist {_netlist_title(cd.netlist)}; {kit.MODEL_LIB_TITLE} section {cd.corner.section} */",
          i1 + f"area : {_g(spec.area)};",
          i1 + "/* cell_leakage_power: mean over the input states below, each state equally likely */",
          i1 + f"cell_leakage_power : {_g(cd.cell_leakage_power)};"]
@@ -103,7 +111,7 @@ def _cell_lines(cd: CellData) -> list[str]:
               i2 + f"value : {_g(st.source_nw)};",
               i2 + f"when : \"{st.when}\";",
               i1 + "}"]
-    L += _pg_pins(charz.SUPPLIES, i1)
+    L += _pg_pins(corners.SUPPLIES, i1)
     max_tr = max(cd.slews)
     for p in spec.inputs:
         r, f = cd.pin_caps[p]
@@ -133,7 +141,7 @@ def _cell_lines(cd: CellData) -> list[str]:
                   i3 + "timing_type : \"combinational\";"]
             if ad.arc.side:
                 L.append(i3 + f"/* measured with {', '.join(f'{k}={v}' for k, v in ad.arc.side)} */")
-            for t in charz.TIMING_TABLES:
+            for t in TIMING_TABLES:
                 L += _table(t, DELAY_TEMPLATE, cd, ad.tables[t], _t, i3)
             L.append(i2 + "}")
         for ad in cd.arcs:
@@ -141,7 +149,7 @@ def _cell_lines(cd: CellData) -> list[str]:
                 continue
             L += [i2 + "internal_power () {",
                   i3 + f"related_pin : \"{ad.arc.related}\";"]
-            for t in charz.POWER_TABLES:
+            for t in POWER_TABLES:
                 L += _table(t, ENERGY_TEMPLATE, cd, ad.tables[t], _g, i3)
             L.append(i2 + "}")
         L.append(i1 + "}")
@@ -162,25 +170,25 @@ def liberty_text(library_name: str, corner: Corner, cells: list) -> str:
     for c in data:
         if c.corner != corner:
             raise CheckError(f"{c.name} was characterized at {c.corner.name}, not {corner.name}")
-        if (tuple(c.slews), tuple(c.loads)) != (charz.SLEWS, charz.LOADS):
+        if (tuple(c.slews), tuple(c.loads)) != (corners.SLEWS, corners.LOADS):
             raise CheckError(f"{c.name}: table indices differ from the library template")
     names = [c.name for c in cells]
     if len(set(names)) != len(names):
         raise CheckError(f"write_liberty: cell listed twice in {names}")
     v = corner.vdd
-    ct = charz.SLEW_HI_PCT - charz.SLEW_LO_PCT
+    ct = bench.SLEW_HI_PCT - bench.SLEW_LO_PCT
     hdr = [
         "/*",
         f" * {library_name}: Liberty of the amstick cells, written by amstick.liberty from ngspice runs",
-        f" * made by amstick.charz. Models: {charz.MODEL_LIB_TITLE}, section {corner.section},",
+        f" * made by amstick.charz. Models: {kit.MODEL_LIB_TITLE}, section {corner.section},",
         f" * {v:g} V, {corner.temp:g} C. Netlists: "
         + "; ".join(f"{c.name} {_netlist_title(c.netlist)}" for c in data) + ".",
-        f" * Delays {charz.DELAY_PCT:g} % input to {charz.DELAY_PCT:g} % output; transitions "
-        f"{charz.SLEW_LO_PCT:g}-{charz.SLEW_HI_PCT:g} % of the supply",
+        f" * Delays {bench.DELAY_PCT:g} % input to {bench.DELAY_PCT:g} % output; transitions "
+        f"{bench.SLEW_LO_PCT:g}-{bench.SLEW_HI_PCT:g} % of the supply",
         f" * (input ramps applied linearly, 0-100 % time = transition / {ct / 100:g}).",
         " * internal_power: energy drawn from VPWR and VPB during the edge minus 0.5 x C_load x V^2,",
         " * on both output edges. Pin capacitance: delay matching against an ideal capacitor driven",
-        f" * through {charz.CAP_R / 1e3:g} kohm, output loaded with {charz.LOADS[charz.CAP_LOAD_INDEX]:g} pF.",
+        f" * through {capacitance.CAP_R / 1e3:g} kohm, output loaded with {corners.LOADS[capacitance.CAP_LOAD_INDEX]:g} pF.",
         " * Leakage: DC operating point, sum of V x I over every supply, body and input source.",
         " */",
     ]
@@ -205,13 +213,13 @@ def liberty_text(library_name: str, corner: Corner, cells: list) -> str:
         f"  default_operating_conditions : \"{corner.op_cond_name}\";",
     ]
     for edge in ("rise", "fall"):
-        L.append(f"  input_threshold_pct_{edge} : {_g(charz.DELAY_PCT)};")
-        L.append(f"  output_threshold_pct_{edge} : {_g(charz.DELAY_PCT)};")
-        L.append(f"  slew_lower_threshold_pct_{edge} : {_g(charz.SLEW_LO_PCT)};")
-        L.append(f"  slew_upper_threshold_pct_{edge} : {_g(charz.SLEW_HI_PCT)};")
+        L.append(f"  input_threshold_pct_{edge} : {_g(bench.DELAY_PCT)};")
+        L.append(f"  output_threshold_pct_{edge} : {_g(bench.DELAY_PCT)};")
+        L.append(f"  slew_lower_threshold_pct_{edge} : {_g(bench.SLEW_LO_PCT)};")
+        L.append(f"  slew_upper_threshold_pct_{edge} : {_g(bench.SLEW_HI_PCT)};")
     L += [
         "  slew_derate_from_library : 1;",
-        f"  default_max_transition : {_g(max(charz.SLEWS))};",
+        f"  default_max_transition : {_g(max(corners.SLEWS))};",
         "  default_cell_leakage_power : 0;",
         "  default_fanout_load : 1;",
         "  default_inout_pin_cap : 0;",
@@ -220,14 +228,14 @@ def liberty_text(library_name: str, corner: Corner, cells: list) -> str:
         "  default_leakage_power_density : 0;",
     ]
     for p in ("VPWR", "VGND", "VPB", "VNB"):
-        L.append(f"  voltage_map (\"{p}\", {_g(charz.supply_voltage(p, corner))});")
+        L.append(f"  voltage_map (\"{p}\", {_g(corners.supply_voltage(p, corner))});")
     for kind, name in (("lu_table_template", DELAY_TEMPLATE), ("power_lut_template", ENERGY_TEMPLATE)):
         L += [f"  {kind} (\"{name}\") {{",
               "    variable_1 : \"input_net_transition\";" if kind == "lu_table_template"
               else "    variable_1 : \"input_transition_time\";",
               "    variable_2 : \"total_output_net_capacitance\";",
-              f"    index_1 ({_index(charz.SLEWS, _g)});",
-              f"    index_2 ({_index(charz.LOADS, _g)});",
+              f"    index_1 ({_index(corners.SLEWS, _g)});",
+              f"    index_2 ({_index(corners.LOADS, _g)});",
               "  }"]
     for c in cells:
         L += _cell_lines(c) if isinstance(c, CellData) else _physical_lines(c)
@@ -236,11 +244,9 @@ def liberty_text(library_name: str, corner: Corner, cells: list) -> str:
 
 
 def write_liberty(library_name: str, corner, cells: list, path: Path) -> Path:
-    """Write one corner's library. `corner` is a charz.Corner or its name."""
+    """Write one corner's library. `corner` is an amstick.corners.Corner or its name."""
     if isinstance(corner, str):
-        if corner not in charz.CORNERS:
-            raise CheckError(f"unknown corner {corner!r}")
-        corner = charz.CORNERS[corner]
+        corner = corners.get(corner)
     text = liberty_text(library_name, corner, cells)
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
@@ -252,7 +258,7 @@ def write_liberty(library_name: str, corner, cells: list, path: Path) -> Path:
 def build_library(corner: str, out: Path | None = None, netlists: dict | None = None,
                   workdir: Path | None = None) -> Path:
     """Characterize every logic cell (amstick.cells) at `corner` and write the library (default lib/)."""
-    cor = charz.CORNERS[corner]
+    cor = corners.get(corner)
     data = charz.characterize_library(corner, netlists, workdir or BUILD / "charz" / corner)
     cells = data + charz.physical_cells()
     return write_liberty(cor.library_name, cor, cells, out or lib_path(corner))
@@ -260,8 +266,8 @@ def build_library(corner: str, out: Path | None = None, netlists: dict | None = 
 
 def build_all(out_dir: Path | None = None, netlists: dict | None = None) -> list[Path]:
     out = []
-    for c in charz.CORNERS:
-        dest = (Path(out_dir) / f"{charz.CORNERS[c].library_name}.lib") if out_dir else None
+    for c in corners.CORNERS:
+        dest = (Path(out_dir) / f"{corners.get(c).library_name}.lib") if out_dir else None
         out.append(build_library(c, dest, netlists))
     return out
 
@@ -593,7 +599,7 @@ ENUM_ATTRS = {
                 "internal_ground", "pwell", "nwell", "deepnwell", "deeppwell"},
     "delay_model": {"table_lookup"},
 }
-TABLE_GROUPS = set(charz.TIMING_TABLES) | set(charz.POWER_TABLES)
+TABLE_GROUPS = set(TIMING_TABLES) | set(POWER_TABLES)
 
 
 def lint_liberty(lib: Group) -> list[str]:
@@ -644,5 +650,5 @@ def _function_pins(expr: str) -> set[str]:
         else:
             for c in n[1:]:
                 w(c)
-    w(charz.parse_function(expr))
+    w(parse_function(expr))
     return out

@@ -5,8 +5,14 @@
   read_specify(v_path) -> {(related, pin): (rise, fall)}, point
 
 The path delays are the Liberty cell_rise / cell_fall values at ONE table point, by default the
-middle point of the tables (input transition SLEWS[1], output load LOADS[1]); the file states the point
-in a `// specify point:` line that check_verilog reads back.
+middle point of the tables (input transition SLEWS[1], output load LOADS[1] of amstick.corners); the file
+states the point in a `// specify point:` line that check_verilog reads back.
+
+Reads the Liberty (amstick.formats.liberty's reader) and the cell's specification; writes labs/<cell>/<cell>.v
+(or the path given) and, when checking, a testbench, the compiled images and the logs in the work folder.
+iverilog and vvp run through amstick.tools.runner (`compile_verilog`, `simulate`, also used by
+amstick.verify.funcsim): iverilog must exit 0 and print nothing; vvp must exit 0, print no ERROR, WARNING or
+FATAL line, and print the end marker AMSTICK_DONE that every testbench of ours displays last.
 """
 from __future__ import annotations
 
@@ -14,15 +20,36 @@ import re
 from itertools import product
 from pathlib import Path
 
-from amstick.characterize import charz
+from amstick import corners
+from amstick.characterize.spec import CellSpec, eval_function, function_to_verilog, get_spec
 from amstick.formats import liberty
-from amstick.util import LABS, CheckError, require_file, run
+from amstick.tools import runner
+from amstick.util import LABS, CheckError, require_file
 
 TIMESCALE = "`timescale 1ns / 1fs"
 POINT_RE = re.compile(r"^// specify point: input transition (\S+) ns, output load (\S+) pF, "
                       r"Liberty (\S+)$", re.M)
 PATH_RE = re.compile(r"\(\s*(\w+)\s*=>\s*(\w+)\s*\)\s*=\s*\(\s*([-+0-9.eE]+)\s*,\s*([-+0-9.eE]+)\s*\)\s*;")
 DELAY_TOL = 0.5e-6       # ns: the Verilog carries 1 fs resolution
+
+# iverilog prints nothing on a clean compile: any line it prints is a failure (a warning included)
+IVERILOG_ERRORS = (r"\S",)
+# vvp exits 0 after $error / $fatal; their lines start ERROR:, WARNING:, FATAL:
+VVP_ERRORS = (r"(?i)^\s*(error|warning|fatal)\b",)
+
+
+def compile_verilog(cmd: list[str], workdir: Path, log: Path, what: str) -> runner.ToolRun:
+    """iverilog `cmd` in `workdir`: CheckError (amstick.tools.runner) on a non-zero exit or any line printed."""
+    if Path(cmd[0]).name != "iverilog":
+        raise CheckError(f"compile_verilog runs iverilog, not {cmd[0]}")
+    return runner.run(cmd, cwd=workdir, log=log, marker=False, errors=IVERILOG_ERRORS, what=what)
+
+
+def simulate(image: Path, workdir: Path, log: Path, what: str) -> runner.ToolRun:
+    """vvp on a compiled testbench whose last line is AMSTICK_DONE: CheckError (amstick.tools.runner) on a
+    non-zero exit, an ERROR/WARNING/FATAL line or a missing end marker."""
+    return runner.run(["vvp", "-n", str(image)], cwd=workdir, log=log, marker=True, errors=VVP_ERRORS,
+                      what=what)
 
 
 def _index_of(vals: list[float], x: float, what: str) -> int:
@@ -36,7 +63,7 @@ def liberty_delays(lib, cell: str, slew: float, load: float) -> dict[tuple[str, 
     """{(related, pin): (cell_rise, cell_fall)} at one table point of the Liberty (no interpolation)."""
     g = lib if isinstance(lib, liberty.Group) else liberty.parse_liberty(lib)
     c = liberty.find_cell(g, cell)
-    spec = charz.get_spec(cell)
+    spec = get_spec(cell)
     out = {}
     for arc in spec.arcs:
         key = (arc.related, arc.pin)
@@ -53,15 +80,15 @@ def liberty_delays(lib, cell: str, slew: float, load: float) -> dict[tuple[str, 
 
 
 def verilog_text(cell: str, lib: Path, slew: float | None = None, load: float | None = None) -> str:
-    spec = charz.get_spec(cell)
-    slew = charz.SLEWS[1] if slew is None else slew
-    load = charz.LOADS[1] if load is None else load
+    spec = get_spec(cell)
+    slew = corners.SLEWS[1] if slew is None else slew
+    load = corners.LOADS[1] if load is None else load
     g = liberty.parse_liberty(lib)
     delays = liberty_delays(g, cell, slew, load)
-    i1 = list(charz.SLEWS).index(slew) if slew in charz.SLEWS else None
-    i2 = list(charz.LOADS).index(load) if load in charz.LOADS else None
-    pg = [p for p in spec.ports if p in charz.SUPPLIES]
-    sig = [p for p in spec.ports if p not in charz.SUPPLIES]
+    i1 = list(corners.SLEWS).index(slew) if slew in corners.SLEWS else None
+    i2 = list(corners.LOADS).index(load) if load in corners.LOADS else None
+    pg = [p for p in spec.ports if p in corners.SUPPLIES]
+    sig = [p for p in spec.ports if p not in corners.SUPPLIES]
     L = [f"// {cell}: behavioural model with path delays, written by amstick.verilog.",
          f"// Path delays (input => output) = (rise, fall), in ns, are the Liberty {g.name} cell_rise and cell_fall",
          f"// values at one table point: input transition {slew:g} ns (index_1 entry {i1}), output load",
@@ -81,7 +108,7 @@ def verilog_text(cell: str, lib: Path, slew: float | None = None, load: float | 
     L.append(",\n".join(ports))
     L.append(");")
     for o in spec.outputs:
-        L.append(f"    assign {o} = {charz.function_to_verilog(spec.function(o))};")
+        L.append(f"    assign {o} = {function_to_verilog(spec.function(o))};")
     L.append("    specify")
     for (rel, pin), (r, f) in delays.items():
         L.append(f"        ({rel} => {pin}) = ({r:.6f}, {f:.6f});")
@@ -125,7 +152,7 @@ def read_specify(v_path: Path) -> tuple[dict[tuple[str, str], tuple[float, float
     return paths, point, lib_name
 
 
-def _testbench(spec: charz.CellSpec) -> str:
+def _testbench(spec: CellSpec) -> str:
     sig_in = list(spec.inputs)
     outs = list(spec.outputs)
     L = [TIMESCALE, "module amstick_tb;"]
@@ -155,7 +182,7 @@ def _testbench(spec: charz.CellSpec) -> str:
             L.append(f"        if (t_{arc.pin} > t0) $display(\"DELAY {arc.related} {arc.pin} {edge} "
                      f"%0.6f\", t_{arc.pin} - t0); else $display(\"DELAY {arc.related} {arc.pin} "
                      f"{edge} none\");")
-    L.append("        $display(\"AMSTICK_END\");")
+    L.append(f"        $display(\"{runner.DONE_MARKER}\");")
     L.append("        $finish;")
     L.append("    end")
     L.append("endmodule")
@@ -165,7 +192,7 @@ def _testbench(spec: charz.CellSpec) -> str:
 def check_verilog(v_path: Path, lib: Path, cell: str, workdir: Path) -> list[str]:
     """Problems found in a cell's Verilog (empty list: none found). Raises CheckError when the check
     cannot run (missing tool or file, compile error, unreadable simulation output)."""
-    spec = charz.get_spec(cell)
+    spec = get_spec(cell)
     v_path = require_file(Path(v_path), "Verilog file")
     paths, (slew, load), lib_name = read_specify(v_path)
     g = liberty.parse_liberty(lib)
@@ -195,15 +222,12 @@ def check_verilog(v_path: Path, lib: Path, cell: str, workdir: Path) -> list[str
                         str(v_path.resolve())]),
     )
     for tag, cmd in compiles:
-        c = run(cmd, cwd=workdir, log=workdir / f"{cell}_iverilog_{tag.replace(' ', '_')}.log")
-        if c.returncode != 0 or c.stdout.strip():
-            raise CheckError(f"iverilog ({tag}) on {v_path}: rc {c.returncode}: {c.stdout[:500]}")
-    s = run(["vvp", "-n", str(workdir / f"{cell}.vvp")], cwd=workdir, log=workdir / f"{cell}_vvp.log")
-    if s.returncode != 0 or "AMSTICK_END" not in s.stdout:
-        raise CheckError(f"simulation of {v_path} did not finish (rc {s.returncode})")
+        compile_verilog(cmd, workdir, workdir / f"{cell}_iverilog_{tag.replace(' ', '_')}.log",
+                        f"iverilog ({tag}) on {v_path}")
+    s = simulate(workdir / f"{cell}.vvp", workdir, workdir / f"{cell}_vvp.log", f"simulation of {v_path}")
     vecs = {}
     delays = {}
-    for ln in s.stdout.splitlines():
+    for ln in s.output.splitlines():
         toks = ln.split()
         if not toks:
             continue
@@ -217,7 +241,7 @@ def check_verilog(v_path: Path, lib: Path, cell: str, workdir: Path) -> list[str
             raise CheckError(f"simulation output lacks input vector {tag}")
         values = dict(zip(spec.inputs, vec))
         for o in spec.outputs:
-            exp = str(charz.eval_function(spec.function(o), values))
+            exp = str(eval_function(spec.function(o), values))
             if vecs[tag].get(o) != exp:
                 probs.append(f"function: inputs {tag}: {o}={vecs[tag].get(o)}, expected {exp}")
     for arc in spec.arcs:

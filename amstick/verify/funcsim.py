@@ -3,6 +3,11 @@
 For a combinational cell, every input vector is applied to the extracted netlist (with its parasitic
 capacitances) in ngspice at each corner, and the output level is compared with what the cell's Verilog model
 gives for that vector in Icarus Verilog. An output between 10 % and 90 % of the supply is an X and fails.
+
+Reads the extracted netlist, the Verilog model and the model library (amstick.kit); writes a testbench, a deck
+per corner and their logs in the work folder. ngspice runs through amstick.tools.ngspice (a run folder of its
+own, num_threads=1, the AMSTICK_DONE end marker), iverilog and vvp through amstick.formats.verilog's
+compile_verilog and simulate (amstick.tools.runner): exit status, end marker and error lines are checked there.
 """
 from __future__ import annotations
 
@@ -13,7 +18,9 @@ from pathlib import Path
 
 from amstick import corners as corner_list
 from amstick import kit
-from amstick.util import CheckError, require_file, run
+from amstick.formats.verilog import compile_verilog, simulate
+from amstick.tools import ngspice, runner
+from amstick.util import CheckError, require_file
 
 MODELS = kit.MODEL_LIB
 CORNERS = tuple(corner_list.CORNERS)
@@ -38,19 +45,17 @@ def verilog_truth(verilog: Path, cell: str, inputs: list[str], outputs: list[str
         lines += [f"    {i} = 1'b{v};" for i, v in zip(inputs, vec)]
         fmt = " ".join(["%b"] * len(outputs))
         lines += ["    #10;", f"    $display(\"VEC {''.join(map(str, vec))} {fmt}\", {', '.join(outputs)});"]
-    lines += ["    $finish;", "  end", "endmodule", ""]
+    lines += [f"    $display(\"{runner.DONE_MARKER}\");", "    $finish;", "  end", "endmodule", ""]
     tb = workdir / "tb.v"
     tb.write_text("\n".join(lines))
-    p = run(["iverilog", "-g2012", "-o", str(workdir / "tb.vvp"), str(tb), str(verilog)], cwd=workdir,
-            log=workdir / "iverilog.log")
-    if p.returncode != 0:
-        raise CheckError(f"iverilog failed on {verilog}: {p.stdout.strip()[:500]}")
-    p = run(["vvp", "-n", str(workdir / "tb.vvp")], cwd=workdir, log=workdir / "vvp.log")
+    compile_verilog(["iverilog", "-g2012", "-o", str(workdir / "tb.vvp"), str(tb), str(verilog)], workdir,
+                    workdir / "iverilog.log", f"iverilog on {verilog}")
+    p = simulate(workdir / "tb.vvp", workdir, workdir / "vvp.log", f"simulation of {verilog}")
     out = {}
-    for m in re.finditer(r"^VEC (\d+) (.*)$", p.stdout, re.M):
+    for m in re.finditer(r"^VEC (\d+) (.*)$", p.output, re.M):
         vals = m.group(2).split()
         out[tuple(int(c) for c in m.group(1))] = dict(zip(outputs, (v.lower() for v in vals)))
-    if p.returncode != 0 or len(out) != 2 ** len(inputs):
+    if len(out) != 2 ** len(inputs):
         raise CheckError(f"vvp gave {len(out)} of {2 ** len(inputs)} vectors (see {workdir / 'vvp.log'})")
     return out
 
@@ -75,7 +80,7 @@ def spice_levels(netlist: Path, cell: str, ports: list[str], inputs: list[str], 
         deck.append(f"C{o} {o} 0 1f")
     nodes = " ".join(ports)
     deck.append(f"XDUT {nodes} {cell}")
-    ctl = [".control", "set num_threads=1", "set noaskquit"]
+    ctl = [".control", "set noaskquit"]
     for k, vec in enumerate(vecs):
         for i, v in zip(inputs, vec):
             ctl.append(f"alter V{i} dc = {v * VDD}")
@@ -84,14 +89,12 @@ def spice_levels(netlist: Path, cell: str, ports: list[str], inputs: list[str], 
             ctl.append(f"print v({o})")
         ctl.append(f"echo AMSTICK_VEC {k}")
         ctl.append("destroy all")
-    ctl += ["echo AMSTICK_FUNCSIM_DONE", "quit", ".endc", ".end"]
+    ctl += [f"echo {runner.DONE_MARKER}", "quit", ".endc", ".end"]
     path = workdir / f"func_{corner}.sp"
     path.write_text("\n".join(deck + ctl) + "\n")
-    p = run(["ngspice", "-b", str(path)], cwd=workdir, log=workdir / f"func_{corner}.log")
-    if "AMSTICK_FUNCSIM_DONE" not in p.stdout:
-        raise CheckError(f"ngspice did not finish {path} (see {workdir / f'func_{corner}.log'})")
+    p = ngspice.run(path, workdir, workdir / f"func_{corner}.log")
     out: dict = {}
-    chunks = re.split(r"^AMSTICK_VEC (\d+)$", p.stdout, flags=re.M)
+    chunks = re.split(r"^AMSTICK_VEC (\d+)$", p.output, flags=re.M)
     # chunks: [before0, k0, after0(before1), k1, ...]; the values of vector k are in the text before its marker
     for j in range(1, len(chunks), 2):
         k = int(chunks[j])

@@ -5,7 +5,11 @@ with no black boxes, and a path through a chain of cells is reported with its sl
   check_libraries(libs, netlist, top, workdir, ...) -> results  every Liberty; fails if any fails
 
 OpenSTA accepts unknown attributes and some malformed numbers silently (see the toolchain notes), so
-each Liberty also goes through amstick.liberty.parse_liberty and lint_liberty first.
+each Liberty also goes through amstick.formats.liberty's parse_liberty and lint_liberty first.
+
+Reads the Liberty, the netlist and the script template amstick/tools/tcl/sta_read_check.tcl; writes the filled
+script and OpenSTA's log in the work folder. OpenSTA runs through amstick.tools.opensta (amstick.tools.runner):
+a non-zero exit, a missing AMSTICK_DONE line or any line with "warning" or "error" in it is a CheckError.
 """
 from __future__ import annotations
 
@@ -14,10 +18,13 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from amstick.formats import liberty
-from amstick.util import CheckError, require_file, require_tool, run
+from amstick.tools import opensta, runner
+from amstick.util import CheckError, require_file, require_tool
 
 CHAIN_NETLIST_TOP = "am_inv_1_chain4"
-_BAD = re.compile(r"\b(warning|error)\b", re.I)
+# OpenSTA's own error lines and, wider, any line that says "warning" or "error" anywhere
+ERRORS = tuple(opensta.ERRORS) + (r"(?i)\b(warning|error)\b",)
+TEMPLATE = "sta_read_check.tcl"
 _ARRIVAL = re.compile(r"^\s*(-?\d+\.\d+)\s+data arrival time\s*$")
 _SLACK = re.compile(r"^\s*(-?\d+\.\d+)\s+slack \((MET|VIOLATED)\)\s*$")
 _STAGE = re.compile(r"^\s.*\s[v^]\s+(\S+)/(\S+)\s+\((\S+)\)\s*$")
@@ -36,23 +43,8 @@ class StaResult:
 
 def sta_script(lib: Path, netlist: Path, top: str, period: float, input_transition: float,
                load: float) -> str:
-    return "\n".join([
-        "# written by amstick.sta",
-        f"read_liberty {{{lib}}}",
-        f"read_verilog {{{netlist}}}",
-        f"link_design -no_black_boxes {top}",
-        f"create_clock -name vclk -period {period:g}",
-        "set_input_delay 0 -clock vclk [all_inputs]",
-        "set_output_delay 0 -clock vclk [all_outputs]",
-        f"set_input_transition {input_transition:g} [all_inputs]",
-        f"set_load {load:g} [all_outputs]",
-        "puts AMSTICK_MAX",
-        "report_checks -path_delay max -digits 6",
-        "puts AMSTICK_MIN",
-        "report_checks -path_delay min -digits 6",
-        "puts AMSTICK_END",
-        "",
-    ])
+    return runner.script(TEMPLATE, LIB=lib, NETLIST=netlist, TOP=top, PERIOD=f"{period:g}",
+                         INPUT_TRANSITION=f"{input_transition:g}", LOAD=f"{load:g}")
 
 
 def _section(text: str, start: str, end: str) -> list[str]:
@@ -93,15 +85,9 @@ def sta_check(lib: Path, netlist: Path, top: str, workdir: Path, period: float =
     script = workdir / f"sta_{lib.stem}.tcl"
     script.write_text(sta_script(lib, netlist, top, period, input_transition, load))
     log = workdir / f"sta_{lib.stem}.log"
-    p = run(["sta", "-no_init", "-no_splash", "-exit", str(script)], cwd=workdir, log=log, stdin="")
-    bad = [ln for ln in p.stdout.splitlines() if _BAD.search(ln)]
-    if p.returncode != 0 or bad:
-        raise CheckError(f"OpenSTA on {lib} with {netlist}: rc {p.returncode}; "
-                         f"{'; '.join(bad[:5]) or 'no message'} (log {log})")
-    if "AMSTICK_END" not in p.stdout:
-        raise CheckError(f"OpenSTA on {lib}: script did not finish (log {log})")
-    amax, smax, stages = _path(_section(p.stdout, "AMSTICK_MAX", "AMSTICK_MIN"), "max")
-    amin, smin, _ = _path(_section(p.stdout, "AMSTICK_MIN", "AMSTICK_END"), "min")
+    p = opensta.run(script, workdir, log, errors=ERRORS)
+    amax, smax, stages = _path(_section(p.output, "AMSTICK_MAX", "AMSTICK_MIN"), "max")
+    amin, smin, _ = _path(_section(p.output, "AMSTICK_MIN", runner.DONE_MARKER), "min")
     if not amax > 0:
         raise CheckError(f"OpenSTA on {lib}: max path arrival {amax} is not positive")
     if expect_cells is not None:

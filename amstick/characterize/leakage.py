@@ -1,0 +1,96 @@
+"""Leakage of every input state: leakage_power per state, two sums that must agree.
+
+Reads the cell's subckt file with its probed copy (every device terminal through a 0 V source, written by
+amstick.characterize.charz); writes the deck text of one state (`deck`) and reads back the values ngspice
+printed (`parse`). One deck per input state: DC operating point with gmin LEAK_GMIN and abstol LEAK_ABSTOL, a
+`.nodeset` of each output at its function value, inputs held by DC sources. Source sum (the figure written):
+-V x I over every supply, body and input source. Device sum: V x I over every terminal of every device. They
+must agree within LEAK_AGREE_REL of the larger one, both positive, or the state fails.
+"""
+from __future__ import annotations
+
+from pathlib import Path
+
+from amstick.corners import SUPPLIES, Corner
+from amstick.characterize.bench import SETTLE_TOL, deck_text, instance, need, node, supply_sources
+from amstick.characterize.data import LeakState
+from amstick.characterize.netlist_read import Netlist, probe_node, probe_source
+from amstick.characterize.spec import CellSpec, eval_function, when_string
+from amstick.util import CheckError
+
+# Simulator settings from the latch leakage study, and the agreement demanded between the two sums
+LEAK_GMIN = 1e-18
+LEAK_ABSTOL = 1e-15
+LEAK_AGREE_REL = 0.01
+
+
+def leakage_agrees(source_nw: float, device_nw: float, rel: float = LEAK_AGREE_REL) -> bool:
+    """Both positive and within `rel` of the larger one."""
+    if not (source_nw > 0 and device_nw > 0):
+        return False
+    return abs(source_nw - device_nw) <= rel * max(source_nw, device_nw)
+
+
+def deck(spec: CellSpec, corner: Corner, subckt_file: Path, nl: Netlist,
+         vec: tuple[int, ...]) -> tuple[str, list[str]]:
+    """The deck of one input state and the names of the values it prints."""
+    v = corner.vdd
+    values = dict(zip(spec.inputs, vec))
+    circuit = [f".option gmin={LEAK_GMIN:g} abstol={LEAK_ABSTOL:g}"]
+    circuit += supply_sources(corner)
+    for p in spec.inputs:
+        circuit.append(f"V{p.lower()} {node(p)} 0 DC {v if values[p] else 0:g}")
+    nodemap = {p: node(p) for p in spec.ports}
+    circuit.append(instance(spec, "X1", f"{spec.name}_probed", nodemap))
+    for o in spec.outputs:
+        circuit.append(f".nodeset v({node(o)})={v if eval_function(spec.function(o), values) else 0:g}")
+    lines = ["op"]
+    names = []
+    for src in list(SUPPLIES) + list(spec.inputs):
+        lines.append(f"let ls_{src.lower()}_v = v({node(src)})")
+        lines.append(f"let ls_{src.lower()}_i = i(v{src.lower()})")
+        names += [f"ls_{src.lower()}_v", f"ls_{src.lower()}_i"]
+    for k, d in enumerate(nl.devices):
+        for term in "dgsb":
+            pn = probe_node(d, term)
+            lines.append(f"let ld_{k}{term}_v = v(x1.{pn})")
+            lines.append(f"let ld_{k}{term}_i = i(v.x1.{probe_source(d, term).lower()})")
+            names += [f"ld_{k}{term}_v", f"ld_{k}{term}_i"]
+    for o in spec.outputs:
+        lines.append(f"let lo_{o.lower()} = v({node(o)})")
+        names.append(f"lo_{o.lower()}")
+    for n in names:
+        lines.append(f"print {n}")
+    text = deck_text(f"{spec.name} leakage bench, inputs {when_string(spec.inputs, vec)}, corner "
+                     f"{corner.name}, written by amstick.characterize.leakage", corner, subckt_file, circuit,
+                     lines)
+    return text, names
+
+
+def parse(spec: CellSpec, corner: Corner, nl: Netlist, vec, vals: dict, deck_path: Path) -> LeakState:
+    """The state's two sums; CheckError on an output off its function value, a missing value, or sums that
+    disagree."""
+    v = corner.vdd
+    values = dict(zip(spec.inputs, vec))
+    for o in spec.outputs:
+        e = v if eval_function(spec.function(o), values) else 0.0
+        got = need(vals, f"lo_{o.lower()}", deck_path)
+        if abs(got - e) > SETTLE_TOL * v:
+            raise CheckError(f"{deck_path}: output {o} at {got:.4g} V, expected {e:g} V")
+    p_src = 0.0
+    currents = {}
+    for src in list(SUPPLIES) + list(spec.inputs):
+        vv = need(vals, f"ls_{src.lower()}_v", deck_path)
+        ii = need(vals, f"ls_{src.lower()}_i", deck_path)
+        currents[src] = ii
+        p_src += -vv * ii
+    p_dev = 0.0
+    for k, _d in enumerate(nl.devices):
+        for term in "dgsb":
+            p_dev += need(vals, f"ld_{k}{term}_v", deck_path) * need(vals, f"ld_{k}{term}_i", deck_path)
+    st = LeakState(values, when_string(spec.inputs, vec), p_src * 1e9, p_dev * 1e9, currents)
+    if not leakage_agrees(st.source_nw, st.device_nw):
+        raise CheckError(f"{deck_path}: leakage {st.when}: source sum {st.source_nw:.6g} nW and device sum "
+                         f"{st.device_nw:.6g} nW disagree by more than {LEAK_AGREE_REL:.0%} "
+                         f"(or one is not positive)")
+    return st

@@ -1,9 +1,37 @@
 # Characterization
 
-How the Liberty files of the library (one per corner, `amstick__tt_025C_1v80` and `amstick__ss_025C_1v80`)
-are made from our own ngspice runs, what each figure means, and how the Verilog views and the OpenSTA read
-check use them. Program: `amstick.charz` (simulation), `amstick.liberty` (writer, reader, comparison, lint),
-`amstick.verilog` (behavioural views), `amstick.sta` (OpenSTA check).
+How the Liberty files of the library (one per corner of `amstick.corners`, today `amstick__tt_025C_1v80` and
+`amstick__ss_025C_1v80`) are made from our own ngspice runs, what each figure means, and how the Verilog views
+and the OpenSTA read check use them.
+
+## Program
+
+`amstick/characterize/`, one module per role (in the spirit of CharLib's one module per measurement):
+
+| module | role |
+|---|---|
+| `charz.py` | `characterize(cell, netlist, corner, workdir)` and `characterize_library(corner, netlists)`: writes the decks, runs them, returns `CellData` |
+| `spec.py` | the cell's specification (ports, inputs, functions, arcs, area) from `amstick.cells`; Boolean functions in Liberty syntax |
+| `netlist_read.py` | the strict netlist reader |
+| `bench.py` | thresholds, the deck frame `amstick/tools/tcl/charz_bench.sp`, the one ngspice run (`run_ngspice`) |
+| `timing.py` | delay, transition and internal energy tables |
+| `capacitance.py` | input pin capacitance |
+| `leakage.py` | leakage per input state |
+| `data.py` | `CellData`, the leakage summaries, the physics checks on the tables |
+| `datasheet.py` | one-page datasheet beside the nearest kit cell |
+
+Corners, table indices and supplies come from `amstick/corners.py` only, the model library from `amstick/kit.py`
+only. Beside them: `amstick.formats.liberty` (writer, reader, comparison, lint), `amstick.formats.verilog`
+(behavioural views), `amstick.verify.sta` (OpenSTA check), `amstick.verify.funcsim` (function of the extracted
+netlist).
+
+Every external program runs through `amstick.tools.runner` (exit status, the end marker `AMSTICK_DONE`, error
+lines, log file): ngspice through `amstick.tools.ngspice.run` (characterization and the function check), OpenSTA
+through `amstick.tools.opensta.run` (script `amstick/tools/tcl/sta_read_check.tcl`), iverilog and vvp through
+`amstick.formats.verilog.compile_verilog` / `simulate` (the Verilog check and the function check). For each of
+these runs a test puts a wrapper of the program on PATH that drops the end marker, adds an error line or exits
+with status 3, and the run must fail with CheckError for that reason (`tests/charz_garble.py`; iverilog prints
+no end marker, so only the other two apply to it).
 
 ## Regenerating
 
@@ -11,34 +39,46 @@ check use them. Program: `amstick.charz` (simulation), `amstick.liberty` (writer
 
 The main job (amstick.pipeline) builds each cell's layout from its stick file, extracts it with Magic
 (`ext2spice cthresh 0`: C-only parasitics, no resistance) and calls
-`liberty.build_library(corner, out, netlists={cell: extracted netlist})` for tt and ss (run folders
-`build/main/charz/<corner>/`, holding the decks and the ngspice logs); `--update` copies the result over
-`lib/amstick__<corner>_025C_1v80.lib` and rewrites the Verilog views from the tt file. There is no default
-netlist: characterization is always given one. `charz.characterize("am_inv_1", path, "tt", folder)` runs one
-cell from any netlist.
+`liberty.build_library(corner, out, netlists={cell: extracted netlist})` for every corner (run folders
+`build/main/charz/<corner>/`, holding the decks and the ngspice logs, each ngspice run in its own
+`run_<deck>/` folder); `--update` copies the result over `lib/<library name>.lib` and rewrites the Verilog views
+from the tt file. There is no default netlist: characterization is always given one.
+`charz.characterize("am_inv_1", path, "tt", folder)` runs one cell from any netlist.
 
 **Netlist used for the committed files:** the C-only extraction of am_inv_1's generated layout; the Liberty
 header names it. tests/test_liberty.py characterizes that extraction afresh in every test run and compares it
-with the committed files (1 % or 0.5 ps). The figures quoted below under "Run time" and in the tests of
-tests/test_charz.py come from the stand-in `tests/cases/charz/am_inv_1_standin.spice` (nfet_01v8
-W 0.65 / pfet_01v8_hvt W 1.0, L 0.15 um, diffusion areas and four small capacitors that are round guesses),
-which those tests use as a fixed input.
+with the committed files (1 % or 0.5 ps), and the cells must come in the same order. The stand-in figures quoted
+below and the tests of tests/test_charz.py use `tests/cases/charz/am_inv_1_standin.spice` (nfet_01v8
+W 0.65 / pfet_01v8_hvt W 1.0, L 0.15 um, diffusion areas and four small capacitors that are round guesses) as a
+fixed input.
+
+**Where the figures come from.** Every measured figure below that is not a test's limit was printed by
+`AMSTICK_BUILD=/tmp/charz/build .venv/bin/python tests/cases/charz/doc_figures.py` on 2026-12-18 (the
+script names the section each figure belongs to); "doc_figures, 2026-12-18" below refers to that run.
 
 ## Set-up
 
-- Models: the combined sky130 model library, `$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice`, section
-  `tt` or `ss`. 1.8 V on VPWR and VPB, 0 V on VGND and VNB, `.temp 25`. The models set `.option scale=1e-6`,
+- Models: the combined sky130 model library, `$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice`
+  (`amstick.kit.MODEL_LIB`), the corner's section (`tt` or `ss`). The corner's voltage (1.8 V) on VPWR and VPB,
+  0 V on VGND and VNB, `.temp` the corner's temperature (25). The models set `.option scale=1e-6`,
   so device W/L are in um; the netlist reader refuses a W or L outside 0.1 (0.15 for L) to 100, which catches a
   size written with a `u` suffix.
-- ngspice-45 in batch mode, one process per deck, at most two at once; each run folder has a `.spiceinit` with
-  the kit's recommended settings (`ngbehavior=hsa`, `ng_nomodcheck`) and `num_threads=1`. No deck has both a
-  `.tran` card and a `.control` run: every analysis is started from `.control`.
+- ngspice-45 in batch mode through `amstick.tools.ngspice.run`, one process per deck, at most two at once for
+  one cell (`charz.NGSPICE_WORKERS`); each deck runs in a folder of its own (`run_<deck>/` beside the deck) whose
+  `.spiceinit` sets `num_threads=1` and the kit's recommended `ngbehavior=hsa` and `ng_nomodcheck`. Every deck
+  is the frame `amstick/tools/tcl/charz_bench.sp` (title, `.lib`, `.include`, `.temp`, `.control`,
+  `set numdgt=12`, `echo AMSTICK_DONE` last) around lines the bench writes. A run fails on a non-zero exit, a
+  missing `AMSTICK_DONE`, an error line of `amstick.tools.ngspice` or, wider, any line starting "error" or
+  "fatal" or holding "failed" in any case. No deck has both a `.tran` card and a `.control` run: every analysis
+  is started from `.control`.
 - Netlist reading is strict: one `.subckt <cell>` with the ports in the kit's order (for am_inv_1
   `A VGND VNB VPB VPWR Y`), X-cards of `sky130_fd_pr__nfet_01v8` / `sky130_fd_pr__pfet_01v8_hvt` with known
   parameters, C cards; anything else (another element, an `.option` line, a second subckt, a capacitor to a node
   no device or port touches, a port that reaches no device) is an error before any simulation runs.
 
 ## Tables
+
+The indices are `amstick.corners.SLEWS` and `LOADS`, the same at every corner.
 
 | | index_1: input transition (ns) | index_2: output load (pF) |
 |---|---|---|
@@ -60,8 +100,8 @@ internal_power values are energies in pF x V^2 = pJ. `max_capacitance` of an out
   cell_rise / rise_transition. The output load is an ideal capacitor at the output pin.
 - All 9 points of an arc run in one ngspice session (`alter` of the source and the load between `tran` runs,
   `meas` after each), with a 1 ps step and 1 ps maximum step. The same deck with a 0.2 ps step moved every
-  timing figure by at most 0.3 % (0.03 ps, at the smallest fall transition); that comparison was run once,
-  outside the tests, on the stand-in at tt.
+  timing figure of the stand-in at tt by at most 0.29 % (0.025 ps, at the smallest fall transition, 8.573 against
+  8.548 ps; doc_figures, 2026-12-18).
 - Checks on each point: every measurement present and finite, no ngspice error line, and the output within 1 %
   of the expected rail before the first edge and at the end of each window (settled, right function).
 - Physics checks on the tables (`charz.check_monotone`, characterization fails if any is broken): every
@@ -74,13 +114,13 @@ Energy drawn from VPWR and VPB (the sources at 1.8 V; VGND and VNB deliver none)
 `E = -(1.8 V x integral i(VPWR) + 1.8 V x integral i(VPB))`, taken from the same transients as the timing. On
 both output edges `0.5 x C_load x (1.8 V)^2` is subtracted: a tool adds that much switching energy per output
 edge, so internal plus switching energy over a rise and a fall equals the energy the supplies delivered. This is
-the split the kit's Liberty uses (its inv_1 fall_power at 0.181 pF is about -0.5 x C x V^2). The falling-edge
-figures are therefore negative; they are negative even at the smallest load, because as the input rises the
-PMOS channel and gate-source charge flow back into VPWR. Leakage energy over a window (under 3 pW x 5.4 ns,
-about 1.5e-8 pJ) is not subtracted; that is under 0.01 % of the smallest figure written. No input-pin internal
-power is written. The re-simulation bench (`amstick.resim`) uses the same split; with the earlier split
-(nothing subtracted on the falling edge, C x V^2 on the rising one) its comparison failed by exactly
-0.5 x C x V^2 at every point checked, which is why the split was changed to this one.
+the split the kit's Liberty uses (its hd inv_1 tt fall_power at 0.1813 pF is -0.2942 to -0.2945 pJ against
+-0.5 x C x 1.8^2 = -0.2937 pJ; doc_figures, 2026-12-18). The falling-edge figures are therefore negative; they
+are negative even at the smallest load, because as the input rises the PMOS channel and gate-source charge flow
+back into VPWR. Leakage energy over a window is not subtracted: on the stand-in the greatest state leakage over
+the longer window, 2.708 pW x 5.333 ns = 1.44e-8 pJ, is 1.2e-5 of the smallest energy written (0.00116 pJ;
+doc_figures, 2026-12-18). No input-pin internal power is written. The re-simulation bench
+(`amstick.verify.resim`) uses the same split.
 
 ## Input pin capacitance (rise_capacitance, fall_capacitance, capacitance)
 
@@ -90,9 +130,10 @@ Delay matching, rise and fall measured separately: an ideal 1.8 V step (1 ps edg
 to the node's 50 %, on the rising step (rise_capacitance) and on the falling step (fall_capacitance). The
 reference delay must equal `R x C x ln 2` within 1 % or the run fails. `capacitance` is the mean of the two. A
 total-charge figure would give equal rise and fall values by construction (toolchain notes, section "The kit's
-Liberty against the installed models"); this method does not: 2.136 fF rise and 1.854 fF fall at tt on the
-stand-in. A test adds 10 fF from A to VGND in a copy of the netlist and finds 10 fF more, within 0.2 fF, on both
-edges.
+Liberty against the installed models"); this method does not: on the stand-in 2.136 fF rise and 1.854 fF fall
+at tt, 2.070 and 1.796 fF at ss (doc_figures, 2026-12-18). A test
+(`test_pin_capacitance_sees_an_added_capacitor`) adds 10 fF from A to VGND in a copy of the netlist and must
+find 10 fF more, within 0.2 fF, on both edges.
 
 ## Leakage (leakage_power per input state, cell_leakage_power)
 
@@ -109,31 +150,56 @@ They must agree within 1 % of the larger one (and both be positive) or character
 current law they agree up to the solver tolerance when every source is counted; what the comparison catches is a
 source left out of the source sum, a sign error, or a terminal left out of the device sum (tests remove the VPB
 current or the PMOS body current from real results and the run fails). It does not check the models.
-On the stand-in they agree within 0.01 % in every state at both corners.
+On the stand-in they agree within 0.01 % in every state at both corners (largest 0.0092 %, ss, state !A;
+doc_figures, 2026-12-18).
 
 `cell_leakage_power` is the MEAN over the input states, each state taken as equally likely. `CellData` also
 reports the state of GREATEST leakage (`max_leakage_state`), not written to the Liberty.
 
 On the stand-in at tt: state `A` (output at 0) leaks 2.708 pW, 99.7 % of it from VPB (the PMOS body: the off
-pfet_01v8_hvt's drain sits at a hard 0), state `!A` 0.205 pW, mean 1.456 pW; at ss 1.931 pW and 0.068 pW.
+pfet_01v8_hvt's drain sits at a hard 0), state `!A` 0.205 pW, mean 1.456 pW; at ss 1.931 pW and 0.068 pW, mean
+0.9993 pW (doc_figures, 2026-12-18).
 The kit's Liberty leakage is not a usable reference for these (toolchain notes, same section).
 
 ## Physical-only cells
 
 `am_tap_1` (pg_pins VGND, VPWR) and `am_fill_1` (pg_pins VGND, VNB, VPB, VPWR) are written with `area` and
-`pg_pin` groups only. Areas are sites x 0.48 um x 3.33 um: am_inv_1 3 sites, 4.7952 um2; tap and fill 1 site,
+`pg_pin` groups only, after the logic cells, in the order of `amstick.cells.ROLES` (tap, then fill). Areas are sites x 0.48 um x 3.33 um: am_inv_1 3 sites, 4.7952 um2; tap and fill 1 site,
 1.5984 um2. pg_type: VPWR primary_power, VGND primary_ground, VPB nwell, VNB pwell; each signal pin has
 `related_power_pin VPWR` and `related_ground_pin VGND`; `voltage_map` VPWR 1.8, VGND 0, VPB 1.8, VNB 0.
 
 ## Reading back and comparing
 
-`liberty.parse_liberty` reads the files strictly (any text it does not understand, a duplicated simple
-attribute, an unclosed group or comment is an error with its line number). `liberty.compare_liberty(a, b)`
+`liberty.parse_liberty` reads the files strictly (any text it does not understand, a missing `;`, a duplicated
+simple attribute, an unclosed group or comment is an error with its line number). It is the one reader of
+Liberty in the product outside the independent re-simulation (which keeps its own on purpose): the comparison
+and lint below, the Verilog views, the OpenSTA check and the datasheet read through it. `liberty.compare_liberty(a, b)`
 compares every figure and the structure: numbers must agree within 1 % relative; the values of timing tables
 (ns) also pass when within 0.5 ps absolute. A test regenerates both corners and compares them with the
 committed files in both directions. `liberty.lint_liberty` flags values OpenSTA reads without a word (a
 numeric attribute that is not a number, an unknown keyword value, a table whose shape differs from its
 indices, a related_pin or function naming a pin the cell lacks).
+
+### Packages tried, taken or not
+
+- **liberty-parser (PyPI, 0.0.29): not taken.** Tried in a scratch venv (`pip install liberty-parser==0.0.29`,
+  which also brought lark 1.3.1, numpy 2.4.6, sympy 1.14.0) with
+  `tests/cases/charz/eval_liberty_parser.py lib/*.lib $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+  $FLOW_HOME/platforms/sky130hs/lib/sky130_fd_sc_hs__tt_025C_1v80.lib` on 2026-12-18 (the command is in the
+  script's docstring; the machine was running other tests at the time). What it showed:
+  - it reads our two files and the kit's hd and hs tt Liberty files exactly as our reader does: every group,
+    simple attribute (numbers as floats, text) and complex attribute the same (135, 135, 98,248 and 122,741
+    entries, none differing);
+  - it is slower: 23.2 s against 8.4 s for the hd file (12.8 MB), 54.9 s against 18.1 s for the hs file; both
+    under 0.03 s on ours;
+  - it is not strict enough for a gate: of the damaged copies tests/test_liberty.py must reject, it accepts a
+    missing `;` after a simple attribute and a duplicated attribute without a word (it rejects the missing `:`,
+    the stray character, the unterminated string, the unbalanced parenthesis, the unclosed comment, the
+    truncated file and text after the library). Our reader rejects all of them with the line number.
+  So `amstick.formats.liberty` keeps its own reader; requirements.txt is unchanged.
+- **rich, tqdm (progress output):** not looked at for characterization. Characterization prints no progress of
+  its own; a long ngspice run gets the heartbeat line of `amstick.tools.runner`, and the main job prints a line
+  as each stage starts and ends. The lead decides on progress output in the pipeline.
 
 ## Verilog views
 
@@ -143,16 +209,20 @@ cell_rise and cell_fall at one table point, by default the middle one (input tra
 0.005 pF) of the tt library; the file states the point in a `// specify point:` line. `verilog.check_verilog`
 compiles it with iverilog (with `-gspecify`, and again with `USE_POWER_PINS`), simulates every input vector
 against the function, measures the simulated path delays, and compares the specify numbers with the Liberty at
-the stated point within 0.5 fs (the file carries 1 fs resolution).
+the stated point within 0.5 fs (the file carries 1 fs resolution). iverilog must exit 0 and print nothing; vvp
+must exit 0, print no ERROR, WARNING or FATAL line (vvp exits 0 after `$error`) and print the testbench's last
+line `AMSTICK_DONE`.
 
 ## OpenSTA read check
 
-`sta.sta_check(lib, netlist, top, folder)` runs `sta -no_init -no_splash -exit script.tcl`: read_liberty,
-read_verilog, `link_design -no_black_boxes`, a 10 ns virtual clock, input transition 0.1 ns, output load
-0.005 pF, `report_checks` max and min. It fails on a non-zero exit, on any line with "Warning" or "Error", on a
-missing report, on a Liberty the parser or the lint rejects, and (with `expect_cells`) when the max path does not
-pass the expected cells. The structural netlist is `tests/cases/charz/am_inv_1_chain4.v` (four am_inv_1 in a
-chain). Measured with the committed files: max-path arrival 0.178 ns (tt) and 0.212 ns (ss).
+`sta.sta_check(lib, netlist, top, folder)` fills `amstick/tools/tcl/sta_read_check.tcl` and runs
+`sta -no_init -no_splash -exit script.tcl` through `amstick.tools.opensta`: read_liberty, read_verilog,
+`link_design -no_black_boxes`, a 10 ns virtual clock, input transition 0.1 ns, output load 0.005 pF,
+`report_checks` max and min, `puts AMSTICK_DONE`. It fails on a non-zero exit, a missing `AMSTICK_DONE`, any
+line with "warning" or "error" in it, a missing report, a Liberty the parser or the lint rejects, and (with
+`expect_cells`) when the max path does not pass the expected cells. The structural netlist is
+`tests/cases/charz/am_inv_1_chain4.v` (four am_inv_1 in a chain). With the committed files: max-path arrival
+0.188 ns (tt) and 0.224 ns (ss) (doc_figures, 2026-12-18).
 
 Measured OpenSTA behaviour: with `-no_black_boxes`, an instance of a cell missing from the Liberty gives
 "Warning 199 ... module ... not found" and leaves no linked design; the next command (create_clock) then aborts
@@ -162,11 +232,13 @@ read without a message; an unknown `pg_type` is an error; an unknown `timing_sen
 
 ## Run time
 
-Measured on this machine (8 cores shared with other work, two ngspice processes at once), on the stand-in
-netlist: both corners of the library, `liberty.build_all(netlists=...)`, 22.6 s and 24.7 s wall in two runs of 2026-12-17 made while the characterization was written (about 10.5 s at tt and 12 s at ss in
-the first; four decks per corner, each
-about 3.5 s of model loading plus its analyses). The tests of these
-four modules (tests/test_charz.py, test_liberty.py, test_verilog.py, test_sta.py, 132 tests) took 82 s.
+On the stand-in, one cell, one ngspice run at a time (`NGSPICE_WORKERS` set to 1 in that process), three such
+processes at once on a machine shared with other work: 26.8 s wall at tt and 25.5 s at ss (four decks per
+corner, each about 3.5 s of model loading (toolchain notes) plus its analyses; doc_figures, 2026-12-18). The tests
+of the modules this document covers, 182 of them, took 128 s wall with three workers on the same shared machine
+(`AMSTICK_BUILD=/tmp/charz/build .venv/bin/python -m pytest -q -p no:cacheprovider -n 3 tests/test_charz.py
+tests/test_liberty.py tests/test_datasheet.py tests/test_verilog.py tests/test_sta.py tests/test_funcsim.py`,
+2026-12-18; the session's layout and extraction fixtures included).
 
 ## Not done
 
