@@ -1,7 +1,9 @@
-"""DRC gates: Magic drc(full) and the kit's KLayout deck, on our cells and arrays of them.
+"""DRC gates: Magic drc(full) and the kit's KLayout deck, on our cells, arrays of them and rows mixed with the
+kit's sky130_fd_sc_hs cells.
 
 Kit hd cells are used only as stand-ins in temporary folders, for the cases that need a kit cell name
-(the kit search path) or a kit .mag with GDS_FILE properties. Planted faults are drawn into copies.
+(the kit search path) or a kit .mag with GDS_FILE properties. Planted faults are drawn into copies
+(tests/cases/drc/: planted_rules.json, edge_cases.json); the product has no switch for them.
 """
 from __future__ import annotations
 
@@ -13,14 +15,17 @@ from pathlib import Path
 
 import pytest
 
-from amstick import kit
+from amstick import cells, kit
 from amstick.signoff import drc
 from amstick.layout import gen
+from amstick.layout import template
+from amstick.tools import runner
 from amstick import util
 
 CASES = Path(__file__).parent / "cases" / "drc"
 KIT_MAG = kit.HD / "mag"
-T, I, F = "am_tap_1", "am_inv_1", "am_fill_1"
+T, I, F = cells.tap().name, cells.logic()[0].name, cells.fill().name
+ALL = cells.names()
 KT, KI = "sky130_fd_sc_hd__tapvpwrvgnd_1", "sky130_fd_sc_hd__inv_1"
 TAP_RULE_TAGS = ("(nwell.4)", "(LU.2)", "(LU.3)")
 
@@ -29,9 +34,9 @@ TAP_RULE_TAGS = ("(nwell.4)", "(LU.2)", "(LU.3)")
 
 @pytest.fixture(scope="module")
 def ours(tmp_path_factory) -> dict[str, Path]:
-    """Our three cells, generated into a temporary folder: {cell: .mag}."""
+    """Every cell of labs/ (amstick.cells), generated into a temporary folder: {cell: .mag}."""
     base = tmp_path_factory.mktemp("cells")
-    return {c: gen.build_layout(c, out=base / c).mag for c in (T, I, F)}
+    return {c: gen.build_layout(c, out=base / c).mag for c in ALL}
 
 
 @pytest.fixture(scope="module")
@@ -304,11 +309,13 @@ def test_magic_log_damage_fails(tit_run):
     _, _, _, wd = tit_run
     text = (wd / "magic_drc_tit.log").read_text()
     assert drc.parse_magic_drc_log(text).count == 0
-    with pytest.raises(util.CheckError, match="no 'AMSTICK_DRC_COUNT'"):
+    with pytest.raises(util.CheckError, match=f"no '{runner.DONE_MARKER}'"):
         drc.parse_magic_drc_log(text.split(drc.SENTINEL)[0])                  # truncated
+    with pytest.raises(util.CheckError, match=f"no '{drc.SENTINEL}'"):       # finished, but no count
+        drc.parse_magic_drc_log(re.sub(rf"^{drc.SENTINEL} .*\n", "", text, flags=re.M))
     with pytest.raises(util.CheckError, match="status 139"):
         drc.parse_magic_drc_log(text, returncode=139)                          # crash
-    with pytest.raises(util.CheckError, match="script error"):
+    with pytest.raises(util.CheckError, match="reported errors.*invalid command name"):
         drc.parse_magic_drc_log(drc.TCL_ERROR_TAG + " invalid command name\n" + text)
     with pytest.raises(util.CheckError, match="Creating new cell"):
         drc.parse_magic_drc_log("Creating new cell\n" + text)
@@ -398,7 +405,8 @@ def test_error_boxes_are_ordered_whatever_the_point_order(tmp_path):
     assert drc._value_bbox("edge-pair: (3,5;3,4)/(3.135,4;3.135,5)") == (3.0, 4.0, 3.135, 5.0)
     assert drc._value_bbox("polygon: (1,2;0,2;0,-1;1,-1)") == (0.0, -1.0, 1.0, 2.0)
     assert drc._value_bbox("polygon: ") is None
-    text = drc.parse_magic_drc_log(f"{drc.ERROR_TAG}\tx (met1.2)\t2.5 0.5 3.0 1.0\n{drc.SENTINEL} 1\n")
+    text = drc.parse_magic_drc_log(f"{drc.ERROR_TAG}\tx (met1.2)\t2.5 0.5 3.0 1.0\n{drc.SENTINEL} 1\n"
+                                   f"{runner.DONE_MARKER}\n")
     assert text.errors == [("x (met1.2)", (2.5, 0.5, 3.0, 1.0))]
 
 
@@ -406,3 +414,266 @@ def test_by_rule_counts_each_rule_separately():
     r = drc.DrcResult(3, [("a (li.3)", (0, 0, 1, 1)), ("b (met1.2)", (0, 0, 1, 1)), ("a (li.3)", (1, 1, 2, 2))])
     assert r.by_rule() == {"a (li.3)": 2, "b (met1.2)": 1}
     assert not r.clean and drc.DrcResult(0, []).clean
+
+
+# ----------------------------------------------------------------------------- rows with the kit's hs cells
+
+def test_mixed_rows_put_every_hs_neighbour_between_our_cells():
+    """arrangements()['hs_mixed'] (shared by the grader and the main job): two rows, the second flipped by
+    rows_drc; every hs neighbour has the cell on both sides, the hs tap stands on both sides of our tap and of
+    the cell."""
+    htap = drc.hs_tap()
+    for c in ALL:
+        rows = drc.arrangements(c, T)["hs_mixed"]
+        assert len(rows) == 2 and rows[0] == rows[1]
+        row = rows[0]
+        pairs = set(zip(row, row[1:]))
+        for h in drc.HS_NEIGHBOURS:
+            assert (c, h) in pairs and (h, c) in pairs, (c, h, row)
+        for ours_ in (T, c):
+            assert (htap, ours_) in pairs and (ours_, htap) in pairs, (ours_, row)
+
+
+def test_hs_tap_is_the_platforms_welltap():
+    assert drc.hs_tap() == "sky130_fd_sc_hs__tapvpwrvgnd_1"
+    with pytest.raises(util.CheckError, match="not sky130_fd_sc_hs"):
+        drc.hs_views(["sky130_fd_sc_hd__inv_1"], Path("/nonexistent/never/written"))
+
+
+@pytest.mark.parametrize("cell", ALL)
+def test_every_cell_abuts_the_hs_cells_clean(ours, tmp_path, cell):
+    """Each of our cells between hs inv_1, dlxtp_1 and einvp_1 and beside the hs tap, in both orders and both
+    row orientations: clean in Magic drc(full) and in the kit's KLayout deck."""
+    gds = {c: p.with_suffix(".gds") for c, p in ours.items()}
+    m, k = drc.rows_drc(drc.arrangements(cell, T)["hs_mixed"], f"mixed_{cell}", ours, gds, tmp_path)
+    assert m.count == 0, drc.describe(m, "Magic")
+    assert k.count == 0, drc.describe(k, "KLayout")
+
+
+def test_rows_of_our_cells_alone_stay_clean(ours, tmp_path):
+    """Our cells beside each other in every pairing (tap, fill, logic), two rows, the second flipped."""
+    row = [T, F, I, F, F, T, I, I, T, T, F, T]
+    gds = {c: p.with_suffix(".gds") for c, p in ours.items()}
+    m, k = drc.rows_drc([row, row], "own_rows", ours, gds, tmp_path)
+    assert m.count == 0, drc.describe(m, "Magic")
+    assert k.count == 0, drc.describe(k, "KLayout")
+
+
+EDGE = json.loads((CASES / "edge_cases.json").read_text())
+_FIELD = {"x0": 0, "y0": 1, "x1": 2, "y1": 3}
+
+
+def set_hint(mag: Path, layer: str, box: int, edge: str, um: float):
+    """Move one edge of one box of the MASKHINTS_<layer> property of a copied .mag."""
+    text = mag.read_text()
+    m = re.search(rf"^string MASKHINTS_{layer} (.*)$", text, re.M)
+    assert m, f"{mag}: no MASKHINTS_{layer}"
+    v = m.group(1).split()
+    v[4 * box + _FIELD[edge]] = str(int(round(um / UNIT)))
+    mag.write_text(text[:m.start(1)] + " ".join(v) + text[m.end(1):])
+
+
+def damaged_cell(src_mag: Path, cell: str, change: dict | None, dst: Path) -> tuple[Path, Path]:
+    """A copy of a generated cell with one change drawn in (or none), and its GDS written by Magic."""
+    d = dst / "mag"
+    d.mkdir(parents=True)
+    mag = d / f"{cell}.mag"
+    shutil.copyfile(src_mag, mag)
+    if change and "paint" in change:
+        layer, box = change["paint"]
+        plant(mag, [(layer, tuple(box))])
+    if change and "hint" in change:
+        set_hint(mag, *change["hint"])
+    g = drc.magic_gds(d, cell, dst / f"{cell}.gds", dst / "wd")
+    w = drc.mag_fixed_bbox(mag)
+    gen.add_areaid(g, cell, (w[2] - w[0]) * UNIT)
+    return mag, g
+
+
+def _edge_params():
+    for c in EDGE["cases"]:
+        yield pytest.param(c, "past", id=f"{c['name']}-past")
+        if "limit" in c:
+            yield pytest.param(c, "limit", id=f"{c['name']}-limit")
+
+
+@pytest.mark.parametrize("case, which", list(_edge_params()))
+def test_edge_rule_planted_just_past_fails(ours, tmp_path, case, which):
+    """Each edge rule of the template, drawn one grid step past the rule in a copy of the cell beside an hs cell
+    that reaches the same rule on its facing edge: the rule's own check fails, and nothing else; drawn at the
+    rule (where the generated cell is not already at it), the row is clean."""
+    cell = {"logic": I, "tap": T}[case["cell"]]
+    h = case["neighbour"]
+    mag, g = damaged_cell(ours[cell], cell, case[which], tmp_path / "cell")
+    mags = {c: p for c, p in ours.items()}
+    gds = {c: p.with_suffix(".gds") for c, p in ours.items()}
+    mags[cell], gds[cell] = mag, g
+    row = [h, cell] if cell == T else [T, h, cell, T]
+    m, k = drc.rows_drc([row], f"edge_{case['name']}", mags, gds, tmp_path / "rows")
+    if which == "limit":
+        assert (m.count, k.count) == (0, 0), drc.describe(m, "Magic") + drc.describe(k, "KLayout")
+        return
+    assert {drc.short_rule(r) for r, _ in m.errors} == set(case["magic"]), drc.describe(m, "Magic")
+    assert set(k.by_rule()) == set(case["klayout"]), drc.describe(k, "KLayout")
+    # every error is at the edge between the neighbour and the cell
+    hw = drc.mag_fixed_bbox(tmp_path / "rows" / "hs" / f"{h}.mag")
+    tw = drc.mag_fixed_bbox(ours[T])
+    edge_x = ((hw[2] - hw[0]) + (0 if cell == T else tw[2] - tw[0])) * UNIT
+    for rule, b in m.errors + k.errors:
+        assert abs((b[0] + b[2]) / 2 - edge_x) < 0.5, (rule, b, edge_x)
+
+
+def test_generated_cells_sit_at_the_edge_rules(ours):
+    """The generated cells against the numbers the planted cases above start from: the logic cell's li1 pad
+    at EDGE_LI, its poly EDGE_POLY + 0.01 (PC_EDGE_X), the tap's diffusion at EDGE_DIFF, implant hints from
+    x = 0 to the cell's width."""
+    import klayout.db as db
+    got = {}
+    for c in (I, T):
+        ly = db.Layout()
+        ly.read(str(ours[c].with_suffix(".gds")))
+        top = ly.cell(c)
+        w = (drc.mag_fixed_bbox(ours[c])[2]) * UNIT
+        for name, (l, d) in {"poly": (66, 20), "li1": (67, 20), "tap": (65, 44), "nsdm": (93, 44)}.items():
+            r = db.Region(top.begin_shapes_rec(ly.layer(l, d))).merged()
+            if name == "li1":       # leave the rails out
+                r = r - db.Region(db.Box(-1000, -85, 100000, 85)) - db.Region(db.Box(-1000, 3245, 100000, 3415))
+            if not r.is_empty():
+                got[(c, name)] = (round(r.bbox().left * ly.dbu, 3), round(w - r.bbox().right * ly.dbu, 3))
+    assert got[(I, "li1")][0] == template.EDGE_LI
+    assert got[(I, "poly")][0] == round(template.PC_EDGE_X - template.LICON / 2 - template.PC_POLY_ENC[0], 3)
+    assert got[(I, "poly")][0] >= template.EDGE_POLY
+    assert got[(T, "tap")] == (template.EDGE_DIFF, template.EDGE_DIFF)
+    assert got[(I, "nsdm")] == (0.0, 0.0) and got[(T, "nsdm")] == (0.0, 0.0)
+
+
+# ----------------------------------------------------------------------------- KLayout: sub-cell errors
+
+def hierarchical_gds(path: Path) -> tuple[Path, list[tuple[float, float]]]:
+    """A top cell with three placements (one mirrored) of a sub-cell holding two met1 bars 0.13 um apart
+    (m1.2 is 0.14): three errors, whose centres in top-level coordinates are returned."""
+    import klayout.db as db
+    ly = db.Layout()
+    ly.dbu = 0.001
+    child = ly.create_cell("am_hchild")
+    top = ly.create_cell("am_htop")
+    m1 = ly.layer(68, 20)
+    child.shapes(m1).insert(db.Box(0, 0, 500, 1000))
+    child.shapes(m1).insert(db.Box(630, 0, 1130, 1000))
+    centre = db.DPoint(0.565, 0.5)
+    places = [db.Trans(db.Trans.R0, 0, 0), db.Trans(db.Trans.R0, 5000, 0), db.Trans(db.Trans.M0, 2000, 9000)]
+    out = []
+    for t in places:
+        top.insert(db.CellInstArray(child.cell_index(), t))
+        p = t.to_dtype(ly.dbu) * centre
+        out.append((round(p.x, 3), round(p.y, 3)))
+    ly.write(str(path))
+    return path, out
+
+
+def test_klayout_places_sub_cell_errors_at_top_level(tmp_path):
+    """The deck (deep mode) reports an error inside a sub-cell once, in the sub-cell's coordinates; the gate
+    runs it on a flat copy: one error per placement, each where it is in the top cell."""
+    g, centres = hierarchical_gds(tmp_path / "h.gds")
+    k = drc.klayout_drc(g, "am_htop", tmp_path / "flat")
+    assert k.by_rule() == {"m1.2": 3}, k.by_rule()
+    got = sorted((round((b[0] + b[2]) / 2, 3), round((b[1] + b[3]) / 2, 3)) for _, b in k.errors)
+    assert got == sorted(centres)
+    # the same GDS checked as it is (hierarchically): its item sits in the sub-cell, which the reader refuses
+    report = tmp_path / "hier" / "h.lyrdb"
+    from amstick.tools import klayout as klayout_tool
+    klayout_tool.run(drc.KLAYOUT_DECK, {"input": g, "report": report, "top_cell": "am_htop", "feol": 1,
+                                        "beol": 1, "offgrid": 1, "thr": 1}, tmp_path / "hier")
+    with pytest.raises(util.CheckError, match="sub-cell 'am_hchild'"):
+        drc.parse_lyrdb(report, "am_htop")
+
+
+def test_describe_gives_rule_and_place():
+    r = drc.DrcResult(3, [("Poly spacing < 0.21um (poly.2)", (1.0, 2.0, 1.2, 2.4)),
+                          ("li.3", (5.0, 0.0, 5.2, 0.2)), ("li.3", (7.0, 0.0, 7.2, 0.2))])
+    line, = drc.describe(r, "Magic")
+    assert line.startswith("Magic: 3 errors (li.3 x2, poly.2 x1)")
+    assert "li.3 at (5.100, 0.100) um; li.3 at (7.100, 0.100) um; poly.2 at (1.100, 2.200) um" in line
+    many = drc.DrcResult(9, [("li.3", (float(i), 0.0, i + 0.2, 0.2)) for i in range(9)])
+    assert drc.describe(many, "K")[0].count(" at (") == drc.SHOW_LOCATIONS
+    assert drc.describe(drc.DrcResult(0, []), "K") == []
+
+
+# ----------------------------------------------------------------------------- garbled tool output
+
+WRAPPER = '''#!{py}
+import os, subprocess, sys
+p = subprocess.run([{real!r}] + sys.argv[1:], stdin=sys.stdin, stdout=subprocess.PIPE,
+                   stderr=subprocess.STDOUT, text=True, errors="replace")
+out, rc = p.stdout, p.returncode
+mode, only = os.environ.get("AMSTICK_GARBLE", ""), os.environ.get("AMSTICK_GARBLE_ONLY", "")
+if mode and any(a.endswith(only) for a in sys.argv[1:]):
+    if mode == "marker":
+        out = "".join(l for l in out.splitlines(True) if l.strip() != "AMSTICK_DONE")
+    elif mode == "error":
+        out += {line!r} + "\\n"
+    elif mode == "exit":
+        rc = 3
+sys.stdout.write(out)
+sys.exit(rc)
+'''
+
+
+@pytest.fixture
+def garble(tmp_path, monkeypatch):
+    """magic and klayout on PATH replaced by wrappers that run the real program and then, for the script named
+    by AMSTICK_GARBLE_ONLY, drop the end marker, add an error line, or exit 3 (AMSTICK_GARBLE)."""
+    import sys
+    b = tmp_path / "garble_bin"
+    b.mkdir()
+    for tool, line in (("magic", "AMSTICK_TCL_ERROR garbled"), ("klayout", "ERROR: garbled")):
+        real = shutil.which(tool)
+        assert real, tool
+        (b / tool).write_text(WRAPPER.format(py=sys.executable, real=real, line=line))
+        (b / tool).chmod(0o755)
+    monkeypatch.setenv("PATH", f"{b}:{os.environ['PATH']}")
+
+    def set_(mode, only):
+        monkeypatch.setenv("AMSTICK_GARBLE", mode)
+        monkeypatch.setenv("AMSTICK_GARBLE_ONLY", only)
+    return set_
+
+
+MODES = {"marker": "did not finish", "error": "reported errors", "exit": "exited with status 3"}
+
+
+@pytest.mark.parametrize("script", ["gen.tcl", "gds.tcl"])
+def test_generator_fails_on_garbled_magic_output(garble, tmp_path, script):
+    garble("", "")
+    gen.build_layout(F, out=tmp_path / "ok")                # the wrapper alone changes nothing
+    for mode, why in MODES.items():
+        garble(mode, script)
+        with pytest.raises(util.CheckError, match=why):
+            gen.build_layout(F, out=tmp_path / mode)
+            pytest.fail(f"{script} {mode}: passed")
+
+
+@pytest.mark.parametrize("script", ["magic_drc", "magic_gds", "hs_mag"])
+def test_drc_fails_on_garbled_magic_output(garble, ours, tmp_path, script):
+    d = ours[I].parent
+    run = {"magic_drc": lambda w: drc.magic_drc(d, I, w),
+           "magic_gds": lambda w: drc.magic_gds(d, I, w / "x.gds", w),
+           "hs_mag": lambda w: drc.hs_views([drc.hs_tap()], w)}[script]
+    garble("", "")
+    run(tmp_path / "ok")
+    for mode, why in MODES.items():
+        garble(mode, f"{script}.tcl" if script == "hs_mag" else ".tcl")
+        with pytest.raises(util.CheckError, match=why):
+            run(tmp_path / mode)
+            pytest.fail(f"{script} {mode}: passed")
+
+
+def test_klayout_fails_on_garbled_output(garble, ours, tmp_path):
+    g = ours[I].with_suffix(".gds")
+    garble("", "")
+    assert drc.klayout_drc(g, I, tmp_path / "ok").count == 0
+    for mode in ("error", "exit"):       # the deck prints no end marker: its report stands for it
+        garble(mode, ".drc")
+        with pytest.raises(util.CheckError, match=MODES[mode]):
+            drc.klayout_drc(g, I, tmp_path / mode)
+            pytest.fail(f"klayout {mode}: passed")

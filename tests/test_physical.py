@@ -47,3 +47,41 @@ def test_missing_subckt_fails(spice, tmp_path):
         physical_lvs(spice["am_tap_1"], LABS / "am_fill_1" / "am_fill_1.cdl", "am_tap_1")
     with pytest.raises(CheckError):
         physical_lvs(tmp_path / "none.spice", LABS / "am_tap_1" / "am_tap_1.cdl", "am_tap_1")
+
+
+# ---------------------------------------------------------------- edges of the physical cells (docs/template.md)
+
+def _edge_bands(gds, cell, layer, x):
+    """y ranges (um) of the merged shapes of `layer` that touch the vertical line at x um in `cell` of `gds`."""
+    import klayout.db as db
+    ly = db.Layout()
+    ly.read(str(gds))
+    r = db.Region(ly.cell(cell).begin_shapes_rec(ly.layer(*layer))).merged()
+    strip = db.Region(db.Box(int(round(x / ly.dbu)) - 1, -10000, int(round(x / ly.dbu)) + 1, 10000))
+    return sorted((round(p.bbox().bottom * ly.dbu, 3), round(p.bbox().top * ly.dbu, 3)) for p in (r & strip).each())
+
+
+def test_tap_cell_edges_are_the_hs_taps(cells):
+    """At both side edges am_tap_1 has the hs tap's nsdm and psdm bands, so it meets any neighbour the hs tap
+    meets; its tap diffusion keeps EDGE_DIFF from both edges."""
+    from amstick import cells as registry, kit
+    from amstick.layout import template as T
+    from amstick.signoff import drc
+    tap = registry.tap().name
+    g = cells[tap].gds
+    w = registry.tap().sites * T.SITE_W
+    for layer in ((93, 44), (94, 20)):
+        hs = _edge_bands(kit.HS_GDS, drc.hs_tap(), layer, 0.0)
+        assert _edge_bands(g, tap, layer, 0.0) == hs and _edge_bands(g, tap, layer, w) == hs, layer
+    import klayout.db as db
+    ly = db.Layout()
+    ly.read(str(g))
+    b = db.Region(ly.cell(tap).begin_shapes_rec(ly.layer(65, 44))).bbox()
+    assert (round(b.left * ly.dbu, 3), round(w - b.right * ly.dbu, 3)) == (T.EDGE_DIFF, T.EDGE_DIFF)
+
+
+def test_fill_cell_draws_no_implant(cells):
+    from amstick import cells as registry
+    fill = registry.fill().name
+    for layer in ((93, 44), (94, 20), (95, 20)):
+        assert _edge_bands(cells[fill].gds, fill, layer, 0.0) == [], layer

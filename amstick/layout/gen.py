@@ -1,8 +1,13 @@
 """Stick file -> Magic layout (.mag), then GDS in the build folder.
 
-The generator writes a Magic Tcl script of box/paint/label commands from the stick file and the template, runs
-Magic in batch to save the .mag, then streams GDS from that .mag in a second Magic run. It reads the netlist only
-to check the stick file against it, never to change it.
+Reads the stick file, the template (amstick.layout.template), the Tcl templates amstick/tools/tcl/gen_layout.tcl
+and gen_gds.tcl, and (read only, to check the stick file against it) the cell's netlist. Writes into the output
+folder: the filled scripts (gen.tcl, gds.tcl), Magic's logs (gen.log, gds.log), <cell>.mag and <cell>.gds.
+The generator turns the stick file into box/paint/label commands, runs Magic in batch to save the .mag, then
+streams GDS from that .mag in a second Magic run; both runs go through amstick.tools.magic, so under
+amstick.tools.runner's rule (exit status, end marker AMSTICK_DONE, error lines). The cell's edges follow the
+template's edge rules (docs/template.md, "Edges"): implant and npc edges are drawn as Magic mask hints
+(MASKHINTS_* properties), which Magic adds to the layers it writes to GDS.
 """
 from __future__ import annotations
 
@@ -14,7 +19,14 @@ from pathlib import Path
 
 from amstick.formats import stick as S
 from amstick.layout import template as T
-from amstick.util import BUILD, LABS, CheckError, magic, require_file
+from amstick.tools import magic, runner
+from amstick.util import BUILD, LABS, CheckError, require_file
+
+
+# Lines of the generator's Magic runs that fail them: Magic's own errors and the scripts' Tcl errors. The
+# drawing script loads a cell that does not exist yet, so Magic's "Creating new cell" is expected there.
+GEN_ERRORS = tuple(e for e in magic.ERRORS if "Creating new cell" not in e) + (r"^AMSTICK_TCL_ERROR",)
+GDS_ERRORS = magic.ERRORS + (r"^AMSTICK_TCL_ERROR",)
 
 
 @dataclass
@@ -99,13 +111,14 @@ def shapes_for(st: S.Stick) -> tuple[Shapes, list[tuple], float]:
     # poly contacts and their straps to gate columns
     pc_span = {}
     for p in st.pcs:
-        cx, cy = T.col_x(p.col), T.track_y(p.track)
+        cx, cy = T.pc_x(p.col, W), T.track_y(p.track)
         ex, ey = T.PC_POLY_ENC
         sh.add("poly", cx - h - ex, cy - h - ey, cx + h + ex, cy + h + ey)
         if p.to is not None and p.to != p.col:
             gx = T.col_x(p.to)
-            sh.add("poly", min(cx, gx), cy - h - ey, max(cx, gx), cy + h + ey)
-            pc_span.setdefault(p.to, []).append((cy - h - ey, cy + h + ey))
+            se = T.PC_STRAP_ENC
+            sh.add("poly", min(cx, gx), cy - h - se, max(cx, gx), cy + h + se)
+            pc_span.setdefault(p.to, []).append((cy - h - se, cy + h + se))
         sh.add("locali", cx - h - T.LI_ENC_END, cy - h, cx + h + T.LI_ENC_END, cy + h)
     # gates: poly column with end caps, and the transistor where it crosses a strip
     for g in st.gates:
@@ -138,8 +151,8 @@ def shapes_for(st: S.Stick) -> tuple[Shapes, list[tuple], float]:
     for t in st.taps:
         cx = T.col_x(t.col)
         y0, y1 = (T.PTAP_Y0, T.PTAP_Y1) if t.kind == "p" else (T.NTAP_Y0, T.NTAP_Y1)
-        sh.add("psubdiff" if t.kind == "p" else "nsubdiff", cx - T.COL_W, y0, cx + T.COL_W, y1)
-        ys = _contact_ys(y0, y1, T.DIFF_ENC_LICON)
+        sh.add("psubdiff" if t.kind == "p" else "nsubdiff", cx - T.TAP_HALF_W, y0, cx + T.TAP_HALF_W, y1)
+        ys = _contact_ys(y0, y1, T.TAP_ENC_LICON)
         for y in ys:
             cuts.append(("psubdiffcont" if t.kind == "p" else "nsubdiffcont", cx - h, y - h, cx + h, y + h))
         rail = T.VGND_Y if t.kind == "p" else T.VPWR_Y
@@ -168,7 +181,7 @@ def shapes_for(st: S.Stick) -> tuple[Shapes, list[tuple], float]:
             cuts.append(("viali", cx - h, y - h, cx + h, y + h))
     # poly contact cuts
     for p in st.pcs:
-        cx, cy = T.col_x(p.col), T.track_y(p.track)
+        cx, cy = T.pc_x(p.col, W), T.track_y(p.track)
         cuts.append(("polycont", cx - h, cy - h, cx + h, cy + h))
     for c in cuts:
         sh.add(*c)
@@ -188,6 +201,29 @@ def shapes_for(st: S.Stick) -> tuple[Shapes, list[tuple], float]:
     return sh, labels, W
 
 
+def mask_hints(st: S.Stick, sh: Shapes, W: float) -> dict[str, list[tuple[float, float, float, float]]]:
+    """Implant and npc shapes Magic adds to what it writes itself (MASKHINTS_<layer>, um boxes): the template's
+    implant bands across the whole width (logic cells: IMPLANT_BANDS_LOGIC; a cell with taps and no gates:
+    IMPLANT_BANDS_TAP; a fill cell: none), and each poly contact's npc drawn out to a side edge it comes
+    closer to than NPC_SPACE, over at least NPC_EDGE_Y there (docs/template.md, "Edges")."""
+    out: dict[str, list] = {}
+    bands = T.IMPLANT_BANDS_LOGIC if st.gates else T.IMPLANT_BANDS_TAP if st.taps else {}
+    for layer, ys in bands.items():
+        out[layer] = [(0.0, y0, W, y1) for y0, y1 in ys]
+    h = T.LICON / 2 + T.NPC_ENC_LICON
+    for p in st.pcs:
+        cx, cy = T.pc_x(p.col, W), T.track_y(p.track)
+        x0, x1 = round(cx - h, 3), round(cx + h, 3)
+        if x0 < T.NPC_SPACE - 1e-9:
+            x0 = 0.0
+        if W - x1 < T.NPC_SPACE - 1e-9:
+            x1 = W
+        if (x0, x1) != (round(cx - h, 3), round(cx + h, 3)):
+            y0, y1 = min(round(cy - h, 3), T.NPC_EDGE_Y[0]), max(round(cy + h, 3), T.NPC_EDGE_Y[1])
+            out.setdefault("NPC", []).append((x0, y0, x1, y1))
+    return out
+
+
 def port_order(st: S.Stick, labels) -> list[str]:
     """Kit order: inputs as listed, then VGND VNB VPB VPWR, then outputs and inouts as listed."""
     names = [l[0] for l in labels]
@@ -202,9 +238,10 @@ def lef_class(st: S.Stick) -> str:
     return "CORE WELLTAP" if st.taps else "CORE SPACER"
 
 
-def magic_script(st: S.Stick) -> str:
+def magic_commands(st: S.Stick) -> list[str]:
+    """The box/paint/label/property commands that draw the cell (the body of gen_layout.tcl)."""
     sh, labels, W = shapes_for(st)
-    out = ["tech unlock *", "snap internal", "drc off", f"load {st.name} -silent"]
+    out = []
     for layer, (x0, y0, x1, y1) in sh.items:
         out.append(f"box values {iu(x0)} {iu(y0)} {iu(x1)} {iu(y1)}")
         out.append(f"paint {layer}")
@@ -220,20 +257,22 @@ def magic_script(st: S.Stick) -> str:
             out.append("port shape abutment")
         out.append("select clear")
     out.append(f"property FIXED_BBOX \"0 0 {iu(W)} {iu(T.ROW_H)}\"")
+    for layer, boxes in mask_hints(st, sh, W).items():
+        # the values as separate words: one quoted word was stored empty by Magic 8.3.629 (measured)
+        out.append(f"property MASKHINTS_{layer} " + " ".join(str(iu(v)) for b in boxes for v in b))
     out.append(f"property LEFclass \"{lef_class(st)}\"")
     out.append(f"property LEFsite {T.SITE_NAME}")
     out.append("property LEFsymmetry \"X Y\"")
-    out.append(f"save {st.name}")
-    out.append("puts \"AMSTICK-GEN-DONE\"")
-    out.append("quit -noprompt")
-    return "\n".join(out) + "\n"
+    return out
 
 
-def gds_script(cell: str) -> str:
-    return "\n".join([
-        "drc off", "gds compress 0",
-        f"if {{![file exists {cell}.mag]}} {{ puts \"AMSTICK-NO-MAG\"; quit -noprompt }}",
-        f"load {cell} -silent", f"gds write {cell}.gds", "puts \"AMSTICK-GDS-DONE\"", "quit -noprompt", ""])
+def magic_script(st: S.Stick) -> str:
+    """gen_layout.tcl filled with the cell's commands."""
+    return runner.script("gen_layout.tcl", COMMANDS="\n".join("    " + c for c in magic_commands(st)))
+
+
+def gds_script() -> str:
+    return runner.script("gen_gds.tcl")
 
 
 def _normalise_mag(path: Path):
@@ -281,15 +320,17 @@ def build_layout(cell: str, stick_path: Path | None = None, out: Path | None = N
         shutil.rmtree(out)
     out.mkdir(parents=True)
     (out / "gen.tcl").write_text(magic_script(st))
-    p = magic(out / "gen.tcl", cwd=out, log=out / "gen.log")
+    magic.run(out / "gen.tcl", out, out / "gen.log", env={"AMSTICK_CELL": cell}, errors=GEN_ERRORS,
+              what=f"Magic drawing {cell}")
     mag = out / f"{cell}.mag"
-    if "AMSTICK-GEN-DONE" not in p.stdout or not mag.exists():
+    if not mag.exists():
         raise CheckError(f"Magic did not write {mag}; see {out / 'gen.log'}")
     _normalise_mag(mag)
-    (out / "gds.tcl").write_text(gds_script(cell))
-    p = magic(out / "gds.tcl", cwd=out, log=out / "gds.log")
+    (out / "gds.tcl").write_text(gds_script())
+    r = magic.run(out / "gds.tcl", out, out / "gds.log", env={"AMSTICK_CELL": cell}, errors=GDS_ERRORS,
+                  what=f"Magic GDS of {cell}")
     gds = out / f"{cell}.gds"
-    if "AMSTICK-GDS-DONE" not in p.stdout or "Generating output" not in p.stdout or not gds.exists():
+    if f"Generating output for cell {cell}" not in r.output or not gds.exists():
         raise CheckError(f"Magic did not generate {gds} from the edited layout; see {out / 'gds.log'}")
     add_areaid(gds, cell, st.sites * T.SITE_W)
     return LayoutViews(cell, out, mag, gds)
@@ -303,9 +344,13 @@ def array_gds(rows: list[list[str]], gds: dict[str, Path], name: str, out: Path)
     ly.dbu = 0.001
     top = ly.create_cell(name)
     idx = {}
+    read: dict[Path, object] = {}           # each GDS file read once (many cells may come from one library)
     for c in sorted({c for r in rows for c in r}):
-        src = db.Layout()
-        src.read(str(require_file(gds[c], f"GDS of {c}")))
+        path = Path(require_file(gds[c], f"GDS of {c}")).resolve()
+        if path not in read:
+            read[path] = db.Layout()
+            read[path].read(str(path))
+        src = read[path]
         if src.cell(c) is None:
             raise CheckError(f"{gds[c]}: no cell {c}")
         new = ly.create_cell(c)

@@ -1,13 +1,19 @@
-"""Design-rule gates: Magic's full DRC style, the kit's KLayout deck, and arrays of cells for both.
+"""Design-rule gates: Magic's full DRC style, the kit's KLayout deck, and rows of cells for both.
 
 Magic (sky130A tech, `drc style drc(full)`) is the only tool here that checks the well-tap rules
 (nwell.4) and the latch-up rules (LU.2, LU.3); the KLayout deck checks widths, spacings and
 enclosures of the front and back end but has no tap rules. Each gate raises util.CheckError when it
 could not run or its output cannot be read: a missing tool, file or report section is never a pass.
+
+Reads: .mag and GDS files of the cells and rows given; the kit's KLayout deck (amstick.kit) and, for the
+mixed rows, the sky130_fd_sc_hs cells' GDS and LEF and the platform's config.mk (amstick.kit.HS_*).
+Writes, into the work folder given: the filled Tcl scripts (amstick/tools/tcl/drc_*.tcl), Magic's and
+KLayout's logs, a flattened copy of each GDS the deck checks, the deck's report (.lyrdb), the rows (.mag,
+.gds) and Magic views of the hs cells. Magic and KLayout run through amstick.tools.magic / klayout, so under
+amstick.tools.runner's rule (exit status, end marker AMSTICK_DONE, error lines).
 """
 from __future__ import annotations
 
-import os
 import re
 import shutil
 import xml.etree.ElementTree as ET
@@ -16,25 +22,32 @@ from pathlib import Path
 
 from amstick import kit, util
 from amstick.layout.template import UNIT
+from amstick.tools import klayout as klayout_tool
+from amstick.tools import magic as magic_tool
+from amstick.tools import runner
 
-SENTINEL = "AMSTICK_DRC_COUNT"
-ERROR_TAG = "AMSTICK_DRC_ERROR"
-TCL_ERROR_TAG = "AMSTICK_TCL_ERROR"
-GDS_DONE_TAG = "AMSTICK_GDS_DONE"
+SENTINEL = "AMSTICK_DRC_COUNT"          # data line: the number of error lines before it
+ERROR_TAG = "AMSTICK_DRC_ERROR"         # data line: one Magic error box
+TCL_ERROR_TAG = "AMSTICK_TCL_ERROR"     # what the scripts print when their Tcl fails (an error line)
 MAGIC_STYLE = "drc(full)"
+MAGIC_MARGIN_UM = 20                    # the box checked is the cell's grown by this (docs/template.md)
 KLAYOUT_DECK = kit.KLAYOUT_DRC_DECK
 # Categories that must be in a KLayout report: one front-end and one back-end rule, so that a
 # run without feol=1 or beol=1 (which writes a report with fewer or no categories) is caught.
 KLAYOUT_REQUIRED_CATEGORIES = ("poly.1a", "m1.1")
 # Magic properties that make `gds write` copy an old file instead of writing the drawn layout.
 GDS_COPY_PROPERTIES = ("GDS_FILE", "GDS_START", "GDS_END")
+# Lines of a Magic DRC or GDS run that fail it, on top of amstick.tools.magic.ERRORS.
+MAGIC_ERRORS = magic_tool.ERRORS + (rf"^{TCL_ERROR_TAG}", r"couldn't be read", r"Segmentation", r"Fatal")
+# How many error locations a report line gives (describe).
+SHOW_LOCATIONS = 5
 
 Box = tuple[float, float, float, float]
 
 
 @dataclass
 class DrcResult:
-    """Result of one DRC run: number of error shapes and (rule text, bbox in um) for each."""
+    """Result of one DRC run: number of error shapes and (rule text, bbox in um, top-level coordinates)."""
     count: int
     errors: list[tuple[str, Box]] = field(default_factory=list)
     tool: str = ""
@@ -49,6 +62,19 @@ class DrcResult:
     @property
     def clean(self) -> bool:
         return self.count == 0
+
+    def locations(self, n: int = SHOW_LOCATIONS) -> list[str]:
+        """The first n errors as 'rule at (x, y) um' (x, y: the centre of the error box), sorted by y, x."""
+        out = []
+        for rule, b in sorted(self.errors, key=lambda e: (e[1][1], e[1][0], e[0]))[:n]:
+            out.append(f"{short_rule(rule)} at ({(b[0] + b[2]) / 2:.3f}, {(b[1] + b[3]) / 2:.3f}) um")
+        return out
+
+
+def short_rule(rule: str) -> str:
+    """Magic's rule text ends in the rule's name in parentheses ('... (poly.2)'); KLayout's is the name."""
+    m = re.search(r"\(([^()]+)\)\s*$", rule)
+    return m.group(1) if m else rule
 
 
 # --------------------------------------------------------------------------- .mag reading helpers
@@ -155,71 +181,10 @@ def strip_gds_copy_properties(text: str) -> str:
 
 # --------------------------------------------------------------------------- Magic DRC
 
-# Tcl that reads a cell and its subcells only from $magdir (shared by the DRC and GDS scripts).
-_MAGIC_LOAD_TCL = r"""    # Read every subcell before the top cell, so that no use keeps the box written in its parent.
-    foreach c $env(AMSTICK_SUBCELLS) {
-        load [file join $magdir $c]
-    }
-    load [file join $magdir $cell]
-    foreach c [cellname list allcells] {
-        if {$c eq "(UNNAMED)"} continue
-        if {![file exists [file join $magdir $c.mag]]} {
-            error "cell $c was not read from $magdir"
-        }
-    }
-"""
-
-_MAGIC_DRC_TCL = r"""# Magic DRC of one cell in the full rule style, on a flattened copy (written by amstick.drc).
-# Cell name and folder come from the environment: in batch mode $argv holds Magic's own options.
-if {[catch {
-    set cell $env(AMSTICK_CELL)
-    set magdir $env(AMSTICK_MAG_DIR)
-    # Only our folder on the search path: the kit's mag/ folders must not supply a cell.
-    path search $magdir
-    if {![file exists [file join $magdir $cell.mag]]} {
-        error "no file $cell.mag in $magdir"
-    }
-    drc style drc(full)
-    if {[drc list style] ne "drc(full)"} {
-        error "DRC style is [drc list style], not drc(full)"
-    }
-""" + _MAGIC_LOAD_TCL + r"""    set flat ${cell}__amstick_flat
-    flatten $flat
-    load $flat
-    select top cell
-    select area
-    if {[llength [lindex [what -list] 0]] == 0} {
-        error "cell $cell is empty: no paint after flattening"
-    }
-    select clear
-    select top cell
-    # Magic keeps only error markers inside the checked box, and a width marker lies outside the
-    # shape: a too-narrow bar at the cell's right or top edge was dropped (measured). Check a margin.
-    box grow c 20um
-    drc check
-    drc catchup
-    units microns
-    set n 0
-    foreach {rule boxes} [drc listall why] {
-        foreach bx $boxes {
-            puts "AMSTICK_DRC_ERROR\t$rule\t$bx"
-            incr n
-        }
-    }
-    puts "AMSTICK_DRC_COUNT $n"
-} msg]} {
-    puts "AMSTICK_TCL_ERROR $msg"
-}
-quit -noprompt
-"""
-
-
-def _magic_log_problems(text: str) -> list[str]:
-    bad = []
-    for phrase in ("Creating new cell", "couldn't be read", "Segmentation", "Fatal"):
-        if phrase in text:
-            bad.append(phrase)
-    return bad
+def _magic_env(mag_dir: Path, cell: str, subcells: list[str], **more) -> dict:
+    env = {"AMSTICK_CELL": cell, "AMSTICK_MAG_DIR": str(mag_dir), "AMSTICK_SUBCELLS": " ".join(subcells)}
+    env.update(more)
+    return env
 
 
 def magic_drc(mag_dir: Path, cell: str, workdir: Path) -> DrcResult:
@@ -234,30 +199,34 @@ def magic_drc(mag_dir: Path, cell: str, workdir: Path) -> DrcResult:
     return run_magic_drc_script(mag_dir, cell, list(reversed(cells[1:])), workdir)
 
 
+def magic_drc_script() -> str:
+    """The Tcl of the Magic DRC run (amstick/tools/tcl/drc_magic.tcl, filled)."""
+    return runner.script("drc_magic.tcl", STYLE=MAGIC_STYLE, MARGIN_UM=MAGIC_MARGIN_UM,
+                         LOAD=runner.script("drc_load.tcl"))
+
+
 def run_magic_drc_script(mag_dir: Path, cell: str, subcells: list[str], workdir: Path) -> DrcResult:
     """The Magic part of magic_drc alone (no checks in Python first); subcells are read before cell."""
     mag_dir = Path(mag_dir).resolve()
     workdir = Path(workdir).resolve()
     workdir.mkdir(parents=True, exist_ok=True)
     script = workdir / f"magic_drc_{cell}.tcl"
-    script.write_text(_MAGIC_DRC_TCL)
+    script.write_text(magic_drc_script())
     log = workdir / f"magic_drc_{cell}.log"
-    p = util.magic(script, cwd=workdir, env={"AMSTICK_CELL": cell, "AMSTICK_MAG_DIR": str(mag_dir),
-                                             "AMSTICK_SUBCELLS": " ".join(subcells)},
-                   log=log)
-    return parse_magic_drc_log(p.stdout, p.returncode, log)
+    r = magic_tool.run(script, workdir, log, env=_magic_env(mag_dir, cell, subcells), errors=MAGIC_ERRORS,
+                       check=False, what=f"Magic DRC of {cell}")
+    return parse_magic_drc_log(r.output, r.returncode, log)
 
 
 def parse_magic_drc_log(text: str, returncode: int = 0, log: Path | None = None) -> DrcResult:
-    """Read the error lines and the count sentinel written by the Magic DRC script."""
+    """Read the error lines and the count written by the Magic DRC script, after the runner's rule (exit
+    status, AMSTICK_DONE, error lines) has passed on the whole output."""
     where = f" (log {log})" if log else ""
-    if returncode != 0:
-        raise util.CheckError(f"Magic exited with status {returncode}{where}")
+    runner.verdict(runner.ToolRun("magic", [], Path("."), log, returncode, text), errors=MAGIC_ERRORS,
+                   what="Magic DRC")
     errors: list[tuple[str, Box]] = []
     count = None
     for line in text.splitlines():
-        if line.startswith(TCL_ERROR_TAG):
-            raise util.CheckError(f"Magic DRC script error: {line[len(TCL_ERROR_TAG):].strip()}{where}")
         if line.startswith(ERROR_TAG + "\t"):
             parts = line.split("\t")
             if len(parts) != 3:
@@ -274,34 +243,16 @@ def parse_magic_drc_log(text: str, returncode: int = 0, log: Path | None = None)
             if len(parts) != 2 or not parts[1].isdigit() or count is not None:
                 raise util.CheckError(f"unreadable or repeated count line {line!r}{where}")
             count = int(parts[1])
+        elif line.startswith(ERROR_TAG):
+            raise util.CheckError(f"unreadable Magic DRC line {line!r}{where}")
     if count is None:
-        raise util.CheckError(f"Magic DRC did not finish: no '{SENTINEL}' line{where}")
-    problems = _magic_log_problems(text)
-    if problems:
-        raise util.CheckError(f"Magic DRC log says {problems}{where}")
+        raise util.CheckError(f"Magic DRC printed no '{SENTINEL}' line{where}")
     if count != len(errors):
         raise util.CheckError(f"Magic DRC count {count} but {len(errors)} error lines{where}")
     return DrcResult(count=count, errors=errors, tool="magic drc(full)", log=log)
 
 
 # --------------------------------------------------------------------------- GDS from Magic
-
-_MAGIC_GDS_TCL = r"""# Write GDS of one cell and its subcells from Magic (written by amstick.drc).
-if {[catch {
-    set cell $env(AMSTICK_CELL)
-    set magdir $env(AMSTICK_MAG_DIR)
-    path search $magdir
-    if {![file exists [file join $magdir $cell.mag]]} {
-        error "no file $cell.mag in $magdir"
-    }
-""" + _MAGIC_LOAD_TCL + r"""    gds write $env(AMSTICK_GDS)
-    puts "AMSTICK_GDS_DONE"
-} msg]} {
-    puts "AMSTICK_TCL_ERROR $msg"
-}
-quit -noprompt
-"""
-
 
 def magic_gds(mag_dir: Path, cell: str, gds: Path, workdir: Path) -> Path:
     """Write `gds` from mag_dir/<cell>.mag with Magic; every cell must be generated, none copied."""
@@ -314,31 +265,26 @@ def magic_gds(mag_dir: Path, cell: str, gds: Path, workdir: Path) -> Path:
     workdir.mkdir(parents=True, exist_ok=True)
     if gds.exists():
         gds.unlink()
-    script = workdir / f"magic_gds_{cell}.tcl"
-    script.write_text(_MAGIC_GDS_TCL)
+    script = runner.write_script("drc_gds.tcl", workdir / f"magic_gds_{cell}.tcl",
+                                 LOAD=runner.script("drc_load.tcl"))
     log = workdir / f"magic_gds_{cell}.log"
-    p = util.magic(script, cwd=workdir, env={"AMSTICK_CELL": cell, "AMSTICK_MAG_DIR": str(mag_dir),
-                                             "AMSTICK_SUBCELLS": " ".join(reversed(cells[1:])),
-                                             "AMSTICK_GDS": str(gds)}, log=log)
-    text = p.stdout
-    if p.returncode != 0:
-        raise util.CheckError(f"Magic exited with status {p.returncode} (log {log})")
-    for line in text.splitlines():
-        if line.startswith(TCL_ERROR_TAG):
-            raise util.CheckError(f"Magic GDS script error: {line[len(TCL_ERROR_TAG):].strip()} (log {log})")
-    if GDS_DONE_TAG not in text:
-        raise util.CheckError(f"Magic GDS write did not finish (log {log})")
-    problems = _magic_log_problems(text)
-    if problems:
-        raise util.CheckError(f"Magic GDS log says {problems} (log {log})")
-    if "Copying output" in text:
-        raise util.CheckError(f"Magic copied old GDS for a cell instead of writing its layout "
-                              f"(GDS_FILE property?) (log {log})")
-    for c in cells:
-        if f"Generating output for cell {c}" not in text:
-            raise util.CheckError(f"Magic did not generate output for cell {c} (log {log})")
+    r = magic_tool.run(script, workdir, log, env=_magic_env(mag_dir, cell, list(reversed(cells[1:])),
+                                                            AMSTICK_GDS=str(gds)),
+                       errors=MAGIC_ERRORS, what=f"Magic GDS of {cell}")
+    check_gds_log(r.output, cells, log)
     util.require_file(gds, "GDS written by Magic")
     return gds
+
+
+def check_gds_log(text: str, cells: list[str], log: Path | None = None):
+    """Every cell generated from its drawn layout, none copied from an old stream (GDS_FILE property)."""
+    where = f" (log {log})" if log else ""
+    if "Copying output" in text:
+        raise util.CheckError(f"Magic copied old GDS for a cell instead of writing its layout "
+                              f"(GDS_FILE property?){where}")
+    for c in cells:
+        if f"Generating output for cell {c}" not in text:
+            raise util.CheckError(f"Magic did not generate output for cell {c}{where}")
 
 
 # --------------------------------------------------------------------------- arrays
@@ -417,23 +363,42 @@ def array_mag(cells_rows: list[list[str]], name: str, out_dir: Path, flip_rows: 
 
 # --------------------------------------------------------------------------- KLayout DRC
 
+def flat_copy(gds: Path, top: str, out: Path) -> Path:
+    """`top` of `gds` flattened (every shape of every sub-cell in top-level coordinates), as `out`.
+
+    The kit's deck runs in deep (hierarchical) mode: an error inside a sub-cell is reported once, in the
+    sub-cell's coordinates, whatever the number of its placements, and the report names only the cell. The
+    deck is therefore run on this flat copy, so that every item is at its place in the top cell and each
+    placement counts (see docs/template.md, "Toolchain facts")."""
+    import klayout.db as db
+    ly = db.Layout()
+    ly.read(str(util.require_file(Path(gds), "GDS")))
+    cell = ly.cell(top)
+    if cell is None:
+        raise util.CheckError(f"{gds}: no cell {top}")
+    cell.flatten(-1, True)
+    for c in [c for c in ly.each_cell() if c.cell_index() != cell.cell_index()]:
+        ly.delete_cell(c.cell_index())
+    out = Path(out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    ly.write(str(out))
+    return out
+
+
 def klayout_drc(gds: Path, top: str, workdir: Path) -> DrcResult:
-    """Run the kit's KLayout deck (front end, back end, off-grid) on `top` in `gds`; count items."""
+    """Run the kit's KLayout deck (front end, back end, off-grid) on a flattened copy of `top` in `gds`."""
     util.require_tool("klayout")
     gds = util.require_file(Path(gds).resolve(), "GDS")
     util.require_file(KLAYOUT_DECK, "KLayout DRC deck of the kit")
     workdir = Path(workdir).resolve()
     workdir.mkdir(parents=True, exist_ok=True)
+    flat = flat_copy(gds, top, workdir / f"{top}.flat.gds")
     report = workdir / f"{top}.lyrdb"
     if report.exists():
         report.unlink()       # a report left from an earlier run must not be read as this one
     log = workdir / f"klayout_drc_{top}.log"
-    p = util.run(["klayout", "-b", "-r", str(KLAYOUT_DECK),
-                  "-rd", f"input={gds}", "-rd", f"report={report}", "-rd", f"top_cell={top}",
-                  "-rd", "feol=1", "-rd", "beol=1", "-rd", "offgrid=1", "-rd", "thr=1"],
-                 cwd=workdir, log=log)
-    if p.returncode != 0:
-        raise util.CheckError(f"KLayout exited with status {p.returncode} (log {log})")
+    klayout_tool.run(KLAYOUT_DECK, {"input": flat, "report": report, "top_cell": top, "feol": 1, "beol": 1,
+                                    "offgrid": 1, "thr": 1}, workdir, log)
     return parse_lyrdb(report, top)
 
 
@@ -451,7 +416,9 @@ def _value_bbox(text: str) -> Box | None:
 
 
 def parse_lyrdb(report: Path, top: str | None = None) -> DrcResult:
-    """Count the items of a KLayout report database; refuse reports that cannot be a full run."""
+    """Read the items of a KLayout report database; refuse reports that cannot be a full run, and items
+    placed in a cell other than the top cell (their coordinates would be the sub-cell's: klayout_drc runs
+    the deck on a flat copy, so a flat run has none)."""
     report = util.require_file(Path(report), "KLayout DRC report")
     try:
         root = ET.parse(report).getroot()
@@ -459,10 +426,9 @@ def parse_lyrdb(report: Path, top: str | None = None) -> DrcResult:
         raise util.CheckError(f"unreadable KLayout report {report}: {e}") from e
     if root.tag != "report-database":
         raise util.CheckError(f"{report}: not a KLayout report database (root <{root.tag}>)")
-    if top is not None:
-        t = root.findtext("top-cell")
-        if t != top:
-            raise util.CheckError(f"{report}: report is for top cell {t!r}, not {top!r}")
+    t = root.findtext("top-cell")
+    if top is not None and t != top:
+        raise util.CheckError(f"{report}: report is for top cell {t!r}, not {top!r}")
     cats = root.find("categories")
     names = set()
     if cats is not None:
@@ -485,6 +451,10 @@ def parse_lyrdb(report: Path, top: str | None = None) -> DrcResult:
             raise util.CheckError(f"{report}: item without category")
         if cat not in names:
             raise util.CheckError(f"{report}: item in unknown category {cat!r}")
+        cell = (it.findtext("cell") or "").strip()
+        if cell and t and cell != t:
+            raise util.CheckError(f"{report}: item of {cat!r} in sub-cell {cell!r}, in that cell's coordinates "
+                                  f"(a hierarchical run; klayout_drc checks a flat copy)")
         bx = None
         vals = it.find("values")
         if vals is not None:
@@ -600,21 +570,130 @@ def measure_tap_distance(tap: str, logic: str, fill: str | None, sources: Path |
     return TapMeasure(arrangement, runs[lo], runs[hi], [runs[k] for k in sorted(runs)])
 
 
+# --------------------------------------------------------------------------- the kit's hs cells beside ours
+
+HS_PREFIX = "sky130_fd_sc_hs__"
+# hs logic cells our cells are judged beside (the issue's list: an inverter, a latch, a tri-state inverter).
+HS_NEIGHBOURS = ("sky130_fd_sc_hs__inv_1", "sky130_fd_sc_hs__dlxtp_1", "sky130_fd_sc_hs__einvp_1")
+
+
+def hs_tap() -> str:
+    """The sky130hs platform's tap cell: TAP_CELL_NAME of its config.mk, which the LEF must hold as a CORE
+    WELLTAP macro."""
+    cfg = util.require_file(kit.HS_PLATFORM / "config.mk", "sky130hs platform config")
+    m = re.search(r"^export\s+TAP_CELL_NAME\s*\??=\s*(\S+)\s*$", cfg.read_text(), re.M)
+    if not m:
+        raise util.CheckError(f"{cfg}: no TAP_CELL_NAME")
+    name = m.group(1)
+    lef = util.require_file(kit.HS_LEF, "sky130hs LEF").read_text()
+    mac = re.search(rf"^MACRO {re.escape(name)}\s*$(.*?)^END {re.escape(name)}\s*$", lef, re.M | re.S)
+    if not mac or not re.search(r"^\s*CLASS CORE WELLTAP\s*;", mac.group(1), re.M):
+        raise util.CheckError(f"{kit.HS_LEF}: no MACRO {name} of CLASS CORE WELLTAP")
+    return name
+
+
+def hs_cells() -> tuple[str, ...]:
+    """The hs cells of the mixed rows: HS_NEIGHBOURS and the platform's tap."""
+    return HS_NEIGHBOURS + (hs_tap(),)
+
+
+def hs_views(names, workdir: Path) -> tuple[dict[str, Path], dict[str, Path]]:
+    """GDS and Magic views of the named hs cells from the platform's GDS, into workdir: ({cell: .mag},
+    {cell: .gds}). The GDS of each cell is its tree copied with KLayout (so it keeps the kit's implants
+    and areaid.standardc); the .mag is Magic's reading of that GDS with FIXED_BBOX set from the cell's
+    boundary (236/0) and no GDS_FILE property (so `gds write` regenerates it)."""
+    import klayout.db as db
+    names = sorted(set(names))
+    bad = [n for n in names if not n.startswith(HS_PREFIX)]
+    if bad or not names:
+        raise util.CheckError(f"hs_views: not sky130_fd_sc_hs cells: {bad or 'none named'}")
+    workdir = Path(workdir).resolve()
+    workdir.mkdir(parents=True, exist_ok=True)
+    src = db.Layout()
+    src.read(str(util.require_file(kit.HS_GDS, "sky130hs GDS")))
+    gds, boxes = {}, {}
+    both = db.Layout()
+    both.dbu = src.dbu
+    for n in names:
+        c = src.cell(n)
+        if c is None:
+            raise util.CheckError(f"{kit.HS_GDS}: no cell {n}")
+        b = db.Region(c.begin_shapes_rec(src.layer(236, 0))).bbox()
+        if b.empty():
+            raise util.CheckError(f"{kit.HS_GDS}: cell {n} has no boundary (236/0)")
+        one = db.Layout()
+        one.dbu = src.dbu
+        one.create_cell(n).copy_tree(c)
+        gds[n] = workdir / f"{n}.gds"
+        one.write(str(gds[n]))
+        both.create_cell(n).copy_tree(c)
+        # GDS database units (0.001 um) -> Magic internal units (0.005 um)
+        boxes[n] = " ".join(str(int(round(v * src.dbu / UNIT))) for v in (b.left, b.bottom, b.right, b.top))
+    all_gds = workdir / "hs_cells.gds"
+    both.write(str(all_gds))
+    for n in names:
+        (workdir / f"{n}.mag").unlink(missing_ok=True)
+    script = runner.write_script("drc_hs_mag.tcl", workdir / "hs_mag.tcl")
+    magic_tool.run(script, workdir, workdir / "hs_mag.log", env={"AMSTICK_GDS": str(all_gds),
+                                                                "AMSTICK_CELLS": " ".join(names)},
+                   errors=MAGIC_ERRORS, what="Magic reading the hs cells")
+    mags = {}
+    for n in names:
+        mags[n] = util.require_file(workdir / f"{n}.mag", f"Magic view of {n}")
+        if any(mag_property(mags[n], p) for p in GDS_COPY_PROPERTIES):
+            raise util.CheckError(f"{mags[n]}: carries GDS_FILE/GDS_START/GDS_END")
+        text = mags[n].read_text()
+        if not re.search(r"^magscale 1 2$", text, re.M) or text.count("<< end >>") != 1:
+            raise util.CheckError(f"{mags[n]}: not a Magic view at magscale 1 2")
+        text = re.sub(r"^string FIXED_BBOX .*\n", "", text, flags=re.M)
+        if "<< properties >>" not in text:
+            text = text.replace("<< end >>", "<< properties >>\n<< end >>")
+        text = text.replace("<< properties >>", f"<< properties >>\nstring FIXED_BBOX {boxes[n]}", 1)
+        mags[n].write_text(text)
+    return mags, gds
+
+
 # --------------------------------------------------------------------------- sign-off arrangements
 
+def mixed_row(cell: str, tap: str, hs: tuple[str, ...] | None = None) -> list[str]:
+    """One row of `cell` with the kit's hs cells: each hs neighbour has `cell` on both sides, the hs tap
+    stands on both sides of our tap and of `cell`:
+    hs_tap tap hs_tap cell H1 cell H2 cell H3 cell hs_tap tap hs_tap."""
+    hs = hs or hs_cells()
+    *logic, htap = hs
+    row = [htap, tap, htap, cell]
+    for h in logic:
+        row += [h, cell]
+    return row + [htap, tap, htap]
+
+
 def arrangements(cell: str, tap: str) -> dict[str, list[list[str]]]:
-    """The rows a logic cell is judged in: between two taps, and a 2 x 3 abutment array (second row flipped,
-    taps at the row ends)."""
+    """The rows a cell is judged in: between two taps; a 2 x 3 abutment array (second row flipped, taps at
+    the row ends); and `hs_mixed`, two rows of mixed_row (the second flipped), so that every hs neighbour
+    meets the cell on both sides in both row orientations."""
+    mixed = mixed_row(cell, tap)
     return {"tap_cell_tap": [[tap, cell, tap]],
-            "array_2x3": [[tap, cell, cell, cell, tap], [tap, cell, cell, cell, tap]]}
+            "array_2x3": [[tap, cell, cell, cell, tap], [tap, cell, cell, cell, tap]],
+            "hs_mixed": [mixed, list(mixed)]}
 
 
 def rows_drc(rows: list[list[str]], top: str, mags: dict[str, Path], gds: dict[str, Path],
              workdir: Path) -> tuple[DrcResult, DrcResult]:
     """Magic drc(full) on the rows built as a Magic array, and the KLayout deck on the same rows placed in
-    KLayout from the cells' GDS (which carry areaid.standardc)."""
+    KLayout from the cells' GDS (which carry areaid.standardc). hs cells named in the rows and not given in
+    mags/gds are taken from the platform (hs_views, into workdir/hs)."""
     from amstick.layout import gen
     workdir = Path(workdir)
+    names = {c for r in rows for c in r}
+    want_hs = sorted(c for c in names if c.startswith(HS_PREFIX) and (c not in mags or c not in gds))
+    mags, gds = dict(mags), dict(gds)
+    if want_hs:
+        hm, hg = hs_views(want_hs, workdir / "hs")
+        mags.update(hm)
+        gds.update(hg)
+    missing = sorted(c for c in names if c not in mags or c not in gds)
+    if missing:
+        raise util.CheckError(f"rows {top}: no .mag or GDS given for {missing}")
     array_mag(rows, top, workdir, flip_rows=True, sources=mags)
     m = magic_drc(workdir, top, workdir)
     k = klayout_drc(gen.array_gds(rows, gds, top, workdir / f"{top}.gds"), top, workdir)
@@ -622,8 +701,61 @@ def rows_drc(rows: list[list[str]], top: str, mags: dict[str, Path], gds: dict[s
 
 
 def describe(r: DrcResult, what: str) -> list[str]:
-    """Problems of one result for a report: empty when it is clean."""
+    """Problems of one result for a report: empty when it is clean; else the count by rule and the first
+    SHOW_LOCATIONS errors with rule and x, y in um (top-level coordinates of the rows checked)."""
     if not r.count:
         return []
-    rules = ", ".join(f"{rule} x{n}" for rule, n in sorted(r.by_rule().items()))
-    return [f"{what}: {r.count} errors ({rules})"]
+    by: dict[str, int] = {}
+    for rule, n in r.by_rule().items():
+        by[short_rule(rule)] = by.get(short_rule(rule), 0) + n
+    rules = ", ".join(f"{rule} x{n}" for rule, n in sorted(by.items()))
+    more = f", first {SHOW_LOCATIONS}" if r.count > SHOW_LOCATIONS else ""
+    return [f"{what}: {r.count} errors ({rules}){more}: " + "; ".join(r.locations())]
+
+
+# --------------------------------------------------------------------------- every hs cell beside one of ours
+
+def hs_library_cells() -> list[str]:
+    """Every cell of the platform's sky130_fd_sc_hs GDS that is a top cell one row high (boundary 236/0)."""
+    import klayout.db as db
+    from amstick.layout.template import ROW_H
+    src = db.Layout()
+    src.read(str(util.require_file(kit.HS_GDS, "sky130hs GDS")))
+    out = []
+    for c in src.each_cell():
+        if not c.name.startswith(HS_PREFIX) or not c.is_top():
+            continue
+        b = db.Region(c.begin_shapes_rec(src.layer(236, 0))).bbox()
+        if not b.empty() and abs(b.height() * src.dbu - ROW_H) < 1e-6:
+            out.append(c.name)
+    return sorted(out)
+
+
+def sweep_hs_library(cell: str, gds: Path, workdir: Path) -> tuple[DrcResult, dict[str, dict[str, int]]]:
+    """The KLayout deck on rows `cell | H | cell`, each twice (the second flipped), for every hs cell H of
+    hs_library_cells(), in one flat run: the result and {H: {rule: count}} for the H whose rows have errors
+    (an error is given to the row pair it lies in). A measurement for docs/template.md, not a gate."""
+    import klayout.db as db
+    from amstick.layout import gen
+    from amstick.layout.template import ROW_H
+    workdir = Path(workdir).resolve()
+    workdir.mkdir(parents=True, exist_ok=True)
+    hs = hs_library_cells()
+    src = db.Layout()
+    src.read(str(kit.HS_GDS))
+    one = db.Layout()
+    one.dbu = src.dbu
+    for n in hs:
+        one.create_cell(n).copy_tree(src.cell(n))
+    lib = workdir / "hs_library.gds"
+    one.write(str(lib))
+    rows = [r for h in hs for r in ([cell, h, cell], [cell, h, cell])]
+    top = f"sweep_{cell}"
+    k = klayout_drc(gen.array_gds(rows, {cell: Path(gds), **{h: lib for h in hs}}, top, workdir / f"{top}.gds"),
+                    top, workdir)
+    bad: dict[str, dict[str, int]] = {}
+    for rule, b in k.errors:
+        pair = min(int(((b[1] + b[3]) / 2) // ROW_H) // 2, len(hs) - 1)
+        bad.setdefault(hs[pair], {})
+        bad[hs[pair]][rule] = bad[hs[pair]].get(rule, 0) + 1
+    return k, bad

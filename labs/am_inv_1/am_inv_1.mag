@@ -60,15 +60,17 @@ rect 175 473 209 507
 rect 175 405 209 439
 << poly >>
 rect 129 590 159 616
+rect 23 286 77 292
 rect 129 286 159 390
-rect 15 276 159 286
-rect 15 242 31 276
-rect 65 242 159 276
-rect 15 232 159 242
+rect 23 276 159 286
+rect 23 242 33 276
+rect 67 242 159 276
+rect 23 232 159 242
+rect 23 226 77 232
 rect 129 202 159 232
 rect 129 46 159 72
 << polycont >>
-rect 31 242 65 276
+rect 33 242 67 276
 << locali >>
 rect 0 649 31 683
 rect 65 649 127 683
@@ -82,8 +84,8 @@ rect 175 575 209 591
 rect 175 507 209 541
 rect 175 439 209 473
 rect 175 276 209 405
-rect 15 242 31 276
-rect 65 242 81 276
+rect 17 242 33 276
+rect 67 242 83 276
 rect 175 242 257 276
 rect 79 188 113 204
 rect 79 120 113 154
@@ -133,4 +135,7 @@ string FIXED_BBOX 0 0 288 666
 string LEFclass CORE
 string LEFsite unit
 string LEFsymmetry X Y
+string MASKHINTS_NPC 0 222 87 339
+string MASKHINTS_NSDM 0 -38 288 332
+string MASKHINTS_PSDM 0 332 288 704
 << end >>

@@ -5,36 +5,36 @@ timestamp 0
 << nwell >>
 rect -38 332 134 704
 << psubdiff >>
-rect 0 177 96 190
-rect 0 143 31 177
-rect 65 143 96 177
-rect 0 109 96 143
-rect 0 75 31 109
-rect 65 75 96 109
-rect 0 63 96 75
+rect 27 189 69 213
+rect 27 155 31 189
+rect 65 155 69 189
+rect 27 121 69 155
+rect 27 87 31 121
+rect 65 87 69 121
+rect 27 63 69 87
 << nsubdiff >>
-rect 0 590 96 603
-rect 0 556 31 590
-rect 65 556 96 590
-rect 0 522 96 556
-rect 0 488 31 522
-rect 65 488 96 522
-rect 0 476 96 488
+rect 27 579 69 603
+rect 27 545 31 579
+rect 65 545 69 579
+rect 27 511 69 545
+rect 27 477 31 511
+rect 65 477 69 511
+rect 27 453 69 477
 << psubdiffcont >>
-rect 31 143 65 177
-rect 31 75 65 109
+rect 31 155 65 189
+rect 31 87 65 121
 << nsubdiffcont >>
-rect 31 556 65 590
-rect 31 488 65 522
+rect 31 545 65 579
+rect 31 477 65 511
 << locali >>
 rect 0 649 31 683
 rect 65 649 96 683
-rect 31 590 65 649
-rect 31 522 65 556
-rect 31 472 65 488
-rect 31 177 65 193
-rect 31 109 65 143
-rect 31 17 65 75
+rect 31 579 65 649
+rect 31 511 65 545
+rect 31 461 65 477
+rect 31 189 65 205
+rect 31 121 65 155
+rect 31 17 65 87
 rect 0 -17 31 17
 rect 65 -17 96 17
 << viali >>
@@ -59,4 +59,6 @@ string FIXED_BBOX 0 0 96 666
 string LEFclass CORE WELLTAP
 string LEFsite unit
 string LEFsymmetry X Y
+string MASKHINTS_NSDM 0 408 96 628 0 -38 96 38
+string MASKHINTS_PSDM 0 628 96 704 0 38 96 255
 << end >>

@@ -11,8 +11,8 @@
 25 um is a round number under the largest passing distance measured between two tap cells (29.28 um on our
 cells, 29.44 um on the kit stand-ins); 12.5 um is half of it and is under the largest passing distance measured
 from one tap cell to the far edge of a logic cell (14.88 um on our cells, 14.72 um on the stand-ins). In the
-code the numbers are `amstick.template.TAP_MAX_DISTANCE` and `TAP_END_DISTANCE` (`amstick.drc.TAP_POLICY_UM`
-repeats the first).
+code the numbers are `amstick.layout.template.TAP_MAX_DISTANCE` and `TAP_END_DISTANCE`
+(`amstick.signoff.drc.TAP_POLICY_UM` repeats the first).
 
 ## Which rules decide it
 
@@ -30,8 +30,8 @@ between cell edges are therefore a little different from 15 um and 30 um.
 
 ## What was run
 
-`amstick.drc.measure_tap_distance(tap, logic, fill, sources, workdir, arrangement, max_count=80)` builds single
-rows by abutment with `amstick.drc.array_mag` (no flipped rows), runs `amstick.drc.magic_drc` (flattened copy,
+`amstick.signoff.drc.measure_tap_distance(tap, logic, fill, sources, workdir, arrangement, max_count=80)` builds
+single rows by abutment with `amstick.signoff.drc.array_mag` (no flipped rows), runs `amstick.signoff.drc.magic_drc` (flattened copy,
 `drc style drc(full)`, `drc check; drc catchup`, boxes of `drc listall why` counted) and bisects on the number
 of cells, bounded by count: the row with 0 cells must pass, the row with 80 cells must fail, and any error other
 than nwell.4, LU.2 or LU.3 in a trial row stops the measurement. Arrangements:
@@ -47,7 +47,7 @@ sky130_fd_sc_hd__fill_1 copied into a scratch folder with their GDS_FILE/GDS_STA
 (site 0.46 um, so the resolution is 0.46 um).
 
 Run 2, our cells (2026-12-17, same Magic): am_tap_1, am_inv_1 and am_fill_1 generated with
-`amstick.gen.build_layout(cell, out=...)` from the stick files in labs/ of the working tree on top of commit
+`amstick.gen.build_layout(cell, out=...)` (now `amstick.layout.gen.build_layout`) from the stick files in labs/ of the working tree on top of commit
 e224d98 (site 0.48 um, resolution 0.48 um).
 
 | run | arrangement | largest passing row | its span | first failing row | its span | errors in the first failing row |
@@ -58,6 +58,13 @@ e224d98 (site 0.48 um, resolution 0.48 um).
 | 2 ours | one_tap_fill | 28 fill | 14.88 um | 29 fill | 15.36 um | LU.2 x1, LU.3 x1 |
 | 2 ours | two_taps_fill | 58 fill | 29.28 um | 59 fill | 29.76 um | LU.2 x1, LU.3 x1 |
 | 2 ours | two_taps_logic | 20 inverters | 28.80 um | 21 inverters | 30.24 um | LU.2 x2, LU.3 x2 |
+| 3 ours, edge rules | one_tap_fill | 28 fill | 14.88 um | 29 fill | 15.36 um | LU.2 x1, LU.3 x1 |
+| 3 ours, edge rules | two_taps_fill | 58 fill | 29.28 um | 59 fill | 29.76 um | LU.2 x1, LU.3 x1 |
+| 3 ours, edge rules | two_taps_logic | 20 inverters | 28.80 um | 21 inverters | 30.24 um | LU.2 x2, LU.3 x2 |
+
+Run 3, our cells after the edge rules of docs/template.md (2026-12-18, same Magic): am_tap_1's tap diffusion
+0.21 wide and 0.75 long instead of a whole site by 0.635, generated with `amstick.layout.gen.build_layout` from
+the working tree on top of commit acdaa62; the same call with max_count=80. The distances did not change.
 
 (Run 2, two_taps_fill with 59 fill cells puts 29 on the left and 30 on the right of the inverter, so only one
 side fails.) The row counts tried are listed by `TapMeasure.runs`; each arrangement took 8 to 9 Magic runs and
@@ -91,13 +98,24 @@ the inverter in the middle of the gap (passes) and a row with twice the gap (fai
   to the cell's folder alone, and checks again inside Magic; an empty cell is refused.
 - A kit .mag with GDS_FILE makes `gds write` copy the old stream ("Copying output"); `magic_gds` refuses that and
   requires "Generating output for cell X" for every cell.
+- The KLayout deck runs in deep mode and reports an error inside a sub-cell once, in the sub-cell's
+  coordinates; the gate runs it on a flattened copy of the top cell, so each error is counted per placement
+  and located in top-level coordinates, and the reader refuses an item that belongs to a sub-cell
+  (docs/template.md, "Toolchain facts").
+- Rows of our cells alone passed while rows mixing them with the platform's sky130_fd_sc_hs cells failed
+  (implant, npc, poly, li1 and diffusion edges): every cell is now also judged in `hs_mixed`, two rows (the
+  second flipped) in which hs inv_1, dlxtp_1 and einvp_1 each have the cell on both sides and the hs tap stands
+  on both sides of the cell and of am_tap_1 (`amstick.signoff.drc.arrangements`, shared by the grader and the
+  main job). Each edge rule has a planted case one grid step past it (tests/cases/drc/edge_cases.json).
+- Results give places: a failing gate reports the count by rule and the first five errors with rule and x, y
+  in um in the rows' coordinates (`amstick.signoff.drc.describe`).
 - The KLayout deck without feol/beol writes a report with no categories; the gate refuses a report without
   categories or without both `poly.1a` (front end) and `m1.1` (back end), a report for another top cell, and a
   report left from an earlier run (it is deleted first).
 
 ## Originality check
 
-`amstick.originality.check_original(gds, cell)` compares our cell with every kit cell of the same placement size
+`amstick.signoff.originality.check_original(gds, cell)` compares our cell with every kit cell of the same placement size
 in sky130_fd_sc_hd (the kit) and sky130_fd_sc_hs (the flow's platform), after moving both so that their
 boundaries' lower-left corners meet, by XOR of three layers: diffusion, poly (66/20) and met1 (68/20), each
 kit cell as drawn and mirrored left to right. Size comes from the boundary layer (236/0 in the kit's GDS, 235/4 in
