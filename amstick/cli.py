@@ -46,7 +46,7 @@ def main(argv=None) -> int:
             try:
                 sheet = grade.grade(a.lab, Path(a.submission), Path(a.out) if a.out else None)
             except grade.UsageError as e:
-                print(f"amstick grade: {e}", file=sys.stderr)
+                print("amstick grade: " + " ".join(str(e).splitlines()), file=sys.stderr)   # one line
                 return 2
             where = Path(a.out) if a.out else Path(sheet["run_folder"])
             print(f"{a.lab} {a.submission}: {sheet['score']} / {sheet['max_score']} "

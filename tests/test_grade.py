@@ -279,11 +279,18 @@ def test_space_in_file_name_full_marks(tmp_path):
     assert (Path(s["run_folder"]) / "am inv 1 (final).score.md").is_file()
 
 
-def test_unsafe_work_folder_refused_before_anything_runs(tmp_path):
-    w = tmp_path / "a b"
-    with pytest.raises(grade.UsageError, match="Magic, Tcl or netgen"):
+@pytest.mark.parametrize("name", ["q]r", "b{c}[d]", "tab\there"])
+def test_unsafe_work_folder_refused_before_anything_runs(name, tmp_path):
+    """A run folder whose path holds a bracket made Magic's DRC, extraction and LEF runs fail: refused first."""
+    w = tmp_path / name
+    with pytest.raises(grade.UsageError, match="Magic and Tcl"):
         grade.grade("am_inv_1", CASES / "reference.stick", workdir=w)
     assert not w.exists()
+
+
+def test_work_folder_with_space_and_quotes_full_marks(tmp_path):
+    s = grade.grade("am_inv_1", CASES / "reference.stick", workdir=tmp_path / "run 1 $x;y 'z'")
+    assert s["score"] == s["max_score"] == 100, s
 
 
 @pytest.mark.parametrize("data,byte,line", [

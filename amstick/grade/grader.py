@@ -9,8 +9,8 @@ score sheet `<stem>.score.json` and `<stem>.score.md` (there, or in the `out_dir
 
 Before anything is written the lab name is looked up in the list of cells (amstick.cells), the submission must
 be an existing file of UTF-8 text (amstick.formats.stick.decode), the output folder must not be a file, and the
-run folder's path must hold no character that Magic, Tcl or netgen would split or substitute: any of these is a
-UsageError (the command line exits 2, prints one line and writes no sheet).
+run folder's path must hold no bracket, brace or control character (Magic and Tcl act on them: UNSAFE_PATH):
+any of these is a UsageError (the command line exits 2, prints one line and writes no sheet).
 
 Every check is listed on the score sheet with its result and points, as an amstick.result.Record (gate = the
 check's name, cell = the lab, status, details, log). A check that did not run is listed with the reason (the
@@ -36,8 +36,12 @@ from amstick.result import STATUSES, Record, md_cell
 from amstick.util import BUILD, CheckError
 
 SUBMISSION_NAME = "submission.stick"
-# characters that Magic's path lists, Tcl substitution or netgen's "file cell" arguments would split or act on
-UNSAFE_PATH = re.compile(r"[\s{}\[\]$\"\\;:'`]")
+# Characters a run folder's path must not hold. Measured (2026-12-18, Grader.run on labs/am_inv_1/am_inv_1.stick
+# in work folders of these names): a path holding `]` (`q]r`, `b{c}[d]`) made Magic's DRC, extraction and LEF
+# runs fail (amstick.signoff.drc, extract, lef), while a space, `$`, `;`, `:`, quotes, a backslash and a lone `{`
+# graded full marks. Brackets and braces (Tcl's command substitution and list quoting) and control characters
+# are refused.
+UNSAFE_PATH = re.compile(r"[{}\[\]\x00-\x1f\x7f]")
 
 
 class UsageError(CheckError):
@@ -122,8 +126,8 @@ def read_submission(path: Path) -> tuple[str | None, str | None]:
 def _safe_for_tools(path: Path, what: str) -> Path:
     bad = sorted(set(UNSAFE_PATH.findall(str(path))))
     if bad:
-        raise UsageError(f"{what} {path} holds {' '.join(repr(c) for c in bad)}, which Magic, Tcl or netgen "
-                         "would split or substitute: set AMSTICK_BUILD (or the work folder) to a plain path")
+        raise UsageError(f"{what} {str(path)!r} holds {' '.join(repr(c) for c in bad)}, which Magic and Tcl "
+                         "would act on: set AMSTICK_BUILD (or the work folder) to a path without them")
     return path
 
 
