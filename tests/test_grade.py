@@ -368,7 +368,8 @@ def test_off_grid_width_rejected_at_parse_with_the_rule(tmp_path):
     """An n strip 0.325 um wide made the layout step report an off-grid error that hid the width fault; it is
     now a parse failure that states the rule."""
     sub = tmp_path / "am_inv_1.stick"
-    sub.write_text((LABS / "am_inv_1" / "am_inv_1.stick").read_text().replace("diff n 2 4 w 0.65", "diff n 2 4 w 0.325"))
+    ref = (LABS / "am_inv_1" / "am_inv_1.stick").read_text()
+    sub.write_text(ref.replace("diff n 2 4 w 0.65", "diff n 2 4 w 0.325"))
     s = grade.grade("am_inv_1", sub, workdir=tmp_path / "w")
     parse = s["checks"][0]
     assert parse["status"] == "fail" and "multiple of 0.01 um" in parse["details"][0], parse

@@ -257,3 +257,40 @@ def test_missing_netlist_fails_the_generator(tmp_path):
     """The generator's read-only netlist check cannot run without the netlist: that is a failure, not a skip."""
     with pytest.raises(CheckError, match="netlist"):
         gen.build_layout("am_inv_1", out=tmp_path / "o", netlist=tmp_path / "none.cdl")
+
+
+def _cdl(tmp_path, old=None, new=None):
+    src = (LABS / "am_inv_1" / "am_inv_1.cdl").read_text()
+    if old is not None:
+        assert src.count(old) == 1
+        src = src.replace(old, new)
+    p = tmp_path / "am_inv_1.cdl"
+    p.write_text(src)
+    return p
+
+
+def test_pin_directions_compared_with_pininfo_each_side(tmp_path):
+    """The netlist check compares each pin's direction with the CDL's *.PININFO (I, O, B): equal passes, one
+    letter off fails naming the pin; the template's power pins are inouts (B)."""
+    from amstick.layout import netcheck
+    inout = stick.parse("t", REF.replace("pin Y 5 3 output", "pin Y 5 3 inout"))
+    ref = stick.parse("r", REF)
+    assert netcheck.check_against_netlist(ref, _cdl(tmp_path)) == []
+    probs = netcheck.check_against_netlist(inout, _cdl(tmp_path))
+    assert len(probs) == 1 and "pin Y" in probs[0] and "Y:O" in probs[0], probs
+    assert netcheck.check_against_netlist(inout, _cdl(tmp_path, "Y:O", "Y:B")) == []
+    probs = netcheck.check_against_netlist(ref, _cdl(tmp_path, "VGND:B", "VGND:I"))
+    assert len(probs) == 1 and "VGND" in probs[0], probs
+    probs = netcheck.check_against_netlist(ref, _cdl(tmp_path, " A:I", ""))
+    assert probs == [f"netlist port A has no direction in *.PININFO of {tmp_path / 'am_inv_1.cdl'}"]
+
+
+@pytest.mark.parametrize("old,new,match", [
+    ("*.PININFO A:I VGND:B VNB:B VPB:B VPWR:B Y:O\n", "", "no \\*.PININFO"),
+    ("Y:O", "Y:X", "not NAME:I"),
+    ("Y:O", "A:I", "twice"),
+])
+def test_unreadable_pininfo_is_an_error_never_a_pass(old, new, match, tmp_path):
+    from amstick.layout import netcheck
+    with pytest.raises(CheckError, match=match):
+        netcheck.check_against_netlist(stick.parse("r", REF), _cdl(tmp_path, old, new))

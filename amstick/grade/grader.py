@@ -159,6 +159,7 @@ class Grader:
         self.views = None
         self.results: dict[str, CheckResult] = {}
         self.logs: dict[str, Path] = {}
+        self.notes: list[str] = []           # details of a check that passed (the parse check's repeats)
 
     # each check returns a list of problems (empty = pass) or raises CheckError (= error); notes are details of a
     # check that passed
