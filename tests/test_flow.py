@@ -1,11 +1,14 @@
-"""Tests of amstick.flow: the block's SDC against its specification, the flow's corner and RC set, tap counting,
-the LVS reference netlist, the platform's KLayout technology file, and a whole flow run with its sign-off.
+"""Tests of amstick.block (through its facade amstick.block.flow): the block's SDC against its specification, the
+flow's corner and RC set, tap counting, the LVS reference netlist, the platform's KLayout technology file, each
+program call through amstick.tools (fake programs that garble their output), and a whole flow run with its
+sign-off.
 
-The whole-flow tests build the cells (amstick.gen, Magic LEF), take the Liberty from lib/ and the tap policy's
-distance from amstick.template; any of them missing makes those tests fail (never skip).
+The whole-flow tests build the cells (amstick.layout.gen, Magic LEF), take the Liberty from lib/ and the tap policy's
+distance from amstick.layout.template; any of them missing makes those tests fail (never skip).
 """
 from __future__ import annotations
 
+import os
 import re
 import shutil
 from pathlib import Path
@@ -13,10 +16,10 @@ from pathlib import Path
 import pytest
 
 from amstick import cells as registry
-from amstick import kit
+from amstick import util
 from amstick.block import flow
 from amstick.layout import template
-from amstick import util
+from amstick.tools import orfs, runner
 from amstick.util import CheckError
 
 CASES = Path(__file__).parent / "cases" / "flow"
@@ -549,6 +552,33 @@ def test_fixed_lyt_maps_routing_and_pins():
     assert ours.routing_suffix == ours.special_routing_suffix == ours.via_geometry_suffix == ".drawing"
     assert ours.pins_suffix == ours.lef_pins_suffix == ".pin"
     assert ours.layer_map.is_mapped(kdb.LayerInfo("met1.drawing"))
+    # the measured fault: the kit's outline layer OUTLINE is not in its layer map (the die outline went to 14/0)
+    assert kit.cell_outline_layer == "OUTLINE" and not kit.layer_map.is_mapped(kdb.LayerInfo("OUTLINE"))
+    assert ours.cell_outline_layer == flow.CELL_OUTLINE_LAYER == "prBoundary.boundary"
+    assert ours.layer_map.is_mapped(kdb.LayerInfo(flow.CELL_OUTLINE_LAYER))
+
+
+def test_fix_lyt_refuses_a_file_without_outline_layer():
+    text = (flow.KIT_PLATFORM / "sky130hs.lyt").read_text()
+    with pytest.raises(CheckError, match="cell-outline-layer"):
+        flow.fix_lyt(re.sub(r"<cell-outline-layer>[^<]*</cell-outline-layer>", "", text))
+    with pytest.raises(CheckError, match="layer map has no prBoundary.boundary"):
+        flow.fix_lyt(text.replace("'prBoundary.boundary : 235/4';", ""))
+
+
+def test_final_gds_layers_all_in_the_layer_map(block):
+    """Every layer of 6_final.gds is one of the platform's layer map (a name the .lyt does not map would get a
+    new layer number, as the die outline once did); the die outline is on prBoundary (235/4)."""
+    import klayout.db as kdb
+    lyt = (block.platform_dir / "sky130hs.lyt").read_text()
+    mapped = {(int(a), int(b)) for a, b in re.findall(r"'[\w.]+ : (\d+)/(\d+)'", lyt)}
+    assert len(mapped) > 300
+    ly = kdb.Layout()
+    ly.read(str(block.final_gds))
+    layers = {(ly.get_info(i).layer, ly.get_info(i).datatype) for i in ly.layer_indexes()}
+    assert layers - mapped == set()
+    outline = ly.cell(flow.DESIGN).shapes(ly.find_layer(235, 4))
+    assert outline.size() == 1
 
 
 def test_fix_lyt_refuses_a_file_without_lefdef():
@@ -675,7 +705,7 @@ Pin                                    Limit     Cap   Slack
 ------------------------------------------------------------
 u15/Y                                   0.02    0.01    0.01 (MET)
 
-AMSTICK_STA_DONE
+AMSTICK_DONE
 """
 
 
@@ -698,13 +728,187 @@ def test_sta_violation_fails(old, new, word):
     assert len(r.problems) == 1 and word in r.problems[0]
 
 
-@pytest.mark.parametrize("damage", [lambda t: t.replace("AMSTICK_STA_DONE", ""),
+@pytest.mark.parametrize("damage", [lambda t: t.replace("AMSTICK_DONE", ""),
                                     lambda t: t.replace("max fanout\n", ""),
                                     lambda t: t.replace("AMSTICK_WS min", "WS min"),
                                     lambda t: "Error: sta.tcl, 3 cell am_nand_9 not found\n" + t])
 def test_sta_log_garbled_fails(damage):
     with pytest.raises(CheckError):
         flow.parse_sta_log(damage(STA_LOG), "ss", Path("x"))
+
+
+# ------------------------------------------------------------------------------------------- program calls
+# Each program the block flow runs goes through amstick.tools (runner.run): a fake program first on PATH (a shell
+# script in the test's own folder) prints what a broken run would print, and the call must fail with CheckError.
+# The "good" fake shows that each fake is otherwise accepted, so the failure is the garbling's.
+
+def fake_program(monkeypatch, bin_dir: Path, name: str, body: str) -> Path:
+    """An executable shell script `name` in bin_dir, put first on PATH."""
+    bin_dir.mkdir(parents=True, exist_ok=True)
+    p = bin_dir / name
+    p.write_text("#!/bin/sh\n" + body + "\n")
+    p.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{bin_dir}{os.pathsep}{os.environ['PATH']}")
+    return p
+
+
+def say(lines: str, status: int) -> str:
+    """Shell lines printing `lines` and exiting with `status`."""
+    return f"cat <<'AMSTICK_FAKE_EOF'\n{lines}\nAMSTICK_FAKE_EOF\nexit {status}"
+
+
+DONE = runner.DONE_MARKER
+# mode -> (output, exit status): the end marker missing, an error line, a non-zero exit
+GARBLE = {"no-marker": ("finished", 0), "error-line": ("{error}\n" + DONE, 0), "status": (DONE, 1)}
+
+
+def garbled(mode: str, error: str) -> tuple[str, int]:
+    out, status = GARBLE[mode]
+    return out.format(error=error), status
+
+
+# the last argument of a call is the script (openroad, sta, magic)
+LAST_ARG = 'for a in "$@"; do last="$a"; done'
+
+
+def test_tcl_words_are_braced_and_unusable_paths_refused(tmp_path):
+    from amstick.block import scripts
+    assert scripts.tcl_word(Path("/a b/c[1]$x.lib")) == "{/a b/c[1]$x.lib}"
+    for bad in ("/a{b", "/a}b", "/a\\b", "/a\nb"):
+        with pytest.raises(CheckError, match="Tcl word"):
+            scripts.tcl_word(bad)
+    text = scripts.write("flow_write_def.tcl", tmp_path / "w.tcl", ODB="/x y/6_final.odb", DEF="/x y/o.def")
+    assert text.read_text().splitlines()[1:] == ["read_db {/x y/6_final.odb}", "write_def {/x y/o.def}",
+                                                 f"puts {DONE}"]
+    with pytest.raises(CheckError, match="placeholders"):
+        scripts.write("flow_write_def.tcl", tmp_path / "w.tcl", ODB="/x.odb")
+
+
+@pytest.mark.parametrize("mode", ["good", *GARBLE])
+def test_openroad_write_def_garbled_fails(monkeypatch, tmp_path, mode):
+    """count_taps on an .odb: openroad writes the DEF (flow_write_def.tcl)."""
+    (tmp_path / "src.def").write_text(TAPS_DEF_TEXT)
+    out, status = (DONE, 0) if mode == "good" else garbled(mode, "[ERROR ODB-0100] garbled database")
+    fake_program(monkeypatch, tmp_path / "bin", "openroad",
+                 f'{LAST_ARG}\ndef=$(sed -n "s/^write_def {{\\(.*\\)}}$/\\1/p" "$last")\n'
+                 f'cp "{tmp_path / "src.def"}" "$def"\n' + say(out, status))
+    odb = tmp_path / "6_final.odb"
+    odb.write_bytes(b"not read by the fake")
+    if mode == "good":
+        assert flow.count_taps(odb) == flow.count_taps(tmp_path / "src.def")
+        script = (tmp_path / "6_final.write_def.tcl").read_text()
+        assert f"read_db {{{odb.resolve()}}}" in script and script.rstrip().endswith(f"puts {DONE}")
+    else:
+        with pytest.raises(CheckError, match="openroad"):
+            flow.count_taps(odb)
+
+
+def _sta_inputs(tmp_path: Path) -> dict:
+    files = {}
+    for name in ("lib.lib", "final.v", "final.spef"):
+        files[name] = tmp_path / name
+        files[name].write_text("read by the fake\n")
+    return files
+
+
+@pytest.mark.parametrize("mode", ["good", *GARBLE, "warning-line"])
+def test_sta_garbled_fails(monkeypatch, tmp_path, mode):
+    if mode == "good":
+        out, status = STA_LOG, 0
+    elif mode == "warning-line":          # a warning is an error for this gate (amstick.tools.opensta)
+        out, status = "Warning: final.spef line 3, net n9 not found.\n" + STA_LOG, 0
+    else:
+        out, status = garbled(mode, "Error: sta.tcl, 3 cell am_nand_9 not found")
+        if mode != "no-marker":
+            out = STA_LOG.replace(DONE, out)
+    fake_program(monkeypatch, tmp_path / "bin", "sta", say(out, status))
+    f = _sta_inputs(tmp_path)
+    call = lambda: flow.sta_corner("ss_025C_1v80", f["lib.lib"], f["final.v"], f["final.spef"], SDC,
+                                   tmp_path / "sta")
+    if mode == "good":
+        r = call()
+        assert r.problems == [] and r.setup_ws > 0
+        script = (tmp_path / "sta" / "sta_ss_025C_1v80.tcl").read_text()
+        assert f"read_sdc {{{SDC.resolve()}}}" in script and "@" not in script
+    else:
+        with pytest.raises(CheckError):
+            call()
+
+
+@pytest.mark.parametrize("mode", ["good", *GARBLE, "tcl-error"])
+def test_magic_gds_to_mag_garbled_fails(monkeypatch, tmp_path, mode):
+    """gds_to_mag (flow_gds_to_mag.tcl): the fake writes the block's .mag each time, so only the garbling fails."""
+    if mode == "good":
+        out, status = DONE, 0
+    elif mode == "tcl-error":             # the template's own line for a Tcl error it caught
+        out, status = "AMSTICK_TCL_ERROR no cell am_chain in 6_final.gds", 0
+    else:
+        out, status = garbled(mode, "Error while reading cell \"am_chain\"")
+    fake_program(monkeypatch, tmp_path / "bin", "magic",
+                 'printf "magic\\n" > "$AMSTICK_MAG_DIR/$AMSTICK_TOP.mag"\n' + say(out, status))
+    gds = tmp_path / "6_final.gds"
+    gds.write_bytes(b"read by the fake")
+    call = lambda: flow.gds_to_mag(gds, flow.DESIGN, tmp_path / "mag", tmp_path / "magic")
+    if mode == "good":
+        assert call() == (tmp_path / "mag").resolve()
+    else:
+        with pytest.raises(CheckError, match="Magic"):
+            call()
+
+
+NETGEN_REPORT = "Circuits match uniquely.\nFinal result: Circuits match uniquely.\n"
+
+
+@pytest.mark.parametrize("mode", ["good", "no-report", "no-final-result", "error-line", "status"])
+def test_netgen_garbled_fails(monkeypatch, tmp_path, mode):
+    """run_lvs: netgen prints no end marker of its own that we can ask for in every version; its report must
+    exist and hold a 'Final result:' line."""
+    report_text = {"no-report": None, "no-final-result": "Circuits match uniquely.\n"}.get(mode, NETGEN_REPORT)
+    out, status = {"error-line": ("Error: cannot read file x.spice\n" + DONE, 0),
+                   "status": (DONE, 1)}.get(mode, (DONE, 0))
+    write = "" if report_text is None else f"cat > \"${{AMSTICK_REPORT:-$6}}\" <<'EOR'\n{report_text}EOR\n"
+    fake_program(monkeypatch, tmp_path / "bin", "netgen", write + say(out, status))
+    lay, ref = tmp_path / "lay.spice", tmp_path / "ref.spice"
+    lay.write_text(".subckt am_chain a y VDD VSS\n.ends\n")
+    ref.write_text(".subckt am_chain a y VDD VSS\n.ends\n")
+    if mode == "good":
+        report, text = flow.run_lvs(lay, ref, tmp_path / "lvs")
+        assert report.is_file() and "Final result" in text
+    else:
+        with pytest.raises(CheckError, match="netgen"):
+            flow.run_lvs(lay, ref, tmp_path / "lvs")
+
+
+GOOD_MAKE = f"""[INFO GRT-0018] Total wirelength: 10 um
+{SUMMARY}"""
+
+
+@pytest.mark.parametrize("mode", ["good", "no-summary", "error-line", "status"])
+def test_make_garbled_fails(monkeypatch, tmp_path, mode):
+    """run_block's make (amstick.tools.orfs): a fake make stands in for the flow. make prints no end marker of
+    ours; its step summary is what shows it finished."""
+    out, status = {"good": (GOOD_MAKE, 0), "no-summary": ("finished", 0),
+                   "error-line": ("[ERROR DRT-0073] No access point for u3/A.\n" + GOOD_MAKE, 0),
+                   "status": ("make: *** [Makefile:512: do-route] Error 1", 2)}[mode]
+    fake_program(monkeypatch, tmp_path / "bin", "make", f'echo "$@" > "{tmp_path / "args"}"\n' + say(out, status))
+    cells, lefs = _fake_views(tmp_path)
+    call = lambda: flow.run_block(tmp_path / "run", cells=cells, lefs=lefs, lib_dir=util.LIB,
+                                  tap_max_distance=20.0, tap_end_distance=10.0)
+    if mode == "good":
+        # the fake wrote no logs: the skip lines of the hooks are missing
+        with pytest.raises(CheckError, match="lack the skip lines"):
+            call()
+        args = (tmp_path / "args").read_text().split()
+        assert f"DESIGN_CONFIG={tmp_path / 'run' / 'config.mk'}" in args and f"NUM_CORES={flow.NUM_CORES}" in args
+        assert 1 <= flow.NUM_CORES <= 4
+    elif mode == "no-summary":
+        with pytest.raises(CheckError, match="no step summary"):
+            call()
+    else:
+        with pytest.raises(CheckError, match=rf"OpenROAD-flow-scripts failed \(status {status}\)"):
+            call()
+        report = (tmp_path / "run" / f"{flow.DESIGN}_report.md").read_text()
+        assert f"flow exit status: {status}" in report and "flow failed in step" in report
 
 
 # ------------------------------------------------------------------------------------------- the whole flow
@@ -796,6 +1000,32 @@ def test_signoff_catches_a_planted_drc_error(block, tmp_path):
     assert any(p.startswith("KLayout deck") for p in so.problems)
 
 
+# Sign-off calls made through amstick.signoff (its DRC runs and extraction): the fake stands in for one call only
+# (a Magic script holding the keyword; every KLayout run) and passes every other call to the real program.
+SIGNOFF_FAKES = {"magic-drc": ("magic", "drc check"), "extraction": ("magic", "ext2spice"),
+                 "klayout-deck": ("klayout", "")}
+
+
+@pytest.mark.parametrize("mode", list(GARBLE))
+@pytest.mark.parametrize("call", list(SIGNOFF_FAKES))
+def test_signoff_program_garbled_fails(block, monkeypatch, tmp_path, call, mode):
+    program, keyword = SIGNOFF_FAKES[call]
+    real = shutil.which(program)
+    assert real
+    out, status = garbled(mode, "Error: garbled by the test")
+    hit = tmp_path / "fake_called"
+    bad = f'touch "{hit}"\n' + say(out, status)
+    if keyword:
+        body = f'{LAST_ARG}\nif grep -q "{keyword}" "$last"; then\n{bad}\nfi\nexec "{real}" "$@"'
+    else:
+        body = bad
+    res, logs = _copy_results(block, tmp_path / "in")
+    fake_program(monkeypatch, tmp_path / "bin", program, body)
+    with pytest.raises(CheckError):
+        _signoff(block, res, logs, tmp_path / "so")
+    assert hit.is_file()
+
+
 def test_lvs_catches_a_miswired_netlist(block, tmp_path):
     from amstick.signoff import lvs
     v = tmp_path / "6_final.v"
@@ -806,7 +1036,7 @@ def test_lvs_catches_a_miswired_netlist(block, tmp_path):
     cdl = {"am_inv_1": flow.find_view("am_inv_1", "cdl", block.workdir.parent / "cells")}
     ref = flow.reference_spice(v, cdl, block.platform_dir / "pdn.tcl", tmp_path / "ref.spice")
     layout = block.workdir / "signoff" / "extract" / f"{flow.DESIGN}_lvs.spice"
-    _, report = lvs.run_netgen(layout, ref, flow.DESIGN, tmp_path / "lvs")
+    _, report = flow.run_lvs(layout, ref, tmp_path / "lvs")
     ok, reasons = lvs.netgen_verdict(report)
     assert not ok and reasons
 
@@ -815,6 +1045,28 @@ def test_flow_step_failure_fails(block, tmp_path):
     with pytest.raises(CheckError, match="failed .* in step 1_synth.*am_nand_9"):
         flow.run_block(tmp_path / "run", block.workdir.parent / "cells", util.LIB, block.tap_max_distance,
                        verilog=CASES / "chain_unknown_cell.v", tap_end_distance=block.tap_end_distance)
+
+
+OTHER_CORES = [1] if flow.NUM_CORES != 1 else [2]       # one thread against several
+
+
+@pytest.mark.parametrize("cores", OTHER_CORES)
+def test_flow_result_independent_of_cores(block, tmp_path, cores):
+    """NUM_CORES follows the machine (at most 4); with the fixed OR_SEED the flow must give the same database
+    at every step (the summary's .odb digests) and the same final DEF with another thread count."""
+    r = orfs.make(block.config, cwd=tmp_path, log=tmp_path / "make.log", variables={"NUM_CORES": cores})
+    assert flow.step_digests(r.output) == flow.step_digests((block.workdir / "make.log").read_text())
+    final = tmp_path / "results" / flow.PLATFORM / flow.DESIGN / "base" / "6_final.def"
+    assert final.read_text() == block.final_def.read_text()
+
+
+def test_step_digests_garbled_fails():
+    assert flow.step_digests(SUMMARY)["5_2_route"] == "fb517aa2a9c7b8b976f6"
+    assert flow.step_digests(SUMMARY)["6_report"] == "N/A"
+    with pytest.raises(CheckError):
+        flow.step_digests(SUMMARY.replace("sha1sum .odb [0:20)", ""))
+    with pytest.raises(CheckError):
+        flow.step_digests(re.sub(r"[0-9a-f]{20}", "N/A", SUMMARY))
 
 
 def _skip_variable(skip, cfg) -> str:
@@ -831,11 +1083,13 @@ def test_each_skip_is_needed(block, tmp_path, skip, cfg):
     assert len(kept) == len(lines) - 1
     config = tmp_path / "config.mk"
     config.write_text("\n".join(kept) + "\n")
-    p = util.run(["make", "-f", str(kit.FLOW_MAKEFILE), f"DESIGN_CONFIG={config}",
-                  f"NUM_CORES={flow.NUM_CORES}"], cwd=tmp_path, log=tmp_path / "make.log", stdin="")
+    r = orfs.make(config, cwd=tmp_path, log=tmp_path / "make.log", variables={"NUM_CORES": flow.NUM_CORES},
+                  check=False)
     logs = "\n".join(l.read_text(errors="replace") for l in tmp_path.glob("logs/**/*.log"))
-    assert p.returncode != 0
-    assert re.search(skip.error, p.stdout + logs), skip.error
+    assert r.returncode != 0
+    with pytest.raises(CheckError):
+        orfs.make_verdict(r)
+    assert re.search(skip.error, r.output + logs), skip.error
 
 
 # ------------------------------------------------------------------------------------------- views and Liberty
@@ -891,7 +1145,7 @@ def test_no_pin_shape_dropped_by_openroad(block):
     ODB-0034 in the flow's logs)."""
     logs = block.workdir / "logs" / flow.PLATFORM / flow.DESIGN / "base"
     assert logs.is_dir()
-    assert [k for k in flow._log_warnings(logs) if k.startswith("ODB")] == []
+    assert [k for k in flow.log_warnings(logs) if k.startswith("ODB")] == []
 
 
 def test_add_well_layers():

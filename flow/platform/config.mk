@@ -4,7 +4,7 @@
 # RC setup (setRC.tcl), global-route setup (fastroute.tcl), extraction rules and power grid (pdn.tcl)
 # are the sky130hs files, copied unchanged. The standard cells are the amstick cells instead of the
 # kit's: their LEF, Liberty and GDS are copied into lef/, lib/ and gds/ of this folder by
-# amstick.flow.build_platform().
+# amstick.block.platform.build_platform().
 #
 # The library has an inverter, a tap cell and a fill cell only: no buffer, no tie cell, no flip-flop,
 # no antenna diode. Variables of the sky130hs platform that name such cells are left out here; the

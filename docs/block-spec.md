@@ -5,10 +5,10 @@ The am_chain block is the library's place-and-route test: sixteen am_inv_1 in a 
 amstick platform (a copy of the flow's sky130hs platform holding the amstick cells), with am_tap_1 tap cells and
 am_fill_1 fill cells added by the flow.
 
-The tables below are read by `amstick.flow`: the timing constraints of the block must state exactly these
+The tables below are read by `amstick.block.spec`: the timing constraints of the block must state exactly these
 values, and the flow's corner and RC set must be the ones named here; a difference in any value, on either side,
-fails (`amstick.flow.check_sdc_against_spec`, `amstick.flow.check_corners_against_spec`). Times are in ns,
-capacitances in pF, resistances per length in kOhm/um, capacitances per length in pF/um (the units of the
+fails (`amstick.block.spec.check_sdc_against_spec`, `amstick.block.spec.check_corners_against_spec`). Times are
+in ns, capacitances in pF, resistances per length in kOhm/um, capacitances per length in pF/um (the units of the
 Liberty files and of the platform's RC setup). Each table row is one value; a row the reader does not know fails.
 
 ## Clock
@@ -99,7 +99,7 @@ Core 70 sites by 10 rows (33.60 x 33.30 um), die 43.20 x 46.62 um; the platform'
 met4 and met5 straps) needs a core of about 29 um each way. Tap cells: the flow's `tapcell` with am_tap_1 as
 tap and as end cell, at half the tap policy's distance (the checkerboard puts one tap every two distances in a
 row, every other row shifted by one). The tap policy (its
-own document, section Policy) sets the two distances, `amstick.template.TAP_MAX_DISTANCE` and
+own document, section Policy) sets the two distances, `amstick.layout.template.TAP_MAX_DISTANCE` and
 `TAP_END_DISTANCE`. After the flow every row of the final DEF is checked:
 
 - every row holds at least one am_tap_1;
@@ -108,12 +108,16 @@ own document, section Policy) sets the two distances, `amstick.template.TAP_MAX_
 
 ## Flow and sign-off
 
-`amstick.flow.run_block` copies the flow's sky130hs platform into the run folder with the amstick cells' LEF,
-Liberty and GDS in place of the kit's cells, writes the design config from `flow/block/config.mk.in`, checks
-the SDC, the corner and the RC set against this specification, and runs the whole flow (`make` with
-NUM_CORES=2 and a fixed OR_SEED). The library has no buffer, no tie cell and no antenna diode; the flow steps
-that need one are taken out, and each is listed with the error the flow gave without it in the block's report
-and by `amstick.flow.unmet_lines()`. On the flow's result it then runs:
+`amstick.block.run.run_block` (also `amstick.block.flow.run_block`) copies the flow's sky130hs platform into the
+run folder with the amstick cells' LEF, Liberty and GDS in place of the kit's cells, writes the design config from
+`flow/block/config.mk.in`, checks the SDC, the corner and the RC set against this specification, and runs the
+whole flow (`make` with a fixed OR_SEED; NUM_CORES is the machine's cores, at most 4). With the same seed the
+thread count did not change the result: `make` of the block's config with NUM_CORES 1, 2, 4 and 8 gave the same
+.odb digest at every step (the flow's summary) and the same 6_final.def (2026-12-18, an 8-core machine);
+`tests/test_flow.py::test_flow_result_independent_of_cores` checks one thread against the run's own count. The
+library has no buffer, no tie cell and no antenna diode; the flow steps that need one are taken out, and each is
+listed with the error the flow gave without it in the block's report and by
+`amstick.block.platform.unmet_lines()`. On the flow's result it then runs:
 
 - the tap check above, on 6_final.def;
 - the flow's final report figures (worst setup and hold slack, max transition, capacitance and fanout
@@ -128,3 +132,16 @@ and by `amstick.flow.unmet_lines()`. On the flow's result it then runs:
   it to.
 
 Any finding makes the run fail; the report (`am_chain_report.md` in the run folder) lists them.
+
+The code is `amstick/block/`, one module a role: `platform` (the platform copy, the design config, the skipped
+steps, the cells' views), `spec` (this specification, the SDC, the RC setup), `def_read`, `taps`, `reference`
+(the LVS reference netlist), `outputs` (the flow's summary, report figures and logs), `sta`, `signoff`, `report`,
+`run` and `scripts` (the Tcl templates filled with quoted values); `amstick.block.flow` gives every name of them
+in one place. Every program (make with the flow's Makefile, openroad, Magic, KLayout, netgen, OpenSTA) runs
+through `amstick.tools` under `amstick.tools.runner`'s rule (exit status, the end marker `AMSTICK_DONE` where our
+script prints one, error lines), and the Tcl the block runs is kept in `amstick/tools/tcl/flow_*.tcl`.
+
+The platform copy's KLayout technology file differs from the kit's in two ways (`amstick.block.platform.fix_lyt`,
+each with the fault it removes in its comment): the LEF/DEF suffix keys KLayout 0.30 reads, and the cell outline
+on prBoundary.boundary (235/4) instead of OUTLINE, a name its layer map lacks (the die outline went to layer
+14/0, which Magic reports as an error reading the GDS).
