@@ -326,3 +326,26 @@ def test_function_garbage(expr):
 def test_function_to_verilog():
     assert cspec.function_to_verilog("(!A)") == "~A"
     assert cspec.function_to_verilog("!(A&B)") == "~((A & B))"
+
+
+# ---------------------------------------------------------------- decks
+
+def test_every_deck_takes_its_corner_and_the_frame(tmp_path):
+    """A corner that is not on the list (section ss, 1.62 V, 100 C): every deck carries its section, temperature and
+    supply, the kit's model library, no unfilled placeholder, and ends with the end marker of the frame."""
+    from amstick import kit
+    from amstick.characterize import capacitance, timing
+    hot = corners.Corner("nokit", "ss", 1.62, 100.0)
+    spec = cspec.get_spec(CELL)
+    nl = netlist_read.read_netlist(STANDIN, CELL, spec.ports)
+    sub = tmp_path / "sub.spice"
+    decks = [timing.deck(spec, hot, sub), capacitance.deck(spec, hot, sub),
+             leakage.deck(spec, hot, sub, nl, (0,))[0], leakage.deck(spec, hot, sub, nl, (1,))[0]]
+    for text in decks:
+        assert f'.lib "{kit.MODEL_LIB}" ss\n' in text and f'.include "{sub}"\n' in text
+        assert ".temp 100\n" in text and "VVPWR vpwr 0 1.62\n" in text and "VVPB vpb 0 1.62\n" in text
+        assert "@" not in text.replace("@v", "")          # `alter @va[pulse]` is ngspice's own syntax
+        assert text.endswith("echo AMSTICK_DONE\n.endc\n.end\n")
+    assert "alter @va[pulse] = [ 0 1.62 " in decks[0]
+    assert "PWL(0 0 1.0n 0 1.001n 1.62 " in decks[1]
+    assert "VA n_a 0 DC 1.62" in decks[3].replace("Va ", "VA ")

@@ -1,10 +1,11 @@
 """Input pin capacitance by delay matching: rise_capacitance and fall_capacitance of every input.
 
 Reads the cell's subckt file (written by amstick.characterize.charz); writes the deck text (`deck`) and reads
-back the values ngspice printed (`parse`). An ideal 1.8 V step (1 ps edge) drives each input through CAP_R while
-the cell's outputs carry LOADS[CAP_LOAD_INDEX]; the same source drives an ideal CAP_REF through another CAP_R.
-The pin capacitance is CAP_REF x t_pin / t_ref, t from the step's 50 % to the node's 50 %, on the rising step
-(rise) and on the falling step (fall). The reference delay must equal R x C x ln 2 within CAP_REF_TOL.
+back the values ngspice printed (`parse`). An ideal step to the supply (1 ps edge) drives each input through
+CAP_R while the cell's outputs carry LOADS[CAP_LOAD_INDEX]; the same source drives an ideal CAP_REF through
+another CAP_R. The pin capacitance is CAP_REF x t_pin / t_ref, t from the step's 50 % to the node's 50 %, on the
+rising step (rise) and on the falling step (fall). The reference delay must equal R x C x ln 2 within
+CAP_REF_TOL.
 """
 from __future__ import annotations
 

@@ -2,8 +2,8 @@
 
 Our figures are read from the committed Liberty files (characterized from the C-only extraction of the layout).
 The kit cell's figures come from its own SPICE netlist (the kit's sky130_fd_sc_hd.spice, no layout parasitics)
-run through the same characterization bench (amstick.characterize.charz, same models, corners, thresholds, table points), not
-from the kit's Liberty, whose leakage matches no definition (toolchain notes) and whose delays come from other
+run through the same characterization bench (amstick.characterize.charz, same models, corners, thresholds, table
+points), not from the kit's Liberty, whose leakage matches no definition (toolchain notes) and whose delays come from other
 model files. The kit cell's figures are also written as a Liberty file in the run folder, so that the
 independent benches of amstick.verify.resim can judge them (tests/test_datasheet.py).
 
@@ -122,8 +122,9 @@ def render(cell: str, ours: dict, kit: dict, areas: tuple[float, float]) -> str:
             when = key[5:key.index("]")]
             L.append(f"| leakage, input state {when} (pW) | {o[key]:.4g} | {k[key]:.4g} | {o[key] / k[key]:.2f} |")
         L.append("")
+    libs = " and ".join(f"lib/{corners.get(c).library_name}.lib" for c in CORNERS)
     L += ["## Sources", "",
-          f"- {cell}: {' and '.join(f'lib/{corners.get(c).library_name}.lib' for c in CORNERS)}, characterized by amstick.charz "
+          f"- {cell}: {libs}, characterized by amstick.charz "
           f"from the C-only Magic extraction of the layout built from labs/{cell}/{cell}.stick. Area: "
           f"{get_spec(cell).sites} sites of {T.SITE_W} x {T.ROW_H} um.",
           f"- {kit_cell}: its .subckt in the kit's sky130_fd_sc_hd.spice (no layout parasitics) through the same "

@@ -188,7 +188,8 @@ def liberty_text(library_name: str, corner: Corner, cells: list) -> str:
         f" * (input ramps applied linearly, 0-100 % time = transition / {ct / 100:g}).",
         " * internal_power: energy drawn from VPWR and VPB during the edge minus 0.5 x C_load x V^2,",
         " * on both output edges. Pin capacitance: delay matching against an ideal capacitor driven",
-        f" * through {capacitance.CAP_R / 1e3:g} kohm, output loaded with {corners.LOADS[capacitance.CAP_LOAD_INDEX]:g} pF.",
+        f" * through {capacitance.CAP_R / 1e3:g} kohm, output loaded with "
+        f"{corners.LOADS[capacitance.CAP_LOAD_INDEX]:g} pF.",
         " * Leakage: DC operating point, sum of V x I over every supply, body and input source.",
         " */",
     ]
