@@ -360,9 +360,8 @@ def test_klayout_run_without_feol_beol_is_refused(tit_run, tmp_path):
     """The deck run without feol/beol writes a report with no categories; it must not read as clean."""
     _, g, _, _ = tit_run
     report = tmp_path / "bare.lyrdb"
-    p = util.run(["klayout", "-b", "-r", str(drc.KLAYOUT_DECK), "-rd", f"input={g}",
-                  "-rd", f"report={report}", "-rd", "top_cell=tit", "-rd", "thr=1"], cwd=tmp_path)
-    assert p.returncode == 0
+    from amstick.tools import klayout as klayout_tool
+    klayout_tool.run(drc.KLAYOUT_DECK, {"input": g, "report": report, "top_cell": "tit", "thr": 1}, tmp_path)
     with pytest.raises(util.CheckError, match="no rule categories"):
         drc.parse_lyrdb(report, "tit")
 
