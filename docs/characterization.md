@@ -235,7 +235,7 @@ read without a message; an unknown `pg_type` is an error; an unknown `timing_sen
 On the stand-in, one cell, one ngspice run at a time (`NGSPICE_WORKERS` set to 1 in that process), three such
 processes at once on a machine shared with other work: 26.8 s wall at tt and 25.5 s at ss (four decks per
 corner, each about 3.5 s of model loading (toolchain notes) plus its analyses; doc_figures, 2026-12-18). The tests
-of the modules this document covers, 182 of them, took 128 s wall with three workers on the same shared machine
+of the modules this document covers, 183 of them, took 104 s wall with three workers on the same shared machine
 (`AMSTICK_BUILD=/tmp/charz/build .venv/bin/python -m pytest -q -p no:cacheprovider -n 3 tests/test_charz.py
 tests/test_liberty.py tests/test_datasheet.py tests/test_verilog.py tests/test_sta.py tests/test_funcsim.py`,
 2026-12-18; the session's layout and extraction fixtures included).
