@@ -597,6 +597,17 @@ def test_unmet_lines_name_every_skip(tmp_path):
     assert "SYNTH_NETLIST_FILES" in config
 
 
+def test_platform_takes_tap_and_fill_cells_from_the_registry(tmp_path):
+    config = flow.write_config(tmp_path / "config.mk", tmp_path / "platform", 20.0).read_text()
+    assert flow.config_value(config, "AMSTICK_TAP_CELL") == registry.tap().name
+    assert flow.config_value(config, "AMSTICK_FILL_CELLS") == registry.fill().name
+    platform = (flow.PLATFORM_SRC / "config.mk").read_text()
+    assert flow.config_value(platform, "TAP_CELL_NAME") == "$(AMSTICK_TAP_CELL)"
+    # no cell is named in the platform's settings: they come from the design config
+    settings = [l for l in platform.splitlines() if l.strip() and not l.lstrip().startswith("#")]
+    assert not [l for l in settings for c in registry.names() if c in l]
+
+
 def test_missing_tool_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", str(tmp_path))
     with pytest.raises(CheckError, match="tool not found"):

@@ -225,7 +225,7 @@ def add_well_layers(tlef: str) -> str:
 def write_config(path: Path, platform_dir: Path, tap_max_distance: float,
                  liberty: str = "amstick__tt_025C_1v80.lib", verilog: Path | None = None,
                  sdc: Path | None = None, seed: int = OR_SEED) -> Path:
-    """The block's design config from flow/block/config.mk.in."""
+    """The block's design config from flow/block/config.mk.in (the tap and fill cells are amstick.cells')."""
     text = require_file(BLOCK_SRC / "config.mk.in", "design config template").read_text()
     skips = "\n".join(cfg for _, cfg in SKIPS if cfg)
     values = {
@@ -237,6 +237,8 @@ def write_config(path: Path, platform_dir: Path, tap_max_distance: float,
         "VERILOG": str(verilog or BLOCK_SRC / f"{DESIGN}.v"),
         "SDC": str(sdc or BLOCK_SRC / f"{DESIGN}.sdc"),
         "OR_SEED": str(seed),
+        "TAP_CELL": registry.tap().name,
+        "FILL_CELLS": registry.fill().name,
     }
     for k, v in values.items():
         text = text.replace(f"@{k}@", v)

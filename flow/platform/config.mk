@@ -25,8 +25,8 @@ export GDS_FILES = $(wildcard $(PLATFORM_DIR)/gds/*.gds) \
 
 export DONT_USE_CELLS +=
 
-# Fill cells (one-site fill only)
-export FILL_CELLS ?= am_fill_1
+# Fill cells: the library's fill cell (amstick.cells), named in the design config (AMSTICK_FILL_CELLS)
+export FILL_CELLS ?= $(AMSTICK_FILL_CELLS)
 
 # No TIEHI_CELL_AND_PORT / TIELO_CELL_AND_PORT: the library has no tie cell.
 # No MIN_BUF_CELL_AND_PORTS / ABC_DRIVER_CELL: the library has no buffer.
@@ -44,9 +44,10 @@ export IO_PLACER_V ?= met2
 
 export PDN_TCL ?= $(PLATFORM_DIR)/pdn.tcl
 
-# Tap cells: am_tap_1, placed by this platform's tapcell.tcl at the tap policy's distance
-# (AMSTICK_TAP_MAX_DISTANCE, written into the design config from the tap policy).
-export TAP_CELL_NAME = am_tap_1
+# Tap cells: the library's tap cell (amstick.cells; AMSTICK_TAP_CELL in the design config), placed by this
+# platform's tapcell.tcl at the tap policy's distance (AMSTICK_TAP_MAX_DISTANCE, written into the design config
+# from the tap policy).
+export TAP_CELL_NAME = $(AMSTICK_TAP_CELL)
 export TAPCELL_TCL ?= $(PLATFORM_DIR)/tapcell.tcl
 
 export MACRO_PLACE_HALO ?= 40 40
@@ -77,4 +78,4 @@ export RCX_RULES = $(PLATFORM_DIR)/rcx_patterns.rules
 export PWR_NETS_VOLTAGES ?= VDD 1.8
 export GND_NETS_VOLTAGES ?= VSS 0.0
 export IR_DROP_LAYER ?= met1
-export REMOVE_CELLS_FOR_LEC = am_tap_1*
+export REMOVE_CELLS_FOR_LEC = $(AMSTICK_TAP_CELL)*
