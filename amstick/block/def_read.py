@@ -14,6 +14,7 @@ from amstick.block import scripts
 from amstick.tools import orfs
 from amstick.util import CheckError, require_file
 
+
 @dataclass
 class Row:
     name: str

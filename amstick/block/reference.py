@@ -13,6 +13,7 @@ from pathlib import Path
 from amstick.block.spec import _options
 from amstick.util import CheckError, require_file
 
+
 def global_connections(pdn_tcl: Path) -> list[tuple[str, str, str]]:
     """(net, instance pattern, pin pattern) of every add_global_connection in the platform's pdn.tcl."""
     out = []

@@ -15,6 +15,7 @@ from amstick.block.sta import STA_LIMITS
 if TYPE_CHECKING:
     from amstick.block.run import BlockResult
 
+
 def write_report(res: BlockResult) -> Path:
     """The block's report (markdown) in the run folder."""
     L = [f"# {DESIGN}: place and route with OpenROAD-flow-scripts, and sign-off", ""]

@@ -27,6 +27,7 @@ from amstick.block.taps import tap_distance, tap_end_gap
 from amstick.tools import orfs, runner
 from amstick.util import BUILD, CheckError, require_file
 
+
 @dataclass
 class BlockResult:
     workdir: Path

@@ -26,6 +26,8 @@ from amstick.util import require_file
 
 # Magic's error lines and the template's own line for a Tcl error it caught.
 MAGIC_ERRORS = magic.ERRORS + (r"^AMSTICK_TCL_ERROR",)
+
+
 def gds_to_mag(gds: Path, top: str, mag_dir: Path, workdir: Path) -> Path:
     """Magic .mag files of every cell of `gds` (read with the kit's tech) in a fresh mag_dir; returns mag_dir."""
     gds = require_file(Path(gds).resolve(), "GDS")

@@ -13,6 +13,7 @@ from amstick.block.def_read import Row, def_of, read_def
 from amstick.layout import template
 from amstick.util import CheckError
 
+
 def tap_distance(value: float | None = None) -> float:
     """The tap policy's distance (largest spacing of two neighbouring taps in a row, left edge to left
     edge): the value given, else template.TAP_MAX_DISTANCE; CheckError if neither is set."""
