@@ -13,6 +13,7 @@ import pytest
 from amstick.formats import netlist
 from amstick.layout import template
 from amstick import util
+from amstick.tools import magic
 from amstick.util import CheckError
 from tests.damage import damaged_copy
 
@@ -63,7 +64,7 @@ def test_hdl21_python_without_hdl21(tmp_path, monkeypatch):
     """A python without hdl21 (the main venv's) must make the export fail, not pass."""
     monkeypatch.setenv("AMSTICK_HDL21_PYTHON", str(util.ROOT / ".venv" / "bin" / "python"))
     out = tmp_path / "x.cdl"
-    with pytest.raises(CheckError, match="(?s)CDL export .* failed.*No module named 'hdl21'"):
+    with pytest.raises(CheckError, match="(?s)CDL export .* exited with status 1.*No module named 'hdl21'"):
         netlist.export_cdl(CELL, out)
     assert not out.exists()
 
@@ -99,7 +100,7 @@ def test_exporter_refuses_module(tmp_path, case):
     old, new, message = BAD_MODULES[case]
     src = damaged_copy(SRC, tmp_path / "lab" / f"{CELL}.py", old, new)
     out = tmp_path / "out" / f"{CELL}.cdl"
-    with pytest.raises(CheckError, match="CDL export .* failed") as err:
+    with pytest.raises(CheckError, match="CDL export .* (exited with status 1|reported errors)") as err:
         netlist.export_cdl(str(src), out)
     assert message in str(err.value)
     assert not out.exists()
@@ -150,7 +151,7 @@ def test_device_check_on_magic_extraction(tmp_path):
                       "extract path $env(EXT_DIR)\nextract all\n"
                       "ext2spice lvs\next2spice cthresh 0\n"
                       "ext2spice -o $env(EXT_DIR)/inv.spice\nquit -noprompt\n")
-    util.magic(script, cwd=tmp_path, env={"EXT_DIR": str(tmp_path)}, log=tmp_path / "magic.log")
+    magic.run(script, cwd=tmp_path, env={"EXT_DIR": str(tmp_path)}, log=tmp_path / "magic.log", marker=False)
     spice = tmp_path / "inv.spice"
     sub = netlist.parse_spice(spice)["sky130_fd_sc_hd__inv_1"]
     assert sub.ports == PORTS

@@ -171,6 +171,7 @@ def main(argv: list[str]) -> int:
     except ExportError as e:
         print(f"amstick.cdl: error: {e}", file=sys.stderr)
         return 1
+    print("AMSTICK_DONE")     # the end marker of amstick.tools.runner (this module runs in the Hdl21 venv)
     return 0
 
 

@@ -12,7 +12,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from amstick.layout import template
-from amstick.util import BUILD, LABS, ROOT, CheckError, require_file, run
+from amstick.util import BUILD, LABS, ROOT, CheckError, require_file
 
 # Cards this reader understands. Any other card is an error, never skipped.
 TOP_LEVEL_DOT_CARDS = {".option", ".options", ".global", ".end"}
@@ -70,10 +70,13 @@ def export_cdl(lab: str, out: Path | None = None) -> Path:
     if not (py.is_file() and os.access(py, os.X_OK)):
         raise CheckError(f"Hdl21 venv python not found or not executable: {py} "
                          "(set AMSTICK_HDL21_PYTHON or create .venv-hdl21)")
-    p = run([str(py), "-m", "amstick.formats.cdl", str(src), str(out)], cwd=ROOT,
-            env={"PYTHONPATH": str(ROOT)})
-    if p.returncode != 0:
-        raise CheckError(f"CDL export of {src} failed (exit {p.returncode}):\n{p.stdout}")
+    import tempfile
+    from amstick.tools import runner
+    (BUILD / "cdl_export").mkdir(parents=True, exist_ok=True)
+    run_dir = Path(tempfile.mkdtemp(prefix=f"{src.stem}_", dir=BUILD / "cdl_export"))   # a folder per run
+    runner.run([str(py), "-m", "amstick.formats.cdl", str(src), str(out)], cwd=run_dir,
+               log=run_dir / "export.log", env={"PYTHONPATH": str(ROOT)}, errors=(r"^amstick\.cdl: error",),
+               what=f"CDL export of {src}")
     return require_file(out, "exported CDL")
 
 
@@ -242,3 +245,48 @@ def main(argv: list[str]) -> int:
 
 if __name__ == "__main__":
     sys.exit(main(sys.argv[1:]))
+
+
+# ---------------------------------------------------------------- *.PININFO (pin directions of a CDL)
+
+PININFO_DIRECTION = {"I": "input", "O": "output", "B": "inout"}
+
+
+def pininfo(path, cell: str) -> dict[str, str]:
+    """Port -> direction (input, output, inout) from the `*.PININFO` line(s) of `.SUBCKT cell` (continuation `*+`
+    lines too), the CDL convention I, O, B. The one reader of PININFO: the netlist check (amstick.layout.netcheck)
+    and the LEF check (amstick.signoff.lef) both call it. CheckError when the subcircuit or its PININFO is
+    missing, or an item is unreadable or names a port twice: never a pass."""
+    path = Path(path)
+    text = require_file(path, "netlist").read_text(errors="replace")
+    inside = found_cell = found = False
+    out: dict[str, str] = {}
+    for no, raw in enumerate(text.splitlines(), 1):
+        tok = raw.split()
+        if not tok:
+            continue
+        head = tok[0].lower()
+        if head == ".subckt":
+            inside = len(tok) > 1 and tok[1] == cell
+            found_cell = found_cell or inside
+            continue
+        if not inside:
+            continue
+        if head == ".ends":
+            break
+        if head == "*.pininfo" or (found and head == "*+"):
+            found = True
+            for item in tok[1:]:
+                name, sep, code = item.rpartition(":")
+                if not sep or not name or code.upper() not in PININFO_DIRECTION:
+                    raise CheckError(f"{path}:{no}: unreadable *.PININFO item {item!r} (not NAME:I, NAME:O or NAME:B)")
+                if name in out:
+                    raise CheckError(f"{path}:{no}: *.PININFO gives port {name} twice (two directions)")
+                out[name] = PININFO_DIRECTION[code.upper()]
+        elif found and not raw.lstrip().startswith("*"):
+            break
+    if not found_cell:
+        raise CheckError(f"{path}: no .SUBCKT {cell}")
+    if not found:
+        raise CheckError(f"{path}: .SUBCKT {cell} has no *.PININFO line: pin directions cannot be compared")
+    return out

@@ -20,36 +20,9 @@ PININFO_WORD = {v: k for k, v in PININFO_LETTER.items()}
 
 
 def pininfo(netlist: Path, cell: str) -> dict[str, str]:
-    """{port: direction letter} from the `*.PININFO` line(s) of `.SUBCKT cell` (continuation `*+` lines too).
-    CheckError when the cell has none, or a port is given twice or with a letter other than I, O, B."""
-    text = require_file(netlist, "netlist").read_text(errors="replace")
-    inside, found, out = False, False, {}
-    for no, raw in enumerate(text.splitlines(), 1):
-        tok = raw.split()
-        if not tok:
-            continue
-        head = tok[0].lower()
-        if head == ".subckt":
-            inside = len(tok) > 1 and tok[1] == cell
-            continue
-        if not inside:
-            continue
-        if head == ".ends":
-            break
-        if head == "*.pininfo" or (found and head == "*+"):
-            found = True
-            for t in tok[1:]:
-                name, sep, letter = t.rpartition(":")
-                if not sep or letter.upper() not in PININFO_WORD:
-                    raise CheckError(f"{netlist}:{no}: *.PININFO entry {t!r} is not NAME:I, NAME:O or NAME:B")
-                if name in out:
-                    raise CheckError(f"{netlist}:{no}: *.PININFO gives port {name} twice")
-                out[name] = letter.upper()
-        elif found and not raw.lstrip().startswith("*"):
-            break
-    if not found:
-        raise CheckError(f"{netlist}: no *.PININFO line for .SUBCKT {cell}: pin directions cannot be compared")
-    return out
+    """{port: direction letter I, O or B} from the CDL's *.PININFO (amstick.formats.netlist.pininfo reads it)."""
+    from amstick.formats.netlist import pininfo as read
+    return {n: PININFO_LETTER[d] for n, d in read(netlist, cell).items()}
 
 
 def check_against_netlist(st: S.Stick, netlist: Path) -> list[str]:

@@ -146,23 +146,20 @@ def s_drc(b: Build, cells: list[str]):
     ensure_views(b, [tap, fill])
 
     def one(c):
-        mags = {k: v.mag for k, v in b.views.items()}
-        gds = {k: v.gds for k, v in b.views.items()}
-        if registry.get(c).logic:
-            for name, rows in drc.arrangements(c, tap).items():
-                m, k = drc.rows_drc(rows, f"{c}_{name}", mags, gds, b.root / "drc" / c / name)
-                b.record(f"Magic drc(full) {name}", c, drc.describe(m, "Magic"), log=m.log)
-                b.record(f"KLayout deck {name}", c, drc.describe(k, "KLayout"), log=k.log)
-        else:
-            # a physical-only cell in rows of its own beside a logic cell
+        # every cell between taps, in the flipped 2 x 3 array and in the mixed rows with the kit's hs cells
+        # (amstick.signoff.drc.arrangements, shared with the grader); a physical-only cell also in rows of
+        # its own beside a logic cell
+        arr = dict(drc.arrangements(c, tap))
+        if not registry.get(c).logic:
             logic = _names(logic=True)[0]
             ensure_views(b, [logic])
-            mags = {k: v.mag for k, v in b.views.items()}
-            gds = {k: v.gds for k, v in b.views.items()}
-            rows = [[tap, fill, logic, fill, tap], [tap, logic, fill, logic, tap]]
-            m, k = drc.rows_drc(rows, f"{c}_physical_rows", mags, gds, b.root / "drc" / c / "physical")
-            b.record("Magic drc(full) rows with tap and fill", c, drc.describe(m, "Magic"), log=m.log)
-            b.record("KLayout deck rows with tap and fill", c, drc.describe(k, "KLayout"), log=k.log)
+            arr["physical_rows"] = [[tap, fill, logic, fill, tap], [tap, logic, fill, logic, tap]]
+        mags = {k: v.mag for k, v in b.views.items()}
+        gds = {k: v.gds for k, v in b.views.items()}
+        for name, rows in arr.items():
+            m, k = drc.rows_drc(rows, f"{c}_{name}", mags, gds, b.root / "drc" / c / name)
+            b.record(f"Magic drc(full) {name}", c, drc.describe(m, "Magic"), log=m.log)
+            b.record(f"KLayout deck {name}", c, drc.describe(k, "KLayout"), log=k.log)
     per_cell(b, "drc", cells, one)
 
 

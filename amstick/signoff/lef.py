@@ -580,33 +580,10 @@ class PinSpec:
 
 
 def cdl_pininfo(cdl: Path, cell: str) -> dict[str, str]:
-    """Port name -> direction (input, output, inout) from the `*.PININFO` lines of `.SUBCKT cell` in a CDL
-    (I, O, B). CheckError when the subcircuit or its PININFO is missing or an item is unreadable."""
-    cdl = require_file(cdl, "CDL")
-    out: dict[str, str] = {}
-    inside = found = False
-    for no, line in enumerate(cdl.read_text().splitlines(), 1):
-        tok = line.split()
-        if not tok:
-            continue
-        if tok[0].lower() == ".subckt":
-            inside = len(tok) > 1 and tok[1] == cell
-            found = found or inside
-        elif tok[0].lower() == ".ends":
-            inside = False
-        elif inside and tok[0].upper() == "*.PININFO":
-            for item in tok[1:]:
-                name, sep, code = item.rpartition(":")
-                if not sep or not name or code.upper() not in PININFO_DIRECTION:
-                    raise CheckError(f"{cdl}:{no}: unreadable *.PININFO item {item!r} (name:I, name:O or name:B)")
-                d = PININFO_DIRECTION[code.upper()]
-                if out.setdefault(name, d) != d:
-                    raise CheckError(f"{cdl}:{no}: *.PININFO gives {name} two directions")
-    if not found:
-        raise CheckError(f"{cdl}: no .SUBCKT {cell}")
-    if not out:
-        raise CheckError(f"{cdl}: .SUBCKT {cell} has no *.PININFO line: pin directions cannot be judged")
-    return out
+    """Port name -> direction (input, output, inout) from the `*.PININFO` of `.SUBCKT cell` in a CDL
+    (amstick.formats.netlist.pininfo, the one reader of it)."""
+    from amstick.formats.netlist import pininfo
+    return pininfo(cdl, cell)
 
 
 def pin_specs(cell: str, cdl: Path | None = None) -> tuple[dict[str, PinSpec], str]:
