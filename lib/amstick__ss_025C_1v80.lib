@@ -1,6 +1,6 @@
 /*
- * amstick__ss_025C_1v80: Liberty of the amstick cells, written by amstick.liberty from ngspice runs
- * made by amstick.charz. Models: combined sky130 model library (libs.tech/combined/sky130.lib.spice), section ss,
+ * amstick__ss_025C_1v80: Liberty of the amstick cells, written by amstick.formats.liberty from ngspice runs
+ * made by amstick.characterize. Models: combined sky130 model library (libs.tech/combined/sky130.lib.spice), section ss,
  * 1.8 V, 25 C. Netlists: am_inv_1 am_inv_1_pex.spice (C-only Magic extraction of the layout built from labs/am_inv_1/am_inv_1.stick).
  * Delays 50 % input to 50 % output; transitions 20-80 % of the supply
  * (input ramps applied linearly, 0-100 % time = transition / 0.6).
@@ -92,9 +92,9 @@ library ("amstick__ss_025C_1v80") {
     }
     pin ("A") {
       direction : "input";
-      capacitance : 0.00210911;
-      rise_capacitance : 0.00224769;
-      fall_capacitance : 0.00197054;
+      capacitance : 0.00210827;
+      rise_capacitance : 0.00224683;
+      fall_capacitance : 0.00196971;
       max_transition : 0.5;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
@@ -114,33 +114,33 @@ library ("amstick__ss_025C_1v80") {
           index_1 ("0.02, 0.1, 0.5");
           index_2 ("0.0005, 0.005, 0.02");
           values ( \
-            "0.034893, 0.076847, 0.211468", \
-            "0.072879, 0.115520, 0.250603", \
-            "0.192735, 0.289811, 0.452495");
+            "0.034899, 0.076854, 0.211476", \
+            "0.072885, 0.115526, 0.250610", \
+            "0.192747, 0.289819, 0.452501");
         }
         cell_fall ("delay_3x3") {
           index_1 ("0.02, 0.1, 0.5");
           index_2 ("0.0005, 0.005, 0.02");
           values ( \
-            "0.019652, 0.037252, 0.094004", \
-            "0.037715, 0.067151, 0.126037", \
-            "0.055779, 0.130575, 0.256157");
+            "0.019655, 0.037256, 0.094007", \
+            "0.037719, 0.067154, 0.126040", \
+            "0.055788, 0.130580, 0.256161");
         }
         rise_transition ("delay_3x3") {
           index_1 ("0.02, 0.1, 0.5");
           index_2 ("0.0005, 0.005, 0.02");
           values ( \
-            "0.025079, 0.081045, 0.267568", \
-            "0.033852, 0.081431, 0.267567", \
-            "0.092479, 0.148415, 0.286421");
+            "0.025081, 0.081047, 0.267571", \
+            "0.033853, 0.081433, 0.267570", \
+            "0.092482, 0.148416, 0.286423");
         }
         fall_transition ("delay_3x3") {
           index_1 ("0.02, 0.1, 0.5");
           index_2 ("0.0005, 0.005, 0.02");
           values ( \
-            "0.010250, 0.032167, 0.106296", \
-            "0.024281, 0.042960, 0.106781", \
-            "0.071628, 0.112685, 0.186275");
+            "0.010251, 0.032168, 0.106297", \
+            "0.024281, 0.042960, 0.106782", \
+            "0.071629, 0.112686, 0.186275");
         }
       }
       internal_power () {
@@ -149,17 +149,17 @@ library ("amstick__ss_025C_1v80") {
           index_1 ("0.02, 0.1, 0.5");
           index_2 ("0.0005, 0.005, 0.02");
           values ( \
-            "0.00766364, 0.0153114, 0.0398242", \
-            "0.00738478, 0.0148911, 0.0395171", \
-            "0.00743263, 0.0147364, 0.0391551");
+            "0.00766296, 0.015311, 0.0398239", \
+            "0.00738394, 0.0148904, 0.0395166", \
+            "0.00743173, 0.0147355, 0.0391543");
         }
         fall_power ("energy_3x3") {
           index_1 ("0.02, 0.1, 0.5");
           index_2 ("0.0005, 0.005, 0.02");
           values ( \
-            "-0.00136004, -0.00838703, -0.0325937", \
-            "-0.00180158, -0.00873287, -0.0327393", \
-            "-0.00186741, -0.0090758, -0.0331053");
+            "-0.00135805, -0.0083849, -0.0325915", \
+            "-0.00179979, -0.00873091, -0.0327372", \
+            "-0.00186573, -0.00907404, -0.0331034");
         }
       }
     }

@@ -1,6 +1,6 @@
 /*
- * amstick__tt_025C_1v80: Liberty of the amstick cells, written by amstick.liberty from ngspice runs
- * made by amstick.charz. Models: combined sky130 model library (libs.tech/combined/sky130.lib.spice), section tt,
+ * amstick__tt_025C_1v80: Liberty of the amstick cells, written by amstick.formats.liberty from ngspice runs
+ * made by amstick.characterize. Models: combined sky130 model library (libs.tech/combined/sky130.lib.spice), section tt,
  * 1.8 V, 25 C. Netlists: am_inv_1 am_inv_1_pex.spice (C-only Magic extraction of the layout built from labs/am_inv_1/am_inv_1.stick).
  * Delays 50 % input to 50 % output; transitions 20-80 % of the supply
  * (input ramps applied linearly, 0-100 % time = transition / 0.6).
@@ -92,9 +92,9 @@ library ("amstick__tt_025C_1v80") {
     }
     pin ("A") {
       direction : "input";
-      capacitance : 0.00217156;
-      rise_capacitance : 0.00231409;
-      fall_capacitance : 0.00202903;
+      capacitance : 0.00217073;
+      rise_capacitance : 0.00231325;
+      fall_capacitance : 0.00202821;
       max_transition : 0.5;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
@@ -114,33 +114,33 @@ library ("amstick__tt_025C_1v80") {
           index_1 ("0.02, 0.1, 0.5");
           index_2 ("0.0005, 0.005, 0.02");
           values ( \
-            "0.029114, 0.063894, 0.175390", \
-            "0.061515, 0.099862, 0.211428", \
-            "0.150158, 0.242033, 0.397948");
+            "0.029119, 0.063900, 0.175397", \
+            "0.061521, 0.099867, 0.211433", \
+            "0.150168, 0.242039, 0.397953");
         }
         cell_fall ("delay_3x3") {
           index_1 ("0.02, 0.1, 0.5");
           index_2 ("0.0005, 0.005, 0.02");
           values ( \
-            "0.017328, 0.032392, 0.080816", \
-            "0.030645, 0.058740, 0.111183", \
-            "0.033633, 0.102490, 0.220537");
+            "0.017331, 0.032395, 0.080819", \
+            "0.030649, 0.058743, 0.111185", \
+            "0.033640, 0.102495, 0.220541");
         }
         rise_transition ("delay_3x3") {
           index_1 ("0.02, 0.1, 0.5");
           index_2 ("0.0005, 0.005, 0.02");
           values ( \
-            "0.020540, 0.067748, 0.225080", \
-            "0.033688, 0.070338, 0.225080", \
-            "0.087789, 0.145899, 0.261176");
+            "0.020542, 0.067750, 0.225082", \
+            "0.033690, 0.070339, 0.225082", \
+            "0.087793, 0.145901, 0.261177");
         }
         fall_transition ("delay_3x3") {
           index_1 ("0.02, 0.1, 0.5");
           index_2 ("0.0005, 0.005, 0.02");
           values ( \
-            "0.009047, 0.027217, 0.090570", \
-            "0.023093, 0.040868, 0.092395", \
-            "0.066758, 0.107165, 0.177708");
+            "0.009047, 0.027218, 0.090571", \
+            "0.023094, 0.040867, 0.092396", \
+            "0.066760, 0.107165, 0.177708");
         }
       }
       internal_power () {
@@ -149,17 +149,17 @@ library ("amstick__tt_025C_1v80") {
           index_1 ("0.02, 0.1, 0.5");
           index_2 ("0.0005, 0.005, 0.02");
           values ( \
-            "0.00754528, 0.0152217, 0.0397782", \
-            "0.00734546, 0.0148064, 0.0394265", \
-            "0.00781626, 0.0149572, 0.0392115");
+            "0.00754455, 0.0152212, 0.0397779", \
+            "0.0073446, 0.0148056, 0.039426", \
+            "0.00781535, 0.0149564, 0.0392108");
         }
         fall_power ("energy_3x3") {
           index_1 ("0.02, 0.1, 0.5");
           index_2 ("0.0005, 0.005, 0.02");
           values ( \
-            "-0.0015581, -0.00853589, -0.032715", \
-            "-0.00196927, -0.00892422, -0.0328942", \
-            "-0.00165521, -0.00904357, -0.0332056");
+            "-0.00155614, -0.00853378, -0.0327128", \
+            "-0.0019675, -0.00892229, -0.0328921", \
+            "-0.00165356, -0.00904184, -0.0332037");
         }
       }
     }

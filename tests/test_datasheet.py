@@ -1,6 +1,6 @@
 """The am_inv_1 datasheet: regenerated equal to the committed one, its figures equal to the Liberty files they
 are read from (ours committed, the kit cell's written in this run), and those Liberty files judged by the
-independent benches of amstick.resim, for both cells at tt and ss. Damaged copies of the datasheet fail."""
+independent benches of amstick.verify.resim, for both cells at tt and ss. Damaged copies of the datasheet fail."""
 import re
 from pathlib import Path
 
@@ -57,7 +57,7 @@ def test_datasheet_figures_are_the_liberty_figures(regenerated):
 
 @pytest.mark.parametrize("corner", datasheet.CORNERS)
 def test_kit_cell_figures_agree_with_independent_benches(regenerated, corner):
-    """The kit cell's bench Liberty (the source of its datasheet column) against amstick.resim on the kit netlist:
+    """The kit cell's bench Liberty (the source of its datasheet column) against amstick.verify.resim on the kit netlist:
     timing and internal energy at the datasheet's table point, capacitance and leakage per state."""
     lib = kit_lib(corner)
     net = WORK / "run" / f"{KIT}.spice"

@@ -1,4 +1,4 @@
-"""Liberty files of the library (amstick.liberty): regeneration, content, parser, comparison, lint.
+"""Liberty files of the library (amstick.formats.liberty): regeneration, content, parser, comparison, lint.
 
 Damaged Liberty text is made by the functions below from copies of the committed files; the committed
 files are never changed.

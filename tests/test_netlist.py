@@ -78,12 +78,12 @@ def test_lab_source_missing(tmp_path):
 BAD_MODULES = {
     "svt_pfet": ("sky130_prims.PMOS_1p8V_HIGH(", "sky130_prims.PMOS_1p8V_STD(",
                  "sky130_fd_pr__pfet_01v8 is not allowed"),
-    "nokit_device": ("# The name amstick.cdl exports",
+    "nokit_device": ("# The name amstick.formats.cdl exports",
                      "nokit_nfet = h.ExternalModule(name='nokit_nfet', port_list=h.Mos.port_list,\n"
                      "    paramtype=MosParams, domain='nokit')\n"
                      "am_inv_1.MN1 = nokit_nfet(MosParams(w=0.65, l=0.15))(d=am_inv_1.Y, "
                      "g=am_inv_1.A, s=am_inv_1.VGND, b=am_inv_1.VNB)\n"
-                     "# The name amstick.cdl exports",
+                     "# The name amstick.formats.cdl exports",
                      "nokit_nfet is not allowed"),
     "generic_mos": ("sky130_prims.NMOS_1p8V_STD(MosParams(w=0.65, l=0.15))",
                     "h.Nmos(w=0.65, l=0.15)", "generic Hdl21 primitive"),

@@ -1,4 +1,4 @@
-"""OpenSTA read check of the Liberty files (amstick.sta).
+"""OpenSTA read check of the Liberty files (amstick.verify.sta).
 
 Damaged Liberty text is made by functions below from copies of the committed files; the committed
 files are never changed.

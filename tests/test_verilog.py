@@ -1,4 +1,4 @@
-"""Behavioural Verilog of am_inv_1 (amstick.verilog), checked with iverilog against the Liberty.
+"""Behavioural Verilog of am_inv_1 (amstick.formats.verilog), checked with iverilog against the Liberty.
 
 Damaged Verilog is made by functions below from copies of the committed file; the committed file is
 never changed.

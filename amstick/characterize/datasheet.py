@@ -124,7 +124,7 @@ def render(cell: str, ours: dict, kit: dict, areas: tuple[float, float]) -> str:
         L.append("")
     libs = " and ".join(f"lib/{corners.get(c).library_name}.lib" for c in CORNERS)
     L += ["## Sources", "",
-          f"- {cell}: {libs}, characterized by amstick.charz "
+          f"- {cell}: {libs}, characterized by amstick.characterize "
           f"from the C-only Magic extraction of the layout built from labs/{cell}/{cell}.stick. Area: "
           f"{get_spec(cell).sites} sites of {T.SITE_W} x {T.ROW_H} um.",
           f"- {kit_cell}: its .subckt in the kit's sky130_fd_sc_hd.spice (no layout parasitics) through the same "
@@ -134,7 +134,7 @@ def render(cell: str, ours: dict, kit: dict, areas: tuple[float, float]) -> str:
           "point with gmin 1e-18 and abstol 1e-15; internal energy: energy from VPWR and VPB over the edge minus "
           "0.5 x C_load x V^2 (docs/characterization.md).",
           "- Written by `python -m amstick datasheet CELL` (the main job runs it); tests/test_datasheet.py "
-          "regenerates it and judges every figure of both cells against the independent benches of amstick.resim.",
+          "regenerates it and judges every figure of both cells against the independent benches of amstick.verify.resim.",
           ""]
     return "\n".join(L)
 

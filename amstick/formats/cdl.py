@@ -2,7 +2,7 @@
 
 Runs inside the Hdl21 venv, never in the main one:
 
-    PYTHONPATH=/work/main .venv-hdl21/bin/python -m amstick.cdl labs/am_inv_1/am_inv_1.py OUT.cdl
+    PYTHONPATH=/work/main .venv-hdl21/bin/python -m amstick.formats.cdl labs/am_inv_1/am_inv_1.py OUT.cdl
 
 It imports only hdl21, sky130_hdl21 and the standard library. The lab file must define
 `CELL`, an Hdl21 module named like the file. The module is elaborated and walked by this
@@ -139,7 +139,7 @@ def cdl_text(cell: h.Module, source_name: str) -> str:
         raise ExportError(f"{name}: PHYSICAL_ONLY is set but the module has devices")
 
     return "\n".join([
-        f"* {name}: CDL exported from the Hdl21 module {name} ({source_name}) by amstick.cdl.",
+        f"* {name}: CDL exported from the Hdl21 module {name} ({source_name}) by amstick.formats.cdl.",
         "* Written from the schematic source, never from layout. W and L in microns",
         "* (the kit models set scale=1e-6).",
         f".SUBCKT {name} {' '.join(ports)}",
@@ -164,12 +164,12 @@ def export(lab_py: Path, out: Path) -> Path:
 
 def main(argv: list[str]) -> int:
     if len(argv) != 2:
-        print("usage: python -m amstick.cdl LAB_PY OUT.cdl", file=sys.stderr)
+        print("usage: python -m amstick.formats.cdl LAB_PY OUT.cdl", file=sys.stderr)
         return 2
     try:
         export(Path(argv[0]), Path(argv[1]))
     except ExportError as e:
-        print(f"amstick.cdl: error: {e}", file=sys.stderr)
+        print(f"amstick.formats.cdl: error: {e}", file=sys.stderr)
         return 1
     print("AMSTICK_DONE")     # the end marker of amstick.tools.runner (this module runs in the Hdl21 venv)
     return 0

@@ -179,8 +179,8 @@ def liberty_text(library_name: str, corner: Corner, cells: list) -> str:
     ct = bench.SLEW_HI_PCT - bench.SLEW_LO_PCT
     hdr = [
         "/*",
-        f" * {library_name}: Liberty of the amstick cells, written by amstick.liberty from ngspice runs",
-        f" * made by amstick.charz. Models: {kit.MODEL_LIB_TITLE}, section {corner.section},",
+        f" * {library_name}: Liberty of the amstick cells, written by amstick.formats.liberty from ngspice runs",
+        f" * made by amstick.characterize. Models: {kit.MODEL_LIB_TITLE}, section {corner.section},",
         f" * {v:g} V, {corner.temp:g} C. Netlists: "
         + "; ".join(f"{c.name} {_netlist_title(c.netlist)}" for c in data) + ".",
         f" * Delays {bench.DELAY_PCT:g} % input to {bench.DELAY_PCT:g} % output; transitions "

@@ -1,8 +1,8 @@
 """Netlist side of a lab: export the CDL from the Hdl21 module, read SPICE/CDL, check devices.
 
-Standard library only (main venv). The export itself runs in the Hdl21 venv (amstick.cdl).
+Standard library only (main venv). The export itself runs in the Hdl21 venv (amstick.formats.cdl).
 
-    python -m amstick.netlist am_inv_1 [OUT.cdl]     # default OUT: build/netlist/<cell>/<cell>.cdl
+    python -m amstick.formats.netlist am_inv_1 [OUT.cdl]     # default OUT: build/netlist/<cell>/<cell>.cdl
 """
 from __future__ import annotations
 
@@ -75,7 +75,7 @@ def export_cdl(lab: str, out: Path | None = None) -> Path:
     (BUILD / "cdl_export").mkdir(parents=True, exist_ok=True)
     run_dir = Path(tempfile.mkdtemp(prefix=f"{src.stem}_", dir=BUILD / "cdl_export"))   # a folder per run
     runner.run([str(py), "-m", "amstick.formats.cdl", str(src), str(out)], cwd=run_dir,
-               log=run_dir / "export.log", env={"PYTHONPATH": str(ROOT)}, errors=(r"^amstick\.cdl: error",),
+               log=run_dir / "export.log", env={"PYTHONPATH": str(ROOT)}, errors=(r"^amstick\.formats\.cdl: error",),
                what=f"CDL export of {src}")
     return require_file(out, "exported CDL")
 
@@ -231,7 +231,7 @@ def check_devices(sub: Subckt) -> list[str]:
 
 def main(argv: list[str]) -> int:
     if len(argv) not in (1, 2):
-        print("usage: python -m amstick.netlist LAB [OUT.cdl]", file=sys.stderr)
+        print("usage: python -m amstick.formats.netlist LAB [OUT.cdl]", file=sys.stderr)
         return 2
     out = export_cdl(argv[0], Path(argv[1]) if len(argv) == 2 else None)
     sub = parse_spice(out)

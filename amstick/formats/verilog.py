@@ -89,7 +89,7 @@ def verilog_text(cell: str, lib: Path, slew: float | None = None, load: float | 
     i2 = list(corners.LOADS).index(load) if load in corners.LOADS else None
     pg = [p for p in spec.ports if p in corners.SUPPLIES]
     sig = [p for p in spec.ports if p not in corners.SUPPLIES]
-    L = [f"// {cell}: behavioural model with path delays, written by amstick.verilog.",
+    L = [f"// {cell}: behavioural model with path delays, written by amstick.formats.verilog.",
          f"// Path delays (input => output) = (rise, fall), in ns, are the Liberty {g.name} cell_rise and cell_fall",
          f"// values at one table point: input transition {slew:g} ns (index_1 entry {i1}), output load",
          f"// {load:g} pF (index_2 entry {i2}), counting entries from 0. Other loads and transitions are",

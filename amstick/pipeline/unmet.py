@@ -157,7 +157,7 @@ def items(record=None) -> list[Item]:
 
 
 def flow_items() -> list[tuple[str, str, str]]:
-    """Steps of the place-and-route flow that the block skips, from amstick.flow (each with its reason)."""
+    """Steps of the place-and-route flow that the block skips, from amstick.block (each with its reason)."""
     from amstick.block import flow
     return [(f"flow:{i}", f"flow step not run on the am_chain block: {s.step} ({s.how})", s.reason)
             for i, (s, _) in enumerate(flow.SKIPS, 1)]

@@ -4,7 +4,7 @@ One sky130 nfet_01v8 pull-down (W 0.65 um, L 0.15 um) and one pfet_01v8_hvt pull
 L 0.15 um). sky130-hdl21 takes W and L in microns (its MosParams: "PDK Units (um)"), which is also
 how the kit's SPICE models read them (.option scale=1e-6).
 
-The CDL view labs/am_inv_1/am_inv_1.cdl is exported from this module by amstick.cdl.
+The CDL view labs/am_inv_1/am_inv_1.cdl is exported from this module by amstick.formats.cdl.
 """
 import hdl21 as h
 import sky130_hdl21
@@ -29,5 +29,5 @@ class am_inv_1:
     MP0 = sky130_prims.PMOS_1p8V_HIGH(MosParams(w=1.0, l=0.15))(d=Y, g=A, s=VPWR, b=VPB)
 
 
-# The name amstick.cdl exports
+# The name amstick.formats.cdl exports
 CELL = am_inv_1
