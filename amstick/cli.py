@@ -94,7 +94,9 @@ def grade_all() -> int:
             lost = sorted(c["name"] for c in sheet["checks"] if c["points"] < c["max_points"])
             ok = lost == sorted(want["loses"])
             tag = "as expected" if ok else ("listed miss" if case in spec.get("listed_misses", {}) else "UNEXPECTED")
-            print(f"{lab}/{case}: {sheet['score']}/{sheet['max_score']}, lost {lost or 'nothing'} ({tag})")
+            sheet_md = BUILD / "grade" / lab / f"{Path(case).stem}.score.md"
+            print(f"{lab}/{case}: {sheet['score']}/{sheet['max_score']}, lost {lost or 'nothing'} ({tag}); "
+                  f"score sheet {sheet_md}")
             bad += tag == "UNEXPECTED"
         for case, want in spec.get("planted", {}).items():
             print(f"{lab}/{case}: planted ({want['patch']} on a copy of the package), graded by tests/test_grade.py")

@@ -98,7 +98,7 @@ def test_columns_swapped_fails(regenerated, tmp_path):
 
 def test_garbled_sheet_fails(tmp_path):
     bad = tmp_path / "sheet.md"
-    bad.write_text(SHEET.read_text().replace("| 99.86 |", "| 99.8x6 |", 1))
+    bad.write_text(SHEET.read_text().replace("| 99.87 |", "| 99.8x7 |", 1))
     with pytest.raises(CheckError, match="unparsed"):
         datasheet.read_figures(bad)
     with pytest.raises(CheckError):
@@ -117,11 +117,11 @@ def test_unknown_kit_cell_fails(tmp_path):
 
 @pytest.mark.parametrize("delta,fails", [(0.10, True), (-0.10, True), (0.03, False), (-0.03, False)])
 def test_figure_tolerance_each_side(regenerated, tmp_path, delta, fails):
-    """The sheet is written to 4 significant digits and judged within 0.06 %: the delay 99.86 ps moved by 0.10 ps
+    """The sheet is written to 4 significant digits and judged within 0.06 %: the delay 99.87 ps moved by 0.10 ps
     (0.1 %) either way fails, by 0.03 ps (0.03 %) passes."""
     text = SHEET.read_text()
-    assert "| delay A to Y, Y rising (ps) | 99.86 |" in text
+    assert "| delay A to Y, Y rising (ps) | 99.87 |" in text
     bad = tmp_path / "sheet.md"
-    bad.write_text(text.replace("| delay A to Y, Y rising (ps) | 99.86 |",
-                                f"| delay A to Y, Y rising (ps) | {99.86 + delta:.2f} |", 1))
+    bad.write_text(text.replace("| delay A to Y, Y rising (ps) | 99.87 |",
+                                f"| delay A to Y, Y rising (ps) | {99.87 + delta:.2f} |", 1))
     assert bool(figures_agree(bad)) == fails

@@ -18,7 +18,7 @@ make test
 ```
 
 Both run `scripts/setup.sh` first: it installs the Debian packages the project calls (after `apt-get update`
-where one is missing or in CI), makes `.venv` (Python 3.11: amstick, klayout, pytest) and `.venv-hdl21` (hdl21
+where one is missing or in CI), makes `.venv` (Python 3.11: amstick, klayout, pytest, pytest-xdist) and `.venv-hdl21` (hdl21
 and sky130-hdl21 7.0.0 from PyPI, where the labs' netlist modules run). The EDA tools (Magic, Netgen, KLayout,
 ngspice, OpenSTA, OpenROAD-flow-scripts in `$FLOW_HOME`, Yosys, Icarus) and the sky130A kit in `$PDK_ROOT` come
 with this kind of machine; setup stops with a message if one is missing. `.ci/run` runs the test command above,
@@ -44,24 +44,51 @@ copied there as `submission.stick`, so its file name never reaches Magic, Tcl or
 
 ## Layout of the repository
 
-- `amstick/`: the package (template, stick parser, layout generator, gates, characterization, grader).
-- `labs/<cell>/`: sources (`<cell>.py`, `<cell>.stick`) and committed views (`.mag`, `.lef`, `.v`, `.cdl`).
+- `labs/<cell>/`: one folder a cell, every file named after the cell: the definition `<cell>.json` (ports with
+  kind and direction, function, timing arcs, kind, width in sites, nearest sky130_fd_sc_hd cell), the sources
+  (`<cell>.py`, the Hdl21 netlist; `<cell>.stick`, the reference stick diagram) and the committed views (`.cdl`,
+  `.mag`, `.lef`, `.v`, `_datasheet.md`). `amstick.cells` reads these folders and is the only list of cells:
+  adding a cell is adding a folder (tests/test_cell_folder.py copies am_inv_1's to a new name and takes it
+  through every gate with no code edited).
 - `lib/`: one Liberty file per corner for the whole library (`amstick__tt_025C_1v80.lib`,
-  `amstick__ss_025C_1v80.lib`).
+  `amstick__ss_025C_1v80.lib`); the corners are the lines of `amstick/corners.py`.
+- `amstick/`: the package, split by role (docs/architecture.md says what each part reads and writes):
+  - `cells.py` (the list of cells), `kit.py` (every path in `$PDK_ROOT` and `$FLOW_HOME`), `corners.py`
+    (corners, table indices, supplies), `result.py` (the one record of a gate or a graded check), `util.py`;
+  - `tools/`: one runner per external program (`magic`, `netgen`, `ngspice`, `klayout`, `opensta`, `orfs`)
+    on one rule (`runner.py`: exit status, the end marker `AMSTICK_DONE`, error lines, a log and a run folder
+    per run, a heartbeat while a program runs); `tools/tcl/`: the Tcl scripts and deck frames, as files;
+  - `formats/`: the stick parser, the CDL writer (run in the Hdl21 venv) and SPICE reader, Liberty and Verilog;
+  - `layout/`: the row template, the stick-to-Magic generator, the stick-against-netlist check;
+  - `signoff/`: DRC (Magic and the kit's KLayout deck, the rows and arrays), extraction, LVS, LEF, originality;
+  - `characterize/`: one module per measurement (timing, capacitance, leakage) on one bench, and the datasheet;
+  - `verify/`: the function check, the OpenSTA read check and the independent re-simulation (`resim/`, with its
+    own Liberty reader and benches, on purpose);
+  - `block/`: the routed test block (platform copy, spec and SDC, flow run, DEF reading, taps, sign-off, report);
+  - `grade/`: the grader and its score sheets; `pipeline/`: the main job (`main.py`) and the unmet list
+    (`unmet.py`).
 - `flow/`: the OpenROAD-flow-scripts platform overlay and the test block.
 - `tests/cases/`: inputs the project writes itself (wrong submissions, damaged copies); `tests/fixtures/`: files
   taken from elsewhere; `tests/patches/`: deliberate test bugs applied to copies.
-- `docs/`: template.md (the row template), stick-format.md, tap-policy.md (with the DRC gates and the
-  originality check), signoff.md (extraction, LVS, LEF), characterization.md, resim.md (the independent
-  benches), block-spec.md (the routed block's specification), benchmark.md.
+- `docs/`: architecture.md, template.md (the row template and its edge rules), stick-format.md, tap-policy.md
+  (with the DRC gates and the originality check), signoff.md (extraction, LVS, LEF), characterization.md,
+  resim.md (the independent benches), block-spec.md (the routed block's specification), benchmark.md.
 
 ## What CI runs
 
-`.ci/run` runs the README's test command (`make test`): every lab is rebuilt from its stick file and Hdl21
-module in `build/test/`, and every gate runs on that build: Magic drc(full) and the kit's KLayout deck on the
-cell between taps and in a flipped 2 x 3 array, netgen LVS with the port-order compare, the LEF check, the
-function of the extracted netlist at tt and ss, a fresh characterization compared with the committed Liberty,
+`.ci/run` runs the README's test command (`make test`): pytest on every core (pytest-xdist, one build folder
+per worker, `build/xdist/<worker>/`). Every lab is rebuilt from its stick file and Hdl21 module, and every gate
+runs on that build: Magic drc(full) and the kit's KLayout deck on the cell between taps, in a flipped 2 x 3 array
+and in mixed rows with the kit's sky130_fd_sc_hs cells, netgen LVS with the port-order compare, the LEF check, the
+function of the extracted netlist at every corner, a fresh characterization compared with the committed Liberty,
 the independent re-simulation of every Liberty entry type, OpenSTA, the originality XOR, the routed block
 (OpenROAD-flow-scripts, then Magic, KLayout and netgen on its GDS, and the tap count), the grader on every case,
-and the damaged copies each gate must catch. At its end it prints UNMET.md and the run's wall time and peak
-memory.
+and the damaged copies each gate must catch. One test runs the main job (`python -m amstick build`) on every cell
+into `build/`; its record, `build/report/build.json`, is what the unmet list reads: a cell counts as built only
+when every gate it needs ran and passed in that run. At its end `.ci/run` prints the unmet list rendered from
+that record (and fails if it differs from UNMET.md), and the run's wall time and peak memory.
+
+The main job prints a line as each stage starts and ends for each cell, a heartbeat while a tool runs long,
+and at its end the paths of its report (`build/report/build.md` and `.json`), the GDS, the Liberty files and
+the datasheets; `python -m amstick build --cell am_inv_1 --stage drc` runs one stage (and the stages it needs)
+on one cell. `make all` then grades every case (`grade-all` prints each score sheet's path).
