@@ -15,12 +15,13 @@ from amstick.layout import gen
 from amstick.signoff import lef
 from amstick.signoff import lvs
 from amstick.layout import template
+from amstick import cells as registry
 from amstick import util
 from amstick.util import CheckError
 from tests.signoff_garble import MESSAGE, MODES, damaged_templates, garbling_path
 
 CELL = "am_inv_1"
-CELLS = ["am_inv_1", "am_tap_1", "am_fill_1"]
+CELLS = registry.names()          # every cell of labs/ (amstick.cells)
 STEP = template.UNIT     # 0.005 um, one grid step
 
 

@@ -9,7 +9,9 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
+from amstick import cells as registry
 from amstick import kit
+from amstick.pipeline.main import ORIGINALITY_LISTED
 from amstick.layout import gen
 from amstick.signoff import originality as O
 from amstick import util
@@ -140,7 +142,7 @@ def test_cell_without_boundary_fails(tmp_path):
         O.originality(g, "am_nobnd_1")
 
 
-@pytest.mark.parametrize("cell", ["am_inv_1", "am_tap_1"])
+@pytest.mark.parametrize("cell", [c for c in registry.names() if c not in ORIGINALITY_LISTED])
 def test_our_cells_are_original(tmp_path, cell):
     v = gen.build_layout(cell, out=tmp_path / cell)
     res = O.check_original(v.gds, cell)

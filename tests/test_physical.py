@@ -2,12 +2,13 @@
 extracted netlist is compared with the CDL directly (no device, the same ports in the same order)."""
 import pytest
 
+from amstick import cells as registry
 from amstick.signoff import extract
 from amstick.signoff import lvs
 from amstick.pipeline.main import physical_lvs
 from amstick.util import BUILD, LABS, CheckError
 
-CELLS = ("am_tap_1", "am_fill_1")
+CELLS = [c.name for c in registry.physical()]     # the physical-only cells of labs/ (amstick.cells)
 
 
 @pytest.fixture(scope="module")
