@@ -114,7 +114,8 @@ def run_magic(template: str, cell: str, mag_dir: Path, workdir: Path, log: Path,
     AMSTICK_CELL, AMSTICK_MAGDIR, AMSTICK_WORKDIR and `env` in its environment; the runner's rule (exit
     status, end marker, ERRORS), then check_read_from. Shared with amstick.signoff.lef."""
     mag_dir, workdir = Path(mag_dir).resolve(), Path(workdir).resolve()
-    script = runner.write_script(template, workdir / template, DONE_MARKER=runner.DONE_MARKER)
+    script = runner.write_script(template, workdir / template, DONE_MARKER=runner.DONE_MARKER,
+                                 LOAD=runner.script("magic_load_cell.tcl"))
     r = magic.run(script, cwd=workdir, log=log, errors=ERRORS, what=f"Magic {template} of {cell}",
                   env={"AMSTICK_CELL": cell, "AMSTICK_MAGDIR": mag_dir, "AMSTICK_WORKDIR": workdir, **env})
     check_read_from(r.output, cell, mag_dir, r.log)
