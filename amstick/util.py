@@ -30,3 +30,11 @@ def require_file(path: Path, what: str = "file") -> Path:
     if not path.is_file() or path.stat().st_size == 0:
         raise CheckError(f"missing or empty {what}: {path}")
     return path
+
+
+def cores() -> int:
+    """The cores this process may run on (its CPU affinity, as pytest-xdist's -n auto counts them), at least 1."""
+    try:
+        return max(1, len(os.sched_getaffinity(0)))
+    except (AttributeError, OSError):
+        return max(1, os.cpu_count() or 1)

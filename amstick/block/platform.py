@@ -9,7 +9,6 @@ unmet list's flow items.
 """
 from __future__ import annotations
 
-import os
 import re
 import shutil
 from dataclasses import dataclass
@@ -17,7 +16,7 @@ from pathlib import Path
 
 from amstick import cells as registry
 from amstick import kit
-from amstick.util import LABS, ROOT, CheckError, require_file
+from amstick.util import LABS, ROOT, CheckError, cores, require_file
 
 FLOW_SRC = ROOT / "flow"
 PLATFORM_SRC = FLOW_SRC / "platform"
@@ -30,7 +29,7 @@ PLATFORM = "amstick"
 OR_SEED = 42
 # Threads of each flow step: the machine's cores, at most 4 (the block is 16 inverters; the flow's place and
 # route results do not depend on the thread count: see tests/test_flow.py, test_flow_result_independent_of_cores).
-NUM_CORES = max(1, min(4, os.cpu_count() or 1))
+NUM_CORES = min(4, cores())
 
 # Files of the kit's sky130hs platform that the amstick platform keeps unchanged.
 KIT_FILES = ("lef/sky130_fd_sc_hs.tlef", "make_tracks.tcl", "setRC.tcl", "fastroute.tcl", "pdn.tcl",

@@ -16,7 +16,6 @@ wall time and peak memory per stage.
 from __future__ import annotations
 
 import json
-import os
 import shutil
 import subprocess
 import sys
@@ -30,7 +29,7 @@ from pathlib import Path
 from amstick import cells as registry
 from amstick import corners
 from amstick.result import Record, md_cell
-from amstick.util import BUILD, ROOT, CheckError
+from amstick.util import BUILD, ROOT, CheckError, cores
 
 
 def _names(logic: bool | None = None) -> list[str]:
@@ -95,7 +94,7 @@ def per_cell(b: Build, stage: str, cells: list, fn, owner: str | None = None) ->
         except Exception as e:  # a crash is recorded as an error of that cell's stage, never a pass
             b.records.append(Record(f"stage {stage}", who, "error", [repr(e), traceback.format_exc(limit=4)]))
             say(f"[{stage}] {label}: crashed: {e!r}")
-    workers = max(1, min(len(cells), os.cpu_count() or 1))
+    workers = max(1, min(len(cells), cores()))
     with ThreadPoolExecutor(max_workers=workers) as ex:
         list(ex.map(one, cells))
 
