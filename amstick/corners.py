@@ -40,6 +40,9 @@ CORNERS = {
     "ss": Corner("ss", "ss", 1.8, 25.0),
 }
 
+# The corner whose Liberty the Verilog view's specify delays and the routed block's flow read
+TYPICAL = "tt"
+
 # Table indices (index_1: input transition, 20-80 %, ns; index_2: output load, pF)
 SLEWS = (0.02, 0.1, 0.5)
 LOADS = (0.0005, 0.005, 0.02)

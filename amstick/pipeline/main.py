@@ -267,11 +267,11 @@ def s_views(b: Build, cells: list[str]):
     from amstick.verify import sta
 
     def one(c):
-        v = verilog.write_verilog(c, liberty_committed("tt"), b.root / "verilog" / f"{c}.v")
+        v = verilog.write_verilog(c, liberty_committed(corners.TYPICAL), b.root / "verilog" / f"{c}.v")
         b.verilog[c] = v
         committed = registry.get(c).view(".v")
         probs = _same(committed, v, "Verilog")
-        probs += verilog.check_verilog(committed, liberty_committed("tt"), c, b.root / "verilog" / c)
+        probs += verilog.check_verilog(committed, liberty_committed(corners.TYPICAL), c, b.root / "verilog" / c)
         b.record("Verilog", c, probs)
     per_cell(b, "views", [c for c in cells if registry.get(c).logic], one)
     chain = ROOT / "tests" / "cases" / "charz" / "am_inv_1_chain4.v"
@@ -350,7 +350,7 @@ def s_flow(b: Build, cells: list[str]):
     say("[flow] block: start")
     t0 = time.monotonic()
     r = flow.run_block(b.root / "flow", cells={c: b.views[c] for c in names}, lefs=b.lef,
-                       libs=[liberty_committed("tt")])
+                       libs=[liberty_committed(corners.TYPICAL)])
     b.record("routed block (am_chain)", "block", r.problems, log=b.root / "flow")
     say(f"[flow] block: end ({time.monotonic() - t0:.1f} s)")
 
@@ -515,8 +515,8 @@ def update_views(b: Build) -> None:
     from amstick.characterize import datasheet
     from amstick.formats import verilog
     for c in b.logic:
-        if "tt" in b.libs or "views" in b.stages_run:
-            verilog.write_verilog(c, liberty_committed("tt"), registry.get(c).view(".v"))
+        if corners.TYPICAL in b.libs or "views" in b.stages_run:
+            verilog.write_verilog(c, liberty_committed(corners.TYPICAL), registry.get(c).view(".v"))
         if "datasheet" in b.stages_run:
             datasheet.build(c, registry.get(c).view("_datasheet.md"), b.root / "datasheet" / c)
 

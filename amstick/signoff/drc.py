@@ -337,7 +337,7 @@ def array_mag(cells_rows: list[list[str]], name: str, out_dir: Path, flip_rows: 
     # The `box` of a use line must be the child's real extent: Magic trusts it until the child is
     # read; use boxes set to FIXED_BBOX gave 40 false errors along the row edges of a flattened
     # tap|inv|tap of kit stand-ins (measured; magic_drc also reads every subcell first).
-    lines = ["magic", "tech sky130A", "magscale 1 2", f"timestamp {max(stamps.values()) or 1}"]
+    lines = ["magic", f"tech {kit.PDK}", "magscale 1 2", f"timestamp {max(stamps.values()) or 1}"]
     width = None
     for r, row in enumerate(cells_rows):
         y0 = r * h
