@@ -475,11 +475,11 @@ def test_counts_from_stored_reports():
         "netgen counts: layout (circuit 1) 2 devices, 6 nets; reference (circuit 2) 3 devices, 7 nets"
     # a cell with no devices: no summary in the report, the log's "Contents of circuit" blocks
     tap_report = "Final result: Verify:  cell am_tap_1.cdl has no elements and/or nodes.  Not checked.\n"
-    assert lvs.netgen_counts(tap_report, case("tap_not_checked.log"), "am_tap_1") == \
+    assert lvs.netgen_counts(tap_report, case("tap_not_checked_log.txt"), "am_tap_1") == \
         "netgen counts: layout (circuit 1) 0 devices, 0 nets; reference (circuit 2) 0 devices, 0 nets"
-    assert lvs.netgen_counts(tap_report, case("tap_not_checked.log"), CELL) is None
+    assert lvs.netgen_counts(tap_report, case("tap_not_checked_log.txt"), CELL) is None
     # cut before the second side's block: no counts
-    cut = case("tap_not_checked.log").split("Contents of circuit 2")[0]
+    cut = case("tap_not_checked_log.txt").split("Contents of circuit 2")[0]
     assert lvs.netgen_counts(tap_report, cut, "am_tap_1") is None
     log = "Circuit 1 contains 1 devices, Circuit 2 contains 2 devices. *** MISMATCH ***\n" \
           "Circuit 1 contains 4 nets,    Circuit 2 contains 6 nets. *** MISMATCH ***\n"

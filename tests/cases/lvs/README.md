@@ -18,7 +18,7 @@ test session:
 - `device_extra.txt` (report): am_inv_1 against a copy of its CDL with one more device on a new net
   (`XMN1 n1 A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15`): "Number of devices: 2 **Mismatch** |
   Number of devices: 3 **Mismatch**", nets 6 against 7, "Final result: Top level cell failed pin matching."
-- `tap_not_checked.log` (netgen's log, not its report): am_tap_1 against labs/am_tap_1/am_tap_1.cdl: the
+- `tap_not_checked_log.txt` (netgen's log, not its report): am_tap_1 against labs/am_tap_1/am_tap_1.cdl: the
   report has no "Subcircuit summary"; the log's "Contents of circuit 1/2" blocks give 0 devices and 0 nets
   on each side.
 
