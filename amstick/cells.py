@@ -223,3 +223,23 @@ def tap(labs: Path | None = None) -> Cell:
 
 def fill(labs: Path | None = None) -> Cell:
     return by_role("fill", labs)
+
+
+def check_against_cdl(cell: Cell, cdl: Path) -> list[str]:
+    """The definition against the cell's CDL (exported from its Hdl21 module): the same ports in the same order,
+    each with the definition's direction in the CDL's *.PININFO. Problems as text; an unreadable CDL raises."""
+    from amstick.formats import netlist
+    subs = netlist.parse_spice(cdl)
+    if cell.name not in subs:
+        raise CheckError(f"{cdl}: no .SUBCKT {cell.name}")
+    probs = []
+    ports = tuple(subs[cell.name].ports)
+    if ports != cell.port_names:
+        probs.append(f"ports of {cell.folder / (cell.name + '.json')} {list(cell.port_names)} differ from the "
+                     f"CDL's .SUBCKT {list(ports)} ({cdl})")
+    dirs = netlist.pininfo(cdl, cell.name)
+    for p in cell.ports:
+        if p.name in dirs and dirs[p.name] != p.direction:
+            probs.append(f"port {p.name} is {p.direction} in the definition, {dirs[p.name]} in the CDL's "
+                         f"*.PININFO ({cdl})")
+    return probs

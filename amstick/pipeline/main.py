@@ -114,6 +114,7 @@ def s_netlist(b: Build, cells: list[str]):
         out = netlist.export_cdl(c, b.root / "cdl" / f"{c}.cdl")
         b.cdl[c] = out
         b.record("cdl equals the Hdl21 export", c, _same(registry.get(c).view(".cdl"), out, "CDL"))
+        b.record("definition agrees with the CDL", c, registry.check_against_cdl(registry.get(c), out))
         if registry.get(c).logic:
             sub = netlist.parse_spice(out)[c]
             b.record("netlist devices", c, netlist.check_devices(sub))

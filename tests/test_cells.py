@@ -1,0 +1,135 @@
+"""amstick.cells, the only list of cells: definition files read strictly, each fault in a copy of a definition
+failing with the file named, and the committed cells as their folders define them."""
+import json
+import shutil
+
+import pytest
+
+from amstick import cells
+from amstick.util import LABS, CheckError
+
+
+def test_committed_cells():
+    assert cells.names() == ["am_inv_1", "am_fill_1", "am_tap_1"]      # logic cells first, then by name
+    inv = cells.get("am_inv_1")
+    assert inv.logic and inv.kind == "combinational" and inv.sites == 3
+    assert inv.port_names == ("A", "VGND", "VNB", "VPB", "VPWR", "Y")
+    assert inv.inputs == ("A",) and inv.outputs == ("Y",) and inv.functions == (("Y", "(!A)"),)
+    assert [(a.related, a.pin, a.sense) for a in inv.arcs] == [("A", "Y", "negative_unate")]
+    assert inv.nearest_hd == "sky130_fd_sc_hd__inv_1"
+    assert cells.tap().name == "am_tap_1" and cells.fill().name == "am_fill_1"
+    assert cells.tap().pg_pins == ("VGND", "VPWR")
+    assert inv.view(".stick") == LABS / "am_inv_1" / "am_inv_1.stick"
+
+
+def test_unknown_name_fails_without_touching_the_disk():
+    for bad in ("../../labs", "am_inv_2", "", "AM_INV_1"):
+        with pytest.raises(CheckError, match="no cell named"):
+            cells.get(bad)
+
+
+def _labs(tmp_path, edit=None, cell="am_inv_1"):
+    labs = tmp_path / "labs"
+    for c in cells.names():
+        shutil.copytree(LABS / c, labs / c)
+    if edit:
+        f = labs / cell / f"{cell}.json"
+        d = json.loads(f.read_text())
+        edit(d)
+        f.write_text(json.dumps(d))
+    return labs
+
+
+def _set(key, value):
+    return lambda d: d.__setitem__(key, value)
+
+
+def _port(i, key, value):
+    return lambda d: d["ports"][i].__setitem__(key, value)
+
+
+FAULTS = {
+    "unknown key": (_set("colour", "red"), "unknown key"),
+    "missing key": (lambda d: d.pop("arcs"), "missing key 'arcs'"),
+    "kind": (_set("kind", "analog"), "kind is 'analog'"),
+    "sites zero": (_set("sites", 0), "sites must be"),
+    "sites past the limit": (_set("sites", cells.MAX_SITES + 1), "sites must be"),
+    "sites not whole": (_set("sites", 3.0), "sites must be"),
+    "name other than folder": (_set("name", "am_inv_9"), "names cell"),
+    "port kind": (_port(0, "kind", "clock"), "kind is 'clock'"),
+    "port direction": (_port(0, "direction", "in"), "direction is 'in'"),
+    "function on an input": (_port(0, "function", "A"), "only a signal output"),
+    "output without function": (lambda d: d["ports"][5].pop("function"), "each with its function"),
+    "port twice": (lambda d: d["ports"].append(dict(d["ports"][0])), "named twice"),
+    "arc to no port": (lambda d: d["arcs"][0].__setitem__("pin", "Z"), "is not a port"),
+    "arc sense": (lambda d: d["arcs"][0].__setitem__("sense", "rising"), "sense is 'rising'"),
+    "no arcs": (_set("arcs", []), "needs its timing arcs"),
+    "nearest cell not hd": (_set("nearest_hd", "sky130_fd_sc_hs__inv_1"), "nearest_hd"),
+    "role on a logic cell": (_set("role", "tap"), "role is for physical-only"),
+}
+
+
+@pytest.mark.parametrize("fault", sorted(FAULTS))
+def test_each_fault_of_a_definition_fails(tmp_path, fault):
+    edit, msg = FAULTS[fault]
+    labs = _labs(tmp_path, edit)
+    with pytest.raises(CheckError, match=msg) as err:
+        cells.all_cells(labs)
+    assert "am_inv_1.json" in str(err.value)
+
+
+def test_physical_cell_faults(tmp_path):
+    labs = _labs(tmp_path, _set("role", None), cell="am_tap_1")
+    with pytest.raises(CheckError, match="role of a physical-only cell"):
+        cells.all_cells(labs)
+    labs = _labs(tmp_path / "b", _set("nearest_hd", "sky130_fd_sc_hd__tapvpwrvgnd_1"), cell="am_tap_1")
+    with pytest.raises(CheckError, match="no signal ports, no arcs and no nearest_hd"):
+        cells.all_cells(labs)
+
+
+def test_garbled_or_missing_definition_fails(tmp_path):
+    labs = _labs(tmp_path)
+    (labs / "am_inv_1" / "am_inv_1.json").write_text('{"name": "am_inv_1", ')
+    with pytest.raises(CheckError, match="not a readable JSON"):
+        cells.all_cells(labs)
+    (labs / "am_inv_1" / "am_inv_1.json").unlink()
+    with pytest.raises(CheckError, match="without its definition file"):
+        cells.all_cells(labs)
+    with pytest.raises(CheckError, match="no cell folders"):
+        cells.all_cells(tmp_path / "empty" if (tmp_path / "empty").mkdir() is None else None)
+
+
+def test_two_taps_or_none_fail(tmp_path):
+    labs = _labs(tmp_path, _set("role", "tap"), cell="am_fill_1")
+    with pytest.raises(CheckError, match="expected one tap cell"):
+        cells.tap(labs)
+    with pytest.raises(CheckError, match="expected one fill cell"):
+        cells.fill(labs)
+
+
+@pytest.mark.parametrize("cell", cells.names())
+def test_definition_agrees_with_the_committed_cdl(cell):
+    c = cells.get(cell)
+    assert cells.check_against_cdl(c, c.view(".cdl")) == []
+
+
+@pytest.mark.parametrize("old,new,msg", [
+    (".SUBCKT am_inv_1 A VGND VNB VPB VPWR Y", ".SUBCKT am_inv_1 Y VGND VNB VPB VPWR A", "differ from the CDL"),
+    ("A:I", "A:B", "port A is input in the definition, inout"),
+    ("Y:O", "Y:I", "port Y is output in the definition, input"),
+])
+def test_definition_against_a_damaged_cdl_fails(tmp_path, old, new, msg):
+    c = cells.get("am_inv_1")
+    text = c.view(".cdl").read_text()
+    assert text.count(old) == 1
+    bad = tmp_path / "am_inv_1.cdl"
+    bad.write_text(text.replace(old, new))
+    probs = cells.check_against_cdl(c, bad)
+    assert len(probs) == 1 and msg in probs[0], probs
+
+
+def test_definition_against_a_cdl_without_the_cell_raises(tmp_path):
+    bad = tmp_path / "x.cdl"
+    bad.write_text(cells.get("am_inv_1").view(".cdl").read_text().replace("am_inv_1", "am_other_1"))
+    with pytest.raises(CheckError):
+        cells.check_against_cdl(cells.get("am_inv_1"), bad)
