@@ -61,3 +61,17 @@ def test_heartbeat_while_a_program_runs(tmp_path, monkeypatch, capfd):
     monkeypatch.setenv("AMSTICK_HEARTBEAT", "0.2")
     runner.run(sh("sleep 1; echo AMSTICK_DONE"), tmp_path, what="the sleeper")
     assert "the sleeper still running" in capfd.readouterr().err
+
+
+def test_magic_refusing_a_bracket_in_a_path_is_a_failure(cells, tmp_path):
+    """Magic will not load a cell through a path holding ']' ("Cell name contains illegal character"); the run
+    must fail on that line, never write an empty (UNNAMED) view and pass. The grader refuses such folders first
+    (tests/test_grade.py); UNMET.md lists the limit (find:bracket-paths)."""
+    import shutil
+
+    from amstick.signoff import extract
+    src = cells["am_inv_1"].dir
+    odd = tmp_path / "q]r"
+    shutil.copytree(src, odd)
+    with pytest.raises(CheckError, match="illegal character"):
+        extract.extract_lvs(odd, "am_inv_1", tmp_path / "work")

@@ -136,6 +136,12 @@ def items(record=None) -> list[Item]:
              "the XOR finds them equal (no diffusion, no poly, the same met1 rails); the fill cell is to be "
              "redrawn or the project is to decide; tests/test_originality.py holds that the check still fails",
              _never("tests/test_originality.py::test_fill_cell_listed_miss fails once the fill is original")),
+        Item("find:bracket-paths", "every gate running in a folder whose path holds [ ] { } or a control character",
+             "Magic will not load a cell through a path holding ']' (\"Cell name contains illegal character\", "
+             "measured), and the block's scripts refuse braces: the gates fail there, never pass, and the grader "
+             "refuses a run folder with brackets, braces or control characters before it runs; loading the cell "
+             "from its folder instead of by path is not built",
+             _never("not built")),
         Item("find:antenna-diode", "an antenna diode cell in the library",
              "the library has none; the flow warns (GRT-0246) and its antenna check relies on wire ratios alone "
              "(0 violations on am_chain)", _never("no diode cell yet")),

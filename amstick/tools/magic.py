@@ -13,7 +13,7 @@ from amstick import kit
 from amstick.tools import runner
 from amstick.util import require_file
 
-ERRORS = (r"^Error while reading cell", r"^Error parsing", r"^Error:", r"invalid command name",
+ERRORS = (r"^Error while reading cell", r"^Error parsing", r"^Error:", r"invalid command name", r"illegal character",
           r"^couldn't read file", r"^Creating new cell")
 
 
