@@ -142,6 +142,13 @@ def items(record=None) -> list[Item]:
              "refuses a run folder with brackets, braces or control characters before it runs; loading the cell "
              "from its folder instead of by path is not built",
              _never("not built")),
+        Item("find:toolchain-notes", "this issue's tool facts in the shared toolchain notes: Magic keeps mask-hint "
+             "values only given as separate words; Magic reading the hs GDS rescales its grid and saves a FIXED_BBOX "
+             "set after the read doubled; the kit's KLayout deck reports a sub-cell's errors once, in the sub-cell's "
+             "coordinates (the DRC gates run it flat); the sky130hs KLayout technology names an OUTLINE layer its "
+             "layer map lacks (the die outline landed on 14/0)",
+             "the shared notes are not writable from here; the facts stand in docs/template.md (Toolchain facts) and "
+             "docs/block-spec.md", _never("shared notes not writable")),
         Item("find:antenna-diode", "an antenna diode cell in the library",
              "the library has none; the flow warns (GRT-0246) and its antenna check relies on wire ratios alone "
              "(0 violations on am_chain)", _never("no diode cell yet")),
