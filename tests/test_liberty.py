@@ -138,16 +138,7 @@ def test_committed_liberty_names_its_sources():
 
 # ---------------------------------------------------------------- parser
 
-GARBLED = [
-    ("missing_semicolon", "    area : 4.7952;\n", "    area : 4.7952\n"),
-    ("missing_colon", "    area : 4.7952;\n", "    area 4.7952;\n"),
-    ("stray_character", "      direction : \"input\";\n", "      direction : \"input\"; @\n"),
-    ("unterminated_string", "      when : \"A\";\n", "      when : \"A;\n"),
-    ("unbalanced_paren", "    pin (\"A\") {", "    pin (\"A\" {"),
-    ("duplicate_attribute", "      direction : \"input\";\n",
-     "      direction : \"input\";\n      direction : \"input\";\n"),
-    ("unclosed_comment", " */\nlibrary", "\nlibrary"),
-]
+from tests.cases.charz.liberty_garbled import GARBLED  # noqa: E402
 
 
 @pytest.mark.parametrize("name,old,new", GARBLED, ids=[g[0] for g in GARBLED])

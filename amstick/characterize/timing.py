@@ -136,18 +136,10 @@ def parse(spec: CellSpec, corner: Corner, vals: dict, deck_path: Path) -> list[A
         # the tool adds 0.5 x C_load x V^2 per output edge as switching energy: take it off both edges
         half_cv2 = 0.5 * pt.load * 1e-12 * v * v
         tabs = arcs[pt.arc_index].tables
-        if neg:
-            tabs["cell_fall"][pt.i][pt.j] = g["d1"] * 1e9
-            tabs["fall_transition"][pt.i][pt.j] = g["t1"] * 1e9
-            tabs["cell_rise"][pt.i][pt.j] = g["d2"] * 1e9
-            tabs["rise_transition"][pt.i][pt.j] = g["t2"] * 1e9
-            tabs["fall_power"][pt.i][pt.j] = (e1 - half_cv2) * 1e12
-            tabs["rise_power"][pt.i][pt.j] = (e2 - half_cv2) * 1e12
-        else:
-            tabs["cell_rise"][pt.i][pt.j] = g["d1"] * 1e9
-            tabs["rise_transition"][pt.i][pt.j] = g["t1"] * 1e9
-            tabs["cell_fall"][pt.i][pt.j] = g["d2"] * 1e9
-            tabs["fall_transition"][pt.i][pt.j] = g["t2"] * 1e9
-            tabs["rise_power"][pt.i][pt.j] = (e1 - half_cv2) * 1e12
-            tabs["fall_power"][pt.i][pt.j] = (e2 - half_cv2) * 1e12
+        # the input's first edge (1) makes the output fall for a negative-unate arc, rise for a positive one
+        first, second = ("fall", "rise") if neg else ("rise", "fall")
+        for n, out, e in ((1, first, e1), (2, second, e2)):
+            tabs[f"cell_{out}"][pt.i][pt.j] = g[f"d{n}"] * 1e9
+            tabs[f"{out}_transition"][pt.i][pt.j] = g[f"t{n}"] * 1e9
+            tabs[f"{out}_power"][pt.i][pt.j] = (e - half_cv2) * 1e12
     return arcs

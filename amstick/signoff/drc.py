@@ -202,7 +202,7 @@ def magic_drc(mag_dir: Path, cell: str, workdir: Path) -> DrcResult:
 def magic_drc_script() -> str:
     """The Tcl of the Magic DRC run (amstick/tools/tcl/drc_magic.tcl, filled)."""
     return runner.script("drc_magic.tcl", STYLE=MAGIC_STYLE, MARGIN_UM=MAGIC_MARGIN_UM,
-                         LOAD=runner.script("drc_load.tcl"))
+                         OPEN=runner.script("drc_open.tcl"), LOAD=runner.script("drc_load.tcl"))
 
 
 def run_magic_drc_script(mag_dir: Path, cell: str, subcells: list[str], workdir: Path) -> DrcResult:
@@ -266,7 +266,7 @@ def magic_gds(mag_dir: Path, cell: str, gds: Path, workdir: Path) -> Path:
     if gds.exists():
         gds.unlink()
     script = runner.write_script("drc_gds.tcl", workdir / f"magic_gds_{cell}.tcl",
-                                 LOAD=runner.script("drc_load.tcl"))
+                                 OPEN=runner.script("drc_open.tcl"), LOAD=runner.script("drc_load.tcl"))
     log = workdir / f"magic_gds_{cell}.log"
     r = magic_tool.run(script, workdir, log, env=_magic_env(mag_dir, cell, list(reversed(cells[1:])),
                                                             AMSTICK_GDS=str(gds)),

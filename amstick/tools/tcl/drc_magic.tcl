@@ -2,14 +2,7 @@
 # Cell name and folder come from the environment: in batch mode $argv holds Magic's own options.
 # Prints one AMSTICK_DRC_ERROR line per error box, AMSTICK_DRC_COUNT n, then AMSTICK_DONE.
 if {[catch {
-    set cell $env(AMSTICK_CELL)
-    set magdir $env(AMSTICK_MAG_DIR)
-    # Only our folder on the search path: the kit's mag/ folders must not supply a cell.
-    path search $magdir
-    if {![file exists [file join $magdir $cell.mag]]} {
-        error "no file $cell.mag in $magdir"
-    }
-    drc style @STYLE@
+@OPEN@    drc style @STYLE@
     if {[drc list style] ne "@STYLE@"} {
         error "DRC style is [drc list style], not @STYLE@"
     }

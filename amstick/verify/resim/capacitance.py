@@ -62,12 +62,7 @@ def measure_capacitance(netlist, liberty, cell, pin, corner, workdir, other_inpu
         vth = lib.thresholds[f"input_threshold_pct_{edge}"] * vdd     # a level, whichever the edge
         d = "RISE" if edge == "rise" else "FALL"
         step = (f"PWL(0 {v0:g} {t_edge - t_rise / 2:.6e} {v0:g} {t_edge + t_rise / 2:.6e} {v1:g})")
-        nodes = {}
-        for p, lvl in pg.items():
-            nodes[p] = f"{p.lower()}_{k}"
-            lines.append(f"v{p.lower()}_{k} {nodes[p]} 0 {vdd if lvl == 'high' else 0.0:g}")
-        for p in pins:
-            nodes[p] = f"{p.lower()}_{k}"
+        nodes = _instance_nodes(k, pg, pins, vdd, lines)
         lines += [f"vstep_{k} s_{k} 0 {step}", f"rdrv_{k} s_{k} {nodes[pin]} {r_drive:g}",
                   _instance(sub, k, nodes)]
         for p, dd in pins.items():
@@ -82,12 +77,7 @@ def measure_capacitance(netlist, liberty, cell, pin, corner, workdir, other_inpu
                  f"meas tran vend_{k} FIND v({nodes[pin]}) AT={t_end:.6e}"]
         names += [f"tpin_{k}", f"tref_{k}", f"vend_{k}"]
     # AC instance: the pin biased by a DC source stepped across the swing, a small signal on top
-    nodes = {}
-    for p, lvl in pg.items():
-        nodes[p] = f"{p.lower()}_q"
-        lines.append(f"v{p.lower()}_q {nodes[p]} 0 {vdd if lvl == 'high' else 0.0:g}")
-    for p in pins:
-        nodes[p] = f"{p.lower()}_q"
+    nodes = _instance_nodes("q", pg, pins, vdd, lines)
     lines += [f"vac_q {nodes[pin]} 0 DC 0 AC 1", _instance(sub, "q", nodes),
               "vacref_q refq 0 DC 0 AC 1", f"cref_q refq 0 {CAP_REF:.6e}"]
     for p, dd in pins.items():
@@ -142,6 +132,18 @@ def compare_capacitance(meas: CapMeasurement, liberty) -> Result:
         q = meas.values["quasi_static"]
         items.append(Item(f"{meas.pin}.{name} by AC", q, val, cap_allowance(q), "F"))
     return Result("capacitance", meas.cell, meas.corner, items, list(meas.notes))
+
+
+def _instance_nodes(k: str, pg: dict, pins: dict, vdd: float, lines: list[str]) -> dict[str, str]:
+    """Node names of one instance of the bench (suffix k), with a source on each power pin at its level
+    (appended to lines)."""
+    nodes = {}
+    for p, lvl in pg.items():
+        nodes[p] = f"{p.lower()}_{k}"
+        lines.append(f"v{p.lower()}_{k} {nodes[p]} 0 {vdd if lvl == 'high' else 0.0:g}")
+    for p in pins:
+        nodes[p] = f"{p.lower()}_{k}"
+    return nodes
 
 
 def resim_capacitance(netlist, liberty, cell, pin, corner, workdir, other_inputs=None) -> Result:

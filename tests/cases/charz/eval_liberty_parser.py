@@ -120,15 +120,8 @@ def run(path):
 
 def damages(path):
     src = Path(path).read_text()
-    garbled = [
-        ("missing_semicolon", "    area : 4.7952;\n", "    area : 4.7952\n"),
-        ("missing_colon", "    area : 4.7952;\n", "    area 4.7952;\n"),
-        ("stray_character", "      direction : \"input\";\n", "      direction : \"input\"; @\n"),
-        ("unterminated_string", "      when : \"A\";\n", "      when : \"A;\n"),
-        ("unbalanced_paren", "    pin (\"A\") {", "    pin (\"A\" {"),
-        ("duplicate_attribute", "      direction : \"input\";\n",
-         "      direction : \"input\";\n      direction : \"input\";\n"),
-        ("unclosed_comment", " */\nlibrary", "\nlibrary"),
+    from tests.cases.charz.liberty_garbled import GARBLED
+    garbled = list(GARBLED) + [
         ("truncated", None, src[: len(src) * 2 // 3]),
         ("text_after_library", None, src + "cell (\"extra\") { }\n"),
         ("area_not_number", "area : 4.7952;", "area : 4.79x52;"),
