@@ -9,8 +9,10 @@ take their cells from it. A definition file holds, in the spirit of the kit's pe
 - role (physical-only cells): tap | fill;
 - sites: width in 0.48 um sites of the 3.33 um row;
 - ports, in the subcircuit's order: name, kind (signal | power | ground | well), direction (input | output |
-  inout), and for an output its Liberty function;
-- arcs: related pin, pin and timing sense of each timing arc;
+  inout), for an output its Liberty function, and for the output of a tri-state cell its Liberty `three_state`
+  condition (the input state in which the output lets go of its net);
+- arcs: related pin, pin, timing sense and timing type (combinational when not given; a tri-state cell's
+  enable pin has a three_state_enable and a three_state_disable arc) of each timing arc;
 - nearest_hd: the sky130_fd_sc_hd cell the datasheet compares with (null for physical-only cells);
 - description: one line.
 
@@ -29,9 +31,10 @@ ROLES = ("tap", "fill")
 PORT_KINDS = ("signal", "power", "ground", "well")
 DIRECTIONS = ("input", "output", "inout")
 SENSES = ("negative_unate", "positive_unate", "non_unate")
+ARC_TYPES = ("combinational", "three_state_enable", "three_state_disable")
 KEYS = {"name", "kind", "role", "sites", "ports", "arcs", "nearest_hd", "description"}
-PORT_KEYS = {"name", "kind", "direction", "function"}
-ARC_KEYS = {"related", "pin", "sense"}
+PORT_KEYS = {"name", "kind", "direction", "function", "three_state"}
+ARC_KEYS = {"related", "pin", "sense", "type"}
 MAX_SITES = 64
 MAX_PORTS = 32
 
@@ -42,6 +45,7 @@ class Port:
     kind: str
     direction: str
     function: str | None = None
+    three_state: str | None = None     # Liberty three_state condition of a tri-state output
 
 
 @dataclass(frozen=True)
@@ -49,6 +53,7 @@ class Arc:
     related: str
     pin: str
     sense: str
+    type: str = "combinational"        # combinational | three_state_enable | three_state_disable
 
 
 @dataclass(frozen=True)
@@ -83,6 +88,11 @@ class Cell:
     @property
     def functions(self) -> tuple[tuple[str, str], ...]:
         return tuple((p.name, p.function) for p in self.ports if p.function is not None)
+
+    @property
+    def three_states(self) -> tuple[tuple[str, str], ...]:
+        """(output, Liberty three_state condition) of each tri-state output."""
+        return tuple((p.name, p.three_state) for p in self.ports if p.three_state is not None)
 
     @property
     def pg_pins(self) -> tuple[str, ...]:
@@ -145,20 +155,31 @@ def load(path: Path) -> Cell:
         fn = p.get("function")
         if fn is not None and not (p["kind"] == "signal" and p["direction"] == "output"):
             _fail(path, f"port {p['name']}: only a signal output has a function")
-        ports.append(Port(p["name"], p["kind"], p["direction"], fn))
+        ts = p.get("three_state")
+        if ts is not None and (fn is None or d["kind"] != "tri-state" or not isinstance(ts, str) or not ts.strip()):
+            _fail(path, f"port {p['name']}: only a signal output of a tri-state cell, with its function, has a "
+                        f"three_state condition")
+        ports.append(Port(p["name"], p["kind"], p["direction"], fn, ts))
     names = [p.name for p in ports]
     if len(set(names)) != len(names):
         _fail(path, f"a port is named twice: {names}")
     arcs = []
     for i, a in enumerate(d["arcs"]):
         _only(a, ARC_KEYS, path, f"arc {i}")
-        if set(a) != ARC_KEYS:
+        if not {"related", "pin", "sense"} <= set(a):
             _fail(path, f"arc {i}: needs related, pin and sense")
         for k in ("related", "pin"):
             if a[k] not in names:
                 _fail(path, f"arc {i}: {k} {a[k]!r} is not a port")
         _one_of(a["sense"], SENSES, path, f"arc {i} sense")
-        arcs.append(Arc(a["related"], a["pin"], a["sense"]))
+        typ = a.get("type", "combinational")
+        _one_of(typ, ARC_TYPES, path, f"arc {i} type")
+        if typ != "combinational" and not any(p.name == a["pin"] and p.three_state for p in ports):
+            _fail(path, f"arc {i}: a {typ} arc ends on an output with a three_state condition")
+        arcs.append(Arc(a["related"], a["pin"], a["sense"], typ))
+    keys = [(a.related, a.pin, a.type) for a in arcs]
+    if len(set(keys)) != len(keys):
+        _fail(path, "an arc (related, pin, type) is given twice")
     cell = Cell(name, d["kind"], role, d["sites"], tuple(ports), tuple(arcs), d["nearest_hd"],
                 str(d["description"]), path.parent)
     if cell.logic:
@@ -167,6 +188,8 @@ def load(path: Path) -> Cell:
             _fail(path, "a logic cell needs signal outputs, each with its function")
         if not cell.arcs:
             _fail(path, "a logic cell needs its timing arcs")
+        if (cell.kind == "tri-state") != bool(cell.three_states):
+            _fail(path, "a tri-state cell, and only a tri-state cell, has an output with a three_state condition")
         if not isinstance(cell.nearest_hd, str) or not cell.nearest_hd.startswith("sky130_fd_sc_hd__"):
             _fail(path, "nearest_hd must name a sky130_fd_sc_hd cell")
     elif cell.arcs or cell.nearest_hd is not None or any(p.kind == "signal" for p in ports):

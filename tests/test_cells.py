@@ -10,7 +10,7 @@ from amstick.util import LABS, CheckError
 
 
 def test_committed_cells():
-    assert cells.names() == ["am_inv_1", "am_fill_1", "am_tap_1"]      # logic cells first, then by name
+    assert cells.names() == ["am_einvp_1", "am_inv_1", "am_fill_1", "am_tap_1"]     # logic cells first, then by name
     inv = cells.get("am_inv_1")
     assert inv.logic and inv.kind == "combinational" and inv.sites == 3
     assert inv.port_names == ("A", "VGND", "VNB", "VPB", "VPWR", "Y")

@@ -184,7 +184,7 @@ def test_exact_repeats_draw_once():
     assert s.repeats == [(g + 2, g + 1), (n + 1, at["ct n 2"]), (n + 2, at["pin Y 5 3 output"]),
                          (n + 3, at["diff n 2 4 w 0.65"])], s.repeats
     assert gen.magic_script(s) == gen.magic_script(ref)
-    with pytest.raises(stick.StickError, match="second n diffusion strip"):
+    with pytest.raises(stick.StickError, match="shares columns with the n strip of line"):
         stick.parse("t", REF + "diff n 2 4 w 0.66\n")
     with pytest.raises(stick.StickError, match="pin Y given twice"):
         stick.parse("t", REF + "pin Y 5 4 output\n")

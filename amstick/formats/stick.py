@@ -129,8 +129,20 @@ class Stick:
     def ncols(self) -> int:
         return 2 * self.sites
 
-    def diff(self, kind):
-        return next((d for d in self.diffs if d.kind == kind), None)
+    def diff(self, kind, col=None):
+        """The strip of that kind holding column col (its ends included); with no column, the first strip of
+        that kind. None if there is none."""
+        return next((d for d in self.diffs if d.kind == kind and (col is None or d.c0 <= col <= d.c1)), None)
+
+    def strap_strip(self, st: "Strap", y) -> "Diff":
+        """The strip a strap's y name n or p stands for: the strip of that kind under the strap's column (a
+        strap along a track at n or p: the one strip under all its columns)."""
+        found = {id(d): d for c in {st.c0, st.c1} for d in [self.diff(y, c)] if d is not None}
+        if len(found) != 1 or (st.c0 != st.c1 and any(self.diff(y, c) is None for c in range(min(st.c0, st.c1),
+                                                                                        max(st.c0, st.c1) + 1))):
+            raise StickError(self.path, st.line, f"strap names {y}, but no one {y} strip lies under columns "
+                             f"{st.c0}..{st.c1}")
+        return next(iter(found.values()))
 
 
 def _int(tok, path, ln, what):
@@ -272,14 +284,17 @@ def parse(path: Path | str, text: str | None = None) -> Stick:
                 raise StickError(path, ln, f"{toks[1]} strip vt {vt!r}: use one of {', '.join(VTS[toks[1]])}")
             d = Diff(toks[1], _col(toks[2], s, path, ln, "strip"), _col(toks[3], s, path, ln, "strip"),
                      _float(toks[5], path, ln, "w"), ln, vt)
-            old = s.diff(toks[1])
-            if old and _same(old, d):
-                s.repeats.append((ln, old.line))
-                continue
-            if old:
-                raise StickError(path, ln, f"second {toks[1]} diffusion strip (one per kind)")
             if d.c1 <= d.c0:
                 raise StickError(path, ln, "a strip runs from a lower to a higher column")
+            old = next((o for o in s.diffs if _same(o, d)), None)
+            if old:
+                s.repeats.append((ln, old.line))
+                continue
+            for o in s.diffs:
+                if o.kind == d.kind and o.c0 <= d.c1 and d.c0 <= o.c1:
+                    raise StickError(path, ln, f"{d.kind} strip {d.c0}..{d.c1} shares columns with the {d.kind} "
+                                     f"strip of line {o.line} ({o.c0}..{o.c1}): strips of a kind are separate, "
+                                     f"with a diffusion break between them")
             s.diffs.append(d)
         elif kw == "gate":
             if len(toks) not in (3, 5):
@@ -376,11 +391,17 @@ def _check_ranges(s: Stick):
         col_ok(g.col, g.line, "gate")
         for k in ("n", "p"):
             if k in g.over:
-                d = s.diff(k)
-                if d is None:
+                if not any(d.kind == k for d in s.diffs):
                     raise StickError(s.path, g.line, f"gate over {k} but no {k} strip")
-                if not d.c0 < g.col < d.c1:
-                    raise StickError(s.path, g.line, f"gate column {g.col} is not inside the {k} strip")
+                d = s.diff(k, g.col)
+                if d is None or not d.c0 < g.col < d.c1:
+                    raise StickError(s.path, g.line, f"gate column {g.col} is not inside an {k} strip")
+    for i, g in enumerate(s.gates):
+        for h in s.gates[:i]:
+            if h.col == g.col and set(h.over) & set(g.over):
+                raise StickError(s.path, g.line, f"gate column {g.col} over {g.over} overlaps the gate of line "
+                                 f"{h.line} (over {h.over}); a column holds one gate over n, p or both, or one "
+                                 f"over n and one over p")
     gate_cols = {g.col for g in s.gates}
     for p in s.pcs:
         col_ok(p.col, p.line, "poly contact")
@@ -388,17 +409,19 @@ def _check_ranges(s: Stick):
             raise StickError(s.path, p.line, f"pc joins column {p.to}, which has no gate")
     for c in s.cts:
         col_ok(c.col, c.line, "contact")
-        d = s.diff(c.kind)
-        if d is None or not d.c0 <= c.col <= d.c1:
-            raise StickError(s.path, c.line, f"contact column {c.col} is not on the {c.kind} strip")
+        d = s.diff(c.kind, c.col)
+        if d is None:
+            raise StickError(s.path, c.line, f"contact column {c.col} is not on an {c.kind} strip")
         if c.col in gate_cols and any(c.kind in g.over for g in s.gates if g.col == c.col):
             raise StickError(s.path, c.line, f"contact column {c.col} is a gate column")
     for st in s.straps:
         col_ok(st.c0, st.line, "strap")
         col_ok(st.c1, st.line, "strap")
         for y in (st.y0, st.y1):
-            if y in ("n", "p") and s.diff(y) is None:
-                raise StickError(s.path, st.line, f"strap names the {y} strip, which is not drawn")
+            if y in ("n", "p"):
+                if not any(d.kind == y for d in s.diffs):
+                    raise StickError(s.path, st.line, f"strap names the {y} strip, which is not drawn")
+                s.strap_strip(st, y)
     for v in s.vias:
         col_ok(v.col, v.line, "mcon")
     for t in s.taps:

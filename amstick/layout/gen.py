@@ -84,15 +84,20 @@ def shapes_for(st: S.Stick) -> tuple[Shapes, list[tuple], float]:
     sh = Shapes()
     labels = []
     h = T.LICON / 2
-    strips = {d.kind: (d, *_strip_y(d)) for d in st.diffs}
+    strips = [(d, *_strip_y(d)) for d in st.diffs]
 
-    def yval(y, kind_hint=None):
+    def strip_at(kind, col):
+        d = st.diff(kind, col)
+        return next(s_ for s_ in strips if s_[0] is d)
+
+    def yval(y, strap=None):
         if y == "vgnd":
             return T.VGND_Y
         if y == "vpwr":
             return T.VPWR_Y
         if y in ("n", "p"):
-            _, a, b = strips[y]
+            d = st.strap_strip(strap, y)
+            _, a, b = next(s_ for s_ in strips if s_[0] is d)
             return round((a + b) / 2, 3)
         return T.track_y(y)
 
@@ -104,42 +109,61 @@ def shapes_for(st: S.Stick) -> tuple[Shapes, list[tuple], float]:
         sh.add("locali", 0, y - T.RAIL_LI_HALF, W, y + T.RAIL_LI_HALF)
         sh.add("metal1", 0, y - T.RAIL_M1_HALF, W, y + T.RAIL_M1_HALF)
     # diffusion strips (painted before gates so that the gate paint wins)
-    for d, y0, y1 in strips.values():
+    for d, y0, y1 in strips:
         x0 = T.col_x(d.c0) - h - T.DIFF_ENC_LICON
         x1 = T.col_x(d.c1) + h + T.DIFF_ENC_LICON
         sh.add("ndiff" if d.kind == "n" else "pdiff", x0, y0, x1, y1)
-    # poly contacts and their straps to gate columns
+    # poly contacts and their straps to gate columns. On a column with one gate over n and another over p, a
+    # poly contact joins the gate on its side of the n-well edge (below it: the n gate; above: the p gate).
     pc_span = {}
     for p in st.pcs:
         cx, cy = T.pc_x(p.col, W), T.track_y(p.track)
         ex, ey = T.PC_POLY_ENC
         sh.add("poly", cx - h - ex, cy - h - ey, cx + h + ex, cy + h + ey)
+        side = "n" if cy < T.NWELL_Y0 else "p"
         if p.to is not None and p.to != p.col:
             gx = T.col_x(p.to)
-            se = T.PC_STRAP_ENC
+            gate_l = max((g.l for g in st.gates if g.col == p.to), default=T.L_MIN)
+            # a pad closer to its gate than poly.2 gets a strap as tall as the pad, so that no notch narrower
+            # than poly.2 is left between pad, strap and gate
+            gap = abs(cx - gx) - h - ex - gate_l / 2
+            se = T.PC_STRAP_ENC if gap >= T.POLY_SPACE - 1e-9 else ey
             sh.add("poly", min(cx, gx), cy - h - se, max(cx, gx), cy + h + se)
-            pc_span.setdefault(p.to, []).append((cy - h - se, cy + h + se))
-        sh.add("locali", cx - h - T.LI_ENC_END, cy - h, cx + h + T.LI_ENC_END, cy + h)
+            pc_span.setdefault((p.to, side), []).append((cy - h - se, cy + h + se))
+        elif p.to == p.col:
+            pc_span.setdefault((p.to, side), []).append((cy - h - ey, cy + h + ey))
+        if p.to == p.col:
+            # on its own gate column: the li1 pad runs along the column (li.5 takes 0.08 on either pair of
+            # opposite sides), leaving the columns either side free for li1
+            sh.add("locali", cx - h, cy - h - T.LI_ENC_END, cx + h, cy + h + T.LI_ENC_END)
+        else:
+            sh.add("locali", cx - h - T.LI_ENC_END, cy - h, cx + h + T.LI_ENC_END, cy + h)
+
+    def joined(g):
+        """The poly contacts' spans that join gate g (a gate over both strips takes those of either side)."""
+        split = sum(1 for o in st.gates if o.col == g.col) > 1
+        sides = [g.over] if split else ["n", "p"]
+        return [sp for k in sides for sp in pc_span.get((g.col, k), [])]
+
     # gates: poly column with end caps, and the transistor where it crosses a strip
     for g in st.gates:
         gx = T.col_x(g.col)
         ys = []
         for k in g.over:
-            _, y0, y1 = strips[k]
+            _, y0, y1 = strip_at(k, g.col)
             ys += [y0 - T.POLY_ENDCAP, y1 + T.POLY_ENDCAP]
-        for a, b in pc_span.get(g.col, []):
+        for a, b in joined(g):
             ys += [a, b]
         sh.add("poly", gx - g.l / 2, min(ys), gx + g.l / 2, max(ys))
     for g in st.gates:
         gx = T.col_x(g.col)
         for k in g.over:
-            _, y0, y1 = strips[k]
-            d = strips[k][0]
+            d, y0, y1 = strip_at(k, g.col)
             sh.add(DEVICE_LAYER[(k, d.vt)], gx - g.l / 2, y0, gx + g.l / 2, y1)
     # diffusion contacts with an li1 strap over them
     cuts = []
     for c in st.cts:
-        _, y0, y1 = strips[c.kind]
+        _, y0, y1 = strip_at(c.kind, c.col)
         cx = T.col_x(c.col)
         ys = _contact_ys(y0, y1, T.DIFF_ENC_LICON)
         if not ys:
@@ -162,7 +186,7 @@ def shapes_for(st: S.Stick) -> tuple[Shapes, list[tuple], float]:
     # straps
     for s_ in st.straps:
         xa, xb = sorted((T.col_x(s_.c0), T.col_x(s_.c1)))
-        ya, yb = sorted((yval(s_.y0), yval(s_.y1)))
+        ya, yb = sorted((yval(s_.y0, s_), yval(s_.y1, s_)))
         if s_.layer == "li":
             sh.add("locali", xa - h, ya - h, xb + h, yb + h)
         else:
