@@ -132,6 +132,7 @@ class Arc:
     pin: str                           # output pin
     sense: str                         # negative_unate | positive_unate
     side: tuple[tuple[str, int], ...] = ()   # other inputs held at these values
+    type: str = "combinational"        # combinational | three_state_enable | three_state_disable
 
 
 @dataclass(frozen=True)
@@ -142,6 +143,7 @@ class CellSpec:
     functions: tuple[tuple[str, str], ...]   # (output pin, Liberty function)
     arcs: tuple[Arc, ...]
     sites: int
+    three_states: tuple[tuple[str, str], ...] = ()   # (output pin, Liberty three_state condition)
 
     @property
     def outputs(self) -> tuple[str, ...]:
@@ -170,7 +172,8 @@ class PhysicalCell:
 def _spec_from(cell) -> CellSpec:
     """The characterization spec of a logic cell, from its definition file (amstick.cells)."""
     return CellSpec(name=cell.name, ports=cell.port_names, inputs=cell.inputs, functions=cell.functions,
-                    arcs=tuple(Arc(a.related, a.pin, a.sense) for a in cell.arcs), sites=cell.sites)
+                    arcs=tuple(Arc(a.related, a.pin, a.sense, type=a.type) for a in cell.arcs), sites=cell.sites,
+                    three_states=cell.three_states)
 
 
 def physical_cells() -> list[PhysicalCell]:
