@@ -294,3 +294,44 @@ def test_unreadable_pininfo_is_an_error_never_a_pass(old, new, match, tmp_path):
     from amstick.layout import netcheck
     with pytest.raises(CheckError, match=match):
         netcheck.check_against_netlist(stick.parse("r", REF), _cdl(tmp_path, old, new))
+
+
+def test_einvp_reference_uses_one_strip_gates_and_uncontacted_inner_nodes():
+    s = stick.parse(LABS / "am_einvp_1" / "am_einvp_1.stick")
+    assert (s.name, s.sites) == ("am_einvp_1", 7)
+    assert sorted(g.over for g in s.gates) == ["n", "np", "np", "p"]
+    contacted = {(c.kind, c.col) for c in s.cts}
+    # the stacks' inner nodes (n and p, between the enable and the data gate) carry no contact
+    assert not any(("n", c) in contacted for c in range(6, 9)) and not any(("p", c) in contacted for c in (8,))
+
+
+def test_diffusion_break_draws_two_strips_and_straps_find_their_strip():
+    """Two n strips of different widths with a break: each drawn on its own columns; a gate, a contact and a
+    strap to `n` take the strip under their column."""
+    text = ("cell x sites 6\ndiff n 2 4 w 0.42\ndiff n 7 11 w 0.65\ngate 3 n\ngate 9 n\nct n 2\nct n 8\n"
+            "li 8 n 8 3\n")
+    s = stick.parse("t", text)
+    sh, _, _ = gen.shapes_for(s)
+    nd = sorted(b for l, b in sh.items if l == "ndiff")
+    assert len(nd) == 2
+    assert nd[0][2] < nd[1][0]                                    # the break
+    assert round(nd[0][3] - nd[0][1], 3) == 0.42 and round(nd[1][3] - nd[1][1], 3) == 0.65
+    li = [b for l, b in sh.items if l == "locali" and abs((b[0] + b[2]) / 2 - T.col_x(8)) < 1e-9]
+    centre = round(T.NDIFF_Y0 + 0.65 / 2, 3)
+    assert any(abs(b[1] - (centre - T.LICON / 2)) < 1e-9 for b in li)     # the strap starts at its strip's centre
+
+
+def test_poly_contact_on_a_split_column_joins_its_own_half():
+    """A column with a gate over n and another over p: a poly contact below the n-well edge joins the n gate
+    only; the p gate's poly does not reach down to it (that would short the two gates)."""
+    text = ("cell x sites 6\ndiff n 2 9 w 0.65\ndiff p 2 9 w 1.00\ngate 5 n\ngate 5 p\npc 5 3 to 5\n"
+            "pc 7 3 to 7\ngate 7 np\n")
+    s = stick.parse("t", text)
+    sh, _, _ = gen.shapes_for(s)
+    x5 = T.col_x(5)
+    cols = [b for l, b in sh.items if l == "poly" and abs(b[0] - (x5 - T.L_MIN / 2)) < 1e-9
+            and abs(b[2] - (x5 + T.L_MIN / 2)) < 1e-9]
+    n_top = max(b[3] for b in cols if b[1] < T.NWELL_Y0)
+    p_bottom = min(b[1] for b in cols if b[3] > T.NWELL_Y0 + 0.5)
+    assert n_top >= T.track_y(3) + T.LICON / 2                # the n gate reaches its contact
+    assert p_bottom > n_top                                   # the p gate stays apart

@@ -147,9 +147,11 @@ def s_drc(b: Build, cells: list[str]):
 
     def one(c):
         # every cell between taps, in the flipped 2 x 3 array and in the mixed rows with the kit's hs cells
-        # (amstick.signoff.drc.arrangements, shared with the grader); a physical-only cell also in rows of
-        # its own beside a logic cell
-        arr = dict(drc.arrangements(c, tap))
+        # (amstick.signoff.drc.arrangements, shared with the grader); a logic cell also with each other logic
+        # cell on both sides; a physical-only cell also in rows of its own beside a logic cell
+        others = tuple(n for n in _names(logic=True) if n != c) if registry.get(c).logic else ()
+        ensure_views(b, list(others))
+        arr = dict(drc.arrangements(c, tap, others))
         if not registry.get(c).logic:
             logic = _names(logic=True)[0]
             ensure_views(b, [logic])

@@ -667,14 +667,20 @@ def mixed_row(cell: str, tap: str, hs: tuple[str, ...] | None = None) -> list[st
     return row + [htap, tap, htap]
 
 
-def arrangements(cell: str, tap: str) -> dict[str, list[list[str]]]:
+def arrangements(cell: str, tap: str, neighbours: tuple[str, ...] = ()) -> dict[str, list[list[str]]]:
     """The rows a cell is judged in: between two taps; a 2 x 3 abutment array (second row flipped, taps at
-    the row ends); and `hs_mixed`, two rows of mixed_row (the second flipped), so that every hs neighbour
-    meets the cell on both sides in both row orientations."""
+    the row ends); `hs_mixed`, two rows of mixed_row (the second flipped), so that every hs neighbour meets the
+    cell on both sides in both row orientations; and for each of `neighbours` (the library's other logic cells,
+    given by the main job) `beside_<neighbour>`: the cell with that neighbour on both sides, in two rows (the
+    second flipped)."""
     mixed = mixed_row(cell, tap)
-    return {"tap_cell_tap": [[tap, cell, tap]],
-            "array_2x3": [[tap, cell, cell, cell, tap], [tap, cell, cell, cell, tap]],
-            "hs_mixed": [mixed, list(mixed)]}
+    out = {"tap_cell_tap": [[tap, cell, tap]],
+           "array_2x3": [[tap, cell, cell, cell, tap], [tap, cell, cell, cell, tap]],
+           "hs_mixed": [mixed, list(mixed)]}
+    for n in neighbours:
+        if n != cell:
+            out[f"beside_{n}"] = [[tap, n, cell, n, tap], [tap, n, cell, n, tap]]
+    return out
 
 
 def rows_drc(rows: list[list[str]], top: str, mags: dict[str, Path], gds: dict[str, Path],

@@ -20,7 +20,7 @@ multiple of it.
 | tap diffusion | p tap y 0.315..1.065, n tap y 2.265..3.015, 0.21 wide (column centre +- 0.105: x 0.135..0.345 in the one-site tap), two contacts each, 0.12 from the strip's ends | 0.135 from the side edges: see Edges; licon.7 (a tap contact needs 0.12 of tap on two opposite sides; across the 0.21 strip there is 0.02, so the 0.12 is along it); the strips are 0.75 long so that two contacts fit at that enclosure |
 | areaid.standardc (81/4) | the whole cell box | Magic writes it for cells with standard-cell transistors; the generator adds it with KLayout to the GDS of tap and fill cells |
 | devices | pull-downs `sky130_fd_pr__nfet_01v8`, pull-ups `sky130_fd_pr__pfet_01v8_hvt` | the project's rule; the netlist check and the LVS check reject any other device |
-| poly contact | licon 0.17, poly enclosure 0.05 along x and 0.08 along y (pad 0.27 x 0.33), poly strap to the gate 0.27 high, li1 pad 0.33 x 0.17 (li1 enclosure 0.08 along x); on the column next to a side edge (0.24 in) the licon is drawn at 0.25 from the edge (`PC_EDGE_X`) | licon.8/8a and li.5; the pad meets li1 minimum area 0.0561 exactly; the poly pad's 0.05 along x and the 0.25 keep poly 0.115 and li1 0.085 from the edge (see Edges) |
+| poly contact | licon 0.17, poly enclosure 0.05 along x and 0.08 along y (pad 0.27 x 0.33), poly strap to the gate 0.27 high (as tall as the pad, 0.33, when the pad is closer than poly.2 0.21 to its gate: `POLY_SPACE`), li1 pad 0.33 x 0.17 (li1 enclosure 0.08 along x; 0.17 x 0.33, along y, for a contact on its own gate column); on the column next to a side edge (0.24 in) the licon is drawn at 0.25 from the edge (`PC_EDGE_X`) | licon.8/8a and li.5; the pad meets li1 minimum area 0.0561 exactly; the poly pad's 0.05 along x and the 0.25 keep poly 0.115 and li1 0.085 from the edge (see Edges) |
 | diffusion contacts | licon 0.17 at pitch 0.34 along a strip, 0.06 from the strip end | licon.5 |
 
 ## Edges
