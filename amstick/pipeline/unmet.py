@@ -53,6 +53,22 @@ def case_exists(lab: str, case: str) -> bool:
     return (ROOT / "tests" / "cases" / lab / f"{case}.stick").is_file()
 
 
+def hs_sites(kit_cell: str) -> int:
+    """Width in 0.48 um sites of a sky130_fd_sc_hs cell, from the sky130hs platform's LEF (SIZE)."""
+    import re
+    from amstick import kit
+    from amstick.layout import template as T
+    text = Path(kit.HS_LEF).read_text() if Path(kit.HS_LEF).is_file() else ""
+    m = re.search(rf"^MACRO {re.escape(kit_cell)}\s*$.*?^\s*SIZE\s+([0-9.]+)\s+BY", text, re.M | re.S)
+    if not m:
+        raise CheckError(f"{kit.HS_LEF}: no MACRO {kit_cell} with a SIZE")
+    return round(float(m.group(1)) / T.SITE_W)
+
+
+def sites_met(cell: str, kit_cell: str) -> bool:
+    return defined(cell) and registry.get(cell).sites <= hs_sites(kit_cell)
+
+
 @dataclass
 class Item:
     key: str
@@ -95,9 +111,14 @@ def items(record=None) -> list[Item]:
         if c not in planned:
             out.append(Item(f"cell:{c}", f"cell {c}", cell_reason(c, ""), lambda c=c: built(c)))
     out += [
+        Item("cell:am_einvp_1-sites", "am_einvp_1 no wider than the kit's sky130_fd_sc_hs__einvp_1 (5 sites of the "
+             "same 3.33 um row)", "am_einvp_1 is 7 sites: the stick format draws straight poly columns and only "
+             "track 3 between the strips holds a poly contact, so TE, TE_B and A need columns 2 to 11; the kit's "
+             "cell jogs its poly (docs/stick-format.md, the am_einvp_1 example)",
+             lambda: sites_met("am_einvp_1", "sky130_fd_sc_hs__einvp_1")),
         Item("datasheet", "a one-page datasheet per cell with leakage per input state beside the nearest "
-             "sky130_fd_sc_hd cell", "written for am_inv_1 only (labs/am_inv_1/am_inv_1_datasheet.md); the other cells "
-             "are not built", lambda: all(built(c) for c in LOGIC_BUILT_OR_PLANNED)),
+             "sky130_fd_sc_hd cell", "written for the cells built so far (labs/<cell>/<cell>_datasheet.md); the other "
+             "cells are not built", lambda: all(built(c) for c in LOGIC_BUILT_OR_PLANNED)),
         Item("latz:spec", "am_latz_1: static latch with tri-state output, fewest VDD-GND paths, stacking at most "
              "2, L = 0.225 um (1.5 x minimum)", "am_latz_1 is not built", lambda: built("am_latz_1")),
         Item("wrong:latch-d-gate", "wrong answer losing its points: a latch with D and GATE swapped",

@@ -8,7 +8,6 @@ no release is cut while it holds a row.
 
 | key | item | reason |
 |---|---|---|
-| cell:am_einvp_1 | cell am_einvp_1 (core) | not drawn yet: the spine issue (am_inv_1 from stick file to routed block) builds only am_inv_1 and the physical-only cells |
 | cell:am_latz_1 | cell am_latz_1 (core) | not drawn yet: the spine issue (am_inv_1 from stick file to routed block) builds only am_inv_1 and the physical-only cells |
 | cell:am_dlclkp_1 | cell am_dlclkp_1 (core) | not drawn yet: the spine issue (am_inv_1 from stick file to routed block) builds only am_inv_1 and the physical-only cells |
 | cell:am_xnor2_1 | cell am_xnor2_1 (core) | not drawn yet: the spine issue (am_inv_1 from stick file to routed block) builds only am_inv_1 and the physical-only cells |
@@ -18,7 +17,8 @@ no release is cut while it holds a row.
 | cell:am_eq2_1 | cell am_eq2_1 | not drawn yet: comes after the core cells pass and route |
 | cell:am_inv_lp_1 | cell am_inv_lp_1 | not drawn yet: comes after the core cells pass and route |
 | cell:am_buf_2 | cell am_buf_2 | not drawn yet: comes after the core cells pass and route |
-| datasheet | a one-page datasheet per cell with leakage per input state beside the nearest sky130_fd_sc_hd cell | written for am_inv_1 only (labs/am_inv_1/am_inv_1_datasheet.md); the other cells are not built |
+| cell:am_einvp_1-sites | am_einvp_1 no wider than the kit's sky130_fd_sc_hs__einvp_1 (5 sites of the same 3.33 um row) | am_einvp_1 is 7 sites: the stick format draws straight poly columns and only track 3 between the strips holds a poly contact, so TE, TE_B and A need columns 2 to 11; the kit's cell jogs its poly (docs/stick-format.md, the am_einvp_1 example) |
+| datasheet | a one-page datasheet per cell with leakage per input state beside the nearest sky130_fd_sc_hd cell | written for the cells built so far (labs/<cell>/<cell>_datasheet.md); the other cells are not built |
 | latz:spec | am_latz_1: static latch with tri-state output, fewest VDD-GND paths, stacking at most 2, L = 0.225 um (1.5 x minimum) | am_latz_1 is not built |
 | wrong:latch-d-gate | wrong answer losing its points: a latch with D and GATE swapped | no latch lab yet |
 | wrong:eq2-cut | wrong answer losing its points: am_eq2_1 with an inner node cut | no am_eq2_1 lab yet |
