@@ -27,7 +27,7 @@ def test_row_removed_directly_fails(tmp_path):
 def test_row_claimed_but_built_fails(tmp_path):
     bad = tmp_path / "UNMET.md"
     bad.write_text((ROOT / "UNMET.md").read_text().replace(
-        "| cell:am_einvp_1 |", "| cell:am_inv_1 | cell am_inv_1 | x |\n| cell:am_einvp_1 |"))
+        "| cell:am_latz_1 |", "| cell:am_inv_1 | cell am_inv_1 | x |\n| cell:am_latz_1 |"))
     assert unmet.check_file(bad) == ["listed but built or unknown: cell:am_inv_1"]
 
 
