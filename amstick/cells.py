@@ -14,6 +14,8 @@ take their cells from it. A definition file holds, in the spirit of the kit's pe
 - arcs: related pin, pin, timing sense and timing type (combinational when not given; a tri-state cell's
   enable pin has a three_state_enable and a three_state_disable arc) of each timing arc;
 - nearest_hd: the sky130_fd_sc_hd cell the datasheet compares with (null for physical-only cells);
+- nearest_hs (optional): the sky130_fd_sc_hs cell of the same function, whose width in sites of the same
+  3.33 um row the main job reports beside the cell's;
 - description: one line.
 
 Anything else in the file, a missing key, or a value out of its set is a CheckError naming the file.
@@ -32,7 +34,7 @@ PORT_KINDS = ("signal", "power", "ground", "well")
 DIRECTIONS = ("input", "output", "inout")
 SENSES = ("negative_unate", "positive_unate", "non_unate")
 ARC_TYPES = ("combinational", "three_state_enable", "three_state_disable")
-KEYS = {"name", "kind", "role", "sites", "ports", "arcs", "nearest_hd", "description"}
+KEYS = {"name", "kind", "role", "sites", "ports", "arcs", "nearest_hd", "nearest_hs", "description"}
 PORT_KEYS = {"name", "kind", "direction", "function", "three_state"}
 ARC_KEYS = {"related", "pin", "sense", "type"}
 MAX_SITES = 64
@@ -67,6 +69,7 @@ class Cell:
     nearest_hd: str | None
     description: str
     folder: Path
+    nearest_hs: str | None = None
 
     @property
     def logic(self) -> bool:
@@ -180,8 +183,11 @@ def load(path: Path) -> Cell:
     keys = [(a.related, a.pin, a.type) for a in arcs]
     if len(set(keys)) != len(keys):
         _fail(path, "an arc (related, pin, type) is given twice")
+    hs = d.get("nearest_hs")
+    if hs is not None and (not isinstance(hs, str) or not hs.startswith("sky130_fd_sc_hs__")):
+        _fail(path, "nearest_hs must name a sky130_fd_sc_hs cell")
     cell = Cell(name, d["kind"], role, d["sites"], tuple(ports), tuple(arcs), d["nearest_hd"],
-                str(d["description"]), path.parent)
+                str(d["description"]), path.parent, hs)
     if cell.logic:
         if not cell.outputs or any(f is None for o, f in ((p.name, p.function) for p in ports
                                                           if p.kind == "signal" and p.direction == "output")):

@@ -69,6 +69,47 @@ FAULTS = {
 }
 
 
+# faults of the tri-state keys, planted in am_einvp_1's definition (port 6 is Z, arcs 1 and 2 the TE arcs)
+TRI_FAULTS = {
+    "three_state on an input": (_port(0, "three_state", "(!TE)"), "only a signal output of a tri-state cell"),
+    "three_state without tri-state kind": (_set("kind", "combinational"),
+                                           "only a signal output of a tri-state cell"),
+    "three_state empty": (_port(6, "three_state", " "), "only a signal output of a tri-state cell"),
+    "tri-state cell without three_state": (lambda d: d["ports"][6].pop("three_state"),
+                                           "a three_state_enable arc ends on an output with a three_state"),
+    "arc type unknown": (lambda d: d["arcs"][1].__setitem__("type", "three_state"), "type is 'three_state'"),
+    "arc given twice": (lambda d: d["arcs"].append(dict(d["arcs"][1])), "given twice"),
+    "nearest_hs not hs": (_set("nearest_hs", "sky130_fd_sc_hd__einvp_1"), "nearest_hs must name"),
+}
+
+
+@pytest.mark.parametrize("fault", sorted(TRI_FAULTS))
+def test_each_fault_of_a_tri_state_definition_fails(tmp_path, fault):
+    edit, msg = TRI_FAULTS[fault]
+    labs = _labs(tmp_path, edit, cell="am_einvp_1")
+    with pytest.raises(CheckError, match=msg) as err:
+        cells.all_cells(labs)
+    assert "am_einvp_1.json" in str(err.value)
+
+
+def test_tri_state_kind_without_a_three_state_output_fails(tmp_path):
+    def edit(d):
+        d["ports"][6].pop("three_state")
+        d["arcs"] = d["arcs"][:1]
+    labs = _labs(tmp_path, edit, cell="am_einvp_1")
+    with pytest.raises(CheckError, match="a tri-state cell, and only a tri-state cell"):
+        cells.all_cells(labs)
+
+
+def test_einvp_definition_reads_its_three_state_arcs():
+    c = cells.get("am_einvp_1")
+    assert c.three_states == (("Z", "(!TE)"),)
+    assert [(a.related, a.type, a.sense) for a in c.arcs] == [
+        ("A", "combinational", "negative_unate"), ("TE", "three_state_enable", "positive_unate"),
+        ("TE", "three_state_disable", "negative_unate")]
+    assert c.nearest_hs == "sky130_fd_sc_hs__einvp_1"
+
+
 @pytest.mark.parametrize("fault", sorted(FAULTS))
 def test_each_fault_of_a_definition_fails(tmp_path, fault):
     edit, msg = FAULTS[fault]

@@ -88,3 +88,32 @@ def test_a_stage_that_could_not_run_fails_every_cell():
     recs = [Record("LVS", "am_inv_1", "pass"), Record("stage flow", "-", "error", ["magic crashed"])]
     v = pipeline.verdicts(_build(recs, pipeline.STAGE_NAMES))
     assert not v["am_inv_1"]["passed"] and not v["am_tap_1"]["passed"]
+
+
+@pytest.mark.parametrize("sites,listed,status", [
+    (5, False, "pass"),            # at the kit's width
+    (6, False, "fail"),            # one site past it, not on the unmet list
+    (6, True, "listed miss"),      # one site past it, on the unmet list
+])
+def test_width_beside_the_kit_hs_cell_each_side(monkeypatch, sites, listed, status):
+    """am_einvp_1 against sky130_fd_sc_hs__einvp_1 (5 sites): no wider passes, wider fails unless the unmet list
+    holds the row."""
+    import dataclasses
+    from amstick import cells as registry
+    real = registry.get("am_einvp_1")
+    monkeypatch.setattr(pipeline.registry, "get", lambda c, *a: dataclasses.replace(real, sites=sites))
+    if not listed:
+        monkeypatch.setattr(pipeline, "WIDTH_LISTED", {})
+    b = _build([], [], cells=("am_einvp_1",))
+    pipeline.width_beside_hs(b, "am_einvp_1")
+    assert [r.status for r in b.records] == [status]
+    assert "sky130_fd_sc_hs__einvp_1 5 sites" in b.records[0].details[-1]
+
+
+def test_width_of_a_missing_kit_cell_fails(monkeypatch):
+    import dataclasses
+    from amstick import cells as registry
+    real = registry.get("am_einvp_1")
+    monkeypatch.setattr(pipeline.registry, "get", lambda c, *a: dataclasses.replace(real, nearest_hs="sky130_fd_sc_hs__nokit_1"))
+    with pytest.raises(CheckError, match="no MACRO sky130_fd_sc_hs__nokit_1"):
+        pipeline.width_beside_hs(_build([], [], cells=("am_einvp_1",)), "am_einvp_1")

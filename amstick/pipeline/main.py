@@ -128,7 +128,32 @@ def s_layout(b: Build, cells: list[str]):
         v = gen.build_layout(c, out=b.root / "cells" / c, netlist=b.cdl.get(c))
         b.views[c] = v
         b.record("mag equals the stick file's", c, _same(registry.get(c).view(".mag"), v.mag, ".mag"))
+        width_beside_hs(b, c)
     per_cell(b, "layout", cells, one)
+
+
+# Widths above the kit's hs cell that stand on the unmet list (UNMET.md key per cell)
+WIDTH_LISTED = {"am_einvp_1": "cell:am_einvp_1-sites"}
+
+
+def width_beside_hs(b: Build, c: str) -> None:
+    """The cell's width in sites beside its nearest sky130_fd_sc_hs cell's (definition key nearest_hs, the
+    kit's width read from the sky130hs LEF): a pass when no wider, a listed miss when wider and on the unmet
+    list, a failure otherwise."""
+    from amstick.pipeline import unmet
+    cell = registry.get(c)
+    if not cell.nearest_hs:
+        return
+    kit_sites = unmet.hs_sites(cell.nearest_hs)
+    text = f"{c} {cell.sites} sites, {cell.nearest_hs} {kit_sites} sites"
+    gate = "width beside the kit's hs cell"
+    open_keys = {i.key for i in unmet.items(record=unmet.ALL_DEFINED_PASS) if not i.built()}
+    if cell.sites <= kit_sites:
+        b.records.append(Record(gate, c, "pass", [text]))
+    elif WIDTH_LISTED.get(c) in open_keys:
+        b.listed_miss(gate, c, [f"listed miss {WIDTH_LISTED[c]}: {text}"])
+    else:
+        b.record(gate, c, [f"wider than the kit's hs cell: {text}"])
 
 
 def ensure_views(b: Build, names: list[str]) -> None:
