@@ -42,10 +42,20 @@ is not a file or is not UTF-8 text (`not UTF-8 text at byte N`), or an `--out` t
 it could not run at all. Each grading works in a run folder of its own and deletes nothing; the submission is
 copied there as `submission.stick`, so its file name never reaches Magic, Tcl or netgen.
 
+## Labs
+
+| lab | kind | sites (kit's sky130_fd_sc_hs cell) | reference |
+|---|---|---|---|
+| am_inv_1 | inverter | 3 (inv_1: 3) | labs/am_inv_1/am_inv_1.stick |
+| am_einvp_1 | tri-state inverter: Z = !A when TE = 1, high impedance when TE = 0 | 7 (einvp_1: 5; on UNMET.md with the reason) | labs/am_einvp_1/am_einvp_1.stick |
+
+The tap (am_tap_1) and fill (am_fill_1) cells are physical-only. The other labs of the course are on UNMET.md.
+
 ## Layout of the repository
 
 - `labs/<cell>/`: one folder a cell, every file named after the cell: the definition `<cell>.json` (ports with
-  kind and direction, function, timing arcs, kind, width in sites, nearest sky130_fd_sc_hd cell), the sources
+  kind and direction, function, three_state condition, timing arcs with their types, kind, width in sites,
+  nearest sky130_fd_sc_hd and sky130_fd_sc_hs cells), the sources
   (`<cell>.py`, the Hdl21 netlist; `<cell>.stick`, the reference stick diagram) and the committed views (`.cdl`,
   `.mag`, `.lef`, `.v`, `_datasheet.md`). `amstick.cells` reads these folders and is the only list of cells:
   adding a cell is adding a folder (tests/test_cell_folder.py copies am_inv_1's to a new name and takes it

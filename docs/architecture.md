@@ -24,9 +24,12 @@ rules every part keeps, and which outside packages were taken and which were not
 ## A cell is one folder
 
 `labs/<cell>/<cell>.json` holds, in the spirit of the kit's per-cell `definition.json`, the ports in the
-subcircuit's order (name, kind: signal, power, ground or well; direction), each output's function, the timing arcs,
-the cell's kind (combinational, sequential, tri-state, physical-only; a physical-only cell's role: tap or fill),
-its width in sites and the nearest sky130_fd_sc_hd cell. `amstick.cells` reads every folder; a folder without its
+subcircuit's order (name, kind: signal, power, ground or well; direction), each output's function (and a
+tri-state output's `three_state` condition, in Liberty syntax), the timing arcs (related pin, pin, sense, and type:
+combinational, or three_state_enable / three_state_disable for a tri-state cell's enable pin), the cell's kind
+(combinational, sequential, tri-state, physical-only; a physical-only cell's role: tap or fill), its width in
+sites, the nearest sky130_fd_sc_hd cell (the datasheet's comparison) and the nearest sky130_fd_sc_hs cell (the
+main job reports the cell's width beside that cell's, read from the sky130hs LEF). `amstick.cells` reads every folder; a folder without its
 definition, an unknown key or a value outside its set is an error naming the file. The main job,
 characterization, the Liberty writer, the datasheet, the block flow, the unmet list and the test fixtures take
 their cells from it. tests/test_cell_folder.py copies am_inv_1's folder to a new name in a copy of the repository
