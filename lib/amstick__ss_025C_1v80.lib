@@ -1,13 +1,19 @@
 /*
  * amstick__ss_025C_1v80: Liberty of the amstick cells, written by amstick.formats.liberty from ngspice runs
  * made by amstick.characterize. Models: combined sky130 model library (libs.tech/combined/sky130.lib.spice), section ss,
- * 1.8 V, 25 C. Netlists: am_inv_1 am_inv_1_pex.spice (C-only Magic extraction of the layout built from labs/am_inv_1/am_inv_1.stick).
+ * 1.8 V, 25 C. Netlists: am_einvp_1 am_einvp_1_pex.spice (C-only Magic extraction of the layout built from labs/am_einvp_1/am_einvp_1.stick); am_inv_1 am_inv_1_pex.spice (C-only Magic extraction of the layout built from labs/am_inv_1/am_inv_1.stick).
  * Delays 50 % input to 50 % output; transitions 20-80 % of the supply
  * (input ramps applied linearly, 0-100 % time = transition / 0.6).
  * internal_power: energy drawn from VPWR and VPB during the edge minus 0.5 x C_load x V^2,
  * on both output edges. Pin capacitance: delay matching against an ideal capacitor driven
  * through 50 kohm, output loaded with 0.005 pF.
  * Leakage: DC operating point, sum of V x I over every supply, body and input source.
+ * Three-state: enable delay and transition with the output preset to the other rail by an ideal
+ * switch that opens 0.1 ns before the edge, load capacitor only; disable delay from the
+ * enable pin's 50 % until the output current falls to 10% of its value, the output
+ * held 10 % of the supply from its driven level by an ideal source (no load: repeated
+ * along index_2). A state with an output at high impedance: output held at 0 and at 1 by an ideal
+ * source (counted in the sum); value = the larger, both in amstick_leakage_held_0 and amstick_leakage_held_1.
  */
 library ("amstick__ss_025C_1v80") {
   technology ("cmos");
@@ -47,6 +53,8 @@ library ("amstick__ss_025C_1v80") {
   voltage_map ("VGND", 0);
   voltage_map ("VPB", 1.8);
   voltage_map ("VNB", 0);
+  define ("amstick_leakage_held_0", "leakage_power", "float");
+  define ("amstick_leakage_held_1", "leakage_power", "float");
   lu_table_template ("delay_3x3") {
     variable_1 : "input_net_transition";
     variable_2 : "total_output_net_capacitance";
@@ -58,6 +66,246 @@ library ("amstick__ss_025C_1v80") {
     variable_2 : "total_output_net_capacitance";
     index_1 ("0.02, 0.1, 0.5");
     index_2 ("0.0005, 0.005, 0.02");
+  }
+  cell ("am_einvp_1") {
+    /* netlist am_einvp_1_pex.spice (C-only Magic extraction of the layout built from labs/am_einvp_1/am_einvp_1.stick); combined sky130 model library (libs.tech/combined/sky130.lib.spice) section ss */
+    area : 11.1888;
+    /* cell_leakage_power: mean over the input states below, each state equally likely */
+    cell_leakage_power : 0.00199452;
+    leakage_power () {
+      /* value: the larger of the measurements below (the output at high impedance, held by an ideal source) */
+      /* Z held at 0: source sum 0.000118401 nW, device sum 0.000118397 nW; source currents (into +): VGND 3.704e-14 A, VNB 7.796e-16 A, VPB -2.775e-14 A, VPWR -3.803e-14 A, A 0 A, TE 0 A, Z 2.795e-14 A */
+      /* Z held at 1: source sum 7.67667e-05 nW, device sum 7.6762e-05 nW; source currents (into +): VGND 3.969e-14 A, VNB 3.002e-15 A, VPB 4.857e-17 A, VPWR -3.783e-14 A, A 0 A, TE 0 A, Z -4.869e-15 A */
+      amstick_leakage_held_0 : 0.000118401;
+      amstick_leakage_held_1 : 7.67667e-05;
+      value : 0.000118401;
+      when : "!A&!TE";
+    }
+    leakage_power () {
+      /* source sum 0.00199933 nW, device sum 0.00199933 nW; source currents (into +): VGND 1.11e-12 A, VNB 1.166e-15 A, VPB -1.072e-12 A, VPWR -3.848e-14 A, A 0 A, TE 0 A */
+      value : 0.00199933;
+      when : "!A&TE";
+    }
+    leakage_power () {
+      /* value: the larger of the measurements below (the output at high impedance, held by an ideal source) */
+      /* Z held at 0: source sum 0.00199883 nW, device sum 0.00199882 nW; source currents (into +): VGND 3.704e-14 A, VNB 7.796e-16 A, VPB -1.073e-12 A, VPWR -3.785e-14 A, A 0 A, TE 0 A, Z 1.073e-12 A */
+      /* Z held at 1: source sum 0.000120085 nW, device sum 0.000120082 nW; source currents (into +): VGND 6.353e-14 A, VNB 3.189e-15 A, VPB 1.388e-17 A, VPWR -3.783e-14 A, A 0 A, TE 0 A, Z -2.89e-14 A */
+      amstick_leakage_held_0 : 0.00199883;
+      amstick_leakage_held_1 : 0.000120085;
+      value : 0.00199883;
+      when : "A&!TE";
+    }
+    leakage_power () {
+      /* source sum 0.00386151 nW, device sum 0.00386151 nW; source currents (into +): VGND 2.145e-12 A, VNB 2.178e-22 A, VPB -2.145e-12 A, VPWR -5.274e-16 A, A 0 A, TE 0 A */
+      value : 0.00386151;
+      when : "A&TE";
+    }
+    pg_pin ("VGND") {
+      pg_type : "primary_ground";
+      voltage_name : "VGND";
+    }
+    pg_pin ("VNB") {
+      pg_type : "pwell";
+      voltage_name : "VNB";
+    }
+    pg_pin ("VPB") {
+      pg_type : "nwell";
+      voltage_name : "VPB";
+    }
+    pg_pin ("VPWR") {
+      pg_type : "primary_power";
+      voltage_name : "VPWR";
+    }
+    pin ("A") {
+      direction : "input";
+      capacitance : 0.00200642;
+      rise_capacitance : 0.00213521;
+      fall_capacitance : 0.00187762;
+      max_transition : 0.5;
+      related_power_pin : "VPWR";
+      related_ground_pin : "VGND";
+    }
+    pin ("TE") {
+      direction : "input";
+      capacitance : 0.00300208;
+      rise_capacitance : 0.00301309;
+      fall_capacitance : 0.00299107;
+      max_transition : 0.5;
+      related_power_pin : "VPWR";
+      related_ground_pin : "VGND";
+    }
+    pin ("Z") {
+      direction : "output";
+      function : "(!A)";
+      three_state : "(!TE)";
+      max_capacitance : 0.02;
+      power_down_function : "(!VPWR + VGND)";
+      related_power_pin : "VPWR";
+      related_ground_pin : "VGND";
+      timing () {
+        related_pin : "A";
+        timing_sense : "negative_unate";
+        timing_type : "combinational";
+        /* measured with TE=1 */
+        cell_rise ("delay_3x3") {
+          index_1 ("0.02, 0.1, 0.5");
+          index_2 ("0.0005, 0.005, 0.02");
+          values ( \
+            "0.068245, 0.157502, 0.442234", \
+            "0.100560, 0.188854, 0.476069", \
+            "0.241868, 0.369075, 0.656741");
+        }
+        cell_fall ("delay_3x3") {
+          index_1 ("0.02, 0.1, 0.5");
+          index_2 ("0.0005, 0.005, 0.02");
+          values ( \
+            "0.029546, 0.059406, 0.155969", \
+            "0.052324, 0.088577, 0.185739", \
+            "0.082582, 0.169735, 0.326902");
+        }
+        rise_transition ("delay_3x3") {
+          index_1 ("0.02, 0.1, 0.5");
+          index_2 ("0.0005, 0.005, 0.02");
+          values ( \
+            "0.064342, 0.178229, 0.556627", \
+            "0.065185, 0.178215, 0.556627", \
+            "0.126794, 0.217842, 0.556829");
+        }
+        fall_transition ("delay_3x3") {
+          index_1 ("0.02, 0.1, 0.5");
+          index_2 ("0.0005, 0.005, 0.02");
+          values ( \
+            "0.021366, 0.059855, 0.187749", \
+            "0.032708, 0.063864, 0.187749", \
+            "0.087085, 0.138345, 0.243981");
+        }
+      }
+      timing () {
+        related_pin : "TE";
+        timing_sense : "positive_unate";
+        timing_type : "three_state_enable";
+        /* cell_rise, rise_transition: Z->1 with A=0; cell_fall, fall_transition: Z->0 with A=1 */
+        cell_rise ("delay_3x3") {
+          index_1 ("0.02, 0.1, 0.5");
+          index_2 ("0.0005, 0.005, 0.02");
+          values ( \
+            "0.098540, 0.183442, 0.465858", \
+            "0.125218, 0.210121, 0.492536", \
+            "0.174110, 0.259268, 0.541953");
+        }
+        cell_fall ("delay_3x3") {
+          index_1 ("0.02, 0.1, 0.5");
+          index_2 ("0.0005, 0.005, 0.02");
+          values ( \
+            "0.032320, 0.061237, 0.157417", \
+            "0.055640, 0.088010, 0.184297", \
+            "0.097370, 0.167070, 0.302715");
+        }
+        rise_transition ("delay_3x3") {
+          index_1 ("0.02, 0.1, 0.5");
+          index_2 ("0.0005, 0.005, 0.02");
+          values ( \
+            "0.064574, 0.178232, 0.556627", \
+            "0.064648, 0.178233, 0.556627", \
+            "0.065506, 0.178597, 0.556846");
+        }
+        fall_transition ("delay_3x3") {
+          index_1 ("0.02, 0.1, 0.5");
+          index_2 ("0.0005, 0.005, 0.02");
+          values ( \
+            "0.021487, 0.059842, 0.187749", \
+            "0.028883, 0.062612, 0.187749", \
+            "0.073484, 0.116220, 0.224057");
+        }
+      }
+      timing () {
+        related_pin : "TE";
+        timing_sense : "negative_unate";
+        timing_type : "three_state_disable";
+        /* cell_fall: 1->Z with A=0; cell_rise: 0->Z with A=1 */
+        cell_rise ("delay_3x3") {
+          index_1 ("0.02, 0.1, 0.5");
+          index_2 ("0.0005, 0.005, 0.02");
+          values ( \
+            "0.018258, 0.018258, 0.018258", \
+            "0.014721, 0.014721, 0.014721", \
+            "0.029451, 0.029451, 0.029451");
+        }
+        cell_fall ("delay_3x3") {
+          index_1 ("0.02, 0.1, 0.5");
+          index_2 ("0.0005, 0.005, 0.02");
+          values ( \
+            "0.079158, 0.079158, 0.079158", \
+            "0.117782, 0.117782, 0.117782", \
+            "0.263775, 0.263775, 0.263775");
+        }
+        rise_transition ("scalar") {
+          values ("0");
+        }
+        fall_transition ("scalar") {
+          values ("0");
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        rise_power ("energy_3x3") {
+          index_1 ("0.02, 0.1, 0.5");
+          index_2 ("0.0005, 0.005, 0.02");
+          values ( \
+            "0.00832326, 0.0159978, 0.0405002", \
+            "0.0078756, 0.0154828, 0.0402154", \
+            "0.00782923, 0.0151693, 0.0396786");
+        }
+        fall_power ("energy_3x3") {
+          index_1 ("0.02, 0.1, 0.5");
+          index_2 ("0.0005, 0.005, 0.02");
+          values ( \
+            "-0.000401547, -0.00747082, -0.0316834", \
+            "-0.000866903, -0.00772932, -0.0317371", \
+            "-0.0011397, -0.00824608, -0.0321273");
+        }
+      }
+      internal_power () {
+        related_pin : "TE";
+        when : "!A";
+        rise_power ("energy_3x3") {
+          index_1 ("0.02, 0.1, 0.5");
+          index_2 ("0.0005, 0.005, 0.02");
+          values ( \
+            "0.00904358, 0.0163335, 0.0406343", \
+            "0.00854619, 0.0158361, 0.0401369", \
+            "0.00840407, 0.0156936, 0.039995");
+        }
+        fall_power ("energy_3x3") {
+          index_1 ("0.02, 0.1, 0.5");
+          index_2 ("0.0005, 0.005, 0.02");
+          values ( \
+            "0.00848985, 0.00875145, 0.00892353", \
+            "0.00805435, 0.00831695, 0.00849662", \
+            "0.00790994, 0.00816149, 0.0083742");
+        }
+      }
+      internal_power () {
+        related_pin : "TE";
+        when : "A";
+        rise_power ("energy_3x3") {
+          index_1 ("0.02, 0.1, 0.5");
+          index_2 ("0.0005, 0.005, 0.02");
+          values ( \
+            "0.0081559, 0.00810966, 0.00807434", \
+            "0.00772014, 0.00769486, 0.00767255", \
+            "0.00764207, 0.00762398, 0.00761009");
+        }
+        fall_power ("energy_3x3") {
+          index_1 ("0.02, 0.1, 0.5");
+          index_2 ("0.0005, 0.005, 0.02");
+          values ( \
+            "0.00477714, -0.00251248, -0.0268123", \
+            "0.00428018, -0.00300977, -0.0273097", \
+            "0.00413764, -0.00315248, -0.0274524");
+        }
+      }
+    }
   }
   cell ("am_inv_1") {
     /* netlist am_inv_1_pex.spice (C-only Magic extraction of the layout built from labs/am_inv_1/am_inv_1.stick); combined sky130 model library (libs.tech/combined/sky130.lib.spice) section ss */

@@ -1,13 +1,19 @@
 /*
  * amstick__tt_025C_1v80: Liberty of the amstick cells, written by amstick.formats.liberty from ngspice runs
  * made by amstick.characterize. Models: combined sky130 model library (libs.tech/combined/sky130.lib.spice), section tt,
- * 1.8 V, 25 C. Netlists: am_inv_1 am_inv_1_pex.spice (C-only Magic extraction of the layout built from labs/am_inv_1/am_inv_1.stick).
+ * 1.8 V, 25 C. Netlists: am_einvp_1 am_einvp_1_pex.spice (C-only Magic extraction of the layout built from labs/am_einvp_1/am_einvp_1.stick); am_inv_1 am_inv_1_pex.spice (C-only Magic extraction of the layout built from labs/am_inv_1/am_inv_1.stick).
  * Delays 50 % input to 50 % output; transitions 20-80 % of the supply
  * (input ramps applied linearly, 0-100 % time = transition / 0.6).
  * internal_power: energy drawn from VPWR and VPB during the edge minus 0.5 x C_load x V^2,
  * on both output edges. Pin capacitance: delay matching against an ideal capacitor driven
  * through 50 kohm, output loaded with 0.005 pF.
  * Leakage: DC operating point, sum of V x I over every supply, body and input source.
+ * Three-state: enable delay and transition with the output preset to the other rail by an ideal
+ * switch that opens 0.1 ns before the edge, load capacitor only; disable delay from the
+ * enable pin's 50 % until the output current falls to 10% of its value, the output
+ * held 10 % of the supply from its driven level by an ideal source (no load: repeated
+ * along index_2). A state with an output at high impedance: output held at 0 and at 1 by an ideal
+ * source (counted in the sum); value = the larger, both in amstick_leakage_held_0 and amstick_leakage_held_1.
  */
 library ("amstick__tt_025C_1v80") {
   technology ("cmos");
@@ -47,6 +53,8 @@ library ("amstick__tt_025C_1v80") {
   voltage_map ("VGND", 0);
   voltage_map ("VPB", 1.8);
   voltage_map ("VNB", 0);
+  define ("amstick_leakage_held_0", "leakage_power", "float");
+  define ("amstick_leakage_held_1", "leakage_power", "float");
   lu_table_template ("delay_3x3") {
     variable_1 : "input_net_transition";
     variable_2 : "total_output_net_capacitance";
@@ -58,6 +66,246 @@ library ("amstick__tt_025C_1v80") {
     variable_2 : "total_output_net_capacitance";
     index_1 ("0.02, 0.1, 0.5");
     index_2 ("0.0005, 0.005, 0.02");
+  }
+  cell ("am_einvp_1") {
+    /* netlist am_einvp_1_pex.spice (C-only Magic extraction of the layout built from labs/am_einvp_1/am_einvp_1.stick); combined sky130 model library (libs.tech/combined/sky130.lib.spice) section tt */
+    area : 11.1888;
+    /* cell_leakage_power: mean over the input states below, each state equally likely */
+    cell_leakage_power : 0.00289169;
+    leakage_power () {
+      /* value: the larger of the measurements below (the output at high impedance, held by an ideal source) */
+      /* Z held at 0: source sum 0.000331041 nW, device sum 0.000331035 nW; source currents (into +): VGND 1.131e-13 A, VNB 7.919e-16 A, VPB -6.677e-14 A, VPWR -1.171e-13 A, A 0 A, TE 0 A, Z 7.003e-14 A */
+      /* Z held at 1: source sum 0.000224577 nW, device sum 0.00022457 nW; source currents (into +): VGND 1.218e-13 A, VNB 3.048e-15 A, VPB 4.857e-17 A, VPWR -1.139e-13 A, A 0 A, TE 0 A, Z -1.091e-14 A */
+      amstick_leakage_held_0 : 0.000331041;
+      amstick_leakage_held_1 : 0.000224577;
+      value : 0.000331041;
+      when : "!A&!TE";
+    }
+    leakage_power () {
+      /* source sum 0.0029135 nW, device sum 0.0029135 nW; source currents (into +): VGND 1.617e-12 A, VNB 1.178e-15 A, VPB -1.5e-12 A, VPWR -1.189e-13 A, A 0 A, TE 0 A */
+      value : 0.0029135;
+      when : "!A&TE";
+    }
+    leakage_power () {
+      /* value: the larger of the measurements below (the output at high impedance, held by an ideal source) */
+      /* Z held at 0: source sum 0.00290619 nW, device sum 0.00290619 nW; source currents (into +): VGND 1.131e-13 A, VNB 7.919e-16 A, VPB -1.5e-12 A, VPWR -1.144e-13 A, A 0 A, TE 0 A, Z 1.501e-12 A */
+      /* Z held at 1: source sum 0.000364429 nW, device sum 0.000364428 nW; source currents (into +): VGND 1.993e-13 A, VNB 3.204e-15 A, VPB 2.082e-17 A, VPWR -1.139e-13 A, A 0 A, TE 0 A, Z -8.858e-14 A */
+      amstick_leakage_held_0 : 0.00290619;
+      amstick_leakage_held_1 : 0.000364429;
+      value : 0.00290619;
+      when : "A&!TE";
+    }
+    leakage_power () {
+      /* source sum 0.00541603 nW, device sum 0.00541603 nW; source currents (into +): VGND 3.009e-12 A, VNB 2.593e-22 A, VPB -3e-12 A, VPWR -9.139e-15 A, A 0 A, TE 0 A */
+      value : 0.00541603;
+      when : "A&TE";
+    }
+    pg_pin ("VGND") {
+      pg_type : "primary_ground";
+      voltage_name : "VGND";
+    }
+    pg_pin ("VNB") {
+      pg_type : "pwell";
+      voltage_name : "VNB";
+    }
+    pg_pin ("VPB") {
+      pg_type : "nwell";
+      voltage_name : "VPB";
+    }
+    pg_pin ("VPWR") {
+      pg_type : "primary_power";
+      voltage_name : "VPWR";
+    }
+    pin ("A") {
+      direction : "input";
+      capacitance : 0.00205852;
+      rise_capacitance : 0.00218657;
+      fall_capacitance : 0.00193048;
+      max_transition : 0.5;
+      related_power_pin : "VPWR";
+      related_ground_pin : "VGND";
+    }
+    pin ("TE") {
+      direction : "input";
+      capacitance : 0.00313143;
+      rise_capacitance : 0.00319322;
+      fall_capacitance : 0.00306964;
+      max_transition : 0.5;
+      related_power_pin : "VPWR";
+      related_ground_pin : "VGND";
+    }
+    pin ("Z") {
+      direction : "output";
+      function : "(!A)";
+      three_state : "(!TE)";
+      max_capacitance : 0.02;
+      power_down_function : "(!VPWR + VGND)";
+      related_power_pin : "VPWR";
+      related_ground_pin : "VGND";
+      timing () {
+        related_pin : "A";
+        timing_sense : "negative_unate";
+        timing_type : "combinational";
+        /* measured with TE=1 */
+        cell_rise ("delay_3x3") {
+          index_1 ("0.02, 0.1, 0.5");
+          index_2 ("0.0005, 0.005, 0.02");
+          values ( \
+            "0.053586, 0.125866, 0.355081", \
+            "0.084755, 0.154995, 0.385877", \
+            "0.192407, 0.311512, 0.552964");
+        }
+        cell_fall ("delay_3x3") {
+          index_1 ("0.02, 0.1, 0.5");
+          index_2 ("0.0005, 0.005, 0.02");
+          values ( \
+            "0.025179, 0.050271, 0.130949", \
+            "0.043552, 0.077755, 0.159115", \
+            "0.056719, 0.137137, 0.283495");
+        }
+        rise_transition ("delay_3x3") {
+          index_1 ("0.02, 0.1, 0.5");
+          index_2 ("0.0005, 0.005, 0.02");
+          values ( \
+            "0.051949, 0.145771, 0.457368", \
+            "0.056555, 0.145684, 0.457368", \
+            "0.117678, 0.205624, 0.464670");
+        }
+        fall_transition ("delay_3x3") {
+          index_1 ("0.02, 0.1, 0.5");
+          index_2 ("0.0005, 0.005, 0.02");
+          values ( \
+            "0.017200, 0.049515, 0.156832", \
+            "0.029903, 0.056355, 0.156827", \
+            "0.080176, 0.129544, 0.226516");
+        }
+      }
+      timing () {
+        related_pin : "TE";
+        timing_sense : "positive_unate";
+        timing_type : "three_state_enable";
+        /* cell_rise, rise_transition: Z->1 with A=0; cell_fall, fall_transition: Z->0 with A=1 */
+        cell_rise ("delay_3x3") {
+          index_1 ("0.02, 0.1, 0.5");
+          index_2 ("0.0005, 0.005, 0.02");
+          values ( \
+            "0.079694, 0.147971, 0.374896", \
+            "0.102045, 0.170339, 0.397263", \
+            "0.132266, 0.200869, 0.428074");
+        }
+        cell_fall ("delay_3x3") {
+          index_1 ("0.02, 0.1, 0.5");
+          index_2 ("0.0005, 0.005, 0.02");
+          values ( \
+            "0.027203, 0.051342, 0.131614", \
+            "0.046523, 0.075851, 0.156708", \
+            "0.067851, 0.135543, 0.262295");
+        }
+        rise_transition ("delay_3x3") {
+          index_1 ("0.02, 0.1, 0.5");
+          index_2 ("0.0005, 0.005, 0.02");
+          values ( \
+            "0.052261, 0.145775, 0.457369", \
+            "0.052474, 0.145784, 0.457368", \
+            "0.053706, 0.146150, 0.457622");
+        }
+        fall_transition ("delay_3x3") {
+          index_1 ("0.02, 0.1, 0.5");
+          index_2 ("0.0005, 0.005, 0.02");
+          values ( \
+            "0.017387, 0.049504, 0.156831", \
+            "0.026563, 0.054044, 0.156859", \
+            "0.071364, 0.110383, 0.202921");
+        }
+      }
+      timing () {
+        related_pin : "TE";
+        timing_sense : "negative_unate";
+        timing_type : "three_state_disable";
+        /* cell_fall: 1->Z with A=0; cell_rise: 0->Z with A=1 */
+        cell_rise ("delay_3x3") {
+          index_1 ("0.02, 0.1, 0.5");
+          index_2 ("0.0005, 0.005, 0.02");
+          values ( \
+            "0.017546, 0.017546, 0.017546", \
+            "0.014836, 0.014836, 0.014836", \
+            "0.039523, 0.039523, 0.039523");
+        }
+        cell_fall ("delay_3x3") {
+          index_1 ("0.02, 0.1, 0.5");
+          index_2 ("0.0005, 0.005, 0.02");
+          values ( \
+            "0.067646, 0.067646, 0.067646", \
+            "0.103426, 0.103426, 0.103426", \
+            "0.218168, 0.218168, 0.218168");
+        }
+        rise_transition ("scalar") {
+          values ("0");
+        }
+        fall_transition ("scalar") {
+          values ("0");
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        rise_power ("energy_3x3") {
+          index_1 ("0.02, 0.1, 0.5");
+          index_2 ("0.0005, 0.005, 0.02");
+          values ( \
+            "0.00811102, 0.0158469, 0.0403981", \
+            "0.00772623, 0.0152933, 0.0400474", \
+            "0.0080325, 0.0152401, 0.0396039");
+        }
+        fall_power ("energy_3x3") {
+          index_1 ("0.02, 0.1, 0.5");
+          index_2 ("0.0005, 0.005, 0.02");
+          values ( \
+            "-0.000597771, -0.00761357, -0.0318007", \
+            "-0.00108272, -0.0079374, -0.0318943", \
+            "-0.00105079, -0.00830456, -0.0322793");
+        }
+      }
+      internal_power () {
+        related_pin : "TE";
+        when : "!A";
+        rise_power ("energy_3x3") {
+          index_1 ("0.02, 0.1, 0.5");
+          index_2 ("0.0005, 0.005, 0.02");
+          values ( \
+            "0.00887538, 0.0161653, 0.0404661", \
+            "0.00839217, 0.0156822, 0.0399828", \
+            "0.0086092, 0.0158989, 0.0402");
+        }
+        fall_power ("energy_3x3") {
+          index_1 ("0.02, 0.1, 0.5");
+          index_2 ("0.0005, 0.005, 0.02");
+          values ( \
+            "0.00839684, 0.00867433, 0.00885202", \
+            "0.0080018, 0.00828027, 0.0084716", \
+            "0.00824075, 0.00850535, 0.00873272");
+        }
+      }
+      internal_power () {
+        related_pin : "TE";
+        when : "A";
+        rise_power ("energy_3x3") {
+          index_1 ("0.02, 0.1, 0.5");
+          index_2 ("0.0005, 0.005, 0.02");
+          values ( \
+            "0.00805637, 0.00801201, 0.00797818", \
+            "0.00766407, 0.00763926, 0.00761857", \
+            "0.0079685, 0.00794987, 0.00793635");
+        }
+        fall_power ("energy_3x3") {
+          index_1 ("0.02, 0.1, 0.5");
+          index_2 ("0.0005, 0.005, 0.02");
+          values ( \
+            "0.00453591, -0.00275347, -0.0270533", \
+            "0.00405331, -0.00323665, -0.0275366", \
+            "0.00427063, -0.00301954, -0.0273196");
+        }
+      }
+    }
   }
   cell ("am_inv_1") {
     /* netlist am_inv_1_pex.spice (C-only Magic extraction of the layout built from labs/am_inv_1/am_inv_1.stick); combined sky130 model library (libs.tech/combined/sky130.lib.spice) section tt */

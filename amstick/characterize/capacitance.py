@@ -5,7 +5,8 @@ back the values ngspice printed (`parse`). An ideal step to the supply (1 ps edg
 CAP_R while the cell's outputs carry LOADS[CAP_LOAD_INDEX]; the same source drives an ideal CAP_REF through
 another CAP_R. The pin capacitance is CAP_REF x t_pin / t_ref, t from the step's 50 % to the node's 50 %, on the
 rising step (rise) and on the falling step (fall). The reference delay must equal R x C x ln 2 within
-CAP_REF_TOL.
+CAP_REF_TOL. The other inputs sit at amstick.characterize.spec.cap_side (those of the pin's first
+combinational arc, else of its first three-state case).
 """
 from __future__ import annotations
 
@@ -14,7 +15,7 @@ from pathlib import Path
 
 from amstick.corners import LOADS, SUPPLIES, Corner
 from amstick.characterize.bench import deck_text, instance, need, supply_sources
-from amstick.characterize.spec import CellSpec
+from amstick.characterize.spec import CellSpec, cap_side
 from amstick.util import CheckError
 
 CAP_R = 50e3                # ohm
@@ -37,10 +38,7 @@ def deck(spec: CellSpec, corner: Corner, subckt_file: Path) -> str:
     names = ["ref_r", "ref_f"]
     for p in spec.inputs:
         tag = p.lower()
-        arc = next((a for a in spec.arcs if a.related == p), None)
-        if arc is None:
-            raise CheckError(f"{spec.name}: input {p} has no timing arc")
-        side = dict(arc.side)
+        side = dict(cap_side(spec, p))
         nodemap = {}
         for q in spec.ports:
             if q in SUPPLIES:

@@ -1,4 +1,5 @@
-"""Characterization of combinational cells with ngspice: timing, internal energy, pin capacitance, leakage.
+"""Characterization of combinational and tri-state cells with ngspice: timing, internal energy, pin capacitance,
+leakage.
 
 `characterize(cell, netlist, corner, workdir)` reads a SPICE netlist holding `.subckt <cell>` (ports in the
 kit's order, X-cards of the allowed devices with W/L in um, optional C cards as Magic's C-only extraction
@@ -13,7 +14,8 @@ One module per role, this one only puts them together:
   spec.py           the cell's specification (amstick.cells) and Boolean functions
   netlist_read.py   the strict netlist reader
   bench.py          thresholds, the deck frame (amstick/tools/tcl/charz_bench.sp), the ngspice run
-  timing.py         delay, transition and internal energy tables
+  timing.py         delay, transition and internal energy tables of the combinational arcs
+  threestate.py     enable and disable delays, enable transitions, enable-pin internal energy
   capacitance.py    input pin capacitance by delay matching
   leakage.py        leakage per input state, two sums that must agree
   data.py           CellData and the physics checks on its tables
@@ -28,10 +30,10 @@ from itertools import product
 from pathlib import Path
 
 from amstick import cells, corners, kit
-from amstick.characterize import capacitance, leakage, timing
+from amstick.characterize import capacitance, leakage, threestate, timing
 from amstick.characterize.bench import run_ngspice
 from amstick.characterize.data import (POWER_TABLES, TIMING_TABLES, ArcData, CellData, LeakState,  # noqa: F401
-                                       cell_leakage_power, check_monotone, max_leakage_state)
+                                       cell_leakage_power, check_monotone, leakage_entries, max_leakage_state)
 from amstick.characterize.leakage import leakage_agrees  # noqa: F401
 from amstick.characterize.netlist_read import Netlist, read_netlist  # noqa: F401
 from amstick.characterize.spec import (Arc, CellSpec, PhysicalCell, eval_function, function_to_verilog,  # noqa: F401
@@ -73,23 +75,37 @@ def characterize(cell: str, netlist: Path, corner: str, workdir: Path, spec: Cel
     decks: dict[str, Path] = {}
     decks["timing"] = workdir / f"{cell}_timing.cir"
     decks["timing"].write_text(timing.deck(spec, cor, sub))
+    tri = bool(threestate.groups(spec))
+    if tri:
+        decks["tsenable"] = workdir / f"{cell}_tsenable.cir"
+        decks["tsenable"].write_text(threestate.enable_deck(spec, cor, sub))
+        decks["tsdisable"] = workdir / f"{cell}_tsdisable.cir"
+        decks["tsdisable"].write_text(threestate.disable_deck(spec, cor, sub))
     decks["cap"] = workdir / f"{cell}_pincap.cir"
     decks["cap"].write_text(capacitance.deck(spec, cor, sub))
-    vectors = list(product((0, 1), repeat=len(spec.inputs)))
-    for vec in vectors:
-        tag = "".join(map(str, vec))
+    states = [(vec, held) for vec in product((0, 1), repeat=len(spec.inputs))
+              for held in leakage.measurements(spec, vec)]
+    for vec, held in states:
+        tag = leakage.tag(vec, held)
         d = workdir / f"{cell}_leak_{tag}.cir"
-        d.write_text(leakage.deck(spec, cor, sub, nl, vec)[0])
+        d.write_text(leakage.deck(spec, cor, sub, nl, vec, held)[0])
         decks[f"leak_{tag}"] = d
     with ThreadPoolExecutor(max_workers=NGSPICE_WORKERS) as ex:
         futs = {k: ex.submit(run_ngspice, d, workdir) for k, d in decks.items()}
         results = {k: f.result() for k, f in futs.items()}
-    arcs = timing.parse(spec, cor, results["timing"], decks["timing"])
+    by_index = dict(zip((k for k, a in enumerate(spec.arcs) if a.type == "combinational"),
+                        timing.parse(spec, cor, results["timing"], decks["timing"])))
+    powers = []
+    if tri:
+        ts_arcs, powers = threestate.parse(spec, cor, results["tsenable"], decks["tsenable"],
+                                           results["tsdisable"], decks["tsdisable"])
+        by_index.update(ts_arcs)
+    arcs = [by_index[k] for k in range(len(spec.arcs))]
     caps = capacitance.parse(spec, results["cap"], decks["cap"])
-    leak = [leakage.parse(spec, cor, nl, vec, results[f"leak_{''.join(map(str, vec))}"],
-                          decks[f"leak_{''.join(map(str, vec))}"]) for vec in vectors]
+    leak = [leakage.parse(spec, cor, nl, vec, results[f"leak_{leakage.tag(vec, held)}"],
+                          decks[f"leak_{leakage.tag(vec, held)}"], held) for vec, held in states]
     cd = CellData(spec, cor, nl.path, kit.MODEL_LIB, corners.SLEWS, corners.LOADS, arcs, caps, leak,
-                  time.monotonic() - t0, workdir)
+                  time.monotonic() - t0, workdir, powers)
     probs = check_monotone(cd)
     if probs:
         raise CheckError(f"{cell} {corner}: tables fail physics checks: " + "; ".join(probs))

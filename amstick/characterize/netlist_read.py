@@ -2,7 +2,7 @@
 
 Reads a SPICE file holding one `.subckt <cell>` (ports in the kit's order), X-cards of the devices the template
 allows (amstick.layout.template.ALLOWED_DEVICES) with W/L in um, and C cards as Magic's C-only extraction writes
-them; writes nothing. Anything else (another element, an `.option` line, a second subckt, a capacitor to a
+them (a capacitor card may end with Magic's note `$ **FLOATING`, nothing else); writes nothing. Anything else (another element, an `.option` line, a second subckt, a capacitor to a
 node no device or port touches, a port that reaches no device, a size outside W_RANGE / L_RANGE) is a
 CheckError before any simulation runs. `Netlist.subckt_text` writes the subckt back as ngspice reads it, with
 probe=True with a 0 V source in series with every device terminal (the leakage benches' device sum).
@@ -21,6 +21,9 @@ _SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n":
 _NUM = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[tgkmunpfa])?([a-zA-Z]*)$")
 
 DEVICE_PARAMS = {"w", "l", "ad", "as", "pd", "ps", "nf", "m", "mult", "sa", "sb", "sd", "nrd", "nrs"}
+# the one trailing note a capacitor card may carry: Magic's ext2spice writes it after a capacitor to the
+# substrate node from an internal node (ngspice reads `$` as the start of a comment)
+MAGIC_FLOATING = ["$", "**FLOATING"]
 W_RANGE = (0.1, 100.0)       # um: a W or L outside these is not a size in um (e.g. written "0.65u")
 L_RANGE = (0.15, 100.0)
 
@@ -168,6 +171,8 @@ def read_netlist(path: Path, cell: str, ports: tuple[str, ...] | None = None) ->
                                      f"({lo}..{hi}); the models set scale=1e-6")
             devices.append(Device(name, tuple(nodes), model, params))
         elif kind == "c":
+            if toks[4:] == MAGIC_FLOATING:
+                toks = toks[:4]          # Magic's note on a capacitor to a node with no port (an internal node)
             if len(toks) != 4:
                 raise CheckError(f"{path}:{no}: capacitor card not understood: {s!r}")
             c = spice_number(toks[3])

@@ -1,4 +1,4 @@
-"""Timing and internal energy of every arc: cell_rise, cell_fall, rise_transition, fall_transition,
+"""Timing and internal energy of every combinational arc (the three-state arcs: amstick.characterize.threestate): cell_rise, cell_fall, rise_transition, fall_transition,
 rise_power, fall_power, one table point per transient.
 
 Reads the cell's subckt file (written by amstick.characterize.charz); writes the deck text (`deck`) and reads
@@ -43,7 +43,9 @@ class Point:
 def points(spec: CellSpec) -> list[Point]:
     pts = []
     span = (SLEW_HI_PCT - SLEW_LO_PCT) / 100.0
-    for a, _arc in enumerate(spec.arcs):
+    for a, arc in enumerate(spec.arcs):
+        if arc.type != "combinational":
+            continue
         for i, s in enumerate(SLEWS):
             for j, c in enumerate(LOADS):
                 ramp = s / span
@@ -110,14 +112,15 @@ def deck(spec: CellSpec, corner: Corner, subckt_file: Path) -> str:
 
 
 def parse(spec: CellSpec, corner: Corner, vals: dict, deck_path: Path) -> list[ArcData]:
-    """The tables of every arc from the values the timing deck printed; CheckError on a missing or non-finite
+    """The tables of every combinational arc from the values the timing deck printed; CheckError on a missing or non-finite
     value, or an output not at its expected rail before the first edge and at the end of each window."""
     v = corner.vdd
-    arcs = []
+    arcs = {}
     n_s, n_l = len(SLEWS), len(LOADS)
-    for arc in spec.arcs:
-        tabs = {t: [[0.0] * n_l for _ in range(n_s)] for t in TIMING_TABLES + POWER_TABLES}
-        arcs.append(ArcData(arc, tabs))
+    for a, arc in enumerate(spec.arcs):
+        if arc.type == "combinational":
+            tabs = {t: [[0.0] * n_l for _ in range(n_s)] for t in TIMING_TABLES + POWER_TABLES}
+            arcs[a] = ArcData(arc, tabs)
     for pt in points(spec):
         arc = spec.arcs[pt.arc_index]
         k = pt.key
@@ -142,4 +145,4 @@ def parse(spec: CellSpec, corner: Corner, vals: dict, deck_path: Path) -> list[A
             tabs[f"cell_{out}"][pt.i][pt.j] = g[f"d{n}"] * 1e9
             tabs[f"{out}_transition"][pt.i][pt.j] = g[f"t{n}"] * 1e9
             tabs[f"{out}_power"][pt.i][pt.j] = (e - half_cv2) * 1e12
-    return arcs
+    return [arcs[a] for a in sorted(arcs)]

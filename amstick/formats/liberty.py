@@ -8,6 +8,13 @@ liberty-parser was tried on our files and on the kit's hd Liberty and not taken 
 Units written: time 1ns, capacitance 1pf, voltage 1V, current 1mA, resistance 1kohm, leakage power 1nW;
 internal_power tables are energies in pF x V^2 = pJ.
 
+A tri-state output carries its `three_state` condition as the definition gives it, three_state_enable and
+three_state_disable timing groups (the disable group: cell_rise = 0->Z and cell_fall = 1->Z tables and, as the
+kit's Liberty writes them, scalar 0 transitions), and internal_power groups of the enable pin with `when`. The
+leakage_power group of an input state with an output at high impedance has as its value the larger of the two
+measurements (output held at 0 and at 1) and carries both as the user attributes LEAK_HELD (declared with
+`define`), which the datasheet reads.
+
   write_liberty(library_name, corner, cells, path)   cells: CellData and PhysicalCell objects
   parse_liberty(path) -> Group                        strict: anything not understood raises CheckError
   compare_liberty(a, b, rel=0.01, abs_ns=0.5e-3)      -> list of mismatches
@@ -28,6 +35,10 @@ from amstick.util import LIB, ROOT, BUILD, CheckError, require_file
 
 DELAY_TEMPLATE = "delay_3x3"
 ENERGY_TEMPLATE = "energy_3x3"
+SCALAR_TEMPLATE = "scalar"          # Liberty's built-in one-value template
+
+# user attributes of a leakage_power group whose state was measured with an output held at 0 and at 1 (nW)
+LEAK_HELD = {0: "amstick_leakage_held_0", 1: "amstick_leakage_held_1"}
 
 PG_TYPES = {"VGND": "primary_ground", "VPWR": "primary_power", "VNB": "pwell", "VPB": "nwell"}
 
@@ -103,13 +114,24 @@ def _cell_lines(cd: CellData) -> list[str]:
          i1 + f"area : {_g(spec.area)};",
          i1 + "/* cell_leakage_power: mean over the input states below, each state equally likely */",
          i1 + f"cell_leakage_power : {_g(cd.cell_leakage_power)};"]
-    for st in cd.leakage:
-        cur = ", ".join(f"{k} {v:.4g} A" for k, v in st.source_currents.items())
-        L += [i1 + "leakage_power () {",
-              i2 + f"/* source sum {st.source_nw:.6g} nW, device sum {st.device_nw:.6g} nW; "
-                   f"source currents (into +): {cur} */",
-              i2 + f"value : {_g(st.source_nw)};",
-              i2 + f"when : \"{st.when}\";",
+    for ent in cd.leakage_entries:
+        L.append(i1 + "leakage_power () {")
+        if len(ent.states) > 1:
+            L.append(i2 + "/* value: the larger of the measurements below (the output at high impedance, held "
+                          "by an ideal source) */")
+        for st in ent.states:
+            cur = ", ".join(f"{k} {v:.4g} A" for k, v in st.source_currents.items())
+            held = "".join(f"{o} held at {h}: " for o, h in st.held.items())
+            L.append(i2 + f"/* {held}source sum {st.source_nw:.6g} nW, device sum {st.device_nw:.6g} nW; "
+                          f"source currents (into +): {cur} */")
+        if len(ent.states) > 1:
+            for level in (0, 1):
+                x = ent.held_nw(level)
+                if x is None:
+                    raise CheckError(f"{cd.name}: leakage state {ent.when} has no measurement held at {level}")
+                L.append(i2 + f"{LEAK_HELD[level]} : {_g(x)};")
+        L += [i2 + f"value : {_g(ent.value_nw)};",
+              i2 + f"when : \"{ent.when}\";",
               i1 + "}"]
     L += _pg_pins(corners.SUPPLIES, i1)
     max_tr = max(cd.slews)
@@ -127,8 +149,10 @@ def _cell_lines(cd: CellData) -> list[str]:
     for o in spec.outputs:
         L += [i1 + f"pin (\"{o}\") {{",
               i2 + "direction : \"output\";",
-              i2 + f"function : \"{spec.function(o)}\";",
-              i2 + f"max_capacitance : {_g(max(cd.loads))};",
+              i2 + f"function : \"{spec.function(o)}\";"]
+        if spec.three_state(o) is not None:
+            L.append(i2 + f"three_state : \"{spec.three_state(o)}\";")
+        L += [i2 + f"max_capacitance : {_g(max(cd.loads))};",
               i2 + "power_down_function : \"(!VPWR + VGND)\";",
               i2 + "related_power_pin : \"VPWR\";",
               i2 + "related_ground_pin : \"VGND\";"]
@@ -138,23 +162,53 @@ def _cell_lines(cd: CellData) -> list[str]:
             L += [i2 + "timing () {",
                   i3 + f"related_pin : \"{ad.arc.related}\";",
                   i3 + f"timing_sense : \"{ad.arc.sense}\";",
-                  i3 + "timing_type : \"combinational\";"]
+                  i3 + f"timing_type : \"{ad.arc.type}\";"]
             if ad.arc.side:
                 L.append(i3 + f"/* measured with {', '.join(f'{k}={v}' for k, v in ad.arc.side)} */")
+            if ad.arc.type != "combinational":
+                L.append(i3 + "/* " + _three_state_note(cd, ad.arc) + " */")
             for t in TIMING_TABLES:
-                L += _table(t, DELAY_TEMPLATE, cd, ad.tables[t], _t, i3)
+                if t in ad.tables:
+                    L += _table(t, DELAY_TEMPLATE, cd, ad.tables[t], _t, i3)
+                elif ad.arc.type == "three_state_disable" and t.endswith("_transition"):
+                    L += [i3 + f"{t} (\"{SCALAR_TEMPLATE}\") {{", i3 + "  values (\"0\");", i3 + "}"]
+                else:
+                    raise CheckError(f"{cd.name}: {ad.arc.type} arc {ad.arc.related}->{o} has no {t} table")
             L.append(i2 + "}")
         for ad in cd.arcs:
-            if ad.arc.pin != o:
+            if ad.arc.pin != o or ad.arc.type != "combinational":
                 continue
             L += [i2 + "internal_power () {",
                   i3 + f"related_pin : \"{ad.arc.related}\";"]
             for t in POWER_TABLES:
                 L += _table(t, ENERGY_TEMPLATE, cd, ad.tables[t], _g, i3)
             L.append(i2 + "}")
+        for wp in cd.powers:
+            if wp.pin != o:
+                continue
+            L += [i2 + "internal_power () {",
+                  i3 + f"related_pin : \"{wp.related}\";",
+                  i3 + f"when : \"{wp.when}\";"]
+            for t in POWER_TABLES:
+                L += _table(t, ENERGY_TEMPLATE, cd, wp.tables[t], _g, i3)
+            L.append(i2 + "}")
         L.append(i1 + "}")
     L.append("  }")
     return L
+
+
+def _three_state_note(cd: CellData, arc) -> str:
+    """Which case each table of a three-state arc holds (amstick.characterize.threestate)."""
+    from amstick.characterize.spec import three_state_cases
+    parts = []
+    for c in three_state_cases(cd.spec, arc):
+        side = ", ".join(f"{k}={v}" for k, v in c.side)
+        if arc.type == "three_state_enable":
+            t = "cell_rise, rise_transition: Z->1" if c.out else "cell_fall, fall_transition: Z->0"
+        else:
+            t = "cell_fall: 1->Z" if c.out else "cell_rise: 0->Z"
+        parts.append(f"{t.replace('Z', arc.pin)} with {side}")
+    return "; ".join(parts)
 
 
 def _physical_lines(pc: PhysicalCell) -> list[str]:
@@ -191,8 +245,18 @@ def liberty_text(library_name: str, corner: Corner, cells: list) -> str:
         f" * through {capacitance.CAP_R / 1e3:g} kohm, output loaded with "
         f"{corners.LOADS[capacitance.CAP_LOAD_INDEX]:g} pF.",
         " * Leakage: DC operating point, sum of V x I over every supply, body and input source.",
-        " */",
     ]
+    if any(c.spec.three_states for c in data):
+        from amstick.characterize import threestate as ts
+        hdr += [
+            " * Three-state: enable delay and transition with the output preset to the other rail by an ideal",
+            f" * switch that opens {ts.PRESET_GAP:g} ns before the edge, load capacitor only; disable delay from the",
+            f" * enable pin's 50 % until the output current falls to {ts.DIS_CURRENT_FRAC:.0%} of its value, the output",
+            f" * held {ts.DIS_HOLD_PCT:g} % of the supply from its driven level by an ideal source (no load: repeated",
+            " * along index_2). A state with an output at high impedance: output held at 0 and at 1 by an ideal",
+            " * source (counted in the sum); value = the larger, both in " + " and ".join(LEAK_HELD.values()) + ".",
+        ]
+    hdr.append(" */")
     L = hdr + [
         f"library (\"{library_name}\") {{",
         "  technology (\"cmos\");",
@@ -230,6 +294,9 @@ def liberty_text(library_name: str, corner: Corner, cells: list) -> str:
     ]
     for p in ("VPWR", "VGND", "VPB", "VNB"):
         L.append(f"  voltage_map (\"{p}\", {_g(corners.supply_voltage(p, corner))});")
+    if any(len(e.states) > 1 for c in data for e in c.leakage_entries):
+        for a in LEAK_HELD.values():
+            L.append(f"  define (\"{a}\", \"leakage_power\", \"float\");")
     for kind, name in (("lu_table_template", DELAY_TEMPLATE), ("power_lut_template", ENERGY_TEMPLATE)):
         L += [f"  {kind} (\"{name}\") {{",
               "    variable_1 : \"input_net_transition\";" if kind == "lu_table_template"
@@ -450,7 +517,13 @@ def floats(s: str, what: str = "number list") -> list[float]:
 
 
 def table_values(g: Group) -> tuple[list[float], list[float], list[list[float]]]:
-    """index_1, index_2 and the value rows of a table group (rise_power, cell_rise, ...)."""
+    """index_1, index_2 and the value rows of a table group (rise_power, cell_rise, ...); a table on the
+    built-in "scalar" template has no indices and one value: ([], [], [[v]])."""
+    if g.args == [SCALAR_TEMPLATE]:
+        rows = [floats(r) for r in g.cplx("values")]
+        if any(n for n, _ in g.complex if n != "values") or len(rows) != 1 or len(rows[0]) != 1:
+            raise CheckError(f"{g.type} line {g.line}: a scalar table holds one value and nothing else")
+        return [], [], rows
     i1 = floats(g.cplx("index_1")[0])
     i2 = floats(g.cplx("index_2")[0])
     rows = [floats(r) for r in g.cplx("values")]
@@ -589,7 +662,7 @@ NUMERIC_ATTRS = {
     "input_threshold_pct_rise", "input_threshold_pct_fall", "output_threshold_pct_rise",
     "output_threshold_pct_fall", "slew_lower_threshold_pct_rise", "slew_lower_threshold_pct_fall",
     "slew_upper_threshold_pct_rise", "slew_upper_threshold_pct_fall",
-}
+} | set(LEAK_HELD.values())
 ENUM_ATTRS = {
     "direction": {"input", "output", "inout", "internal"},
     "timing_sense": {"positive_unate", "negative_unate", "non_unate"},
@@ -621,15 +694,15 @@ def lint_liberty(lib: Group) -> list[str]:
                 pins = {p.name for p in cell.sub("pin")}
                 if v not in pins:
                     probs.append(f"{path}/related_pin: no pin {v!r} in cell {cell.name}")
-            if k == "function" and cell is not None:
+            if k in ("function", "three_state") and cell is not None:
                 pins = {p.name for p in cell.sub("pin")}
                 try:
                     tree_pins = _function_pins(v)
                 except CheckError as e:
-                    probs.append(f"{path}/function: {e}")
+                    probs.append(f"{path}/{k}: {e}")
                     tree_pins = set()
                 for p in sorted(tree_pins - pins):
-                    probs.append(f"{path}/function: no pin {p!r} in cell {cell.name}")
+                    probs.append(f"{path}/{k}: no pin {p!r} in cell {cell.name}")
         if g.type in TABLE_GROUPS:
             try:
                 table_values(g)
