@@ -50,10 +50,27 @@ BOTH = [
 ]
 
 
+def damaged_in_cell(src: Path, dst: Path, cell: str, old: str, new: str) -> Path:
+    """A copy of the Liberty `src` with `old` replaced by `new` where it occurs once inside cell `cell`'s group
+    (the library has several cells with the same attributes)."""
+    text = src.read_text()
+    a = text.index(f'  cell ("{cell}")')
+    b = text.find("\n  cell (", a + 1)
+    b = len(text) if b < 0 else b
+    part = text[a:b]
+    assert part.count(old) == 1, f"damage target {old!r} not found once in cell {cell} of {src}"
+    dst.parent.mkdir(parents=True, exist_ok=True)
+    dst.write_text(text[:a] + part.replace(old, new) + text[b:])
+    return dst
+
+
 @pytest.mark.parametrize("name,old,new", STA_ONLY + LINT_ONLY + BOTH,
                          ids=[x[0] for x in STA_ONLY + LINT_ONLY + BOTH])
 def test_bad_attribute_fails(tmp_path, name, old, new):
-    bad = damaged_copy(LIBS[0], tmp_path / "amstick__tt_025C_1v80.lib", old, new)
+    if name in ("timing_sense", "direction"):
+        bad = damaged_in_cell(LIBS[0], tmp_path / "amstick__tt_025C_1v80.lib", "am_inv_1", old, new)
+    else:
+        bad = damaged_copy(LIBS[0], tmp_path / "amstick__tt_025C_1v80.lib", old, new)
     with pytest.raises(CheckError):
         sta.sta_check(bad, CHAIN, TOP, tmp_path / "w", expect_cells=FOUR)
 
@@ -73,7 +90,8 @@ def test_absent_cell_in_netlist_fails(tmp_path):
 
 
 def test_one_bad_corner_among_good_fails_and_is_named(tmp_path):
-    bad = damaged_copy(LIBS[1], tmp_path / "bad" / LIBS[1].name, '"negative_unate"', '"negative_unite"')
+    bad = damaged_in_cell(LIBS[1], tmp_path / "bad" / LIBS[1].name, "am_inv_1", '"negative_unate"',
+                          '"negative_unite"')
     with pytest.raises(CheckError) as e:
         sta.check_libraries([LIBS[0], bad], CHAIN, TOP, tmp_path / "w", expect_cells=FOUR)
     msg = str(e.value)
@@ -124,3 +142,118 @@ def test_garbled_opensta_output_fails(tmp_path, monkeypatch, how):
     monkeypatch.setenv("PATH", garbled_path(tmp_path, "sta", how))
     with pytest.raises(CheckError, match=EXPECT[how]):
         sta.sta_check(LIBS[0], CHAIN, TOP, tmp_path / "w", expect_cells=FOUR)
+
+
+# ---------------------------------------------------------------------------------------------
+# Three-state check: OpenSTA times through am_einvp_1 (two drivers on one bus)
+# ---------------------------------------------------------------------------------------------
+
+BUS = sta.THREE_STATE_NETLIST
+TRI_LIBS = LIBS
+EDGES = {"A": {"combinational": {("^", "v"), ("v", "^")}},
+         "TE": {"tristate enable": {("^", "Z1"), ("^", "Z0")}, "tristate disable": {("v", "0Z"), ("v", "1Z")}}}
+TAGS = {"A_Z_combinational_01", "A_Z_combinational_10", "TE_Z_three_state_enable_Z1",
+        "TE_Z_three_state_enable_Z0", "TE_Z_three_state_disable_0Z", "TE_Z_three_state_disable_1Z"}
+
+
+def test_bus_netlist_is_committed_with_two_tri_state_drivers():
+    text = BUS.read_text()
+    assert BUS.parent == CASES and text.count("am_einvp_1 u") == 2
+    assert sta.expected_edges("am_einvp_1") == EDGES
+
+
+@pytest.mark.parametrize("k", [0, 1], ids=["tt", "ss"])
+def test_opensta_times_through_the_tri_state_cell(tmp_path, k):
+    r = sta.three_state_check(TRI_LIBS[k], workdir=tmp_path)
+    assert r.edges == EDGES
+    assert {p.tag for p in r.paths} == TAGS
+    for p in r.paths:
+        assert p.delay > 0 and abs(p.delay - p.liberty) <= sta.STA_DELAY_TOL and p.arrival >= p.delay
+    by = {p.tag: p.delay for p in r.paths}
+    # the four three-state delays are four different table entries
+    assert len({round(by[t], 6) for t in TAGS if t.startswith("TE")}) == 4
+
+
+def test_the_three_state_check_needs_the_cell_in_the_liberty(tmp_path):
+    """The chain's Liberty check passes a Liberty with no am_einvp_1; the bus netlist links against it only as
+    a black box, which link_design -no_black_boxes refuses (OpenSTA's silent pass otherwise)."""
+    text = TRI_LIBS[0].read_text()
+    a = text.index('  cell ("am_einvp_1")')
+    b = text.index("  cell (", a + 1)
+    bad = tmp_path / TRI_LIBS[0].name
+    bad.write_text(text[:a] + text[b:])
+    sta.sta_check(bad, CHAIN, TOP, tmp_path / "chain", expect_cells=FOUR)
+    with pytest.raises(CheckError, match="am_einvp_1"):
+        sta.three_state_check(bad, workdir=tmp_path / "w")
+
+
+TRI_DAMAGES = [
+    # without three_state the two bus drivers are timed as parallel drivers: other delays, and no warning
+    ("no_three_state", ['      three_state : "(!TE)";\n'], [""], "OpenSTA delay over u2"),
+    # the enable arc's sense flipped: OpenSTA makes it from TE falling
+    ("enable_sense", ['timing_sense : "positive_unate";\n        timing_type : "three_state_enable"'],
+     ['timing_sense : "negative_unate";\n        timing_type : "three_state_enable"'], "arcs TE -> Z"),
+    # the enable and disable groups' types exchanged
+    ("enable_disable_types", ['timing_type : "three_state_enable"', 'timing_type : "three_state_disable"'],
+     ['timing_type : "three_state_disableX"', 'timing_type : "three_state_enable"'], "arcs TE -> Z"),
+    # the disable arc made combinational: no three_state_disable arc left
+    ("no_disable", ['timing_type : "three_state_disable"'], ['timing_type : "combinational"'],
+     "three_state_disable"),
+]
+
+
+@pytest.mark.parametrize("name,olds,news,match", TRI_DAMAGES, ids=[d[0] for d in TRI_DAMAGES])
+def test_damaged_three_state_liberty_fails(tmp_path, name, olds, news, match):
+    text = TRI_LIBS[0].read_text()
+    for old, new in zip(olds, news):
+        assert text.count(old) == 1, old
+        text = text.replace(old, new)
+    text = text.replace("three_state_disableX", "three_state_disable")
+    bad = tmp_path / TRI_LIBS[0].name
+    bad.write_text(text)
+    with pytest.raises(CheckError, match=match):
+        sta.three_state_check(bad, workdir=tmp_path / "w")
+
+
+@pytest.mark.parametrize("delta,ok", [(1e-5, True), (-1e-5, True), (3e-5, False), (-3e-5, False)])
+def test_three_state_delay_tolerance_each_side(tmp_path, monkeypatch, delta, ok):
+    """The Liberty figure the OpenSTA delay is held to, moved by delta (the printed figures round to about 5e-6
+    ns, the tolerance is 2e-5 ns)."""
+    real = sta.interpolate
+    monkeypatch.setattr(sta, "interpolate", lambda tab, s, l: real(tab, s, l) + delta)
+    if ok:
+        sta.three_state_check(TRI_LIBS[0], workdir=tmp_path)
+    else:
+        with pytest.raises(CheckError, match="OpenSTA delay over u2"):
+            sta.three_state_check(TRI_LIBS[0], workdir=tmp_path)
+
+
+@pytest.mark.parametrize("instance,match", [("u1", "no tri-state output"), ("u9", "no instance u9")])
+def test_three_state_check_on_a_wrong_instance_fails(tmp_path, instance, match):
+    with pytest.raises(CheckError, match=match):
+        sta.three_state_check(TRI_LIBS[0], instance=instance, workdir=tmp_path)
+
+
+def test_three_state_check_inputs_missing(tmp_path):
+    with pytest.raises(CheckError):
+        sta.three_state_check(tmp_path / "absent.lib", workdir=tmp_path)
+    with pytest.raises(CheckError):
+        sta.three_state_check(TRI_LIBS[0], netlist=tmp_path / "absent.v", workdir=tmp_path)
+    with pytest.raises(CheckError):
+        sta.three_state_check(TRI_LIBS[0], top="nokit_top", workdir=tmp_path)
+
+
+def test_report_edges_parsing():
+    text = "TE -> Z tristate disable\n  v -> 0Z 0.02:0.02\n  v -> 1Z 0.14:0.14\nTE -> Z tristate enable\n" \
+           "  ^ -> Z1 0.11:0.11\n  ^ -> Z0 0.04:0.04\n"
+    assert sta.parse_edges(text) == EDGES["TE"]
+    with pytest.raises(CheckError, match="not understood"):
+        sta.parse_edges(text + "  ^ => Z0 0.04:0.04\n")
+    assert sta.parse_edges("") == {}
+
+
+@pytest.mark.parametrize("how", HOWS)
+def test_garbled_opensta_output_fails_three_state(tmp_path, monkeypatch, how):
+    monkeypatch.setenv("PATH", garbled_path(tmp_path, "sta", how))
+    with pytest.raises(CheckError, match=EXPECT[how]):
+        sta.three_state_check(TRI_LIBS[0], workdir=tmp_path / "w")

@@ -127,3 +127,191 @@ def test_garbled_simulator_output_fails(tmp_path, monkeypatch, tool, how):
     monkeypatch.setenv("PATH", garbled_path(tmp_path, tool, how))
     with pytest.raises(CheckError, match=f"{tool} {EXPECT[how]}"):
         verilog.check_verilog(V, LIB, CELL, tmp_path / "w")
+
+
+# ---------------------------------------------------------------------------------------------
+# The tri-state cell: bufif1 output, six-delay specify path from TE
+# ---------------------------------------------------------------------------------------------
+
+TRI = "am_einvp_1"
+TRI_V = LABS / TRI / f"{TRI}.v"
+
+
+def tri_line(v: Path = TRI_V) -> tuple[str, list[str]]:
+    m = re.search(r"\(TE => Z\) = \(([^)]*)\);", v.read_text())
+    assert m, "no (TE => Z) path in the Verilog"
+    return m.group(0), [x.strip() for x in m.group(1).split(",")]
+
+
+def tri_copy(tmp_path: Path, name: str, vals: list[str]) -> Path:
+    line, _ = tri_line()
+    return damaged_copy(TRI_V, tmp_path / name, line, f"(TE => Z) = ({', '.join(vals)});")
+
+
+def test_tri_committed_verilog_equals_regeneration():
+    assert verilog.verilog_text(TRI, LIB) == TRI_V.read_text()
+
+
+def test_tri_committed_verilog_passes(tmp_path):
+    assert verilog.check_verilog(TRI_V, LIB, TRI, tmp_path) == []
+
+
+def test_tri_output_is_bufif1_and_z_when_te_is_0(tmp_path):
+    text = TRI_V.read_text()
+    assert "    bufif1 (Z, ~A, TE);\n" in text
+    assert verilog.check_verilog(TRI_V, LIB, TRI, tmp_path) == []
+    vvp = (tmp_path / f"{TRI}_vvp.log").read_text()
+    assert re.findall(r"^VEC (\d\d) Z=(\S)$", vvp, re.M) == [("00", "z"), ("01", "1"), ("10", "z"), ("11", "0")]
+    # every arc's output transitions were seen, with their kind
+    seen = re.findall(r"^DELAY (\S+) Z (\S+) (\S+) (\S+) \S+$", vvp, re.M)
+    assert {(r, t, want) for r, t, want, got in seen if want == got} == {
+        ("A", "combinational", "01"), ("A", "combinational", "10"),
+        ("TE", "three_state_enable", "z1"), ("TE", "three_state_enable", "z0"),
+        ("TE", "three_state_disable", "0z"), ("TE", "three_state_disable", "1z")}
+
+
+def test_tri_specify_numbers_are_the_liberty_middle_point():
+    paths, point, name = verilog.read_specify(TRI_V)
+    assert point == (corners.SLEWS[1], corners.LOADS[1])
+    c = liberty.find_cell(liberty.parse_liberty(LIB), TRI)
+
+    def at(typ, tab, related="TE"):
+        t = verilog.arc_timing(c, "Z", related, typ)
+        return verilog.point_value(t.one(tab), *point)
+    en_r, en_f = at("three_state_enable", "cell_rise"), at("three_state_enable", "cell_fall")
+    dis_r, dis_f = at("three_state_disable", "cell_rise"), at("three_state_disable", "cell_fall")
+    # (01, 10, 0z, z1, 1z, z0): enable z1/z0, disable 0z (cell_rise) and 1z (cell_fall); 01/10 repeat z1/z0
+    assert paths[("TE", "Z")] == (en_r, en_f, dis_r, en_r, dis_f, en_f)
+    assert paths[("A", "Z")] == (at("combinational", "cell_rise", "A"), at("combinational", "cell_fall", "A"))
+    assert len({en_r, en_f, dis_r, dis_f}) == 4, "the damage tests below need four different delays"
+
+
+def _problems(tmp_path, bad):
+    return verilog.check_verilog(bad, LIB, TRI, tmp_path / "w")
+
+
+def test_tri_enable_delays_swapped_fails(tmp_path):
+    _, d = tri_line()
+    probs = _problems(tmp_path, tri_copy(tmp_path, "zswap.v", [d[1], d[0], d[2], d[5], d[4], d[3]]))
+    assert any("specify TE => Z z1" in p for p in probs) and any("specify TE => Z z0" in p for p in probs)
+    assert sum("simulated delay TE rise" in p for p in probs) == 2, probs
+
+
+def test_tri_disable_delays_swapped_fails(tmp_path):
+    _, d = tri_line()
+    probs = _problems(tmp_path, tri_copy(tmp_path, "dswap.v", [d[0], d[1], d[4], d[3], d[2], d[5]]))
+    assert any("specify TE => Z 0z" in p for p in probs) and any("specify TE => Z 1z" in p for p in probs)
+    assert sum("simulated delay TE fall" in p for p in probs) == 2, probs
+
+
+def test_tri_enable_and_disable_swapped_fails(tmp_path):
+    _, d = tri_line()
+    probs = _problems(tmp_path, tri_copy(tmp_path, "endis.v", [d[2], d[4], d[3], d[2], d[5], d[4]]))
+    for e in ("0z", "z1", "1z", "z0"):
+        assert any(f"specify TE => Z {e}:" in p for p in probs), e
+    assert sum(p.startswith("simulated delay TE") for p in probs) == 4, probs
+
+
+def test_tri_combinational_delays_swapped_fails(tmp_path):
+    m = re.search(r"\(A => Z\) = \((\S+), (\S+)\);", TRI_V.read_text())
+    bad = damaged_copy(TRI_V, tmp_path / "aswap.v", m.group(0), f"(A => Z) = ({m.group(2)}, {m.group(1)});")
+    probs = _problems(tmp_path, bad)
+    assert any("specify A => Z rise" in p for p in probs) and any("specify A => Z fall" in p for p in probs)
+    assert sum("simulated delay A" in p for p in probs) == 2, probs
+
+
+@pytest.mark.parametrize("new", ["bufif1 (Z, ~A, ~TE);", "bufif0 (Z, ~A, TE);"])
+def test_tri_te_polarity_inverted_fails(tmp_path, new):
+    probs = _problems(tmp_path, damaged_copy(TRI_V, tmp_path / "pol.v", "bufif1 (Z, ~A, TE);", new))
+    assert sorted(p for p in probs if p.startswith("function")) == [
+        "function: inputs 00: Z=1, expected z", "function: inputs 01: Z=z, expected 1",
+        "function: inputs 10: Z=0, expected z", "function: inputs 11: Z=z, expected 0"]
+    assert any("TE rise -> Z z->1" in p and "went 1->z" in p for p in probs), probs
+
+
+def test_tri_output_that_never_lets_go_fails(tmp_path):
+    probs = _problems(tmp_path, damaged_copy(TRI_V, tmp_path / "nz.v", "bufif1 (Z, ~A, TE);", "assign Z = ~A;"))
+    assert "function: inputs 00: Z=1, expected z" in probs and "function: inputs 10: Z=0, expected z" in probs
+    assert sum(p.startswith("simulated TE") for p in probs) == 4, probs
+
+
+@pytest.mark.parametrize("pos", [2, 3])
+@pytest.mark.parametrize("delta,ok", [(0.4e-6, True), (-0.4e-6, True), (1e-6, False), (-1e-6, False)])
+def test_tri_specify_tolerance_is_half_a_femtosecond(tmp_path, pos, delta, ok):
+    _, d = tri_line()
+    vals = [float(x) for x in d]
+    vals[pos] += delta
+    probs = _problems(tmp_path, tri_copy(tmp_path, "off.v", [f"{x:.7f}" for x in vals]))
+    assert (probs == []) is ok, probs
+
+
+def test_tri_path_with_two_delays_where_six_are_due_fails(tmp_path):
+    _, d = tri_line()
+    probs = _problems(tmp_path, tri_copy(tmp_path, "two.v", [d[3], d[5]]))
+    assert any("TE => Z: 2 delays, the Liberty's arcs give 6" in p for p in probs), probs
+
+
+@pytest.mark.parametrize("n", [1, 3, 4, 12])
+def test_tri_path_with_other_delay_counts_cannot_be_read(tmp_path, n):
+    _, d = tri_line()
+    bad = tri_copy(tmp_path, "n.v", (d * 2)[:n])
+    with pytest.raises(CheckError, match=f"lists {n} delays"):
+        verilog.check_verilog(bad, LIB, TRI, tmp_path / "w")
+
+
+def _liberty_without(tmp_path: Path, arc_type: str) -> Path:
+    """A copy of the Liberty whose am_einvp_1 has no timing group of `arc_type` (it becomes combinational)."""
+    text = LIB.read_text()
+    old = f'timing_type : "{arc_type}";'
+    assert text.count(old) == 1
+    bad = tmp_path / LIB.name
+    bad.write_text(text.replace(old, 'timing_type : "combinational";'))
+    return bad
+
+
+@pytest.mark.parametrize("arc_type", ["three_state_enable", "three_state_disable"])
+def test_tri_liberty_missing_a_three_state_arc_cannot_be_written_or_checked(tmp_path, arc_type):
+    bad = _liberty_without(tmp_path, arc_type)
+    with pytest.raises(CheckError, match=f"expected one {arc_type} timing group related to TE, found 0"):
+        verilog.verilog_text(TRI, bad)
+    with pytest.raises(CheckError, match=arc_type):
+        verilog.check_verilog(TRI_V, bad, TRI, tmp_path / "w")
+
+
+def test_tri_scalar_disable_tables_are_taken_as_they_are(tmp_path):
+    """The kit writes its disable delays as tables; a disable cell_rise / cell_fall given as a scalar (no index)
+    is read as its one value."""
+    g = liberty.parse_liberty(LIB)
+    t = verilog.arc_timing(liberty.find_cell(g, TRI), "Z", "TE", "three_state_disable")
+    text = LIB.read_text()
+    lines = text.splitlines(keepends=True)
+    scal = {}
+    for tab, value in (("cell_rise", "0.0123"), ("cell_fall", "0.0456")):
+        grp = t.one(tab)
+        start = grp.line - 1                     # 1-based line of "cell_rise (...) {"
+        end = next(k for k in range(start, len(lines)) if lines[k].strip() == "}")
+        indent = lines[start][: len(lines[start]) - len(lines[start].lstrip())]
+        scal[(start, end)] = [f'{indent}{tab} ("scalar") {{\n', f'{indent}  values ("{value}");\n', f"{indent}}}\n"]
+    out = []
+    k = 0
+    while k < len(lines):
+        hit = next(((s, e) for (s, e) in scal if s == k), None)
+        if hit:
+            out += scal[hit]
+            k = hit[1] + 1
+        else:
+            out.append(lines[k])
+            k += 1
+    lib2 = tmp_path / LIB.name
+    lib2.write_text("".join(out))
+    v = verilog.write_verilog(TRI, lib2, tmp_path / f"{TRI}.v")
+    paths, _, _ = verilog.read_specify(v)
+    te = paths[("TE", "Z")]
+    assert (te[2], te[4]) == (0.0123, 0.0456)
+    assert verilog.check_verilog(v, lib2, TRI, tmp_path / "w") == []
+
+
+@pytest.mark.parametrize("cond,enable", [("(!TE)", "TE"), ("TE", "~TE"), ("TE_B'", "TE_B"), ("!(A&B)", "(A & B)"),
+                                         ("A|B", "~((A | B))")])
+def test_bufif1_control_is_the_negated_three_state_condition(cond, enable):
+    assert verilog.enable_verilog(cond) == enable
