@@ -243,3 +243,11 @@ def test_tri_garbled_ngspice_output_fails(pex_tri, tmp_path, monkeypatch, how):
 def test_tri_missing_netlist_fails(tmp_path):
     with pytest.raises(CheckError):
         _tri(tmp_path / "none.spice", tmp_path / "w")
+
+
+def test_relative_verilog_path_is_the_callers(pex, tmp_path, monkeypatch):
+    """A Verilog path relative to the caller's folder reaches iverilog, which runs in the work folder."""
+    monkeypatch.chdir(LABS.parent)
+    r = funcsim.check_function(pex, Path("labs") / "am_inv_1" / "am_inv_1.v", "am_inv_1", PORTS, ["A"], ["Y"],
+                               tmp_path / "w", corners=("tt",))
+    assert r.ok, r.problems

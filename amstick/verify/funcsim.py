@@ -73,8 +73,8 @@ def verilog_truth(verilog: Path, cell: str, inputs: list[str], outputs: list[str
     lines += [f"    $display(\"{runner.DONE_MARKER}\");", "    $finish;", "  end", "endmodule", ""]
     tb = workdir / "tb.v"
     tb.write_text("\n".join(lines))
-    compile_verilog(["iverilog", "-g2012", "-o", str(workdir / "tb.vvp"), str(tb), str(verilog)], workdir,
-                    workdir / "iverilog.log", f"iverilog on {verilog}")
+    compile_verilog(["iverilog", "-g2012", "-o", str(workdir / "tb.vvp"), str(tb), str(Path(verilog).resolve())],
+                    workdir, workdir / "iverilog.log", f"iverilog on {verilog}")
     p = simulate(workdir / "tb.vvp", workdir, workdir / "vvp.log", f"simulation of {verilog}")
     out = {}
     for m in re.finditer(r"^VEC (\d+) (.*)$", p.output, re.M):
