@@ -309,6 +309,13 @@ def s_views(b: Build, cells: list[str]):
             b.record(f"OpenSTA reads Liberty {corner}", "library", [], corner=corner)
         except CheckError as e:
             b.record(f"OpenSTA reads Liberty {corner}", "library", [str(e)], corner=corner)
+        # two am_einvp_1 on one bus: OpenSTA finds the definition's three-state arcs and times through each
+        name = f"OpenSTA times through the tri-state cell, Liberty {corner}"
+        try:
+            sta.three_state_check(liberty_committed(corner), b.root / "sta3" / corner)
+            b.record(name, "library", [], corner=corner)
+        except CheckError as e:
+            b.record(name, "library", [str(e)], corner=corner)
 
 
 def s_function(b: Build, cells: list[str]):
