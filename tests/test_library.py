@@ -57,9 +57,25 @@ def put_table(text, name, rows):
     return text[:a] + " \\\n" + body + text[b:]
 
 
+def split_cell(text: str, cell: str = CELL) -> tuple[str, str, str]:
+    """The library text before the cell's group, the group, and the text after it (the damage below is done
+    to the one cell's group only: the library holds other cells)."""
+    start = text.index(f'cell ("{cell}")')
+    m = re.compile(r'\n\s*cell \("').search(text, start + 1)
+    end = m.start() if m else text.rindex("}")
+    return text[:start], text[start:end], text[end:]
+
+
+def on_cell(fn):
+    def apply(text):
+        pre, body, post = split_cell(text)
+        return pre + fn(body) + post
+    return apply
+
+
 def damaged(tmp_path, corner, fn) -> Path:
     out = tmp_path / f"damaged_{corner}.lib"
-    out.write_text(fn(LIBS[corner].read_text()))
+    out.write_text(on_cell(fn)(LIBS[corner].read_text()))
     return out
 
 
@@ -148,7 +164,7 @@ def test_opensta_reads_committed_liberty(tmp_path, corner):
 
 
 def _cell_leakage(text: str) -> float:
-    return float(re.search(r"\n\s*cell_leakage_power : ([0-9.eE+-]+);", text).group(1))
+    return float(re.search(r"\n\s*cell_leakage_power : ([0-9.eE+-]+);", split_cell(text)[1]).group(1))
 
 
 def judge_cell_leakage(meas, lib_text: str) -> tuple[bool, float, float]:
@@ -176,5 +192,6 @@ def test_cell_leakage_power_damaged_fails(measured, corner, pick):
     text = LIBS[corner].read_text()
     mean_nw = _cell_leakage(text)
     new = {"max": max(states) * 1e9, "min": min(states) * 1e9, "double": 2 * mean_nw}[pick]
-    bad = re.sub(r"(\n\s*cell_leakage_power : )[0-9.eE+-]+;", lambda m: f"{m.group(1)}{new:.9g};", text, 1)
+    bad = on_cell(lambda t: re.sub(r"(\n\s*cell_leakage_power : )[0-9.eE+-]+;", lambda m: f"{m.group(1)}{new:.9g};",
+                                   t, 1))(text)
     assert not judge_cell_leakage(measured[corner], bad)[0]
