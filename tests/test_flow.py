@@ -1,7 +1,8 @@
-"""Tests of amstick.block (through its facade amstick.block.flow): the block's SDC against its specification, the
-flow's corner and RC set, tap counting, the LVS reference netlist, the platform's KLayout technology file, each
-program call through amstick.tools (fake programs that garble their output), and a whole flow run with its
-sign-off.
+"""Tests of amstick.block (through its facade amstick.block.flow): the block's SDC and its netlist's ports against
+its specification, the flow's corner and RC set, tap counting, the LVS reference netlist, the nets with two drivers
+(the floorplan hook's lines, the flow's netlist against the block's, the paths timed through each driver), the
+platform's KLayout technology file, each program call through amstick.tools (fake programs that garble their
+output), and a whole flow run with its sign-off.
 
 The whole-flow tests build the cells (amstick.layout.gen, Magic LEF), take the Liberty from lib/ and the tap policy's
 distance from amstick.layout.template; any of them missing makes those tests fail (never skip).
@@ -64,9 +65,18 @@ SDC_SITES = numeric_sites(SDC.read_text(), lambda l: not l.lstrip().startswith("
 
 
 def test_sdc_has_every_spec_value():
-    # 14 numbers in the SDC: period, 2 uncertainties, 4 IO delays, transition, load, 2 derates, 3 limits
-    assert len(SDC_SITES) == 14
-    assert len(flow.parse_sdc(SDC)) == len(flow.read_spec(SPEC).constraints) == 17
+    # 23 numbers in the SDC: period, 2 uncertainties, 10 IO delays (a, en0, en1, y, z), 3 transitions (a, en0,
+    # en1), 2 loads (y, z), 2 derates, 3 limits
+    assert len(SDC_SITES) == 23
+    assert len(flow.parse_sdc(SDC)) == len(flow.read_spec(SPEC).constraints) == 26
+
+
+def test_spec_has_the_shared_net_rows():
+    c = flow.read_spec(SPEC).constraints
+    assert {k for k in c if k[-1] in ("en0", "en1", "z")} == {
+        ("input delay", "max", "en0"), ("input delay", "min", "en0"), ("input transition", "en0"),
+        ("input delay", "max", "en1"), ("input delay", "min", "en1"), ("input transition", "en1"),
+        ("output delay", "max", "z"), ("output delay", "min", "z"), ("load", "z")}
 
 
 @pytest.mark.parametrize("site", SDC_SITES, ids=lambda s: f"sdc-line{s[0] + 1}-col{s[1]}")
@@ -94,8 +104,8 @@ SPEC_SITES = _spec_value_sites(SPEC.read_text())
 
 
 def test_spec_value_sites_found():
-    # 14 constraint numbers + 12 layer R/C + 5 via R
-    assert len(SPEC_SITES) == 31
+    # 23 constraint numbers + 12 layer R/C + 5 via R
+    assert len(SPEC_SITES) == 40
 
 
 @pytest.mark.parametrize("site", SPEC_SITES, ids=lambda s: f"spec-line{s[0] + 1}")
@@ -112,6 +122,10 @@ def test_changed_spec_value_fails(tmp_path, site):
     ("| clock name | vclk |", "| clock name | vclk2 |", "clock name"),
     ("| clock kind | virtual |", "| clock kind | port |", "clock kind"),
     ("| input delay max | a | 1.000 |", "| input delay max | y | 1.000 |", "input delay max"),
+    ("| input delay min | en0 | 0.300 |", "| input delay min | en2 | 0.300 |", "input delay min"),
+    ("| input transition | en1 | 0.180 |", "| input transition | en2 | 0.180 |", "input transition"),
+    ("| output delay max | z | 1.200 |", "| output delay max | z2 | 1.200 |", "output delay max"),
+    ("| output load | z | 0.008 |", "| output load | z2 | 0.008 |", "load"),
 ])
 def test_changed_spec_text_fails(tmp_path, old, new, key):
     bad = tmp_path / "block-spec.md"
@@ -126,6 +140,9 @@ def test_changed_spec_text_fails(tmp_path, old, new, key):
     ("current_design am_chain", "current_design am_chainx", "design"),
     ("-name vclk", "-name vclk -add_placeholder", None),          # unknown option: unreadable
     ("set_load 0.010 [get_ports y]", "set_load 0.010 [get_ports a]", "load"),
+    ("set_load 0.008 [get_ports z]", "set_load 0.008 [get_ports en0]", "load"),
+    ("-max 1.500 -clock vclk [get_ports en0]", "-max 1.500 -clock vclk [get_ports en2]", "input delay max"),
+    ("-min 0.100 -clock vclk [get_ports z]", "-min 0.100 -clock vclk [get_ports y2]", "output delay min"),
 ])
 def test_changed_sdc_text_fails(tmp_path, old, new, key):
     bad = tmp_path / "block.sdc"
@@ -206,6 +223,166 @@ def test_spec_missing_row_fails(tmp_path):
     bad.write_text(SPEC.read_text().replace("| late | 1.050 |\n", ""))
     with pytest.raises(CheckError, match="late"):
         flow.read_spec(bad)
+
+
+# ------------------------------------------------------------------------------------------- ports and nets
+
+BLOCK_V = flow.BLOCK_SRC / f"{flow.DESIGN}.v"
+
+
+def test_block_ports_agree_with_spec():
+    assert flow.netlist_ports(BLOCK_V) == {"a": "input", "en0": "input", "en1": "input", "y": "output",
+                                           "z": "output"}
+    assert flow.check_ports_against_spec(BLOCK_V, SPEC) == []
+
+
+def test_port_without_spec_rows_fails():
+    diffs = flow.check_ports_against_spec(CASES / "chain_port_without_spec.v", SPEC)
+    assert diffs == ["input port en2: no row 'input delay max' in the specification",
+                     "input port en2: no row 'input delay min' in the specification",
+                     "input port en2: no row 'input transition' in the specification"]
+
+
+def test_port_without_spec_rows_stops_the_run(tmp_path):
+    with pytest.raises(CheckError, match="ports differ from the block specification: input port en2"):
+        flow.run_block(tmp_path / "run", tmp_path, tmp_path, 20.0, verilog=CASES / "chain_port_without_spec.v",
+                       tap_end_distance=10.0)
+    assert not (tmp_path / "run").exists()
+
+
+# each row of the shared net's ports removed from the specification: the check names that row
+SHARED_ROWS = [l for l in SPEC.read_text().splitlines()
+               if re.fullmatch(r"\| (input|output) [a-z ]+ \| (en0|en1|z) \| [0-9.]+ \|", l)]
+
+
+def test_shared_rows_found():
+    assert len(SHARED_ROWS) == 9
+
+
+@pytest.mark.parametrize("row", SHARED_ROWS)
+def test_spec_row_of_a_port_removed_fails(tmp_path, row):
+    bad = tmp_path / "block-spec.md"
+    bad.write_text(SPEC.read_text().replace(row + "\n", ""))
+    port = row.split("|")[2].strip()
+    diffs = flow.check_ports_against_spec(BLOCK_V, bad)
+    assert len(diffs) == 1 and f"port {port}: no row" in diffs[0], diffs
+
+
+@pytest.mark.parametrize("old,new,words", [
+    ("| input transition | en1 | 0.180 |", "| input transition | z | 0.180 |", "names z, an output port"),
+    ("| output load | z | 0.008 |", "| output load | en0 | 0.008 |", "names en0, an input port"),
+    ("| output load | z | 0.008 |", "| output load | z | 0.008 |\n| output load | q | 0.008 |",
+     "names q, not a port of the block"),
+])
+def test_spec_row_of_a_wrong_port_fails(tmp_path, old, new, words):
+    bad = tmp_path / "block-spec.md"
+    text = SPEC.read_text()
+    assert old in text
+    bad.write_text(text.replace(old, new))
+    diffs = flow.check_ports_against_spec(BLOCK_V, bad)
+    assert any(words in d for d in diffs), diffs
+
+
+@pytest.mark.parametrize("damage,match", [
+    (lambda t: t.replace("  input en1;\n", "  inout en1;\n"), "inout"),
+    (lambda t: t.replace("  output z;\n", ""), "no input/output declaration"),
+    (lambda t: t.replace("  output z;\n", "  output z;\n  output q;\n"), "not in the port list"),
+    (lambda t: t.replace("  input en0;\n", "  input [1:0] en0;\n"), "not read"),
+])
+def test_netlist_ports_garbled_fails(tmp_path, damage, match):
+    bad = tmp_path / "block.v"
+    bad.write_text(damage(BLOCK_V.read_text()))
+    with pytest.raises(CheckError, match=match):
+        flow.netlist_ports(bad)
+
+
+def test_block_has_one_net_with_two_drivers():
+    assert flow.shared_nets(BLOCK_V) == {"z": ["t0/Z", "t1/Z"]}
+    assert flow.through_pairs(BLOCK_V) == [("t0/A", "t0/Z"), ("t0/TE", "t0/Z"), ("t1/A", "t1/Z"),
+                                           ("t1/TE", "t1/Z")]
+    assert flow.kept_lines(BLOCK_V) == [
+        "AMSTICK-KEPT: net z drivers t0 t1: dont_touch during eliminate_dead_logic"]
+    assert flow.compare_netlists(BLOCK_V, BLOCK_V) == []
+
+
+def _netlist(tmp_path: Path, fn) -> Path:
+    out = tmp_path / "6_final.v"
+    text = BLOCK_V.read_text()
+    new = fn(text)
+    assert new != text
+    out.write_text(new)
+    return out
+
+
+@pytest.mark.parametrize("damage,words", [
+    (lambda t: t.replace("  am_einvp_1 t0 (.A(n8), .TE(en0), .Z(z));\n", ""),
+     ["instance t0 (am_einvp_1) is not in the flow's netlist",
+      "net z: drivers ['t0/Z', 't1/Z'] in the block, [] in the flow's"]),
+    (lambda t: t.replace(".TE(en1), .Z(z)", ".TE(en1), .Z(z1)").replace("wire n1,", "wire z1, n1,"),
+     ["instance t1 pin Z: net z in the block, z1 in the flow's",
+      "net z: drivers ['t0/Z', 't1/Z'] in the block, [] in the flow's"]),
+    (lambda t: t.replace(".TE(en1), .Z(z)", ".TE(en0), .Z(z)"),
+     ["instance t1 pin TE: net en1 in the block, en0 in the flow's"]),
+    (lambda t: t.replace("am_einvp_1 t1 (.A(n12), .TE(en1), .Z(z));",
+                         "am_einvp_1 t1 (.A(n12), .TE(en1), .Z(z));\n  am_einvp_1 t2 (.A(n4), .TE(en1), .Z(z));"),
+     ["instance t2 (am_einvp_1) of the flow's netlist is not in the block",
+      "net z: drivers ['t0/Z', 't1/Z'] in the block, ['t0/Z', 't1/Z', 't2/Z'] in the flow's"]),
+    (lambda t: t.replace("module am_chain (a, en0, en1, y, z);", "module am_chain (a, en0, en1, y, z, q);")
+     .replace("  output z;\n", "  output z;\n  output q;\n"),
+     ["ports: block ['a', 'en0', 'en1', 'y', 'z'], flow ['a', 'en0', 'en1', 'q', 'y', 'z']"]),
+], ids=["driver-removed", "driver-split", "enable-swapped", "third-driver", "extra-port"])
+def test_flow_netlist_differences_found(tmp_path, damage, words):
+    assert flow.compare_netlists(BLOCK_V, _netlist(tmp_path, damage)) == words
+
+
+def test_unknown_cell_in_netlist_fails(tmp_path):
+    with pytest.raises(CheckError, match="am_nand_9 is not in the list of cells"):
+        flow.shared_nets(CASES / "chain_unknown_cell.v")
+
+
+FLOORPLAN_LOG = """read_db ./results/amstick/am_chain/base/1_synth.odb
+AMSTICK-KEPT: net z drivers t0 t1: dont_touch during eliminate_dead_logic
+AMSTICK-KEPT: 1 nets with more than one driver
+Removed 0 unused instances and 0 unused nets.
+"""
+
+
+@pytest.mark.parametrize("damage", [
+    lambda t: t.replace("AMSTICK-KEPT: net z drivers t0 t1: dont_touch during eliminate_dead_logic\n", ""),
+    lambda t: t.replace("drivers t0 t1", "drivers t1"),
+    lambda t: t.replace("AMSTICK-KEPT: 1 nets", "AMSTICK-KEPT: net y drivers u15 u16: dont_touch\n"
+                                                "AMSTICK-KEPT: 1 nets"),
+    lambda t: "read_db ./results/amstick/am_chain/base/1_synth.odb\nRemoved 1 unused instances and 0 unused nets.\n",
+], ids=["no-line", "one-driver", "other-net", "no-hook"])
+def test_kept_lines_checked(tmp_path, damage):
+    log = tmp_path / "2_1_floorplan.log"
+    log.write_text(FLOORPLAN_LOG)
+    assert flow.check_kept(log, BLOCK_V) == flow.kept_lines(BLOCK_V)
+    log.write_text(damage(FLOORPLAN_LOG))
+    with pytest.raises(CheckError, match="floorplan hook"):
+        flow.check_kept(log, BLOCK_V)
+    with pytest.raises(CheckError):
+        flow.check_kept(tmp_path / "none.log", BLOCK_V)
+
+
+def test_keep_hook_is_in_the_design_config(tmp_path):
+    config = flow.write_config(tmp_path / "config.mk", tmp_path / "platform", 20.0).read_text()
+    hook = flow.config_value(config, "PRE_FLOORPLAN_TCL")
+    assert hook == str(flow.BLOCK_SRC / "keep_shared_drivers.tcl") and Path(hook).is_file()
+    assert flow.KEPT_MARKER in Path(hook).read_text()
+
+
+@pytest.mark.parametrize("value,ok", [(None, True), ("1", True), ("3", True), ("64", True), ("0", False),
+                                      ("-2", False), ("two", False), ("", False), ("1.5", False)])
+def test_num_cores_from_the_environment(value, ok):
+    from amstick.util import cores
+    env = {} if value is None else {flow.CORES_VARIABLE: value}
+    if not ok:
+        with pytest.raises(CheckError, match=flow.CORES_VARIABLE):
+            flow.num_cores(env)
+        return
+    top = min(4, cores())
+    assert flow.num_cores(env) == (top if value is None else min(top, int(value)))
 
 
 # ------------------------------------------------------------------------------------------- corner and RC
@@ -475,7 +652,8 @@ def test_missing_def_fails(tmp_path):
     lambda t: t.replace("( 18720 9990 ) FS", "( 18720 9990 FS"),            # unreadable component
     lambda t: t.replace("( 18720 9990 )", "( 18720 9000 )"),                # tap off every row
     lambda t: t.replace("ROW ROW_1 unit 4800 9990 FS DO 70", "ROW ROW_1 unit 4800 9990 FS DO x70"),
-], ids=["truncated", "count", "units", "rows", "component", "off-row", "row-line"])
+    lambda t: t[: t.index("PINS 2 ;")],                                     # cut after the components
+], ids=["truncated", "count", "units", "rows", "component", "off-row", "row-line", "cut-after-components"])
 def test_garbled_def_fails(tmp_path, damage):
     with pytest.raises(CheckError):
         flow.count_taps(damaged_def(tmp_path, damage))
@@ -726,6 +904,44 @@ def test_sta_log_read():
     assert r.limits["max capacitance"] == ("u15/Y", 0.01, True) and r.problems == []
 
 
+PAIRS = [("t0/A", "t0/Z"), ("t0/TE", "t0/Z")]
+THROUGH_LINES = """AMSTICK_THROUGH t0/A t0/Z max 2.124144 a z
+AMSTICK_THROUGH t0/A t0/Z min 0.703938 a z
+AMSTICK_THROUGH t0/TE t0/Z max 1.982944 en0 z
+AMSTICK_THROUGH t0/TE t0/Z min 0.452936 en0 z
+"""
+STA_THROUGH_LOG = STA_LOG.replace("max slew\n", THROUGH_LINES + "max slew\n", 1)
+
+
+def test_sta_log_paths_through_read():
+    r = flow.parse_sta_log(STA_THROUGH_LOG, "ss", Path("x"), PAIRS)
+    assert r.through == {("t0/A", "t0/Z", "max"): (2.124144, "a", "z"), ("t0/A", "t0/Z", "min"): (0.703938, "a", "z"),
+                         ("t0/TE", "t0/Z", "max"): (1.982944, "en0", "z"),
+                         ("t0/TE", "t0/Z", "min"): (0.452936, "en0", "z")}
+    assert r.problems == []
+
+
+@pytest.mark.parametrize("old,new,words", [
+    ("t0/TE t0/Z max 1.982944 en0 z", "t0/TE t0/Z max none", "no max path through t0/TE and t0/Z"),
+    ("t0/A t0/Z min 0.703938 a z", "t0/A t0/Z min -0.001 a z", "min path through t0/A and t0/Z (a to z) has slack"),
+])
+def test_sta_path_through_missed_fails(old, new, words):
+    r = flow.parse_sta_log(STA_THROUGH_LOG.replace(old, new), "ss", Path("x"), PAIRS)
+    assert len(r.problems) == 1 and words in r.problems[0], r.problems
+
+
+@pytest.mark.parametrize("damage", [
+    lambda t: t.replace("AMSTICK_THROUGH t0/TE t0/Z min 0.452936 en0 z\n", ""),            # a pair's line missing
+    lambda t: t.replace("AMSTICK_THROUGH t0/A t0/Z max", "AMSTICK_THROUGH t0/A t0/Z min"),  # given twice
+    lambda t: t.replace("max 2.124144 a z", "max 2.124144 a"),                             # unreadable
+    lambda t: t.replace("max 2.124144 a z", "max 2.1x4144 a z"),                            # not a number
+    lambda t: t.replace(THROUGH_LINES, THROUGH_LINES + "AMSTICK_THROUGH t1/A t1/Z max 1.0 a z\n"),  # not asked
+], ids=["missing", "twice", "unreadable", "not-a-number", "not-asked"])
+def test_sta_through_lines_garbled_fail(damage):
+    with pytest.raises(CheckError):
+        flow.parse_sta_log(damage(STA_THROUGH_LOG), "ss", Path("x"), PAIRS)
+
+
 @pytest.mark.parametrize("old,new,word", [
     ("AMSTICK_WS max 2.1137723281122134", "AMSTICK_WS max -0.001", "setup"),
     ("AMSTICK_WS min 1.0540758564343922", "AMSTICK_WS min -0.001", "hold"),
@@ -841,9 +1057,22 @@ def test_sta_garbled_fails(monkeypatch, tmp_path, mode):
         assert r.problems == [] and r.setup_ws > 0
         script = (tmp_path / "sta" / "sta_ss_025C_1v80.tcl").read_text()
         assert f"read_sdc {{{SDC.resolve()}}}" in script and "@" not in script
+        assert "foreach {amstick_from amstick_to} {} {" in script
     else:
         with pytest.raises(CheckError):
             call()
+
+
+def test_sta_script_asks_for_the_pairs(monkeypatch, tmp_path):
+    fake_program(monkeypatch, tmp_path / "bin", "sta", say(STA_THROUGH_LOG, 0))
+    f = _sta_inputs(tmp_path)
+    r = flow.sta_corner("ss_025C_1v80", f["lib.lib"], f["final.v"], f["final.spef"], SDC, tmp_path / "sta", PAIRS)
+    assert len(r.through) == 4 and r.problems == []
+    script = (tmp_path / "sta" / "sta_ss_025C_1v80.tcl").read_text()
+    assert "foreach {amstick_from amstick_to} {t0/A t0/Z t0/TE t0/Z} {" in script
+    with pytest.raises(CheckError, match="asked for"):
+        flow.sta_corner("ss_025C_1v80", f["lib.lib"], f["final.v"], f["final.spef"], SDC, tmp_path / "sta",
+                        PAIRS + [("t1/A", "t1/Z")])
 
 
 @pytest.mark.parametrize("mode", ["good", *GARBLE, "tcl-error"])
@@ -939,8 +1168,25 @@ def test_block_flow_and_signoff(block):
     assert so.magic_drc.count == 0 and so.klayout_drc.count == 0 and so.lvs_ok
     assert so.taps.ok and all(so.taps.taps[r] for r in so.taps.rows)
     assert so.metrics["finish__design__instance__count__class:inverter"] == 16
+    assert so.metrics["finish__design__instance__count__class:multi_input_combinational_cell"] == 2
     assert [r.corner for r in so.sta] == ["ss_025C_1v80"] and not any(r.problems for r in so.sta)
     assert block.wall_s > 0 and block.peak_mem_mb > 0
+
+
+def test_block_keeps_and_times_the_two_driver_net(block):
+    """The routed block still has net z with its two drivers (the floorplan hook kept them), and the sign-off STA
+    timed a max and a min path through each driver's A->Z and TE->Z arcs, from the input the arc starts at."""
+    so = block.signoff
+    assert block.kept == flow.kept_lines(BLOCK_V)
+    assert so.netlist_diffs == [] and so.shared_nets == {"z": ["t0/Z", "t1/Z"]}
+    (r,) = so.sta
+    assert sorted(r.through) == sorted((a, b, k) for a, b in flow.through_pairs(BLOCK_V) for k in ("max", "min"))
+    start = {"t0/A": "a", "t1/A": "a", "t0/TE": "en0", "t1/TE": "en1"}
+    for (a, b, kind), got in r.through.items():
+        assert got is not None and got[0] >= 0 and got[1:] == (start[a], "z"), (a, b, kind, got)
+    text = block.report.read_text()
+    assert "## Nets with more than one driver" in text and "| z | t0/Z t1/Z |" in text
+    assert flow.kept_lines(BLOCK_V)[0] in text
 
 
 def test_block_report_names_every_skip(block):
@@ -972,8 +1218,12 @@ def _copy_results(block, dst: Path, skip: str = "") -> tuple[Path, Path]:
     return res, logs
 
 
+def _block_cdl(block) -> dict[str, Path]:
+    return {c: flow.find_view(c, "cdl", block.workdir.parent / "cells") for c in ("am_inv_1", "am_einvp_1")}
+
+
 def _signoff(block, res, logs, work):
-    cdl = {"am_inv_1": flow.find_view("am_inv_1", "cdl", block.workdir.parent / "cells")}
+    cdl = _block_cdl(block)
     sta_libs = {c.name: util.LIB / c.liberty for c in flow.read_spec(SPEC).corners.values()
                 if c.use == "sign-off STA"}
     return flow.signoff(res, logs, block.platform_dir, cdl, work, block.tap_max_distance,
@@ -1037,14 +1287,19 @@ def test_signoff_program_garbled_fails(block, monkeypatch, tmp_path, call, mode)
     assert hit.is_file()
 
 
-def test_lvs_catches_a_miswired_netlist(block, tmp_path):
+@pytest.mark.parametrize("old,new", [
+    (" am_inv_1 u3 (.A(n3),", " am_inv_1 u3 (.A(n2),"),                         # u3 fed from n2 instead of n3
+    (" am_einvp_1 t1 (.A(n12),\n    .TE(en1),", " am_einvp_1 t1 (.A(n12),\n    .TE(en0),"),   # t1 enabled by en0
+    (" am_einvp_1 t0 (.A(n8),\n    .TE(en0),\n    .Z(z));", " am_einvp_1 t0 (.A(n8),\n    .TE(en0),\n    .Z(n9));"),
+], ids=["chain", "enable", "shared-net-driver"])
+def test_lvs_catches_a_miswired_netlist(block, tmp_path, old, new):
     from amstick.signoff import lvs
     v = tmp_path / "6_final.v"
     text = (block.results_dir / "6_final.v").read_text()
-    # deliberate test damage: u3 fed from n2 instead of n3
-    assert " am_inv_1 u3 (.A(n3)," in text
-    v.write_text(text.replace(" am_inv_1 u3 (.A(n3),", " am_inv_1 u3 (.A(n2),"))
-    cdl = {"am_inv_1": flow.find_view("am_inv_1", "cdl", block.workdir.parent / "cells")}
+    # deliberate test damage: one connection of the routed netlist changed
+    assert old in text
+    v.write_text(text.replace(old, new))
+    cdl = _block_cdl(block)
     ref = flow.reference_spice(v, cdl, block.platform_dir / "pdn.tcl", tmp_path / "ref.spice")
     layout = block.workdir / "signoff" / "extract" / f"{flow.DESIGN}_lvs.spice"
     _, report = flow.run_lvs(layout, ref, tmp_path / "lvs")
@@ -1056,6 +1311,24 @@ def test_flow_step_failure_fails(block, tmp_path):
     with pytest.raises(CheckError, match="failed .* in step 1_synth.*am_nand_9"):
         flow.run_block(tmp_path / "run", block.workdir.parent / "cells", util.LIB, block.tap_max_distance,
                        verilog=CASES / "chain_unknown_cell.v", tap_end_distance=block.tap_end_distance)
+
+
+def test_keep_hook_is_needed(block, tmp_path):
+    """Without the PRE_FLOORPLAN_TCL line the flow finishes, but the floorplan's eliminate_dead_logic removes one
+    driver of net z (when the flow keeps every driver of a net without the hook, this fails and the hook can go)."""
+    lines = block.config.read_text().splitlines()
+    kept = [l for l in lines if not re.match(r"^export PRE_FLOORPLAN_TCL\s*=", l)]
+    assert len(kept) == len(lines) - 1
+    config = tmp_path / "config.mk"
+    config.write_text("\n".join(kept) + "\n")
+    r = orfs.make(config, cwd=tmp_path, log=tmp_path / "make.log", variables={"NUM_CORES": flow.NUM_CORES})
+    assert r.returncode == 0
+    base = Path(flow.PLATFORM) / flow.DESIGN / "base"
+    log = (tmp_path / "logs" / base / "2_1_floorplan.log").read_text()
+    assert "Removed 1 unused instances and 0 unused nets." in log and flow.KEPT_MARKER not in log
+    diffs = flow.compare_netlists(BLOCK_V, tmp_path / "results" / base / "6_final.v")
+    assert len(diffs) == 2 and re.fullmatch(r"instance t[01] \(am_einvp_1\) is not in the flow's netlist", diffs[0])
+    assert diffs[1] == "net z: drivers ['t0/Z', 't1/Z'] in the block, [] in the flow's"
 
 
 OTHER_CORES = [1] if flow.NUM_CORES != 1 else [2]       # one thread against several
@@ -1153,7 +1426,8 @@ def test_find_liberty(tmp_path):
 
 def test_no_pin_shape_dropped_by_openroad(block):
     """The platform copy defines nwell and pwell, so OpenROAD keeps every pin shape of our LEF (no ODB-0176 or
-    ODB-0034 in the flow's logs)."""
+    ODB-0034 in the flow's logs); and no instance is left dont-touch by the floorplan hook (no ODB-0383: every
+    cell's power pins are in the flow's global connections)."""
     logs = block.workdir / "logs" / flow.PLATFORM / flow.DESIGN / "base"
     assert logs.is_dir()
     assert [k for k in flow.log_warnings(logs) if k.startswith("ODB")] == []

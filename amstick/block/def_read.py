@@ -31,12 +31,15 @@ class DefData:
 
 
 def read_def(path: Path) -> DefData:
-    """Units, rows and placed components of a DEF. CheckError on a missing or unreadable section."""
+    """Units, rows and placed components of a DEF. CheckError on a missing or unreadable section, or a DEF without
+    its END DESIGN line."""
     text = require_file(Path(path), "DEF").read_text()
     m = re.search(r"^\s*UNITS\s+DISTANCE\s+MICRONS\s+(\d+)\s*;", text, re.M)
     if not m:
         raise CheckError(f"{path}: no UNITS DISTANCE MICRONS line")
     units = int(m.group(1))
+    if not re.search(r"^END DESIGN\s*$", text, re.M):
+        raise CheckError(f"{path}: no END DESIGN line (a DEF cut short)")
     rows: dict[str, Row] = {}
     for line in text.splitlines():
         if not line.startswith("ROW "):

@@ -10,6 +10,7 @@ module's docstring:
 - amstick.block.def_read: the DEF reader (and a DEF written from an .odb by openroad);
 - amstick.block.taps: the tap policy's distances and the tap check per row;
 - amstick.block.reference: the LVS reference (the flow's Verilog with the cells' CDL);
+- amstick.block.nets: the nets' drivers, the nets with more than one driver, the flow's netlist against the block's;
 - amstick.block.outputs: the flow's step summary, final-report figures, route counts and warnings;
 - amstick.block.sta: sign-off STA (OpenSTA) at each sign-off corner;
 - amstick.block.signoff: the sign-off on the flow's result (taps, figures, STA, Magic and KLayout DRC, LVS);
@@ -24,21 +25,24 @@ from __future__ import annotations
 import sys
 
 from amstick.block.def_read import DefData, Row, def_of, read_def
+from amstick.block.nets import (KEPT_MARKER, check_kept, compare_netlists, drivers, kept_line, kept_lines,
+                                shared_nets, through_pairs)
 from amstick.block.outputs import (METRICS, failed_step, flow_summary, log_warnings, peak_memory, read_metrics,
                                    route_log_counts, step_digests)
-from amstick.block.platform import (BLOCK_SRC, CELL_OUTLINE_LAYER, DESIGN, FLOW_SRC, KIT_FILES, KIT_PLATFORM,
-                                    LYT_KEYS, NUM_CORES, OR_SEED, OWN_PLATFORM_FILES, PLATFORM, PLATFORM_SRC, SKIPS,
-                                    SPEC, WELL_LAYERS, Skip, add_well_layers, build_platform, cell_views, find_liberty,
-                                    find_view, fix_lyt, lef_macros, merge_lef, prepare_cell_views, unmet_lines,
-                                    write_config)
+from amstick.block.platform import (BLOCK_SRC, CELL_OUTLINE_LAYER, CORES_VARIABLE, DESIGN, FLOW_SRC, KIT_FILES,
+                                    KIT_PLATFORM, LYT_KEYS, NUM_CORES, OR_SEED, OWN_PLATFORM_FILES, PLATFORM,
+                                    PLATFORM_SRC, SKIPS, SPEC, WELL_LAYERS, Skip, add_well_layers, build_platform,
+                                    cell_views, find_liberty, find_view, fix_lyt, lef_macros, merge_lef, num_cores,
+                                    prepare_cell_views, unmet_lines, write_config)
 from amstick.block.reference import VModule, cdl_subckts, global_connections, read_verilog, reference_spice
 from amstick.block.report import write_report
 from amstick.block.run import BlockResult, main, run_block
 from amstick.block.signoff import (DRAWING_DATATYPE, PIN_DATATYPE, ROUTING_GDS_LAYERS, SignOff, gds_pins_to_drawing,
                                    gds_to_mag, run_lvs, signoff)
-from amstick.block.spec import (CORNER_USES, SPEC_CLOCK, SPEC_DERATE, SPEC_IO, SPEC_LIMIT, TEXT_KEYS, Corner, Key,
-                                Spec, check_corners_against_spec, check_sdc_against_spec, compare_values,
-                                config_value, flow_corner, parse_sdc, parse_set_rc, read_spec)
+from amstick.block.spec import (CORNER_USES, INPUT_ROWS, OUTPUT_ROWS, SPEC_CLOCK, SPEC_DERATE, SPEC_IO, SPEC_LIMIT,
+                                TEXT_KEYS, Corner, Key, Spec, check_corners_against_spec, check_ports_against_spec,
+                                check_sdc_against_spec, compare_values, config_value, flow_corner, netlist_ports,
+                                parse_sdc, parse_set_rc, read_spec)
 from amstick.block.sta import STA_LIMITS, StaResult, parse_sta_log, sta_corner
 from amstick.block.taps import TapCheck, check_taps, count_taps, judge_taps, tap_distance, tap_end_gap
 
@@ -46,19 +50,21 @@ __all__ = [
     "DefData", "Row", "def_of", "read_def",
     "METRICS", "failed_step", "flow_summary", "log_warnings", "peak_memory", "read_metrics", "route_log_counts",
     "step_digests",
-    "BLOCK_SRC", "CELL_OUTLINE_LAYER", "DESIGN", "FLOW_SRC", "KIT_FILES", "KIT_PLATFORM", "LYT_KEYS", "NUM_CORES",
-    "OR_SEED",
+    "KEPT_MARKER", "check_kept", "compare_netlists", "drivers", "kept_line", "kept_lines", "shared_nets",
+    "through_pairs",
+    "BLOCK_SRC", "CELL_OUTLINE_LAYER", "CORES_VARIABLE", "DESIGN", "FLOW_SRC", "KIT_FILES", "KIT_PLATFORM", "LYT_KEYS",
+    "NUM_CORES", "OR_SEED",
     "OWN_PLATFORM_FILES", "PLATFORM", "PLATFORM_SRC", "SKIPS", "SPEC", "WELL_LAYERS", "Skip", "add_well_layers",
-    "build_platform", "cell_views", "find_liberty", "find_view", "fix_lyt", "lef_macros", "merge_lef",
+    "build_platform", "cell_views", "find_liberty", "find_view", "fix_lyt", "lef_macros", "merge_lef", "num_cores",
     "prepare_cell_views", "unmet_lines", "write_config",
     "VModule", "cdl_subckts", "global_connections", "read_verilog", "reference_spice",
     "write_report",
     "BlockResult", "main", "run_block",
     "DRAWING_DATATYPE", "PIN_DATATYPE", "ROUTING_GDS_LAYERS", "SignOff", "gds_pins_to_drawing", "gds_to_mag",
     "run_lvs", "signoff",
-    "CORNER_USES", "SPEC_CLOCK", "SPEC_DERATE", "SPEC_IO", "SPEC_LIMIT", "TEXT_KEYS", "Corner", "Key", "Spec",
-    "check_corners_against_spec", "check_sdc_against_spec", "compare_values", "config_value", "flow_corner",
-    "parse_sdc", "parse_set_rc", "read_spec",
+    "CORNER_USES", "INPUT_ROWS", "OUTPUT_ROWS", "SPEC_CLOCK", "SPEC_DERATE", "SPEC_IO", "SPEC_LIMIT", "TEXT_KEYS",
+    "Corner", "Key", "Spec", "check_corners_against_spec", "check_ports_against_spec", "check_sdc_against_spec",
+    "compare_values", "config_value", "flow_corner", "netlist_ports", "parse_sdc", "parse_set_rc", "read_spec",
     "STA_LIMITS", "StaResult", "parse_sta_log", "sta_corner",
     "TapCheck", "check_taps", "count_taps", "judge_taps", "tap_distance", "tap_end_gap",
 ]

@@ -19,6 +19,8 @@ METRICS = (
     ("finish__timing__drv__max_cap", "max capacitance violations", lambda v: v == 0),
     ("finish__timing__drv__max_fanout", "max fanout violations", lambda v: v == 0),
     ("finish__design__instance__count__class:inverter", "inverters", None),
+    ("finish__design__instance__count__class:multi_input_combinational_cell",
+     "multi-input combinational cells (the tri-state inverters)", None),
     ("finish__design__instance__count__class:tap_cell", "tap cells", None),
     ("finish__design__instance__count__class:fill_cell", "fill cells", None),
     ("finish__design_powergrid__drop__worst__net:VDD__corner:default", "worst IR drop on VDD (V)", None),
@@ -113,7 +115,7 @@ def log_warnings(logs_dir: Path) -> dict[str, int]:
     out: dict[str, int] = {}
     for log in sorted(Path(logs_dir).glob("*.log")):
         for line in log.read_text(errors="replace").splitlines():
-            m = re.match(r"\[WARNING (ODB-0176|GRT-0246|ODB-0034)\] (.*)", line)
+            m = re.match(r"\[WARNING (ODB-0176|GRT-0246|ODB-0034|ODB-0383)\] (.*)", line)
             if m:
                 text = m.group(2)
                 if m.group(1) == "ODB-0034":

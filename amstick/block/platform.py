@@ -1,14 +1,15 @@
 """The amstick platform for OpenROAD-flow-scripts and the am_chain block's design config.
 
 Reads the flow's sky130hs platform (kit.HS_PLATFORM), flow/platform/ (the files that replace the kit's),
-flow/block/config.mk.in, each cell's LEF, GDS and CDL (generated views or labs/<cell>/) and the Liberty files;
-writes the platform copy (lef/, lib/, gds/ and the kept kit files) and the design config into the run folder.
-The cells are amstick.cells' list. SKIPS are the flow steps taken out for this library (each with the error the
-flow stopped with without it); they are the design config's skip lines, the report's "Steps not run" and the
-unmet list's flow items.
+flow/block/config.mk.in, each cell's LEF, GDS and CDL (generated views or labs/<cell>/), the Liberty files and the
+environment variable AMSTICK_FLOW_CORES (an upper bound on the flow's threads, when set); writes the platform copy
+(lef/, lib/, gds/ and the kept kit files) and the design config into the run folder. The cells are amstick.cells'
+list. SKIPS are the flow steps taken out for this library (each with the error the flow stopped with without it);
+they are the design config's skip lines, the report's "Steps not run" and the unmet list's flow items.
 """
 from __future__ import annotations
 
+import os
 import re
 import shutil
 from dataclasses import dataclass
@@ -27,9 +28,26 @@ KIT_PLATFORM = kit.HS_PLATFORM
 DESIGN = "am_chain"
 PLATFORM = "amstick"
 OR_SEED = 42
-# Threads of each flow step: the machine's cores, at most 4 (the block is 16 inverters; the flow's place and
-# route results do not depend on the thread count: see tests/test_flow.py, test_flow_result_independent_of_cores).
-NUM_CORES = min(4, cores())
+# The environment variable that lowers the flow's thread count (for a machine shared with other runs).
+CORES_VARIABLE = "AMSTICK_FLOW_CORES"
+
+
+def num_cores(env=None) -> int:
+    """Threads of each flow step: the machine's cores, at most 4, and at most AMSTICK_FLOW_CORES when that
+    environment variable is set (a whole number from 1). Any other value of it is a CheckError."""
+    env = os.environ if env is None else env
+    n = min(4, cores())
+    given = env.get(CORES_VARIABLE)
+    if given is None:
+        return n
+    if not re.fullmatch(r"[1-9][0-9]*", given.strip()):
+        raise CheckError(f"{CORES_VARIABLE}={given!r}: not a whole number from 1")
+    return min(n, int(given))
+
+
+# Threads of each flow step (the block is 16 inverters and 2 tri-state inverters; the flow's place and route
+# results do not depend on the thread count: see tests/test_flow.py, test_flow_result_independent_of_cores).
+NUM_CORES = num_cores()
 
 # Files of the kit's sky130hs platform that the amstick platform keeps unchanged.
 KIT_FILES = ("lef/sky130_fd_sc_hs.tlef", "make_tracks.tcl", "setRC.tcl", "fastroute.tcl", "pdn.tcl",

@@ -1,7 +1,7 @@
 """The block's report: am_chain_report.md in the run folder, from the run's own files.
 
-Reads the BlockResult of amstick.block.run (the flow's summary, the sign-off's findings) and the flow's logs
-(warnings that bear on the library); writes <run folder>/am_chain_report.md.
+Reads the BlockResult of amstick.block.run (the flow's summary, the floorplan hook's lines, the sign-off's
+findings) and the flow's logs (warnings that bear on the library); writes <run folder>/am_chain_report.md.
 """
 from __future__ import annotations
 
@@ -41,10 +41,14 @@ def write_report(res: BlockResult) -> Path:
         L += [f"| {s} | {e:g} | {m:g} |" for s, e, m in res.steps]
         L.append("")
     L += ["## Steps not run", "",
-          "The library has one inverter, one tap cell and one fill cell: no buffer, no tie cell, no antenna "
-          "diode. These steps of the flow were taken out, each for the reason given:", ""]
+          "The library (amstick.cells) has no buffer, no tie cell and no antenna diode. These steps of the flow "
+          "were taken out, each for the reason given:", ""]
     L += [f"- {s.step}: taken out by {s.how}. Reason: {s.reason}." for s, _ in SKIPS]
     L += ["", f"Skip lines found in the flow's logs: {', '.join(res.skips_seen) or 'none'}.", "",
+          "Kept: the floorplan's eliminate_dead_logic (2_1, no flow variable skips it) keeps one driver of each "
+          "net only; the PRE_FLOORPLAN_TCL hook (flow/block/keep_shared_drivers.tcl) marks every driver of a net "
+          "with more than one driver dont-touch while it runs, which it keeps. Its lines in the floorplan log:", "",
+          *[f"- {k}" for k in res.kept or ["none"]], "",
           "Also not run: metal density fill (6_1_fill copies the routed design: the flow's default); the "
           "flow's `make drc` and `make lvs` (the sky130hs platform has no KLayout deck or CDL for them); the "
           "sign-off below replaces them.", ""]
@@ -58,6 +62,10 @@ def write_report(res: BlockResult) -> Path:
             L.append("ODB-0176/ODB-0034: OpenROAD dropped pin shapes of the cells' LEF on layers the platform's "
                      "technology LEF does not define (the platform copy adds nwell and pwell; see "
                      "amstick.block.platform.add_well_layers), and listed the pins left without a shape.")
+        if any(k.startswith("ODB-0383") for k in warns):
+            L.append("ODB-0383: an instance left dont-touch was skipped in the flow's global connections (its "
+                     "power pins); the floorplan hook makes the drivers of a shared net dont-touch only while "
+                     "eliminate_dead_logic runs.")
         if any(k.startswith("GRT-0246") for k in warns):
             L.append("GRT-0246: there is no antenna diode cell; the antenna count below is the check's.")
         L.append("")
@@ -87,6 +95,19 @@ def write_report(res: BlockResult) -> Path:
               *[f"| {r.corner} | {r.setup_ws:.3f} | {r.hold_ws:.3f} | "
                 + " | ".join(f"{r.limits[k][1]:g} ({r.limits[k][0]})" for k in STA_LIMITS) + " |"
                 for r in so.sta], "",
+              "## Nets with more than one driver", "",
+              "The flow's 6_final.v against the block's netlist (flow/block/am_chain.v): "
+              + ("the same ports, instances, cells and connections (6_final.v holds no tap or fill cell)."
+                 if not so.netlist_diffs else f"{len(so.netlist_diffs)} differences (in the result below)."), "",
+              "| net | drivers in 6_final.v |", "|---|---|",
+              *[f"| {n} | {' '.join(d)} |" for n, d in sorted(so.shared_nets.items())], "",
+              "Worst path through each driver's input and output at each sign-off STA corner (slack in ns):", "",
+              "| corner | through | max slack | max path | min slack | min path |", "|---|---|---|---|---|---|",
+              *[f"| {r.corner} | {a} {b} | " + " | ".join(
+                  "none | -" if r.through[(a, b, k)] is None else
+                  f"{r.through[(a, b, k)][0]:.3f} | {r.through[(a, b, k)][1]} to {r.through[(a, b, k)][2]}"
+                  for k in ("max", "min")) + " |"
+                for r in so.sta for a, b in dict.fromkeys((a, b) for a, b, _ in r.through)], "",
               "## Magic DRC", "",
               f"drc(full) on a flattened copy of 6_final.gds read into Magic: {so.magic_drc.count} errors "
               f"{so.magic_drc.by_rule() or ''}", "",

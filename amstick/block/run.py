@@ -1,10 +1,10 @@
 """The whole block run: platform, design config, the flow (OpenROAD-flow-scripts), sign-off and report.
 
 Reads the cells' views, the Liberty files named by the block specification, the block's netlist and SDC
-(flow/block/) and the specification; writes, in the run folder: platform/, config.mk, the flow's logs/,
-objects/, reports/, results/ and make.log, signoff/ and am_chain_report.md. The flow runs through
-amstick.tools.orfs (exit status and error lines checked by amstick.tools.runner); a failed step writes the report
-and raises CheckError naming the step.
+(flow/block/) and the specification (the SDC's values and the netlist's ports against it); writes, in the run
+folder: platform/, config.mk, the flow's logs/, objects/, reports/, results/ and make.log, signoff/ and
+am_chain_report.md. The flow runs through amstick.tools.orfs (exit status and error lines checked by
+amstick.tools.runner); a failed step writes the report and raises CheckError naming the step.
 
 Run as `python -m amstick.block.flow` (or `python -m amstick.block.run`) for one block run with the committed
 Liberty.
@@ -22,7 +22,9 @@ from amstick.block.platform import (BLOCK_SRC, DESIGN, NUM_CORES, PLATFORM, SKIP
                                     cell_views, find_liberty, prepare_cell_views, write_config)
 from amstick.block.report import write_report
 from amstick.block.signoff import SignOff, signoff
-from amstick.block.spec import check_corners_against_spec, check_sdc_against_spec, read_spec
+from amstick.block.nets import check_kept
+from amstick.block.spec import (check_corners_against_spec, check_ports_against_spec, check_sdc_against_spec,
+                                read_spec)
 from amstick.block.taps import tap_distance, tap_end_gap
 from amstick.tools import orfs, runner
 from amstick.util import BUILD, CheckError, require_file
@@ -43,6 +45,7 @@ class BlockResult:
     tap_end_distance: float
     liberty: Path
     views: dict[str, dict[str, Path]] = field(default_factory=dict)
+    kept: list[str] = field(default_factory=list)      # the floorplan hook's lines: drivers kept dont-touch
     signoff: SignOff | None = None
     report: Path | None = None
     problems: list[str] = field(default_factory=list)
@@ -70,8 +73,10 @@ def run_block(workdir: Path, cells_dir=None, lib_dir=None, tap_max_distance: flo
     each sign-off STA corner's, named by the block specification) from libs and/or lib_dir (find_liberty).
     Tap distances default to the template's.
 
-    CheckError when the flow cannot run or a flow step fails, or when the SDC or the corner disagree with the
-    block specification. Sign-off findings are in result.problems (result.ok is False when any)."""
+    CheckError when the flow cannot run or a flow step fails, when the SDC, the netlist's ports or the corner
+    disagree with the block specification, or when the floorplan's hook did not keep the drivers of each net with
+    more than one driver (its lines in the floorplan log). Sign-off findings are in result.problems (result.ok is
+    False when any)."""
     for program in ("make", "openroad", "yosys"):
         runner.require_program(program)
     dist, end = tap_distance(tap_max_distance), tap_end_gap(tap_end_distance)
@@ -82,6 +87,9 @@ def run_block(workdir: Path, cells_dir=None, lib_dir=None, tap_max_distance: flo
     diffs = check_sdc_against_spec(sdc, spec)
     if diffs:
         raise CheckError("block SDC differs from the block specification: " + "; ".join(diffs))
+    diffs = check_ports_against_spec(verilog, spec)
+    if diffs:
+        raise CheckError("block netlist's ports differ from the block specification: " + "; ".join(diffs))
     corners = read_spec(spec).corners
     flow_lib = find_liberty(next(c for c in corners.values() if c.use == "flow").liberty, lib_dir, libs)
     liberty = flow_lib.name
@@ -121,9 +129,10 @@ def run_block(workdir: Path, cells_dir=None, lib_dir=None, tap_max_distance: flo
     missing = [s.marker for s, _ in SKIPS if s.marker and s.marker not in logtext]
     if missing:
         raise CheckError(f"the flow's logs lack the skip lines {missing}: the hooks did not run as written")
+    res.kept = check_kept(logs_dir / "2_1_floorplan.log", verilog)
     cdl = {c: v["cdl"] for c, v in views.items() if "cdl" in v}
     res.signoff = signoff(results_dir, logs_dir, platform_dir, cdl, workdir / "signoff", dist, end, sta_libs,
-                          sdc)
+                          sdc, verilog=verilog)
     res.problems += res.signoff.problems
     res.report = write_report(res)
     return res

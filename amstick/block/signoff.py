@@ -1,12 +1,13 @@
-"""Sign-off on the flow's result: taps, the final report's figures, sign-off STA, Magic drc(full), the kit's
+"""Sign-off on the flow's result: the flow's netlist against the block's, taps, the final report's figures,
+sign-off STA (with the paths through each driver of a net with more than one driver), Magic drc(full), the kit's
 KLayout deck and netgen LVS on the merged GDS.
 
-Reads the flow's results (6_final.def, .gds, .v, .spef), its logs (6_report.json, 5_2_route.log), the platform's
-pdn.tcl and the cells' CDL; writes, under the sign-off folder: mag/ (the GDS read into Magic through
-amstick/tools/tcl/flow_gds_to_mag.tcl), magic/, magic_drc/, klayout_drc/ and the GDS with its pin shapes drawn,
-extract/, lvs/ (reference SPICE, netgen report and log) and sta/. Magic and netgen run through amstick.tools.magic
-and amstick.tools.netgen here; the DRC runs and the extraction are amstick.signoff's (drc, extract). Findings are
-in SignOff.problems; a step that cannot run is a CheckError.
+Reads the flow's results (6_final.def, .gds, .v, .spef), its logs (6_report.json, 5_2_route.log), the block's
+netlist (flow/block/am_chain.v), the platform's pdn.tcl and the cells' CDL; writes, under the sign-off folder: mag/
+(the GDS read into Magic through amstick/tools/tcl/flow_gds_to_mag.tcl), magic/, magic_drc/, klayout_drc/ and the
+GDS with its pin shapes drawn, extract/, lvs/ (reference SPICE, netgen report and log) and sta/. Magic and netgen
+run through amstick.tools.magic and amstick.tools.netgen here; the DRC runs and the extraction are amstick.signoff's
+(drc, extract). Findings are in SignOff.problems; a step that cannot run is a CheckError.
 """
 from __future__ import annotations
 
@@ -15,6 +16,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from amstick.block.def_read import read_def
+from amstick.block.nets import compare_netlists, shared_nets, through_pairs
 from amstick.block.outputs import METRICS, read_metrics, route_log_counts
 from amstick.block.platform import BLOCK_SRC, DESIGN
 from amstick.block.reference import reference_spice
@@ -73,6 +75,8 @@ class SignOff:
     lvs_reasons: list[str] = field(default_factory=list)
     lvs_report: Path | None = None
     sta: list[StaResult] = field(default_factory=list)
+    netlist_diffs: list[str] = field(default_factory=list)       # the flow's netlist against the block's
+    shared_nets: dict[str, list[str]] = field(default_factory=dict)   # net -> drivers, in the flow's netlist
     metrics: dict[str, float] = field(default_factory=dict)
     problems: list[str] = field(default_factory=list)
 
@@ -90,9 +94,9 @@ def run_lvs(layout: Path, ref: Path, workdir: Path) -> tuple[Path, str]:
 def signoff(results_dir: Path, logs_dir: Path, platform_dir: Path, cdl: dict[str, Path],
             workdir: Path, tap_max_distance: float, tap_end_distance: float,
             sta_libs: dict[str, Path] | None = None, sdc: Path = BLOCK_SRC / f"{DESIGN}.sdc",
-            tap_width: float = template.SITE_W) -> SignOff:
-    """Taps, final-report figures, sign-off STA, Magic drc(full), the KLayout deck and netgen LVS on the
-    flow's result."""
+            tap_width: float = template.SITE_W, verilog: Path = BLOCK_SRC / f"{DESIGN}.v") -> SignOff:
+    """The flow's netlist against the block's (`verilog`), taps, final-report figures, sign-off STA, Magic
+    drc(full), the KLayout deck and netgen LVS on the flow's result."""
     from amstick.signoff import drc
     from amstick.signoff import extract
     from amstick.signoff import lvs
@@ -101,6 +105,10 @@ def signoff(results_dir: Path, logs_dir: Path, platform_dir: Path, cdl: dict[str
     final_def = require_file(results_dir / "6_final.def", "final DEF")
     final_gds = require_file(results_dir / "6_final.gds", "final merged GDS")
     final_v = require_file(results_dir / "6_final.v", "final Verilog")
+
+    so.netlist_diffs = compare_netlists(require_file(Path(verilog), "block netlist"), final_v)
+    so.problems += [f"flow netlist: {d}" for d in so.netlist_diffs]
+    so.shared_nets = shared_nets(final_v)
 
     so.taps = judge_taps(count_taps(final_def), read_def(final_def).rows, tap_max_distance, tap_width,
                          tap_end_distance)
@@ -119,7 +127,8 @@ def signoff(results_dir: Path, logs_dir: Path, platform_dir: Path, cdl: dict[str
         so.problems.append(f"antenna check: {a} net violations (the library has no antenna diode)")
 
     for corner, lib in (sta_libs or {}).items():
-        r = sta_corner(corner, lib, final_v, results_dir / "6_final.spef", sdc, workdir / "sta")
+        r = sta_corner(corner, lib, final_v, results_dir / "6_final.spef", sdc, workdir / "sta",
+                       through_pairs(final_v))
         so.sta.append(r)
         so.problems += r.problems
 

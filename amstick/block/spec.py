@@ -1,7 +1,8 @@
 """The block specification (docs/block-spec.md), the block's SDC and the platform's RC setup, and their comparison.
 
-Reads the specification's Markdown tables, the SDC (flow/block/am_chain.sdc or one given), the platform's
-setRC.tcl and RCX_RULES (platform config.mk) and the design config's Liberty; writes nothing. Any row, command or
+Reads the specification's Markdown tables, the SDC (flow/block/am_chain.sdc or one given), the block's netlist
+(its ports and their directions), the platform's setRC.tcl and RCX_RULES (platform config.mk) and the design
+config's Liberty; writes nothing. Any row, command or
 line these readers do not know is a CheckError; every value differing on either side is one difference line.
 """
 from __future__ import annotations
@@ -293,6 +294,51 @@ def compare_values(got: dict[Key, object], want: dict[Key, object], got_name: st
 def check_sdc_against_spec(sdc: Path = BLOCK_SRC / f"{DESIGN}.sdc", spec: Path = SPEC) -> list[str]:
     """Differences between the block's SDC and the block specification (empty list: they agree)."""
     return compare_values(parse_sdc(sdc), read_spec(spec).constraints, "SDC", "specification")
+
+
+# The rows of the section "Input and output" that every input port and every output port of the block has.
+INPUT_ROWS: tuple[Key, ...] = (("input delay", "max"), ("input delay", "min"), ("input transition",))
+OUTPUT_ROWS: tuple[Key, ...] = (("output delay", "max"), ("output delay", "min"), ("load",))
+
+
+def netlist_ports(verilog: Path) -> dict[str, str]:
+    """Port -> "input" or "output" of the block's gate-level netlist (the one module's port list and its
+    input/output declarations; any other direction, a port without one or a declaration of no port fails)."""
+    from amstick.block.reference import read_verilog
+    mod = read_verilog(Path(verilog))
+    text = re.sub(r"//[^\n]*", "", Path(verilog).read_text())
+    text = re.sub(r"/\*.*?\*/", "", text, flags=re.S)
+    dirs: dict[str, str] = {}
+    for kind, names in re.findall(r"\b(input|output|inout)\b([^;]*);", text):
+        for n in (x.strip() for x in names.split(",")):
+            if not re.fullmatch(r"\w+", n):
+                raise CheckError(f"{verilog}: {kind} declaration not read: {n!r} (bus or range)")
+            if kind == "inout":
+                raise CheckError(f"{verilog}: port {n} is inout; the block specification times inputs and outputs")
+            if n in dirs or n not in mod.ports:
+                raise CheckError(f"{verilog}: {kind} {n} declared twice or not in the port list")
+            dirs[n] = kind
+    missing = [p for p in mod.ports if p not in dirs]
+    if missing:
+        raise CheckError(f"{verilog}: ports {missing} have no input/output declaration")
+    return dirs
+
+
+def check_ports_against_spec(verilog: Path = BLOCK_SRC / f"{DESIGN}.v", spec: Path = SPEC) -> list[str]:
+    """Differences between the block's ports and the specification's section Input and output: each input port
+    has an input delay max and min and an input transition row, each output port an output delay max and min
+    and an output load row, and no row names another port or a port of the other direction."""
+    ports = netlist_ports(verilog)
+    cons = read_spec(spec).constraints
+    want = {k + (p,) for p, d in ports.items() for k in (INPUT_ROWS if d == "input" else OUTPUT_ROWS)}
+    have = {k for k in cons if k[:-1] in INPUT_ROWS + OUTPUT_ROWS}
+    out = []
+    for k in sorted(want - have):
+        out.append(f"{ports[k[-1]]} port {k[-1]}: no row '{' '.join(k[:-1])}' in the specification")
+    for k in sorted(have - want):
+        what = f"an {ports[k[-1]]} port" if k[-1] in ports else "not a port of the block"
+        out.append(f"specification row '{' '.join(k[:-1])}' names {k[-1]}, {what}")
+    return out
 
 
 def parse_set_rc(path: Path) -> dict[Key, object]:

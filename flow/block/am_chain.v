@@ -1,9 +1,16 @@
-// am_chain: a chain of am_inv_1, instantiated by name (gate-level netlist).
-// The library has one logic cell, which yosys/ABC cannot map to, so the block is written
+// am_chain: a chain of am_inv_1 and two am_einvp_1 driving one net, instantiated by name (gate-level
+// netlist). The library has no buffer or tie cell and yosys/ABC cannot map to it, so the block is written
 // in cells; the flow takes it as its synthesised netlist.
-module am_chain (a, y);
+// The chain runs from input a to output y. The tri-state inverters t0 and t1 both drive net z (output z):
+// t0 inverts chain node n8 when en0 is 1, t1 inverts chain node n12 when en1 is 1; with both enables 0 z
+// floats. The flow places and routes z as one net with two drivers; OpenSTA times it through both cells'
+// A->Z and TE->Z (three-state enable and disable) arcs.
+module am_chain (a, en0, en1, y, z);
   input a;
+  input en0;
+  input en1;
   output y;
+  output z;
   wire n1, n2, n3, n4, n5, n6, n7, n8, n9, n10, n11, n12, n13, n14, n15;
   am_inv_1 u0 (.A(a), .Y(n1));
   am_inv_1 u1 (.A(n1), .Y(n2));
@@ -21,4 +28,6 @@ module am_chain (a, y);
   am_inv_1 u13 (.A(n13), .Y(n14));
   am_inv_1 u14 (.A(n14), .Y(n15));
   am_inv_1 u15 (.A(n15), .Y(y));
+  am_einvp_1 t0 (.A(n8), .TE(en0), .Z(z));
+  am_einvp_1 t1 (.A(n12), .TE(en1), .Z(z));
 endmodule

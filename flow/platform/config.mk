@@ -6,9 +6,9 @@
 # kit's: their LEF, Liberty and GDS are copied into lef/, lib/ and gds/ of this folder by
 # amstick.block.platform.build_platform().
 #
-# The library has an inverter, a tap cell and a fill cell only: no buffer, no tie cell, no flip-flop,
-# no antenna diode. Variables of the sky130hs platform that name such cells are left out here; the
-# flow steps that need them are listed in the block's report and on the unmet list.
+# The library has inverters (am_inv_1, the tri-state am_einvp_1), a tap cell and a fill cell: no buffer, no
+# tie cell, no flip-flop, no antenna diode. Variables of the sky130hs platform that name such cells are left
+# out here; the flow steps that need them are listed in the block's report and on the unmet list.
 
 export PROCESS = 130
 

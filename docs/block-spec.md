@@ -1,9 +1,14 @@
 # The am_chain block: specification
 
 The am_chain block is the library's place-and-route test: sixteen am_inv_1 in a chain from input `a` to output
-`y`, written in cells (the gate-level netlist of the block), placed and routed by OpenROAD-flow-scripts on the
-amstick platform (a copy of the flow's sky130hs platform holding the amstick cells), with am_tap_1 tap cells and
-am_fill_1 fill cells added by the flow.
+`y`, and two am_einvp_1 (tri-state inverters) that drive one net, the output `z`: `t0` inverts the chain's node
+`n8` when `en0` is 1, `t1` inverts the chain's node `n12` when `en1` is 1, and `z` floats when both enables are 0.
+The block is written in cells (the gate-level netlist of the block, `flow/block/am_chain.v`), placed and routed
+by OpenROAD-flow-scripts on the amstick platform (a copy of the flow's sky130hs platform holding the amstick
+cells), with am_tap_1 tap cells and am_fill_1 fill cells added by the flow. The net `z` is one net with two
+drivers: the flow places and routes it as one net, OpenSTA times it through both cells' A to Z arcs and their
+TE to Z three-state enable and disable arcs, and LVS compares it as one net. Which enable may be 1 at a time is
+the user's of the block to keep (at most one; nothing in the block or in its constraints enforces it).
 
 The tables below are read by `amstick.block.spec`: the timing constraints of the block must state exactly these
 values, and the flow's corner and RC set must be the ones named here; a difference in any value, on either side,
@@ -13,8 +18,11 @@ Liberty files and of the platform's RC setup). Each table row is one value; a ro
 
 ## Clock
 
-The block has no clock port. A virtual clock times the path from input to output: the input is launched by
-the clock with the input delay, the output is captured by the next edge less the output delay.
+The block has no clock port. A virtual clock times the paths from the inputs (`a`, `en0`, `en1`) to the
+outputs (`y`, `z`): an input is launched by the clock with its input delay, an output is captured by the next
+edge less its output delay. The paths into `z` are `a` through the chain and either tri-state inverter's A to
+Z arc, and `en0` or `en1` through its cell's TE to Z arcs (three-state enable: Z leaves high impedance;
+three-state disable: Z goes to high impedance).
 
 | quantity | value |
 |---|---|
@@ -31,10 +39,19 @@ the clock with the input delay, the output is captured by the next edge less the
 |---|---|---|
 | input delay max | a | 1.000 |
 | input delay min | a | 0.200 |
+| input delay max | en0 | 1.500 |
+| input delay min | en0 | 0.300 |
+| input delay max | en1 | 1.400 |
+| input delay min | en1 | 0.250 |
 | output delay max | y | 1.000 |
 | output delay min | y | 0.200 |
+| output delay max | z | 1.200 |
+| output delay min | z | 0.100 |
 | input transition | a | 0.150 |
+| input transition | en0 | 0.200 |
+| input transition | en1 | 0.180 |
 | output load | y | 0.010 |
+| output load | z | 0.008 |
 
 ## Derates
 
@@ -110,20 +127,43 @@ own document, section Policy) sets the two distances, `amstick.layout.template.T
 
 `amstick.block.run.run_block` (also `amstick.block.flow.run_block`) copies the flow's sky130hs platform into the
 run folder with the amstick cells' LEF, Liberty and GDS in place of the kit's cells, writes the design config from
-`flow/block/config.mk.in`, checks the SDC, the corner and the RC set against this specification, and runs the
-whole flow (`make` with a fixed OR_SEED; NUM_CORES is the machine's cores, at most 4). With the same seed the
-thread count did not change the result: `make` of the block's config with NUM_CORES 1, 2, 4 and 8 gave the same
-.odb digest at every step (the flow's summary) and the same 6_final.def (2026-12-18, an 8-core machine);
-`tests/test_flow.py::test_flow_result_independent_of_cores` checks one thread against the run's own count. The
-library has no buffer, no tie cell and no antenna diode; the flow steps that need one are taken out, and each is
-listed with the error the flow gave without it in the block's report and by
-`amstick.block.platform.unmet_lines()`. On the flow's result it then runs:
+`flow/block/config.mk.in`, checks the SDC, the corner and the RC set against this specification, checks that
+each input port of the block's netlist has the three input rows of the section Input and output (input delay max
+and min, input transition) and each output port the three output rows (output delay max and min, output load),
+and that no row names another port (`amstick.block.spec.check_ports_against_spec`), and runs the whole flow
+(`make` with a fixed OR_SEED; NUM_CORES is the machine's cores, at most 4, and at most the environment variable
+AMSTICK_FLOW_CORES when it is set). With the same seed the thread count did not change the result: `make` of the
+block's config (then the 16 inverters alone) with NUM_CORES 1, 2, 4 and 8 gave the same .odb digest at every step
+(the flow's summary) and the same 6_final.def (2026-12-18, an 8-core machine);
+`tests/test_flow.py::test_flow_result_independent_of_cores` checks one thread against the run's own count on
+the block as it is. The library has no buffer, no tie cell and no antenna diode; the flow steps that need one are
+taken out, and each is listed with the error the flow gave without it in the block's report and by
+`amstick.block.platform.unmet_lines()`.
 
+The net with two drivers: the floorplan step (2_1, `floorplan.tcl`) runs `eliminate_dead_logic`, and no flow
+variable skips it. It keeps one driver of each net (the first the database lists) back from the outputs: on this
+block it removed `t0` with no error and no warning (`Removed 1 unused instances and 0 unused nets.` in
+2_1_floorplan.log; 6_final.v then held `t1` alone on `z`, and the LVS of the merged GDS against that 6_final.v
+still matched; OpenROAD-flow-scripts in `$FLOW_HOME`, OpenROAD 26Q2, 2026-12-18). It keeps every dont-touch
+instance, so the flow's hook PRE_FLOORPLAN_TCL (`flow/block/keep_shared_drivers.tcl`, run just before it) wraps
+it: each driver of a net with more than one driver is dont-touch while it runs and not after (left dont-touch,
+the two drivers were skipped by every global connection of the flow, ODB-0383, so their power pins had no net in
+the flow's database), and the hook prints one line a net; the run checks those lines
+in the floorplan log against the block's netlist (`amstick.block.nets.check_kept`), and
+`tests/test_flow.py::test_keep_hook_is_needed` runs the flow without the hook and finds a driver gone. Every other
+step of the flow (placement, global and detailed routing, OpenRCX, the final report) ran on the two-driver net
+with no message about it. On the flow's result it then runs:
+
+- the flow's netlist against the block's: 6_final.v has the block's ports, every instance with its cell and
+  every connection, no other instance, and the same drivers of each net with more than one driver
+  (`amstick.block.nets.compare_netlists`);
 - the tap check above, on 6_final.def;
 - the flow's final report figures (worst setup and hold slack, max transition, capacitance and fanout
   violations at the flow corner, detailed-route violations, antenna violations);
 - OpenSTA at each sign-off STA corner (final netlist, the flow's SPEF, the block SDC): worst setup and hold
-  slack at least 0, every limit met;
+  slack at least 0, every limit met; and for each driver of a net with more than one driver, and each signal
+  input of its cell (for am_einvp_1: A to Z, and TE to Z with its three-state enable and disable arcs), a max
+  and a min path through that input and that output exists and has a slack of at least 0;
 - Magic `drc(full)` on a flattened copy of 6_final.gds read into Magic;
 - the kit's KLayout deck (front end, back end, off-grid) on 6_final.gds, with the block's pin shapes (written
   on the pin datatype only) copied to the drawing datatype;
@@ -134,8 +174,9 @@ listed with the error the flow gave without it in the block's report and by
 Any finding makes the run fail; the report (`am_chain_report.md` in the run folder) lists them.
 
 The code is `amstick/block/`, one module a role: `platform` (the platform copy, the design config, the skipped
-steps, the cells' views), `spec` (this specification, the SDC, the RC setup), `def_read`, `taps`, `reference`
-(the LVS reference netlist), `outputs` (the flow's summary, report figures and logs), `sta`, `signoff`, `report`,
+steps, the cells' views), `spec` (this specification, the SDC, the RC setup, the netlist's ports), `def_read`,
+`taps`, `reference` (the LVS reference netlist), `nets` (the nets' drivers, the flow's netlist against the
+block's), `outputs` (the flow's summary, report figures and logs), `sta`, `signoff`, `report`,
 `run` and `scripts` (the Tcl templates filled with quoted values); `amstick.block.flow` gives every name of them
 in one place. Every program (make with the flow's Makefile, openroad, Magic, KLayout, netgen, OpenSTA) runs
 through `amstick.tools` under `amstick.tools.runner`'s rule (exit status, the end marker `AMSTICK_DONE` where our
