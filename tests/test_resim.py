@@ -679,6 +679,37 @@ def test_bench_imports_nothing_of_characterization_or_the_project_liberty():
                          cwd=util.ROOT, capture_output=True, text=True, check=True).stdout.strip()
     assert out == "[]", out
 
+
+# what the bench may share: facts (corners, kit), the process runner (tools), util's CheckError and file checks, and
+# the cell definitions (amstick.cells: data that says which inputs to hold)
+ALLOWED = ("amstick.corners", "amstick.kit", "amstick.tools", "amstick.util", "amstick.cells", "amstick.verify.resim")
+
+
+def _allowed(name: str) -> bool:
+    return any(name == a or name.startswith(a + ".") for a in ALLOWED)
+
+
+def test_bench_imports_only_what_it_may_share():
+    """Every amstick module the package names, and every one loaded when it is imported alone, is on ALLOWED."""
+    import ast
+    import subprocess
+    import sys
+    for f in sorted(Path(resim.__file__).parent.glob("*.py")):
+        for node in ast.walk(ast.parse(f.read_text())):
+            if isinstance(node, ast.Import):
+                names = [a.name for a in node.names]
+            elif isinstance(node, ast.ImportFrom):
+                names = [f"{node.module}.{a.name}" if node.module == "amstick" else node.module for a in node.names]
+            else:
+                continue
+            bad = [n for n in names if n and n.startswith("amstick") and not _allowed(n)]
+            assert not bad, (f.name, bad)
+    out = subprocess.run([sys.executable, "-c", "import sys, amstick.verify.resim; "
+                          "print(' '.join(sorted(m for m in sys.modules if m.startswith('amstick.'))))"],
+                         cwd=util.ROOT, capture_output=True, text=True, check=True).stdout.split()
+    assert out and all(_allowed(m) or m == "amstick.verify" for m in out), out
+
+
 def _it(name, measured, liberty, allowed):
     return resim.Item(name, measured, liberty, allowed, "s")
 

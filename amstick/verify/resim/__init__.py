@@ -39,7 +39,7 @@ from amstick.verify.resim.setup import (AC_FREQ, AC_STEPS, CAP_LOAD, CAP_R, CAP_
                                         CAP_REL, ENERGY_ABS, ENERGY_REL, LEAK_ABS, LEAK_OPTIONS, LEAK_REL,
                                         LEAK_WAYS_REL, MODEL_LIB, SETTLE_FIXED, SETTLE_PER_F, SETTLE_TOL, STATE_TOL,
                                         T_START, TIMING_ABS, TIMING_REL, TRAN_TMAX, conditions)
-from amstick.verify.resim.results import (Item, Result, cap_allowance, cap_rc_allowance, check_ac,  # noqa: F401
+from amstick.verify.resim.results import (AttrItem, Item, Result, cap_allowance, cap_rc_allowance, check_ac,  # noqa: F401
                                           check_leak_ways, check_level, check_reference, energy_allowance,
                                           leak_allowance, timing_allowance, worst_item)
 from amstick.verify.resim.libreader import (LOAD_VARS, TRANSITION_VARS, Group, Liberty, Table,  # noqa: F401
@@ -54,3 +54,10 @@ from amstick.verify.resim.capacitance import (CapMeasurement, compare_capacitanc
                                               measure_capacitance, resim_capacitance)
 from amstick.verify.resim.leakage import (_BSIM4_ASK, LeakMeasurement, _bsim4_terminals,  # noqa: F401
                                           _mos_type, compare_leakage, measure_leakage, resim_leakage)
+from amstick.verify.resim.threestate import (DISABLE, ENABLE, DriveMeasurement, ThreeStateMeasurement,  # noqa: F401
+                                             compare_function, compare_three_state, compare_three_state_attr,
+                                             expected_sense,
+                                             measure_drive, measure_three_state, resim_three_state)
+from amstick.verify.resim.cell import (BETWEEN, KNOWN, CellMeasurement, compare_cell, compare_coverage,  # noqa: F401
+                                       compare_leakage_more, compare_timing_groups, enable_setup, failures,
+                                       measure_cell, report, resim_cell, side_states)

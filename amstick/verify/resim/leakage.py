@@ -63,8 +63,13 @@ def _mos_type(model: str) -> int:
     raise CheckError(f"device model {model} is not a kit MOSFET; the device-current sum cannot use it")
 
 
-def measure_leakage(netlist, liberty, cell, corner, workdir) -> LeakMeasurement:
+def measure_leakage(netlist, liberty, cell, corner, workdir, floating: dict | None = None) -> LeakMeasurement:
+    """Leakage of each Liberty `when` state. `floating` maps an output to the condition (a Liberty boolean
+    expression over the inputs, given by the caller from the cell's definition) under which the output lets go
+    of its net: in a state where it holds, the output is measured twice, held at 0 V and at the supply by an
+    ideal source (counted among the sources), and the larger of the two is the state's figure."""
     lib, sub, workdir, sub_file, c = _setup(netlist, liberty, cell, corner, workdir, "leak")
+    floating = dict(floating or {})
     vdd = c.vdd
     pins, pg = _pin_roles(sub, lib, cell)
     inputs = sorted(p for p, d in pins.items() if d == "input")
@@ -76,22 +81,37 @@ def measure_leakage(netlist, liberty, cell, corner, workdir) -> LeakMeasurement:
     lines.append(LEAK_OPTIONS)
     prints, names = [], []
     plan = []
+    for p in floating:
+        if p not in outputs:
+            raise CheckError(f"{p} is not an output of {cell}; only an output can float")
+    runs = []
     for s, when in enumerate(whens):
         st = state_of(when, inputs)
-        k = f"s{s}"
+        free = sorted(p for p, cond in floating.items() if eval_bool(cond, st))
+        if len(free) > 1:
+            raise CheckError(f"leakage state {when!r}: more than one floating output ({free}) is not supported")
+        if free:
+            runs += [(when, st, f"s{s}h{lvl}", {free[0]: lvl}) for lvl in (0, 1)]
+        else:
+            runs.append((when, st, f"s{s}", {}))
+    for when, st, k, held in runs:
         nodes = {p: f"{p.lower()}_{k}" for p in list(pg) + list(pins)}
         sources = {}                                   # source name -> (node, volts)
         for p, lvl in pg.items():
             sources[f"v{p.lower()}_{k}"] = (nodes[p], vdd if lvl == "high" else 0.0)
         for p in inputs:
             sources[f"vin_{p.lower()}_{k}"] = (nodes[p], vdd if st[p] else 0.0)
+        for p, lvl in held.items():
+            sources[f"vhold_{p.lower()}_{k}"] = (nodes[p], vdd if lvl else 0.0)
         for src, (node, v) in sources.items():
             lines.append(f"{src} {node} 0 {v:g}")
         lines.append(_instance(sub, k, nodes))
-        expect = {p: (vdd if eval_bool(lib.pin(cell, p).attr("function"), st) else 0.0) for p in outputs}
+        expect = {p: (vdd if (held[p] if p in held else eval_bool(lib.pin(cell, p).attr("function"), st)) else 0.0)
+                  for p in outputs}
         ns = [f"v({nodes[p]})={vdd if st[p] else 0.0:g}" for p in inputs] + \
-             [f"v({nodes[p]})={expect[p]:g}" for p in outputs]
-        lines.append(".nodeset " + " ".join(ns))
+             [f"v({nodes[p]})={expect[p]:g}" for p in outputs if p not in held]
+        if ns:
+            lines.append(".nodeset " + " ".join(ns))
         for src in sources:
             prints.append(f"let i_{src} = {src}#branch")
             names.append(f"i_{src}")
@@ -124,12 +144,12 @@ def measure_leakage(netlist, liberty, cell, corner, workdir) -> LeakMeasurement:
             vn = "vn_" + re.sub(r"\W", "_", n)
             prints.append(f"let {vn} = v({n})")
             names.append(vn)
-        plan.append((when, st, k, sources, expect, devs))
+        plan.append((when, st, k, sources, expect, devs, held))
     lines += control(["set numdgt=12", "op"] + prints + [f"print {n}" for n in names])
     out = run_ngspice("\n".join(lines) + "\n", workdir, "leakage")
     got = _values(out, [n.lower() for n in names], f"ngspice leakage run in {workdir}")
     states = {}
-    for when, st, k, sources, expect, devs in plan:
+    for when, st, k, sources, expect, devs, held in plan:
         for p, v in expect.items():
             check_level(got[f"vo_{p.lower()}_{k}"], v, STATE_TOL, f"leakage state {when!r}: output {p}", vdd)
         by_source = {src: -v * got[f"i_{src}"] for src, (node, v) in sources.items()}
@@ -144,10 +164,25 @@ def measure_leakage(netlist, liberty, cell, corner, workdir) -> LeakMeasurement:
                 p_devices += sum(typ * cur[t] * v for t, v in zip("dgsb", volts))
             else:
                 p_devices += got[f"d_i_{tag}"] * (volts[0] - volts[1])
-        check_leak_ways(when, p_sources, p_devices)
-        states[when] = {"sources": p_sources, "devices": p_devices, "by_source": by_source, "state": st}
-    notes = [f"DC operating point, {LEAK_OPTIONS}, .nodeset on every port; ngspice, combined "
+        check_leak_ways(when + "".join(f" ({p} held at {v})" for p, v in held.items()), p_sources, p_devices)
+        one = {"sources": p_sources, "devices": p_devices, "by_source": by_source, "state": st}
+        if not held:
+            states[when] = one
+            continue
+        # a floating output: both holds kept; the state's figure is the larger (by the source sum)
+        ent = states.setdefault(when, {"held": {}, "state": st})
+        (p, lvl), = held.items()
+        ent["held"][lvl] = one
+        ent["floating"] = p
+        if len(ent["held"]) == 2:
+            big = max(ent["held"].values(), key=lambda d: d["sources"])
+            ent.update(sources=big["sources"], devices=big["devices"], by_source=big["by_source"])
+    notes = [f"DC operating point, {LEAK_OPTIONS}, .nodeset on every port not held; ngspice, combined "
              f"models section {c.section}, {vdd:g} V, {c.temp:g} C; deck {workdir / 'leakage.cir'}"]
+    for when, ent in states.items():
+        if "held" in ent:
+            notes.append(f"state {when!r}: {ent['floating']} floats; held at 0 V {ent['held'][0]['sources']:.5g} W, "
+                         f"at {vdd:g} V {ent['held'][1]['sources']:.5g} W (source sums); the larger is compared")
     return LeakMeasurement(cell, c.name, states, notes, vdd, c.temp)
 
 
@@ -161,15 +196,16 @@ def compare_leakage(meas: LeakMeasurement, liberty) -> Result:
     items = []
     for when, val in entries:
         s = meas.states[when]
+        tag = " (larger of the output held at 0 and at 1)" if "held" in s else ""
         for way in ("sources", "devices"):
             m = s[way]
-            items.append(Item(f"leakage[{when}] by {way}", m, val, leak_allowance(m), "W"))
+            items.append(Item(f"leakage[{when}] by {way}{tag}", m, val, leak_allowance(m), "W"))
     return Result("leakage", meas.cell, meas.corner, items, list(meas.notes))
 
 
-def resim_leakage(netlist, liberty, cell, corner, workdir) -> Result:
+def resim_leakage(netlist, liberty, cell, corner, workdir, floating: dict | None = None) -> Result:
     """Re-measure each `when` state's leakage two ways and compare both with the Liberty."""
-    m = measure_leakage(netlist, liberty, cell, corner, workdir)
+    m = measure_leakage(netlist, liberty, cell, corner, workdir, floating)
     r = compare_leakage(m, liberty)
     r.measurement = m
     return r

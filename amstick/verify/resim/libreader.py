@@ -253,6 +253,43 @@ class Table:
             raise CheckError(f"table point {point} outside a {len(self.index_1)}x{len(self.index_2)} table")
         return self.values[i][j]
 
+    def position(self, x, axis: int) -> float:
+        """The index value (axis 1: transition, 2: load) at table position x: an int is a grid point, a fraction
+        lies that far between two grid points (1.5: midway between the second and the third)."""
+        idx = self.index_1 if axis == 1 else self.index_2
+        if isinstance(x, int):
+            if not 0 <= x < len(idx):
+                raise CheckError(f"table point {x} outside an index of {len(idx)} values")
+            return idx[x]
+        k = int(math.floor(x))
+        if not (isinstance(x, float) and 0 <= k < len(idx) - 1):
+            raise CheckError(f"table position {x!r} outside an index of {len(idx)} values")
+        return idx[k] + (x - k) * (idx[k + 1] - idx[k])
+
+    def value(self, point) -> float:
+        """The value at a grid point, or at a position between grid points as a reader interpolates it."""
+        i, j = point
+        if isinstance(i, int) and isinstance(j, int):
+            return self.at(point)
+        return self.interpolate(self.position(i, 1), self.position(j, 2))
+
+    def interpolate(self, x1: float, x2: float) -> float:
+        """The table's value at (x1, x2), in its own units, inside its index ranges: linear in each index between the
+        two neighbouring grid values (bilinear, as OpenSTA reads a 2-D table inside its grid). Outside the grid, or
+        in a table with fewer than two values along an index, CheckError."""
+        def cell(idx, x, what):
+            if len(idx) < 2 or any(b <= a for a, b in zip(idx, idx[1:])):
+                raise CheckError(f"table {what} index {idx} is not increasing with two or more values")
+            if not idx[0] <= x <= idx[-1]:
+                raise CheckError(f"{what} {x} outside the table's index {idx[0]} .. {idx[-1]}")
+            k = min(max(i for i in range(len(idx) - 1) if idx[i] <= x), len(idx) - 2)
+            return k, (x - idx[k]) / (idx[k + 1] - idx[k])
+        i, u = cell(self.index_1, x1, "transition")
+        j, w = cell(self.index_2, x2, "load")
+        v = self.values
+        return ((1 - u) * (1 - w) * v[i][j] + u * (1 - w) * v[i + 1][j] + (1 - u) * w * v[i][j + 1] +
+                u * w * v[i + 1][j + 1])
+
 
 class Liberty:
     """A Liberty file read with this module's own parser, plus the look-ups the bench needs."""
@@ -390,6 +427,52 @@ class Liberty:
                 raise CheckError(f"Liberty {self.path}: {len(found)} {name} tables for {pin_in} -> {pin_out}")
             tables[name] = self.table(found[0])
         return senses.pop(), tables
+
+    def timing_groups(self, cell: str, pin_out: str) -> list[Group]:
+        """Every timing group of output pin_out."""
+        return self.pin(cell, pin_out).children("timing")
+
+    @staticmethod
+    def timing_type(g: Group) -> str:
+        return g.attr("timing_type", required=False, default="combinational")
+
+    def arc_groups(self, cell: str, pin_in: str, pin_out: str, timing_type: str) -> list[Group]:
+        """The timing groups pin_in -> pin_out of that timing_type (combinational where none is written)."""
+        return [g for g in self.timing_groups(cell, pin_out)
+                if pin_in in g.attr("related_pin").split() and self.timing_type(g) == timing_type]
+
+    def is_scalar(self, g: Group) -> bool:
+        return bool(g.args) and g.args[0] == "scalar"
+
+    def scalar(self, g: Group) -> float:
+        """The one value of a table written under the `scalar` template."""
+        if not self.is_scalar(g):
+            raise CheckError(f"Liberty {self.path}: {g.where()} is not a scalar table")
+        vals = _numbers(",".join(g.cattr("values")), f"values of {g.where()}")
+        if len(vals) != 1:
+            raise CheckError(f"Liberty {self.path}: scalar table {g.where()} holds {len(vals)} values")
+        return vals[0]
+
+    def group_tables(self, g: Group, names) -> dict:
+        """{name: Table} for each table of `names` the group holds once (scalar tables left out); a table given
+        twice raises CheckError."""
+        out = {}
+        for name in names:
+            found = g.children(name)
+            if len(found) > 1:
+                raise CheckError(f"Liberty {self.path}: {len(found)} {name} tables in {g.where()}")
+            if found and not self.is_scalar(found[0]):
+                out[name] = self.table(found[0])
+        return out
+
+    def power_groups(self, cell: str, pin_in: str, pin_out: str) -> list[tuple[str | None, Group]]:
+        """(when or None, group) of every internal_power group of pin_out related to pin_in."""
+        return [(g.attr("when", required=False), g) for g in self.pin(cell, pin_out).children("internal_power")
+                if pin_in in g.attr("related_pin").split()]
+
+    def three_state(self, cell: str, pin: str) -> str | None:
+        """The pin's `three_state` condition, or None where it has none."""
+        return self.pin(cell, pin).attr("three_state", required=False)
 
     def power_tables(self, cell: str, pin_in: str, pin_out: str) -> dict:
         groups = [g for g in self.pin(cell, pin_out).children("internal_power")

@@ -49,6 +49,28 @@ class Item:
                 f"allowed +-{self.allowed * k:.4g} {u}")
 
 
+@dataclass
+class AttrItem:
+    """One compared Liberty attribute that must equal what the bench found (a timing sense, a timing type, a
+    `three_state` condition's truth table, the presence of a group): `expected` is the bench's, `found` the
+    Liberty's, both as text."""
+    name: str
+    expected: str
+    found: str
+
+    @property
+    def passed(self) -> bool:
+        return self.expected == self.found
+
+    @property
+    def ratio(self) -> float:
+        return 0.0 if self.passed else float("inf")
+
+    def line(self) -> str:
+        return (f"{'PASS' if self.passed else 'FAIL'} {self.name}: bench {self.expected}, "
+                f"liberty {self.found}")
+
+
 def worst_item(items: list[Item]) -> Item:
     """The item furthest from agreement (greatest |diff| / allowed)."""
     if not items:

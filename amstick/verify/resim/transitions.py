@@ -62,8 +62,7 @@ def _arc_setup(lib: Liberty, cell, pin_in, pin_out, points) -> tuple[Setup, dict
     pts = {}
     for pt in points:
         i, j = pt
-        ref.at(pt)
-        pts[(i, j)] = (ref.index_1[i] * lib.time_unit, ref.index_2[j] * lib.cap_unit)
+        pts[(i, j)] = (ref.position(i, 1) * lib.time_unit, ref.position(j, 2) * lib.cap_unit)
     return Setup(dict(lib.thresholds), lib.slew_derate, pts, sense), tables
 
 
@@ -91,7 +90,7 @@ def measure_transitions(netlist, liberty, cell, pin_in, pin_out, corner, workdir
     for (i, j), (tr, cl) in setup.points.items():
         for in_edge in ("rise", "fall"):
             out_edge = in_edge if setup.sense == "positive_unate" else ("fall" if in_edge == "rise" else "rise")
-            k = f"{i}_{j}_{in_edge[0]}"
+            k = f"{i}_{j}_{in_edge[0]}".replace(".", "p")
             ramp = _ramp_time(thr, in_edge, tr, setup.slew_derate)
             t_end = max(t_end, T_START + ramp + SETTLE_FIXED + SETTLE_PER_F * cl)
             insts.append((k, i, j, in_edge, out_edge, ramp, cl))
@@ -171,7 +170,7 @@ def compare_arc(meas: ArcMeasurement, liberty) -> Result:
     for pt in meas.setup.points:
         for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
             m = meas.values[(pt, name)]
-            items.append(Item(f"{name}{list(pt)}", m, tables[name].at(pt) * lib.time_unit,
+            items.append(Item(f"{name}{list(pt)}", m, tables[name].value(pt) * lib.time_unit,
                               timing_allowance(m), "s"))
     return Result("arc", meas.cell, meas.corner, items, list(meas.notes))
 
@@ -185,12 +184,12 @@ def compare_internal_power(meas: ArcMeasurement, liberty) -> Result:
     for pt, (tr, cl) in meas.setup.points.items():
         for name in ("rise_power", "fall_power"):
             t = tables[name]
-            if not (math.isclose(t.index_1[pt[0]] * lib.time_unit, tr, rel_tol=1e-9) and
-                    math.isclose(t.index_2[pt[1]] * lib.cap_unit, cl, rel_tol=1e-9)):
+            if not (math.isclose(t.position(pt[0], 1) * lib.time_unit, tr, rel_tol=1e-9) and
+                    math.isclose(t.position(pt[1], 2) * lib.cap_unit, cl, rel_tol=1e-9)):
                 raise CheckError(f"Liberty {lib.path}: {name} indices at {pt} differ from the timing "
                                  f"table's, which the simulation used")
             m = meas.values[(pt, name)]
-            items.append(Item(f"{name}{list(pt)}", m, t.at(pt) * lib.energy_unit, energy_allowance(m), "J"))
+            items.append(Item(f"{name}{list(pt)}", m, t.value(pt) * lib.energy_unit, energy_allowance(m), "J"))
     notes = list(meas.notes) + ["internal energy = energy from the high pg sources (power and n-well) "
                                 "over the edge minus C_load*VDD^2/2"]
     return Result("internal_power", meas.cell, meas.corner, items, notes)

@@ -1,0 +1,461 @@
+"""The independent re-simulation (amstick.verify.resim) on the three-state cell am_einvp_1 and on every Liberty entry
+type it brought: the three_state_enable and three_state_disable groups (tables, related_pin, timing_sense,
+timing_type), pin Z's `three_state` condition, the TE internal power per `when`, pin capacitance of A and TE, and
+leakage per state (TE = 0: the larger of Z held at 0 and at 1).
+
+The cell is built from its stick file and extracted (C-only, Magic) once per session into a folder of this module;
+every entry type is simulated once (module fixture `meas`, tt) and judged against the committed
+lib/amstick__tt_025C_1v80.lib and against damaged copies of it written to tmp_path by the functions below (each a
+small deliberate change of the am_einvp_1 cell group). A damaged copy must fail items that the committed file
+passes.
+"""
+from __future__ import annotations
+
+import re
+
+import pytest
+
+from amstick import cells as registry
+from amstick.util import BUILD, ROOT, CheckError
+from amstick.verify import resim
+
+CELL = "am_einvp_1"
+CORNER = "tt"
+LIB = ROOT / "lib" / "amstick__tt_025C_1v80.lib"
+POINTS = [(0, 0), (0, 2), (1, 1), (2, 0), (2, 2)]       # the four corners of the 3 x 3 table and its middle
+WORK = BUILD / "test" / "resim_tristate"
+
+
+# ------------------------------------------------------------------------------------------
+# fixtures
+# ------------------------------------------------------------------------------------------
+
+@pytest.fixture(scope="module")
+def pex(cells):
+    from amstick.signoff import extract
+    return extract.extract_pex(cells[CELL].dir, CELL, WORK / "pex")
+
+
+@pytest.fixture(scope="module")
+def meas(pex):
+    return resim.measure_cell(pex, LIB, CELL, CORNER, WORK / "meas", POINTS)
+
+
+@pytest.fixture(scope="module")
+def base(meas):
+    return resim.compare_cell(meas, LIB)
+
+
+def failing(results) -> set[str]:
+    return {f"{r.check}: {it.name}" for r in results for it in r.failures}
+
+
+def new_failures(meas, base, path) -> set[str]:
+    return failing(resim.compare_cell(meas, path)) - failing(base)
+
+
+def find(results, check, name):
+    hits = [it for r in results if r.check == check for it in r.items if it.name == name]
+    assert len(hits) == 1, (check, name, [it.name for r in results if r.check == check for it in r.items])
+    return hits[0]
+
+
+# ------------------------------------------------------------------------------------------
+# damage helpers: small changes to the am_einvp_1 cell group of a copy of the committed Liberty
+# ------------------------------------------------------------------------------------------
+
+def _close(text: str, open_brace: int) -> int:
+    depth = 0
+    for k in range(open_brace, len(text)):
+        depth += {"{": 1, "}": -1}.get(text[k], 0)
+        if depth == 0:
+            return k + 1
+    raise AssertionError("unbalanced braces")
+
+
+def _groups(text: str, opener: str) -> list[tuple[int, int]]:
+    """(start, end) of every group opened by `opener` (e.g. 'timing () {')."""
+    out, i = [], 0
+    while True:
+        i = text.find(opener, i)
+        if i < 0:
+            return out
+        j = _close(text, text.index("{", i))
+        out.append((i, j))
+        i = j
+
+
+def edit_cell(fn):
+    """A damage that applies fn to the text of the am_einvp_1 cell group only."""
+    def damage(text):
+        i = text.index(f'cell ("{CELL}")')
+        j = _close(text, text.index("{", i))
+        return text[:i] + fn(text[i:j]) + text[j:]
+    return damage
+
+
+def edit_timing(related: str, ttype: str, fn):
+    """A damage that applies fn to the one timing group of the cell with that related_pin and timing_type."""
+    def on_cell(cell):
+        hits = [(a, b) for a, b in _groups(cell, "timing () {")
+                if f'related_pin : "{related}";' in cell[a:b] and f'timing_type : "{ttype}";' in cell[a:b]]
+        assert len(hits) == 1, (related, ttype)
+        a, b = hits[0]
+        return cell[:a] + fn(cell[a:b]) + cell[b:]
+    return edit_cell(on_cell)
+
+
+def edit_power(related: str, when: str | None, fn):
+    def on_cell(cell):
+        hits = [(a, b) for a, b in _groups(cell, "internal_power () {")
+                if f'related_pin : "{related}";' in cell[a:b]
+                and ((f'when : "{when}";' in cell[a:b]) if when else "when :" not in cell[a:b])]
+        assert len(hits) == 1, (related, when)
+        a, b = hits[0]
+        return cell[:a] + fn(cell[a:b]) + cell[b:]
+    return edit_cell(on_cell)
+
+
+def _table(group: str, name: str) -> tuple[int, int]:
+    m = re.search(rf'\b{name} \("\w+"\) \{{.*?values \((.*?)\);', group, re.S)
+    assert m, name
+    return m.start(1), m.end(1)
+
+
+def get_rows(group: str, name: str) -> list[list[float]]:
+    a, b = _table(group, name)
+    return [[float(x) for x in r.split(",")] for r in re.findall(r'"([^"]+)"', group[a:b])]
+
+
+def put_rows(group: str, name: str, rows) -> str:
+    a, b = _table(group, name)
+    return group[:a] + ", ".join('"' + ", ".join(f"{v:.9g}" for v in r) + '"' for r in rows) + group[b:]
+
+
+def scale_table(name: str, k: float):
+    return lambda g: put_rows(g, name, [[v * k for v in r] for r in get_rows(g, name)])
+
+
+def set_entry(name: str, point, value: float):
+    def fn(g):
+        rows = get_rows(g, name)
+        rows[point[0]][point[1]] = value
+        return put_rows(g, name, rows)
+    return fn
+
+
+def rename_tables(a: str, b: str):
+    """Swap two tables of a group by exchanging their names."""
+    return lambda g: re.sub(rf"\b({a}|{b}) \(", lambda m: (b if m.group(1) == a else a) + " (", g)
+
+
+def sub_once(old: str, new: str):
+    def fn(g):
+        assert g.count(old) == 1, old
+        return g.replace(old, new)
+    return fn
+
+
+def leak_block(cell: str, when: str) -> tuple[int, int]:
+    hits = [(a, b) for a, b in _groups(cell, "leakage_power () {") if f'when : "{when}";' in cell[a:b]]
+    assert len(hits) == 1, when
+    return hits[0]
+
+
+def set_leak(when: str, value_fn):
+    """A damage that sets the `value` of the leakage_power group of that `when` to value_fn(group text)."""
+    def on_cell(cell):
+        a, b = leak_block(cell, when)
+        g = cell[a:b]
+        return cell[:a] + re.sub(r"\bvalue : [-0-9.eE+]+;", f"value : {value_fn(g):.9g};", g) + cell[b:]
+    return edit_cell(on_cell)
+
+
+def held(group: str, lvl: int) -> float:
+    return float(re.search(rf"amstick_leakage_held_{lvl} : ([-0-9.eE+]+);", group).group(1))
+
+
+def write(tmp_path, damage) -> "object":
+    p = tmp_path / "damaged.lib"
+    new = damage(LIB.read_text())
+    assert new != LIB.read_text()
+    p.write_text(new)
+    return p
+
+
+# ------------------------------------------------------------------------------------------
+# the committed Liberty passes, and covers every entry type
+# ------------------------------------------------------------------------------------------
+
+def test_committed_liberty_passes_every_entry_type(base):
+    bad = [f"{r.check}: {it.line()}" for r in base for it in r.failures]
+    assert not bad, "\n".join(bad)
+    checks = [r.check for r in base]
+    assert checks.count("capacitance") == 2                      # A and TE
+    for c in ("coverage", "timing_groups", "three_state", "function", "arc", "internal_power", "three_state_arcs",
+              "leakage", "leakage_more"):
+        assert c in checks, c
+
+
+def test_every_three_state_item_is_compared(base):
+    names = {it.name for r in base if r.check == "three_state_arcs" for it in r.items}
+    for kind, tables in (("three_state_enable", ("cell_rise", "cell_fall", "rise_transition", "fall_transition")),
+                         ("three_state_disable", ("cell_rise", "cell_fall"))):
+        assert f"{kind} TE->Z: timing_sense" in names
+        for t in tables:
+            for pt in POINTS:
+                assert f"{kind} TE->Z {t}{list(pt)}" in names, (kind, t, pt)
+    for when, rise, fall in (("!A", "enable", "disable"), ("A", "disable", "enable")):
+        for pt in POINTS:
+            assert f"internal_power TE->Z when {when} rise_power ({rise}){list(pt)}" in names
+            assert f"internal_power TE->Z when {when} fall_power ({fall}){list(pt)}" in names
+
+
+def test_three_state_is_measured_not_read(meas):
+    """The drive table comes from the simulation: Z lets go exactly when TE = 0 (states ordered A, TE)."""
+    assert meas.drive.inputs == ["A", "TE"]
+    assert {bits: hz for (p, bits), hz in meas.drive.table.items()} == \
+        {(0, 0): True, (0, 1): False, (1, 0): True, (1, 1): False}
+
+
+def test_side_inputs_come_from_the_definition():
+    d = registry.get(CELL)
+    assert resim.side_states(d, "A", "Z", "function") == [{"TE": 1}]
+    assert resim.side_states(d, "TE", "Z", "any") == [{"A": 0}, {"A": 1}]
+    assert resim.enable_setup(d, "TE", "Z") == ({1: {"A": 0}, 0: {"A": 1}}, "rise")
+    assert resim.expected_sense(resim.ENABLE, "rise") == "positive_unate"
+    assert resim.expected_sense(resim.DISABLE, "fall") == "negative_unate"
+
+
+def test_test_points_separate_what_the_damages_swap(meas):
+    """The swaps below are only visible where the two swapped figures differ by more than twice the allowance."""
+    (m,) = meas.three_state
+    v = m.values
+    for pt in POINTS:
+        for kind in (resim.DISABLE, resim.ENABLE):
+            r, f = v[(kind, pt, "cell_rise")], v[(kind, pt, "cell_fall")]
+            assert abs(r - f) > 2 * max(resim.timing_allowance(r), resim.timing_allowance(f)), (kind, pt)
+    for when, st in meas.leak.states.items():
+        if "held" in st:
+            lo, hi = sorted(x["sources"] for x in st["held"].values())
+            assert hi - lo > 2 * resim.leak_allowance(hi), when
+
+
+def test_between_point_is_the_bilinear_value(base):
+    """The A->Z point between grid points is compared with the Liberty's bilinear interpolation of its four
+    neighbours (transition index 1; load midway between index 1 and 2)."""
+    text = LIB.read_text()
+    i = text.index(f'cell ("{CELL}")')
+    cell = text[i:_close(text, text.index("{", i))]
+    (g,) = [cell[a:b] for a, b in _groups(cell, "timing () {") if 'related_pin : "A";' in cell[a:b]]
+    for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+        rows = get_rows(g, name)
+        want = 0.5 * (rows[1][1] + rows[1][2]) * 1e-9
+        it = find(base, "arc", f"{name}[1, 1.5]")
+        assert it.liberty == pytest.approx(want, rel=1e-12)
+
+
+# ------------------------------------------------------------------------------------------
+# damaged copies must fail
+# ------------------------------------------------------------------------------------------
+
+DAMAGE = {
+    "enable cell_rise doubled": (edit_timing("TE", "three_state_enable", scale_table("cell_rise", 2.0)),
+                                 "three_state_arcs: three_state_enable TE->Z cell_rise"),
+    "enable fall_transition halved": (edit_timing("TE", "three_state_enable", scale_table("fall_transition", 0.5)),
+                                      "three_state_arcs: three_state_enable TE->Z fall_transition"),
+    "disable cell_rise and cell_fall swapped": (edit_timing("TE", "three_state_disable",
+                                                            rename_tables("cell_rise", "cell_fall")),
+                                                "three_state_arcs: three_state_disable TE->Z cell_fall"),
+    "enable cell_rise and cell_fall swapped": (edit_timing("TE", "three_state_enable",
+                                                           rename_tables("cell_rise", "cell_fall")),
+                                               "three_state_arcs: three_state_enable TE->Z cell_rise"),
+    "enable timing_sense swapped": (edit_timing("TE", "three_state_enable",
+                                                sub_once('timing_sense : "positive_unate"',
+                                                         'timing_sense : "negative_unate"')),
+                                    "three_state_arcs: three_state_enable TE->Z: timing_sense"),
+    "disable timing_sense swapped": (edit_timing("TE", "three_state_disable",
+                                                 sub_once('timing_sense : "negative_unate"',
+                                                          'timing_sense : "positive_unate"')),
+                                     "three_state_arcs: three_state_disable TE->Z: timing_sense"),
+    "enable written as disable": (edit_timing("TE", "three_state_enable",
+                                              sub_once('timing_type : "three_state_enable"',
+                                                       'timing_type : "three_state_disable"')),
+                                  "timing_groups: timing groups TE->Z three_state_enable"),
+    "enable and disable types exchanged": (
+        lambda t: edit_timing("TE", "three_state_disable", sub_once('"three_state_disable"', '"three_state_enable"'))(
+            edit_timing("TE", "three_state_enable", sub_once('"three_state_enable"', '"three_state_X"'))(t)
+        ).replace('"three_state_X"', '"three_state_disable"'),
+        "three_state_arcs: three_state_enable TE->Z: timing_sense"),
+    "leakage !A&!TE written as the smaller": (set_leak("!A&!TE", lambda g: min(held(g, 0), held(g, 1))),
+                                              "leakage: leakage[!A&!TE] by sources"),
+    "leakage A&!TE written as the smaller": (set_leak("A&!TE", lambda g: min(held(g, 0), held(g, 1))),
+                                             "leakage: leakage[A&!TE] by sources"),
+    "A->Z related_pin written TE": (edit_timing("A", "combinational", sub_once('related_pin : "A"',
+                                                                               'related_pin : "TE"')),
+                                    "timing_groups: timing groups A->Z combinational"),
+    "related_pin A and TE swapped between A->Z and the enable arc": (
+        lambda t: edit_timing("TE", "three_state_enable", sub_once('related_pin : "TE"', 'related_pin : "A"'))(
+            edit_timing("A", "combinational", sub_once('related_pin : "A"', 'related_pin : "TE"'))(t)),
+        "timing_groups: timing groups TE->Z combinational"),
+    "three_state missing": (edit_cell(sub_once('      three_state : "(!TE)";\n', "")),
+                            "three_state: Z three_state"),
+    "three_state TE instead of !TE": (edit_cell(sub_once('three_state : "(!TE)"', 'three_state : "(TE)"')),
+                                      "three_state: Z three_state"),
+    "TE power when !A and A exchanged": (
+        lambda t: edit_power("TE", "!A", sub_once('when : "!A";', 'when : "A";'))(
+            edit_power("TE", "A", sub_once('when : "A";', 'when : "X";'))(t)).replace('when : "X";', 'when : "!A";'),
+        "three_state_arcs: internal_power TE->Z when"),
+    "TE power doubled (when !A)": (edit_power("TE", "!A", scale_table("rise_power", 2.0)),
+                                   "three_state_arcs: internal_power TE->Z when !A rise_power"),
+    "TE capacitance doubled": (edit_cell(lambda c: re.sub(r'(pin \("TE"\) \{.*?\n\s*capacitance : )([0-9.eE+-]+)',
+                                                          lambda m: m.group(1) + f"{2 * float(m.group(2)):.9g}", c,
+                                                          count=1, flags=re.S)),
+                               "capacitance: TE.capacitance"),
+    "function written (A)": (edit_cell(sub_once('function : "(!A)"', 'function : "(A)"')), "function: Z function"),
+    "internal_power on input pin TE": (edit_cell(sub_once('    pin ("TE") {\n', '    pin ("TE") {\n'
+                                                          '      internal_power () {\n        rise_power ("scalar") '
+                                                          '{ values ("0.001"); }\n      }\n')),
+                                       "coverage: entry am_einvp_1.pin(TE).internal_power"),
+    "A->Z arc made conditional (when)": (edit_timing("A", "combinational", sub_once('timing_type : "combinational";',
+                                                                                   'timing_type : "combinational";\n'
+                                                                                   '        when : "TE";')),
+                                         "coverage: entry am_einvp_1.pin(Z).timing().when"),
+    "cell_leakage_power doubled": (edit_cell(lambda c: re.sub(r"(cell_leakage_power : )([0-9.eE+-]+)",
+                                                              lambda m: m.group(1) + f"{2 * float(m.group(2)):.9g}", c)),
+                                   "leakage_more: cell_leakage_power"),
+    "held-at-0 figure of !A&!TE halved": (edit_cell(lambda c: re.sub(
+        r"(amstick_leakage_held_0 : )([0-9.eE+-]+)", lambda m: m.group(1) + f"{0.5 * float(m.group(2)):.9g}", c,
+        count=1)), "leakage_more: leakage[!A&!TE] with the output held at 0"),
+    "A->Z grid value off the test points (cell_fall[1][2] x 1.3)": (
+        edit_timing("A", "combinational", lambda g: put_rows(g, "cell_fall", [
+            [v * 1.3 if (i, j) == (1, 2) else v for j, v in enumerate(r)] for i, r in enumerate(get_rows(g, "cell_fall"))])),
+        "arc: cell_fall[1, 1.5]"),
+}
+
+
+@pytest.mark.parametrize("name", sorted(DAMAGE))
+def test_damaged_copy_fails(meas, base, tmp_path, name):
+    damage, expect = DAMAGE[name]
+    new = new_failures(meas, base, write(tmp_path, damage))
+    assert any(n.startswith(expect) for n in new), (name, sorted(new))
+
+
+# ------------------------------------------------------------------------------------------
+# each new entry type at its tolerance, on both sides
+# ------------------------------------------------------------------------------------------
+
+PLANTS = [
+    # (check, item name, damage building fn(value in Liberty units), Liberty unit)
+    ("three_state_arcs", "three_state_enable TE->Z cell_fall[0, 0]",
+     lambda v: edit_timing("TE", "three_state_enable", set_entry("cell_fall", (0, 0), v)), 1e-9),
+    ("three_state_arcs", "three_state_enable TE->Z rise_transition[1, 1]",
+     lambda v: edit_timing("TE", "three_state_enable", set_entry("rise_transition", (1, 1), v)), 1e-9),
+    ("three_state_arcs", "three_state_disable TE->Z cell_fall[1, 1]",
+     lambda v: edit_timing("TE", "three_state_disable", set_entry("cell_fall", (1, 1), v)), 1e-9),
+    ("three_state_arcs", "three_state_disable TE->Z cell_rise[2, 0]",
+     lambda v: edit_timing("TE", "three_state_disable", set_entry("cell_rise", (2, 0), v)), 1e-9),
+    ("three_state_arcs", "internal_power TE->Z when A fall_power (enable)[0, 2]",
+     lambda v: edit_power("TE", "A", set_entry("fall_power", (0, 2), v)), 1e-12),
+    ("three_state_arcs", "internal_power TE->Z when !A fall_power (disable)[1, 1]",
+     lambda v: edit_power("TE", "!A", set_entry("fall_power", (1, 1), v)), 1e-12),
+    ("leakage", "leakage[A&!TE] by sources (larger of the output held at 0 and at 1)",
+     lambda v: set_leak("A&!TE", lambda g: v), 1e-9),
+]
+
+
+@pytest.mark.parametrize("check,name,build,unit", PLANTS)
+@pytest.mark.parametrize("factor,fails", [(1.02, True), (-1.02, True), (0.98, False), (-0.98, False)])
+def test_entry_at_tolerance(meas, base, tmp_path, check, name, build, unit, factor, fails):
+    it = find(base, check, name)
+    value = (it.measured + factor * it.allowed) / unit
+    new = new_failures(meas, base, write(tmp_path, build(value)))
+    if check == "leakage":          # the source and the device sum are both compared with the one value
+        assert bool(new) == fails, sorted(new)
+    else:
+        assert sorted(new) == ([f"{check}: {name}"] if fails else []), sorted(new)
+
+
+# ------------------------------------------------------------------------------------------
+# the cell call the main job makes, and benches that cannot give a number
+# ------------------------------------------------------------------------------------------
+
+def test_resim_cell_passes_and_writes_its_report(pex, tmp_path):
+    probs = resim.resim_cell(pex, LIB, CELL, CORNER, tmp_path / "cell", POINTS)
+    assert probs == []
+    rep = (tmp_path / "cell" / "resim_report.txt").read_text()
+    for c in ("three_state_arcs", "three_state", "timing_groups", "leakage", "capacitance"):
+        assert f"resim {c} {CELL} {CORNER}: PASS" in rep, c
+
+
+def test_resim_cell_reports_a_damaged_copy_as_failure_lines(pex, tmp_path):
+    bad = write(tmp_path, DAMAGE["related_pin A and TE swapped between A->Z and the enable arc"][0])
+    probs = resim.resim_cell(pex, bad, CELL, CORNER, tmp_path / "cell", POINTS)
+    assert any(p.startswith("timing_groups: FAIL timing groups A->Z combinational") for p in probs), probs
+
+
+def test_wrong_enable_edge_cannot_give_a_number(pex, tmp_path):
+    """A bench told that TE enables on its fall sees no output move: CheckError, never a figure."""
+    with pytest.raises(CheckError):
+        resim.measure_three_state(pex, LIB, CELL, "TE", "Z", CORNER, tmp_path, [(0, 0)],
+                                  {1: {"A": 0}, 0: {"A": 1}}, "fall")
+
+
+def test_missing_held_input_fails(pex, tmp_path):
+    with pytest.raises(CheckError, match="needs a held value"):
+        resim.measure_three_state(pex, LIB, CELL, "TE", "Z", CORNER, tmp_path, [(0, 0)], {1: {}, 0: {"A": 1}}, "rise")
+
+
+def test_floating_output_leakage_needs_an_output(pex, tmp_path):
+    with pytest.raises(CheckError, match="only an output can float"):
+        resim.measure_leakage(pex, LIB, CELL, CORNER, tmp_path, {"A": "!TE"})
+
+
+def test_undecided_drive_fails(monkeypatch, pex, tmp_path):
+    """A current between the on and off limits is no verdict."""
+    from amstick.verify.resim import threestate
+    monkeypatch.setattr(threestate, "DRIVE_ON_I", 1.0)          # every driven state now falls between the limits
+    with pytest.raises(CheckError, match="undecided"):
+        threestate.measure_drive(pex, LIB, CELL, CORNER, tmp_path)
+
+
+# ------------------------------------------------------------------------------------------
+# the reader's new look-ups
+# ------------------------------------------------------------------------------------------
+
+def test_interpolation_is_bilinear_inside_the_grid():
+    t = resim.Table([0.0, 1.0, 3.0], [0.0, 2.0], [[0.0, 2.0], [10.0, 14.0], [30.0, 50.0]])
+    assert t.interpolate(0.5, 1.0) == pytest.approx(0.25 * (0 + 2 + 10 + 14))
+    assert t.interpolate(2.0, 2.0) == pytest.approx(0.5 * (14 + 50))
+    assert t.value((1, 0.5)) == pytest.approx(12.0)
+    assert t.value((2, 1)) == 50.0
+    for x1, x2 in ((-0.1, 0.0), (3.1, 0.0), (0.0, 2.5)):
+        with pytest.raises(CheckError):
+            t.interpolate(x1, x2)
+    with pytest.raises(CheckError):
+        t.position(2.5, 1)
+
+
+def test_reader_reads_the_new_entry_types():
+    lib = resim.Liberty(LIB)
+    assert lib.three_state(CELL, "Z") == "(!TE)"
+    assert lib.three_state(CELL, "A") is None
+    assert len(lib.arc_groups(CELL, "TE", "Z", "three_state_enable")) == 1
+    (g,) = lib.arc_groups(CELL, "TE", "Z", "three_state_disable")
+    assert lib.scalar(g.children("rise_transition")[0]) == 0.0
+    assert set(lib.group_tables(g, ("cell_rise", "cell_fall", "rise_transition"))) == {"cell_rise", "cell_fall"}
+    assert sorted(w for w, _ in lib.power_groups(CELL, "TE", "Z")) == ["!A", "A"]
+
+
+def test_attribute_item():
+    ok, bad = resim.AttrItem("x", "1", "1"), resim.AttrItem("y", "1", "2")
+    assert ok.passed and not bad.passed and bad.ratio == float("inf")
+    assert bad.line().startswith("FAIL y")
+    assert resim.worst_item([ok, bad]) is bad
+
+
+@pytest.mark.parametrize("cell", [c.name for c in registry.logic()])
+def test_every_entry_of_each_committed_cell_is_known(cell):
+    """The coverage check passes on every logic cell of the committed Liberty (nothing in it goes unseen)."""
+    r = resim.compare_coverage(cell, LIB, CORNER)
+    assert r.passed, r.report()
