@@ -7,8 +7,8 @@ The block is written in cells (the gate-level netlist of the block, `flow/block/
 by OpenROAD-flow-scripts on the amstick platform (a copy of the flow's sky130hs platform holding the amstick
 cells), with am_tap_1 tap cells and am_fill_1 fill cells added by the flow. The net `z` is one net with two
 drivers: the flow places and routes it as one net, OpenSTA times it through both cells' A to Z arcs and their
-TE to Z three-state enable and disable arcs, and LVS compares it as one net. Which enable may be 1 at a time is
-the user's of the block to keep (at most one; nothing in the block or in its constraints enforces it).
+TE to Z three-state enable and disable arcs, and LVS compares it as one net. At most one enable may be 1 at a
+time; keeping to that is for whatever drives the block (nothing in the block or in its constraints enforces it).
 
 The tables below are read by `amstick.block.spec`: the timing constraints of the block must state exactly these
 values, and the flow's corner and RC set must be the ones named here; a difference in any value, on either side,
@@ -141,8 +141,8 @@ taken out, and each is listed with the error the flow gave without it in the blo
 `amstick.block.platform.unmet_lines()`.
 
 The net with two drivers: the floorplan step (2_1, `floorplan.tcl`) runs `eliminate_dead_logic`, and no flow
-variable skips it. It keeps one driver of each net (the first the database lists) back from the outputs: on this
-block it removed `t0` with no error and no warning (`Removed 1 unused instances and 0 unused nets.` in
+variable skips it. It keeps one driver of each net back from the outputs (on `z`, `t1`, the first of its two
+drivers in the database's list of the net's pins): on this block it removed `t0` with no error and no warning (`Removed 1 unused instances and 0 unused nets.` in
 2_1_floorplan.log; 6_final.v then held `t1` alone on `z`, and the LVS of the merged GDS against that 6_final.v
 still matched; OpenROAD-flow-scripts in `$FLOW_HOME`, OpenROAD 26Q2, 2026-12-18). It keeps every dont-touch
 instance, so the flow's hook PRE_FLOORPLAN_TCL (`flow/block/keep_shared_drivers.tcl`, run just before it) wraps
