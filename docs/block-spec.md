@@ -142,17 +142,17 @@ taken out, and each is listed with the error the flow gave without it in the blo
 
 The net with two drivers: the floorplan step (2_1, `floorplan.tcl`) runs `eliminate_dead_logic`, and no flow
 variable skips it. It keeps one driver of each net back from the outputs (on `z`, `t1`, the first of its two
-drivers in the database's list of the net's pins): on this block it removed `t0` with no error and no warning (`Removed 1 unused instances and 0 unused nets.` in
-2_1_floorplan.log; 6_final.v then held `t1` alone on `z`, and the LVS of the merged GDS against that 6_final.v
-still matched; OpenROAD-flow-scripts in `$FLOW_HOME`, OpenROAD 26Q2, 2026-12-18). It keeps every dont-touch
-instance, so the flow's hook PRE_FLOORPLAN_TCL (`flow/block/keep_shared_drivers.tcl`, run just before it) wraps
-it: each driver of a net with more than one driver is dont-touch while it runs and not after (left dont-touch,
-the two drivers were skipped by every global connection of the flow, ODB-0383, so their power pins had no net in
-the flow's database), and the hook prints one line a net; the run checks those lines
-in the floorplan log against the block's netlist (`amstick.block.nets.check_kept`), and
-`tests/test_flow.py::test_keep_hook_is_needed` runs the flow without the hook and finds a driver gone. Every other
-step of the flow (placement, global and detailed routing, OpenRCX, the final report) ran on the two-driver net
-with no message about it. On the flow's result it then runs:
+drivers in the database's list of the net's pins): on this block it removed `t0` with no error and no warning
+(`Removed 1 unused instances and 0 unused nets.` in 2_1_floorplan.log; 6_final.v then held `t1` alone on `z`, and
+the LVS of the merged GDS against that 6_final.v still matched; OpenROAD-flow-scripts in `$FLOW_HOME`, OpenROAD
+26Q2, 2026-12-18). It keeps every dont-touch instance, so the flow's hook PRE_FLOORPLAN_TCL
+(`flow/block/keep_shared_drivers.tcl`, run just before it) wraps it: each driver of a net with more than one
+driver is dont-touch while it runs and not after (left dont-touch, the two drivers were skipped by every global
+connection of the flow, ODB-0383, so their power pins had no net in the flow's database), and the hook prints one
+line a net; the run checks those lines in the floorplan log against the block's netlist
+(`amstick.block.nets.check_kept`), and `tests/test_flow.py::test_keep_hook_is_needed` runs the flow without the
+hook and finds a driver gone. Every other step of the flow (placement, global and detailed routing, OpenRCX, the
+final report) ran on the two-driver net with no message about it. On the flow's result it then runs:
 
 - the flow's netlist against the block's: 6_final.v has the block's ports, every instance with its cell and
   every connection, no other instance, and the same drivers of each net with more than one driver
