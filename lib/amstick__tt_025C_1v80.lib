@@ -10,7 +10,7 @@
  * Leakage: DC operating point, sum of V x I over every supply, body and input source.
  * Three-state: enable delay and transition with the output preset to the other rail by an ideal
  * switch that opens 0.1 ns before the edge, load capacitor only; disable delay from the
- * enable pin's 50 % until the output current falls to 10% of its value, the output
+ * enable pin's 50 % until the output current falls to 10 % of its value, the output
  * held 10 % of the supply from its driven level by an ideal source (no load: repeated
  * along index_2). A state with an output at high impedance: output held at 0 and at 1 by an ideal
  * source (counted in the sum); value = the larger, both in amstick_leakage_held_0 and amstick_leakage_held_1.

@@ -18,7 +18,7 @@ import re
 from pathlib import Path
 
 from amstick.characterize import charz
-from amstick.characterize.spec import get_spec
+from amstick.characterize.spec import eval_function, get_spec
 from amstick.formats import liberty
 from amstick.layout import template as T
 from amstick import cells, corners, kit
@@ -69,46 +69,106 @@ def characterize_kit(cell: str, workdir: Path) -> dict:
     return out
 
 
-def _table(cell_group, pin: str, group: str, name: str) -> list[list[float]]:
-    g = cell_group.one("pin", pin)
-    for sub in g.groups:
-        if sub.type == group:
-            for t in sub.groups:
-                if t.type == name:
-                    return liberty.table_values(t)[2]
-    raise CheckError(f"no {group}/{name} on pin {pin}")
+def _table(group, name: str) -> list[list[float]]:
+    for t in group.groups:
+        if t.type == name:
+            return liberty.table_values(t)[2]
+    raise CheckError(f"{group.type}({group.name}) line {group.line}: no {name} table")
+
+
+def _when_values(when: str) -> dict[str, int]:
+    """{pin: value} of a `when` string made of pins, `!pin` and `&` (as the Liberty writer writes them)."""
+    out = {}
+    for term in when.split("&"):
+        term = term.strip()
+        m = re.fullmatch(r"(!?)([A-Za-z_][A-Za-z0-9_]*)", term)
+        if not m:
+            raise CheckError(f"when {when!r}: term {term!r} not understood")
+        out[m.group(2)] = 0 if m.group(1) else 1
+    return out
 
 
 def figures_from_liberty(lib: Path, cell: str) -> dict[str, float]:
-    """The datasheet's figures of one cell at one corner, in ps, fF, fJ and pW."""
+    """The datasheet's figures of one cell at one corner, {row title with unit: value} in the order of the page:
+    input capacitances, then for each output its timing groups (combinational delay and transition; enable
+    delay and transition; disable delay), its internal energies and the leakage of every input state (a state
+    with the output at high impedance gives both figures, output held at 0 and at 1). ps, fF, fJ and pW."""
     g = liberty.parse_liberty(lib)
     c = g.one("cell", cell)
     i, j = POINT
-    a = c.one("pin", "A")
-    f = {"cap_rise_fF": float(a.attr("rise_capacitance")) * 1e3,
-         "cap_fall_fF": float(a.attr("fall_capacitance")) * 1e3}
-    for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
-        f[f"{name}_ps"] = _table(c, "Y", "timing", name)[i][j] * 1e3
-    for name in ("rise_power", "fall_power"):
-        f[f"{name}_fJ"] = _table(c, "Y", "internal_power", name)[i][j] * 1e3
-    for lp in c.groups:
-        if lp.type == "leakage_power":
-            f[f"leak[{lp.attr('when').strip(chr(34))}]_pW"] = float(lp.attr("value")) * 1e3
+    f: dict[str, float] = {}
+    pins = c.sub("pin")
+    for p in pins:
+        if p.attr("direction") == "input":
+            f[f"input capacitance {p.name}, rise (fF)"] = float(p.attr("rise_capacitance")) * 1e3
+            f[f"input capacitance {p.name}, fall (fF)"] = float(p.attr("fall_capacitance")) * 1e3
+    for p in pins:
+        if p.attr("direction") != "output":
+            continue
+        o = p.name
+        timings = p.sub("timing")
+        comb = [t for t in timings if t.attr("timing_type") == "combinational"]
+        for t in timings:
+            rel, typ = t.attr("related_pin"), t.attr("timing_type")
+            if typ == "combinational":
+                of = "" if len(comb) == 1 else f" from {rel}"
+                f[f"delay {rel} to {o}, {o} rising (ps)"] = _table(t, "cell_rise")[i][j] * 1e3
+                f[f"delay {rel} to {o}, {o} falling (ps)"] = _table(t, "cell_fall")[i][j] * 1e3
+                f[f"transition of {o}{of}, rising (ps)"] = _table(t, "rise_transition")[i][j] * 1e3
+                f[f"transition of {o}{of}, falling (ps)"] = _table(t, "fall_transition")[i][j] * 1e3
+            elif typ == "three_state_enable":
+                f[f"enable delay {rel} to {o}, {o} from high impedance to 1 (ps)"] = _table(t, "cell_rise")[i][j] * 1e3
+                f[f"enable delay {rel} to {o}, {o} from high impedance to 0 (ps)"] = _table(t, "cell_fall")[i][j] * 1e3
+                f[f"transition of {o} on enable by {rel}, rising (ps)"] = _table(t, "rise_transition")[i][j] * 1e3
+                f[f"transition of {o} on enable by {rel}, falling (ps)"] = _table(t, "fall_transition")[i][j] * 1e3
+            elif typ == "three_state_disable":
+                f[f"disable delay {rel} to {o}, {o} from 1 to high impedance (ps)"] = _table(t, "cell_fall")[i][j] * 1e3
+                f[f"disable delay {rel} to {o}, {o} from 0 to high impedance (ps)"] = _table(t, "cell_rise")[i][j] * 1e3
+            else:
+                raise CheckError(f"{lib}: {cell} pin {o}: timing_type {typ!r} not on the datasheet")
+        powers = p.sub("internal_power")
+        for pw in powers:
+            rel = pw.attr("related_pin")
+            if "when" not in pw.attrs:
+                tag = f"internal energy, {o}" if len(powers) == 1 else f"internal energy {rel} to {o}, {o}"
+                f[f"{tag} rising (fJ)"] = _table(pw, "rise_power")[i][j] * 1e3
+                f[f"{tag} falling (fJ)"] = _table(pw, "fall_power")[i][j] * 1e3
+                continue
+            when = pw.attr("when")
+            if "three_state" not in p.attrs:
+                raise CheckError(f"{lib}: {cell} pin {o}: internal_power with when {when!r} on a pin that is "
+                                 "not three-state")
+            # the enabled output's level in this state names the tables: to 1 on enable is rise_power and
+            # 1 to Z on disable fall_power; to 0 on enable is fall_power and 0 to Z rise_power
+            level = eval_function(p.attr("function"), _when_values(when))
+            en, dis = ("rise_power", "fall_power") if level else ("fall_power", "rise_power")
+            tag = f"internal energy {rel} to {o} when {when}"
+            f[f"{tag}, enable, {o} from high impedance to {level} (fJ)"] = _table(pw, en)[i][j] * 1e3
+            f[f"{tag}, disable, {o} from {level} to high impedance (fJ)"] = _table(pw, dis)[i][j] * 1e3
+    for lp in c.sub("leakage_power"):
+        when = lp.attr("when")
+        if any(a in lp.attrs for a in liberty.LEAK_HELD.values()):
+            outs = "/".join(p.name for p in pins if "three_state" in p.attrs)
+            for level, a in liberty.LEAK_HELD.items():
+                f[f"leakage, input state {when}, {outs} held at {level} (pW)"] = float(lp.attr(a)) * 1e3
+        else:
+            f[f"leakage, input state {when} (pW)"] = float(lp.attr("value")) * 1e3
     return f
 
 
-ROWS = [("cap_rise_fF", "input capacitance A, rise", "fF"), ("cap_fall_fF", "input capacitance A, fall", "fF"),
-        ("cell_rise_ps", "delay A to Y, Y rising", "ps"), ("cell_fall_ps", "delay A to Y, Y falling", "ps"),
-        ("rise_transition_ps", "transition of Y, rising", "ps"), ("fall_transition_ps", "transition of Y, falling", "ps"),
-        ("rise_power_fJ", "internal energy, Y rising", "fJ"), ("fall_power_fJ", "internal energy, Y falling", "fJ")]
+def _ratio(o: float, k: float) -> str:
+    return f"{o / k:.2f}" if k != 0 else "-"
 
 
 def render(cell: str, ours: dict, kit: dict, areas: tuple[float, float]) -> str:
     kit_cell = nearest_hd(cell)
     spec = get_spec(cell)
     slew, load = corners.SLEWS[POINT[0]], corners.LOADS[POINT[1]]
+    func = f"Function {', '.join(f'{p} = {fn}' for p, fn in spec.functions)}."
+    for p, cond in spec.three_states:
+        func += f" {p} is at high impedance when {cond}."
     L = [f"# {cell} datasheet", "",
-         f"Function {', '.join(f'{p} = {fn}' for p, fn in spec.functions)}. Nearest kit cell: {kit_cell}.", "",
+         f"{func} Nearest kit cell: {kit_cell}.", "",
          f"| | {cell} | {kit_cell} | ratio |", "|---|---|---|---|",
          f"| area (um2) | {areas[0]:.4g} | {areas[1]:.4g} | {areas[0] / areas[1]:.2f} |", ""]
     for corner in CORNERS:
@@ -116,11 +176,8 @@ def render(cell: str, ours: dict, kit: dict, areas: tuple[float, float]) -> str:
         cor = corners.get(corner)
         L += [f"## {corner}, {cor.vdd:g} V, {cor.temp:g} C; input transition {slew:g} ns, load {load * 1e3:g} fF", "",
               f"| figure | {cell} | {kit_cell} | ratio |", "|---|---|---|---|"]
-        for key, title, unit in ROWS:
-            L.append(f"| {title} ({unit}) | {o[key]:.4g} | {k[key]:.4g} | {o[key] / k[key]:.2f} |")
-        for key in sorted(x for x in o if x.startswith("leak[")):
-            when = key[5:key.index("]")]
-            L.append(f"| leakage, input state {when} (pW) | {o[key]:.4g} | {k[key]:.4g} | {o[key] / k[key]:.2f} |")
+        for title in o:
+            L.append(f"| {title} | {o[title]:.4g} | {k[title]:.4g} | {_ratio(o[title], k[title])} |")
         L.append("")
     libs = " and ".join(f"lib/{corners.get(c).library_name}.lib" for c in CORNERS)
     L += ["## Sources", "",
@@ -132,8 +189,17 @@ def render(cell: str, ours: dict, kit: dict, areas: tuple[float, float]) -> str:
           "(SIZE). The kit's own Liberty figures are not used.",
           "- Leakage: sum over every supply, body and input source of V x I, one input state per deck, DC operating "
           "point with gmin 1e-18 and abstol 1e-15; internal energy: energy from VPWR and VPB over the edge minus "
-          "0.5 x C_load x V^2 (docs/characterization.md).",
-          "- Written by `python -m amstick datasheet CELL` (the main job runs it); tests/test_datasheet.py "
+          "0.5 x C_load x V^2 (docs/characterization.md)."]
+    if spec.three_states:
+        L += ["- Three-state (docs/characterization.md, \"Three-state arcs\"): side inputs from the definition "
+              "(A to Z with the output enabled); enable delay from the enable pin's 50 % to the output's 50 %, the "
+              "output preset to the other rail and loaded as above; disable delay from the enable pin's 50 % until "
+              "the output current falls to 10 % of its value, the output held 10 % of the supply from its level by "
+              "an ideal source (no load). Internal energy of the enable pin per state of the other inputs: the "
+              "enable edge minus 0.5 x C_load x V^2, the disable edge as drawn. A state with the output at high "
+              "impedance is measured with the output held at 0 and at 1 by an ideal source (another cell driving "
+              "the net), the source counted in the sum; the Liberty holds the larger."]
+    L += ["- Written by `python -m amstick datasheet CELL` (the main job runs it); tests/test_datasheet.py "
           "regenerates it and judges every figure of both cells against the independent benches of amstick.verify.resim.",
           ""]
     return "\n".join(L)
@@ -147,7 +213,7 @@ def build(cell: str, out: Path | None = None, workdir: Path | None = None) -> Pa
     ours = {c: figures_from_liberty(liberty.lib_path(c), cell) for c in CORNERS}
     kits = {c: figures_from_liberty(kit[c][1], nearest_hd(cell)) for c in CORNERS}
     for c in CORNERS:
-        if set(ours[c]) != set(kits[c]):
+        if list(ours[c]) != list(kits[c]):
             raise CheckError(f"{cell} and {nearest_hd(cell)} have different figures: {set(ours[c]) ^ set(kits[c])}")
     w, h = kit_area(nearest_hd(cell))
     areas = (get_spec(cell).area, round(w * h, 6))
