@@ -142,8 +142,8 @@ def items(record=None) -> list[Item]:
         Item("snm:hold", "a hold-SNM sweep reporting am_latz_1's lowest retention supply",
              "am_latz_1 is not built", _never("needs am_latz_1")),
         Item("block:latch-array", "the routed block: a latch array with clock-gate write, tri-state read and a "
-             "parity bit, using every core cell", "the core cells are not built; the flow runs a chain of "
-             "am_inv_1 only", _never("needs every core cell")),
+             "parity bit, using every core cell", "am_latz_1, am_dlclkp_1 and am_xnor2_1 are not built; the flow "
+             "runs a chain of am_inv_1 with two am_einvp_1 driving one net (z)", _never("needs every core cell")),
         Item("damage:inputs-swapped", "damage kind: two inputs of an asymmetric cell swapped",
              "no cell with two inputs yet", _never("needs an asymmetric cell")),
         Item("damage:inner-node-cut", "damage kind: an inner node cut",

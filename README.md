@@ -74,7 +74,7 @@ The tap (am_tap_1) and fill (am_fill_1) cells are physical-only. The other labs 
   - `characterize/`: one module per measurement (timing, capacitance, leakage) on one bench, and the datasheet;
   - `verify/`: the function check, the OpenSTA read check and the independent re-simulation (`resim/`, with its
     own Liberty reader and benches, on purpose);
-  - `block/`: the routed test block (platform copy, spec and SDC, flow run, DEF reading, taps, sign-off, report);
+  - `block/`: the routed test block (platform copy, spec and SDC, flow run, DEF reading, taps, the nets with more than one driver, sign-off, report);
   - `grade/`: the grader and its score sheets; `pipeline/`: the main job (`main.py`) and the unmet list
     (`unmet.py`).
 - `flow/`: the OpenROAD-flow-scripts platform overlay and the test block.

@@ -28,7 +28,7 @@ no release is cut while it holds a row.
 | leak:stretched | the stretched latch leaking less than an unstretched copy of itself in every held state | am_latz_1 is not built |
 | leak:dlxtp-ratio | the ratio against sky130_fd_sc_hd__dlxtp_1 and the documents' 50 % claim, reported | am_latz_1 is not built |
 | snm:hold | a hold-SNM sweep reporting am_latz_1's lowest retention supply | am_latz_1 is not built |
-| block:latch-array | the routed block: a latch array with clock-gate write, tri-state read and a parity bit, using every core cell | the core cells are not built; the flow runs a chain of am_inv_1 only |
+| block:latch-array | the routed block: a latch array with clock-gate write, tri-state read and a parity bit, using every core cell | am_latz_1, am_dlclkp_1 and am_xnor2_1 are not built; the flow runs a chain of am_inv_1 with two am_einvp_1 driving one net (z) |
 | damage:inputs-swapped | damage kind: two inputs of an asymmetric cell swapped | no cell with two inputs yet |
 | damage:inner-node-cut | damage kind: an inner node cut | am_inv_1 has no inner node; the cut of an input contact is built |
 | swing | reduced-swing cells reaching a stated swing, and cells with no logic passing a stated DC or transient test | no reduced-swing cell yet; the tap and fill cells have no electrical test beyond DRC and abutment |
