@@ -5,9 +5,11 @@ netlist with ngspice, and compares. It is written apart from the characterizatio
 decks, its own measurement methods and its own Liberty reader, and it imports nothing from the
 characterization modules (amstick.characterize) or the project's Liberty reader and writer
 (amstick.formats.liberty). A figure that both agree on has been obtained twice by different means; a
-figure they disagree on is a finding for one of them. From elsewhere it takes only facts and the process
+figure they disagree on is a finding for one of them. From elsewhere it takes only facts, data and the process
 runner: the path of the kit's model library (amstick.kit), each corner's model section, supply voltage and
-temperature (amstick.corners), and ngspice's run rule (amstick.tools.ngspice, amstick.tools.runner).
+temperature (amstick.corners), the cell definitions (amstick.cells: which inputs a measurement holds and at what),
+`CheckError` and the file check of amstick.util, and ngspice's run rule (amstick.tools.ngspice,
+amstick.tools.runner). `test_bench_imports_only_what_it_may_share` holds the package to that list.
 
 ## Parts
 
@@ -22,7 +24,9 @@ temperature (amstick.corners), and ngspice's run rule (amstick.tools.ngspice, am
 | `bench.py` | deck heads, the ngspice run (`run_ngspice`), reading printed values |
 | `transitions.py` | delays, transitions and internal energy: `measure_transitions`, `compare_arc`, `compare_internal_power` |
 | `capacitance.py` | input capacitance: `measure_capacitance`, `compare_capacitance` |
-| `leakage.py` | leakage per state: `measure_leakage`, `compare_leakage` |
+| `leakage.py` | leakage per state: `measure_leakage`, `compare_leakage` (a floating output held at 0 and at 1) |
+| `threestate.py` | three-state outputs: the drive table (`measure_drive`, `compare_three_state_attr`, `compare_function`), the enable and disable arcs and the enable pin's internal energy (`measure_three_state`, `compare_three_state`) |
+| `cell.py` | one cell, every entry type: `resim_cell`, `measure_cell`, `compare_cell`, the coverage check (`compare_coverage`, `KNOWN`), the timing-group check, `cell_leakage_power` and the held figures (`compare_leakage_more`) |
 
 The AC sweep's control lines are the template `amstick/tools/tcl/resim_cap_ac.sp`; the other decks are
 written line by line from the netlist and the Liberty.
@@ -44,7 +48,16 @@ r.passed, r.items, r.worst, r.failures, print(r.report())
 ```
 
 `point=(i, j)` is (input-transition index, load index), 0-based, of the cell's own tables; `points=[...]`
-takes several points in one ngspice session. Every call returns a `Result` whose `items` are the
+takes several points in one ngspice session. A float position lies between grid points (1.5: midway between
+index 1 and 2) and is compared with the table's bilinear value. Three-state outputs:
+
+```python
+r = resim.resim_leakage(netlist, liberty, "am_einvp_1", "tt", workdir, floating={"Z": "(!TE)"})
+r = resim.resim_three_state(netlist, liberty, "am_einvp_1", "TE", "Z", "tt", workdir, points,
+                            sides={1: {"A": 0}, 0: {"A": 1}}, enable_edge="rise")
+d = resim.measure_drive(netlist, liberty, "am_einvp_1", "tt", workdir)
+resim.compare_three_state_attr(d, liberty), resim.compare_function(d, liberty)
+``` Every call returns a `Result` whose `items` are the
 compared figures (re-simulated value, Liberty value, allowed deviation, all SI); `passed` is true only
 if there is at least one item and every item is within its allowance; `worst` is the item with the
 greatest |Liberty - re-simulation| / allowed. A figure that cannot be obtained raises
@@ -57,6 +70,44 @@ Each `resim_*` is `measure_*()` then `compare_*()`; the measurement is kept in `
 so one simulation can be judged against several Liberty files. `compare_*` refuses (CheckError) a
 Liberty whose indices, thresholds, timing sense, voltage or temperature differ from those the
 simulation used (the measurement keeps the corner's supply and temperature it ran at).
+
+### One cell, every entry type (`resim_cell`)
+
+```python
+from amstick.verify.resim import resim_cell
+problems = resim_cell(netlist, lib, cell, corner, workdir, points)   # -> list[str]; [] = every item passed
+```
+
+`netlist` holds `.subckt <cell>`, `lib` is a Liberty path, `cell` a name in amstick.cells, `corner` a name in
+amstick.corners, `points` the grid points (0-based (transition, load) indices) every arc is simulated at (the main
+job's RESIM_POINTS: the four corners of the 3 x 3 table and its middle). It writes every deck under `workdir` and
+the report of every item to `<workdir>/resim_report.txt`, and returns one line per failing item
+(`"<check>: FAIL <item> ..."`). A figure it cannot obtain raises CheckError. It is `measure_cell` (every simulation)
+then `compare_cell` (every judgement; the tests judge one measurement against many damaged copies). What it
+covers:
+
+| check | entries | how |
+|---|---|---|
+| `coverage` | every attribute and group of the cell's group | each must be one the bench compares or lists in `cell.KNOWN` with the reason it is not compared (area, max_transition, max_capacitance, names); anything else, an input pin's internal_power among them, fails |
+| `timing_groups` | each output's timing groups: related_pin, timing_type | one group per arc of the definition, none other |
+| `three_state`, `function` | each output's `three_state` and `function` | against the drive table (below), a measurement |
+| `arc`, `internal_power` | each combinational arc | `points` and `BETWEEN` (below); other inputs held so that the arc is sensitised |
+| `three_state_arcs` | three_state_enable and three_state_disable groups, the enable pin's internal_power per `when` | "Three-state outputs" below |
+| `capacitance` | each input pin | other inputs at the first state (counting order) in which the pin changes an output |
+| `leakage`, `leakage_more` | each `when` state; `cell_leakage_power`; `amstick_leakage_held_0/1` where written | a floating output: the larger of it held at 0 and at 1 |
+
+Side inputs come from the definition (amstick.cells), not from the Liberty under test: for a combinational arc the
+first state of the other inputs (counting order) in which the output drives in both states of the pin and follows
+it (am_einvp_1, A->Z: TE = 1); for an enable pin, per driven output value, the first state in which one level of
+the pin lets the output go and the other drives it to that value (am_einvp_1, TE: A = 0 for Z = 1, A = 1 for
+Z = 0), and which edge of the pin enables (TE: rise). An arc whose group the Liberty does not hold exactly once is
+not simulated; the `timing_groups` items report it.
+
+Between grid points: every combinational arc is also simulated at `BETWEEN` = (1, 1.5) (transition index 1, load
+midway between index 1 and 2: 0.1 ns, 12.5 fF) and compared, at the arc's tolerance, with the value the Liberty
+gives there by bilinear interpolation (linear in each index between the neighbouring grid values, as OpenSTA reads
+a 2-D table inside its grid). See "Between grid points" below for a second position that was run and is not in
+the gate.
 
 ## Simulation setup
 
@@ -225,6 +276,144 @@ CheckError: a bench that disagrees with itself gives no verdict. Tolerance again
 of the re-simulated value, 0.01 pW). The stand-in's two states differ by a factor of 13 (2.71 pW with A
 high, 0.205 pW with A low; same run), so swapped states, doubled and halved values fail (tests).
 
+## Three-state outputs (`threestate.py`)
+
+Runs named below: **F** is `.venv/bin/python tests/cases/resim/tristate_figures.py --pex-einvp
+/tmp/resim/build_einv/main/pex/am_einvp_1/am_einvp_1_pex.spice --pex-inv
+/tmp/resim/build/main/pex/am_inv_1/am_inv_1_pex.spice` on 2026-12-18 (1 min 44 s wall, up to 3 ngspice runs at a
+time; the netlists are the C-only extractions of `AMSTICK_BUILD=<dir> .venv/bin/python -m amstick build --cell
+<cell> --stage pex` of commit 42472aa), judging the committed `lib/amstick__{tt,ss}_025C_1v80.lib` of commit
+42472aa.
+
+### Drive table: `three_state` and `function`
+
+One DC operating point per full input state (all 2^n), each output held by an ideal source at 0 V in one instance
+and at the supply in another (gmin 1e-18, as the leakage run). An output that passes at least 1 uA (`DRIVE_ON_I`)
+into one of the two holds and under 1 nA (`DRIVE_OFF_I`) into the other drives its net, at the level the
+large-current hold is not at; an output under 1 nA both ways is at high impedance; anything else raises
+CheckError (undecided; a test lifts `DRIVE_ON_I` to 1 A and gets the CheckError). The Liberty's `three_state`
+condition is then evaluated in every state and must be true exactly where the output was measured at high
+impedance (an output with no `three_state` must never float), and its `function` must give the measured level in
+every driven state. Both are comparisons of truth tables, so there is no tolerance: a missing condition, `(TE)`
+for `(!TE)` and `(A)` for `(!A)` fail (tests). The currents are far from both limits: the leakage figures below
+are pA.
+
+### Enable arc (three_state_enable)
+
+One transient for every table point and both driven values v of the output, in instances of their own:
+
+- the other inputs held at the definition's state for v; the enable pin ramps on its enabling edge (linear, its
+  slew-threshold part lasting the table's transition, as every arc of this bench);
+- the output carries the table's load only; it starts at the rail opposite to v: an `.ic` line holds it there for
+  the operating point, and from t = 0 it floats (held by its load) until the enable edge;
+- delay from the pin's `input_threshold_pct_<edge>` to the output's `output_threshold_pct_<edge of v>`, transition
+  between the output's slew thresholds divided by `slew_derate_from_library`: Liberty's cell_rise and
+  rise_transition for v = 1 (Z -> 1), cell_fall and fall_transition for v = 0 (Z -> 0);
+- the output must sit within 5 % of VDD of the opposite rail before the edge and within 0.1 % of its rail at the
+  end of the window (2 ns + 100 kOhm x load after the ramp), else CheckError. A bench told the wrong enabling
+  edge sees no output move and raises CheckError (test).
+
+Tolerance: the arc tolerance, max(5 % of the re-simulated value, 2 ps). Against the committed Liberty (F, tt and
+ss) every enable item is within 0.01 x its allowance.
+
+### Disable arc (three_state_disable)
+
+The output does not move when a three-state driver lets go, so a disable delay needs a definition that makes the
+letting-go visible. This bench's: the output is held by an ideal source 10 % of VDD off the rail the cell drives
+it to (`DIS_HOLD`; 0.18 V for a low output, 1.62 V for a high one), as another driver on the net would hold it,
+so the cell drives a steady current into that source; the enable pin ramps on its disabling edge; the delay runs
+from the pin's input threshold to the source's current falling to 10 % of its value before the edge
+(`DIS_FRAC`). The current before the edge must be at least 1 uA (`DIS_MIN_I`) and at the end of the window
+under 5 % of its value before, else CheckError. The load plays no part (the source holds the node), so the
+figure is one per input transition; every load index is compared with it. Liberty's cell_rise of a disable arc
+is 0 -> Z (the output was low: v = 0), its cell_fall 1 -> Z (v = 1). The characterization step
+(amstick/characterize/threestate.py, commit 42472aa) states the same definition in its docstring (10 % hold,
+10 % current); its deck is its own (a preset switch for the enable bench, one transient per transition for the
+disable bench). A disable arc's rise_transition and fall_transition (the committed Liberty writes them as scalar
+0) are not compared: the output does not move; the report notes them.
+
+Tolerance: max(5 %, 2 ps), as every delay. Against the committed Liberty (F) every disable item is within 0.008 x
+its allowance at tt and ss.
+
+### Timing sense, timing type, related pin
+
+The bench finds each three-state group by related_pin and timing_type and needs exactly one
+three_state_enable and one three_state_disable group per enable pin and output (`three_state_arcs` and
+`timing_groups` items), and the timing_sense the kit writes (read from `sky130_fd_sc_hd__tt_025C_1v80.lib`,
+einvp_1): positive_unate for the enable arc of a pin that enables on its rise (the output's being driven follows
+the pin), negative_unate for its disable arc (the `three_state` condition falls as the pin rises). An enable group
+written as disable leaves no enable group and two disable groups; the two types exchanged put the disable group's
+negative_unate on the enable group; the A->Z group with related_pin TE, or A and TE exchanged between the A->Z
+and the enable group, leave the definition's groups missing and unknown ones present. All fail (tests).
+
+### Internal energy of the enable pin
+
+In the same transient, per point and driven value v: the enable instance's energy from the high pg sources (VPWR,
+VPB) over the window minus C_load x VDD^2 / 2 (the output switched, the split of "Internal energy" above), and a
+third instance with the load only, the pin ramping on its disabling edge, whose energy is taken as drawn (the
+output does not move; after the edge it floats and must stay within 25 % of VDD of its level, `FLOAT_TOL`: the
+edge couples onto it, -92 mV on the kit's einvp_1 at its 2.4 fF smallest load). Liberty's internal_power groups
+related to the enable pin carry a `when` over the other inputs; the `when` must select the state held for one v
+(CheckError otherwise), one group per v (items). In the group for v = 1, rise_power is the enable (Z -> 1) and
+fall_power the disable (1 -> Z); for v = 0, rise_power is the disable (0 -> Z) and fall_power the enable
+(Z -> 0), as the kit's einvp_1 writes them (its `when "!A"` rise_power grows with the load, its fall_power does
+not). Tolerance: max(15 %, 0.1 fJ), as every energy. The two `when` groups exchanged fail (test). Against the
+committed Liberty (F) every item is within 0.01 x its allowance.
+
+The three-state transient's largest time step is that of the arc bench (1 ps, or 1/50 of the shortest ramp); a
+0.2 ps step moved every delay and transition by at most 0.053 % and every energy by at most 0.004 % (F, section
+5).
+
+### Leakage with a floating output
+
+In a `when` state where the definition's `three_state` condition holds, the output floats and its leakage depends
+on the net it sits on. The bench measures the state twice, the output held at 0 V and at the supply by an ideal
+source counted among the sources (it delivers or takes the current that crosses the cell's off devices; the
+device sum sees the same current, so the two sums still agree), and compares the Liberty's value with the larger,
+the project's rule (the characterization step writes the larger, with both figures as `amstick_leakage_held_0/1`,
+which `leakage_more` compares with the bench's two holds). Figures (F): tt `!A&!TE` 0.3311 pW held at 0, 0.2247 pW
+held at 1 (ratio 1.47); `A&!TE` 2.906 and 0.3645 pW (7.97); ss `!A&!TE` 0.1184 and 0.0768 pW (1.54), `A&!TE` 1.999
+and 0.1202 pW (16.6). At the 10 % tolerance the smaller written for the larger fails in both states
+(`test_test_points_separate_what_the_damages_swap` checks the two holds differ by more than twice the allowance on
+every run; the min-for-max copies fail, tests). `cell_leakage_power` is compared with the mean of the measured
+states (each state equally likely, as the characterization step's comment in the Liberty says).
+
+### Kit calibration (sky130_fd_sc_hd__einvp_1)
+
+The kit's einvp_1 (its hd spice netlist, schematic, no parasitics; same devices and topology as am_einvp_1 except
+its TE inverter at W 0.42) through these benches against the kit's own tt Liberty (F, section 1), at the corners
+and middle of its 7 x 7 tables:
+
+| entry | bench against kit Liberty |
+|---|---|
+| enable cell_rise | -9.4 % to +110 % (+110 % at 1.5 ns, 2.4 fF: 87.9 ps against 184.6 ps) |
+| enable cell_fall | -2.0 % to -104 % (the kit writes -1.2 ps at 1.5 ns, 2.4 fF; the bench 34.1 ps) |
+| enable rise / fall_transition | -33 % to -1.3 % |
+| disable cell_rise (0 -> Z) | +13 % to +32 % at 10 and 122 ps transitions; -57 % at 1.5 ns |
+| disable cell_fall (1 -> Z) | +10 % to +49 % |
+| TE internal energy (kit read by interpolation at the bench's loads) | enable +19 % to +39 % (and +2.3 fJ and +2.0 fJ where the bench reads -0.78 and +0.10 fJ); disable +90 % to +140 % (kit 5.8 to 6.9 fJ, bench 2.4 to 3.6 fJ) |
+| A->Z (the established arc bench, for scale) | -52 % to -3 % (cell_rise -27 %, rise_transition -34 % at the first point) |
+
+Percentages are (kit - bench) / bench. At the two points with a 10 ps input transition the enable transitions
+equal the A->Z bench's on the same netlist within 0.2 % (rise 67.54 and 1654 ps against 67.45 and 1654 ps; fall
+22.39 and 569.0 ps against 22.39 and 569.0 ps, F) and disagree with the kit's Liberty as much as the A->Z
+transitions do, so that part of the spread is the kit's Liberty against these models (the toolchain notes find the
+kit's Liberty no usable reference for leakage either), not the enable bench. The disable figures follow a
+definition the kit's Liberty does not state. The kit's TE energies exceed the bench's by 2.0 to 3.7 fJ on every
+edge; the kit does not say what it counts. The kit calibration therefore checks the sense, type, group and table reading (all pass) and
+gives the scale of the differences above; it does not confirm the disable definition or the energy split, which
+rest on the reasons given with them.
+
+## Between grid points
+
+F, section 4 (tt): at (1, 1.5) the A->Z arc of both cells is within 0.48 x its allowance (am_einvp_1
+fall_transition +2.4 %, am_inv_1 fall_transition +3.3 %). At (0.5, 0.5) (0.06 ns, 2.75 fF, midway between the
+first two values of both indices) the bilinear value misses the simulation by more than the allowance in three
+entries: am_inv_1 cell_fall 34.78 ps against 38.31 ps (-9.2 %), rise_transition +6.9 %; am_einvp_1
+fall_transition +6.2 %. This is the 3 x 3 grid (amstick.corners SLEWS, LOADS) read by interpolation, not a wrong
+grid value; (0.5, 0.5) is not in `BETWEEN`, and the figures go to the project's lead. Adding it is one entry of
+`BETWEEN` in `amstick/verify/resim/cell.py`.
+
 ## Stand-in cases (tests/cases/resim/)
 
 - `am_inv_1_standin.spice`: the inverter as the lab specifies it (nfet_01v8 W 0.65, pfet_01v8_hvt
@@ -238,15 +427,38 @@ high, 0.205 pW with A low; same run), so swapped states, doubled and halved valu
 - `standin_numbers.py` prints the numbers again (21.9 s wall for
   `.venv/bin/python tests/cases/resim/standin_numbers.py`, 2026-12-18; it printed the stand-in Liberty's
   timing, energy and leakage values digit for digit and its pin capacitances).
+- `tristate_figures.py` prints every figure of "Three-state outputs" and "Between grid points" (run F).
 - `doc_figures.py` prints every figure this page quotes about the stand-in (and, with `--pex NETLIST`, the
   RC agreement of the project's Liberty at every corner); variants it needs (a 0.2 ps step, 720 AC steps,
   the default gmin) change one constant of the package in its own process only. 49 s wall without
   `--pex`, 133 s with it, up to 3 ngspice runs at a time (2026-12-18).
 
-## Tests (tests/test_resim.py)
+## Tests (tests/test_resim.py, tests/test_resim_tristate.py)
 
-`AMSTICK_BUILD=/tmp/resim/build .venv/bin/python -m pytest -q -p no:cacheprovider -n 3 tests/test_resim.py`:
-140 passed in 78 s (2026-12-18, 3 workers). The four end-to-end runs on the stand-in are module fixtures;
+`AMSTICK_BUILD=/tmp/resim/build_t .venv/bin/python -m pytest -q -p no:cacheprovider -n 3 tests/test_resim.py
+tests/test_resim_tristate.py`: 209 passed in 223 s (141 + 68; 2026-12-18, 3 workers).
+
+tests/test_resim_tristate.py builds am_einvp_1 from its stick file, extracts it (C-only, Magic) and simulates
+every entry type once at tt (`measure_cell`); the committed `lib/amstick__tt_025C_1v80.lib` must pass every item,
+and each damaged copy (a small change of the am_einvp_1 group made by the test) must fail an item of the kind
+named that the committed file passes: a three_state_enable table doubled (cell_rise) and halved
+(fall_transition); cell_rise and cell_fall exchanged in the disable and in the enable group; timing_sense
+exchanged on the enable and on the disable group; the enable group written three_state_disable; the two types
+exchanged; each TE = 0 leakage written as the smaller of its two holds; the A->Z group's related_pin written TE;
+related_pin A and TE exchanged between the A->Z and the enable group; `three_state` missing and `(TE)` for
+`(!TE)`; `function` `(A)`; the TE internal_power `when`s exchanged; a TE internal_power table doubled; TE
+capacitance doubled; `cell_leakage_power` doubled; a held-at-0 figure halved; an internal_power group on input
+pin TE and a `when` on the A->Z timing group (coverage); a grid value of A->Z cell_fall that no test point reads
+(index (1, 2), x 1.3), caught only by the point between grid points. Planted at 1.02 x its allowance above and
+below the re-simulated value (fails, alone) and at 0.98 x (passes): enable cell_fall (2 ps floor) and
+rise_transition, disable cell_fall and cell_rise, an enable and a disable TE energy, the TE = 0 leakage of
+`A&!TE`. `resim_cell` itself passes on the committed file, writes its report, and returns failure lines (no
+CheckError) for a damaged copy. A bench told the wrong enabling edge, a missing held input, a floating pin that
+is not an output and an undecided drive table raise CheckError. The bilinear value and the reader's new look-ups
+(three_state, timing types, scalar tables, `when` groups) have tests of their own; the coverage check passes on
+every logic cell of the committed file.
+
+The stand-in tests (tests/test_resim.py): The four end-to-end runs on the stand-in are module fixtures;
 damaged copies of the stand-in Liberty are judged against their measurements: cell_rise halved and
 doubled, cell_rise/cell_fall swapped, transitions swapped, rise_transition doubled, min or max of rise and fall in both tables, transposed
 tables, internal energy halved and swapped, capacitance doubled and halved, leakage states swapped,
@@ -265,14 +477,18 @@ each fails with CheckError, and the same program passing the output unchanged pa
 its control block with the end marker, and every run has its own folder with `num_threads=1`. The ss
 corner run against the tt stand-in fails. The reader also reads the kit's sky130_fd_sc_hd tt Liberty in
 place. A test reads every module of the package for its imports and imports the package alone: nothing
-of amstick.characterize or amstick.formats. tests/test_library.py judges the committed Liberty files with this bench at every corner, and
+of amstick.characterize or amstick.formats, and nothing of amstick outside corners, kit, tools, util, cells and
+the package itself. tests/test_library.py judges the committed Liberty files with this bench at every corner, and
 tests/test_datasheet.py the kit cell's bench Liberty.
 
 ## Limits
 
-- Single-input cells are what has been run; other inputs can be held through `other_inputs`, but no
-  multi-input cell has been simulated. Internal nodes are not nodeset.
-- Not compared: input-pin internal power, `cell_leakage_power`, per-pg-pin leakage (raises
-  CheckError), `when`-conditioned internal power (raises CheckError), scalar tables, non_unate arcs.
+- Run on am_inv_1 (one input) and am_einvp_1 (two inputs, a tri-state output). Side inputs are the first
+  sensitising state of the definition; other states of the side inputs are not simulated. Internal nodes are
+  not nodeset.
+- Not compared (and, where they appear in a cell's group, failed by the coverage check unless `cell.KNOWN` lists
+  them with a reason): input-pin internal power, per-pg-pin leakage (raises CheckError), `when`-conditioned
+  internal power of a combinational arc (raises CheckError), a disable arc's transitions (noted), non_unate
+  arcs, conditional (`when`) timing arcs, a cell with more than one floating output in one state (CheckError).
 - The netlist's `.subckt` may hold only X (kit MOSFET), C and R lines, and no port outside the
   Liberty's pins and pg pins (an extracted `VSUBS` port raises CheckError).
