@@ -1,8 +1,12 @@
-"""The grader: the reference scores full marks; each wrong submission loses the points of its matching check and
-no others. A case whose result differs and that is listed in expected.json's listed_misses is reported, not
-failed (none is listed today). The grader cannot harm its host (issue 5, section 3): a lab name is looked up in
-the list of cells before anything is written, every run has a folder of its own, the parser's limits are by
-count, paths with spaces grade like any other, non-text input is one line and no sheet."""
+"""The grader: each lab's reference scores full marks; each wrong submission loses the points of its matching checks
+and no others. A case whose result differs and that is listed in its expected.json's listed_misses is reported,
+not failed. The grader cannot harm its host (issue 5, section 3): a lab name is looked up in the list of cells
+before anything is written, every run has a folder of its own, the parser's limits are by count, paths with
+spaces grade like any other, non-text input is one line and no sheet.
+
+Cases: tests/cases/am_inv_1/ and tests/cases/am_einvp_1/ (each with expected.json). The function check came after
+tests/cases/am_inv_1/expected.json was written; the checks it adds to a case's losses stand in
+tests/cases/grade/am_inv_1_function.json until that file lists them itself."""
 import json
 import os
 import re
@@ -23,62 +27,183 @@ from amstick.layout import template as T
 from amstick.result import STATUSES
 from amstick.util import BUILD, LABS, ROOT, CheckError
 
-CASES = Path(__file__).parent / "cases" / "am_inv_1"
-GRADE_CASES = Path(__file__).parent / "cases" / "grade"
-SPEC = json.loads((CASES / "expected.json").read_text())
+CASE_ROOT = Path(__file__).parent / "cases"
+CASES = CASE_ROOT / "am_inv_1"
+GRADE_CASES = CASE_ROOT / "grade"
+GRADED_LABS = ("am_inv_1", "am_einvp_1")
+
+
+def lab_spec(lab: str) -> dict:
+    spec = json.loads((CASE_ROOT / lab / "expected.json").read_text())
+    assert spec["lab"] == lab
+    extra = GRADE_CASES / f"{lab}_function.json"
+    if extra.is_file():
+        for case, more in json.loads(extra.read_text())["adds"].items():
+            want = spec["cases"][case]
+            want["loses"] = sorted(set(want["loses"]) | set(more["loses"]))
+    return spec
+
+
+SPECS = {lab: lab_spec(lab) for lab in GRADED_LABS}
+SPEC = SPECS["am_inv_1"]
+LAB_CASES = [(lab, case) for lab in GRADED_LABS for case in sorted(SPECS[lab]["cases"])]
 ALL = [c[0] for c in grade.CHECKS]
 SHEETS = BUILD / "test" / "grade" / "sheets"
-_graded: dict[str, dict] = {}
+_graded: dict[tuple, dict] = {}
 
 
-def sheet_of(case: str) -> dict:
-    """Each case graded once per test session (and worker), its sheet written to SHEETS."""
-    if case not in _graded:
-        _graded[case] = grade.grade("am_inv_1", CASES / case, out_dir=SHEETS)
-    return _graded[case]
+def sheet_of(case: str, lab: str = "am_inv_1") -> dict:
+    """Each case graded once per test session (and worker), its sheet written to SHEETS/<lab>."""
+    if (lab, case) not in _graded:
+        _graded[(lab, case)] = grade.grade(lab, CASE_ROOT / lab / case, out_dir=SHEETS / lab)
+    return _graded[(lab, case)]
 
 
 def lost(sheet: dict) -> list[str]:
     return sorted(c["name"] for c in sheet["checks"] if c["points"] < c["max_points"])
 
 
-@pytest.mark.parametrize("case", sorted(SPEC["cases"]))
-def test_case_loses_only_its_check(case):
-    sheet = sheet_of(case)
-    if case in SPEC["listed_misses"]:
-        print(f"listed miss: {case}: {SPEC['listed_misses'][case]}; lost {lost(sheet)}")
+@pytest.mark.parametrize("lab,case", LAB_CASES)
+def test_case_loses_only_its_check(lab, case):
+    spec = SPECS[lab]
+    sheet = sheet_of(case, lab)
+    if case in spec["listed_misses"]:
+        print(f"listed miss: {lab}/{case}: {spec['listed_misses'][case]}; lost {lost(sheet)}")
         return
-    assert lost(sheet) == sorted(SPEC["cases"][case]["loses"]), sheet
+    assert lost(sheet) == sorted(spec["cases"][case]["loses"]), sheet
     assert [c["name"] for c in sheet["checks"]] == ALL
-    assert all(c["status"] in ("pass", "fail") for c in sheet["checks"])
+    assert all(c["status"] in ("pass", "fail") for c in sheet["checks"]), sheet
 
 
 def test_reference_full_marks():
     s = sheet_of("reference.stick")
     assert s["score"] == s["max_score"] == 100
+    assert sum(c[2] for c in grade.CHECKS) == 100
 
 
-@pytest.mark.parametrize("case", sorted(SPEC["cases"]))
-def test_score_sheet_written_with_records(case):
-    sheet = sheet_of(case)
+def test_einvp_reference_listed_miss_is_the_template_check_only():
+    """The am_einvp_1 reference is a listed miss: it loses the template check (pin TE between the li1 tracks) and
+    nothing else, and the same drawing with TE on the track scores full marks. When the lab's file changes, the
+    listed miss is to come off expected.json (this test then fails and says so)."""
+    spec = SPECS["am_einvp_1"]
+    s = sheet_of("reference.stick", "am_einvp_1")
+    if "reference.stick" not in spec["listed_misses"]:
+        assert s["score"] == s["max_score"] == 100, s
+        return
+    assert lost(s) == ["template"], (lost(s), "the listed miss of the am_einvp_1 reference no longer stands: "
+                                              "take it off tests/cases/am_einvp_1/expected.json")
+    t = {c["name"]: c for c in s["checks"]}["template"]
+    assert any(d.startswith("pin TE ") and "off the li1 tracks" in d for d in t["details"]), t
+    fixed = sheet_of("reference_te_on_track.stick", "am_einvp_1")
+    assert fixed["score"] == fixed["max_score"] == 100, fixed
+
+
+def test_case_copy_of_the_reference_is_the_lab_reference():
+    """tests/cases/<lab>/reference.stick has the statements of labs/<lab>/<lab>.stick (only comments differ)."""
+    for lab in GRADED_LABS:
+        a = stick.parse(CASE_ROOT / lab / "reference.stick")
+        b = stick.parse(LABS / lab / f"{lab}.stick")
+        assert _statements(a) == _statements(b), lab
+
+
+@pytest.mark.parametrize("lab,case", LAB_CASES)
+def test_score_sheet_written_with_records(lab, case):
+    sheet = sheet_of(case, lab)
     stem = Path(case).stem
-    md = (SHEETS / f"{stem}.score.md").read_text()
-    js = json.loads((SHEETS / f"{stem}.score.json").read_text())
+    md = (SHEETS / lab / f"{stem}.score.md").read_text()
+    js = json.loads((SHEETS / lab / f"{stem}.score.json").read_text())
     assert {"lab", "submission", "score", "max_score", "checks"} <= set(js)
     assert js["score"] == sheet["score"]
     for name in ALL:
         assert f"| {name} |" in md
     for c in js["checks"]:
         # each check is an amstick.result.Record: gate = check name, cell = lab, status in STATUSES
-        assert c["gate"] == c["name"] and c["cell"] == "am_inv_1" and c["status"] in STATUSES
+        assert c["gate"] == c["name"] and c["cell"] == lab and c["status"] in STATUSES
         if c["log"]:
             assert Path(c["log"]).exists(), c
-    assert {c["name"]: c["log"] for c in js["checks"]}["lvs"], "the LVS record names netgen's report"
+    by = {c["name"]: c for c in js["checks"]}
+    assert by["lvs"]["log"], "the LVS record names netgen's report"
+    assert by["function"]["corner"] == "tt", by["function"]
+    if by["function"]["status"] in ("pass", "fail"):
+        assert "Checks that ran:" in md and "function" in md.split("Checks that ran:")[1].split("\n")[0]
 
 
 def test_duplicated_gate_is_noted_on_the_sheet():
     parse = sheet_of("duplicated_gate.stick")["checks"][0]
     assert parse["status"] == "pass" and any("repeats line" in d for d in parse["details"]), parse
+
+
+def test_function_check_names_the_vector():
+    """A wrong answer's function failure names the inputs, the volts and what the Verilog gives."""
+    c = {c["name"]: c for c in sheet_of("pullup_one_device.stick", "am_einvp_1")["checks"]}["function"]
+    assert c["status"] == "fail" and any("{'A': 0, 'TE': 0}" in d and "Verilog gives z" in d
+                                         for d in c["details"]), c
+
+
+def test_floating_gate_fails_the_function_check():
+    """am_inv_1 with no input contact: the gate that A does not reach sits at 0 V through the grader's shunt
+    (RSHUNT_OHMS), so Y stays high when A = 1: a failure naming the vector."""
+    c = {c["name"]: c for c in sheet_of("no_input_contact.stick")["checks"]}["function"]
+    assert c["status"] == "fail" and c["details"] == ["tt {'A': 1}: Y = 1.800 V (1), Verilog gives 0"], c
+
+
+def test_floating_wire_does_not_stop_the_function_check():
+    """am_inv_1 with a floating li1 spur (li_spacing_cut): without the shunt ngspice found the spur's node
+    singular and gave no operating point; with it the function check runs and passes (the case loses DRC only)."""
+    c = {c["name"]: c for c in sheet_of("li_spacing_cut.stick")["checks"]}["function"]
+    assert c["status"] == "pass" and "_rshunt.spice" in c["details"][0], c
+
+
+def test_shunted_copy_adds_the_option_and_leaves_the_netlist(tmp_path):
+    net = tmp_path / "x_pex.spice"
+    net.write_text(".subckt x A Y\nR1 A Y 1k\n.ends\n")
+    out = grade.shunted(net)
+    assert out == tmp_path / "x_pex_rshunt.spice" and net.read_text() == ".subckt x A Y\nR1 A Y 1k\n.ends\n"
+    assert out.read_text().startswith(net.read_text()) and out.read_text().endswith(".option rshunt=1e+12\n")
+    with pytest.raises(CheckError):
+        grade.shunted(tmp_path / "none.spice")
+    spaced = tmp_path / "run 1" / "x_pex.spice"
+    spaced.parent.mkdir()
+    spaced.write_text(net.read_text())
+    out = grade.shunted(spaced)
+    assert not re.search(r"\s", str(out)) and out.name == "x_pex_rshunt.spice", out
+
+
+def doc_points(section: str) -> list[tuple[str, int, list[str]]]:
+    """(check, points, needs) from the table of docs/grading.md under the heading that starts with `section`."""
+    text = (ROOT / "docs" / "grading.md").read_text()
+    body = text.split(section, 1)[1].split("\n## ", 1)[0]
+    out = []
+    for line in body.splitlines():
+        m = re.match(r"^\| (\w+) \| (\d+) \|\s*([\w, ]*?)\s*\|", line)
+        if m:
+            out.append((m.group(1), int(m.group(2)), [d for d in m.group(3).replace(" ", "").split(",") if d]))
+    return out
+
+
+def test_grading_doc_lists_the_checks():
+    """docs/grading.md's table of a lab's checks is grader.CHECKS: names, points and what each needs."""
+    assert doc_points("## A lab's cell") == [(n, p, d) for n, _, p, d in grade.CHECKS]
+
+
+def test_pin_mismatch_named_on_the_sheet():
+    """A and TE swapped in place: the LVS details give netgen's pin mismatches both ways."""
+    c = {c["name"]: c for c in sheet_of("a_te_swapped.stick", "am_einvp_1")["checks"]}["lvs"]
+    assert "netgen pin mismatch: layout A, reference TE (the pin labelled A in the layout is on the net that the " \
+           "reference gives TE)" in c["details"], c
+    assert any(d.startswith("netgen pin mismatch: layout TE, reference A") for d in c["details"]), c
+
+
+def test_pin_mismatches_read_from_the_last_pin_table():
+    text = (GRADE_CASES / "einvp_pin_mismatch_lvs.txt").read_text()
+    assert grade.pin_mismatches(text) == [
+        "netgen pin mismatch: layout A, reference TE (the pin labelled A in the layout is on the net that the "
+        "reference gives TE)",
+        "netgen pin mismatch: layout TE, reference A (the pin labelled TE in the layout is on the net that the "
+        "reference gives A)"]
+    assert grade.pin_mismatches("Final result: Circuits match uniquely.\n") == []
+    matched = text.replace(" **Mismatch**", "")
+    assert grade.pin_mismatches(matched) == []
 
 
 def test_pin_direction_names_pininfo():
@@ -106,7 +231,7 @@ def test_lvs_messages_tie_lines_to_files(tmp_path):
 
 def test_markdown_escapes_pipes_in_table_cells():
     sheet_of("reference.stick")
-    text = (SHEETS / "reference.score.md").read_text()
+    text = (SHEETS / "am_inv_1" / "reference.score.md").read_text()
     rows = [l for l in text.splitlines() if l.startswith("| ")]
     assert rows and "tap\\|cell\\|tap" in text
     for row in rows:
@@ -376,7 +501,7 @@ def test_off_grid_width_rejected_at_parse_with_the_rule(tmp_path):
     assert all(c["status"] == "not run" for c in s["checks"][1:])
 
 
-@pytest.mark.parametrize("tool,check", [("klayout", "drc"), ("netgen", "lvs")])
+@pytest.mark.parametrize("tool,check", [("klayout", "drc"), ("netgen", "lvs"), ("ngspice", "function")])
 def test_missing_tool_fails_its_check(tool, check, tmp_path, monkeypatch):
     """With a tool gone from PATH, the check that needs it is an error with no points, and the sheet says why."""
     from tests.pathfarm import path_without
@@ -386,6 +511,49 @@ def test_missing_tool_fails_its_check(tool, check, tmp_path, monkeypatch):
     assert st[check]["status"] == "error" and st[check]["points"] == 0
     assert tool in " ".join(st[check]["details"])
     assert s["score"] == s["max_score"] - st[check]["max_points"]
+    md = (tmp_path / "w" / "reference.score.md").read_text()
+    assert f"Checks that could not run (no points): {check} (" in md and "Every check ran." not in md
+
+
+def _function_only(monkeypatch, verilog: Path | None):
+    """The grader with parse, layout and function only, and am_inv_1's Verilog view taken from `verilog`."""
+    monkeypatch.setattr(grade, "CHECKS", [c for c in grade.CHECKS if c[0] in ("parse", "layout", "function")])
+    real = registry.Cell.view
+
+    def view(self, ext):
+        return verilog if (self.name == "am_inv_1" and ext == ".v") else real(self, ext)
+    monkeypatch.setattr(registry.Cell, "view", view)
+
+
+def test_function_check_without_verilog_is_an_error(tmp_path, monkeypatch):
+    """No Verilog model: the function check could not run; no points, one line naming the file."""
+    _function_only(monkeypatch, tmp_path / "none.v")
+    s = grade.grade("am_inv_1", CASES / "reference.stick", workdir=tmp_path / "w")
+    c = {c["name"]: c for c in s["checks"]}["function"]
+    assert c["status"] == "error" and c["points"] == 0 and str(tmp_path / "none.v") in c["details"][0], c
+
+
+def test_function_check_with_a_port_the_lab_lacks_fails(tmp_path, monkeypatch):
+    """The output drawn as pin Q instead of Y: the vectors cannot be applied by name; a failure naming both."""
+    _function_only(monkeypatch, LABS / "am_inv_1" / "am_inv_1.v")
+    sub = tmp_path / "am_inv_1.stick"
+    sub.write_text((LABS / "am_inv_1" / "am_inv_1.stick").read_text().replace("pin Y 5 3 output", "pin Q 5 3 output"))
+    s = grade.grade("am_inv_1", sub, workdir=tmp_path / "w")
+    c = {c["name"]: c for c in s["checks"]}["function"]
+    assert c["status"] == "fail" and c["details"] == [
+        "the extracted netlist's ports A VGND VNB VPB VPWR Q are not the lab's A VGND VNB VPB VPWR Y (missing: Y; not "
+        "the lab's: Q): the vectors cannot be applied"], c
+
+
+def test_function_check_against_a_wrong_model_fails(tmp_path, monkeypatch):
+    """A Verilog model that says Y = A: both vectors fail, each named."""
+    v = tmp_path / "am_inv_1.v"
+    v.write_text("module am_inv_1 (input A, output Y);\n    assign Y = A;\nendmodule\n")
+    _function_only(monkeypatch, v)
+    s = grade.grade("am_inv_1", CASES / "reference.stick", workdir=tmp_path / "w")
+    c = {c["name"]: c for c in s["checks"]}["function"]
+    assert c["status"] == "fail" and c["points"] == 0 and len(c["details"]) == 2, c
+    assert all("Verilog gives" in d for d in c["details"]), c
 
 
 # ---------------------------------------------------------------- the docs' example

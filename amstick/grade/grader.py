@@ -6,6 +6,15 @@ the submitted stick file (read once, at most amstick.formats.stick.MAX_BYTES byt
 call, or the empty or new folder the caller gives): `submission.stick` (the submission's text under a safe name:
 no name of the user's reaches Magic, Tcl or netgen), the generated layout, the tools' scripts and logs, and the
 score sheet `<stem>.score.json` and `<stem>.score.md` (there, or in the `out_dir` given). It deletes nothing.
+One thing may land outside the run folder: when the run folder's path holds white space, the copy of the extracted
+netlist that the function check's ngspice deck includes goes into a new folder of the system's temporary folder
+(shunted(): ngspice's `.include` stops at a blank), and the function record names it.
+
+Checks (CHECKS): the stick file parses; it agrees with the lab's netlist (pins, directions, device counts, gate
+lengths); Magic draws it; the template (pins on li1 track crossings, rails, areaid); DRC in rows (Magic drc(full)
+and the kit's KLayout deck); LVS (netgen, port order, allowed devices); function (the extracted netlist against
+the lab's Verilog model at tt, amstick.verify.funcsim, with a tri-state output judged against a weak outside
+driver); LEF. docs/grading.md gives the points and how each wrong answer of tests/cases/ loses them.
 
 Before anything is written the lab name is looked up in the list of cells (amstick.cells), the submission must
 be an existing file of UTF-8 text (amstick.formats.stick.decode), the output folder must not be a file, and the
@@ -27,13 +36,13 @@ import traceback
 from dataclasses import dataclass
 from pathlib import Path
 
-from amstick import cells
+from amstick import cells, corners
 from amstick.formats import stick
 from amstick.grade import rails
 from amstick.layout import gen, netcheck
 from amstick.layout import template as T
 from amstick.result import STATUSES, Record, md_cell
-from amstick.util import BUILD, CheckError
+from amstick.util import BUILD, CheckError, require_file
 
 SUBMISSION_NAME = "submission.stick"
 # Characters a run folder's path must not hold. Measured (2026-12-18, Grader.run on labs/am_inv_1/am_inv_1.stick
@@ -84,12 +93,24 @@ CHECKS = [
     ("layout", "Magic writes the layout and streams its GDS", 5, ["parse"]),
     ("template", "pins on li1 track crossings, cell width in whole sites, areaid.standardc over the cell, the "
      "VGND and VPWR rails (met1 and li1) as wide and where the template draws them", 10, ["layout"]),
-    ("drc", "DRC: Magic drc(full) and the kit's KLayout deck (feol, beol, offgrid) report zero on tap|cell|tap "
-     "and on a 2 x 3 abutment array with the second row flipped", 25, ["layout"]),
+    ("drc", "DRC: Magic drc(full) and the kit's KLayout deck (feol, beol, offgrid) report zero on tap|cell|tap, "
+     "on a 2 x 3 abutment array with the second row flipped and on rows beside the kit's hs cells", 20,
+     ["layout"]),
     ("lvs", "LVS: extracted layout against the lab's CDL in netgen (unique match, no property errors), the same "
-     "port order, and only nfet_01v8 pull-downs and pfet_01v8_hvt pull-ups", 30, ["layout"]),
+     "port order, and only nfet_01v8 pull-downs and pfet_01v8_hvt pull-ups", 25, ["layout"]),
+    ("function", "function: every input vector on the extracted netlist (C-only, Magic) in ngspice at tt against "
+     "the lab's Verilog model in Icarus Verilog (a tri-state output against a weak outside driver)", 10,
+     ["layout"]),
     ("lef", "LEF from Magic: class, site, size and every pin on a shape of its net", 15, ["layout"]),
 ]
+# Every node of the netlist the function check simulates has this resistance to ground (ngspice's rshunt
+# option), so that wiring connected to nothing has a DC path: without it a floating li1 spur (li_spacing_cut of
+# am_inv_1) or a gate that no input reaches (no_input_contact) leaves ngspice a singular matrix and no operating
+# point. A floating gate then sits at 0 V. Against the function check's weak driver (200 kohm) the shunt moves
+# a released output by 200e3 / 1e12 x 1.8 V = 0.36 uV (arithmetic, not a measurement).
+RSHUNT_OHMS = 1e12
+# The function check's corner: the typical corner (amstick.corners.TYPICAL), one ngspice session.
+FUNCTION_CORNERS = (corners.TYPICAL,)
 
 
 def lab_cell(lab: str) -> cells.Cell:
@@ -226,6 +247,35 @@ class Grader:
             self.logs["lvs"] = report
         return lvs_messages(probs, d / f"{self.lab}_lvs.spice", self.cdl, report)
 
+    def c_function(self):
+        """The extracted netlist against the lab's Verilog at FUNCTION_CORNERS. The cell is instantiated by port
+        name (the layout's `.subckt` order, whatever it is: the LVS check judges the order), so this check
+        judges what the drawing does; a port of the lab missing from the layout is a failure."""
+        from amstick.signoff import extract
+        from amstick.signoff.extract import subckt_ports
+        from amstick.verify import funcsim
+        d = self.work / "function"
+        self.logs["function"] = d
+        verilog = require_file(self.cell.view(".v"), f"Verilog model of {self.lab} (the reference of the function "
+                               "check)")
+        pex = extract.extract_pex(self.views.dir, self.lab, d / "pex")
+        ports = subckt_ports(pex, self.lab)
+        missing = [p for p in self.cell.port_names if p not in ports]
+        extra = [p for p in ports if p not in self.cell.port_names]
+        if missing or extra:
+            return [f"the extracted netlist's ports {' '.join(ports)} are not the lab's "
+                    f"{' '.join(self.cell.port_names)} (missing: {' '.join(missing) or 'none'}; not the lab's: "
+                    f"{' '.join(extra) or 'none'}): the vectors cannot be applied"]
+        net = shunted(pex)
+        r = funcsim.check_function(net, verilog, self.lab, ports, list(self.cell.inputs),
+                                   list(self.cell.outputs), d, corners=FUNCTION_CORNERS)
+        if not r.ok and not r.problems:
+            raise CheckError("the function check failed without saying why")
+        if r.ok and not r.rows:
+            raise CheckError("the function check compared no vector")
+        self.notes = [f"{len(r.rows)} output values compared at {', '.join(FUNCTION_CORNERS)} (netlist {net})"]
+        return r.problems
+
     def c_lef(self):
         from amstick.signoff import lef
         d = self.work / "lef"
@@ -237,6 +287,7 @@ class Grader:
     def _record(self, name, status, details) -> Record:
         log = self.logs.get(name)
         return Record(name, self.lab, status, [one_line(d) for d in details],
+                      corner=", ".join(FUNCTION_CORNERS) if name == "function" else None,
                       log=str(log) if log and Path(log).exists() else None)
 
     def run(self) -> list[CheckResult]:
@@ -261,6 +312,25 @@ class Grader:
         return [self.results[n] for n, *_ in CHECKS]
 
 
+def shunted(netlist: Path) -> Path:
+    """A copy of an extracted netlist (<stem>_rshunt.spice) that adds `.option rshunt` (RSHUNT_OHMS) at its end,
+    outside the subcircuit; the function check's deck includes it, so the option holds there. The copy is written
+    beside the netlist, unless that folder's path holds white space: ngspice's `.include` of such a path stops at
+    the blank (measured: "Could not find include file .../run" for a run folder named "run 1 ..."), so the copy
+    then goes into a new folder of the system's temporary folder (CheckError if that path holds white space
+    too)."""
+    folder = Path(netlist).parent.resolve()
+    if re.search(r"\s", str(folder)):
+        folder = Path(tempfile.mkdtemp(prefix="amstick-grade-function-"))
+        if re.search(r"\s", str(folder)):
+            raise CheckError(f"no folder without white space for the netlist ngspice includes (tried {folder})")
+    out = folder / f"{Path(netlist).stem}_rshunt.spice"
+    out.write_text(require_file(netlist, "extracted netlist").read_text().rstrip("\n")
+                   + f"\n* added by the grader (amstick.grade.grader.RSHUNT_OHMS): every node {RSHUNT_OHMS:g} ohm to "
+                   f"ground\n.option rshunt={RSHUNT_OHMS:g}\n")
+    return out
+
+
 def one_line(text, limit: int = 2000) -> str:
     """A detail as one line of printable text (line breaks folded, other control characters shown as \\xNN)."""
     s = " ".join(str(text).split("\n"))
@@ -277,6 +347,8 @@ def lvs_messages(probs: list[str], spice: Path, cdl: Path, report: Path) -> list
         if re.search(r"\bline \d+", p) and str(spice) not in p and str(cdl) not in p and not p.startswith("/"):
             p += f" (line numbers are of netgen's inputs: the extracted netlist {spice} and the CDL {cdl})"
         out.append(p)
+    if out and report.is_file():
+        out += pin_mismatches(report.read_text(errors="replace"))
     if out and report.is_file() and not any(p.startswith("netgen counts") for p in out):
         devs = re.findall(r"^Number of devices:\s*(\d+)\s*\|\s*Number of devices:\s*(\d+)", report.read_text(
             errors="replace"), re.M)
@@ -287,6 +359,26 @@ def lvs_messages(probs: list[str], spice: Path, cdl: Path, report: Path) -> list
                        f"{devs[-1][1]} devices and {nets[-1][1]} nets (report {report})")
         else:
             out.append(f"netgen report {report}")
+    return out
+
+
+def pin_mismatches(report_text: str) -> list[str]:
+    """netgen's "**Mismatch**" rows of the top cell's pin table (the last one in the report), as messages
+    "netgen pin mismatch: layout A, reference TE" (a pin label on the net the reference gives another pin)."""
+    tables = re.split(r"^Subcircuit pins:\s*$", report_text, flags=re.M)
+    if len(tables) < 2:
+        return []
+    out = []
+    lines = tables[-1].splitlines()
+    start = next((i for i, l in enumerate(lines) if l.startswith("---")), len(lines))
+    for line in lines[start + 1:]:
+        if line.startswith("---"):
+            break
+        parts = line.split("|")
+        if len(parts) == 2 and "**Mismatch**" in line:
+            a, b = (x.replace("**Mismatch**", "").strip() or "(none)" for x in parts)
+            out.append(f"netgen pin mismatch: layout {a}, reference {b} (the pin labelled {a} in the layout is "
+                       f"on the net that the reference gives {b})")
     return out
 
 
@@ -334,11 +426,16 @@ def render_md(sheet: dict) -> str:
         if c.get("log"):
             lines.append(f"- log: {md_cell(c['log'], 1000)}")
         lines.append("")
-    ran = [c["name"] for c in sheet["checks"] if c["status"] != "not run"]
+    ran = [c["name"] for c in sheet["checks"] if c["status"] not in ("not run", "error")]
+    failed_to_run = [c for c in sheet["checks"] if c["status"] == "error"]
     notrun = [c for c in sheet["checks"] if c["status"] == "not run"]
     lines.append(f"Checks that ran: {', '.join(ran) or 'none'}.")
+    if failed_to_run:
+        lines.append("Checks that could not run (no points): " + "; ".join(
+            f"{c['name']} ({md_cell(c['details'][0] if c['details'] else 'no reason given', 500)})"
+            for c in failed_to_run) + ".")
     if notrun:
         lines.append("Checks that did not run: " + "; ".join(f"{c['name']} ({c['details'][0]})" for c in notrun) + ".")
-    else:
+    elif not failed_to_run:
         lines.append("Every check ran.")
     return "\n".join(lines) + "\n"
