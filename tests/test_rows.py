@@ -242,3 +242,21 @@ def test_grading_doc_lists_the_row_checks_and_its_example_is_a_case():
     ex = text.split("Example: this is tests/cases/rows/with_tap.row", 1)[1].split("```\n", 2)[1]
     a, b = rows.parse("docs example", text=ex), rows.parse(CASES / "with_tap.row")
     assert (a.name, a.cells) == (b.name, b.cells)
+
+
+def test_magic_errors_are_scored_once_each(tmp_path, monkeypatch):
+    """Magic's errors on the row split between the checks: a tap rule counts in taps only, any other rule in drc
+    only (Magic and the KLayout deck are stood in for; the cells are drawn)."""
+    from amstick.layout import gen
+    from amstick.signoff import drc
+    fake = drc.DrcResult(2, [("Local interconnect spacing < 0.17um (li.3)", (1.0, 0.3, 1.1, 0.4)),
+                             ("N-diff distance to P-tap must be < 15.0um (LU.2)", (2.0, 0.6, 2.1, 0.7))],
+                         "magic drc(full)")
+    monkeypatch.setattr(rows.RowGrader, "magic", lambda self: fake)
+    monkeypatch.setattr(drc, "klayout_drc", lambda gds, top, work: drc.DrcResult(0, [], "klayout"))
+    monkeypatch.setattr(gen, "array_gds", lambda r, g, top, out: out)
+    s = rows.grade_row(CASES / "with_tap.row", workdir=tmp_path / "w")
+    st = {c["name"]: c for c in s["checks"]}
+    assert st["drc"]["details"] == ["Magic drc(full), tap rules aside: 1 errors (li.3 x1): li.3 at (1.050, 0.350) um"]
+    assert st["taps"]["details"] == ["Magic drc(full) tap rules: 1 errors (LU.2 x1): LU.2 at (2.050, 0.650) um"]
+    assert lost(s) == ["drc", "taps"] and s["score"] == 20

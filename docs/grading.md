@@ -50,8 +50,10 @@ Each case of `tests/cases/<lab>/` states in `expected.json` which checks it lose
 grades every case and fails when a case loses other checks, unless the case is a listed miss (`listed_misses` in
 the same file, with the reason).
 
-Scores from the run of `AMSTICK_BUILD=/tmp/grader/build .venv/bin/python -m pytest -q -p no:cacheprovider -n 3
-tests/test_grade.py` (2026-12-18, 02:00 UTC, the score sheets under the build folder's `test/grade/sheets/`):
+Scores from the run of `AMSTICK_BUILD=/tmp/grader/build2 .venv/bin/python -m pytest -q -p no:cacheprovider -n 3
+tests/test_grade.py tests/test_rows.py tests/test_damage_einvp.py` (2026-12-18, 02:11 to 02:21 UTC, with
+labs/am_einvp_1/am_einvp_1.v and amstick/verify/funcsim.py's tri-state check as they stood in the working tree
+then; the score sheets under the build folder's `xdist/gw*/test/grade/sheets/`):
 
 | lab | case | score | loses |
 |---|---|---|---|
@@ -137,8 +139,8 @@ place am_inv_1
 Magic runs once on the row; each of its errors counts in exactly one of drc and taps, so a row missing its tap
 loses the tap points and keeps the DRC points when nothing else is wrong.
 
-Cases (tests/cases/rows/expected.json), scores from the run of `AMSTICK_BUILD=/tmp/grader/build
-.venv/bin/python -m pytest -q -p no:cacheprovider -n 3 tests/test_rows.py` (2026-12-18, 02:05 UTC):
+Cases (tests/cases/rows/expected.json), scores from the same run as the table above (the sheets under
+`xdist/gw*/test/grade/rows/`):
 
 | case | score | loses | why |
 |---|---|---|---|
