@@ -333,32 +333,15 @@ def s_function(b: Build, cells: list[str]):
 RESIM_POINTS = [(0, 0), (0, 2), (1, 1), (2, 0), (2, 2)]
 
 
-def resim_cell(netlist: Path, lib: Path, cell: str, corner: str, workdir: Path) -> list[str]:
-    """Every Liberty entry type of a cell against amstick.verify.resim's independent benches: each arc's timing
-    and internal energy, each input's capacitance, and leakage per input state."""
-    from amstick.verify import resim
-    c = registry.get(cell)
-    if len(c.inputs) != 1:
-        raise CheckError(f"{cell}: the re-simulation stage handles one-input cells (side inputs not set yet)")
-    results = []
-    for arc in c.arcs:
-        w = workdir / f"arc_{arc.related}_{arc.pin}"
-        m = resim.measure_transitions(netlist, lib, cell, arc.related, arc.pin, corner, w, RESIM_POINTS)
-        results += [resim.compare_arc(m, lib), resim.compare_internal_power(m, lib)]
-    for pin in c.inputs:
-        results.append(resim.resim_capacitance(netlist, lib, cell, pin, corner, workdir / f"cap_{pin}"))
-    results.append(resim.resim_leakage(netlist, lib, cell, corner, workdir / "leak"))
-    (workdir / "resim_report.txt").write_text("\n\n".join(r.report() for r in results) + "\n")
-    return [f"{r.check}: {it.line()}" for r in results for it in r.failures]
-
-
 def s_resim(b: Build, cells: list[str]):
     jobs = [(c, corner) for c in cells if registry.get(c).logic for corner in corners.CORNERS]
 
     def one(job):
         c, corner = job
         w = b.root / "resim" / c / corner
-        probs = resim_cell(b.pex[c], liberty_committed(corner), c, corner, w)
+        # every Liberty entry type of the cell against amstick.verify.resim's independent benches
+        from amstick.verify import resim
+        probs = resim.resim_cell(b.pex[c], liberty_committed(corner), c, corner, w, RESIM_POINTS)
         b.record(f"independent re-simulation {corner}", c, probs, corner=corner, log=w / "resim_report.txt")
     per_cell(b, "resim", jobs, one)
 
