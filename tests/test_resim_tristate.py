@@ -312,6 +312,10 @@ DAMAGE = {
                                                           lambda m: m.group(1) + f"{2 * float(m.group(2)):.9g}", c,
                                                           count=1, flags=re.S)),
                                "capacitance: TE.capacitance"),
+    "disable rise_transition written as a value": (
+        edit_timing("TE", "three_state_disable", lambda g: re.sub(r'(rise_transition \("scalar"\) \{\s*values \(")0("\))',
+                                                                  r"\g<1>0.02\g<2>", g)),
+        "three_state_arcs: three_state_disable TE->Z: rise_transition"),
     "function written (A)": (edit_cell(sub_once('function : "(!A)"', 'function : "(A)"')), "function: Z function"),
     "internal_power on input pin TE": (edit_cell(sub_once('    pin ("TE") {\n', '    pin ("TE") {\n'
                                                           '      internal_power () {\n        rise_power ("scalar") '

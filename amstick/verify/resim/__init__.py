@@ -5,8 +5,8 @@ capacitance, internal energy tables, per-state leakage) from the cell's SPICE ne
 measurement methods and a Liberty reader of its own. It shares no code with the characterization
 step (amstick.characterize) or the project's Liberty reader and writer (amstick.formats.liberty) on purpose:
 a figure that both agree on was obtained twice by different means. It takes from elsewhere only facts (the
-kit's model library from amstick.kit; a corner's model section, voltage and temperature from amstick.corners)
-and the process runner (amstick.tools.ngspice, amstick.tools.runner).
+kit's model library from amstick.kit; a corner's model section, voltage and temperature from amstick.corners), the
+cell definitions (amstick.cells, data) and the process runner (amstick.tools.ngspice, amstick.tools.runner).
 
 Reads the netlist, the Liberty file and the kit's models; writes, per check, decks, logs and run folders under
 <workdir>/<check>_<corner>/. docs/resim.md states every method, definition and tolerance and the reasons for them.
@@ -19,7 +19,9 @@ The parts, by role:
     bench        deck heads, the ngspice run, reading printed values
     transitions  delays, transitions, internal energy (measure, compare)
     capacitance  input pin capacitance (measure, compare)
-    leakage      leakage per input state (measure, compare)
+    leakage      leakage per input state (measure, compare; a floating output held at 0 and at 1)
+    threestate   the drive table (three_state, function), enable and disable arcs, the enable pin's energy
+    cell         one cell, every entry type: resim_cell, measure_cell, compare_cell, the coverage check
 
 Public calls (all raise util.CheckError when a figure cannot be obtained; a comparison that does not
 agree is returned as a Result with passed == False). `corner` is a name in amstick.corners (tt, ss) or a
@@ -28,7 +30,12 @@ corners.Corner:
     resim_arc(netlist, liberty, cell, pin_in, pin_out, corner, workdir, point=(i, j))
     resim_internal_power(netlist, liberty, cell, pin_in, pin_out, corner, workdir, point=(i, j))
     resim_capacitance(netlist, liberty, cell, pin, corner, workdir)
-    resim_leakage(netlist, liberty, cell, corner, workdir)
+    resim_leakage(netlist, liberty, cell, corner, workdir, floating=None)
+    resim_three_state(netlist, liberty, cell, pin_en, pin_out, corner, workdir, points, sides, enable_edge)
+    resim_cell(netlist, lib, cell, corner, workdir, points) -> list[str]     (failure lines; [] = pass)
+
+resim_cell reads the cell's definition through amstick.cells (which inputs to hold, and at what) and writes
+<workdir>/resim_report.txt.
 
 Each is measure_*() followed by compare_*(), so one simulation can be judged against several
 Liberty files (the tests do this with damaged copies).

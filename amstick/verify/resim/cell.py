@@ -113,7 +113,7 @@ KNOWN = {
             "related_power_pin": "a name", "related_ground_pin": "a name",
             "power_down_function": "a power-intent expression"},
     "timing": {"related_pin": "C", "timing_sense": "C", "timing_type": "C", "cell_rise": "C", "cell_fall": "C",
-               "rise_transition": "C (a disable arc's: noted, the output does not move)", "fall_transition": "C"},
+               "rise_transition": "C (a disable arc's: scalar 0 only)", "fall_transition": "C"},
     "internal_power": {"related_pin": "C", "when": "C", "rise_power": "C", "fall_power": "C"},
 }
 GROUPS = {"cell": ("leakage_power", "pg_pin", "pin"), "pin": ("timing", "internal_power")}

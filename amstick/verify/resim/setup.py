@@ -47,7 +47,7 @@ DIS_HOLD = 0.10                # disable bench: the output held by an ideal sour
 DIS_FRAC = 0.10                # ... the disable delay ends where that source's current falls to 10 % of its value
 DIS_MIN_I = 1e-6               # ... which must be at least 1 uA before the edge (else the output was not driven)
 FLOAT_TOL = 0.25               # ... and after a disabling edge the floating output stays within 25 % of VDD of its level
-                               # (the enable pin's edge couples onto it: -92 mV on the kit's einvp_1 at 2.4 fF)
+                               # (the enable pin's edge couples onto it; docs/resim.md gives the figures)
 DRIVE_ON_I = 1e-6              # drive table: an output that drives its net sources or sinks at least 1 uA into a
                                # source holding it at the opposite rail ...
 DRIVE_OFF_I = 1e-9             # ... and a high-impedance output under 1 nA at either rail; between them is undecided

@@ -316,6 +316,7 @@ def measure_three_state(netlist, liberty, cell, pin_en, pin_out, corner, workdir
                         f"{cell} output {pin_out} after the disabling edge at {pt} (output {v}): it should float "
                         f"near its level", vdd)
             values[(DISABLE, pt, f"energy_{v}")] = e_supply
+            values[(DISABLE, pt, f"float_{v}")] = got[f"vend_{k}"] - rail      # V: where the floating output ended
     notes = [f"ngspice, combined sky130 models section {c.section}, {vdd:g} V, {c.temp:g} C; {pin_en} enables on "
              f"its {enable_edge}; held inputs {sides}; disable: output held {DIS_HOLD:.0%} of VDD off its rail, "
              f"delay to {DIS_FRAC:.0%} of the holding current; max step {tmax:.2e} s; deck "
@@ -364,10 +365,12 @@ def compare_three_state(meas: ThreeStateMeasurement, liberty, power: bool = True
                 lv = _table_at(tables[name], pt, tr, cl, lib, f"{kind} {name}") * lib.time_unit
                 items.append(Item(f"{kind} {pe}->{po} {name}{list(pt)}", m, lv, timing_allowance(m), "s"))
         if kind == DISABLE:
+            # the output does not move on a disable edge: a transition, where written, can only be the kit's scalar 0
             for name in ("rise_transition", "fall_transition"):
                 for t in g.children(name):
-                    notes.append(f"{kind} {name} ({'scalar ' + str(lib.scalar(t)) if lib.is_scalar(t) else 'table'})"
-                                 f" not compared: the output does not move on a disable edge")
+                    found = f"scalar {lib.scalar(t):g}" if lib.is_scalar(t) else "a table"
+                    items.append(AttrItem(f"{kind} {pe}->{po}: {name}", "scalar 0 (the output does not move)",
+                                          "scalar 0 (the output does not move)" if found == "scalar 0" else found))
     # internal energy of the enable pin's edges, one group per held state of the other inputs
     groups = lib.power_groups(cell, pe, po) if power else []
     others = sorted(set(meas.sides[0]) | set(meas.sides[1]))

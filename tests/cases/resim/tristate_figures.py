@@ -86,6 +86,17 @@ def run_tristate_step(pex, tmax):
         threestate.TRAN_TMAX = old
 
 
+def run_te_cap(pex, a):
+    return resim.measure_capacitance(pex, LIBS["tt"], "am_einvp_1", "TE", "tt", WORK / f"te_cap_a{a}", {"A": a})
+
+
+def float_levels(m, what):
+    """Where the floating output ended after the disabling edge, against its rail (the largest move of each sign)."""
+    d = [v for k, v in m.values.items() if k[2].startswith("float_")]
+    return f"  {what}: floating output after the disabling edge ends {min(d) * 1e3:+.1f} to {max(d) * 1e3:+.1f} mV " \
+           f"from its rail"
+
+
 def kit_power(m, lib):
     """The kit's TE internal power at the simulated points, read by bilinear interpolation."""
     out = []
@@ -117,11 +128,13 @@ def main():
         f_between = {"am_einvp_1": ex.submit(run_between, a.pex_einvp, "am_einvp_1", "Z", {"TE": 1}),
                      "am_inv_1": ex.submit(run_between, a.pex_inv, "am_inv_1", "Y", None)}
         f_step = {t: ex.submit(run_tristate_step, a.pex_einvp, t) for t in (threestate.TRAN_TMAX, 0.2e-12)}
+        f_cap = {v: ex.submit(run_te_cap, a.pex_einvp, v) for v in (0, 1)}
         kit_m = f_kit.result()
         lib = resim.Liberty(KIT_LIB)
         print("== 1. kit calibration: sky130_fd_sc_hd__einvp_1 (hd spice netlist) against the kit's tt Liberty")
         print(threestate.compare_three_state(kit_m, lib, power=False).report())
         print("\n".join(kit_power(kit_m, lib)))
+        print(float_levels(kit_m, KIT_CELL))
         print(f_kit_arc.result().report())
         print("== 2. committed Liberty against am_einvp_1's extraction: worst item per check")
         for c, f in f_cells.items():
@@ -129,6 +142,7 @@ def main():
             for r in results:
                 print(f"  {c} {r.check}: {'PASS' if r.passed else 'FAIL'}, {len(r.items)} items, worst "
                       f"{r.worst.name} at {r.worst.ratio:.3f} x allowed")
+            print(float_levels(m.three_state[0], f"am_einvp_1 {c}"))
             print("== 3. TE = 0 leakage, Z held at 0 and at 1 (" + c + ")")
             for when, st in m.leak.states.items():
                 if "held" in st:
@@ -141,9 +155,14 @@ def main():
                 print(f"  {c} {it.line()}")
         print("== 5. three-state bench, largest step 0.2 ps against the bench's own")
         ref, fine = f_step[threestate.TRAN_TMAX].result(), f_step[0.2e-12].result()
-        worst = max(abs(fine.values[k] - v) / abs(v) for k, v in ref.values.items() if "energy" not in k[2])
+        worst = max(abs(fine.values[k] - v) / abs(v) for k, v in ref.values.items() if k[2].startswith(("cell_", "rise_", "fall_")))
         worst_e = max(abs(fine.values[k] - v) / abs(v) for k, v in ref.values.items() if "energy" in k[2])
         print(f"  largest relative change: delays and transitions {worst:.3%}, energies {worst_e:.3%}")
+        print("== 6. TE capacitance with A held at 0 (the bench's side state) and at 1 (tt)")
+        for v, f in f_cap.items():
+            m = f.result()
+            print(f"  A={v}: RC rise {m.values['rise'] * 1e15:.4f} fF, fall {m.values['fall'] * 1e15:.4f} fF, "
+                  f"AC {m.values['quasi_static'] * 1e15:.4f} fF")
 
 
 if __name__ == "__main__":

@@ -93,7 +93,7 @@ covers:
 | `three_state`, `function` | each output's `three_state` and `function` | against the drive table (below), a measurement |
 | `arc`, `internal_power` | each combinational arc | `points` and `BETWEEN` (below); other inputs held so that the arc is sensitised |
 | `three_state_arcs` | three_state_enable and three_state_disable groups, the enable pin's internal_power per `when` | "Three-state outputs" below |
-| `capacitance` | each input pin | other inputs at the first state (counting order) in which the pin changes an output |
+| `capacitance` | each input pin | other inputs at the first state (counting order) in which the pin changes an output (am_einvp_1: TE = 1 for A, A = 0 for TE; TE with A = 1 instead reads within 0.3 % in every item, run F of "Three-state outputs", section 6) |
 | `leakage`, `leakage_more` | each `when` state; `cell_leakage_power`; `amstick_leakage_held_0/1` where written | a floating output: the larger of it held at 0 and at 1 |
 
 Side inputs come from the definition (amstick.cells), not from the Liberty under test: for a combinational arc the
@@ -280,7 +280,7 @@ high, 0.205 pW with A low; same run), so swapped states, doubled and halved valu
 
 Runs named below: **F** is `.venv/bin/python tests/cases/resim/tristate_figures.py --pex-einvp
 /tmp/resim/build_einv/main/pex/am_einvp_1/am_einvp_1_pex.spice --pex-inv
-/tmp/resim/build/main/pex/am_inv_1/am_inv_1_pex.spice` on 2026-12-18 (1 min 44 s wall, up to 3 ngspice runs at a
+/tmp/resim/build/main/pex/am_inv_1/am_inv_1_pex.spice` on 2026-12-18 (1 min 40 s wall, up to 3 ngspice runs at a
 time; the netlists are the C-only extractions of `AMSTICK_BUILD=<dir> .venv/bin/python -m amstick build --cell
 <cell> --stage pex` of commit 42472aa), judging the committed `lib/amstick__{tt,ss}_025C_1v80.lib` of commit
 42472aa.
@@ -329,8 +329,9 @@ figure is one per input transition; every load index is compared with it. Libert
 is 0 -> Z (the output was low: v = 0), its cell_fall 1 -> Z (v = 1). The characterization step
 (amstick/characterize/threestate.py, commit 42472aa) states the same definition in its docstring (10 % hold,
 10 % current); its deck is its own (a preset switch for the enable bench, one transient per transition for the
-disable bench). A disable arc's rise_transition and fall_transition (the committed Liberty writes them as scalar
-0) are not compared: the output does not move; the report notes them.
+disable bench). A disable arc's rise_transition and fall_transition, where written, must be scalar 0, as the kit writes
+them and the committed Liberty does (the output does not move, so there is no transition to measure); a table or
+another value fails.
 
 Tolerance: max(5 %, 2 ps), as every delay. Against the committed Liberty (F) every disable item is within 0.008 x
 its allowance at tt and ss.
@@ -352,7 +353,8 @@ In the same transient, per point and driven value v: the enable instance's energ
 VPB) over the window minus C_load x VDD^2 / 2 (the output switched, the split of "Internal energy" above), and a
 third instance with the load only, the pin ramping on its disabling edge, whose energy is taken as drawn (the
 output does not move; after the edge it floats and must stay within 25 % of VDD of its level, `FLOAT_TOL`: the
-edge couples onto it, -92 mV on the kit's einvp_1 at its 2.4 fF smallest load). Liberty's internal_power groups
+edge couples onto it; at the end of the window it sat -92 to +97 mV from its rail on the kit's einvp_1 and -85 to
++128 mV on am_einvp_1 at tt and ss, F). Liberty's internal_power groups
 related to the enable pin carry a `when` over the other inputs; the `when` must select the state held for one v
 (CheckError otherwise), one group per v (items). In the group for v = 1, rise_power is the enable (Z -> 1) and
 fall_power the disable (1 -> Z); for v = 0, rise_power is the disable (0 -> Z) and fall_power the enable
@@ -381,7 +383,7 @@ states (each state equally likely, as the characterization step's comment in the
 ### Kit calibration (sky130_fd_sc_hd__einvp_1)
 
 The kit's einvp_1 (its hd spice netlist, schematic, no parasitics; same devices and topology as am_einvp_1 except
-its TE inverter at W 0.42) through these benches against the kit's own tt Liberty (F, section 1), at the corners
+its TE inverter at W 0.42) through these benches against the kit's own tt Liberty (run F, section 1), at the corners
 and middle of its 7 x 7 tables:
 
 | entry | bench against kit Liberty |
@@ -436,7 +438,7 @@ grid value; (0.5, 0.5) is not in `BETWEEN`, and the figures go to the project's 
 ## Tests (tests/test_resim.py, tests/test_resim_tristate.py)
 
 `AMSTICK_BUILD=/tmp/resim/build_t .venv/bin/python -m pytest -q -p no:cacheprovider -n 3 tests/test_resim.py
-tests/test_resim_tristate.py`: 209 passed in 223 s (141 + 68; 2026-12-18, 3 workers).
+tests/test_resim_tristate.py`: 209 passed in 223 s (141 + 68; 2026-12-18, 3 workers); tests/test_resim_tristate.py alone, after the disable-transition item was added: 69 passed in 159 s (same day).
 
 tests/test_resim_tristate.py builds am_einvp_1 from its stick file, extracts it (C-only, Magic) and simulates
 every entry type once at tt (`measure_cell`); the committed `lib/amstick__tt_025C_1v80.lib` must pass every item,
@@ -448,7 +450,7 @@ exchanged; each TE = 0 leakage written as the smaller of its two holds; the A->Z
 related_pin A and TE exchanged between the A->Z and the enable group; `three_state` missing and `(TE)` for
 `(!TE)`; `function` `(A)`; the TE internal_power `when`s exchanged; a TE internal_power table doubled; TE
 capacitance doubled; `cell_leakage_power` doubled; a held-at-0 figure halved; an internal_power group on input
-pin TE and a `when` on the A->Z timing group (coverage); a grid value of A->Z cell_fall that no test point reads
+pin TE and a `when` on the A->Z timing group (coverage); the disable group's scalar rise_transition written 0.02; a grid value of A->Z cell_fall that no test point reads
 (index (1, 2), x 1.3), caught only by the point between grid points. Planted at 1.02 x its allowance above and
 below the re-simulated value (fails, alone) and at 0.98 x (passes): enable cell_fall (2 ps floor) and
 rise_transition, disable cell_fall and cell_rise, an enable and a disable TE energy, the TE = 0 leakage of
@@ -488,7 +490,7 @@ tests/test_datasheet.py the kit cell's bench Liberty.
   not nodeset.
 - Not compared (and, where they appear in a cell's group, failed by the coverage check unless `cell.KNOWN` lists
   them with a reason): input-pin internal power, per-pg-pin leakage (raises CheckError), `when`-conditioned
-  internal power of a combinational arc (raises CheckError), a disable arc's transitions (noted), non_unate
+  internal power of a combinational arc (raises CheckError), non_unate
   arcs, conditional (`when`) timing arcs, a cell with more than one floating output in one state (CheckError).
 - The netlist's `.subckt` may hold only X (kit MOSFET), C and R lines, and no port outside the
   Liberty's pins and pg pins (an extracted `VSUBS` port raises CheckError).
