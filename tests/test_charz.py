@@ -349,3 +349,274 @@ def test_every_deck_takes_its_corner_and_the_frame(tmp_path):
     assert "alter @va[pulse] = [ 0 1.62 " in decks[0]
     assert "PWL(0 0 1.0n 0 1.001n 1.62 " in decks[1]
     assert "VA n_a 0 DC 1.62" in decks[3].replace("Va ", "VA ")
+
+
+# ================================================================ am_einvp_1: side inputs, three-state arcs, leakage
+
+from amstick.characterize import threestate  # noqa: E402
+from amstick.characterize.data import LeakEntry, WhenPower  # noqa: E402
+
+EINVP = "am_einvp_1"
+ESTANDIN = CASES / "am_einvp_1_standin.spice"
+
+
+@pytest.fixture(scope="module")
+def edata(tmp_path_factory):
+    """am_einvp_1 characterized at tt from its stand-in netlist (a fixed input for the method's tests)."""
+    return charz.characterize(EINVP, ESTANDIN, "tt", tmp_path_factory.mktemp("charz_einvp_tt"))
+
+
+def test_side_inputs_derived_from_the_definition():
+    s = cspec.get_spec(EINVP)
+    by_type = {a.type: a for a in s.arcs}
+    assert by_type["combinational"].side == (("TE", 1),)          # A->Z measured with the output enabled
+    for t in ("three_state_enable", "three_state_disable"):
+        cases = cspec.three_state_cases(s, by_type[t])
+        assert [(c.side, c.on, c.out, c.when) for c in cases] == [((("A", 0),), 1, 1, "!A"), ((("A", 1),), 1, 0, "A")]
+    assert cspec.cap_side(s, "A") == (("TE", 1),) and cspec.cap_side(s, "TE") == (("A", 0),)
+    assert cspec.get_spec(CELL).arcs[0].side == ()
+
+
+def _tri_spec(name="nokit_tri", cond="(TE)", senses=("negative_unate", "negative_unate", "positive_unate")):
+    """A made-up tri-state inverter whose output lets go when TE = 1 (the other polarity from am_einvp_1)."""
+    arcs = (cspec.Arc("A", "Z", senses[0]), cspec.Arc("TE", "Z", senses[1], type="three_state_enable"),
+            cspec.Arc("TE", "Z", senses[2], type="three_state_disable"))
+    return cspec.CellSpec(name, ("A", "TE", "VGND", "VNB", "VPB", "VPWR", "Z"), ("A", "TE"), (("Z", "(!A)"),),
+                          arcs, 7, (("Z", cond),))
+
+
+def test_side_inputs_follow_the_condition_not_the_name():
+    s = _tri_spec()
+    assert cspec.derive_side(s, s.arcs[0]) == (("TE", 0),)
+    cases = cspec.three_state_cases(s, s.arcs[1])
+    assert [(c.on, c.out) for c in cases] == [(0, 1), (0, 0)]
+    assert cspec.cap_side(s, "TE") == (("A", 0),)
+
+
+@pytest.mark.parametrize("senses", [("positive_unate", "negative_unate", "positive_unate"),
+                                    ("negative_unate", "positive_unate", "positive_unate"),
+                                    ("negative_unate", "negative_unate", "negative_unate")])
+def test_side_input_sense_disagreeing_with_the_definition_fails(senses):
+    s = _tri_spec(senses=senses)
+    with pytest.raises(CheckError, match="unate"):
+        for a in s.arcs:
+            if a.type == "combinational":
+                cspec.derive_side(s, a)
+            else:
+                cspec.three_state_cases(s, a)
+
+
+def test_three_state_arc_without_condition_fails():
+    s = _tri_spec()
+    s = cspec.CellSpec(s.name, s.ports, s.inputs, s.functions, s.arcs, s.sites, ())
+    with pytest.raises(CheckError, match="no three_state condition"):
+        cspec.three_state_cases(s, s.arcs[1])
+    with pytest.raises(CheckError, match="has a three-state arc but no"):
+        threestate.groups(cspec.CellSpec(s.name, s.ports, s.inputs, s.functions, s.arcs[:2], s.sites,
+                                         (("Z", "(TE)"),)))
+
+
+def test_einvp_tables_complete_and_physical(edata):
+    cd = edata
+    assert [(a.arc.related, a.arc.type) for a in cd.arcs] == [
+        ("A", "combinational"), ("TE", "three_state_enable"), ("TE", "three_state_disable")]
+    assert cdata.check_monotone(cd) == []
+    comb, en, dis = cd.arcs
+    assert set(comb.tables) == set(TIMING_TABLES + POWER_TABLES)
+    assert set(en.tables) == set(TIMING_TABLES)
+    assert set(dis.tables) == {"cell_rise", "cell_fall"}
+    for name in TIMING_TABLES:
+        for row in en.tables[name]:
+            assert row[0] < row[1] < row[2] and all(0 < v < 1.0 for v in row)
+    for name in ("cell_rise", "cell_fall"):
+        for row in dis.tables[name]:
+            assert row[0] == row[1] == row[2] and 0 < row[0] < 1.0
+    # 1->Z waits for TE's inverter to turn the PMOS stack off; 0->Z turns the NMOS stack off directly
+    for i in range(3):
+        assert dis.tables["cell_fall"][i][0] > dis.tables["cell_rise"][i][0]
+    assert [(p.related, p.when) for p in cd.powers] == [("TE", "!A"), ("TE", "A")]
+    hi, lo = cd.powers
+    half = [0.5 * c * cd.corner.vdd ** 2 for c in corners.LOADS]
+    for i in range(3):
+        # enable to 1 draws the load's charge (minus the half taken off); enable to 0 gives -0.5 C V^2 back
+        assert hi.tables["rise_power"][i][2] > 0 and abs(lo.tables["fall_power"][i][2] + half[2]) < 0.01
+        for j in range(3):
+            assert 0 < hi.tables["fall_power"][i][j] < 0.05 and 0 < lo.tables["rise_power"][i][j] < 0.05
+
+
+def test_einvp_leakage_states_and_entries(edata):
+    cd = edata
+    assert [(s.when, s.held) for s in cd.leakage] == [
+        ("!A&!TE", {"Z": 0}), ("!A&!TE", {"Z": 1}), ("!A&TE", {}), ("A&!TE", {"Z": 0}), ("A&!TE", {"Z": 1}),
+        ("A&TE", {})]
+    for s in cd.leakage:
+        assert leakage.leakage_agrees(s.source_nw, s.device_nw)
+        assert ("Z" in s.source_currents) == bool(s.held)
+    ents = cd.leakage_entries
+    assert [e.when for e in ents] == ["!A&!TE", "!A&TE", "A&!TE", "A&TE"]
+    for e in ents:
+        assert e.value_nw == max(s.source_nw for s in e.states)
+    assert cd.cell_leakage_power == pytest.approx(sum(e.value_nw for e in ents) / 4)
+
+
+def _held(nw: float, level: int, when: str = "!A&!TE") -> LeakState:
+    return LeakState({"A": 0, "TE": 0}, when, nw, nw, {}, {"Z": level})
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_leakage_entry_takes_the_larger_held_figure(order):
+    """Z held at 0 and at 1 give unequal figures: the entry (and so the Liberty value) is the larger, in either
+    order; the mean over input states uses it too."""
+    states = [_held(1.0, 0), _held(3.0, 1)]
+    if order:
+        states.reverse()
+    states.append(LeakState({"A": 0, "TE": 1}, "!A&TE", 5.0, 5.0, {}))
+    ents = cdata.leakage_entries(states)
+    assert [e.when for e in ents] == ["!A&!TE", "!A&TE"]
+    assert ents[0].value_nw == 3.0 and ents[0].held_nw(0) == 1.0 and ents[0].held_nw(1) == 3.0
+    assert cdata.cell_leakage_power(states) == pytest.approx((3.0 + 5.0) / 2)
+    assert isinstance(ents[0], LeakEntry)
+
+
+def _tables_copy(cd):
+    return copy.deepcopy(cd)
+
+
+@pytest.mark.parametrize("table", TIMING_TABLES)
+def test_monotone_gate_covers_enable_tables(edata, table):
+    cd = _tables_copy(edata)
+    row = cd.arcs[1].tables[table][1]
+    row[2] = row[1] * 0.99
+    probs = cdata.check_monotone(cd)
+    assert len(probs) == 1 and "(enable)" in probs[0] and table in probs[0] and "load" in probs[0], probs
+
+
+@pytest.mark.parametrize("table", ["cell_rise", "cell_fall"])
+def test_monotone_gate_covers_disable_tables(edata, table):
+    cd = _tables_copy(edata)
+    cd.arcs[2].tables[table][1][2] *= 1.01               # differs along the load axis
+    probs = cdata.check_monotone(cd)
+    assert len(probs) == 1 and "(disable)" in probs[0] and "load axis" in probs[0], probs
+    cd = _tables_copy(edata)
+    cd.arcs[2].tables[table][0] = [-x for x in cd.arcs[2].tables[table][0]]
+    probs = cdata.check_monotone(cd)
+    assert len(probs) == 1 and "non-positive" in probs[0], probs
+
+
+def test_monotone_gate_missing_three_state_table(edata):
+    cd = _tables_copy(edata)
+    del cd.arcs[2].tables["cell_fall"]
+    assert len(cdata.check_monotone(cd)) == 1
+    cd = _tables_copy(edata)
+    cd.arcs[1].tables["cell_rise"].pop()
+    assert len(cdata.check_monotone(cd)) == 1
+
+
+# ---------------------------------------------------------------- three-state benches: values missing or wrong
+
+def _ts_vals(edata):
+    wd = edata.workdir
+    en_deck, dis_deck = wd / f"{EINVP}_tsenable.cir", wd / f"{EINVP}_tsdisable.cir"
+    return charz.run_ngspice(en_deck, wd), en_deck, charz.run_ngspice(dis_deck, wd), dis_deck
+
+
+@pytest.fixture(scope="module")
+def ts_vals(edata):
+    return _ts_vals(edata)
+
+
+def _ts_parse(ts, en=None, dis=None):
+    ev, ed, dv, dd = ts
+    return threestate.parse(cspec.get_spec(EINVP), corners.get("tt"), en if en is not None else ev, ed,
+                            dis if dis is not None else dv, dd)
+
+
+def test_three_state_parse_of_real_values(ts_vals, edata):
+    arcs, powers = _ts_parse(ts_vals)
+    assert arcs[1].tables == edata.arcs[1].tables and arcs[2].tables == edata.arcs[2].tables
+    assert [p.tables for p in powers] == [p.tables for p in edata.powers]
+
+
+@pytest.mark.parametrize("which,key,value,match", [
+    ("en", "g0c0s1l1_d", None, "missing"),
+    ("en", "g0c1s0l2_t", float("nan"), "not finite"),
+    ("en", "g0c0s2l0_q2vpb", None, "missing"),
+    ("dis", "g0c1s1_d", None, "missing"),
+    ("dis", "g0c0s0_i0", float("inf"), "not finite"),
+    ("en", "g0c0s1l1_y0", 1.8, "expected 0 V"),           # not preset to the other rail
+    ("en", "g0c1s1l1_y1", 1.8, "expected 0 V"),           # not driven after the enable edge
+    ("en", "g0c0s0l0_y2", 0.9, "left floating"),          # did not hold its level after the disable edge
+    ("dis", "g0c0s1_i0", -1e-5, "does not drive"),        # current of the wrong sign
+    ("dis", "g0c1s2_iend", -5e-6, "did not let go"),
+])
+def test_three_state_values_missing_or_wrong_fail(ts_vals, which, key, value, match):
+    ev, ed, dv, dd = ts_vals
+    bad = dict(ev if which == "en" else dv)
+    assert key in bad
+    if value is None:
+        del bad[key]
+    else:
+        bad[key] = value
+    with pytest.raises(CheckError, match=match):
+        _ts_parse(ts_vals, **{which: bad})
+
+
+def test_held_leakage_values_missing_fail(edata):
+    spec, cor = cspec.get_spec(EINVP), corners.get("tt")
+    nl = netlist_read.read_netlist(ESTANDIN, EINVP, spec.ports)
+    deck = edata.workdir / f"{EINVP}_leak_00_z1.cir"
+    vals = charz.run_ngspice(deck, edata.workdir)
+    good = leakage.parse(spec, cor, nl, (0, 0), vals, deck, 1)
+    assert good.held == {"Z": 1} and "Z" in good.source_currents
+    bad = dict(vals)
+    del bad["ls_z_i"]
+    with pytest.raises(CheckError, match="missing"):
+        leakage.parse(spec, cor, nl, (0, 0), bad, deck, 1)
+    bad = dict(vals)
+    bad["ls_z_i"] = 0.0                     # the holding source left out of the source sum
+    with pytest.raises(CheckError, match="disagree"):
+        leakage.parse(spec, cor, nl, (0, 0), bad, deck, 1)
+    with pytest.raises(CheckError, match="held at 0 or 1"):
+        leakage.deck(spec, cor, deck, nl, (0, 0), None)
+    with pytest.raises(CheckError, match="nothing to hold"):
+        leakage.deck(spec, cor, deck, nl, (0, 1), 0)
+
+
+@pytest.mark.parametrize("bench", ["tsenable", "tsdisable", "leak_10_z0"])
+@pytest.mark.parametrize("how", HOWS)
+def test_garbled_ngspice_output_fails_new_benches(edata, tmp_path, monkeypatch, bench, how):
+    """Each new bench's deck (three-state enable, disable, leakage with the output held) with ngspice's output
+    garbled: the run fails for that reason."""
+    deck = tmp_path / f"{EINVP}_{bench}.cir"
+    deck.write_text((edata.workdir / f"{EINVP}_{bench}.cir").read_text())
+    monkeypatch.setenv("PATH", garbled_path(tmp_path, "ngspice", how))
+    with pytest.raises(CheckError, match=EXPECT[how]):
+        charz.run_ngspice(deck, tmp_path / "run")
+
+
+def test_three_state_decks_take_the_corner(tmp_path):
+    hot = corners.Corner("nokit", "ss", 1.62, 100.0)
+    spec = cspec.get_spec(EINVP)
+    en = threestate.enable_deck(spec, hot, tmp_path / "sub.spice")
+    dis = threestate.disable_deck(spec, hot, tmp_path / "sub.spice")
+    for text in (en, dis):
+        assert ".temp 100\n" in text and "VVPWR vpwr 0 1.62\n" in text
+        assert text.endswith("echo AMSTICK_DONE\n.endc\n.end\n")
+    # preset to the other rail (A=0: Z will go to 1, preset at 0; A=1: preset at 1.62), switch opens 0.1 ns early
+    assert "alter @vprez[dc] = 0\n" in en and "alter @vprez[dc] = 1.62\n" in en
+    assert "alter @vswz[pulse] = [ 1.62 0 0.4n " in en
+    # held 10 % of the supply from the driven level: 1.458 V for Z=1, 0.162 V for Z=0
+    assert "alter @vzhz[dc] = 1.458\n" in dis and "alter @vzhz[dc] = 0.162\n" in dis
+    assert "alter @va[pulse] = [ 1.62 1.62 " in en and "alter @va[pulse] = [ 0 0 " in dis
+    assert en.count("\ntran ") == 2 * 9 and dis.count("\ntran ") == 2 * 3
+
+
+@pytest.mark.parametrize("note,ok", [("$ **FLOATING", True), ("$ **floating", False), ("$ **FLOATING x", False),
+                                     ("$ nothing", False)])
+def test_magic_floating_note_only(tmp_path, note, ok):
+    bad = damaged_copy(ESTANDIN, tmp_path / "n.spice", "C5 TE_B VGND 0.2f $ **FLOATING", f"C5 TE_B VGND 0.2f {note}")
+    if ok:
+        assert len(netlist_read.read_netlist(bad, EINVP).caps) == 6
+    else:
+        with pytest.raises(CheckError, match="capacitor card"):
+            netlist_read.read_netlist(bad, EINVP)

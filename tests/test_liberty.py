@@ -30,10 +30,19 @@ def damaged_text(src: Path, old: str, new: str, count: int = 1) -> str:
 
 
 @pytest.fixture(scope="module")
-def regenerated(tmp_path_factory, pex):
-    """Both corners characterized afresh from the C-only extraction of the layout built in this session."""
+def einvp_pex(cells):
+    """C-only parasitic netlist of am_einvp_1, extracted by Magic from the layout built in this session."""
+    from amstick.signoff import extract
+    from tests.conftest import TEST_BUILD
+    return extract.extract_pex(cells["am_einvp_1"].dir, "am_einvp_1", TEST_BUILD / "pex" / "am_einvp_1")
+
+
+@pytest.fixture(scope="module")
+def regenerated(tmp_path_factory, pex, einvp_pex):
+    """Both corners characterized afresh from the C-only extraction of each logic cell's layout built in this
+    session."""
     out = tmp_path_factory.mktemp("lib_regen")
-    paths = liberty.build_all(out, netlists={"am_inv_1": pex})
+    paths = liberty.build_all(out, netlists={"am_inv_1": pex, "am_einvp_1": einvp_pex})
     return {c: p for c, p in zip(corners.CORNERS, paths)}
 
 
@@ -88,7 +97,8 @@ def test_committed_liberty_content(corner):
         assert liberty.floats(t.cplx("index_2")[0]) == list(corners.LOADS)
     # cells and areas: sites x 0.48 x 3.33
     names = [c.name for c in lib.sub("cell")]
-    assert names == ["am_inv_1", "am_tap_1", "am_fill_1"]
+    assert names == ["am_einvp_1", "am_inv_1", "am_tap_1", "am_fill_1"]
+    assert float(lib.one("cell", "am_einvp_1").attr("area")) == pytest.approx(7 * 0.48 * 3.33)
     assert float(lib.one("cell", "am_inv_1").attr("area")) == pytest.approx(3 * 0.48 * 3.33)
     for phys, pg in (("am_tap_1", {"VGND", "VPWR"}), ("am_fill_1", {"VGND", "VNB", "VPB", "VPWR"})):
         c = lib.one("cell", phys)
@@ -133,6 +143,8 @@ def test_committed_liberty_names_its_sources():
     text = liberty.lib_path("tt").read_text()
     assert "libs.tech/combined/sky130.lib.spice" in text and "section tt" in text
     assert "am_inv_1_pex.spice (C-only Magic extraction of the layout built from labs/am_inv_1/am_inv_1.stick)" in text
+    assert ("am_einvp_1_pex.spice (C-only Magic extraction of the layout built from "
+            "labs/am_einvp_1/am_einvp_1.stick)") in text
     assert not re.search(r"\d{4}-\d{2}-\d{2}", text), "Liberty must carry no date"
 
 
@@ -295,3 +307,112 @@ def test_writer_refusals(tmp_path):
         liberty.write_liberty("x", "nokit", [cd_like], tmp_path / "x.lib")
     with pytest.raises(CheckError):
         liberty.write_liberty("x", "tt", ["am_inv_1"], tmp_path / "x.lib")
+
+
+# ---------------------------------------------------------------- am_einvp_1: the three-state views
+
+def _when(g):
+    return g.attrs.get("when")
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_committed_three_state_content(corner):
+    lib = liberty.parse_liberty(liberty.lib_path(corner))
+    c = lib.one("cell", "am_einvp_1")
+    z = c.one("pin", "Z")
+    assert z.attr("function") == "(!A)" and z.attr("three_state") == "(!TE)"
+    assert [p.name for p in c.sub("pin")] == ["A", "TE", "Z"]
+    for p in ("A", "TE"):
+        pin = c.one("pin", p)
+        r, f = float(pin.attr("rise_capacitance")), float(pin.attr("fall_capacitance"))
+        assert 0.001 < r < 0.005 and 0.001 < f < 0.005
+    tim = {(t.attr("related_pin"), t.attr("timing_type")): t for t in z.sub("timing")}
+    assert set(tim) == {("A", "combinational"), ("TE", "three_state_enable"), ("TE", "three_state_disable")}
+    assert tim[("A", "combinational")].attr("timing_sense") == "negative_unate"
+    assert tim[("TE", "three_state_enable")].attr("timing_sense") == "positive_unate"
+    assert tim[("TE", "three_state_disable")].attr("timing_sense") == "negative_unate"
+    for key in (("A", "combinational"), ("TE", "three_state_enable")):
+        for tab in TIMING_TABLES:
+            i1, i2, rows = liberty.table_values(tim[key].one(tab))
+            assert (i1, i2) == (list(corners.SLEWS), list(corners.LOADS))
+            for r in rows:
+                assert 0 < r[0] < r[1] < r[2]
+    dis = tim[("TE", "three_state_disable")]
+    for tab in ("cell_rise", "cell_fall"):
+        i1, i2, rows = liberty.table_values(dis.one(tab))
+        assert (i1, i2) == (list(corners.SLEWS), list(corners.LOADS))
+        for r in rows:
+            assert 0 < r[0] == r[1] == r[2]
+    for tab in ("rise_transition", "fall_transition"):          # scalar 0, as the kit writes them
+        g = dis.one(tab)
+        assert g.args == ["scalar"] and liberty.table_values(g) == ([], [], [[0.0]])
+    pw = {(g.attr("related_pin"), _when(g)): g for g in z.sub("internal_power")}
+    assert list(pw) == [("A", None), ("TE", "!A"), ("TE", "A")]
+    for g in pw.values():
+        for tab in POWER_TABLES:
+            liberty.table_values(g.one(tab))
+    leaks = c.sub("leakage_power")
+    assert [g.attr("when") for g in leaks] == ["!A&!TE", "!A&TE", "A&!TE", "A&TE"]
+    for g in leaks:
+        held = [g.attrs.get(a) for a in liberty.LEAK_HELD.values()]
+        if g.attr("when").endswith("!TE"):
+            # the written value is the larger of the two held figures
+            assert float(g.attr("value")) == max(float(h) for h in held)
+        else:
+            assert held == [None, None]
+    vals = [float(g.attr("value")) for g in leaks]
+    assert float(c.attr("cell_leakage_power")) == pytest.approx(sum(vals) / 4, rel=1e-5)
+    defs = [a for n, a in lib.complex if n == "define"]
+    assert defs == [[a, "leakage_power", "float"] for a in liberty.LEAK_HELD.values()]
+    assert liberty.lint_liberty(lib) == []
+
+
+THREE_STATE_LINT = [
+    ("three_state_pin", r'three_state : "\(!TE\)";', 'three_state : "(!OE)";'),
+    ("three_state_syntax", r'three_state : "\(!TE\)";', 'three_state : "(!TE";'),
+    ("timing_type", r'"three_state_disable"', '"three_state_disabled"'),
+    ("held_not_number", r"amstick_leakage_held_1 : [0-9.e-]+;", "amstick_leakage_held_1 : 0.2x;"),
+    ("scalar_two_values", r'(rise_transition \("scalar"\) \{\s+values \(")0"', r'\g<1>0, 0"'),
+]
+
+
+@pytest.mark.parametrize("name,pattern,repl", THREE_STATE_LINT, ids=[x[0] for x in THREE_STATE_LINT])
+def test_lint_catches_three_state_faults(tmp_path, name, pattern, repl):
+    text = liberty.lib_path("tt").read_text()
+    bad_text, n = re.subn(pattern, repl, text, count=1)
+    assert n == 1, f"damage {name} did not apply"
+    bad = tmp_path / f"{name}.lib"
+    bad.write_text(bad_text)
+    assert len(liberty.lint_liberty(liberty.parse_liberty(bad))) >= 1, name
+
+
+def test_compare_three_state_entries(parsed):
+    c = copy.deepcopy(parsed)
+    g = next(g for g in c.one("cell", "am_einvp_1").sub("leakage_power") if g.attrs["when"] == "A&!TE")
+    a = liberty.LEAK_HELD[1]
+    g.attrs[a] = repr(float(g.attrs[a]) * 1.02)
+    res = liberty.compare_liberty(parsed, c)
+    assert len(res) == 1 and a in res[0] and "[A&!TE]" in res[0], res
+    d = copy.deepcopy(parsed)
+    dis = next(t for t in d.one("cell", "am_einvp_1").one("pin", "Z").sub("timing")
+               if t.attrs["timing_type"] == "three_state_disable")
+    k = next(k for k, (n, _a) in enumerate(dis.one("cell_fall").complex) if n == "values")
+    rows = [liberty.floats(r) for r in dis.one("cell_fall").complex[k][1]]
+    rows[1] = [x * 1.02 for x in rows[1]]
+    dis.one("cell_fall").complex[k] = ("values", [", ".join(repr(x) for x in r) for r in rows])
+    res = liberty.compare_liberty(parsed, d)
+    assert len(res) == 3 and all("cell_fall" in r for r in res), res
+    e = copy.deepcopy(parsed)
+    e.one("cell", "am_einvp_1").one("pin", "Z").attrs["three_state"] = "(TE)"
+    assert len(liberty.compare_liberty(parsed, e)) == 1
+
+
+def test_writer_refuses_a_held_state_without_both_levels(tmp_path):
+    from amstick.characterize.data import CellData, LeakState
+    from amstick.characterize.spec import get_spec
+    spec = get_spec("am_einvp_1")
+    st = [LeakState({"A": 0, "TE": 0}, "!A&!TE", 1.0, 1.0, {}, {"Z": 0}),
+          LeakState({"A": 0, "TE": 0}, "!A&!TE", 2.0, 2.0, {}, {"Z": 0})]
+    cd = CellData(spec, corners.get("tt"), tmp_path / "x.spice", tmp_path, corners.SLEWS, corners.LOADS, [], {}, st)
+    with pytest.raises(CheckError, match="held at 1"):
+        liberty.liberty_text("x", corners.get("tt"), [cd])

@@ -200,7 +200,8 @@ def render(cell: str, ours: dict, kit: dict, areas: tuple[float, float]) -> str:
               "impedance is measured with the output held at 0 and at 1 by an ideal source (another cell driving "
               "the net), the source counted in the sum; the Liberty holds the larger."]
     L += ["- Written by `python -m amstick datasheet CELL` (the main job runs it); tests/test_datasheet.py "
-          "regenerates it and judges every figure of both cells against the independent benches of amstick.verify.resim.",
+          "regenerates it and judges every figure of both cells against the independent benches of "
+          "amstick.verify.resim.",
           ""]
     return "\n".join(L)
 

@@ -49,7 +49,8 @@ def tag(vec: tuple[int, ...], held: int | None) -> str:
 def _held_sources(spec: CellSpec, values: dict[str, int], held: int | None) -> list[str]:
     off = spec.disabled_outputs(values)
     if off and held not in (0, 1):
-        raise CheckError(f"{spec.name}: {', '.join(off)} at high impedance with {when_string(spec.inputs, tuple(values.values()))}: "
+        state = when_string(spec.inputs, tuple(values.values()))
+        raise CheckError(f"{spec.name}: {', '.join(off)} at high impedance with {state}: "
                          f"the state needs the output held at 0 or 1")
     if not off and held is not None:
         raise CheckError(f"{spec.name}: no output at high impedance with "
@@ -125,7 +126,8 @@ def parse(spec: CellSpec, corner: Corner, nl: Netlist, vec, vals: dict, deck_pat
     st = LeakState(values, when_string(spec.inputs, vec), p_src * 1e9, p_dev * 1e9, currents,
                    {o: held for o in off})
     if not leakage_agrees(st.source_nw, st.device_nw):
-        raise CheckError(f"{deck_path}: leakage {st.when}{'' if held is None else f' (held at {held})'}: source sum {st.source_nw:.6g} nW and device sum "
+        how = "" if held is None else f" (held at {held})"
+        raise CheckError(f"{deck_path}: leakage {st.when}{how}: source sum {st.source_nw:.6g} nW and device sum "
                          f"{st.device_nw:.6g} nW disagree by more than {LEAK_AGREE_REL:.0%} "
                          f"(or one is not positive)")
     return st

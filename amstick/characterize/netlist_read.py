@@ -2,10 +2,11 @@
 
 Reads a SPICE file holding one `.subckt <cell>` (ports in the kit's order), X-cards of the devices the template
 allows (amstick.layout.template.ALLOWED_DEVICES) with W/L in um, and C cards as Magic's C-only extraction writes
-them (a capacitor card may end with Magic's note `$ **FLOATING`, nothing else); writes nothing. Anything else (another element, an `.option` line, a second subckt, a capacitor to a
-node no device or port touches, a port that reaches no device, a size outside W_RANGE / L_RANGE) is a
-CheckError before any simulation runs. `Netlist.subckt_text` writes the subckt back as ngspice reads it, with
-probe=True with a 0 V source in series with every device terminal (the leakage benches' device sum).
+them (a capacitor card may end with Magic's note `$ **FLOATING`, nothing else); writes nothing. Anything
+else (another element, an `.option` line, a second subckt, a capacitor to a node no device or port touches, a
+port that reaches no device, a size outside W_RANGE / L_RANGE) is a CheckError before any simulation runs.
+`Netlist.subckt_text` writes the subckt back as ngspice reads it, with probe=True with a 0 V source in series
+with every device terminal (the leakage benches' device sum).
 """
 from __future__ import annotations
 

@@ -1,12 +1,14 @@
-"""Timing and internal energy of every combinational arc (the three-state arcs: amstick.characterize.threestate): cell_rise, cell_fall, rise_transition, fall_transition,
-rise_power, fall_power, one table point per transient.
+"""Timing and internal energy of every combinational arc: cell_rise, cell_fall, rise_transition,
+fall_transition, rise_power, fall_power, one table point per transient (the three-state arcs:
+amstick.characterize.threestate).
 
 Reads the cell's subckt file (written by amstick.characterize.charz); writes the deck text (`deck`) and reads
 back the values ngspice printed (`parse`). All points of all arcs run in one ngspice session: `alter` of the
 input source and the load between `tran` runs, `meas` after each. For each point the input rises at
 T_FIRST_EDGE, is held T_SETTLE, falls, and the run ends T_SETTLE later; the input ramp's 0-100 % time is the
 index transition / 0.6 (its 20-80 % time is the index value). Energy drawn from VPWR and VPB over each edge's
-window, minus 0.5 x C_load x V^2 on both output edges (docs/characterization.md, "Internal power").
+window, minus 0.5 x C_load x V^2 on both output edges (docs/characterization.md, "Internal power"). The other
+inputs sit at the arc's side values (amstick.characterize.spec.derive_side).
 """
 from __future__ import annotations
 
@@ -112,8 +114,9 @@ def deck(spec: CellSpec, corner: Corner, subckt_file: Path) -> str:
 
 
 def parse(spec: CellSpec, corner: Corner, vals: dict, deck_path: Path) -> list[ArcData]:
-    """The tables of every combinational arc from the values the timing deck printed; CheckError on a missing or non-finite
-    value, or an output not at its expected rail before the first edge and at the end of each window."""
+    """The tables of every combinational arc from the values the timing deck printed; CheckError on a missing or
+    non-finite value, or an output not at its expected rail before the first edge and at the end of each
+    window."""
     v = corner.vdd
     arcs = {}
     n_s, n_l = len(SLEWS), len(LOADS)

@@ -251,7 +251,8 @@ def liberty_text(library_name: str, corner: Corner, cells: list) -> str:
         hdr += [
             " * Three-state: enable delay and transition with the output preset to the other rail by an ideal",
             f" * switch that opens {ts.PRESET_GAP:g} ns before the edge, load capacitor only; disable delay from the",
-            f" * enable pin's 50 % until the output current falls to {ts.DIS_CURRENT_FRAC * 100:g} % of its value, the output",
+            f" * enable pin's 50 % until the output current falls to {ts.DIS_CURRENT_FRAC * 100:g} % of its value, "
+            "the output",
             f" * held {ts.DIS_HOLD_PCT:g} % of the supply from its driven level by an ideal source (no load: repeated",
             " * along index_2). A state with an output at high impedance: output held at 0 and at 1 by an ideal",
             " * source (counted in the sum); value = the larger, both in " + " and ".join(LEAK_HELD.values()) + ".",

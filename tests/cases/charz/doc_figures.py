@@ -3,8 +3,8 @@
 Run from the repository root:
     .venv/bin/python tests/cases/charz/doc_figures.py
 
-Reads the stand-in netlist of this folder, the committed Liberty files (lib/), the chain netlist of this folder,
-the kit's models and the kit's sky130_fd_sc_hd tt Liberty; writes decks and logs under
+Reads the stand-in netlists of this folder (am_inv_1, am_einvp_1), the committed Liberty files (lib/), the
+chain netlist of this folder, the kit's models and the kit's sky130_fd_sc_hd tt Liberty; writes decks and logs under
 $AMSTICK_BUILD/charz/doc_figures/ (build/ by default). The one variant that differs from the bench (a 0.2 ps
 transient step) changes amstick.characterize.timing.T_STEP in its own process only; the product is not changed.
 Up to 3 processes at a time, one ngspice run each at a time.
@@ -25,6 +25,7 @@ from amstick.formats import liberty  # noqa: E402
 
 HERE = Path(__file__).resolve().parent
 STANDIN = HERE / "am_inv_1_standin.spice"
+ESTANDIN = HERE / "am_einvp_1_standin.spice"
 CHAIN = HERE / "am_inv_1_chain4.v"
 CELL = "am_inv_1"
 WORK = util.BUILD / "charz" / "doc_figures"
@@ -36,8 +37,37 @@ def _characterize(args):
     if step is not None:
         timing.T_STEP = step
     t0 = time.monotonic()
-    cd = charz.characterize(CELL, STANDIN, corner, WORK / tag)
+    if tag == "einvp_tt":
+        cd = charz.characterize("am_einvp_1", ESTANDIN, corner, WORK / tag)
+    else:
+        cd = charz.characterize(CELL, STANDIN, corner, WORK / tag)
     return tag, cd, time.monotonic() - t0
+
+
+def _three_state(cd):
+    """Figures of the three-state benches of am_einvp_1's stand-in (decks re-run from its run folder)."""
+    from amstick.characterize import threestate
+    v = cd.corner.vdd
+    en = charz.run_ngspice(cd.workdir / "am_einvp_1_tsenable.cir", cd.workdir)
+    dis = charz.run_ngspice(cd.workdir / "am_einvp_1_tsdisable.cir", cd.workdir)
+    print("## Three-state arcs, am_einvp_1 stand-in, tt")
+    y2 = {k: x for k, x in en.items() if k.endswith("_y2")}
+    print(f"  output left floating after the disable edge: highest {max(y2.values()):.4f} V (case Z=1), lowest "
+          f"{min(y2.values()):.4f} V (case Z=0), over all points")
+    hold = threestate.DIS_HOLD_PCT / 100 * v
+    for ci, name in ((0, "Z=1 (pull-up stack)"), (1, "Z=0 (pull-down stack)")):
+        i0 = [abs(dis[f"g0c{ci}s{i}_i0"]) for i in range(3)]
+        r_on = hold / min(i0)
+        r_pull = 99 * r_on
+        print(f"  {name}: current into the holding source before the disable edge {min(i0) * 1e6:.1f} uA at "
+              f"{hold:.3f} V from the rail, so about {r_on / 1e3:.2f} kohm; a pull resistor keeping the driven "
+              f"output within 1 % of its rail: at least {r_pull / 1e3:.0f} kohm; times 0.02 pF: "
+              f"{r_pull * 0.02e-12 * 1e9:.2f} ns, x ln(1/0.9) for a 10 % move: "
+              f"{r_pull * 0.02e-12 * 1e9 * 0.10536:.2f} ns")
+    for t in ("cell_rise", "cell_fall"):
+        print(f"  disable {t}: {[round(r[0] * 1e3, 2) for r in cd.arcs[2].tables[t]]} ps (slews {corners.SLEWS})")
+    for st in cd.leakage:
+        print(f"  leakage {st.when} held {st.held}: {st.source_nw * 1e3:.4g} pW")
 
 
 def _sta(corner):
@@ -48,7 +78,7 @@ def _sta(corner):
 
 
 def main():
-    jobs = [("tt", None, "tt"), ("ss", None, "ss"), ("tt", 0.0002, "tt_step0.2ps")]
+    jobs = [("tt", None, "tt"), ("ss", None, "ss"), ("tt", 0.0002, "tt_step0.2ps"), ("tt", None, "einvp_tt")]
     with ProcessPoolExecutor(max_workers=3) as ex:
         res = {tag: (cd, wall) for tag, cd, wall in ex.map(_characterize, jobs)}
         arrivals = dict(ex.map(_sta, list(corners.CORNERS)))
@@ -100,6 +130,8 @@ def main():
     print("## OpenSTA read check, committed Liberty, chain of four")
     for corner, a in arrivals.items():
         print(f"  {corner}: max-path arrival {a:.3f} ns")
+
+    _three_state(res["einvp_tt"][0])
 
     print("## Run time, stand-in, one ngspice run at a time per corner")
     for tag in ("tt", "ss"):

@@ -11,12 +11,13 @@ and the OpenSTA read check use them.
 | module | role |
 |---|---|
 | `charz.py` | `characterize(cell, netlist, corner, workdir)` and `characterize_library(corner, netlists)`: writes the decks, runs them, returns `CellData` |
-| `spec.py` | the cell's specification (ports, inputs, functions, arcs, area) from `amstick.cells`; Boolean functions in Liberty syntax |
+| `spec.py` | the cell's specification (ports, inputs, functions, three_state conditions, arcs and their side inputs, area) from `amstick.cells`; Boolean functions in Liberty syntax |
 | `netlist_read.py` | the strict netlist reader |
 | `bench.py` | thresholds, the deck frame `amstick/tools/tcl/charz_bench.sp`, the one ngspice run (`run_ngspice`) |
-| `timing.py` | delay, transition and internal energy tables |
+| `timing.py` | delay, transition and internal energy tables of the combinational arcs |
+| `threestate.py` | enable and disable delays, enable transitions, the enable pin's internal energy per state of the other inputs |
 | `capacitance.py` | input pin capacitance |
-| `leakage.py` | leakage per input state |
+| `leakage.py` | leakage per input state (an output at high impedance held at 0 and at 1) |
 | `data.py` | `CellData`, the leakage summaries, the physics checks on the tables |
 | `datasheet.py` | one-page datasheet beside the nearest kit cell |
 
@@ -45,12 +46,15 @@ The main job (amstick.pipeline) builds each cell's layout from its stick file, e
 from the tt file. There is no default netlist: characterization is always given one.
 `charz.characterize("am_inv_1", path, "tt", folder)` runs one cell from any netlist.
 
-**Netlist used for the committed files:** the C-only extraction of am_inv_1's generated layout; the Liberty
-header names it. tests/test_liberty.py characterizes that extraction afresh in every test run and compares it
+**Netlists used for the committed files:** the C-only extraction of each logic cell's generated layout
+(am_einvp_1 and am_inv_1); the Liberty header names them. The committed files were last written by
+`AMSTICK_BUILD=/tmp/charz/build .venv/bin/python -m amstick build --update --stage liberty` on 2026-12-18
+("the regeneration run" below); the figures quoted from `lib/` come from it. tests/test_liberty.py characterizes that extraction afresh in every test run and compares them
 with the committed files (1 % or 0.5 ps), and the cells must come in the same order. The stand-in figures quoted
 below and the tests of tests/test_charz.py use `tests/cases/charz/am_inv_1_standin.spice` (nfet_01v8
-W 0.65 / pfet_01v8_hvt W 1.0, L 0.15 um, diffusion areas and four small capacitors that are round guesses) as a
-fixed input.
+W 0.65 / pfet_01v8_hvt W 1.0, L 0.15 um, diffusion areas and four small capacitors that are round guesses) and
+`tests/cases/charz/am_einvp_1_standin.spice` (the six devices of the lab's CDL, diffusion areas and six
+capacitors that are round guesses) as fixed inputs.
 
 **Where the figures come from.** Every measured figure below that is not a test's limit was printed by
 `AMSTICK_BUILD=/tmp/charz/build .venv/bin/python tests/cases/charz/doc_figures.py` on 2026-12-18 (the
@@ -72,9 +76,30 @@ script names the section each figure belongs to); "doc_figures, 2026-12-18" belo
   "fatal" or holding "failed" in any case. No deck has both a `.tran` card and a `.control` run: every analysis
   is started from `.control`.
 - Netlist reading is strict: one `.subckt <cell>` with the ports in the kit's order (for am_inv_1
-  `A VGND VNB VPB VPWR Y`), X-cards of `sky130_fd_pr__nfet_01v8` / `sky130_fd_pr__pfet_01v8_hvt` with known
-  parameters, C cards; anything else (another element, an `.option` line, a second subckt, a capacitor to a node
+  `A VGND VNB VPB VPWR Y`, for am_einvp_1 `A TE VGND VNB VPB VPWR Z`), X-cards of `sky130_fd_pr__nfet_01v8` /
+  `sky130_fd_pr__pfet_01v8_hvt` with known parameters, C cards (a C card may end with exactly `$ **FLOATING`,
+  the note Magic's ext2spice writes after a capacitor from an internal node to the substrate, as in
+  am_einvp_1's extraction; ngspice reads `$` as a comment); anything else (another element, an `.option` line, a second subckt, a capacitor to a node
   no device or port touches, a port that reaches no device) is an error before any simulation runs.
+
+## Side inputs
+
+Every arc of a cell with several inputs is measured with the other inputs held; `amstick.characterize.spec`
+derives their values from the definition (functions and `three_state` conditions), never from the cell's name:
+
+- a combinational arc: the first vector of the other inputs (inputs in port order, 0 before 1) with the output
+  enabled at both values of the related pin and the output following the related pin; its direction must be the
+  arc's sense in the definition, or characterization fails. am_einvp_1's A -> Z: TE = 1. The Liberty timing
+  group says so in a comment (`/* measured with TE=1 */`).
+- a three_state_enable / three_state_disable arc: one measurement per level of the enabled output, each with the
+  first vector of the other inputs giving that level while the related pin toggles the `three_state` condition;
+  the definition's senses must match the condition (enable positive_unate when the pin enables at 1, disable the
+  opposite). am_einvp_1's TE arcs: A = 0 (Z driven to 1) and A = 1 (Z driven to 0).
+- pin capacitance: the other inputs of the pin's first combinational arc, else of its first three-state
+  measurement: A with TE = 1, TE with A = 0.
+
+Tests build a made-up cell whose output lets go when TE = 1 and check the values follow the condition, and that
+a sense disagreeing with the condition fails.
 
 ## Tables
 
@@ -104,9 +129,90 @@ internal_power values are energies in pF x V^2 = pJ. `max_capacitance` of an out
   8.548 ps; doc_figures, 2026-12-18).
 - Checks on each point: every measurement present and finite, no ngspice error line, and the output within 1 %
   of the expected rail before the first edge and at the end of each window (settled, right function).
-- Physics checks on the tables (`charz.check_monotone`, characterization fails if any is broken): every
-  delay and transition strictly increases with load in each row; output transitions strictly increase with
-  input transition at the smallest load; pin capacitances positive.
+- Physics checks on the tables (`charz.check_monotone`, characterization fails if any is broken): every arc
+  has exactly the tables of its type, each 3 x 3; for combinational and three_state_enable arcs every delay and
+  transition strictly increases with load in each row and output transitions strictly increase with input
+  transition at the smallest load; for three_state_disable arcs every delay is positive and each row is equal
+  along the load axis (the bench does not use the load, see below); pin capacitances positive.
+
+## Three-state arcs (three_state_enable, three_state_disable)
+
+am_einvp_1's output Z is written with `function : "(!A)"` and `three_state : "(!TE)"` (the definition's
+condition as it is written there; the kit writes `"(TE')"`, the same function). Its timing groups: A -> Z
+combinational negative_unate (measured with TE = 1, as any combinational arc above), TE -> Z three_state_enable
+positive_unate and TE -> Z three_state_disable negative_unate. The rise/fall naming of the tables follows the
+Liberty convention as OpenSTA reads it (its LibertyBuilder: "0Z, Z1 rise; 1Z, Z0 fall"), which is also how the
+kit's einvp_1 Liberty reads physically (below):
+
+| arc | table | holds | measured with |
+|---|---|---|---|
+| three_state_enable | cell_rise, rise_transition | Z from high impedance to 1 | A = 0 |
+| three_state_enable | cell_fall, fall_transition | Z from high impedance to 0 | A = 1 |
+| three_state_disable | cell_fall | Z from 1 to high impedance | A = 0 |
+| three_state_disable | cell_rise | Z from 0 to high impedance | A = 1 |
+
+The disable group also carries `rise_transition ("scalar") { values ("0"); }` and the same for fall, as the kit
+writes them: an output going to high impedance has no transition of its own. The Liberty reader reads a table on
+the built-in `scalar` template as one value and nothing else.
+
+**Enable** (`threestate.enable_deck`, one transient per A state and table point): Z carries the load capacitor
+(index_2) and nothing else. An ideal switch (1 ohm on, 1e15 ohm off) ties Z to the rail opposite to the level it
+will be driven to until 0.1 ns before TE starts to ramp, then opens, so Z starts the edge from a full rail and
+floats, held by the load. TE ramps to 1 at 0.5 ns (the same ramps as every arc: 0-100 % time = index / 0.6),
+stays 4 ns, ramps back to 0, and the run ends 4 ns later. Delay from TE's 50 % to Z's 50 %, transition 20-80 %,
+as for the combinational arcs. Checks: every value present and finite; Z within 1 % of the preset rail before
+the edge and of its driven level at the end of the enable window; after the disable edge Z, left floating, still
+past 80 % of its level. On the stand-in at tt the floating Z ends at most 0.139 V above the supply (case Z = 1)
+and 0.106 V below ground (case Z = 0), pushed outwards by the disable edge through the devices' capacitances
+(doc_figures, 2026-12-18). This is the bench the kit's numbers suggest: its enable transitions are those of
+the A arc (tt, smallest transition and load: rise_transition 0.0450 ns against 0.0443 ns), so its Z too starts
+from a full rail.
+
+**Disable** (`threestate.disable_deck`, one transient per A state and input transition): Z is held by an ideal
+voltage source 10 % of the supply away from the level the cell drives it to (1.62 V when A = 0, 0.18 V when
+A = 1 at 1.8 V), as another driver on the shared net would hold it, so before the edge the cell drives a steady
+current I0 into that source. TE ramps to 0; the disable delay is the time from TE's 50 % until the cell's output
+current has fallen to 10 % of I0. Checks: every value present and finite, I0 of the sign of the level driven
+(the cell drives Z), and at the end of the run (4 ns after the ramp) the current below 1 % of I0 (Z has let
+go). The load plays no part (the source holds the node), so one transient serves the three load indices and the
+table repeats it along index_2.
+
+Why the current and not Z's voltage: with Z held only by its load and pulled toward the other rail by a
+resistor, the delay to a 10 % move is the turn-off time plus about 0.105 x R x C of the bench itself. On the
+stand-in at tt the cell drives 19.6 uA into the holding source through its pull-up stack (0.18 V from the rail:
+about 9.2 kohm) and 58.2 uA through its pull-down stack (about 3.1 kohm); a resistor that lets the driven output
+sit within 1 % of its rail must be about 99 times that, at least 909 kohm for the pull-up stack, and
+909 kohm x 0.02 pF x ln(1/0.9) is 1.92 ns, about nine times the slowest disable delay of the same run
+(200.3 ps, 1 -> Z at 0.5 ns input transition) (doc_figures, 2026-12-18; the products are arithmetic on the
+measured currents). That figure would describe the bench's resistor, not the cell. The
+current crossing describes the cell: when its drive has let go. The 10 % hold offset keeps the driving devices
+out of saturation but conducting; the 10 % current threshold is the counterpart of the 10 % move.
+
+What the disable tables show (the regeneration run, tt, one figure per input transition 0.02 / 0.1 / 0.5 ns):
+1 -> Z (cell_fall) 67.65, 103.43, 218.17 ps; 0 -> Z (cell_rise) 17.55, 14.84, 39.52 ps. 1 -> Z is the slower:
+TE's own inverter must raise TE_B before the PMOS stack turns off, while TE turns the NMOS stack off directly
+(the kit's einvp_1, tt, smallest transition: 95.7 ps and 12.9 ps). 0 -> Z is not monotone in the input
+transition (neither is the kit's), so no such check is made on disable tables.
+
+**The kit, what was found and what was not.** The kit's sky130_fd_sc_hd__einvp_1 Liberty (tt 1.8 V) has:
+`three_state : "(TE')"`; A -> Z combinational negative_unate; TE -> Z three_state_enable positive_unate with
+cell_rise, cell_fall, rise_transition and fall_transition tables (7 x 7; the index_2 of these tables is the load
+plus Z's own 0.001926 pF); TE -> Z three_state_disable negative_unate with cell_rise and cell_fall tables and
+scalar 0 transitions; internal_power of A, and of TE with `when : "!A"` (rise_power growing with load: enable to
+1; fall_power flat: 1 -> Z) and `when : "A"` (fall_power growing negative with load: enable to 0; rise_power
+flat: 0 -> Z); leakage_power per state. Its disable tables hardly move along the load axis (cell_fall at the
+smallest transition 0.0957091 to 0.0959150 ns over loads 0.0024 to 0.0788 pF), which says its disable bench also
+let the load play (almost) no part. How the kit measured any of it is not written anywhere found. The file's head
+declares user attributes with `define` and sets some (`driver_model : "ramp"`, `switching_power_split_model :
+"true"`, and on some timing groups of other cells `sim_opt : "runlvl=5 accurate=1"`, simulator options), which
+say the input ramps were linear and internal power split off the switching energy, but nothing on the
+three-state benches; the kit folders on this machine (`$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd`, `$PDK_ROOT/skywater-pdk`, which holds one
+dlxtn cell) carry Liberty, SPICE, LEF, GDS and Verilog but no characterization notes; a search of the stored
+public documentation, issues and pages found none either, and in a public issue on how the sky130 Liberty files
+were made (fossi-foundation/ciel, issue 127) a maintainer answered that without a header naming the tool "the
+provenance is unknown". Where ours differs: 3 x 3 tables on our own indices, index_2 the load alone; the disable
+delay defined by the output current (the kit's definition is unknown); our disable tables exactly flat along the
+load axis by construction.
 
 ## Internal power (rise_power, fall_power)
 
@@ -122,7 +228,16 @@ the longer window, 2.708 pW x 5.333 ns = 1.44e-8 pJ, is 1.2e-5 of the smallest e
 doc_figures, 2026-12-18). No input-pin internal power is written. The re-simulation bench
 (`amstick.verify.resim`) uses the same split.
 
+The enable pin of a tri-state cell gets one `internal_power` group per three-state measurement, with `when` the
+other inputs' state, as the kit's einvp_1 has them: am_einvp_1's TE with `when : "!A"` (rise_power: the enable
+edge, Z from high impedance to 1; fall_power: the disable edge, 1 to high impedance) and `when : "A"`
+(fall_power: enable to 0; rise_power: disable, 0 to high impedance). Both come from the enable bench's transient:
+the energy drawn from VPWR and VPB over the enable window minus 0.5 x C_load x V^2 (the output switched), and over
+the disable window as drawn (the output did not switch; it floats on the load). The A -> Z group has no `when`.
+
 ## Input pin capacitance (rise_capacitance, fall_capacitance, capacitance)
+
+The other inputs sit at the values of "Side inputs" above (am_einvp_1: A with TE = 1, TE with A = 0).
 
 Delay matching, rise and fall measured separately: an ideal 1.8 V step (1 ps edge) drives the input pin through
 50 kohm while the cell's output carries 0.005 pF; the same source drives a 2 fF ideal capacitor through another
@@ -153,8 +268,23 @@ current or the PMOS body current from real results and the run fails). It does n
 On the stand-in they agree within 0.01 % in every state at both corners (largest 0.0092 %, ss, state !A;
 doc_figures, 2026-12-18).
 
-`cell_leakage_power` is the MEAN over the input states, each state taken as equally likely. `CellData` also
-reports the state of GREATEST leakage (`max_leakage_state`), not written to the Liberty.
+An input state in which an output is at high impedance (am_einvp_1: TE = 0) depends on what else drives the
+shared net. Each such state is measured twice, the output held at 0 and at 1 by an ideal voltage source (as in
+an array read by another cell), that source counted in both sums like the others. **Rule:** the Liberty
+`leakage_power` value of such a state is the LARGER of the two source sums; both are written in the group as the
+user attributes `amstick_leakage_held_0` and `amstick_leakage_held_1` (nW, declared at library level with
+`define (..., "leakage_power", "float")`, the mechanism the kit's own Liberty uses for its user attributes;
+OpenSTA reads them without a message), each measurement's sums and
+currents in a comment, and the datasheet gives both. Tests give unequal figures in both orders and the entry
+must be the larger (`test_leakage_entry_takes_the_larger_held_figure`).
+
+`cell_leakage_power` is the MEAN over the input states of each state's Liberty value, each state taken as
+equally likely. `CellData` also reports the measurement of GREATEST leakage (`max_leakage_state`), not written
+to the Liberty.
+
+am_einvp_1 from the regeneration run, tt (pW): !A&!TE 0.331 (Z held at 0) and 0.2246 (held at 1), !A&TE 2.913,
+A&!TE 2.906 (held at 0) and 0.3644 (held at 1), A&TE 5.416; A&!TE with Z held at 0 is as large as a driven state
+because the off PMOS stack then sees the full supply, as in am_inv_1's state A.
 
 On the stand-in at tt: state `A` (output at 0) leaks 2.708 pW, 99.7 % of it from VPB (the PMOS body: the off
 pfet_01v8_hvt's drain sits at a hard 0), state `!A` 0.205 pW, mean 1.456 pW; at ss 1.931 pW and 0.068 pW, mean
@@ -164,8 +294,9 @@ The kit's Liberty leakage is not a usable reference for these (toolchain notes, 
 ## Physical-only cells
 
 `am_tap_1` (pg_pins VGND, VPWR) and `am_fill_1` (pg_pins VGND, VNB, VPB, VPWR) are written with `area` and
-`pg_pin` groups only, after the logic cells, in the order of `amstick.cells.ROLES` (tap, then fill). Areas are sites x 0.48 um x 3.33 um: am_inv_1 3 sites, 4.7952 um2; tap and fill 1 site,
-1.5984 um2. pg_type: VPWR primary_power, VGND primary_ground, VPB nwell, VNB pwell; each signal pin has
+`pg_pin` groups only, after the logic cells (am_einvp_1, am_inv_1: amstick.cells order, by name), in the order
+of `amstick.cells.ROLES` (tap, then fill). Areas are sites x 0.48 um x 3.33 um: am_inv_1 3 sites, 4.7952 um2;
+am_einvp_1 7 sites, 11.1888 um2; tap and fill 1 site, 1.5984 um2. pg_type: VPWR primary_power, VGND primary_ground, VPB nwell, VNB pwell; each signal pin has
 `related_power_pin VPWR` and `related_ground_pin VGND`; `voltage_map` VPWR 1.8, VGND 0, VPB 1.8, VNB 0.
 
 ## Reading back and comparing
@@ -178,7 +309,8 @@ compares every figure and the structure: numbers must agree within 1 % relative;
 (ns) also pass when within 0.5 ps absolute. A test regenerates both corners and compares them with the
 committed files in both directions. `liberty.lint_liberty` flags values OpenSTA reads without a word (a
 numeric attribute that is not a number, an unknown keyword value, a table whose shape differs from its
-indices, a related_pin or function naming a pin the cell lacks).
+indices, a related_pin, function or three_state naming a pin the cell lacks or not read as a function, a
+scalar table holding more than one value).
 
 ### Packages tried, taken or not
 
@@ -222,7 +354,7 @@ line `AMSTICK_DONE`.
 line with "warning" or "error" in it, a missing report, a Liberty the parser or the lint rejects, and (with
 `expect_cells`) when the max path does not pass the expected cells. The structural netlist is
 `tests/cases/charz/am_inv_1_chain4.v` (four am_inv_1 in a chain). With the committed files: max-path arrival
-0.188 ns (tt) and 0.224 ns (ss) (doc_figures, 2026-12-18).
+0.188 ns (tt) and 0.223 ns (ss) (doc_figures, 2026-12-18).
 
 Measured OpenSTA behaviour: with `-no_black_boxes`, an instance of a cell missing from the Liberty gives
 "Warning 199 ... module ... not found" and leaves no linked design; the next command (create_clock) then aborts
@@ -232,19 +364,25 @@ read without a message; an unknown `pg_type` is an error; an unknown `timing_sen
 
 ## Run time
 
-On the stand-in, one cell, one ngspice run at a time (`NGSPICE_WORKERS` set to 1 in that process), three such
-processes at once on a machine shared with other work: 26.8 s wall at tt and 25.5 s at ss (four decks per
-corner, each about 3.5 s of model loading (toolchain notes) plus its analyses; doc_figures, 2026-12-18). The tests
-of the modules this document covers, 183 of them, took 104 s wall with three workers on the same shared machine
-(`AMSTICK_BUILD=/tmp/charz/build .venv/bin/python -m pytest -q -p no:cacheprovider -n 3 tests/test_charz.py
-tests/test_liberty.py tests/test_datasheet.py tests/test_verilog.py tests/test_sta.py tests/test_funcsim.py`,
-2026-12-18; the session's layout and extraction fixtures included).
+On the stand-in, one cell, one ngspice run at a time (`NGSPICE_WORKERS` set to 1 in that process): in the
+doc_figures run of 2026-12-18 (four characterizations, am_inv_1 at tt, ss and tt with a 0.2 ps step and
+am_einvp_1 at tt, in three processes, beside a three-worker pytest run and other work on the machine) am_inv_1
+took 59.8 s wall at tt and 77.8 s at ss (four decks per corner, each about 3.5 s of model loading (toolchain
+notes) plus its analyses). am_einvp_1 has eleven decks a corner (timing, the two three-state benches, pin
+capacitance, six leakage measurements); the main job's liberty stage, both cells at both corners, two ngspice
+runs at a time per corner, took 64.3 s (tt) and 68.0 s (ss) in the regeneration run. The tests of
+tests/test_charz.py, tests/test_liberty.py and tests/test_datasheet.py, 185 of them, took 365 s wall with three
+workers on the shared machine (`AMSTICK_BUILD=/tmp/charz/build .venv/bin/python -m pytest -q -p
+no:cacheprovider -n 3 tests/test_charz.py tests/test_liberty.py tests/test_datasheet.py`, 2026-12-18; the
+session's layout and extraction fixtures included).
 
 ## Not done
 
 - Only tt and ss at 1.8 V, 25 C; no ff corner, no other voltage or temperature.
 - 3 x 3 tables; STA extrapolates outside 0.02-0.5 ns and 0.0005-0.02 pF.
-- Pin capacitance at one output load and one drive strength; no input-pin internal power; no `.nodeset` on
-  internal nodes (combinational cells only so far).
-- Timing arcs with side inputs and several arcs per pin pair (conditional specify paths) are provided for in the
-  specification classes but not exercised: am_inv_1 has one input.
+- Pin capacitance at one output load, one drive strength and one state of the other inputs; no input-pin
+  internal power; no `.nodeset` on internal nodes.
+- Combinational arcs are measured at one side-input vector (the first that works) and written without `when`;
+  several arcs per pin pair with conditions (conditional specify paths) are not written.
+- Three-state: one tri-state output per related pin; leakage of a state with several outputs at high impedance
+  holds them all at the same level.
