@@ -25,7 +25,10 @@ def main(argv=None) -> int:
     p.add_argument("lab")
     p.add_argument("submission")
     p.add_argument("--out")
-    sub.add_parser("grade-all", help="grade every case in tests/cases/<lab>/")
+    p = sub.add_parser("grade-row", help="score a row file (docs/grading.md); writes ROW.score.md and .json")
+    p.add_argument("rowfile")
+    p.add_argument("--out")
+    sub.add_parser("grade-all", help="grade every case in tests/cases/<lab>/ and tests/cases/rows/")
     p = sub.add_parser("build", help="build every lab into its views and run its sign-off gates")
     p.add_argument("--update", action="store_true", help="copy the regenerated views over the committed ones")
     p.add_argument("--cell", action="append", help="only this cell (repeatable; default: every cell of labs/)")
@@ -51,6 +54,9 @@ def main(argv=None) -> int:
             where = Path(a.out) if a.out else Path(sheet["run_folder"])
             print(f"{a.lab} {a.submission}: {sheet['score']} / {sheet['max_score']} "
                   f"(sheet {where / (Path(a.submission).stem + '.score.md')})")
+        elif a.cmd == "grade-row":
+            from amstick.grade import rows
+            return rows.main([a.rowfile] + (["--out", a.out] if a.out else []))
         elif a.cmd == "grade-all":
             return grade_all()
         elif a.cmd == "build":
@@ -100,4 +106,23 @@ def grade_all() -> int:
             bad += tag == "UNEXPECTED"
         for case, want in spec.get("planted", {}).items():
             print(f"{lab}/{case}: planted ({want['patch']} on a copy of the package), graded by tests/test_grade.py")
+    bad += grade_rows()
     return 1 if bad else 0
+
+
+def grade_rows() -> int:
+    """Grade every row file of tests/cases/rows/ against its expected.json; the number of unexpected results."""
+    from amstick.grade import rows
+    exp = ROOT / "tests" / "cases" / "rows" / "expected.json"
+    spec = json.loads(exp.read_text())
+    bad = 0
+    for case, want in spec["cases"].items():
+        sheet = rows.grade_row(exp.parent / case, out_dir=BUILD / "grade" / "rows")
+        lost = sorted(c["name"] for c in sheet["checks"] if c["points"] < c["max_points"])
+        ok = lost == sorted(want["loses"])
+        tag = "as expected" if ok else ("listed miss" if case in spec.get("listed_misses", {}) else "UNEXPECTED")
+        sheet_md = BUILD / "grade" / "rows" / f"{Path(case).stem}.score.md"
+        print(f"rows/{case}: {sheet['score']}/{sheet['max_score']}, lost {lost or 'nothing'} ({tag}); "
+              f"score sheet {sheet_md}")
+        bad += tag == "UNEXPECTED"
+    return bad

@@ -9,25 +9,67 @@ from amstick.util import ROOT
 
 
 def fake_grade(lost_by_case):
+    """A grader losing, for each case, the checks given by (lab, file name) or by file name alone."""
     def g(lab, path, out_dir=None, workdir=None):
-        lost = lost_by_case.get(path.name, [])
+        lost = lost_by_case.get((lab, path.name), lost_by_case.get(path.name, []))
         checks = [{"name": n, "points": 0 if n in lost else p, "max_points": p} for n, _, p, _ in grade.CHECKS]
         return {"score": sum(c["points"] for c in checks), "max_score": 100, "checks": checks}
     return g
 
 
+def _lab_specs():
+    from amstick import cells
+    return {lab: json.loads((ROOT / "tests" / "cases" / lab / "expected.json").read_text())
+            for lab in cells.names() if (ROOT / "tests" / "cases" / lab / "expected.json").is_file()}
+
+
+def _rows_spec():
+    return json.loads((ROOT / "tests" / "cases" / "rows" / "expected.json").read_text())
+
+
+def fake_rows(monkeypatch, lost_by_case):
+    from amstick.grade import rows
+
+    def g(path, out_dir=None, workdir=None):
+        lost = lost_by_case.get(path.name, [])
+        checks = [{"name": n, "points": 0 if n in lost else 25, "max_points": 25}
+                  for n in ("parse", "layout", "drc", "taps")]
+        return {"score": sum(c["points"] for c in checks), "max_score": 100, "checks": checks}
+    monkeypatch.setattr(rows, "grade_row", g)
+
+
 def test_grade_all_reads_only_lab_case_folders(monkeypatch, capsys):
-    spec = json.loads((ROOT / "tests" / "cases" / "am_inv_1" / "expected.json").read_text())
-    monkeypatch.setattr(grade, "grade", fake_grade({c: v["loses"] for c, v in spec["cases"].items()}))
+    specs = _lab_specs()
+    assert set(specs) == {"am_inv_1", "am_einvp_1"}
+    monkeypatch.setattr(grade, "grade", fake_grade({(lab, c): v["loses"] for lab, spec in specs.items()
+                                                    for c, v in spec["cases"].items()}))
+    rows = _rows_spec()
+    fake_rows(monkeypatch, {c: v["loses"] for c, v in rows["cases"].items()})
     assert cli.grade_all() == 0
     out = capsys.readouterr().out
-    assert out.count("(as expected)") == len(spec["cases"]) and "stick/" not in out
+    n = sum(len(s["cases"]) for s in specs.values()) + len(rows["cases"])
+    assert out.count("(as expected)") == n and "stick/" not in out
+
+
+def test_grade_all_fails_on_an_unexpected_row_result(monkeypatch, capsys):
+    specs = _lab_specs()
+    monkeypatch.setattr(grade, "grade", fake_grade({(lab, c): v["loses"] for lab, spec in specs.items()
+                                                    for c, v in spec["cases"].items()}))
+    fake_rows(monkeypatch, {"missing_tap.row": []})          # the row missing its tap scoring full marks
+    assert cli.grade_all() == 1
+    assert "rows/missing_tap.row" in capsys.readouterr().out
 
 
 def test_grade_all_fails_on_an_unexpected_result(monkeypatch, capsys):
     monkeypatch.setattr(grade, "grade", fake_grade({"reference.stick": ["drc"]}))
+    fake_rows(monkeypatch, {c: v["loses"] for c, v in _rows_spec()["cases"].items()})
     assert cli.grade_all() == 1
     assert "UNEXPECTED" in capsys.readouterr().out
+
+
+def test_grade_row_of_a_missing_file_is_exit_2_in_one_line(capsys, tmp_path):
+    assert cli.main(["grade-row", str(tmp_path / "no.row")]) == 2
+    assert len(capsys.readouterr().err.splitlines()) == 1
 
 
 def test_unmet_command_prints_the_rendering(capsys):
@@ -102,8 +144,11 @@ def test_grade_exit_0_whenever_a_sheet_is_written(capsys, tmp_path):
 
 
 def test_grade_all_names_planted_cases(monkeypatch, capsys):
-    spec = json.loads((ROOT / "tests" / "cases" / "am_inv_1" / "expected.json").read_text())
-    monkeypatch.setattr(grade, "grade", fake_grade({c: v["loses"] for c, v in spec["cases"].items()}))
+    specs = _lab_specs()
+    spec = specs["am_inv_1"]
+    monkeypatch.setattr(grade, "grade", fake_grade({(lab, c): v["loses"] for lab, sp in specs.items()
+                                                    for c, v in sp["cases"].items()}))
+    fake_rows(monkeypatch, {c: v["loses"] for c, v in _rows_spec()["cases"].items()})
     assert cli.grade_all() == 0
     out = capsys.readouterr().out
     for name in spec.get("planted", {}):

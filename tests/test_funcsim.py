@@ -251,3 +251,14 @@ def test_relative_verilog_path_is_the_callers(pex, tmp_path, monkeypatch):
     r = funcsim.check_function(pex, Path("labs") / "am_inv_1" / "am_inv_1.v", "am_inv_1", PORTS, ["A"], ["Y"],
                                tmp_path / "w", corners=("tt",))
     assert r.ok, r.problems
+
+
+def test_netlist_and_run_folder_with_a_blank_in_the_path(pex, tmp_path):
+    """ngspice's .include stops at a blank unless the path is quoted: a netlist in a folder named with a blank
+    (and a run folder so named) must grade like any other."""
+    d = tmp_path / "run 1 with blank"
+    d.mkdir()
+    net = d / pex.name
+    net.write_text(pex.read_text())
+    r = funcsim.check_function(net, V, "am_inv_1", PORTS, ["A"], ["Y"], d / "work dir", corners=("tt",))
+    assert r.ok, r.problems

@@ -4,9 +4,7 @@ not failed. The grader cannot harm its host (issue 5, section 3): a lab name is 
 before anything is written, every run has a folder of its own, the parser's limits are by count, paths with
 spaces grade like any other, non-text input is one line and no sheet.
 
-Cases: tests/cases/am_inv_1/ and tests/cases/am_einvp_1/ (each with expected.json). The function check came after
-tests/cases/am_inv_1/expected.json was written; the checks it adds to a case's losses stand in
-tests/cases/grade/am_inv_1_function.json until that file lists them itself."""
+Cases: tests/cases/am_inv_1/ and tests/cases/am_einvp_1/ (each with expected.json)."""
 import json
 import os
 import re
@@ -36,11 +34,6 @@ GRADED_LABS = ("am_inv_1", "am_einvp_1")
 def lab_spec(lab: str) -> dict:
     spec = json.loads((CASE_ROOT / lab / "expected.json").read_text())
     assert spec["lab"] == lab
-    extra = GRADE_CASES / f"{lab}_function.json"
-    if extra.is_file():
-        for case, more in json.loads(extra.read_text())["adds"].items():
-            want = spec["cases"][case]
-            want["loses"] = sorted(set(want["loses"]) | set(more["loses"]))
     return spec
 
 
@@ -81,21 +74,12 @@ def test_reference_full_marks():
     assert sum(c[2] for c in grade.CHECKS) == 100
 
 
-def test_einvp_reference_listed_miss_is_the_template_check_only():
-    """The am_einvp_1 reference is a listed miss: it loses the template check (pin TE between the li1 tracks) and
-    nothing else, and the same drawing with TE on the track scores full marks. When the lab's file changes, the
-    listed miss is to come off expected.json (this test then fails and says so)."""
-    spec = SPECS["am_einvp_1"]
-    s = sheet_of("reference.stick", "am_einvp_1")
-    if "reference.stick" not in spec["listed_misses"]:
-        assert s["score"] == s["max_score"] == 100, s
-        return
-    assert lost(s) == ["template"], (lost(s), "the listed miss of the am_einvp_1 reference no longer stands: "
-                                              "take it off tests/cases/am_einvp_1/expected.json")
-    t = {c["name"]: c for c in s["checks"]}["template"]
-    assert any(d.startswith("pin TE ") and "off the li1 tracks" in d for d in t["details"]), t
-    fixed = sheet_of("reference_te_on_track.stick", "am_einvp_1")
-    assert fixed["score"] == fixed["max_score"] == 100, fixed
+def test_einvp_reference_full_marks():
+    """The am_einvp_1 reference (pin TE on the li1 track at column 5, an li1 spur from its contact) scores full
+    marks, and so does the same drawing with its statements in another order."""
+    for case in ("reference.stick", "reference_te_on_track.stick"):
+        s = sheet_of(case, "am_einvp_1")
+        assert s["score"] == s["max_score"] == 100, (case, s)
 
 
 def test_case_copy_of_the_reference_is_the_lab_reference():

@@ -69,6 +69,16 @@ def sites_met(cell: str, kit_cell: str) -> bool:
     return defined(cell) and registry.get(cell).sites <= hs_sites(kit_cell)
 
 
+def rows_case_exists(case: str) -> bool:
+    return (ROOT / "tests" / "cases" / "rows" / case).is_file()
+
+
+def has_tests(test_file: str, *names: str) -> bool:
+    """Each name occurs in tests/<test_file> (a test's name, or a damage it plants)."""
+    p = ROOT / "tests" / test_file
+    return p.is_file() and all(n in p.read_text() for n in names)
+
+
 @dataclass
 class Item:
     key: str
@@ -128,8 +138,7 @@ def items(record=None) -> list[Item]:
         Item("wrong:latz-short-l", "wrong answer losing its points: am_latz_1 drawn at 0.15 um against a "
              "0.225 um netlist", "no am_latz_1 lab yet", lambda: case_exists("am_latz_1", "l_0p15")),
         Item("wrong:row-no-tap", "wrong answer losing its points: a row missing its tap",
-             "the grader scores single cells; a row submission format does not exist yet",
-             _never("row submissions")),
+             "no row case missing its tap in tests/cases/rows/", lambda: rows_case_exists("missing_tap.row")),
         Item("leak:held-states", "leakage per held input state in one ngspice session at tt and ss, 1.8 V, "
              "25 C, from supply current and from summed device currents, each Liberty leakage_power entry "
              "matching both, for the sequential cells' held states",
@@ -145,10 +154,14 @@ def items(record=None) -> list[Item]:
              "parity bit, using every core cell", "am_latz_1, am_dlclkp_1 and am_xnor2_1 are not built; the flow "
              "runs a chain of am_inv_1 with two am_einvp_1 driving one net (z)", _never("needs every core cell")),
         Item("damage:inputs-swapped", "damage kind: two inputs of an asymmetric cell swapped",
-             "no cell with two inputs yet", _never("needs an asymmetric cell")),
+             "no test of it (tests/test_damage_einvp.py for the layout's pin labels, tests/test_resim_tristate.py "
+             "for the Liberty's related_pin)",
+             lambda: has_tests("test_damage_einvp.py", "test_damage_a_te_labels_swapped_fails_lvs",
+                               "test_damage_a_te_port_order_swapped_fails_lvs_port_order")
+             and has_tests("test_resim_tristate.py", "related_pin A and TE swapped")),
         Item("damage:inner-node-cut", "damage kind: an inner node cut",
-             "am_inv_1 has no inner node; the cut of an input contact is built", _never("needs a cell with an "
-                                                                                       "inner node")),
+             "no test of it in tests/test_damage_einvp.py",
+             lambda: has_tests("test_damage_einvp.py", "test_damage_inner_node_cut_fails_lvs")),
         Item("swing", "reduced-swing cells reaching a stated swing, and cells with no logic passing a stated DC "
              "or transient test", "no reduced-swing cell yet; the tap and fill cells have no electrical test "
              "beyond DRC and abutment", _never("no such test yet")),

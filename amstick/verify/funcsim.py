@@ -100,8 +100,8 @@ def spice_levels(netlist: Path, cell: str, ports: list[str], inputs: list[str], 
     cor = corner_list.get(corner)
     VDD = cor.vdd
     supplies = {s: corner_list.supply_voltage(s, cor) for s in corner_list.SUPPLIES}
-    deck = [f"* {cell}: function of the extracted netlist, corner {corner}", f".lib {MODELS} {cor.section}",
-            f".include {Path(netlist).resolve()}", f".option temp={cor.temp:g}"]
+    deck = [f"* {cell}: function of the extracted netlist, corner {corner}", f".lib \"{MODELS}\" {cor.section}",
+            f".include \"{Path(netlist).resolve()}\"", f".option temp={cor.temp:g}"]
     for s, v in supplies.items():
         deck.append(f"V{s} {s} 0 {v}")
     for i in inputs:

@@ -29,8 +29,9 @@ then prints UNMET.md.
 | command | what it does |
 |---|---|
 | `python -m amstick layout CELL` | stick file -> `build/cells/CELL/CELL.mag` and `.gds` |
-| `python -m amstick grade LAB SUBMISSION.stick [--out DIR]` (`make score LAB=... SUB=...`) | score sheet `NAME.score.md` and `.json` (every check, its result and points; every check not run, with why) in DIR, or in the run's own new folder `build/grade/LAB/run-*/` (its path is printed); exit status below |
-| `python -m amstick grade-all` (`make grade`) | grade every case in `tests/cases/<lab>/`, compare with its `expected.json` |
+| `python -m amstick grade LAB SUBMISSION.stick [--out DIR]` (`make score LAB=... SUB=...`) | score sheet `NAME.score.md` and `.json` (every check, its result and points; every check not run, with why; docs/grading.md) in DIR, or in the run's own new folder `build/grade/LAB/run-*/` (its path is printed); exit status below |
+| `python -m amstick grade-row ROWFILE [--out DIR]` | score a row file (cells named left to right): Magic drc(full) and the KLayout deck on the abutted row, and the tap policy (docs/grading.md) |
+| `python -m amstick grade-all` (`make grade`) | grade every case in `tests/cases/<lab>/` and `tests/cases/rows/`, compare with its `expected.json` |
 | `python -m amstick build [--update]` (`make build`, `make update-views`) | rebuild every lab and run its gates; `--update` rewrites the committed views |
 | `python -m amstick datasheet CELL` | one-page datasheet `labs/CELL/CELL_datasheet.md`, beside the nearest sky130_fd_sc_hd cell run through the same bench |
 | `python -m amstick unmet` | print the list of unmet figures (UNMET.md is its rendering) |

@@ -23,14 +23,11 @@ no release is cut while it holds a row.
 | wrong:latch-d-gate | wrong answer losing its points: a latch with D and GATE swapped | no latch lab yet |
 | wrong:eq2-cut | wrong answer losing its points: am_eq2_1 with an inner node cut | no am_eq2_1 lab yet |
 | wrong:latz-short-l | wrong answer losing its points: am_latz_1 drawn at 0.15 um against a 0.225 um netlist | no am_latz_1 lab yet |
-| wrong:row-no-tap | wrong answer losing its points: a row missing its tap | the grader scores single cells; a row submission format does not exist yet |
 | leak:held-states | leakage per held input state in one ngspice session at tt and ss, 1.8 V, 25 C, from supply current and from summed device currents, each Liberty leakage_power entry matching both, for the sequential cells' held states | no sequential cell yet (am_inv_1's two input states are characterized this way) |
 | leak:stretched | the stretched latch leaking less than an unstretched copy of itself in every held state | am_latz_1 is not built |
 | leak:dlxtp-ratio | the ratio against sky130_fd_sc_hd__dlxtp_1 and the documents' 50 % claim, reported | am_latz_1 is not built |
 | snm:hold | a hold-SNM sweep reporting am_latz_1's lowest retention supply | am_latz_1 is not built |
 | block:latch-array | the routed block: a latch array with clock-gate write, tri-state read and a parity bit, using every core cell | am_latz_1, am_dlclkp_1 and am_xnor2_1 are not built; the flow runs a chain of am_inv_1 with two am_einvp_1 driving one net (z) |
-| damage:inputs-swapped | damage kind: two inputs of an asymmetric cell swapped | no cell with two inputs yet |
-| damage:inner-node-cut | damage kind: an inner node cut | am_inv_1 has no inner node; the cut of an input contact is built |
 | swing | reduced-swing cells reaching a stated swing, and cells with no logic passing a stated DC or transient test | no reduced-swing cell yet; the tap and fill cells have no electrical test beyond DRC and abutment |
 | orig:am_fill_1 | originality of am_fill_1: no kit cell equal on diffusion, poly and met1 | listed miss: am_fill_1 holds only the template's rails and wells, as sky130_fd_sc_hs__fill_1 does, so the XOR finds them equal (no diffusion, no poly, the same met1 rails); the fill cell is to be redrawn or the project is to decide; tests/test_originality.py holds that the check still fails |
 | find:bracket-paths | every gate running in a folder whose path holds [ ] { } or a control character | Magic will not load a cell through a path holding ']' ("Cell name contains illegal character", measured), and the block's scripts refuse braces: the gates fail there, never pass, and the grader refuses a run folder with brackets, braces or control characters before it runs; loading the cell from its folder instead of by path is not built |
@@ -52,4 +49,4 @@ no release is cut while it holds a row.
 | flow:8 | flow step not run on the am_chain block: repair_timing after CTS (4_1) (SKIP_CTS_REPAIR_TIMING=1) | the library has no buffer: RSZ-0022 no buffers found |
 | flow:9 | flow step not run on the am_chain block: repair_design and repair_timing after global route (5_1) (SKIP_INCREMENTAL_REPAIR=1) | the library has no buffer: RSZ-0022 no buffers found |
 
-43 unmet.
+40 unmet.

@@ -4,8 +4,6 @@ Inputs for the grader's own tests (tests/test_grade.py), written for the tests.
   took 20 GB of memory before the parser's limits); the parse check must fail on line 1 with the sites limit.
 
 Binary and non-UTF-8 inputs are written by the tests themselves into their temporary folders.
-- `am_inv_1_function.json`: the checks the function check adds to the losses of the am_inv_1 cases (tests/cases/am_inv_1/
-  expected.json was written before it); tests/test_grade.py adds them to each case's `loses`.
 - `einvp_pin_mismatch_lvs.txt`: netgen's LVS report of tests/cases/am_einvp_1/a_te_swapped.stick (A and TE labels
   swapped in place), written by the grader's LVS check on 2026-12-18 (`python -m amstick grade am_einvp_1
   .../a_te_swapped.stick`); the test of `pin_mismatches` reads its last pin table.
