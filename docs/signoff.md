@@ -194,3 +194,43 @@ tests/test_physical.py`.
   block's LVS.
 - Hierarchical layouts: `check_lef` refuses a .mag with subcells; extraction reads them but the tests use
   flat cells only.
+
+## Three-state views (am_einvp_1): Verilog, function, OpenSTA
+
+**Verilog.** A tri-state output is written as `bufif1 (Z, <function>, <negated three_state>)`; for am_einvp_1 that
+is `bufif1 (Z, ~A, TE);`, so Z is `z` while TE = 0 (amstick/formats/verilog.py). Every path delay comes from the
+committed tt Liberty at the one table point the file states (0.1 ns input transition, 0.005 pF load). A => Z keeps
+two delays (rise, fall) from the combinational arc. TE => Z lists the six delays of IEEE 1364 (01, 10, 0z, z1, 1z,
+z0): z1 and z0 are the three_state_enable arc's cell_rise and cell_fall; 0z and 1z the three_state_disable arc's
+cell_rise and cell_fall (a disable arc's "rise" is 0 -> Z, its "fall" 1 -> Z); 01 and 10, which TE alone never
+causes, repeat z1 and z0. `check_verilog` compares every number with the Liberty to 0.5 fs, then simulates in
+Icarus Verilog every input vector (Z must be z when TE = 0) and, for each arc, each output transition it drives,
+checking the kind of transition seen and its delay. Damaged copies that fail (tests/test_verilog.py): rise and
+fall swapped; z1/z0 swapped; 0z/1z swapped; enable and disable swapped; TE's polarity inverted (`~TE` or
+`bufif0`); an output that never lets go; two delays where six are due; lists of 1, 3, 4 or 12 delays; a Liberty
+missing the enable or the disable arc. A delay 1 fs off fails and 0.4 fs passes.
+
+**Function of the extracted netlist** (amstick/verify/funcsim.py). Each tri-state output is tied through 200 kOhm to
+a source set first to 0 V, then to VDD, for every vector at tt and ss. With TE = 1, Z must hold its function level
+(within 10 % / 90 % of VDD) against the driver at either level; with TE = 0, Z must follow the driver to within
+10 % at both levels, and the Verilog model must give `z`. Why 200 kOhm (measured by the views helper on the
+C-only extraction of 2026-12-18, ngspice-45, combined models, the driver at the opposite level): the pull-up stack
+holds 90 % only from about 100 kOhm (tt 1.651 V, ss 1.629 V at 100 kOhm; 1.503 V / 1.455 V at 50 kOhm), and the
+pull-down needs 30 kOhm at tt and 50 kOhm at ss, so a driver of some tens of kOhm would fail a sound cell. At
+200 kOhm the cell gives tt 1.725 V / 0.025 V and ss 1.714 V / 0.030 V, and a released Z is within 1 uV of the
+driver; the same 200 kOhm fails a released cell that keeps a path to a rail below 1.8 MOhm. Tests
+(tests/test_funcsim.py): the pull-up enable gate tied to VGND fails at A = 0, TE = 0; the pull-down enable gate tied
+to VPWR fails at A = 1, TE = 0; every device 100 times longer fails at TE = 1; a model without z fails; ngspice output
+with a point or its values missing, or garbled, fails. The deck quotes its include paths (ngspice's `.include`
+stops at a blank otherwise); a netlist in a folder with a blank in its name is a test.
+
+**OpenSTA** (amstick/verify/sta.py, `three_state_check`, run by the main job's views stage at tt and ss) on
+tests/cases/charz/am_einvp_1_bus.v, two am_einvp_1 on one bus: `report_edges` from u2/A and u2/TE must list exactly
+the definition's arcs (combinational rise -> fall and fall -> rise; three-state enable rise -> Z1 and rise -> Z0;
+disable fall -> 0Z and fall -> 1Z); then `report_checks` through each arc and output edge must give a path whose
+delay over u2 equals the Liberty table interpolated at the printed slew and load, within 2e-5 ns. OpenSTA 3.1.0
+facts found while building it: without `three_state` on Z, OpenSTA links and times with no warning but treats the
+two bus drivers as parallel drivers (the A -> Z fall came out 0.0219 ns against the table's 0.0278 ns on a stand-in
+Liberty) — the delay comparison catches this; a disable arc without rise_transition and fall_transition gives
+Warning 1210; a Liberty without am_einvp_1 passes the am_inv_1 chain check but fails this one (`link_design
+-no_black_boxes` refuses the black box).
