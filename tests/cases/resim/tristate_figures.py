@@ -143,6 +143,14 @@ def main():
                 print(f"  {c} {r.check}: {'PASS' if r.passed else 'FAIL'}, {len(r.items)} items, worst "
                       f"{r.worst.name} at {r.worst.ratio:.3f} x allowed")
             print(float_levels(m.three_state[0], f"am_einvp_1 {c}"))
+            dr = m.drive
+            on = [max(abs(dr.currents[(p, b, 0)]), abs(dr.currents[(p, b, 1)])) for (p, b), hz in dr.table.items()
+                  if not hz]
+            low = [min(abs(dr.currents[(p, b, 0)]), abs(dr.currents[(p, b, 1)])) for (p, b), hz in dr.table.items()
+                   if not hz]
+            off = [abs(dr.currents[(p, b, lvl)]) for (p, b), hz in dr.table.items() if hz for lvl in (0, 1)]
+            print(f"  am_einvp_1 {c} drive table: driven {min(on):.3g} A at least one way, {max(low):.3g} A at most the "
+                  f"other; high impedance {max(off):.3g} A at most")
             print("== 3. TE = 0 leakage, Z held at 0 and at 1 (" + c + ")")
             for when, st in m.leak.states.items():
                 if "held" in st:

@@ -33,7 +33,7 @@ written line by line from the netlist and the Liberty.
 
 ## Calls
 
-All four take a netlist path (a file holding `.subckt <cell> ...`), a Liberty path, the cell name, a
+Each takes a netlist path (a file holding `.subckt <cell> ...`), a Liberty path, the cell name, a
 corner (a name in amstick.corners, `tt` or `ss`, or a `corners.Corner`: it gives the section of the kit's
 combined ngspice library, the supply voltage and the temperature) and a work folder (decks and logs go to
 `<workdir>/<check>_<corner>/`, each ngspice process runs in `<workdir>/<check>_<corner>/run_<deck>/`).
@@ -57,8 +57,9 @@ r = resim.resim_three_state(netlist, liberty, "am_einvp_1", "TE", "Z", "tt", wor
                             sides={1: {"A": 0}, 0: {"A": 1}}, enable_edge="rise")
 d = resim.measure_drive(netlist, liberty, "am_einvp_1", "tt", workdir)
 resim.compare_three_state_attr(d, liberty), resim.compare_function(d, liberty)
-``` Every call returns a `Result` whose `items` are the
-compared figures (re-simulated value, Liberty value, allowed deviation, all SI); `passed` is true only
+```
+
+Every call returns a `Result` whose `items` are the compared figures (re-simulated value, Liberty value, allowed deviation, all SI); `passed` is true only
 if there is at least one item and every item is within its allowance; `worst` is the item with the
 greatest |Liberty - re-simulation| / allowed. A figure that cannot be obtained raises
 `util.CheckError`, never a pass: an unknown corner, ngspice missing from PATH, ngspice exiting non-zero,
@@ -280,7 +281,7 @@ high, 0.205 pW with A low; same run), so swapped states, doubled and halved valu
 
 Runs named below: **F** is `.venv/bin/python tests/cases/resim/tristate_figures.py --pex-einvp
 /tmp/resim/build_einv/main/pex/am_einvp_1/am_einvp_1_pex.spice --pex-inv
-/tmp/resim/build/main/pex/am_inv_1/am_inv_1_pex.spice` on 2026-12-18 (1 min 40 s wall, up to 3 ngspice runs at a
+/tmp/resim/build/main/pex/am_inv_1/am_inv_1_pex.spice` on 2026-12-18 (1 min 42 s wall, up to 3 ngspice runs at a
 time; the netlists are the C-only extractions of `AMSTICK_BUILD=<dir> .venv/bin/python -m amstick build --cell
 <cell> --stage pex` of commit 42472aa), judging the committed `lib/amstick__{tt,ss}_025C_1v80.lib` of commit
 42472aa.
@@ -295,8 +296,9 @@ CheckError (undecided; a test lifts `DRIVE_ON_I` to 1 A and gets the CheckError)
 condition is then evaluated in every state and must be true exactly where the output was measured at high
 impedance (an output with no `three_state` must never float), and its `function` must give the measured level in
 every driven state. Both are comparisons of truth tables, so there is no tolerance: a missing condition, `(TE)`
-for `(!TE)` and `(A)` for `(!A)` fail (tests). The currents are far from both limits: the leakage figures below
-are pA.
+for `(!TE)` and `(A)` for `(!A)` fail (tests). The currents are far from both limits (F, section 2): on
+am_einvp_1 a driven output passes at least 63 uA one way (50 uA at ss) and at most 1.5 pA the other, and at high
+impedance at most 1.5 pA either way.
 
 ### Enable arc (three_state_enable)
 
