@@ -440,7 +440,7 @@ grid value; (0.5, 0.5) is not in `BETWEEN`, and the figures go to the project's 
 ## Tests (tests/test_resim.py, tests/test_resim_tristate.py)
 
 `AMSTICK_BUILD=/tmp/resim/build_t .venv/bin/python -m pytest -q -p no:cacheprovider -n 3 tests/test_resim.py
-tests/test_resim_tristate.py`: 209 passed in 223 s (141 + 68; 2026-12-18, 3 workers); tests/test_resim_tristate.py alone, after the disable-transition item was added: 69 passed in 159 s (same day).
+tests/test_resim_tristate.py`: 222 passed in 159 s (141 + 81; 2026-12-18, 3 workers).
 
 tests/test_resim_tristate.py builds am_einvp_1 from its stick file, extracts it (C-only, Magic) and simulates
 every entry type once at tt (`measure_cell`); the committed `lib/amstick__tt_025C_1v80.lib` must pass every item,
@@ -458,7 +458,10 @@ below the re-simulated value (fails, alone) and at 0.98 x (passes): enable cell_
 rise_transition, disable cell_fall and cell_rise, an enable and a disable TE energy, the TE = 0 leakage of
 `A&!TE`. `resim_cell` itself passes on the committed file, writes its report, and returns failure lines (no
 CheckError) for a damaged copy. A bench told the wrong enabling edge, a missing held input, a floating pin that
-is not an output and an undecided drive table raise CheckError. The bilinear value and the reader's new look-ups
+is not an output and an undecided drive table raise CheckError, and so does ngspice's output garbled on the drive
+and the three-state decks (run on the schematic CDL) by the stand-in program of the stand-in tests (no end marker,
+an error line, exit status 3, a value dropped or made `nan`; passed through unchanged, the runs give their
+figures). The bilinear value and the reader's new look-ups
 (three_state, timing types, scalar tables, `when` groups) have tests of their own; the coverage check passes on
 every logic cell of the committed file.
 
