@@ -127,9 +127,9 @@ library ("amstick__ss_025C_1v80") {
     }
     pin ("TE") {
       direction : "input";
-      capacitance : 0.00300208;
-      rise_capacitance : 0.00301309;
-      fall_capacitance : 0.00299107;
+      capacitance : 0.0030154;
+      rise_capacitance : 0.00302682;
+      fall_capacitance : 0.00300397;
       max_transition : 0.5;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
@@ -159,7 +159,7 @@ library ("amstick__ss_025C_1v80") {
           index_1 ("0.02, 0.1, 0.5");
           index_2 ("0.0005, 0.005, 0.02");
           values ( \
-            "0.029546, 0.059406, 0.155969", \
+            "0.029547, 0.059406, 0.155969", \
             "0.052324, 0.088577, 0.185739", \
             "0.082582, 0.169735, 0.326902");
         }
@@ -177,7 +177,7 @@ library ("amstick__ss_025C_1v80") {
           values ( \
             "0.021366, 0.059855, 0.187749", \
             "0.032708, 0.063864, 0.187749", \
-            "0.087085, 0.138345, 0.243981");
+            "0.087085, 0.138345, 0.243980");
         }
       }
       timing () {
@@ -189,17 +189,17 @@ library ("amstick__ss_025C_1v80") {
           index_1 ("0.02, 0.1, 0.5");
           index_2 ("0.0005, 0.005, 0.02");
           values ( \
-            "0.098540, 0.183442, 0.465858", \
-            "0.125218, 0.210121, 0.492536", \
-            "0.174110, 0.259268, 0.541953");
+            "0.098641, 0.183543, 0.465959", \
+            "0.125345, 0.210248, 0.492663", \
+            "0.174339, 0.259499, 0.542188");
         }
         cell_fall ("delay_3x3") {
           index_1 ("0.02, 0.1, 0.5");
           index_2 ("0.0005, 0.005, 0.02");
           values ( \
-            "0.032320, 0.061237, 0.157417", \
-            "0.055640, 0.088010, 0.184297", \
-            "0.097370, 0.167070, 0.302715");
+            "0.032321, 0.061237, 0.157417", \
+            "0.055641, 0.088010, 0.184297", \
+            "0.097373, 0.167071, 0.302716");
         }
         rise_transition ("delay_3x3") {
           index_1 ("0.02, 0.1, 0.5");
@@ -207,15 +207,15 @@ library ("amstick__ss_025C_1v80") {
           values ( \
             "0.064574, 0.178232, 0.556627", \
             "0.064648, 0.178233, 0.556627", \
-            "0.065506, 0.178597, 0.556846");
+            "0.065509, 0.178602, 0.556848");
         }
         fall_transition ("delay_3x3") {
           index_1 ("0.02, 0.1, 0.5");
           index_2 ("0.0005, 0.005, 0.02");
           values ( \
-            "0.021487, 0.059842, 0.187749", \
-            "0.028883, 0.062612, 0.187749", \
-            "0.073484, 0.116220, 0.224057");
+            "0.021486, 0.059842, 0.187749", \
+            "0.028882, 0.062612, 0.187749", \
+            "0.073483, 0.116218, 0.224057");
         }
       }
       timing () {
@@ -227,17 +227,17 @@ library ("amstick__ss_025C_1v80") {
           index_1 ("0.02, 0.1, 0.5");
           index_2 ("0.0005, 0.005, 0.02");
           values ( \
-            "0.018258, 0.018258, 0.018258", \
-            "0.014721, 0.014721, 0.014721", \
+            "0.018261, 0.018261, 0.018261", \
+            "0.014722, 0.014722, 0.014722", \
             "0.029451, 0.029451, 0.029451");
         }
         cell_fall ("delay_3x3") {
           index_1 ("0.02, 0.1, 0.5");
           index_2 ("0.0005, 0.005, 0.02");
           values ( \
-            "0.079158, 0.079158, 0.079158", \
-            "0.117782, 0.117782, 0.117782", \
-            "0.263775, 0.263775, 0.263775");
+            "0.079344, 0.079344, 0.079344", \
+            "0.117944, 0.117944, 0.117944", \
+            "0.264031, 0.264031, 0.264031");
         }
         rise_transition ("scalar") {
           values ("0");
@@ -252,7 +252,7 @@ library ("amstick__ss_025C_1v80") {
           index_1 ("0.02, 0.1, 0.5");
           index_2 ("0.0005, 0.005, 0.02");
           values ( \
-            "0.00832326, 0.0159978, 0.0405002", \
+            "0.00832326, 0.0159978, 0.0405003", \
             "0.0078756, 0.0154828, 0.0402154", \
             "0.00782923, 0.0151693, 0.0396786");
         }
@@ -260,9 +260,9 @@ library ("amstick__ss_025C_1v80") {
           index_1 ("0.02, 0.1, 0.5");
           index_2 ("0.0005, 0.005, 0.02");
           values ( \
-            "-0.000401547, -0.00747082, -0.0316834", \
-            "-0.000866903, -0.00772932, -0.0317371", \
-            "-0.0011397, -0.00824608, -0.0321273");
+            "-0.00040155, -0.00747082, -0.0316834", \
+            "-0.000866902, -0.00772932, -0.0317371", \
+            "-0.00113971, -0.00824608, -0.0321273");
         }
       }
       internal_power () {
@@ -272,17 +272,17 @@ library ("amstick__ss_025C_1v80") {
           index_1 ("0.02, 0.1, 0.5");
           index_2 ("0.0005, 0.005, 0.02");
           values ( \
-            "0.00904358, 0.0163335, 0.0406343", \
-            "0.00854619, 0.0158361, 0.0401369", \
-            "0.00840407, 0.0156936, 0.039995");
+            "0.00903963, 0.0163296, 0.0406304", \
+            "0.00853745, 0.0158274, 0.0401282", \
+            "0.0083925, 0.0156821, 0.0399834");
         }
         fall_power ("energy_3x3") {
           index_1 ("0.02, 0.1, 0.5");
           index_2 ("0.0005, 0.005, 0.02");
           values ( \
-            "0.00848985, 0.00875145, 0.00892353", \
-            "0.00805435, 0.00831695, 0.00849662", \
-            "0.00790994, 0.00816149, 0.0083742");
+            "0.0085325, 0.00879411, 0.00896613", \
+            "0.00809199, 0.00835466, 0.00853429", \
+            "0.00794543, 0.00819699, 0.00840972");
         }
       }
       internal_power () {
@@ -292,17 +292,17 @@ library ("amstick__ss_025C_1v80") {
           index_1 ("0.02, 0.1, 0.5");
           index_2 ("0.0005, 0.005, 0.02");
           values ( \
-            "0.0081559, 0.00810966, 0.00807434", \
-            "0.00772014, 0.00769486, 0.00767255", \
-            "0.00764207, 0.00762398, 0.00761009");
+            "0.00819843, 0.00815216, 0.00811684", \
+            "0.00775777, 0.00773248, 0.00771016", \
+            "0.00767765, 0.00765954, 0.00764563");
         }
         fall_power ("energy_3x3") {
           index_1 ("0.02, 0.1, 0.5");
           index_2 ("0.0005, 0.005, 0.02");
           values ( \
-            "0.00477714, -0.00251248, -0.0268123", \
-            "0.00428018, -0.00300977, -0.0273097", \
-            "0.00413764, -0.00315248, -0.0274524");
+            "0.0047732, -0.00251642, -0.0268163", \
+            "0.00427146, -0.00301849, -0.0273184", \
+            "0.00412608, -0.00316405, -0.0274639");
         }
       }
     }

@@ -127,9 +127,9 @@ library ("amstick__tt_025C_1v80") {
     }
     pin ("TE") {
       direction : "input";
-      capacitance : 0.00313143;
-      rise_capacitance : 0.00319322;
-      fall_capacitance : 0.00306964;
+      capacitance : 0.00314585;
+      rise_capacitance : 0.00320898;
+      fall_capacitance : 0.00308272;
       max_transition : 0.5;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
@@ -153,7 +153,7 @@ library ("amstick__tt_025C_1v80") {
           values ( \
             "0.053586, 0.125866, 0.355081", \
             "0.084755, 0.154995, 0.385877", \
-            "0.192407, 0.311512, 0.552964");
+            "0.192407, 0.311512, 0.552965");
         }
         cell_fall ("delay_3x3") {
           index_1 ("0.02, 0.1, 0.5");
@@ -189,33 +189,33 @@ library ("amstick__tt_025C_1v80") {
           index_1 ("0.02, 0.1, 0.5");
           index_2 ("0.0005, 0.005, 0.02");
           values ( \
-            "0.079694, 0.147971, 0.374896", \
-            "0.102045, 0.170339, 0.397263", \
-            "0.132266, 0.200869, 0.428074");
+            "0.079777, 0.148053, 0.374979", \
+            "0.102157, 0.170451, 0.397375", \
+            "0.132462, 0.201068, 0.428277");
         }
         cell_fall ("delay_3x3") {
           index_1 ("0.02, 0.1, 0.5");
           index_2 ("0.0005, 0.005, 0.02");
           values ( \
-            "0.027203, 0.051342, 0.131614", \
-            "0.046523, 0.075851, 0.156708", \
-            "0.067851, 0.135543, 0.262295");
+            "0.027204, 0.051342, 0.131615", \
+            "0.046524, 0.075851, 0.156709", \
+            "0.067853, 0.135545, 0.262295");
         }
         rise_transition ("delay_3x3") {
           index_1 ("0.02, 0.1, 0.5");
           index_2 ("0.0005, 0.005, 0.02");
           values ( \
             "0.052261, 0.145775, 0.457369", \
-            "0.052474, 0.145784, 0.457368", \
-            "0.053706, 0.146150, 0.457622");
+            "0.052476, 0.145784, 0.457368", \
+            "0.053709, 0.146154, 0.457626");
         }
         fall_transition ("delay_3x3") {
           index_1 ("0.02, 0.1, 0.5");
           index_2 ("0.0005, 0.005, 0.02");
           values ( \
-            "0.017387, 0.049504, 0.156831", \
+            "0.017386, 0.049503, 0.156831", \
             "0.026563, 0.054044, 0.156859", \
-            "0.071364, 0.110383, 0.202921");
+            "0.071363, 0.110381, 0.202920");
         }
       }
       timing () {
@@ -227,17 +227,17 @@ library ("amstick__tt_025C_1v80") {
           index_1 ("0.02, 0.1, 0.5");
           index_2 ("0.0005, 0.005, 0.02");
           values ( \
-            "0.017546, 0.017546, 0.017546", \
-            "0.014836, 0.014836, 0.014836", \
-            "0.039523, 0.039523, 0.039523");
+            "0.017548, 0.017548, 0.017548", \
+            "0.014837, 0.014837, 0.014837", \
+            "0.039525, 0.039525, 0.039525");
         }
         cell_fall ("delay_3x3") {
           index_1 ("0.02, 0.1, 0.5");
           index_2 ("0.0005, 0.005, 0.02");
           values ( \
-            "0.067646, 0.067646, 0.067646", \
-            "0.103426, 0.103426, 0.103426", \
-            "0.218168, 0.218168, 0.218168");
+            "0.067789, 0.067789, 0.067789", \
+            "0.103564, 0.103564, 0.103564", \
+            "0.218395, 0.218395, 0.218395");
         }
         rise_transition ("scalar") {
           values ("0");
@@ -253,14 +253,14 @@ library ("amstick__tt_025C_1v80") {
           index_2 ("0.0005, 0.005, 0.02");
           values ( \
             "0.00811102, 0.0158469, 0.0403981", \
-            "0.00772623, 0.0152933, 0.0400474", \
+            "0.00772623, 0.0152933, 0.0400473", \
             "0.0080325, 0.0152401, 0.0396039");
         }
         fall_power ("energy_3x3") {
           index_1 ("0.02, 0.1, 0.5");
           index_2 ("0.0005, 0.005, 0.02");
           values ( \
-            "-0.000597771, -0.00761357, -0.0318007", \
+            "-0.000597774, -0.00761358, -0.0318007", \
             "-0.00108272, -0.0079374, -0.0318943", \
             "-0.00105079, -0.00830456, -0.0322793");
         }
@@ -272,17 +272,17 @@ library ("amstick__tt_025C_1v80") {
           index_1 ("0.02, 0.1, 0.5");
           index_2 ("0.0005, 0.005, 0.02");
           values ( \
-            "0.00887538, 0.0161653, 0.0404661", \
-            "0.00839217, 0.0156822, 0.0399828", \
-            "0.0086092, 0.0158989, 0.0402");
+            "0.00887061, 0.0161605, 0.0404614", \
+            "0.00838269, 0.0156727, 0.0399733", \
+            "0.00859678, 0.0158865, 0.0401876");
         }
         fall_power ("energy_3x3") {
           index_1 ("0.02, 0.1, 0.5");
           index_2 ("0.0005, 0.005, 0.02");
           values ( \
-            "0.00839684, 0.00867433, 0.00885202", \
-            "0.0080018, 0.00828027, 0.0084716", \
-            "0.00824075, 0.00850535, 0.00873272");
+            "0.00843845, 0.00871596, 0.00889345", \
+            "0.00803901, 0.00831751, 0.00850882", \
+            "0.00827595, 0.00854055, 0.00876796");
         }
       }
       internal_power () {
@@ -292,17 +292,17 @@ library ("amstick__tt_025C_1v80") {
           index_1 ("0.02, 0.1, 0.5");
           index_2 ("0.0005, 0.005, 0.02");
           values ( \
-            "0.00805637, 0.00801201, 0.00797818", \
-            "0.00766407, 0.00763926, 0.00761857", \
-            "0.0079685, 0.00794987, 0.00793635");
+            "0.00809776, 0.00805338, 0.00801954", \
+            "0.00770131, 0.00767647, 0.00765576", \
+            "0.00800382, 0.00798518, 0.00797164");
         }
         fall_power ("energy_3x3") {
           index_1 ("0.02, 0.1, 0.5");
           index_2 ("0.0005, 0.005, 0.02");
           values ( \
-            "0.00453591, -0.00275347, -0.0270533", \
-            "0.00405331, -0.00323665, -0.0275366", \
-            "0.00427063, -0.00301954, -0.0273196");
+            "0.00453118, -0.00275821, -0.027058", \
+            "0.00404383, -0.00324612, -0.0275461", \
+            "0.0042582, -0.00303197, -0.027332");
         }
       }
     }

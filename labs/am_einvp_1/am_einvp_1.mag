@@ -139,7 +139,7 @@ rect 79 316 353 350
 rect 79 188 113 316
 rect 319 276 353 316
 rect 159 242 175 276
-rect 209 242 225 276
+rect 209 242 257 276
 rect 319 226 353 242
 rect 415 276 449 292
 rect 415 226 449 242
@@ -198,7 +198,7 @@ rect 0 -49 672 -17
 << labels >>
 rlabel locali 415 242 449 276 0 A
 port 1 nsew signal input
-rlabel locali 175 242 209 276 0 TE
+rlabel locali 223 242 257 276 0 TE
 port 2 nsew signal input
 rlabel locali 511 242 545 276 0 Z
 port 7 nsew signal output
