@@ -79,7 +79,7 @@ pin Y 5 3 output
 A second example, labs/am_einvp_1/am_einvp_1.stick (the am_einvp_1 lab's reference, 7 sites): a gate over the n
 strip only (column 5, the pull-down's enable device, gate TE) and one over the p strip only (column 7, the
 pull-up's enable device, gate TE_B), the stacks' inner nodes left without contacts (n columns 6 to 8, p column
-8), and one TE contact strapped to two gates:
+8), and one TE contact strapped to two gates (its first ten statements):
 
 ```
 cell am_einvp_1 sites 7
