@@ -316,8 +316,8 @@ DAMAGE = {
                                                           count=1, flags=re.S)),
                                "capacitance: TE.capacitance"),
     "disable rise_transition written as a value": (
-        edit_timing("TE", "three_state_disable", lambda g: re.sub(r'(rise_transition \("scalar"\) \{\s*values \(")0("\))',
-                                                                  r"\g<1>0.02\g<2>", g)),
+        edit_timing("TE", "three_state_disable",
+                    lambda g: re.sub(r'(rise_transition \("scalar"\) \{\s*values \(")0("\))', r"\g<1>0.02\g<2>", g)),
         "three_state_arcs: three_state_disable TE->Z: rise_transition"),
     "function written (A)": (edit_cell(sub_once('function : "(!A)"', 'function : "(A)"')), "function: Z function"),
     "internal_power on input pin TE": (edit_cell(sub_once('    pin ("TE") {\n', '    pin ("TE") {\n'
@@ -328,15 +328,16 @@ DAMAGE = {
                                                                                    'timing_type : "combinational";\n'
                                                                                    '        when : "TE";')),
                                          "coverage: entry am_einvp_1.pin(Z).timing().when"),
-    "cell_leakage_power doubled": (edit_cell(lambda c: re.sub(r"(cell_leakage_power : )([0-9.eE+-]+)",
-                                                              lambda m: m.group(1) + f"{2 * float(m.group(2)):.9g}", c)),
+    "cell_leakage_power doubled": (edit_cell(lambda c: re.sub(
+        r"(cell_leakage_power : )([0-9.eE+-]+)", lambda m: m.group(1) + f"{2 * float(m.group(2)):.9g}", c)),
                                    "leakage_more: cell_leakage_power"),
     "held-at-0 figure of !A&!TE halved": (edit_cell(lambda c: re.sub(
         r"(amstick_leakage_held_0 : )([0-9.eE+-]+)", lambda m: m.group(1) + f"{0.5 * float(m.group(2)):.9g}", c,
         count=1)), "leakage_more: leakage[!A&!TE] with the output held at 0"),
     "A->Z grid value off the test points (cell_fall[1][2] x 1.3)": (
         edit_timing("A", "combinational", lambda g: put_rows(g, "cell_fall", [
-            [v * 1.3 if (i, j) == (1, 2) else v for j, v in enumerate(r)] for i, r in enumerate(get_rows(g, "cell_fall"))])),
+            [v * 1.3 if (i, j) == (1, 2) else v for j, v in enumerate(r)]
+            for i, r in enumerate(get_rows(g, "cell_fall"))])),
         "arc: cell_fall[1, 1.5]"),
 }
 

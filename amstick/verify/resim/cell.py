@@ -157,7 +157,8 @@ def compare_leakage_more(meas: LeakMeasurement, liberty) -> Result:
     total = lib.cell(meas.cell).num("cell_leakage_power", required=False)
     if total is not None:
         m = sum(st["sources"] for st in meas.states.values()) / len(meas.states)
-        items.append(Item("cell_leakage_power (mean of the states)", m, total * lib.leakage_unit, leak_allowance(m), "W"))
+        items.append(Item("cell_leakage_power (mean of the states)", m, total * lib.leakage_unit, leak_allowance(m),
+                          "W"))
     for g in lib.cell(meas.cell).children("leakage_power"):
         when = g.attr("when")
         for lvl in (0, 1):

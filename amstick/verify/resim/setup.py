@@ -46,7 +46,8 @@ LEAK_OPTIONS = ".option gmin=1e-18 abstol=1e-15"   # the leakage run's solver op
 DIS_HOLD = 0.10                # disable bench: the output held by an ideal source 10 % of VDD off the rail it drives
 DIS_FRAC = 0.10                # ... the disable delay ends where that source's current falls to 10 % of its value
 DIS_MIN_I = 1e-6               # ... which must be at least 1 uA before the edge (else the output was not driven)
-FLOAT_TOL = 0.25               # ... and after a disabling edge the floating output stays within 25 % of VDD of its level
+FLOAT_TOL = 0.25               # ... and after a disabling edge the floating output stays within 25 % of VDD of its
+                               # level
                                # (the enable pin's edge couples onto it; docs/resim.md gives the figures)
 DRIVE_ON_I = 1e-6              # drive table: an output that drives its net sources or sinks at least 1 uA into a
                                # source holding it at the opposite rail ...

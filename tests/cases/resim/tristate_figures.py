@@ -149,8 +149,8 @@ def main():
             low = [min(abs(dr.currents[(p, b, 0)]), abs(dr.currents[(p, b, 1)])) for (p, b), hz in dr.table.items()
                    if not hz]
             off = [abs(dr.currents[(p, b, lvl)]) for (p, b), hz in dr.table.items() if hz for lvl in (0, 1)]
-            print(f"  am_einvp_1 {c} drive table: driven {min(on):.3g} A at least one way, {max(low):.3g} A at most the "
-                  f"other; high impedance {max(off):.3g} A at most")
+            print(f"  am_einvp_1 {c} drive table: driven {min(on):.3g} A at least one way, {max(low):.3g} A at most "
+                  f"the other; high impedance {max(off):.3g} A at most")
             print("== 3. TE = 0 leakage, Z held at 0 and at 1 (" + c + ")")
             for when, st in m.leak.states.items():
                 if "held" in st:
@@ -163,7 +163,8 @@ def main():
                 print(f"  {c} {it.line()}")
         print("== 5. three-state bench, largest step 0.2 ps against the bench's own")
         ref, fine = f_step[threestate.TRAN_TMAX].result(), f_step[0.2e-12].result()
-        worst = max(abs(fine.values[k] - v) / abs(v) for k, v in ref.values.items() if k[2].startswith(("cell_", "rise_", "fall_")))
+        worst = max(abs(fine.values[k] - v) / abs(v) for k, v in ref.values.items()
+                    if k[2].startswith(("cell_", "rise_", "fall_")))
         worst_e = max(abs(fine.values[k] - v) / abs(v) for k, v in ref.values.items() if "energy" in k[2])
         print(f"  largest relative change: delays and transitions {worst:.3%}, energies {worst_e:.3%}")
         print("== 6. TE capacitance with A held at 0 (the bench's side state) and at 1 (tt)")
