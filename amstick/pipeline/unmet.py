@@ -183,6 +183,12 @@ def items(record=None) -> list[Item]:
              "layer map lacks (the die outline landed on 14/0)",
              "the shared notes are not writable from here; the facts stand in docs/template.md (Toolchain facts) and "
              "docs/block-spec.md", _never("shared notes not writable")),
+        Item("find:between-grid", "Liberty timing tables that interpolate within the re-simulation's tolerance "
+             "between grid points", "at input transition 0.06 ns and load 2.75 fF the 3 x 3 tables interpolate "
+             "bilinearly off the simulated value by more than the tolerance (am_inv_1 cell_fall -9.2 %, "
+             "rise_transition +6.9 %; am_einvp_1 fall_transition +6.2 %; docs/resim.md): the grid "
+             "(amstick/corners.py SLEWS, LOADS) is too coarse there; the gate re-simulates one point between grid "
+             "points, (1, 1.5), which passes", _never("needs a finer table grid")),
         Item("find:antenna-diode", "an antenna diode cell in the library",
              "the library has none; the flow warns (GRT-0246) and its antenna check relies on wire ratios alone "
              "(0 violations on am_chain)", _never("no diode cell yet")),

@@ -415,8 +415,8 @@ fall_transition +2.4 %, am_inv_1 fall_transition +3.3 %). At (0.5, 0.5) (0.06 ns
 first two values of both indices) the bilinear value misses the simulation by more than the allowance in three
 entries: am_inv_1 cell_fall 34.78 ps against 38.31 ps (-9.2 %), rise_transition +6.9 %; am_einvp_1
 fall_transition +6.2 %. This is the 3 x 3 grid (amstick.corners SLEWS, LOADS) read by interpolation, not a wrong
-grid value; (0.5, 0.5) is not in `BETWEEN`, and the figures go to the project's lead. Adding it is one entry of
-`BETWEEN` in `amstick/verify/resim/cell.py`.
+grid value; (0.5, 0.5) is not in `BETWEEN`: it stands on the unmet list (UNMET.md, find:between-grid) until the
+tables' grid is finer. Adding it is one entry of `BETWEEN` in `amstick/verify/resim/cell.py`.
 
 ## Stand-in cases (tests/cases/resim/)
 
