@@ -24,7 +24,8 @@ from amstick import util
 
 CASES = Path(__file__).parent / "cases" / "drc"
 KIT_MAG = kit.HD / "mag"
-T, I, F = cells.tap().name, cells.logic()[0].name, cells.fill().name
+# I: the inverter, whose drawn geometry (widths, edge distances, planted edge cases) the tests below state
+T, I, F = cells.tap().name, cells.get("am_inv_1").name, cells.fill().name
 ALL = cells.names()
 KT, KI = "sky130_fd_sc_hd__tapvpwrvgnd_1", "sky130_fd_sc_hd__inv_1"
 TAP_RULE_TAGS = ("(nwell.4)", "(LU.2)", "(LU.3)")
