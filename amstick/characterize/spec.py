@@ -113,16 +113,19 @@ def eval_function(expr: str, values: dict[str, int]) -> int:
     return ev(parse_function(expr))
 
 
+def tree_to_verilog(n) -> str:
+    """A parsed function tree (parse_function) as a Verilog expression."""
+    k = n[0]
+    if k == "var":
+        return n[1]
+    if k == "not":
+        return f"~{tree_to_verilog(n[1])}" if n[1][0] == "var" else f"~({tree_to_verilog(n[1])})"
+    op = {"and": "&", "or": "|", "xor": "^"}[k]
+    return f"({tree_to_verilog(n[1])} {op} {tree_to_verilog(n[2])})"
+
+
 def function_to_verilog(expr: str) -> str:
-    def vv(n):
-        k = n[0]
-        if k == "var":
-            return n[1]
-        if k == "not":
-            return f"~{vv(n[1])}" if n[1][0] == "var" else f"~({vv(n[1])})"
-        op = {"and": "&", "or": "|", "xor": "^"}[k]
-        return f"({vv(n[1])} {op} {vv(n[2])})"
-    return vv(parse_function(expr))
+    return tree_to_verilog(parse_function(expr))
 
 
 def when_string(inputs: tuple[str, ...], vec: tuple[int, ...]) -> str:

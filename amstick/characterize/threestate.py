@@ -132,13 +132,15 @@ ENABLE_NAMES = ("d", "t", "q1vpwr", "q1vpb", "q2vpwr", "q2vpb", "y0", "y1", "y2"
 DISABLE_NAMES = ("i0", "d", "iend")
 
 
+def _plain_output_loads(spec: CellSpec) -> list[str]:
+    """A load capacitor on each output that has no three_state condition."""
+    return [f"CL{o.lower()} {node(o)} 0 {LOADS[0]:g}p" for o in spec.outputs if spec.three_state(o) is None]
+
+
 def enable_deck(spec: CellSpec, corner: Corner, subckt_file: Path) -> str:
     v = corner.vdd
     gs = groups(spec)
-    extra = []
-    for o in spec.outputs:
-        if spec.three_state(o) is None:
-            extra.append(f"CL{o.lower()} {node(o)} 0 {LOADS[0]:g}p")
+    extra = _plain_output_loads(spec)
     for g in gs:
         t = g.pin.lower()
         extra += [f"CL{t} {node(g.pin)} 0 {LOADS[0]:g}p",
@@ -191,10 +193,7 @@ def enable_deck(spec: CellSpec, corner: Corner, subckt_file: Path) -> str:
 def disable_deck(spec: CellSpec, corner: Corner, subckt_file: Path) -> str:
     v = corner.vdd
     gs = groups(spec)
-    extra = []
-    for o in spec.outputs:
-        if spec.three_state(o) is None:
-            extra.append(f"CL{o.lower()} {node(o)} 0 {LOADS[0]:g}p")
+    extra = _plain_output_loads(spec)
     for g in gs:
         extra.append(f"VZH{g.pin.lower()} {node(g.pin)} 0 DC 0")
     mid = v * DELAY_PCT / 100

@@ -35,7 +35,8 @@ from itertools import product
 from pathlib import Path
 
 from amstick import corners
-from amstick.characterize.spec import CellSpec, eval_function, function_to_verilog, get_spec, parse_function
+from amstick.characterize.spec import (CellSpec, eval_function, function_to_verilog, get_spec, parse_function,
+                                       tree_to_verilog)
 from amstick.formats import liberty
 from amstick.tools import runner
 from amstick.util import LABS, CheckError, require_file
@@ -145,22 +146,12 @@ def liberty_delays(lib, cell: str, slew: float, load: float) -> dict[tuple[str, 
     return out
 
 
-def _tree_verilog(n) -> str:
-    k = n[0]
-    if k == "var":
-        return n[1]
-    if k == "not":
-        return f"~{_tree_verilog(n[1])}" if n[1][0] == "var" else f"~({_tree_verilog(n[1])})"
-    op = {"and": "&", "or": "|", "xor": "^"}[k]
-    return f"({_tree_verilog(n[1])} {op} {_tree_verilog(n[2])})"
-
-
 def enable_verilog(three_state: str) -> str:
     """The Verilog expression that is 1 where the output drives: the negated Liberty three_state condition."""
     tree = parse_function(three_state)
     if tree[0] == "not":
-        return _tree_verilog(tree[1])
-    return _tree_verilog(("not", tree))
+        return tree_to_verilog(tree[1])
+    return tree_to_verilog(("not", tree))
 
 
 def verilog_text(cell: str, lib: Path, slew: float | None = None, load: float | None = None) -> str:

@@ -291,25 +291,33 @@ class Grader:
                       log=str(log) if log and Path(log).exists() else None)
 
     def run(self) -> list[CheckResult]:
-        for name, title, pts, deps in CHECKS:
-            blocked = [d for d in deps if self.results[d].status != "pass"]
-            if blocked:
-                self.results[name] = CheckResult(title, 0, pts, self._record(name, "not run", [
-                    f"not run: it needs {', '.join(blocked)}, which did not pass"]))
-                continue
-            self.notes = []
-            try:
-                probs = getattr(self, f"c_{name}")()
-                rec = self._record(name, "fail" if probs else "pass", probs or self.notes)
-            except (CheckError, stick.StickError) as e:
-                rec = self._record(name, "fail" if name == "parse" else "error", [str(e)])
-            except Exception as e:  # a crash is a failure of the check, written down, never a pass
-                log = self.work / f"crash_{name}.log"
-                log.write_text(traceback.format_exc())
-                self.logs[name] = log
-                rec = self._record(name, "error", [f"crash: {type(e).__name__}: {e}"])
-            self.results[name] = CheckResult(title, pts if rec.status == "pass" else 0, pts, rec)
-        return [self.results[n] for n, *_ in CHECKS]
+        return run_checks(self, CHECKS, (CheckError, stick.StickError))
+
+
+def run_checks(g, checks, catch: tuple) -> list[CheckResult]:
+    """Run a grader's checks in order (g: a grader with results, notes, logs, work, _record and c_<name>
+    methods; checks: (name, title, points, needs) rows). A check whose needs did not pass is not run, with why;
+    a check raising one of `catch` fails (parse) or errs; any other exception is a crash, its traceback in
+    crash_<name>.log, never a pass."""
+    for name, title, pts, deps in checks:
+        blocked = [d for d in deps if g.results[d].status != "pass"]
+        if blocked:
+            g.results[name] = CheckResult(title, 0, pts, g._record(name, "not run", [
+                f"not run: it needs {', '.join(blocked)}, which did not pass"]))
+            continue
+        g.notes = []
+        try:
+            probs = getattr(g, f"c_{name}")()
+            rec = g._record(name, "fail" if probs else "pass", probs or g.notes)
+        except catch as e:
+            rec = g._record(name, "fail" if name == "parse" else "error", [str(e)])
+        except Exception as e:  # a crash is a failure of the check, written down, never a pass
+            log = g.work / f"crash_{name}.log"
+            log.write_text(traceback.format_exc())
+            g.logs[name] = log
+            rec = g._record(name, "error", [f"crash: {type(e).__name__}: {e}"])
+        g.results[name] = CheckResult(title, pts if rec.status == "pass" else 0, pts, rec)
+    return [g.results[n] for n, *_ in checks]
 
 
 def shunted(netlist: Path) -> Path:

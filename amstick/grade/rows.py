@@ -38,13 +38,12 @@ import argparse
 import json
 import re
 import sys
-import traceback
 from dataclasses import dataclass, field
 from pathlib import Path
 
 from amstick import cells as registry
 from amstick.formats import stick
-from amstick.grade.grader import (CheckResult, UsageError, new_run_folder, one_line, render_md)
+from amstick.grade.grader import (CheckResult, UsageError, new_run_folder, one_line, render_md, run_checks)
 from amstick.layout import template as T
 from amstick.result import STATUSES, Record
 from amstick.util import CheckError
@@ -272,25 +271,7 @@ class RowGrader:
                       log=str(log) if log and Path(log).exists() else None)
 
     def run(self) -> list[CheckResult]:
-        for name, title, pts, deps in ROW_CHECKS:
-            blocked = [d for d in deps if self.results[d].status != "pass"]
-            if blocked:
-                self.results[name] = CheckResult(title, 0, pts, self._record(name, "not run", [
-                    f"not run: it needs {', '.join(blocked)}, which did not pass"]))
-                continue
-            self.notes = []
-            try:
-                probs = getattr(self, f"c_{name}")()
-                rec = self._record(name, "fail" if probs else "pass", probs or self.notes)
-            except CheckError as e:
-                rec = self._record(name, "fail" if name == "parse" else "error", [str(e)])
-            except Exception as e:  # a crash is a failure of the check, written down, never a pass
-                log = self.work / f"crash_{name}.log"
-                log.write_text(traceback.format_exc())
-                self.logs[name] = log
-                rec = self._record(name, "error", [f"crash: {type(e).__name__}: {e}"])
-            self.results[name] = CheckResult(title, pts if rec.status == "pass" else 0, pts, rec)
-        return [self.results[n] for n, *_ in ROW_CHECKS]
+        return run_checks(self, ROW_CHECKS, (CheckError,))
 
 
 def grade_row(submission: Path, out_dir: Path | None = None, workdir: Path | None = None) -> dict:

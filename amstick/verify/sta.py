@@ -25,7 +25,7 @@ OpenSTA accepts unknown attributes and some malformed numbers silently (see the 
 each Liberty also goes through amstick.formats.liberty's parse_liberty and lint_liberty first.
 
 Reads the Liberty, the netlist, the script templates amstick/tools/tcl/sta_read_check.tcl and
-sta_three_state.tcl, and (three-state check) the instance's cell definition; writes the filled script and
+sta_three_state.tcl (each opening with sta_setup.tcl), and (three-state check) the instance's cell definition; writes the filled script and
 OpenSTA's log in the work folder. OpenSTA runs through amstick.tools.opensta (amstick.tools.runner):
 a non-zero exit, a missing AMSTICK_DONE line or any line with "warning" or "error" in it is a CheckError.
 """
@@ -69,10 +69,18 @@ class StaResult:
     log: Path
 
 
+SETUP_TEMPLATE = "sta_setup.tcl"
+
+
+def setup_script(lib: Path, netlist: Path, top: str, period: float, input_transition: float, load: float) -> str:
+    """The opening both STA scripts share (amstick/tools/tcl/sta_setup.tcl), filled."""
+    return runner.script(SETUP_TEMPLATE, LIB=lib, NETLIST=netlist, TOP=top, PERIOD=f"{period:g}",
+                         INPUT_TRANSITION=f"{input_transition:g}", LOAD=f"{load:g}")
+
+
 def sta_script(lib: Path, netlist: Path, top: str, period: float, input_transition: float,
                load: float) -> str:
-    return runner.script(TEMPLATE, LIB=lib, NETLIST=netlist, TOP=top, PERIOD=f"{period:g}",
-                         INPUT_TRANSITION=f"{input_transition:g}", LOAD=f"{load:g}")
+    return runner.script(TEMPLATE, SETUP=setup_script(lib, netlist, top, period, input_transition, load))
 
 
 def _section(text: str, start: str, end: str) -> list[str]:
@@ -298,8 +306,8 @@ def three_state_check(lib: Path, workdir: Path, netlist: Path = THREE_STATE_NETL
     workdir.mkdir(parents=True, exist_ok=True)
     script = workdir / f"sta3_{lib.stem}.tcl"
     script.write_text(runner.script(
-        THREE_STATE_TEMPLATE, LIB=lib, NETLIST=netlist, TOP=top, PERIOD=f"{period:g}",
-        INPUT_TRANSITION=f"{input_transition:g}", LOAD=f"{load:g}", INSTANCE=instance, OUTPUT=out_pin,
+        THREE_STATE_TEMPLATE, SETUP=setup_script(lib, netlist, top, period, input_transition, load),
+        INSTANCE=instance, OUTPUT=out_pin,
         RELATED=" ".join(want_edges), REPORTS=" ".join(f"{t} {ie} {rel} {oe}" for t, ie, rel, oe, _, _ in reports)))
     log = workdir / f"sta3_{lib.stem}.log"
     p = opensta.run(script, workdir, log, errors=ERRORS)

@@ -1,14 +1,7 @@
 # written by amstick.verify.sta from amstick/tools/tcl/sta_three_state.tcl: read one Liberty and a structural
 # netlist with a tri-state cell, link with no black boxes, list the timing arcs OpenSTA made from each input of
 # one instance to its output, and report the path through each of those arcs for each output transition.
-read_liberty {@LIB@}
-read_verilog {@NETLIST@}
-link_design -no_black_boxes @TOP@
-create_clock -name vclk -period @PERIOD@
-set_input_delay 0 -clock vclk [all_inputs]
-set_output_delay 0 -clock vclk [all_outputs]
-set_input_transition @INPUT_TRANSITION@ [all_inputs]
-set_load @LOAD@ [all_outputs]
+@SETUP@
 foreach rel {@RELATED@} {
     puts "AMSTICK_EDGES $rel"
     report_edges -from @INSTANCE@/$rel -to @INSTANCE@/@OUTPUT@
