@@ -17,6 +17,7 @@ from dataclasses import dataclass
 from amstick.util import CheckError
 from amstick.verify.resim.bench import (_check_liberty_conditions, _header, _instance, _pin_roles, _setup, _values,
                                         control, run_ngspice)
+from amstick.verify.resim.capacitance import _instance_nodes
 from amstick.verify.resim.libreader import Liberty, eval_bool, state_of
 from amstick.verify.resim.results import (AttrItem, Item, Result, check_level, energy_allowance,
                                           timing_allowance)
@@ -39,16 +40,6 @@ def expected_sense(kind: str, edge: str) -> str:
     if kind not in (ENABLE, DISABLE):
         raise CheckError(f"not a three-state timing type: {kind!r}")
     return "positive_unate" if edge == "rise" else "negative_unate"
-
-
-def _nodes(k: str, pg: dict, pins: dict, vdd: float, lines: list[str]) -> dict:
-    nodes = {}
-    for p, lvl in pg.items():
-        nodes[p] = f"{p.lower()}_{k}"
-        lines.append(f"v{p.lower()}_{k} {nodes[p]} 0 {vdd if lvl == 'high' else 0.0:g}")
-    for p in pins:
-        nodes[p] = f"{p.lower()}_{k}"
-    return nodes
 
 
 # --------------------------------------------------------------------------------------------
@@ -82,7 +73,7 @@ def measure_drive(netlist, liberty, cell, corner, workdir) -> DriveMeasurement:
     for n, bits in enumerate(itertools.product((0, 1), repeat=len(inputs))):
         for lvl in (0, 1):
             k = f"d{n}h{lvl}"
-            nodes = _nodes(k, pg, pins, vdd, lines)
+            nodes = _instance_nodes(k, pg, pins, vdd, lines)
             for p, b in zip(inputs, bits):
                 lines.append(f"vin_{p.lower()}_{k} {nodes[p]} 0 {vdd if b else 0.0:g}")
             for p in outputs:
@@ -235,7 +226,7 @@ def measure_three_state(netlist, liberty, cell, pin_en, pin_out, corner, workdir
                 k = f"p{pid[pt]}_{v}_{kind}"
                 edge = enable_edge if kind == "e" else dis_edge
                 ramp = _ramp_time(thr, edge, tr, derate)
-                nodes = _nodes(k, pg, pins, vdd, lines)
+                nodes = _instance_nodes(k, pg, pins, vdd, lines)
                 u0, u1 = (0.0, vdd) if edge == "rise" else (vdd, 0.0)
                 lines.append(f"vin_{k} {nodes[pin_en]} 0 PWL(0 {u0:g} {T_START:.6e} {u0:g} "
                              f"{T_START + ramp:.6e} {u1:g})")
