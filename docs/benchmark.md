@@ -11,37 +11,40 @@ time's maximum resident set size: the largest single process, not a sum.
 
 | cores | run | wall time of `.ci/run` | pytest | tests | peak memory of one process |
 |---|---|---|---|---|---|
-| 8 | 2026-12-18, commit f8699f1 "One Magic cell-load fragment for the extraction and LEF scripts", nothing else running but edits | 330 s | 298.6 s | 1055 passed | 544 MB |
-| 2 | 2026-12-18, commit 28c0513 "corners.TYPICAL names the corner ...", `taskset -c 0,1 bash .ci/run` (pytest-xdist counts the 2 cores of the affinity mask), a benchmark run (below) on the other six cores part of the time | 797 s | 762.7 s | 1055 passed | 543 MB |
+| 8 | 2026-12-18, commit 90d1638 "test_drc: the inverter's geometry tests name am_inv_1 ...", with other test runs of this session (3 to 6 pytest workers) on the same cores part of the time | 1078 s | 1028.5 s | 1504 passed | 544 MB |
+| 2 | 2026-12-18, commit 9ff1476 "resim: the three-state benches take the instance's nodes ...", `taskset -c 0,1 bash .ci/run` (pytest-xdist counts the 2 cores of the affinity mask), the per-stage benchmark below on the other six cores part of the time | 2215 s | 2161.9 s | 1504 passed | 544 MB |
 
-The two commits differ in no test or stage that runs long (the core count read from the affinity mask, names in
-messages and the unmet list's header). The longest tests: the copied cell folder taken through every gate twice
-(148 s on 8 cores, 193 s on 2), the main job on every cell (106 s, 144 s), and the routed block's setup (50 s,
-60 s). On 8 cores they set the run's length; on 2 the sum of all tests does.
+The two commits differ in no test that runs long (refactors of the grader's check loop, the STA scripts' opening
+and two bench helpers). The longest tests on 2 cores: the copied cell folder taken through every gate twice
+(541 s), the main job on every cell (422 s), the library regenerated for its comparison at tt (154 s), and the
+datasheets regenerated (124 s). Before am_einvp_1 (commits f8699f1 and 28c0513, 1055 tests) the same runs took
+330 s on 8 cores and 797 s on 2: the library-wide stages (Liberty, re-simulation, datasheet) now take both logic
+cells in every test that runs them, and the new cell brought about 450 tests.
 
-## Per stage of the main job, am_inv_1 with the tap and fill cells
+## Per stage of the main job, am_inv_1 and am_einvp_1 with the tap and fill cells
 
-Run: `taskset -c 2-7 python -m amstick bench` at commit 28c0513 on 2026-12-18 (six cores; the two-core CI run
-above used the other two). Each stage ran in a child process of its own (earlier stages' results read from a
-pickle) and runs its cells, or its corners, at once, each in a run folder of its own; peak memory is the
-largest single process of the stage (the child or one of its tools), not a sum.
+Run: `taskset -c 2-7 python -m amstick bench` at commit 9ff1476 on 2026-12-18 (six cores; a two-core CI run
+used the other two at the same time). Each stage ran in a child process of its own (earlier stages' results
+read from a pickle) and runs its cells, or its corners, at once, each in a run folder of its own; peak memory is
+the largest single process of the stage (the child or one of its tools), not a sum.
 
 | stage | wall s | peak memory MB |
 |---|---|---|
-| netlist (Hdl21 CDL export, device check) | 1.2 | 90 |
-| layout (stick file to .mag and GDS, three cells) | 0.8 | 81 |
-| drc (Magic drc(full) and the KLayout deck: tap\|cell\|tap, a 2 x 3 array, mixed rows with hs cells, rows with fill) | 16.9 | 401 |
-| lvs (extraction, netgen, port order) | 0.4 | 67 |
-| lef | 0.4 | 67 |
-| originality (XOR against the kit cells of each size) | 0.5 | 139 |
-| pex (C-only extraction) | 0.3 | 67 |
-| liberty (characterization at tt and ss, the corners at once) | 9.1 | 80 |
-| views (Verilog, OpenSTA) | 0.2 | 33 |
-| function (extracted netlist against the Verilog at tt and ss) | 7.5 | 77 |
-| resim (independent benches, every entry type, tt and ss at once) | 13.8 | 228 |
-| datasheet (the kit cell through the same bench) | 20.1 | 80 |
-| flow (OpenROAD-flow-scripts on am_chain, then its sign-off) | 33.0 | 530 |
-| all stages | 104.2 | 530 |
+| netlist (Hdl21 CDL export, device check) | 1.9 | 91 |
+| layout (stick file to .mag and GDS, four cells; width beside the hs cell) | 1.5 | 89 |
+| drc (Magic drc(full) and the KLayout deck: tap\|cell\|tap, a 2 x 3 array, mixed rows with hs cells, each logic cell beside the other, rows with fill) | 26.1 | 400 |
+| lvs (extraction, netgen, port order) | 0.7 | 67 |
+| lef | 0.6 | 67 |
+| originality (XOR against the kit cells of each size) | 1.1 | 166 |
+| pex (C-only extraction) | 0.6 | 67 |
+| liberty (characterization at tt and ss, the corners at once; am_einvp_1's three-state benches) | 60.6 | 87 |
+| views (Verilog, OpenSTA on the chain and on the tri-state bus) | 0.5 | 33 |
+| function (extracted netlist against the Verilog at tt and ss; the weak outside driver on Z) | 14.4 | 77 |
+| resim (independent benches, every entry type, tt and ss at once) | 73.0 | 371 |
+| datasheet (the kit cells through the same bench) | 84.5 | 87 |
+| flow (OpenROAD-flow-scripts on am_chain with the two am_einvp_1 on net z, then its sign-off) | 54.3 | 531 |
+| all stages | 319.9 | 531 |
 
-The earlier table (commit "Datasheet for am_inv_1 beside sky130_fd_sc_hd__inv_1", 8 cores, stages one cell at a
-time) gave 174.8 s in all; the stages now run their cells and corners at once, and the DRC stage checks more rows.
+The earlier table (commit 28c0513, am_inv_1 alone) gave 104.2 s in all; am_einvp_1's characterization,
+re-simulation and datasheet (three-state benches, the kit's einvp_1 through the same bench) take most of the
+difference.
