@@ -378,12 +378,7 @@ THREE_STATE_LINT = [
 
 @pytest.mark.parametrize("name,pattern,repl", THREE_STATE_LINT, ids=[x[0] for x in THREE_STATE_LINT])
 def test_lint_catches_three_state_faults(tmp_path, name, pattern, repl):
-    text = liberty.lib_path("tt").read_text()
-    bad_text, n = re.subn(pattern, repl, text, count=1)
-    assert n == 1, f"damage {name} did not apply"
-    bad = tmp_path / f"{name}.lib"
-    bad.write_text(bad_text)
-    assert len(liberty.lint_liberty(liberty.parse_liberty(bad))) >= 1, name
+    test_lint_catches_one_planted_fault(tmp_path, name, pattern, repl)
 
 
 def test_compare_three_state_entries(parsed):
