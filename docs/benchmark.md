@@ -11,11 +11,10 @@ time's maximum resident set size: the largest single process, not a sum.
 
 | cores | run | wall time of `.ci/run` | pytest | tests | peak memory of one process |
 |---|---|---|---|---|---|
-| 8 | 2026-12-18, commit 90d1638 "test_drc: the inverter's geometry tests name am_inv_1 ...", with other test runs of this session (3 to 6 pytest workers) on the same cores part of the time | 1078 s | 1028.5 s | 1504 passed | 544 MB |
+| 8 | 2026-12-18, commit a3693ad "test_liberty: the three-state lint cases run through the one planted-fault test", nothing else running | 822 s | 786.3 s | 1504 passed | 544 MB |
 | 2 | 2026-12-18, commit 9ff1476 "resim: the three-state benches take the instance's nodes ...", `taskset -c 0,1 bash .ci/run` (pytest-xdist counts the 2 cores of the affinity mask), the per-stage benchmark below on the other six cores part of the time | 2215 s | 2161.9 s | 1504 passed | 544 MB |
 
-The two commits differ in no test that runs long (refactors of the grader's check loop, the STA scripts' opening
-and two bench helpers). The longest tests on 2 cores: the copied cell folder taken through every gate twice
+The two commits differ in no test that runs long (a3693ad folds the three-state lint cases into the one lint test). The longest tests on 2 cores: the copied cell folder taken through every gate twice
 (541 s), the main job on every cell (422 s), the library regenerated for its comparison at tt (154 s), and the
 datasheets regenerated (124 s). Before am_einvp_1 (commits f8699f1 and 28c0513, 1055 tests) the same runs took
 330 s on 8 cores and 797 s on 2: the library-wide stages (Liberty, re-simulation, datasheet) now take both logic
