@@ -32,3 +32,31 @@ def garbled_path(folder: Path, tool: str, how: str) -> str:
     script.write_text(f"#!/bin/sh\n# deliberate test bug: {tool} output garbled ({how})\nREAL={real}\n" + _BODY[how])
     script.chmod(0o755)
     return str(bindir) + os.pathsep + os.environ.get("PATH", "")
+
+
+# ngspice's printed output changed by a stand-in program on PATH that runs the real ngspice into out.txt (rc: its
+# exit status): (shell tail, the CheckError it must give, None: the run passes); {name} is a value the deck prints
+NGSPICE_OUTPUT = {
+    "unchanged": ("cat out.txt; exit $rc", None),
+    "no end marker": (f"grep -v '^{DONE_MARKER}$' out.txt; exit $rc", "did not finish"),
+    "an error line": (f"sed 's/^{DONE_MARKER}$/Error: garbled by the test\\n{DONE_MARKER}/' out.txt; "
+                      "exit $rc", "reported errors"),
+    "non-zero exit": ("cat out.txt; exit 3", "exited with status 3"),
+    "a value missing": ("grep -v '^{name} ' out.txt; exit $rc", "no value for {name}"),
+    "a value not a number": ("sed 's/^\\({name} *= *\\).*/\\1nan/' out.txt; exit $rc", "{name}"),
+}
+
+
+def garbled_ngspice_output(folder: Path, garble: str, name: str):
+    """(PATH value whose ngspice garbles its printed output `garble` for the value `name`, expected error or
+    None)."""
+    real = shutil.which("ngspice")
+    assert real, "ngspice not on PATH"
+    tail, error = (x.format(name=name) if x else x for x in NGSPICE_OUTPUT[garble])
+    bindir = Path(folder) / "bin"
+    bindir.mkdir(parents=True)
+    fake = bindir / "ngspice"
+    fake.write_text(f'#!/bin/sh\n# deliberate test bug: ngspice output garbled ({garble})\n"{real}" "$@" > out.txt '
+                    f'2>&1\nrc=$?\n{tail}\n')
+    fake.chmod(0o755)
+    return f"{bindir}{os.pathsep}{os.environ['PATH']}", error

@@ -6,10 +6,8 @@ The stand-in netlist and Liberty live in tests/cases/resim/. Simulations run onc
 from __future__ import annotations
 
 import math
-import os
 import random
 import re
-import shutil
 from pathlib import Path
 
 import pytest
@@ -19,6 +17,7 @@ from amstick.tools import runner
 from amstick.verify import resim
 from amstick import util
 from amstick.util import CheckError
+from tests.charz_garble import NGSPICE_OUTPUT, garbled_ngspice_output
 
 CASES = Path(__file__).resolve().parent / "cases" / "resim"
 NETLIST = CASES / "am_inv_1_standin.spice"
@@ -582,29 +581,10 @@ def test_ngspice_error_fails(tmp_path):
                         point=(0, 0))
 
 
-# ngspice's output garbled by a stand-in program on PATH that runs the real ngspice and changes what it printed
-GARBLE = {
-    "unchanged": ("cat out.txt; exit $rc", None),
-    "no end marker": (f"grep -v '^{runner.DONE_MARKER}$' out.txt; exit $rc", "did not finish"),
-    "an error line": (f"sed 's/^{runner.DONE_MARKER}$/Error: garbled by the test\\n{runner.DONE_MARKER}/' out.txt; "
-                      "exit $rc", "reported errors"),
-    "non-zero exit": ("cat out.txt; exit 3", "exited with status 3"),
-    "a value missing": ("grep -v '^i_vvpb_s0 ' out.txt; exit $rc", "no value for i_vvpb_s0"),
-    "a value not a number": ("sed 's/^\\(i_vvpb_s0 = \\).*/\\1nan/' out.txt; exit $rc", "i_vvpb_s0"),
-}
-
-
-@pytest.mark.parametrize("garble", sorted(GARBLE))
+@pytest.mark.parametrize("garble", sorted(NGSPICE_OUTPUT))
 def test_garbled_ngspice_output_fails(tmp_path, monkeypatch, garble):
-    real = shutil.which("ngspice")
-    assert real, "ngspice not on PATH"
-    tail, error = GARBLE[garble]
-    bindir = tmp_path / "bin"
-    bindir.mkdir()
-    fake = bindir / "ngspice"
-    fake.write_text(f'#!/bin/sh\n"{real}" "$@" > out.txt 2>&1\nrc=$?\n{tail}\n')
-    fake.chmod(0o755)
-    monkeypatch.setenv("PATH", f"{bindir}{os.pathsep}{os.environ['PATH']}")
+    path, error = garbled_ngspice_output(tmp_path, garble, "i_vvpb_s0")
+    monkeypatch.setenv("PATH", path)
     if error is None:                 # the stand-in program itself changes nothing: the run passes
         r = resim.resim_leakage(NETLIST, LIB, CELL, "tt", tmp_path / "w")
         assert r.passed, r.report()

@@ -11,16 +11,14 @@ passes.
 """
 from __future__ import annotations
 
-import os
 import re
-import shutil
 
 import pytest
 
 from amstick import cells as registry
-from amstick.tools import runner
 from amstick.util import BUILD, ROOT, CheckError
 from amstick.verify import resim
+from tests.charz_garble import NGSPICE_OUTPUT, garbled_ngspice_output
 
 CELL = "am_einvp_1"
 CORNER = "tt"
@@ -469,16 +467,7 @@ def test_every_entry_of_each_committed_cell_is_known(cell):
     assert r.passed, r.report()
 
 
-# ngspice's output garbled by a stand-in program on PATH that runs the real ngspice, on both new decks
-GARBLE = {
-    "unchanged": ("cat out.txt; exit $rc", None),
-    "no end marker": (f"grep -v '^{runner.DONE_MARKER}$' out.txt; exit $rc", "did not finish"),
-    "an error line": (f"sed 's/^{runner.DONE_MARKER}$/Error: garbled by the test\\n{runner.DONE_MARKER}/' out.txt; "
-                      "exit $rc", "reported errors"),
-    "non-zero exit": ("cat out.txt; exit 3", "exited with status 3"),
-    "a value missing": ("grep -v '^{name} ' out.txt; exit $rc", "no value for {name}"),
-    "a value not a number": ("sed 's/^\\({name} *= *\\).*/\\1nan/' out.txt; exit $rc", "{name}"),
-}
+# ngspice's output garbled (tests/charz_garble.py) on both new decks
 BENCHES = {
     "drive": ("i_z_d1h0", lambda w: resim.measure_drive(CDL, LIB, CELL, CORNER, w)),
     "three-state": ("tdis_p0_0_d", lambda w: resim.measure_three_state(CDL, LIB, CELL, "TE", "Z", CORNER, w, [(0, 0)],
@@ -488,18 +477,11 @@ CDL = ROOT / "labs" / CELL / f"{CELL}.cdl"        # the schematic netlist: enoug
 
 
 @pytest.mark.parametrize("bench", sorted(BENCHES))
-@pytest.mark.parametrize("garble", sorted(GARBLE))
+@pytest.mark.parametrize("garble", sorted(NGSPICE_OUTPUT))
 def test_garbled_ngspice_output_fails(tmp_path, monkeypatch, bench, garble):
-    real = shutil.which("ngspice")
-    assert real, "ngspice not on PATH"
     name, run = BENCHES[bench]
-    tail, error = (x.format(name=name) if x else x for x in GARBLE[garble])
-    bindir = tmp_path / "bin"
-    bindir.mkdir()
-    fake = bindir / "ngspice"
-    fake.write_text(f'#!/bin/sh\n"{real}" "$@" > out.txt 2>&1\nrc=$?\n{tail}\n')
-    fake.chmod(0o755)
-    monkeypatch.setenv("PATH", f"{bindir}{os.pathsep}{os.environ['PATH']}")
+    path, error = garbled_ngspice_output(tmp_path, garble, name)
+    monkeypatch.setenv("PATH", path)
     if error is None:                 # the stand-in program itself changes nothing: the run gives its figures
         run(tmp_path / "w")
         return
