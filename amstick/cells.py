@@ -9,10 +9,15 @@ take their cells from it. A definition file holds, in the spirit of the kit's pe
 - role (physical-only cells): tap | fill;
 - sites: width in 0.48 um sites of the 3.33 um row;
 - ports, in the subcircuit's order: name, kind (signal | power | ground | well), direction (input | output |
-  inout), for an output its Liberty function, and for the output of a tri-state cell its Liberty `three_state`
-  condition (the input state in which the output lets go of its net);
-- arcs: related pin, pin, timing sense and timing type (combinational when not given; a tri-state cell's
-  enable pin has a three_state_enable and a three_state_disable arc) of each timing arc;
+  inout), for an output its Liberty function (a sequential cell's output names its latch's state, IQ or IQN,
+  and nothing else), and for the output of a tri-state cell, or of a sequential cell whose output stage is a
+  tri-state driver, its Liberty `three_state` condition (the input state in which the output lets go of its
+  net);
+- latch (sequential cells, and only they): {"enable": the pin that makes the latch transparent while 1,
+  "data_in": the pin it stores}, both signal inputs and not the same pin, as Liberty's latch group names them;
+- arcs: related pin, pin, timing sense and timing type (combinational when not given; a tri-state or
+  sequential cell's output enable pin has a three_state_enable and a three_state_disable arc; a sequential
+  cell's enable pin has a rising_edge or falling_edge arc, and only its enable pin) of each timing arc;
 - nearest_hd: the sky130_fd_sc_hd cell the datasheet compares with (null for physical-only cells);
 - nearest_hs (optional): the sky130_fd_sc_hs cell of the same function, whose width in sites of the same
   3.33 um row the main job reports beside the cell's;
@@ -23,6 +28,7 @@ Anything else in the file, a missing key, or a value out of its set is a CheckEr
 from __future__ import annotations
 
 import json
+import re
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -33,8 +39,11 @@ ROLES = ("tap", "fill")
 PORT_KINDS = ("signal", "power", "ground", "well")
 DIRECTIONS = ("input", "output", "inout")
 SENSES = ("negative_unate", "positive_unate", "non_unate")
-ARC_TYPES = ("combinational", "three_state_enable", "three_state_disable")
-KEYS = {"name", "kind", "role", "sites", "ports", "arcs", "nearest_hd", "nearest_hs", "description"}
+ARC_TYPES = ("combinational", "three_state_enable", "three_state_disable", "rising_edge", "falling_edge")
+EDGE_TYPES = ("rising_edge", "falling_edge")
+STATE_FUNCTIONS = ("IQ", "IQN")       # a latch's output functions: its stored value and its complement
+KEYS = {"name", "kind", "role", "sites", "ports", "arcs", "latch", "nearest_hd", "nearest_hs", "description"}
+LATCH_KEYS = {"enable", "data_in"}
 PORT_KEYS = {"name", "kind", "direction", "function", "three_state"}
 ARC_KEYS = {"related", "pin", "sense", "type"}
 MAX_SITES = 64
@@ -55,7 +64,13 @@ class Arc:
     related: str
     pin: str
     sense: str
-    type: str = "combinational"        # combinational | three_state_enable | three_state_disable
+    type: str = "combinational"        # one of ARC_TYPES
+
+
+@dataclass(frozen=True)
+class Latch:
+    enable: str                        # transparent while this pin is 1 (Liberty's latch enable)
+    data_in: str                       # the pin stored
 
 
 @dataclass(frozen=True)
@@ -70,6 +85,11 @@ class Cell:
     description: str
     folder: Path
     nearest_hs: str | None = None
+    latch: Latch | None = None         # a sequential cell's latch
+
+    @property
+    def sequential(self) -> bool:
+        return self.kind == "sequential"
 
     @property
     def logic(self) -> bool:
@@ -159,13 +179,15 @@ def load(path: Path) -> Cell:
         if fn is not None and not (p["kind"] == "signal" and p["direction"] == "output"):
             _fail(path, f"port {p['name']}: only a signal output has a function")
         ts = p.get("three_state")
-        if ts is not None and (fn is None or d["kind"] != "tri-state" or not isinstance(ts, str) or not ts.strip()):
-            _fail(path, f"port {p['name']}: only a signal output of a tri-state cell, with its function, has a "
-                        f"three_state condition")
+        if ts is not None and (fn is None or d["kind"] not in ("tri-state", "sequential") or not isinstance(ts, str)
+                               or not ts.strip()):
+            _fail(path, f"port {p['name']}: only a signal output of a tri-state cell (or of a sequential cell), "
+                        f"with its function, has a three_state condition")
         ports.append(Port(p["name"], p["kind"], p["direction"], fn, ts))
     names = [p.name for p in ports]
     if len(set(names)) != len(names):
         _fail(path, f"a port is named twice: {names}")
+    latch = _latch(d, ports, path)
     arcs = []
     for i, a in enumerate(d["arcs"]):
         _only(a, ARC_KEYS, path, f"arc {i}")
@@ -177,7 +199,10 @@ def load(path: Path) -> Cell:
         _one_of(a["sense"], SENSES, path, f"arc {i} sense")
         typ = a.get("type", "combinational")
         _one_of(typ, ARC_TYPES, path, f"arc {i} type")
-        if typ != "combinational" and not any(p.name == a["pin"] and p.three_state for p in ports):
+        if typ in EDGE_TYPES:
+            if latch is None or a["related"] != latch.enable:
+                _fail(path, f"arc {i}: a {typ} arc starts at the enable pin of a sequential cell's latch")
+        elif typ != "combinational" and not any(p.name == a["pin"] and p.three_state for p in ports):
             _fail(path, f"arc {i}: a {typ} arc ends on an output with a three_state condition")
         arcs.append(Arc(a["related"], a["pin"], a["sense"], typ))
     keys = [(a.related, a.pin, a.type) for a in arcs]
@@ -187,20 +212,54 @@ def load(path: Path) -> Cell:
     if hs is not None and (not isinstance(hs, str) or not hs.startswith("sky130_fd_sc_hs__")):
         _fail(path, "nearest_hs must name a sky130_fd_sc_hs cell")
     cell = Cell(name, d["kind"], role, d["sites"], tuple(ports), tuple(arcs), d["nearest_hd"],
-                str(d["description"]), path.parent, hs)
+                str(d["description"]), path.parent, hs, latch)
     if cell.logic:
         if not cell.outputs or any(f is None for o, f in ((p.name, p.function) for p in ports
                                                           if p.kind == "signal" and p.direction == "output")):
             _fail(path, "a logic cell needs signal outputs, each with its function")
         if not cell.arcs:
             _fail(path, "a logic cell needs its timing arcs")
-        if (cell.kind == "tri-state") != bool(cell.three_states):
-            _fail(path, "a tri-state cell, and only a tri-state cell, has an output with a three_state condition")
+        if cell.kind == "tri-state" and not cell.three_states:
+            _fail(path, "a tri-state cell needs an output with a three_state condition")
+        for o, fn in cell.functions:
+            names_state = any(t in STATE_FUNCTIONS for t in _words(fn))
+            if cell.sequential and fn not in STATE_FUNCTIONS:
+                _fail(path, f"port {o}: a sequential cell's output function is one of {', '.join(STATE_FUNCTIONS)} "
+                            f"(its latch's state), not {fn!r}")
+            if not cell.sequential and names_state:
+                _fail(path, f"port {o}: function {fn!r} names a latch's state; only a sequential cell's does")
+        if cell.sequential and not any(a.type in EDGE_TYPES for a in cell.arcs):
+            _fail(path, "a sequential cell needs a rising_edge or falling_edge arc from its latch's enable pin")
         if not isinstance(cell.nearest_hd, str) or not cell.nearest_hd.startswith("sky130_fd_sc_hd__"):
             _fail(path, "nearest_hd must name a sky130_fd_sc_hd cell")
     elif cell.arcs or cell.nearest_hd is not None or any(p.kind == "signal" for p in ports):
         _fail(path, "a physical-only cell has no signal ports, no arcs and no nearest_hd")
     return cell
+
+
+def _words(expr: str) -> list[str]:
+    return re.findall(r"[A-Za-z_][A-Za-z0-9_]*", expr)
+
+
+def _latch(d: dict, ports: list[Port], path: Path) -> Latch | None:
+    """The latch key: required on a sequential cell, refused on any other; enable and data_in are two different
+    signal inputs of the cell."""
+    lt = d.get("latch")
+    if d["kind"] != "sequential":
+        if lt is not None:
+            _fail(path, "latch is for sequential cells")
+        return None
+    if lt is None:
+        _fail(path, "a sequential cell needs its latch (enable and data_in); no other storage is supported")
+    _only(lt, LATCH_KEYS, path, "latch")
+    for k in sorted(LATCH_KEYS):
+        if k not in lt:
+            _fail(path, f"latch: missing key {k!r}")
+        if not any(p.name == lt[k] and p.kind == "signal" and p.direction == "input" for p in ports):
+            _fail(path, f"latch {k} {lt[k]!r} is not a signal input of the cell")
+    if lt["enable"] == lt["data_in"]:
+        _fail(path, "latch enable and data_in are the same pin")
+    return Latch(lt["enable"], lt["data_in"])
 
 
 def all_cells(labs: Path | None = None) -> list[Cell]:

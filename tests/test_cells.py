@@ -10,7 +10,7 @@ from amstick.util import LABS, CheckError
 
 
 def test_committed_cells():
-    assert cells.names() == ["am_einvp_1", "am_inv_1", "am_fill_1", "am_tap_1"]     # logic cells first, then by name
+    assert cells.names() == ["am_einvp_1", "am_inv_1", "am_latz_1", "am_fill_1", "am_tap_1"]     # logic cells first, then by name
     inv = cells.get("am_inv_1")
     assert inv.logic and inv.kind == "combinational" and inv.sites == 3
     assert inv.port_names == ("A", "VGND", "VNB", "VPB", "VPWR", "Y")
@@ -75,6 +75,10 @@ TRI_FAULTS = {
     "three_state without tri-state kind": (_set("kind", "combinational"),
                                            "only a signal output of a tri-state cell"),
     "three_state empty": (_port(6, "three_state", " "), "only a signal output of a tri-state cell"),
+    "latch on a tri-state cell": (_set("latch", {"enable": "TE", "data_in": "A"}), "latch is for sequential"),
+    "edge arc on a tri-state cell": (lambda d: d["arcs"][1].__setitem__("type", "rising_edge"),
+                                     "a rising_edge arc starts at the enable pin of a sequential"),
+    "state function on a tri-state cell": (_port(6, "function", "(!IQ)"), "names a latch's state"),
     "tri-state cell without three_state": (lambda d: d["ports"][6].pop("three_state"),
                                            "a three_state_enable arc ends on an output with a three_state"),
     "arc type unknown": (lambda d: d["arcs"][1].__setitem__("type", "three_state"), "type is 'three_state'"),
@@ -97,7 +101,7 @@ def test_tri_state_kind_without_a_three_state_output_fails(tmp_path):
         d["ports"][6].pop("three_state")
         d["arcs"] = d["arcs"][:1]
     labs = _labs(tmp_path, edit, cell="am_einvp_1")
-    with pytest.raises(CheckError, match="a tri-state cell, and only a tri-state cell"):
+    with pytest.raises(CheckError, match="a tri-state cell needs an output with a three_state condition"):
         cells.all_cells(labs)
 
 
@@ -108,6 +112,78 @@ def test_einvp_definition_reads_its_three_state_arcs():
         ("A", "combinational", "negative_unate"), ("TE", "three_state_enable", "positive_unate"),
         ("TE", "three_state_disable", "negative_unate")]
     assert c.nearest_hs == "sky130_fd_sc_hs__einvp_1"
+
+
+def _latch(key, value):
+    return lambda d: d["latch"].__setitem__(key, value)
+
+
+def _arc(i, key, value):
+    return lambda d: d["arcs"][i].__setitem__(key, value)
+
+
+# faults of the sequential keys, planted in am_latz_1's definition (ports 0 D, 1 GATE, 2 RE, 7 Z; arcs 0 D->Z,
+# 1 GATE->Z rising_edge, 2 and 3 the RE arcs)
+SEQ_FAULTS = {
+    "sequential without latch": (lambda d: d.pop("latch"), "a sequential cell needs its latch"),
+    "latch unknown key": (_latch("clear", "RE"), r"latch: unknown key\(s\) clear"),
+    "latch missing enable": (lambda d: d["latch"].pop("enable"), "latch: missing key 'enable'"),
+    "latch missing data_in": (lambda d: d["latch"].pop("data_in"), "latch: missing key 'data_in'"),
+    "latch enable not a port": (_latch("enable", "CLK"), "latch enable 'CLK' is not a signal input"),
+    "latch enable an output": (_latch("enable", "Z"), "latch enable 'Z' is not a signal input"),
+    "latch data_in a power pin": (_latch("data_in", "VPWR"), "latch data_in 'VPWR' is not a signal input"),
+    "latch enable is data_in": (_latch("enable", "D"), "latch enable and data_in are the same pin"),
+    "latch not an object": (_set("latch", "GATE"), "latch must be an object"),
+    "latch on a tri-state cell": (_set("kind", "tri-state"), "latch is for sequential cells"),
+    "function not a state": (_port(7, "function", "(D)"), "output function is one of IQ, IQN"),
+    "function a state expression": (_port(7, "function", "(!IQ)"), "output function is one of IQ, IQN"),
+    "function IQ lowercase": (_port(7, "function", "iq"), "output function is one of IQ, IQN"),
+    "edge arc from the data pin": (_arc(0, "type", "rising_edge"), "arc 0: a rising_edge arc starts at the enable"),
+    "falling edge arc from RE": (_arc(2, "type", "falling_edge"), "arc 2: a falling_edge arc starts at the enable"),
+    "no edge arc": (_arc(1, "type", "combinational"), "needs a rising_edge or falling_edge arc"),
+    "edge type misspelt": (_arc(1, "type", "rising"), "type is 'rising'"),
+    "three_state empty": (_port(7, "three_state", ""), "only a signal output of a tri-state cell"),
+    "enable arc without three_state": (lambda d: d["ports"][7].pop("three_state"),
+                                       "a three_state_enable arc ends on an output with a three_state"),
+}
+
+
+@pytest.mark.parametrize("fault", sorted(SEQ_FAULTS))
+def test_each_fault_of_a_sequential_definition_fails(tmp_path, fault):
+    edit, msg = SEQ_FAULTS[fault]
+    labs = _labs(tmp_path, edit, cell="am_latz_1")
+    with pytest.raises(CheckError, match=msg) as err:
+        cells.all_cells(labs)
+    assert "am_latz_1.json" in str(err.value)
+
+
+@pytest.mark.parametrize("edit", [
+    None,
+    _port(7, "function", "IQN"),                               # the complement is a latch's output too
+    _arc(1, "type", "falling_edge"),                           # a latch's closing-edge arc
+    "no read enable",                                          # a latch without a tri-state output
+])
+def test_sequential_definitions_that_hold(tmp_path, edit):
+    """The other side of each new rule: what the rules allow loads."""
+    if edit == "no read enable":
+        def edit(d):
+            d["ports"][7].pop("three_state")
+            d["arcs"] = d["arcs"][:2]
+    labs = _labs(tmp_path, edit, cell="am_latz_1")
+    c = next(c for c in cells.all_cells(labs) if c.name == "am_latz_1")
+    assert c.sequential and c.logic and c.latch == cells.Latch("GATE", "D")
+
+
+def test_latz_definition_reads_its_latch():
+    c = cells.get("am_latz_1")
+    assert c.kind == "sequential" and c.sequential and c.latch == cells.Latch(enable="GATE", data_in="D")
+    assert c.inputs == ("D", "GATE", "RE") and c.outputs == ("Z",)
+    assert c.functions == (("Z", "IQ"),) and c.three_states == (("Z", "(!RE)"),)
+    assert [(a.related, a.type, a.sense) for a in c.arcs] == [
+        ("D", "combinational", "positive_unate"), ("GATE", "rising_edge", "non_unate"),
+        ("RE", "three_state_enable", "positive_unate"), ("RE", "three_state_disable", "negative_unate")]
+    assert c.nearest_hd == "sky130_fd_sc_hd__dlxtp_1" and c.nearest_hs == "sky130_fd_sc_hs__dlxtp_1"
+    assert not cells.get("am_inv_1").sequential and cells.get("am_inv_1").latch is None
 
 
 @pytest.mark.parametrize("fault", sorted(FAULTS))
