@@ -63,16 +63,32 @@ REF = (LABS / "am_inv_1" / "am_inv_1.stick").read_text()
 @pytest.mark.parametrize("old,ok,bad", [
     ("diff n 2 4 w 0.65", "diff n 2 4 w 0.33", "diff n 2 4 w 0.325"),
     ("diff p 2 4 w 1.00", "diff p 2 4 w 0.99", "diff p 2 4 w 0.995"),
-    ("gate 3 np l 0.15", "gate 3 np l 0.16", "gate 3 np l 0.155"),
 ])
-def test_width_and_length_on_the_device_grid_each_side(old, ok, bad):
-    """W and L are drawn centred, so they must be multiples of 2 x 0.005 um; one 0.005 um step off is refused at
+def test_width_on_the_device_grid_each_side(old, ok, bad):
+    """W is drawn centred, so it must be a multiple of 2 x 0.005 um; one 0.005 um step off is refused at
     parse with the rule in the message (not left to the layout step's off-grid error)."""
     assert old in REF
     stick.parse("t", REF.replace(old, ok))
     with pytest.raises(stick.StickError, match=r"not a multiple of 0\.01 um.*centred") as e:
         stick.parse("t", REF.replace(old, bad))
     assert e.value.line == next(i for i, l in enumerate(REF.splitlines(), 1) if l.startswith(old))
+
+
+@pytest.mark.parametrize("ok", ["0.155", "0.225", "0.16"])
+def test_length_on_magics_grid_is_drawn_from_x_minus_half_rounded_down(ok):
+    """L need only be on Magic's 0.005 um grid (0.225, the stretched length, is not a multiple of 0.01): the gate
+    is drawn from its x - L/2 rounded down to the grid to x + the rest."""
+    st = stick.parse("t", REF.replace("gate 3 np l 0.15", f"gate 3 np l {ok}"))
+    assert st.gates[0].l == float(ok)
+    left, right = T.gate_halves(float(ok))
+    assert round(left + right, 3) == float(ok) and 0 <= right - left <= T.UNIT + 1e-9
+    assert T.gate_halves(0.15) == (0.075, 0.075) and T.gate_halves(0.225) == (0.11, 0.115)
+
+
+def test_length_off_magics_grid_is_refused():
+    with pytest.raises(stick.StickError, match=r"l 0\.1525 is off the 0\.005 um grid") as e:
+        stick.parse("t", REF.replace("gate 3 np l 0.15", "gate 3 np l 0.1525"))
+    assert e.value.line == next(i for i, l in enumerate(REF.splitlines(), 1) if l.startswith("gate 3 np"))
 
 
 def test_width_fault_is_a_parse_error_not_a_layout_error(tmp_path):

@@ -51,6 +51,8 @@ class Diff:
     w: float
     line: int
     vt: str = ""     # threshold flavour: p strips hvt (default) or svt; n strips svt
+    dx0: float = 0.0  # offsets of the ends from their columns, um (docs/stick-format.md, "Offsets")
+    dx1: float = 0.0
 
 
 @dataclass
@@ -59,6 +61,7 @@ class Gate:
     over: str        # n | p | np
     l: float
     line: int
+    dx: float = 0.0  # offset from the column, um
 
 
 @dataclass
@@ -67,6 +70,8 @@ class PolyContact:
     track: int
     to: int | None   # gate column joined by a poly strap on the same track
     line: int
+    dx: float = 0.0  # offset of the contact from its column, um
+    pad: str = ""    # li1 pad along the 'track' or the 'column'; '' for the default (docs/stick-format.md)
 
 
 @dataclass
@@ -74,6 +79,7 @@ class DiffContact:
     kind: str        # n | p
     col: int
     line: int
+    dx: float = 0.0  # offset from the column, um
 
 
 @dataclass
@@ -84,6 +90,8 @@ class Strap:
     c1: int
     y1: object
     line: int
+    dx0: float = 0.0  # offsets of the ends from their columns, um
+    dx1: float = 0.0
 
 
 @dataclass
@@ -91,6 +99,7 @@ class Via:            # mcon between li1 and met1
     col: int
     track: int
     line: int
+    dx: float = 0.0  # offset from the column, um
 
 
 @dataclass
@@ -158,7 +167,31 @@ def _col(tok, s, path, ln, what):
     return c
 
 
-def _float(tok, path, ln, what):
+def _xcol(tok, s, path, ln, what):
+    """A column with an optional offset in um: C, C+F or C-F (docs/stick-format.md, "Offsets"). Returns the
+    column and the offset (um, on Magic's grid, less than a column)."""
+    i = max(tok.rfind("+"), tok.rfind("-"))
+    if i <= 0:
+        return _col(tok, s, path, ln, what), 0.0
+    c = _col(tok[:i], s, path, ln, what)
+    f = tok[i + 1:]
+    if not f.replace(".", "", 1).isdigit() or len(f) > 8:
+        raise StickError(path, ln, f"{what} offset must be a number in um, got {tok[:20]!r}")
+    v = float(f)
+    if not 0 < v < T.COL_W:
+        raise StickError(path, ln, f"{what} offset {f} um: an offset is more than 0 and less than a column "
+                         f"({T.COL_W} um)")
+    if abs(round(v / T.UNIT) * T.UNIT - v) > 1e-9:
+        raise StickError(path, ln, f"{what} offset {f} is off the {T.UNIT} um grid")
+    dx = round(v if tok[i] == "+" else -v, 3)
+    x = T.col_x(c) + dx
+    if not -1e-9 <= x <= s.ncols * T.COL_W + 1e-9:
+        raise StickError(path, ln, f"{what} at {tok} lies outside the cell (x {x:.3f} um)")
+    return c, dx
+
+
+def _float(tok, path, ln, what, centred=True):
+    """A positive length in um on Magic's grid; with centred (W), a multiple of DEVICE_GRID."""
     try:
         v = float(tok)
     except ValueError:
@@ -169,7 +202,7 @@ def _float(tok, path, ln, what):
         raise StickError(path, ln, f"{what} {tok} um is larger than the row ({MAX_UM} um)")
     if abs(round(v / T.UNIT) * T.UNIT - v) > 1e-9:
         raise StickError(path, ln, f"{what} {tok} is off the {T.UNIT} um grid")
-    if abs(round(v / DEVICE_GRID) * DEVICE_GRID - v) > 1e-9:
+    if centred and abs(round(v / DEVICE_GRID) * DEVICE_GRID - v) > 1e-9:
         raise StickError(path, ln, f"{what} {tok} is not a multiple of {DEVICE_GRID:g} um: the template draws "
                          f"{what} centred, so {what}/2 must be on the {T.UNIT} um grid")
     return v
@@ -282,8 +315,8 @@ def parse(path: Path | str, text: str | None = None) -> Stick:
             vt = toks[7] if len(toks) == 8 else ("hvt" if toks[1] == "p" else "svt")
             if vt not in VTS[toks[1]]:
                 raise StickError(path, ln, f"{toks[1]} strip vt {vt!r}: use one of {', '.join(VTS[toks[1]])}")
-            d = Diff(toks[1], _col(toks[2], s, path, ln, "strip"), _col(toks[3], s, path, ln, "strip"),
-                     _float(toks[5], path, ln, "w"), ln, vt)
+            (c0, dx0), (c1, dx1) = _xcol(toks[2], s, path, ln, "strip"), _xcol(toks[3], s, path, ln, "strip")
+            d = Diff(toks[1], c0, c1, _float(toks[5], path, ln, "w"), ln, vt, dx0, dx1)
             if d.c1 <= d.c0:
                 raise StickError(path, ln, "a strip runs from a lower to a higher column")
             old = next((o for o in s.diffs if _same(o, d)), None)
@@ -305,30 +338,42 @@ def parse(path: Path | str, text: str | None = None) -> Stick:
             if len(toks) == 5:
                 if toks[3] != "l":
                     raise StickError(path, ln, "expected 'gate C n|p|np [l L]'")
-                l = _float(toks[4], path, ln, "l")
-            _add(s, s.gates, Gate(_col(toks[1], s, path, ln, "gate"), toks[2], l, ln))
+                # a gate is drawn from its x - L/2 rounded down to the grid (amstick.layout.template.gate_halves),
+                # so L need only be on the grid: 0.225 is drawn 0.11 left and 0.115 right of its x
+                l = _float(toks[4], path, ln, "l", centred=False)
+            c, dx = _xcol(toks[1], s, path, ln, "gate")
+            _add(s, s.gates, Gate(c, toks[2], l, ln, dx))
         elif kw == "pc":
+            form = "expected 'pc C T [to GATECOL] [pad track|column]'"
+            pad = ""
+            if len(toks) in (5, 7) and toks[-2] == "pad":
+                pad = toks[-1]
+                if pad not in ("track", "column"):
+                    raise StickError(path, ln, f"pad {pad[:20]!r}: use track or column")
+                toks = toks[:-2]
             if len(toks) not in (3, 5):
-                raise StickError(path, ln, "expected 'pc C T [to GATECOL]'")
+                raise StickError(path, ln, form)
             to = None
             if len(toks) == 5:
                 if toks[3] != "to":
-                    raise StickError(path, ln, "expected 'pc C T [to GATECOL]'")
+                    raise StickError(path, ln, form)
                 to = _col(toks[4], s, path, ln, "GATECOL")
             t = _y(toks[2], path, ln)
             if not isinstance(t, int):
                 raise StickError(path, ln, "a poly contact sits on a numbered track")
-            _add(s, s.pcs, PolyContact(_col(toks[1], s, path, ln, "poly contact"), t, to, ln))
+            c, dx = _xcol(toks[1], s, path, ln, "poly contact")
+            _add(s, s.pcs, PolyContact(c, t, to, ln, dx, pad))
         elif kw == "ct":
             _expect(toks, 3, path, ln, "ct n|p C")
             if toks[1] not in ("n", "p"):
                 raise StickError(path, ln, "expected 'ct n|p C'")
-            _add(s, s.cts, DiffContact(toks[1], _col(toks[2], s, path, ln, "contact"), ln))
+            c, dx = _xcol(toks[2], s, path, ln, "contact")
+            _add(s, s.cts, DiffContact(toks[1], c, ln, dx))
         elif kw in ("li", "m1"):
             _expect(toks, 5, path, ln, f"{kw} C0 Y0 C1 Y1")
-            st = Strap(kw, _col(toks[1], s, path, ln, "strap"), _y(toks[2], path, ln),
-                       _col(toks[3], s, path, ln, "strap"), _y(toks[4], path, ln), ln)
-            if st.c0 != st.c1 and st.y0 != st.y1:
+            (c0, dx0), (c1, dx1) = _xcol(toks[1], s, path, ln, "strap"), _xcol(toks[3], s, path, ln, "strap")
+            st = Strap(kw, c0, _y(toks[2], path, ln), c1, _y(toks[4], path, ln), ln, dx0, dx1)
+            if (st.c0, st.dx0) != (st.c1, st.dx1) and st.y0 != st.y1:
                 raise StickError(path, ln, "a strap runs along one column or one track")
             if kw == "m1" and not all(isinstance(y, int) for y in (st.y0, st.y1)):
                 raise StickError(path, ln, "met1 straps sit on numbered tracks")
@@ -338,7 +383,8 @@ def parse(path: Path | str, text: str | None = None) -> Stick:
             t = _y(toks[2], path, ln)
             if not isinstance(t, int):
                 raise StickError(path, ln, "an mcon sits on a numbered track")
-            _add(s, s.vias, Via(_col(toks[1], s, path, ln, "mcon"), t, ln))
+            c, dx = _xcol(toks[1], s, path, ln, "mcon")
+            _add(s, s.vias, Via(c, t, ln, dx))
         elif kw == "tap":
             _expect(toks, 3, path, ln, "tap n|p C")
             if toks[1] not in ("n", "p"):
@@ -402,6 +448,11 @@ def _check_ranges(s: Stick):
                 raise StickError(s.path, g.line, f"gate column {g.col} over {g.over} overlaps the gate of line "
                                  f"{h.line} (over {h.over}); a column holds one gate over n, p or both, or one "
                                  f"over n and one over p")
+    for i, g in enumerate(s.gates):
+        for h in s.gates[:i]:
+            if h.col == g.col and h.dx != g.dx:
+                raise StickError(s.path, g.line, f"gate column {g.col} is drawn at offset {g.dx:+g} here and "
+                                 f"{h.dx:+g} on line {h.line}: the gates of a column share one x")
     gate_cols = {g.col for g in s.gates}
     for p in s.pcs:
         col_ok(p.col, p.line, "poly contact")

@@ -90,6 +90,10 @@ def shapes_for(st: S.Stick) -> tuple[Shapes, list[tuple], float]:
         d = st.diff(kind, col)
         return next(s_ for s_ in strips if s_[0] is d)
 
+    def gate_x(col):
+        """x of the gates of a column (the parser holds them at one offset)."""
+        return T.col_x(col) + next((g.dx for g in st.gates if g.col == col), 0.0)
+
     def yval(y, strap=None):
         if y == "vgnd":
             return T.VGND_Y
@@ -110,29 +114,31 @@ def shapes_for(st: S.Stick) -> tuple[Shapes, list[tuple], float]:
         sh.add("metal1", 0, y - T.RAIL_M1_HALF, W, y + T.RAIL_M1_HALF)
     # diffusion strips (painted before gates so that the gate paint wins)
     for d, y0, y1 in strips:
-        x0 = T.col_x(d.c0) - h - T.DIFF_ENC_LICON
-        x1 = T.col_x(d.c1) + h + T.DIFF_ENC_LICON
+        x0 = T.col_x(d.c0) + d.dx0 - h - T.DIFF_ENC_LICON
+        x1 = T.col_x(d.c1) + d.dx1 + h + T.DIFF_ENC_LICON
         sh.add("ndiff" if d.kind == "n" else "pdiff", x0, y0, x1, y1)
     # poly contacts and their straps to gate columns. On a column with one gate over n and another over p, a
     # poly contact joins the gate on its side of the n-well edge (below it: the n gate; above: the p gate).
     pc_span = {}
     for p in st.pcs:
-        cx, cy = T.pc_x(p.col, W), T.track_y(p.track)
+        cx, cy = T.pc_x(p.col, W) + p.dx, T.track_y(p.track)
         ex, ey = T.PC_POLY_ENC
         sh.add("poly", cx - h - ex, cy - h - ey, cx + h + ex, cy + h + ey)
         side = "n" if cy < T.NWELL_Y0 else "p"
-        if p.to is not None and p.to != p.col:
-            gx = T.col_x(p.to)
+        own = p.to is not None and abs(cx - gate_x(p.to)) < 1e-9     # on its own gate column
+        if p.to is not None and not own:
+            gx = gate_x(p.to)
             gate_l = max((g.l for g in st.gates if g.col == p.to), default=T.L_MIN)
+            gl, gr = T.gate_halves(gate_l)
             # a pad closer to its gate than poly.2 gets a strap as tall as the pad, so that no notch narrower
             # than poly.2 is left between pad, strap and gate
-            gap = abs(cx - gx) - h - ex - gate_l / 2
+            gap = abs(cx - gx) - h - ex - (gr if cx > gx else gl)
             se = T.PC_STRAP_ENC if gap >= T.POLY_SPACE - 1e-9 else ey
             sh.add("poly", min(cx, gx), cy - h - se, max(cx, gx), cy + h + se)
             pc_span.setdefault((p.to, side), []).append((cy - h - se, cy + h + se))
-        elif p.to == p.col:
+        elif own:
             pc_span.setdefault((p.to, side), []).append((cy - h - ey, cy + h + ey))
-        if p.to == p.col:
+        if p.pad == "column" or (own and p.pad != "track"):
             # on its own gate column: the li1 pad runs along the column (li.5 takes 0.08 on either pair of
             # opposite sides), leaving the columns either side free for li1
             sh.add("locali", cx - h, cy - h - T.LI_ENC_END, cx + h, cy + h + T.LI_ENC_END)
@@ -147,24 +153,26 @@ def shapes_for(st: S.Stick) -> tuple[Shapes, list[tuple], float]:
 
     # gates: poly column with end caps, and the transistor where it crosses a strip
     for g in st.gates:
-        gx = T.col_x(g.col)
+        gx = T.col_x(g.col) + g.dx
         ys = []
         for k in g.over:
             _, y0, y1 = strip_at(k, g.col)
             ys += [y0 - T.POLY_ENDCAP, y1 + T.POLY_ENDCAP]
         for a, b in joined(g):
             ys += [a, b]
-        sh.add("poly", gx - g.l / 2, min(ys), gx + g.l / 2, max(ys))
+        gl, gr = T.gate_halves(g.l)
+        sh.add("poly", gx - gl, min(ys), gx + gr, max(ys))
     for g in st.gates:
-        gx = T.col_x(g.col)
+        gx = T.col_x(g.col) + g.dx
         for k in g.over:
             d, y0, y1 = strip_at(k, g.col)
-            sh.add(DEVICE_LAYER[(k, d.vt)], gx - g.l / 2, y0, gx + g.l / 2, y1)
+            gl, gr = T.gate_halves(g.l)
+            sh.add(DEVICE_LAYER[(k, d.vt)], gx - gl, y0, gx + gr, y1)
     # diffusion contacts with an li1 strap over them
     cuts = []
     for c in st.cts:
         _, y0, y1 = strip_at(c.kind, c.col)
-        cx = T.col_x(c.col)
+        cx = T.col_x(c.col) + c.dx
         ys = _contact_ys(y0, y1, T.DIFF_ENC_LICON)
         if not ys:
             raise CheckError(f"{st.path}:{c.line}: strip too narrow for a contact")
@@ -185,15 +193,15 @@ def shapes_for(st: S.Stick) -> tuple[Shapes, list[tuple], float]:
         sh.add("locali", cx - h, lo, cx + h, hi)
     # straps
     for s_ in st.straps:
-        xa, xb = sorted((T.col_x(s_.c0), T.col_x(s_.c1)))
+        xa, xb = sorted((T.col_x(s_.c0) + s_.dx0, T.col_x(s_.c1) + s_.dx1))
         ya, yb = sorted((yval(s_.y0, s_), yval(s_.y1, s_)))
         if s_.layer == "li":
             sh.add("locali", xa - h, ya - h, xb + h, yb + h)
         else:
-            mx, my = T.M1_ENC_MCON
-            sh.add("metal1", xa - h - mx, ya - h - mx, xb + h + mx, yb + h + mx)
+            e = min(T.M1_ENC_MCON)      # a met1 strap is 0.23 wide: an mcon's width and 0.03 either side
+            sh.add("metal1", xa - h - e, ya - h - e, xb + h + e, yb + h + e)
     for v in st.vias:
-        cx, cy = T.col_x(v.col), T.track_y(v.track)
+        cx, cy = T.col_x(v.col) + v.dx, T.track_y(v.track)
         mx, my = T.M1_ENC_MCON
         sh.add("locali", cx - h, cy - h, cx + h, cy + h)
         sh.add("metal1", cx - h - mx, cy - h - my, cx + h + mx, cy + h + my)
@@ -205,7 +213,7 @@ def shapes_for(st: S.Stick) -> tuple[Shapes, list[tuple], float]:
             cuts.append(("viali", cx - h, y - h, cx + h, y + h))
     # poly contact cuts
     for p in st.pcs:
-        cx, cy = T.pc_x(p.col, W), T.track_y(p.track)
+        cx, cy = T.pc_x(p.col, W) + p.dx, T.track_y(p.track)
         cuts.append(("polycont", cx - h, cy - h, cx + h, cy + h))
     for c in cuts:
         sh.add(*c)
@@ -236,7 +244,7 @@ def mask_hints(st: S.Stick, sh: Shapes, W: float) -> dict[str, list[tuple[float,
         out[layer] = [(0.0, y0, W, y1) for y0, y1 in ys]
     h = T.LICON / 2 + T.NPC_ENC_LICON
     for p in st.pcs:
-        cx, cy = T.pc_x(p.col, W), T.track_y(p.track)
+        cx, cy = T.pc_x(p.col, W) + p.dx, T.track_y(p.track)
         x0, x1 = round(cx - h, 3), round(cx + h, 3)
         if x0 < T.NPC_SPACE - 1e-9:
             x0 = 0.0

@@ -36,6 +36,14 @@ def pc_x(col: int, width: float) -> float:
     return x
 
 
+def gate_halves(l: float) -> tuple[float, float]:
+    """A gate of length l is drawn from its x - left to its x + right: left is l/2 rounded down to the grid
+    (0.075 / 0.075 for L 0.15, 0.11 / 0.115 for L 0.225)."""
+    import math
+    left = round(math.floor(l / 2 / UNIT + 1e-9) * UNIT, 3)
+    return left, round(l - left, 3)
+
+
 def track_y(t: int) -> float:
     return round(LI1_Y_OFFSET + t * LI1_Y_PITCH, 3)
 
@@ -75,7 +83,7 @@ POLY_SPACE = 0.21             # ... unless the pad is closer than poly.2 to its 
 LI_W = 0.17
 LI_ENC_END = 0.08             # li1 enclosure of licon at strap ends
 M1_W = 0.14
-M1_ENC_MCON = (0.03, 0.06)
+M1_ENC_MCON = (0.06, 0.03)    # met1 pad of an mcon 0.29 x 0.23: no taller than a met1 strap along a track
 
 # Edges: what lies near a cell's left and right edge, so that the cell abuts our own cells and the kit's
 # sky130_fd_sc_hs cells in either order and either row orientation (docs/template.md, "Edges").

@@ -21,6 +21,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from amstick import kit, util
+from amstick.layout import template
 from amstick.layout.template import UNIT
 from amstick.tools import klayout as klayout_tool
 from amstick.tools import magic as magic_tool
@@ -655,15 +656,38 @@ def hs_views(names, workdir: Path) -> tuple[dict[str, Path], dict[str, Path]]:
 
 # --------------------------------------------------------------------------- sign-off arrangements
 
-def mixed_row(cell: str, tap: str, hs: tuple[str, ...] | None = None) -> list[str]:
+def cell_width(name: str) -> float:
+    """Width in um of one of our cells (its definition's sites) or of an hs cell (the sky130hs LEF's SIZE)."""
+    from amstick import cells as registry
+    if name.startswith(HS_PREFIX):
+        from amstick.pipeline.unmet import hs_sites
+        return hs_sites(name) * template.SITE_W
+    return registry.get(name).sites * template.SITE_W
+
+
+def mixed_row(cell: str, tap: str, hs: tuple[str, ...] | None = None, width=None) -> list[str]:
     """One row of `cell` with the kit's hs cells: each hs neighbour has `cell` on both sides, the hs tap
     stands on both sides of our tap and of `cell`:
-    hs_tap tap hs_tap cell H1 cell H2 cell H3 cell hs_tap tap hs_tap."""
+    hs_tap tap hs_tap cell H1 cell H2 cell H3 cell hs_tap tap hs_tap.
+    The row keeps the tap policy (docs/template.md, "Tap policy"): where the next cell would end farther than
+    TAP_MAX_DISTANCE from the last tap's left edge, an hs tap is put in first (width: a function of a cell's
+    name, cell_width by default), so a wide cell is judged in rows a placer may build."""
     hs = hs or hs_cells()
+    width = width or cell_width
     *logic, htap = hs
     row = [htap, tap, htap, cell]
+    last_tap = width(htap) + width(tap)
+    x = last_tap + width(htap) + width(cell)
     for h in logic:
-        row += [h, cell]
+        unit = [h, cell]
+        w = sum(width(c) for c in unit)
+        if x + w - last_tap > template.TAP_MAX_DISTANCE + 1e-9:
+            # a tap and a new copy of the cell, so that h still has the cell on both sides
+            row += [htap, cell]
+            last_tap = x
+            x += width(htap) + width(cell)
+        row += unit
+        x += w
     return row + [htap, tap, htap]
 
 
