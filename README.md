@@ -49,6 +49,12 @@ copied there as `submission.stick`, so its file name never reaches Magic, Tcl or
 |---|---|---|---|
 | am_inv_1 | inverter | 3 (inv_1: 3) | labs/am_inv_1/am_inv_1.stick |
 | am_einvp_1 | tri-state inverter: Z = !A when TE = 1, high impedance when TE = 0 | 7 (einvp_1: 5; on UNMET.md with the reason) | labs/am_einvp_1/am_einvp_1.stick |
+| am_latz_1 | latch with tri-state output: transparent while GATE = 1, holds while GATE = 0; Z = the stored value when RE = 1, high impedance when RE = 0 | 15 (dlxtp_1: 16; the pair dlxtp_1 + ebufn_1 that does the same job: 24) | labs/am_latz_1/am_latz_1.stick |
+
+The kit's widths are each MACRO's SIZE in the sky130hs platform's LEF
+(`$FLOW_HOME/platforms/sky130hs/lef/sky130_fd_sc_hs_merged.lef`) over the 0.48 um site, read 2026-12-18:
+inv_1 1.44 um, einvp_1 2.40 um, dlxtp_1 7.68 um, ebufn_1 3.84 um. am_latz_1 is 15 x 0.48 = 7.20 um by 3.33 um
+(23.98 um2), against dlxtp_1's 25.57 um2 and the pair's 38.36 um2.
 
 The tap (am_tap_1) and fill (am_fill_1) cells are physical-only. The other labs of the course are on UNMET.md.
 
