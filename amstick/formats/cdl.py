@@ -3,9 +3,21 @@
 Runs inside the Hdl21 venv, never in the main one:
 
     PYTHONPATH=/work/main .venv-hdl21/bin/python -m amstick.formats.cdl labs/am_inv_1/am_inv_1.py OUT.cdl
+    ... -m amstick.formats.cdl labs/am_latz_1/am_latz_1.py OUT.cdl --length 0.15
 
-It imports only hdl21, sky130_hdl21 and the standard library. The lab file must define
-`CELL`, an Hdl21 module named like the file. The module is elaborated and walked by this
+Reads the lab file (an Hdl21 module); writes OUT.cdl, nothing else. It imports only hdl21,
+sky130_hdl21 and the standard library. The lab file must define `CELL`, an Hdl21 module named
+like the file. With `--length L` the module written is the lab file's `build(l=L)` instead (the
+same module at another channel length: a lab that offers it defines `build`), named like the file.
+
+When the lab file defines `STATED_L` (the channel length in um every device of the cell is meant
+to have), the CDL carries one comment line before `.SUBCKT` stating the length the written module
+was built for, which amstick.formats.netlist.check_devices compares every device's `l` with:
+
+    * stated channel length: 0.225 um (STATED_L of am_latz_1.py)
+    * stated channel length: 0.15 um (--length 0.15; STATED_L of am_latz_1.py is 0.225)
+
+A lab file without STATED_L gets no such line (the check then fails for a logic cell). The module is elaborated and walked by this
 program (vlsirtools has no CDL writer); the netlist holds one X-card per transistor with the
 kit's full model name (netgen's sky130A setup keys its property rules on the sky130_fd_pr__
 names) and W/L in microns without a suffix, since the kit models set scale=1e-6. Only W and L
@@ -49,16 +61,58 @@ class ExportError(Exception):
     """The module can't be written as this project's CDL."""
 
 
-def load_cell(lab_py: Path) -> h.Module:
+STATED_L_LINE = "* stated channel length: {l} um ({why})"
+
+
+def _length_um(value, what: str) -> Decimal:
+    """A channel length in um given as a number (STATED_L, --length): a Decimal, or ExportError."""
+    if isinstance(value, bool) or not isinstance(value, (int, float, str, Decimal)):
+        raise ExportError(f"{what} = {value!r}: need a number in microns")
+    try:
+        num = Decimal(str(value))
+    except ArithmeticError:
+        raise ExportError(f"{what} = {value!r}: not a number")
+    if not num.is_finite() or num < MIN_SIZE_UM:
+        raise ExportError(f"{what} = {value!r}: not a length in microns")
+    return num
+
+
+def _fmt_um(num: Decimal) -> str:
+    text = format(num.normalize(), "f")
+    return text if "." in text else text + ".0"
+
+
+def load_cell(lab_py: Path, length=None) -> h.Module:
+    """The lab file's CELL, or its build(l=length) when a length is given. The module gets the attribute
+    `_amstick_stated_l`: the comment line stating its channel length (None when the lab has no STATED_L)."""
     lab_py = Path(lab_py)
     if not lab_py.is_file():
         raise ExportError(f"lab file not found: {lab_py}")
     spec = importlib.util.spec_from_file_location(f"_amstick_lab_{lab_py.stem}", lab_py)
     mod = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(mod)
-    cell = getattr(mod, "CELL", None)
+    stated = getattr(mod, "STATED_L", None)
+    stated = None if stated is None else _length_um(stated, f"{lab_py.name}: STATED_L")
+    if length is None:
+        cell = getattr(mod, "CELL", None)
+        line = None if stated is None else STATED_L_LINE.format(l=_fmt_um(stated),
+                                                                why=f"STATED_L of {lab_py.name}")
+    else:
+        length = _length_um(length, "--length")
+        build = getattr(mod, "build", None)
+        if not callable(build):
+            raise ExportError(f"{lab_py}: --length needs a function build(l=...) in the lab file")
+        cell = build(l=float(length))
+        if stated is None:
+            line = None
+        else:
+            why = (f"STATED_L of {lab_py.name}" if length == stated else
+                   f"--length {_fmt_um(length)}; STATED_L of {lab_py.name} is {_fmt_um(stated)}")
+            line = STATED_L_LINE.format(l=_fmt_um(length), why=why)
     if not isinstance(cell, h.Module):
-        raise ExportError(f"{lab_py}: no module-level CELL naming an Hdl21 module")
+        raise ExportError(f"{lab_py}: no module-level CELL naming an Hdl21 module" if length is None else
+                          f"{lab_py}: build(l={length}) did not return an Hdl21 module")
+    cell._amstick_stated_l = line
     if cell.name != lab_py.stem:
         raise ExportError(f"{lab_py}: CELL is module {cell.name!r}, expected {lab_py.stem!r}")
     # A physical-only cell (tap, fill) says so with PHYSICAL_ONLY = True; only then may it have no devices.
@@ -133,6 +187,7 @@ def cdl_text(cell: h.Module, source_name: str) -> str:
         l = _um(params.l, f"{name}.{iname}.l")
         cards.append(f"X{iname} {' '.join(nets)} {model} w={w} l={l}")
     physical = getattr(cell, "_amstick_physical_only", False)
+    stated = getattr(cell, "_amstick_stated_l", None)
     if not cards and not physical:
         raise ExportError(f"{name}: no devices")
     if cards and physical:
@@ -142,6 +197,7 @@ def cdl_text(cell: h.Module, source_name: str) -> str:
         f"* {name}: CDL exported from the Hdl21 module {name} ({source_name}) by amstick.formats.cdl.",
         "* Written from the schematic source, never from layout. W and L in microns",
         "* (the kit models set scale=1e-6).",
+        *([stated] if stated else []),
         f".SUBCKT {name} {' '.join(ports)}",
         f"*.PININFO {' '.join(pininfo)}",
         *cards,
@@ -150,9 +206,9 @@ def cdl_text(cell: h.Module, source_name: str) -> str:
     ])
 
 
-def export(lab_py: Path, out: Path) -> Path:
+def export(lab_py: Path, out: Path, length=None) -> Path:
     lab_py, out = Path(lab_py), Path(out)
-    text = cdl_text(load_cell(lab_py), lab_py.name)
+    text = cdl_text(load_cell(lab_py, length), lab_py.name)
     out.parent.mkdir(parents=True, exist_ok=True)
     fd, tmp = tempfile.mkstemp(dir=out.parent, prefix=f".{out.name}.", suffix=".tmp")
     with os.fdopen(fd, "w") as f:
@@ -162,12 +218,24 @@ def export(lab_py: Path, out: Path) -> Path:
     return out
 
 
+USAGE = "usage: python -m amstick.formats.cdl LAB_PY OUT.cdl [--length L]"
+
+
 def main(argv: list[str]) -> int:
-    if len(argv) != 2:
-        print("usage: python -m amstick.formats.cdl LAB_PY OUT.cdl", file=sys.stderr)
+    argv = list(argv)
+    length = None
+    if "--length" in argv:
+        i = argv.index("--length")
+        if i + 1 >= len(argv):
+            print(USAGE, file=sys.stderr)
+            return 2
+        length = argv[i + 1]
+        del argv[i:i + 2]
+    if len(argv) != 2 or any(a.startswith("--") for a in argv):
+        print(USAGE, file=sys.stderr)
         return 2
     try:
-        export(Path(argv[0]), Path(argv[1]))
+        export(Path(argv[0]), Path(argv[1]), length)
     except ExportError as e:
         print(f"amstick.formats.cdl: error: {e}", file=sys.stderr)
         return 1

@@ -1,14 +1,29 @@
 """Netlist side of a lab: export the CDL from the Hdl21 module, read SPICE/CDL, check devices.
 
-Standard library only (main venv). The export itself runs in the Hdl21 venv (amstick.formats.cdl).
+Reads SPICE/CDL files (a lab's exported CDL, Magic's extraction, the kit's netlists); writes only the CDL an
+export is asked for (`export_cdl`, run in the Hdl21 venv by amstick.formats.cdl). Standard library only (main
+venv).
 
     python -m amstick.formats.netlist am_inv_1 [OUT.cdl]     # default OUT: build/netlist/<cell>/<cell>.cdl
+
+The device check (`check_devices`) holds the library's device rules and the leakage recipe's netlist rules
+(docs/latch-design.md, "Netlist checks"):
+
+- every device's `l` equals the cell's stated channel length, read from the CDL's comment line
+  `* stated channel length: 0.225 um (...)` that amstick.formats.cdl writes for a lab defining STATED_L; a CDL
+  exported by amstick.formats.cdl with devices and no such line, a device without `l`, or an `l` that is not a
+  plain number in um is a problem, never a match. A netlist that is no export of ours (Magic's extraction, a kit
+  netlist) carries no stated length; its L is compared only when the caller passes `stated_l`;
+- no series chain between a rail (VPWR, VGND) and any node has more than MAX_STACK devices (`series_chains`);
+- the count of VDD-GND paths (`vdd_gnd_paths`) is computed for the report, not judged here.
 """
 from __future__ import annotations
 
 import os
+import re
 import sys
 from dataclasses import dataclass, field
+from decimal import Decimal, InvalidOperation
 from pathlib import Path
 
 from amstick.layout import template
@@ -45,6 +60,9 @@ class Subckt:
     parasitics: list[Parasitic] = field(default_factory=list)
     path: str = ""
     line: int = 0
+    exported: bool = False             # the file says it is a CDL written by amstick.formats.cdl
+    stated_l: str | None = None        # the stated channel length in um, as written in its comment line
+    stated_line: int = 0
 
 
 # ---------------------------------------------------------------- export
@@ -129,9 +147,44 @@ def _split_params(tokens: list[str], where: str) -> tuple[list[str], dict[str, s
     return pos, params
 
 
+# The comment lines amstick.formats.cdl writes before a .SUBCKT: its header and the stated channel length
+EXPORT_HEADER = re.compile(r"^\*\s*\S+: CDL exported from the Hdl21 module ")
+STATED_L_COMMENT = re.compile(r"^\*\s*stated channel length\b", re.IGNORECASE)
+STATED_L_VALUE = re.compile(r"^\*\s*stated channel length: (\d+\.\d+|\d+) um(?: \(.*\))?\s*$")
+
+
+def _header_comments(path: Path) -> dict[int, tuple[bool, str | None, int]]:
+    """For each .subckt line: (exported, stated length, its line) from the comment lines since the last .ends.
+    A stated-length line that is not read exactly, a second one, or one with no .subckt after it raises."""
+    out = {}
+    exported, stated, stated_no = False, None, 0
+    for no, raw in enumerate(path.read_text().splitlines(), start=1):
+        s = raw.strip()
+        low = s.lower()
+        if low.startswith(".subckt"):
+            out[no] = (exported, stated, stated_no)
+            exported, stated, stated_no = False, None, 0
+        elif low.startswith(".ends"):
+            exported, stated, stated_no = False, None, 0
+        elif EXPORT_HEADER.match(s):
+            exported = True
+        elif STATED_L_COMMENT.match(s):
+            m = STATED_L_VALUE.match(s)
+            if not m:
+                raise CheckError(f"{path}:{no}: stated channel length not read (want '* stated channel length: "
+                                 f"0.225 um (...)'): {s!r}")
+            if stated is not None:
+                raise CheckError(f"{path}:{no}: a second stated channel length (the first on line {stated_no})")
+            stated, stated_no = m.group(1), no
+    if stated is not None:
+        raise CheckError(f"{path}:{stated_no}: stated channel length with no .subckt after it")
+    return out
+
+
 def parse_spice(path) -> dict[str, Subckt]:
     """Read every .subckt of a SPICE/CDL file; any card it can't place raises CheckError."""
     path = require_file(Path(path), "netlist")
+    headers = _header_comments(path)
     subs: dict[str, Subckt] = {}
     cur: Subckt | None = None
     for no, text in _logical_lines(path):
@@ -148,7 +201,9 @@ def parse_spice(path) -> dict[str, Subckt]:
                 raise CheckError(f"{where}: .subckt parameters are not read: {params}")
             if ports[0] in subs:
                 raise CheckError(f"{where}: .subckt {ports[0]} defined twice")
-            cur = Subckt(ports[0], ports[1:], path=str(path), line=no)
+            exported, stated, stated_no = headers.get(no, (False, None, 0))
+            cur = Subckt(ports[0], ports[1:], path=str(path), line=no, exported=exported, stated_l=stated,
+                         stated_line=stated_no)
         elif head == ".ends":
             if cur is None:
                 raise CheckError(f"{where}: .ends without .subckt")
@@ -201,8 +256,150 @@ def subckt_ports(path, cell: str) -> list[str]:
 
 # ---------------------------------------------------------------- device check
 
-def check_devices(sub: Subckt) -> list[str]:
-    """Problems with the devices of one subcircuit (empty list: none found)."""
+RAILS = ("VPWR", "VGND")           # the rails a series chain or a VDD-GND path starts from
+MAX_STACK = 2                      # the leakage recipe's stacking factor: at most two devices in series
+MAX_PATHS = 100000                 # a count above this is not a cell's: CheckError rather than a long walk
+_PLAIN_UM = re.compile(r"^\d+(\.\d+)?$")
+
+
+def _plain_um(text: str) -> Decimal | None:
+    """A size written as a plain number in um (the CDL's and Magic's form), else None."""
+    if not _PLAIN_UM.match(text.strip()):
+        return None
+    try:
+        return Decimal(text.strip())
+    except InvalidOperation:
+        return None
+
+
+def check_length(sub: Subckt, stated_l=None) -> list[str]:
+    """Every device's `l` against the stated channel length: `stated_l` when given (um), else the CDL's own
+    stated-length line. A CDL exported by amstick.formats.cdl with devices and no stated length is a problem;
+    so is a device without `l` or with an `l` that is not a plain number in um. Problems as text."""
+    where = f"{sub.path}:{sub.stated_line}" if sub.stated_line else sub.path
+    stated = stated_l if stated_l is not None else sub.stated_l
+    if stated is None:
+        if sub.exported and sub.devices:
+            return [f"{sub.name}: the CDL ({sub.path}) states no channel length (no '* stated channel length: "
+                    f"... um' line; a lab defines STATED_L): the devices' L cannot be checked"]
+        return []
+    want = _plain_um(str(stated))
+    if want is None or want <= 0:
+        return [f"{sub.name}: stated channel length {stated!r} ({where}) is not a plain number in um"]
+    problems = []
+    for d in sub.devices:
+        at = f"{sub.name}: {d.name} (line {d.line})"
+        if "l" not in d.params:
+            problems.append(f"{at}: no l: its channel length cannot be compared with the stated {want} um")
+            continue
+        got = _plain_um(d.params["l"])
+        if got is None:
+            problems.append(f"{at}: l={d.params['l']} is not a plain number in um")
+        elif got != want:
+            problems.append(f"{at}: l={d.params['l']} differs from the stated channel length {want} um")
+    return problems
+
+
+def _channels(sub: Subckt) -> list[tuple[str, str, str, str]]:
+    """(name, one channel end, other end, gate) per transistor, parallel devices (same model, gate and channel
+    ends, as a layout's fingers) merged into one, and devices with both channel ends on one net left out (they
+    join nothing)."""
+    seen, out = set(), []
+    for d in sub.devices:
+        if len(d.nets) != MOS_NETS:
+            raise CheckError(f"{sub.name}: {d.name} (line {d.line}) has {len(d.nets)} nets, not d g s b")
+        drain, gate, source, _b = d.nets
+        if drain == source:
+            continue
+        key = (d.model.lower(), gate, frozenset((drain, source)))
+        if key in seen:
+            continue
+        seen.add(key)
+        out.append((d.name, drain, source, gate))
+    return out
+
+
+def series_chains(sub: Subckt) -> list[list[str]]:
+    """Every series chain that starts at a rail (VPWR or VGND), as its devices' names from the rail.
+
+    A series chain is a run of transistors joined channel to channel through inner nodes; an inner node is a net
+    that touches exactly two channel terminals (drain or source, after merging parallel devices) and nothing
+    else: no gate, no port. A chain ends at the first net that is not inner (a rail, a port, a gate's net, a net
+    with three or more channel terminals)."""
+    ch = _channels(sub)
+    ports = set(sub.ports)
+    gates = {g for _n, _a, _b, g in ch}
+    ends: dict[str, list[int]] = {}
+    for k, (_n, a, b, _g) in enumerate(ch):
+        ends.setdefault(a, []).append(k)
+        ends.setdefault(b, []).append(k)
+
+    def inner(net: str) -> bool:
+        return net not in ports and net not in RAILS and net not in gates and len(ends[net]) == 2
+
+    chains = []
+    for rail in RAILS:
+        for k in ends.get(rail, []):
+            chain, used, at = [ch[k][0]], {k}, rail
+            nxt = ch[k][2] if ch[k][1] == rail else ch[k][1]
+            while inner(nxt):
+                k2 = next((j for j in ends[nxt] if j not in used), None)
+                if k2 is None:
+                    break
+                used.add(k2)
+                chain.append(ch[k2][0])
+                nxt = ch[k2][2] if ch[k2][1] == nxt else ch[k2][1]
+            chains.append(chain)
+    return chains
+
+
+def check_stacks(sub: Subckt, limit: int = MAX_STACK) -> list[str]:
+    """A problem for each series chain from a rail with more than `limit` devices."""
+    return [f"{sub.name}: series chain of {len(c)} devices from {rail_of(sub, c)} ({' - '.join(c)}): more than "
+            f"{limit} in series" for c in series_chains(sub) if len(c) > limit]
+
+
+def rail_of(sub: Subckt, chain: list[str]) -> str:
+    first = next(d for d in sub.devices if d.name == chain[0])
+    return next(n for n in (first.nets[0], first.nets[2]) if n in RAILS)
+
+
+def vdd_gnd_paths(sub: Subckt) -> int:
+    """The count of VDD-GND paths: simple paths from VPWR to VGND through transistor channels (each device
+    entered at one channel end and left at the other, no net and no device twice, no rail in between), parallel
+    devices merged as in `series_chains`. A gate is never part of a path. CheckError when a rail is missing or
+    the count passes MAX_PATHS."""
+    ch = _channels(sub)
+    nets = {n for _k, a, b, _g in ch for n in (a, b)}
+    for rail in RAILS:
+        if rail not in nets:
+            raise CheckError(f"{sub.name}: no channel on {rail}: VDD-GND paths cannot be counted")
+    adj: dict[str, list[tuple[int, str]]] = {}
+    for k, (_n, a, b, _g) in enumerate(ch):
+        adj.setdefault(a, []).append((k, b))
+        adj.setdefault(b, []).append((k, a))
+    count = 0
+    stack = [("VPWR", frozenset(["VPWR"]), frozenset())]
+    while stack:
+        net, seen_nets, seen_dev = stack.pop()
+        for k, other in adj.get(net, []):
+            if k in seen_dev or other in seen_nets:
+                continue
+            if other == "VGND":
+                count += 1
+                if count > MAX_PATHS:
+                    raise CheckError(f"{sub.name}: more than {MAX_PATHS} VDD-GND paths: not counted")
+                continue
+            if other in RAILS:
+                continue
+            stack.append((other, seen_nets | {other}, seen_dev | {k}))
+    return count
+
+
+def check_devices(sub: Subckt, stated_l=None) -> list[str]:
+    """Problems with the devices of one subcircuit (empty list: none found): the library's devices and their
+    bodies, every L against the stated channel length (`check_length`), and no series chain from a rail longer
+    than MAX_STACK (`check_stacks`)."""
     nfet, pfet = template.ALLOWED_DEVICES["n"], template.ALLOWED_DEVICES["p"]
     vgnd, vnb, vpb, vpwr = template.POWER_PINS
     problems = []
@@ -226,6 +423,8 @@ def check_devices(sub: Subckt) -> list[str]:
                 problems.append(f"{at}: pfet body on {body}, must be {vpb}")
             if vgnd in (drain, source):
                 problems.append(f"{at}: pfet with a terminal on {vgnd} (a pfet as pull-down)")
+    problems += check_length(sub, stated_l)
+    problems += check_stacks(sub)
     return problems
 
 
@@ -240,6 +439,8 @@ def main(argv: list[str]) -> int:
     for p in problems:
         print(p, file=sys.stderr)
     print(out)
+    if sub[cell].devices:
+        print(f"VDD-GND paths: {vdd_gnd_paths(sub[cell])}")
     return 1 if problems else 0
 
 

@@ -15,6 +15,10 @@ inv_1). The TE inverter sits on the same two diffusion strips as the stacks, whi
 width each, so it is drawn at 0.65 / 1.0 too: larger than the kit's 0.42 / 0.42, which makes TE's input
 capacitance larger than the kit's (the datasheet shows it).
 
+`STATED_L` is the channel length every device is meant to have (0.15 um, as N and P below): the CDL export
+states it in a comment line and the netlist check (amstick.formats.netlist.check_devices) compares every
+device's L with it.
+
 sky130-hdl21 takes W and L in microns (its MosParams: "PDK Units (um)"), as the kit's SPICE models read them
 (.option scale=1e-6). The CDL view labs/am_einvp_1/am_einvp_1.cdl is exported from this module by
 amstick.formats.cdl.
@@ -24,6 +28,7 @@ import sky130_hdl21
 import sky130_hdl21.primitives as sky130_prims
 
 MosParams = sky130_hdl21.Sky130MosParams
+STATED_L = 0.15          # um: every device's channel length, stated for the netlist check
 N = MosParams(w=0.65, l=0.15)
 P = MosParams(w=1.0, l=0.15)
 

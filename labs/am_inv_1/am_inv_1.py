@@ -4,6 +4,10 @@ One sky130 nfet_01v8 pull-down (W 0.65 um, L 0.15 um) and one pfet_01v8_hvt pull
 L 0.15 um). sky130-hdl21 takes W and L in microns (its MosParams: "PDK Units (um)"), which is also
 how the kit's SPICE models read them (.option scale=1e-6).
 
+`STATED_L` is the channel length every device is meant to have (the minimum, 0.15 um): the CDL export states
+it in a comment line and the netlist check (amstick.formats.netlist.check_devices) compares every device's L
+with it.
+
 The CDL view labs/am_inv_1/am_inv_1.cdl is exported from this module by amstick.formats.cdl.
 """
 import hdl21 as h
@@ -11,6 +15,7 @@ import sky130_hdl21
 import sky130_hdl21.primitives as sky130_prims
 
 MosParams = sky130_hdl21.Sky130MosParams
+STATED_L = 0.15          # um: every device's channel length, stated for the netlist check
 
 
 @h.module

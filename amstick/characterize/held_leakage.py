@@ -1,0 +1,754 @@
+"""Leakage of a latch in each held state: one latch a deck, a write transient, then an operating point.
+
+Reads a SPICE netlist holding one `.subckt` of a latch (any devices the model library knows: a lab's CDL, the
+kit's SPICE netlist, Magic's extraction) and the latch's ports (`LatchPorts`: data, enable, output, read enable,
+the net that holds the stored value); writes into a work folder, per held state and corner, a write deck and an
+operating-point deck with their logs, and returns the figures (`HeldFigure`); `table_md` renders them.
+docs/latch-design.md describes the bench and the study it serves (`python -m amstick.characterize.held_leakage
+study`, below).
+
+A held state is: the stored value x D x, for a cell with a tri-state output, {RE = 1; RE = 0 with the output's
+net (the bitline) held at 0 by an ideal source; RE = 0 with it held at the supply}; GATE = 0. Each state is
+measured in two ngspice runs, following the measurement traps of the latch leakage study (docs/latch-design.md,
+"Bench"):
+
+1. the write: a transient from the operating point with GATE = 1 and D = the stored value, GATE falling at
+   WRITE_GATE_FALL, D taking its held value at WRITE_D_CHANGE, the read enable and the bitline at their held
+   levels throughout; it prints the level of every net of the latch at WRITE_STOP;
+2. the operating point: every source at its held level, gmin GMIN and abstol ABSTOL, a `.nodeset` on every
+   net of the latch (and every probe node) at the level the write left. Every device terminal has a 0 V probe
+   source, so two sums are read: the source sum -V x I over every supply, body, input and bitline source and
+   the device sum V x I over every device terminal; they must agree within AGREE_REL (both positive).
+
+The figure is the sum of |V x I| over every supply, body, input and bitline source, in pW. The stored value is
+checked at the end of the write and at the operating point (the stored net, and the output when it drives,
+within SETTLE_TOL of its rail); a value lost, a run that fails (amstick.tools.runner's rule), a missing or
+unreadable value, or sums that disagree is a CheckError, never a figure. `settle_check` compares one state's
+operating point with a long transient (LONG_HOLD seconds of hold) once.
+
+One process per deck, num_threads=1 (amstick.tools.ngspice), at most `jobs` at once; the model library is the
+one amstick.kit names (amstick.characterize.bench's frame, corners from amstick.corners).
+"""
+from __future__ import annotations
+
+import json
+import math
+import re
+import subprocess
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import asdict, dataclass, field
+from pathlib import Path
+
+from amstick import corners, kit
+from amstick.characterize import bench
+from amstick.corners import Corner
+from amstick.formats import netlist as spice
+from amstick.tools import ngspice
+from amstick.util import BUILD, ROOT, CheckError, require_file, require_tool
+
+GMIN = 1e-18                 # S: ngspice's default gmin shows ~1.8 pA of fake junction current
+ABSTOL = 1e-15               # A
+AGREE_REL = 0.01             # source sum and device sum within 1 % of the larger
+SETTLE_TOL = 0.01            # a net within 1 % of the supply counts as at its rail
+LONG_AGREE_REL = 0.02        # operating point against the long transient, once per cell
+WRITE_GATE_FALL = 10e-9      # s
+WRITE_D_CHANGE = 15e-9       # s
+WRITE_STOP = 25e-9           # s
+EDGE = 100e-12               # s
+LONG_HOLD = 100.0            # s of hold in the long transient of settle_check
+READS_TRISTATE = ("re1", "re0_z0", "re0_z1")
+READ_TEXT = {"re1": "RE = 1", "re0_z0": "RE = 0, Z held at 0", "re0_z1": "RE = 0, Z held at 1",
+             "out": "output driven"}
+
+
+@dataclass(frozen=True)
+class LatchPorts:
+    """A latch as the bench sees it. `ports` in the subcircuit's order; the supplies are amstick.corners'
+    (VGND, VNB, VPB, VPWR, by name). `stored` is a net of the subcircuit (or a port) at the stored value's level,
+    `inverted` when the output is the stored value's complement. `read_enable`: the pin whose 1 makes a
+    tri-state output drive (None: the output always drives)."""
+    cell: str
+    ports: tuple[str, ...]
+    data: str
+    enable: str
+    output: str
+    stored: str
+    read_enable: str | None = None
+    inverted: bool = False
+
+    def check(self):
+        need = [self.data, self.enable, self.output] + ([self.read_enable] if self.read_enable else [])
+        missing = [p for p in need + list(corners.SUPPLIES) if p not in self.ports]
+        if missing:
+            raise CheckError(f"{self.cell}: ports {missing} not in the subcircuit's ports {list(self.ports)}")
+        extra = [p for p in self.ports if p not in need and p not in corners.SUPPLIES]
+        if extra:
+            raise CheckError(f"{self.cell}: ports {extra} have no level in the held-state bench")
+
+
+@dataclass(frozen=True)
+class HeldState:
+    stored: int
+    d: int
+    read: str                  # re1, re0_z0, re0_z1 (tri-state output) or out
+
+    @property
+    def tag(self) -> str:
+        return f"q{self.stored}_d{self.d}_{self.read}"
+
+    @property
+    def text(self) -> str:
+        return f"stored {self.stored}, D = {self.d}, {READ_TEXT[self.read]}"
+
+
+@dataclass
+class HeldFigure:
+    cell: str
+    corner: str
+    state: str                 # HeldState.tag
+    stored: int
+    d: int
+    read: str
+    pw: float                  # sum of |V x I| over the sources, pW
+    source_pw: float           # -V x I over the sources (signed), pW
+    device_pw: float           # V x I over every device terminal, pW
+    per_source_pw: dict = field(default_factory=dict)
+    deck: str = ""
+
+
+def states(lp: LatchPorts) -> list[HeldState]:
+    reads = READS_TRISTATE if lp.read_enable else ("out",)
+    return [HeldState(q, d, r) for q in (0, 1) for d in (0, 1) for r in reads]
+
+
+def state_from_tag(tag: str) -> HeldState:
+    m = re.fullmatch(r"q([01])_d([01])_(re1|re0_z0|re0_z1|out)", tag)
+    if not m:
+        raise CheckError(f"not a held state: {tag!r}")
+    return HeldState(int(m.group(1)), int(m.group(2)), m.group(3))
+
+
+# ------------------------------------------------------------------------------------------------ the subcircuit
+
+def _safe(name: str) -> str:
+    return re.sub(r"[^a-z0-9_]", "_", name.lower())
+
+
+@dataclass
+class Circuit:
+    """The latch's subcircuit as the bench writes it: nets renamed to n<k> (node names ngspice's expressions
+    read), a 0 V probe source on every device terminal. `nets`: original name -> bench name (internal nets and
+    ports); `probes`: (device, terminal, probe node, probe source) in the devices' order."""
+    lp: LatchPorts
+    text: str
+    nets: dict[str, str]
+    probes: list[tuple[str, str, str, str]]
+    source: Path
+
+
+def read_circuit(netlist: Path, lp: LatchPorts) -> Circuit:
+    """The latch's subcircuit from `netlist` (amstick.formats.netlist's reader: any card it can't place
+    raises), checked against `lp`, written with probes."""
+    netlist = require_file(Path(netlist), "latch netlist")
+    subs = spice.parse_spice(netlist)
+    if lp.cell not in subs:
+        raise CheckError(f"{netlist}: no .subckt {lp.cell}")
+    sub = subs[lp.cell]
+    if tuple(sub.ports) != tuple(lp.ports):
+        raise CheckError(f"{netlist}: .subckt {lp.cell} ports {sub.ports} differ from {list(lp.ports)}")
+    lp.check()
+    if not sub.devices:
+        raise CheckError(f"{netlist}: .subckt {lp.cell} has no devices")
+    nets: dict[str, str] = {}
+    for p in sub.ports:
+        nets.setdefault(p, f"n{len(nets)}")
+    for d in sub.devices:
+        if len(d.nets) != 4:
+            raise CheckError(f"{netlist}:{d.line}: {d.name} is not a transistor (d g s b)")
+        for n in d.nets:
+            nets.setdefault(n, f"n{len(nets)}")
+    if lp.stored not in nets:
+        raise CheckError(f"{netlist}: the stored net {lp.stored} is not a net of {lp.cell}")
+    lines = [f".subckt {lp.cell}_held {' '.join(nets[p] for p in sub.ports)}"]
+    probes = []
+    used = set()
+    for d in sub.devices:
+        base = _safe(d.name)
+        if base in used:
+            raise CheckError(f"{netlist}:{d.line}: device name {d.name} twice (case-insensitive)")
+        used.add(base)
+        terms = []
+        for term, n in zip("dgsb", d.nets):
+            pn, ps = f"p_{base}_{term}", f"vp_{base}_{term}"
+            lines.append(f"{ps} {nets[n]} {pn} 0")
+            probes.append((d.name, term, pn, ps))
+            terms.append(pn)
+        params = " ".join(f"{k}={v}" for k, v in d.params.items())
+        name = d.name if d.name[0].lower() == "x" else "x" + d.name
+        lines.append(f"{name} {' '.join(terms)} {d.model} {params}".rstrip())
+    lines.append(".ends")
+    text = f"* {lp.cell} read from {netlist}; nets renamed: " + ", ".join(
+        f"{k}={v}" for k, v in nets.items()) + "\n" + "\n".join(lines) + "\n"
+    return Circuit(lp, text, nets, probes, netlist)
+
+
+# ------------------------------------------------------------------------------------------------ the decks
+
+def _levels(lp: LatchPorts, st: HeldState, v: float) -> dict[str, float]:
+    """The held level of every driven pin (supplies, inputs, a held bitline)."""
+    lv = {p: corners.supply_voltage(p, corners.Corner("x", "x", v, 25.0)) for p in corners.SUPPLIES}
+    lv[lp.enable] = 0.0
+    lv[lp.data] = v * st.d
+    if lp.read_enable:
+        lv[lp.read_enable] = v if st.read == "re1" else 0.0
+        if st.read in ("re0_z0", "re0_z1"):
+            lv[lp.output] = v if st.read == "re0_z1" else 0.0
+    return lv
+
+
+def _src(pin: str) -> str:
+    return f"v{_safe(pin)}"
+
+
+def _top(pin: str) -> str:
+    return f"t_{_safe(pin)}"
+
+
+def write_deck(c: Circuit, st: HeldState, corner: Corner, subckt_file: Path) -> tuple[str, list[str]]:
+    """The write transient of one state and the names of the values it prints (the last level of every net)."""
+    lp, v = c.lp, corner.vdd
+    held = _levels(lp, st, v)
+    circuit = []
+    for p, lvl in held.items():
+        if p == lp.enable:
+            circuit.append(f"{_src(p)} {_top(p)} 0 PWL(0 {v:g} {WRITE_GATE_FALL:g} {v:g} "
+                           f"{WRITE_GATE_FALL + EDGE:g} 0)")
+        elif p == lp.data:
+            circuit.append(f"{_src(p)} {_top(p)} 0 PWL(0 {v * st.stored:g} {WRITE_D_CHANGE:g} {v * st.stored:g} "
+                           f"{WRITE_D_CHANGE + EDGE:g} {lvl:g})")
+        else:
+            circuit.append(f"{_src(p)} {_top(p)} 0 DC {lvl:g}")
+    circuit.append(f"x1 {' '.join(_top(p) for p in lp.ports)} {lp.cell}_held")
+    lines = [f"tran {EDGE / 10:g} {WRITE_STOP:g}", "let last = length(time) - 1"]
+    names = []
+    for orig, n in c.nets.items():
+        if orig in lp.ports:
+            lines.append(f"let w_{n} = v({_top(orig)})[last]")
+        else:
+            lines.append(f"let w_{n} = v(x1.{n})[last]")
+        names.append(f"w_{n}")
+    lines += [f"print {n}" for n in names]
+    title = (f"{lp.cell} held-state write, {st.text}, corner {corner.name}, written by "
+             f"amstick.characterize.held_leakage")
+    return bench.deck_text(title, corner, subckt_file, circuit, lines), names
+
+
+def op_deck(c: Circuit, st: HeldState, corner: Corner, subckt_file: Path,
+            nodeset: dict[str, float]) -> tuple[str, list[str]]:
+    """The operating point of one state with a .nodeset on every net (and probe node) at `nodeset`'s levels
+    (bench net name -> V), and the names of the values it prints."""
+    lp, v = c.lp, corner.vdd
+    held = _levels(lp, st, v)
+    circuit = [f".option gmin={GMIN:g} abstol={ABSTOL:g}"]
+    circuit += [f"{_src(p)} {_top(p)} 0 DC {lvl:g}" for p, lvl in held.items()]
+    circuit.append(f"x1 {' '.join(_top(p) for p in lp.ports)} {lp.cell}_held")
+    inv = {n: orig for orig, n in c.nets.items()}
+    sets = []
+    for n, lvl in nodeset.items():
+        orig = inv[n]
+        if orig in lp.ports:
+            if orig not in held:
+                sets.append(f"v({_top(orig)})={lvl:.6g}")
+        else:
+            sets.append(f"v(x1.{n})={lvl:.6g}")
+    by_dev_term = {(d, t): pn for d, t, pn, _ in c.probes}
+    dev_nets = _device_nets(c)
+    for (d, t), pn in by_dev_term.items():
+        sets.append(f"v(x1.{pn})={nodeset[dev_nets[(d, t)]]:.6g}")
+    for k in range(0, len(sets), 6):
+        circuit.append(".nodeset " + " ".join(sets[k:k + 6]))
+    lines = ["op"]
+    names = []
+    for p in held:
+        lines += [f"let s_{_safe(p)}_v = v({_top(p)})", f"let s_{_safe(p)}_i = i({_src(p)})"]
+        names += [f"s_{_safe(p)}_v", f"s_{_safe(p)}_i"]
+    for d, t, pn, ps in c.probes:
+        k = f"{_safe(d)}_{t}"
+        lines += [f"let d_{k}_v = v(x1.{pn})", f"let d_{k}_i = i(v.x1.{ps})"]
+        names += [f"d_{k}_v", f"d_{k}_i"]
+    lines += [f"let o_stored = v({_top(lp.stored)})" if lp.stored in lp.ports else
+              f"let o_stored = v(x1.{c.nets[lp.stored]})", f"let o_out = v({_top(lp.output)})"]
+    names += ["o_stored", "o_out"]
+    lines += [f"print {n}" for n in names]
+    title = (f"{lp.cell} held-state leakage, {st.text}, corner {corner.name}, written by "
+             f"amstick.characterize.held_leakage")
+    return bench.deck_text(title, corner, subckt_file, circuit, lines), names
+
+
+def _device_nets(c: Circuit) -> dict[tuple[str, str], str]:
+    """(device, terminal) -> bench net name."""
+    sub = spice.parse_spice(c.source)[c.lp.cell]
+    return {(d.name, t): c.nets[n] for d in sub.devices for t, n in zip("dgsb", d.nets)}
+
+
+def value(vals: dict[str, float], name: str, deck: Path) -> float:
+    """A printed value, or CheckError (missing, not a number, not finite)."""
+    if name not in vals:
+        raise CheckError(f"{deck}: no value for {name} in the ngspice output")
+    x = vals[name]
+    if not math.isfinite(x):
+        raise CheckError(f"{deck}: value {name} = {x} is not finite")
+    return x
+
+
+def _values(text: str, names: list[str], deck: Path) -> dict[str, float]:
+    """The values `names` as printed (`name = number`); a line naming one with anything else after `=` is a
+    CheckError (ngspice.printed_values skips such a line)."""
+    vals = ngspice.printed_values(text)
+    for ln in text.splitlines():
+        m = re.match(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S.*)$", ln)
+        if m and m.group(1).lower() in names and m.group(1).lower() not in vals:
+            raise CheckError(f"{deck}: value {m.group(1)} not a number: {m.group(2)!r}")
+    return {n: value(vals, n, deck) for n in names}
+
+
+def _check_level(what: str, got: float, want: float, v: float, deck: Path):
+    if abs(got - want) > SETTLE_TOL * v:
+        raise CheckError(f"{deck}: {what} at {got:.4g} V, expected {want:g} V (the latch lost its stored value "
+                         f"or the output is off its level)")
+
+
+def measure_state(c: Circuit, st: HeldState, corner: Corner, workdir: Path) -> HeldFigure:
+    """One held state at one corner: the write, then the operating point. CheckError on any failure."""
+    lp, v = c.lp, corner.vdd
+    wd = Path(workdir) / corner.name / st.tag
+    wd.mkdir(parents=True, exist_ok=True)
+    sub_file = wd / f"{lp.cell}_held.spice"
+    sub_file.write_text(c.text)
+    text, names = write_deck(c, st, corner, sub_file)
+    wdeck = wd / "write.sp"
+    wdeck.write_text(text)
+    r = ngspice.run(wdeck, wd, spiceinit=bench.SPICEINIT, errors=bench.ERRORS)
+    wv = _values(r.output, names, wdeck)
+    written = {k[2:]: x for k, x in wv.items()}
+    stored_net = c.nets[lp.stored]
+    _check_level(f"after the write, {lp.stored}", written[stored_net], v * st.stored, v, wdeck)
+    text, names = op_deck(c, st, corner, sub_file, written)
+    odeck = wd / "op.sp"
+    odeck.write_text(text)
+    r = ngspice.run(odeck, wd, spiceinit=bench.SPICEINIT, errors=bench.ERRORS)
+    ov = _values(r.output, names, odeck)
+    _check_level(f"stored net {lp.stored}", ov["o_stored"], v * st.stored, v, odeck)
+    if st.read in ("re1", "out"):
+        _check_level(f"output {lp.output}", ov["o_out"], v * (st.stored ^ int(lp.inverted)), v, odeck)
+    held = _levels(lp, st, v)
+    per, p_abs, p_src = {}, 0.0, 0.0
+    for p in held:
+        vv, ii = ov[f"s_{_safe(p)}_v"], ov[f"s_{_safe(p)}_i"]
+        per[p] = abs(vv * ii) * 1e12
+        p_abs += abs(vv * ii)
+        p_src += -vv * ii
+    p_dev = sum(ov[f"d_{_safe(d)}_{t}_v"] * ov[f"d_{_safe(d)}_{t}_i"] for d, t, _pn, _ps in c.probes)
+    fig = HeldFigure(lp.cell, corner.name, st.tag, st.stored, st.d, st.read, p_abs * 1e12, p_src * 1e12,
+                     p_dev * 1e12, per, str(odeck))
+    if not (fig.source_pw > 0 and fig.device_pw > 0 and fig.pw > 0) or \
+            abs(fig.source_pw - fig.device_pw) > AGREE_REL * max(fig.source_pw, fig.device_pw):
+        raise CheckError(f"{odeck}: {st.text}: source sum {fig.source_pw:.6g} pW and device sum "
+                         f"{fig.device_pw:.6g} pW disagree by more than {AGREE_REL:.0%} (or one is not positive)")
+    return fig
+
+
+def measure(netlist: Path, lp: LatchPorts, corner_names, workdir: Path, only: list[str] | None = None,
+            jobs: int = 3) -> list[HeldFigure]:
+    """Every held state (or the tags in `only`) at each corner, at most `jobs` ngspice processes at once."""
+    require_tool("ngspice")
+    require_file(kit.MODEL_LIB, "ngspice model library")
+    c = read_circuit(netlist, lp)
+    sts = states(lp) if only is None else [state_from_tag(t) for t in only]
+    bad = [s.tag for s in sts if s not in states(lp)]
+    if bad:
+        raise CheckError(f"{lp.cell}: states {bad} are not held states of this latch")
+    work = [(st, corners.get(cn)) for cn in corner_names for st in sts]
+    with ThreadPoolExecutor(max_workers=max(1, jobs)) as ex:
+        futs = [ex.submit(measure_state, c, st, cor, workdir) for st, cor in work]
+        return [f.result() for f in futs]
+
+
+def settle_check(netlist: Path, lp: LatchPorts, corner_name: str, tag: str, workdir: Path,
+                 hold: float = LONG_HOLD) -> dict:
+    """One state's operating point against a transient that holds it `hold` seconds after the write (gmin and
+    abstol as the operating point's): the |V x I| sums at the transient's end and at the operating point must
+    agree within LONG_AGREE_REL. Returns both figures; CheckError when they do not agree."""
+    c = read_circuit(netlist, lp)
+    st, cor = state_from_tag(tag), corners.get(corner_name)
+    fig = measure_state(c, st, cor, Path(workdir) / "op")
+    wd = Path(workdir) / "long" / corner_name / tag
+    wd.mkdir(parents=True, exist_ok=True)
+    sub_file = wd / f"{lp.cell}_held.spice"
+    sub_file.write_text(c.text)
+    text, _names = write_deck(c, st, cor, sub_file)
+    held = _levels(lp, st, cor.vdd)
+    # ngspice's largest step is the print step unless told: a step of hold/1000, at most hold/100 (the PWL
+    # edges of the write are breakpoints, stepped through finely)
+    text = text.replace(f"tran {EDGE / 10:g} {WRITE_STOP:g}", f"tran {hold / 1000:g} {hold:g} 0 {hold / 100:g}")
+    # gear: the trapezoidal rule rings at steps of a second (+-4.6 uA on the kit latch's VPB, measured)
+    text = text.replace(".control", f".option gmin={GMIN:g} abstol={ABSTOL:g} method=gear\n.control", 1)
+    extra = [f"let l_{_safe(p)} = abs(v({_top(p)})[last] * i({_src(p)})[last])" for p in held]
+    extra += [f"print l_{_safe(p)}" for p in held]
+    text = text.replace("echo AMSTICK_DONE", "\n".join(extra) + "\necho AMSTICK_DONE")
+    deck = wd / "long.sp"
+    deck.write_text(text)
+    r = ngspice.run(deck, wd, spiceinit=bench.SPICEINIT, errors=bench.ERRORS)
+    vals = _values(r.output, [f"l_{_safe(p)}" for p in held], deck)
+    long_pw = sum(vals.values()) * 1e12
+    out = {"state": tag, "corner": corner_name, "op_pw": fig.pw, "long_pw": long_pw, "hold_s": hold,
+           "deck": str(deck)}
+    if abs(long_pw - fig.pw) > LONG_AGREE_REL * max(long_pw, fig.pw):
+        raise CheckError(f"{deck}: {lp.cell} {tag}: {hold:g} s transient {long_pw:.4g} pW against the operating "
+                         f"point {fig.pw:.4g} pW: more than {LONG_AGREE_REL:.0%} apart")
+    return out
+
+
+def table_md(figs: list[HeldFigure], ref: dict[tuple[str, int, int], float] | None = None) -> str:
+    """A Markdown table: one row a state, one column a corner (pW, and the ratio to `ref`, keyed (corner,
+    stored, d), when given)."""
+    cns = sorted({f.corner for f in figs}, key=lambda c: list(corners.CORNERS).index(c))
+    head = "| state | " + " | ".join(f"{c} pW" + (f" | {c} ratio" if ref else "") for c in cns) + " |"
+    rows = [head, "|" + "---|" * (1 + len(cns) * (2 if ref else 1))]
+    by = {(f.corner, f.state): f for f in figs}
+    for tag in sorted({f.state for f in figs}, key=lambda t: [s.tag for s in
+                                                                 states_all()].index(t)):
+        st = state_from_tag(tag)
+        cells_ = []
+        for c in cns:
+            f = by.get((c, tag))
+            cells_.append("-" if f is None else f"{f.pw:.3f}")
+            if ref:
+                k = (c, st.stored, st.d)
+                cells_.append("-" if f is None or k not in ref else f"{f.pw / ref[k]:.3f}")
+        rows.append(f"| {st.text} | " + " | ".join(cells_) + " |")
+    return "\n".join(rows) + "\n"
+
+
+def states_all() -> list[HeldState]:
+    return [HeldState(q, d, r) for q in (0, 1) for d in (0, 1) for r in READS_TRISTATE + ("out",)]
+
+
+# ------------------------------------------------------------------------------------------------ the cells
+
+KIT_LATCH = "sky130_fd_sc_hd__dlxtp_1"
+KIT_PORTS = LatchPorts(KIT_LATCH, ("D", "GATE", "VGND", "VNB", "VPB", "VPWR", "Q"), data="D", enable="GATE",
+                       output="Q", stored="Q")
+LATZ_PORTS = ("D", "GATE", "RE", "VGND", "VNB", "VPB", "VPWR", "Z")
+
+
+def latch_ports(cell: str, stored: str = "Q", ports: tuple[str, ...] = LATZ_PORTS) -> LatchPorts:
+    """A latch with a tri-state output in am_latz_1's port order (D GATE RE VGND VNB VPB VPWR Z, Z = the stored
+    value while RE = 1), whose stored value sits on net `stored`."""
+    return LatchPorts(cell, ports, data="D", enable="GATE", output="Z", stored=stored, read_enable="RE")
+
+
+def lab_ports(cell: str, stored: str = "Q") -> LatchPorts:
+    """The LatchPorts of a lab cell from its definition (amstick.cells): the latch's enable and data pins, its
+    output and that output's three_state condition (!PIN: the read enable)."""
+    from amstick import cells
+    c = cells.get(cell)
+    if c.latch is None:
+        raise CheckError(f"{cell}: not a latch (no 'latch' in its definition)")
+    outs = [p for p in c.ports if p.direction == "output"]
+    if len(outs) != 1:
+        raise CheckError(f"{cell}: {len(outs)} outputs; the held-state bench takes one")
+    o = outs[0]
+    re_pin = None
+    if o.three_state:
+        m = re.fullmatch(r"\(?\s*!\s*(\w+)\s*\)?", o.three_state)
+        if not m:
+            raise CheckError(f"{cell}: three_state {o.three_state!r} is not '!PIN'")
+        re_pin = m.group(1)
+    if o.function not in ("IQ", "IQN"):
+        raise CheckError(f"{cell}: output function {o.function!r} is not IQ or IQN")
+    return LatchPorts(cell, tuple(p.name for p in c.ports), data=c.latch.data_in, enable=c.latch.enable,
+                      output=o.name, stored=stored, read_enable=re_pin, inverted=o.function == "IQN")
+
+
+def kit_netlist(workdir: Path) -> Path:
+    """The kit's dlxtp_1 cut from the kit's SPICE netlist into `workdir`."""
+    from amstick.characterize.datasheet import kit_subckt
+    return kit_subckt(KIT_LATCH, Path(workdir) / f"{KIT_LATCH}.spice")
+
+
+# ------------------------------------------------------------------------------------------------ candidates
+
+# A topology is a list of (name, d, g, s, kind) with kind n (nfet_01v8) or p (pfet_01v8_hvt); bodies VNB / VPB.
+def _inv(k, a, y):
+    return [(f"MN{k}", y, a, "VGND", "n"), (f"MP{k}", y, a, "VPWR", "p")]
+
+
+def _clocked(kn, kp, a, y, en, en_b, ni, pi, enable_at_rail):
+    """A clocked inverter a -> y, on while en = 1 (nfet gate en, pfet gate en_b). enable_at_rail: the enable
+    devices at the rails and the data devices at y; else the data devices at the rails (the lab's order)."""
+    if enable_at_rail:
+        return [(f"MN{kn}", ni, en, "VGND", "n"), (f"MN{kn + 1}", y, a, ni, "n"),
+                (f"MP{kp}", pi, en_b, "VPWR", "p"), (f"MP{kp + 1}", y, a, pi, "p")]
+    return [(f"MN{kn}", ni, a, "VGND", "n"), (f"MN{kn + 1}", y, en, ni, "n"),
+            (f"MP{kp}", pi, a, "VPWR", "p"), (f"MP{kp + 1}", y, en_b, pi, "p")]
+
+
+def topology(name: str) -> list[tuple]:
+    """The candidates' devices (docs/latch-design.md, "Candidates"). Every one: GATE and RE inverters, storage
+    inverter X -> Q, clocked feedback Q -> X on while GATE = 0, clocked tri-state output X -> Z on while RE = 1;
+    X holds the complement of the stored value, Q the stored value.
+    c2mos: the lab's (build()): clocked input stage D -> X, every stack with the data device at the rail;
+    c2mos_oe_rail: the same with the output stage's enable devices at the rails;
+    c2mos_en_rail: every clocked stage (input, feedback, output) with its clock or enable devices at the rails;
+    tg: a transmission gate D - X (nfet gate GATE, pfet gate GATE_B) instead of the clocked input stage."""
+    if name not in TOPOLOGIES:
+        raise CheckError(f"unknown candidate topology {name!r} (known: {', '.join(TOPOLOGIES)})")
+    all_rail = name == "c2mos_en_rail"
+    devs = _inv(0, "GATE", "GATE_B") + _inv(1, "RE", "RE_B")
+    if name == "tg":
+        devs += [("MN2", "X", "GATE", "D", "n"), ("MP2", "X", "GATE_B", "D", "p")]
+    else:
+        devs += _clocked(2, 2, "D", "X", "GATE", "GATE_B", "NI1", "PI1", all_rail)
+    devs += _inv(4, "X", "Q")
+    devs += _clocked(5, 5, "Q", "X", "GATE_B", "GATE", "NI2", "PI2", all_rail)
+    devs += _clocked(7, 7, "X", "Z", "RE", "RE_B", "NI3", "PI3", name in ("c2mos_oe_rail", "c2mos_en_rail"))
+    return devs
+
+
+TOPOLOGIES = ("c2mos", "c2mos_oe_rail", "c2mos_en_rail", "tg")
+
+
+MODEL = {"n": "sky130_fd_pr__nfet_01v8", "p": "sky130_fd_pr__pfet_01v8_hvt"}
+
+
+def candidate_netlist(name: str, l: float, wn: float, wp: float, out: Path, cell: str = "am_latz_1") -> Path:
+    """A candidate's subcircuit (ports in am_latz_1's order) written to `out`."""
+    def um(x):
+        t = f"{x:.4f}".rstrip("0")
+        return t + "0" if t.endswith(".") else t
+    lines = [f"* candidate {name} L {um(l)} Wn {um(wn)} Wp {um(wp)}, written by amstick.characterize.held_leakage",
+             f".subckt {cell} {' '.join(LATZ_PORTS)}"]
+    for n, d, g, s, k in topology(name):
+        lines.append(f"X{n} {d} {g} {s} {'VNB' if k == 'n' else 'VPB'} {MODEL[k]} "
+                     f"w={um(wn if k == 'n' else wp)} l={um(l)}")
+    lines.append(f".ends {cell}")
+    out = Path(out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text("\n".join(lines) + "\n")
+    return out
+
+
+def same_devices(a: Path, b: Path, cell: str) -> list[str]:
+    """Differences between two netlists' devices (name, nets, model, w, l as numbers); empty: the same."""
+    def key(p):
+        sub = spice.parse_spice(p)[cell]
+        return {d.name.upper(): (tuple(d.nets), d.model, float(d.params.get("w", "nan")),
+                                 float(d.params.get("l", "nan"))) for d in sub.devices}
+    ka, kb = key(a), key(b)
+    return [f"{n}: {ka.get(n)} / {kb.get(n)}" for n in sorted(set(ka) | set(kb)) if ka.get(n) != kb.get(n)]
+
+
+# ------------------------------------------------------------------------------------------------ the study
+
+STUDY_CORNERS = ("tt", "ss")
+STUDY_LENGTHS = (0.225, 0.15)
+STUDY_WN = (0.42, 0.5, 0.55, 0.6, 0.65)
+LAB = "am_latz_1"
+
+
+def _git(*args) -> str:
+    try:
+        return subprocess.run(["git", *args], cwd=ROOT, text=True, capture_output=True, check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError) as e:
+        raise CheckError(f"git {' '.join(args)} failed: {e}")
+
+
+def run_id(command: str) -> dict:
+    head = _git("rev-parse", "--short", "HEAD")
+    dirty = _git("status", "--porcelain", "--untracked-files=no", "--", "amstick", "labs")
+    ver = subprocess.run(["ngspice", "-v"], text=True, capture_output=True).stdout
+    m = re.search(r"ngspice-(\S+)", ver)
+    return {"command": command, "date": time.strftime("%Y-%m-%d %H:%M UTC", time.gmtime()),
+            "commit": head + (" with uncommitted changes in amstick/ or labs/" if dirty else ""),
+            "ngspice": f"ngspice-{m.group(1)}" if m else "ngspice (version not read)",
+            "models": f"{kit.MODEL_LIB} (sections {', '.join(corners.get(c).section for c in STUDY_CORNERS)})"}
+
+
+def _lab_cdl(l: float, out: Path) -> Path:
+    """The lab module's CDL at length l (amstick.formats.cdl --length, in the Hdl21 venv)."""
+    from amstick.tools import runner
+    py = spice.hdl21_python()
+    out.parent.mkdir(parents=True, exist_ok=True)
+    runner.run([str(py), "-m", "amstick.formats.cdl", str(spice.lab_source(LAB)), str(out), "--length", str(l)],
+               cwd=out.parent / f"export_{l:g}", log=out.parent / f"export_{l:g}.log", env={"PYTHONPATH": str(ROOT)},
+               errors=(r"^amstick\.formats\.cdl: error",), what=f"CDL export of {LAB} at L {l:g}")
+    return require_file(out, "exported CDL")
+
+
+def configs(quick: bool = False) -> list[dict]:
+    """The study's netlists: the lab module (build(l)) at each length, the other candidates at the lab's widths,
+    and the chosen one's n widths."""
+    wn_lab, wp_lab = lab_widths()
+    out = [{"key": f"lab_l{l:g}", "topology": "c2mos", "l": l, "wn": wn_lab, "wp": wp_lab, "lab": True}
+           for l in STUDY_LENGTHS]
+    if quick:
+        return out
+    for topo in TOPOLOGIES[1:]:
+        out += [{"key": f"{topo}_l{l:g}", "topology": topo, "l": l, "wn": wn_lab, "wp": wp_lab, "lab": False}
+                for l in STUDY_LENGTHS]
+    for topo in SWEPT:
+        for wn in STUDY_WN:
+            if abs(wn - wn_lab) > 1e-9:
+                out += [{"key": f"{topo}_wn{wn:g}_l{l:g}", "topology": topo, "l": l, "wn": wn, "wp": wp_lab,
+                         "lab": False} for l in STUDY_LENGTHS]
+    return out
+
+
+SWEPT = ("c2mos", "c2mos_oe_rail")     # the topologies whose n width the study sweeps
+
+
+def lab_widths() -> tuple[float, float]:
+    text = require_file(spice.lab_source(LAB), "lab module").read_text()
+    got = {}
+    for k in ("W_N", "W_P"):
+        m = re.search(rf"^{k}\s*=\s*([0-9.]+)", text, re.M)
+        if not m:
+            raise CheckError(f"{spice.lab_source(LAB)}: no {k} = <number>")
+        got[k] = float(m.group(1))
+    return got["W_N"], got["W_P"]
+
+
+def study(out: Path | None = None, jobs: int = 3, quick: bool = False, command: str = "") -> Path:
+    """Run the latch study and write out/report.md and out/report.json. Returns the report's path."""
+    out = Path(out) if out else BUILD / "latch-study"
+    out.mkdir(parents=True, exist_ok=True)
+    rid = run_id(command or "python -m amstick.characterize.held_leakage study" + (" --quick" if quick else ""))
+    results: dict[str, dict] = {}
+    kit_net = kit_netlist(out / "netlists")
+    kit_figs = measure(kit_net, KIT_PORTS, STUDY_CORNERS, out / "decks" / KIT_LATCH, jobs=jobs)
+    kit_sub = spice.parse_spice(kit_net)[KIT_LATCH]
+    results[KIT_LATCH] = {"figures": [asdict(f) for f in kit_figs], "paths": spice.vdd_gnd_paths(kit_sub),
+                          "stack": max(len(c) for c in spice.series_chains(kit_sub)), "devices": len(kit_sub.devices)}
+    lp = latch_ports(LAB)
+    for cf in configs(quick):
+        net = out / "netlists" / f"{cf['key']}.spice"
+        if cf["lab"]:
+            _lab_cdl(cf["l"], net)
+            mine = candidate_netlist("c2mos", cf["l"], cf["wn"], cf["wp"], out / "netlists" / f"check_{cf['key']}.spice")
+            diff = same_devices(net, mine, LAB)
+            if diff:
+                raise CheckError(f"the study's c2mos topology differs from the lab module at L {cf['l']}: {diff[:3]}")
+        else:
+            candidate_netlist(cf["topology"], cf["l"], cf["wn"], cf["wp"], net)
+        sub = spice.parse_spice(net)[LAB]
+        figs = measure(net, lp, STUDY_CORNERS, out / "decks" / cf["key"], jobs=jobs)
+        results[cf["key"]] = dict(cf, figures=[asdict(f) for f in figs], paths=spice.vdd_gnd_paths(sub),
+                                  stack=max(len(c) for c in spice.series_chains(sub)), devices=len(sub.devices),
+                                  length_problems=spice.check_length(sub, f"{cf['l']:g}"))
+        print(f"latch-study: {cf['key']} done", file=sys.stderr, flush=True)
+    settle = [settle_check(out / "netlists" / f"lab_l{STUDY_LENGTHS[0]:g}.spice", lp, "tt", "q1_d0_re0_z0",
+                           out / "settle" / LAB),
+              settle_check(kit_net, KIT_PORTS, "tt", "q1_d0_out", out / "settle" / KIT_LATCH)]
+    data = {"run": rid, "results": results, "settle": settle}
+    (out / "report.json").write_text(json.dumps(data, indent=1))
+    (out / "report.md").write_text(report_md(data))
+    return out / "report.md"
+
+
+def _figs(res: dict) -> list[HeldFigure]:
+    return [HeldFigure(**f) for f in res["figures"]]
+
+
+def kit_ref(data: dict) -> dict[tuple[str, int, int], float]:
+    return {(f.corner, f.stored, f.d): f.pw for f in _figs(data["results"][KIT_LATCH])}
+
+
+def summary(data: dict, key: str) -> dict:
+    """Worst ratio to dlxtp_1 per corner, min/max pW per corner, and stretched-against-unstretched per state
+    (for a key ending _l0.225 with its _l0.15 twin)."""
+    ref = kit_ref(data)
+    figs = _figs(data["results"][key])
+    out = {}
+    for c in STUDY_CORNERS:
+        fc = [f for f in figs if f.corner == c]
+        out[c] = {"min": min(f.pw for f in fc), "max": max(f.pw for f in fc),
+                  "ratio": max(f.pw / ref[(c, f.stored, f.d)] for f in fc)}
+    twin = key.replace("_l0.225", "_l0.15")
+    if twin != key and twin in data["results"]:
+        short = {(f.corner, f.state): f.pw for f in _figs(data["results"][twin])}
+        worse = [(f.corner, f.state, f.pw, short[(f.corner, f.state)]) for f in figs
+                 if f.pw >= short[(f.corner, f.state)]]
+        out["stretched_worse"] = worse
+    return out
+
+
+def report_md(data: dict) -> str:
+    rid = data["run"]
+    ref = kit_ref(data)
+    lines = ["# Latch study: held-state leakage at schematic level", "",
+             f"Run: `{rid['command']}`, {rid['date']}, commit {rid['commit']}; {rid['ngspice']}; models "
+             f"{rid['models']}; 1.8 V, 25 C. Figures in pW: the sum of |V x I| over every supply, body, input and "
+             "bitline source (amstick.characterize.held_leakage). Ratio: to sky130_fd_sc_hd__dlxtp_1 (kit SPICE "
+             "netlist, same bench) in the state with the same stored value and D.", "",
+             "## Summary", "",
+             "| netlist | devices | VDD-GND paths | longest chain | tt pW min-max | tt worst ratio | ss pW min-max "
+             "| ss worst ratio | states where L 0.225 leaks >= L 0.15 |", "|---|---|---|---|---|---|---|---|---|"]
+    for key, res in data["results"].items():
+        s = summary(data, key)
+        worse = s.get("stretched_worse")
+        w = "-" if worse is None else (str(len(worse)) + (": " + ", ".join(f"{c} {t}" for c, t, _a, _b in worse[:4])
+                                                           + (" ..." if len(worse) > 4 else "") if worse else ""))
+        lines.append(f"| {key} | {res['devices']} | {res['paths']} | {res['stack']} | {s['tt']['min']:.3f}-"
+                     f"{s['tt']['max']:.3f} | {s['tt']['ratio']:.3f} | {s['ss']['min']:.3f}-{s['ss']['max']:.3f} | "
+                     f"{s['ss']['ratio']:.3f} | {w} |")
+    lines += ["", "## Long transient against the operating point (once per cell)", "",
+              "| cell | corner | state | operating point pW | transient pW | hold s |", "|---|---|---|---|---|---|"]
+    for sc, cell in zip(data["settle"], (LAB, KIT_LATCH)):
+        lines.append(f"| {cell} | {sc['corner']} | {sc['state']} | {sc['op_pw']:.4f} | {sc['long_pw']:.4f} | "
+                     f"{sc['hold_s']:g} |")
+    for key, res in data["results"].items():
+        desc = "" if key == KIT_LATCH else (f" ({res['topology']}, L {res['l']:g}, Wn {res['wn']:g}, Wp {res['wp']:g}"
+                                             + (", the lab module's build()" if res.get("lab") else "") + ")")
+        lines += ["", f"## {key}{desc}", "", table_md(_figs(res), None if key == KIT_LATCH else ref).rstrip()]
+    return "\n".join(lines) + "\n"
+
+
+def main(argv=None) -> int:
+    import argparse
+    ap = argparse.ArgumentParser(prog="python -m amstick.characterize.held_leakage")
+    sub = ap.add_subparsers(dest="cmd", required=True)
+    p = sub.add_parser("study", help="the latch study: candidates against dlxtp_1; writes BUILD/latch-study/report.md")
+    p.add_argument("--out")
+    p.add_argument("--jobs", type=int, default=3)
+    p.add_argument("--quick", action="store_true", help="the lab module at both lengths and dlxtp_1 only")
+    p = sub.add_parser("measure", help="every held state of one latch netlist")
+    p.add_argument("netlist")
+    p.add_argument("cell", help="a lab latch (ports from its definition) or sky130_fd_sc_hd__dlxtp_1")
+    p.add_argument("--stored", default="Q", help="the net holding the stored value (default Q)")
+    p.add_argument("--corner", action="append")
+    p.add_argument("--out")
+    p.add_argument("--jobs", type=int, default=3)
+    a = ap.parse_args(argv)
+    try:
+        if a.cmd == "study":
+            print(study(Path(a.out) if a.out else None, a.jobs, a.quick,
+                        "python -m amstick.characterize.held_leakage " + " ".join(sys.argv[1:] if argv is None
+                                                                                   else argv)))
+        else:
+            lp = KIT_PORTS if a.cell == KIT_LATCH else lab_ports(a.cell, a.stored)
+            out = Path(a.out) if a.out else BUILD / "held-leakage" / a.cell
+            figs = measure(Path(a.netlist), lp, a.corner or STUDY_CORNERS, out, jobs=a.jobs)
+            (out / "figures.json").write_text(json.dumps([asdict(f) for f in figs], indent=1))
+            (out / "figures.md").write_text(table_md(figs))
+            print(out / "figures.md")
+    except CheckError as e:
+        print(f"amstick held_leakage: {e}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
