@@ -481,59 +481,53 @@ def kit_netlist(workdir: Path) -> Path:
 
 # ------------------------------------------------------------------------------------------------ candidates
 
-# A topology is a list of (name, d, g, s, kind) with kind n (nfet_01v8) or p (pfet_01v8_hvt); bodies VNB / VPB.
-def _inv(k, a, y):
-    return [(f"MN{k}", y, a, "VGND", "n"), (f"MP{k}", y, a, "VPWR", "p")]
-
-
-def _clocked(kn, kp, a, y, en, en_b, ni, pi, enable_at_rail):
-    """A clocked inverter a -> y, on while en = 1 (nfet gate en, pfet gate en_b). enable_at_rail: the enable
-    devices at the rails and the data devices at y; else the data devices at the rails (the lab's order)."""
-    if enable_at_rail:
-        return [(f"MN{kn}", ni, en, "VGND", "n"), (f"MN{kn + 1}", y, a, ni, "n"),
-                (f"MP{kp}", pi, en_b, "VPWR", "p"), (f"MP{kp + 1}", y, a, pi, "p")]
-    return [(f"MN{kn}", ni, a, "VGND", "n"), (f"MN{kn + 1}", y, en, ni, "n"),
-            (f"MP{kp}", pi, a, "VPWR", "p"), (f"MP{kp + 1}", y, en_b, pi, "p")]
-
-
-def topology(name: str) -> list[tuple]:
-    """The candidates' devices (docs/latch-design.md, "Candidates"). Every one: GATE and RE inverters, storage
-    inverter X -> Q, clocked feedback Q -> X on while GATE = 0, clocked tri-state output X -> Z on while RE = 1;
-    X holds the complement of the stored value, Q the stored value.
-    c2mos: the lab's (build()): clocked input stage D -> X, every stack with the data device at the rail;
-    c2mos_oe_rail: the same with the output stage's enable devices at the rails;
-    c2mos_en_rail: every clocked stage (input, feedback, output) with its clock or enable devices at the rails;
-    tg: a transmission gate D - X (nfet gate GATE, pfet gate GATE_B) instead of the clocked input stage."""
-    if name not in TOPOLOGIES:
-        raise CheckError(f"unknown candidate topology {name!r} (known: {', '.join(TOPOLOGIES)})")
-    all_rail = name == "c2mos_en_rail"
-    devs = _inv(0, "GATE", "GATE_B") + _inv(1, "RE", "RE_B")
-    if name == "tg":
-        devs += [("MN2", "X", "GATE", "D", "n"), ("MP2", "X", "GATE_B", "D", "p")]
-    else:
-        devs += _clocked(2, 2, "D", "X", "GATE", "GATE_B", "NI1", "PI1", all_rail)
-    devs += _inv(4, "X", "Q")
-    devs += _clocked(5, 5, "Q", "X", "GATE_B", "GATE", "NI2", "PI2", all_rail)
-    devs += _clocked(7, 7, "X", "Z", "RE", "RE_B", "NI3", "PI3", name in ("c2mos_oe_rail", "c2mos_en_rail"))
-    return devs
-
-
-TOPOLOGIES = ("c2mos", "c2mos_oe_rail", "c2mos_en_rail", "tg")
-
-
+CLOCK_NETS = ("GATE", "GATE_B", "RE", "RE_B")     # the clock and enable nets of am_latz_1 and the candidates
+ORDERS = ("oe_rail", "en_rail", "data_rail")
+ORDER_TEXT = {"oe_rail": "the output stage's stacks with the enable device at the rail",
+              "en_rail": "every stack with the clock or enable device at the rail",
+              "data_rail": "every stack with the data device at the rail"}
 MODEL = {"n": "sky130_fd_pr__nfet_01v8", "p": "sky130_fd_pr__pfet_01v8_hvt"}
 
 
-def candidate_netlist(name: str, l: float, wn: float, wp: float, out: Path, cell: str = "am_latz_1") -> Path:
-    """A candidate's subcircuit (ports in am_latz_1's order) written to `out`."""
-    def um(x):
-        t = f"{x:.4f}".rstrip("0")
-        return t + "0" if t.endswith(".") else t
-    lines = [f"* candidate {name} L {um(l)} Wn {um(wn)} Wp {um(wp)}, written by amstick.characterize.held_leakage",
-             f".subckt {cell} {' '.join(LATZ_PORTS)}"]
-    for n, d, g, s, k in topology(name):
-        lines.append(f"X{n} {d} {g} {s} {'VNB' if k == 'n' else 'VPB'} {MODEL[k]} "
-                     f"w={um(wn if k == 'n' else wp)} l={um(l)}")
+def _um(x: float) -> str:
+    t = f"{x:.4f}".rstrip("0")
+    return t + "0" if t.endswith(".") else t
+
+
+def derive(lab_cdl: Path, out: Path, order: str | None = None, wn: float | None = None,
+           wp: float | None = None, cell: str = "am_latz_1") -> Path:
+    """A candidate made from the lab module's CDL: the same devices and nets, with the two devices of some
+    two-device chains from a rail swapped (their gates exchanged) and the nfet (pfet) widths set to wn (wp).
+    order: oe_rail, the chains ending at the output with the enable device (gate RE or RE_B) at the rail;
+    en_rail, every chain with a clock or enable device at the rail; data_rail, every chain with its data
+    device at the rail; None: the lab's order."""
+    sub = spice.parse_spice(lab_cdl)[cell]
+    if order is not None and order not in ORDERS:
+        raise CheckError(f"unknown stack order {order!r} (known: {', '.join(ORDERS)})")
+    nets = {d.name: list(d.nets) for d in sub.devices}
+    for chain in spice.series_chains(sub):
+        if len(chain) != 2:
+            continue
+        a, b = chain                       # a at the rail
+        ga, gb = nets[a][1], nets[b][1]
+        far = next(n for n in (nets[b][0], nets[b][2]) if n not in (nets[a][0], nets[a][2]))
+        swap = {"oe_rail": far in sub.ports and gb in CLOCK_NETS and ga not in CLOCK_NETS,
+                "en_rail": gb in CLOCK_NETS and ga not in CLOCK_NETS,
+                "data_rail": ga in CLOCK_NETS and gb not in CLOCK_NETS}.get(order, False)
+        if swap:
+            nets[a][1], nets[b][1] = gb, ga
+    lines = [f"* candidate from {lab_cdl.name}: order {order or 'as the lab'}, Wn {wn or 'as the lab'}, "
+             f"Wp {wp or 'as the lab'}; written by amstick.characterize.held_leakage",
+             f".subckt {cell} {' '.join(sub.ports)}"]
+    for d in sub.devices:
+        params = dict(d.params)
+        kind = "n" if d.model == MODEL["n"] else "p" if d.model == MODEL["p"] else None
+        if kind is None:
+            raise CheckError(f"{lab_cdl}: {d.name} model {d.model} is not one of {sorted(MODEL.values())}")
+        neww = wn if kind == "n" else wp
+        if neww is not None:
+            params["w"] = _um(neww)
+        lines.append(f"{d.name} {' '.join(nets[d.name])} {d.model} " + " ".join(f"{k}={v}" for k, v in params.items()))
     lines.append(f".ends {cell}")
     out = Path(out)
     out.parent.mkdir(parents=True, exist_ok=True)
@@ -541,14 +535,28 @@ def candidate_netlist(name: str, l: float, wn: float, wp: float, out: Path, cell
     return out
 
 
-def same_devices(a: Path, b: Path, cell: str) -> list[str]:
-    """Differences between two netlists' devices (name, nets, model, w, l as numbers); empty: the same."""
-    def key(p):
-        sub = spice.parse_spice(p)[cell]
-        return {d.name.upper(): (tuple(d.nets), d.model, float(d.params.get("w", "nan")),
-                                 float(d.params.get("l", "nan"))) for d in sub.devices}
-    ka, kb = key(a), key(b)
-    return [f"{n}: {ka.get(n)} / {kb.get(n)}" for n in sorted(set(ka) | set(kb)) if ka.get(n) != kb.get(n)]
+def tg_netlist(l: float, wn: float, wp: float, out: Path, cell: str = "am_latz_1") -> Path:
+    """The transmission-gate-input candidate (16 devices): GATE and RE inverters, a transmission gate D - X
+    (nfet gate GATE, pfet gate GATE_B), storage inverter X -> Q, clocked feedback Q -> X on while GATE = 0
+    and clocked tri-state output X -> Z on while RE = 1, each with its data device at the rail."""
+    devs = [("MN0", "GATE_B", "GATE", "VGND", "n"), ("MP0", "GATE_B", "GATE", "VPWR", "p"),
+            ("MN1", "RE_B", "RE", "VGND", "n"), ("MP1", "RE_B", "RE", "VPWR", "p"),
+            ("MN2", "X", "GATE", "D", "n"), ("MP2", "X", "GATE_B", "D", "p"),
+            ("MN4", "Q", "X", "VGND", "n"), ("MP4", "Q", "X", "VPWR", "p"),
+            ("MN5", "NI2", "Q", "VGND", "n"), ("MN6", "X", "GATE_B", "NI2", "n"),
+            ("MP5", "PI2", "Q", "VPWR", "p"), ("MP6", "X", "GATE", "PI2", "p"),
+            ("MN7", "NI3", "X", "VGND", "n"), ("MN8", "Z", "RE", "NI3", "n"),
+            ("MP7", "PI3", "X", "VPWR", "p"), ("MP8", "Z", "RE_B", "PI3", "p")]
+    lines = [f"* candidate tg, L {_um(l)}, Wn {_um(wn)}, Wp {_um(wp)}; written by amstick.characterize.held_leakage",
+             f".subckt {cell} {' '.join(LATZ_PORTS)}"]
+    for n, d, g, s, k in devs:
+        lines.append(f"X{n} {d} {g} {s} {'VNB' if k == 'n' else 'VPB'} {MODEL[k]} w={_um(wn if k == 'n' else wp)} "
+                     f"l={_um(l)}")
+    lines.append(f".ends {cell}")
+    out = Path(out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text("\n".join(lines) + "\n")
+    return out
 
 
 # ------------------------------------------------------------------------------------------------ the study
@@ -556,6 +564,7 @@ def same_devices(a: Path, b: Path, cell: str) -> list[str]:
 STUDY_CORNERS = ("tt", "ss")
 STUDY_LENGTHS = (0.225, 0.15)
 STUDY_WN = (0.42, 0.5, 0.55, 0.6, 0.65)
+SWEPT = (None, "oe_rail")          # the orders whose n width the study sweeps (None: the lab's)
 LAB = "am_latz_1"
 
 
@@ -568,16 +577,17 @@ def _git(*args) -> str:
 
 def run_id(command: str) -> dict:
     head = _git("rev-parse", "--short", "HEAD")
-    dirty = _git("status", "--porcelain", "--untracked-files=no", "--", "amstick", "labs")
+    dirty = _git("status", "--porcelain", "--", "amstick/characterize/held_leakage.py", "amstick/formats",
+                 f"labs/{LAB}/{LAB}.py")
     ver = subprocess.run(["ngspice", "-v"], text=True, capture_output=True).stdout
     m = re.search(r"ngspice-(\S+)", ver)
     return {"command": command, "date": time.strftime("%Y-%m-%d %H:%M UTC", time.gmtime()),
-            "commit": head + (" with uncommitted changes in amstick/ or labs/" if dirty else ""),
+            "commit": head + (f" (uncommitted: {'; '.join(dirty.splitlines())})" if dirty else ""),
             "ngspice": f"ngspice-{m.group(1)}" if m else "ngspice (version not read)",
             "models": f"{kit.MODEL_LIB} (sections {', '.join(corners.get(c).section for c in STUDY_CORNERS)})"}
 
 
-def _lab_cdl(l: float, out: Path) -> Path:
+def lab_cdl(l: float, out: Path) -> Path:
     """The lab module's CDL at length l (amstick.formats.cdl --length, in the Hdl21 venv)."""
     from amstick.tools import runner
     py = spice.hdl21_python()
@@ -588,37 +598,49 @@ def _lab_cdl(l: float, out: Path) -> Path:
     return require_file(out, "exported CDL")
 
 
-def configs(quick: bool = False) -> list[dict]:
-    """The study's netlists: the lab module (build(l)) at each length, the other candidates at the lab's widths,
-    and the chosen one's n widths."""
-    wn_lab, wp_lab = lab_widths()
-    out = [{"key": f"lab_l{l:g}", "topology": "c2mos", "l": l, "wn": wn_lab, "wp": wp_lab, "lab": True}
-           for l in STUDY_LENGTHS]
+def lab_widths(cdl: Path) -> tuple[float, float]:
+    sub = spice.parse_spice(cdl)[LAB]
+    ws = {k: {float(d.params["w"]) for d in sub.devices if d.model == MODEL[k]} for k in "np"}
+    if len(ws["n"]) != 1 or len(ws["p"]) != 1:
+        raise CheckError(f"{cdl}: not one nfet width and one pfet width: {ws}")
+    return ws["n"].pop(), ws["p"].pop()
+
+
+def make_configs(nets: Path, quick: bool = False) -> list[dict]:
+    """Write the study's netlists into `nets` and list them: the lab module (build(l)) at each length; the lab
+    with each other stack order; the transmission-gate candidate; the lab's order and oe_rail at each n width.
+    A derived netlist equal to one already listed is left out."""
+    out, seen = [], {}
+    labs = {l: lab_cdl(l, nets / f"lab_l{l:g}.spice") for l in STUDY_LENGTHS}
+    wn_lab, wp_lab = lab_widths(labs[STUDY_LENGTHS[0]])
+
+    def add(key, path, **kw):
+        sub = spice.parse_spice(path)[LAB]
+        sig = tuple(sorted((tuple(d.nets), d.model, d.params.get("w"), d.params.get("l")) for d in sub.devices))
+        if sig in seen:
+            path.unlink()
+            return
+        seen[sig] = key
+        out.append(dict(key=key, netlist=str(path), **kw))
+
+    for l in STUDY_LENGTHS:
+        add(f"lab_l{l:g}", labs[l], topology="lab", order=None, l=l, wn=wn_lab, wp=wp_lab)
     if quick:
         return out
-    for topo in TOPOLOGIES[1:]:
-        out += [{"key": f"{topo}_l{l:g}", "topology": topo, "l": l, "wn": wn_lab, "wp": wp_lab, "lab": False}
-                for l in STUDY_LENGTHS]
-    for topo in SWEPT:
+    for order in ORDERS:
+        for l in STUDY_LENGTHS:
+            add(f"{order}_l{l:g}", derive(labs[l], nets / f"{order}_l{l:g}.spice", order), topology="lab",
+                order=order, l=l, wn=wn_lab, wp=wp_lab)
+    for l in STUDY_LENGTHS:
+        add(f"tg_l{l:g}", tg_netlist(l, wn_lab, wp_lab, nets / f"tg_l{l:g}.spice"), topology="tg", order=None,
+            l=l, wn=wn_lab, wp=wp_lab)
+    for order in SWEPT:
         for wn in STUDY_WN:
-            if abs(wn - wn_lab) > 1e-9:
-                out += [{"key": f"{topo}_wn{wn:g}_l{l:g}", "topology": topo, "l": l, "wn": wn, "wp": wp_lab,
-                         "lab": False} for l in STUDY_LENGTHS]
+            for l in STUDY_LENGTHS:
+                key = f"{order or 'lab'}_wn{wn:g}_l{l:g}"
+                add(key, derive(labs[l], nets / f"{key}.spice", order, wn=wn), topology="lab", order=order, l=l,
+                    wn=wn, wp=wp_lab)
     return out
-
-
-SWEPT = ("c2mos", "c2mos_oe_rail")     # the topologies whose n width the study sweeps
-
-
-def lab_widths() -> tuple[float, float]:
-    text = require_file(spice.lab_source(LAB), "lab module").read_text()
-    got = {}
-    for k in ("W_N", "W_P"):
-        m = re.search(rf"^{k}\s*=\s*([0-9.]+)", text, re.M)
-        if not m:
-            raise CheckError(f"{spice.lab_source(LAB)}: no {k} = <number>")
-        got[k] = float(m.group(1))
-    return got["W_N"], got["W_P"]
 
 
 def study(out: Path | None = None, jobs: int = 3, quick: bool = False, command: str = "") -> Path:
@@ -628,29 +650,27 @@ def study(out: Path | None = None, jobs: int = 3, quick: bool = False, command: 
     rid = run_id(command or "python -m amstick.characterize.held_leakage study" + (" --quick" if quick else ""))
     results: dict[str, dict] = {}
     kit_net = kit_netlist(out / "netlists")
-    kit_figs = measure(kit_net, KIT_PORTS, STUDY_CORNERS, out / "decks" / KIT_LATCH, jobs=jobs)
     kit_sub = spice.parse_spice(kit_net)[KIT_LATCH]
-    results[KIT_LATCH] = {"figures": [asdict(f) for f in kit_figs], "paths": spice.vdd_gnd_paths(kit_sub),
-                          "stack": max(len(c) for c in spice.series_chains(kit_sub)), "devices": len(kit_sub.devices)}
     lp = latch_ports(LAB)
-    for cf in configs(quick):
-        net = out / "netlists" / f"{cf['key']}.spice"
-        if cf["lab"]:
-            _lab_cdl(cf["l"], net)
-            mine = candidate_netlist("c2mos", cf["l"], cf["wn"], cf["wp"], out / "netlists" / f"check_{cf['key']}.spice")
-            diff = same_devices(net, mine, LAB)
-            if diff:
-                raise CheckError(f"the study's c2mos topology differs from the lab module at L {cf['l']}: {diff[:3]}")
-        else:
-            candidate_netlist(cf["topology"], cf["l"], cf["wn"], cf["wp"], net)
-        sub = spice.parse_spice(net)[LAB]
-        figs = measure(net, lp, STUDY_CORNERS, out / "decks" / cf["key"], jobs=jobs)
-        results[cf["key"]] = dict(cf, figures=[asdict(f) for f in figs], paths=spice.vdd_gnd_paths(sub),
+    cfgs = make_configs(out / "netlists", quick)
+    todo = [(KIT_LATCH, kit_net, KIT_PORTS)] + [(cf["key"], Path(cf["netlist"]), lp) for cf in cfgs]
+    # every state of every netlist in one pool (one ngspice process a deck, at most `jobs` at once)
+    with ThreadPoolExecutor(max_workers=max(1, jobs)) as ex:
+        futs = {}
+        for key, net, ports in todo:
+            c = read_circuit(net, ports)
+            futs[key] = [ex.submit(measure_state, c, st, corners.get(cn), out / "decks" / key)
+                         for cn in STUDY_CORNERS for st in states(ports)]
+        figs = {key: [f.result() for f in fl] for key, fl in futs.items()}
+    results[KIT_LATCH] = {"figures": [asdict(f) for f in figs[KIT_LATCH]], "paths": spice.vdd_gnd_paths(kit_sub),
+                          "stack": max(len(c) for c in spice.series_chains(kit_sub)), "devices": len(kit_sub.devices),
+                          "netlist": str(kit_net)}
+    for cf in cfgs:
+        sub = spice.parse_spice(Path(cf["netlist"]))[LAB]
+        results[cf["key"]] = dict(cf, figures=[asdict(f) for f in figs[cf["key"]]], paths=spice.vdd_gnd_paths(sub),
                                   stack=max(len(c) for c in spice.series_chains(sub)), devices=len(sub.devices),
                                   length_problems=spice.check_length(sub, f"{cf['l']:g}"))
-        print(f"latch-study: {cf['key']} done", file=sys.stderr, flush=True)
-    settle = [settle_check(out / "netlists" / f"lab_l{STUDY_LENGTHS[0]:g}.spice", lp, "tt", "q1_d0_re0_z0",
-                           out / "settle" / LAB),
+    settle = [settle_check(Path(cfgs[0]["netlist"]), lp, "tt", "q1_d0_re0_z0", out / "settle" / LAB),
               settle_check(kit_net, KIT_PORTS, "tt", "q1_d0_out", out / "settle" / KIT_LATCH)]
     data = {"run": rid, "results": results, "settle": settle}
     (out / "report.json").write_text(json.dumps(data, indent=1))
@@ -710,8 +730,10 @@ def report_md(data: dict) -> str:
         lines.append(f"| {cell} | {sc['corner']} | {sc['state']} | {sc['op_pw']:.4f} | {sc['long_pw']:.4f} | "
                      f"{sc['hold_s']:g} |")
     for key, res in data["results"].items():
-        desc = "" if key == KIT_LATCH else (f" ({res['topology']}, L {res['l']:g}, Wn {res['wn']:g}, Wp {res['wp']:g}"
-                                             + (", the lab module's build()" if res.get("lab") else "") + ")")
+        desc = "" if key == KIT_LATCH else (
+            f" ({'the lab module' if res['topology'] == 'lab' else 'transmission-gate input'}"
+            + (f", {ORDER_TEXT[res['order']]}" if res.get("order") else "")
+            + f", L {res['l']:g}, Wn {res['wn']:g}, Wp {res['wp']:g})")
         lines += ["", f"## {key}{desc}", "", table_md(_figs(res), None if key == KIT_LATCH else ref).rstrip()]
     return "\n".join(lines) + "\n"
 

@@ -328,7 +328,7 @@ def series_chains(sub: Subckt) -> list[list[str]]:
     with three or more channel terminals)."""
     ch = _channels(sub)
     ports = set(sub.ports)
-    gates = {g for _n, _a, _b, g in ch}
+    gates = {d.nets[1] for d in sub.devices}
     ends: dict[str, list[int]] = {}
     for k, (_n, a, b, _g) in enumerate(ch):
         ends.setdefault(a, []).append(k)
