@@ -495,12 +495,14 @@ def _um(x: float) -> str:
 
 
 def derive(lab_cdl: Path, out: Path, order: str | None = None, wn: float | None = None,
-           wp: float | None = None, cell: str = "am_latz_1") -> Path:
+           wp: float | None = None, cell: str = "am_latz_1", stack: tuple[str, ...] = ()) -> Path:
     """A candidate made from the lab module's CDL: the same devices and nets, with the two devices of some
     two-device chains from a rail swapped (their gates exchanged) and the nfet (pfet) widths set to wn (wp).
     order: oe_rail, the chains ending at the output with the enable device (gate RE or RE_B) at the rail;
     en_rail, every chain with a clock or enable device at the rail; data_rail, every chain with its data
-    device at the rail; None: the lab's order."""
+    device at the rail; None: the lab's order. stack: the output nets of inverters whose two devices are each
+    drawn as two devices in series with the same gate (<name>A at the rail, <name>B at the output, joined by
+    the inner net S_<name>): a topology change the study measures for the record, not the lab's."""
     sub = spice.parse_spice(lab_cdl)[cell]
     if order is not None and order not in ORDERS:
         raise CheckError(f"unknown stack order {order!r} (known: {', '.join(ORDERS)})")
@@ -517,7 +519,8 @@ def derive(lab_cdl: Path, out: Path, order: str | None = None, wn: float | None 
         if swap:
             nets[a][1], nets[b][1] = gb, ga
     lines = [f"* candidate from {lab_cdl.name}: order {order or 'as the lab'}, Wn {wn or 'as the lab'}, "
-             f"Wp {wp or 'as the lab'}; written by amstick.characterize.held_leakage",
+             f"Wp {wp or 'as the lab'}, stacked inverters {', '.join(stack) or 'none'}; written by "
+             "amstick.characterize.held_leakage",
              f".subckt {cell} {' '.join(sub.ports)}"]
     for d in sub.devices:
         params = dict(d.params)
@@ -527,7 +530,15 @@ def derive(lab_cdl: Path, out: Path, order: str | None = None, wn: float | None 
         neww = wn if kind == "n" else wp
         if neww is not None:
             params["w"] = _um(neww)
-        lines.append(f"{d.name} {' '.join(nets[d.name])} {d.model} " + " ".join(f"{k}={v}" for k, v in params.items()))
+        ps = " ".join(f"{k}={v}" for k, v in params.items())
+        dn, dg, ds, db = nets[d.name]
+        rail_out = (ds in spice.RAILS and dn in stack) or (dn in spice.RAILS and ds in stack)
+        if rail_out and [d.name] in spice.series_chains(sub):
+            rail, outn = (ds, dn) if ds in spice.RAILS else (dn, ds)
+            lines.append(f"{d.name}A S_{d.name} {dg} {rail} {db} {d.model} {ps}")
+            lines.append(f"{d.name}B {outn} {dg} S_{d.name} {db} {d.model} {ps}")
+        else:
+            lines.append(f"{d.name} {' '.join(nets[d.name])} {d.model} {ps}")
     lines.append(f".ends {cell}")
     out = Path(out)
     out.parent.mkdir(parents=True, exist_ok=True)
@@ -565,6 +576,8 @@ STUDY_CORNERS = ("tt", "ss")
 STUDY_LENGTHS = (0.225, 0.15)
 STUDY_WN = (0.42, 0.5, 0.55, 0.6, 0.65)
 SWEPT = (None, "oe_rail")          # the orders whose n width the study sweeps (None: the lab's)
+# inverters drawn as two-device stacks (a topology change, measured for the record): name -> their output nets
+STACKED = {"stk_clk": ("GATE_B", "RE_B"), "stk_all": ("GATE_B", "RE_B", "Q")}
 LAB = "am_latz_1"
 
 
@@ -631,6 +644,10 @@ def make_configs(nets: Path, quick: bool = False) -> list[dict]:
         for l in STUDY_LENGTHS:
             add(f"{order}_l{l:g}", derive(labs[l], nets / f"{order}_l{l:g}.spice", order), topology="lab",
                 order=order, l=l, wn=wn_lab, wp=wp_lab)
+    for name, stk in STACKED.items():
+        for l in STUDY_LENGTHS:
+            add(f"{name}_l{l:g}", derive(labs[l], nets / f"{name}_l{l:g}.spice", stack=stk), topology="lab",
+                order=None, stack=list(stk), l=l, wn=wn_lab, wp=wp_lab)
     for l in STUDY_LENGTHS:
         add(f"tg_l{l:g}", tg_netlist(l, wn_lab, wp_lab, nets / f"tg_l{l:g}.spice"), topology="tg", order=None,
             l=l, wn=wn_lab, wp=wp_lab)
@@ -733,6 +750,7 @@ def report_md(data: dict) -> str:
         desc = "" if key == KIT_LATCH else (
             f" ({'the lab module' if res['topology'] == 'lab' else 'transmission-gate input'}"
             + (f", {ORDER_TEXT[res['order']]}" if res.get("order") else "")
+            + (f", the inverters to {', '.join(res['stack'])} as two-device stacks" if res.get("stack") else "")
             + f", L {res['l']:g}, Wn {res['wn']:g}, Wp {res['wp']:g})")
         lines += ["", f"## {key}{desc}", "", table_md(_figs(res), None if key == KIT_LATCH else ref).rstrip()]
     return "\n".join(lines) + "\n"
