@@ -262,3 +262,175 @@ def test_netlist_and_run_folder_with_a_blank_in_the_path(pex, tmp_path):
     net.write_text(pex.read_text())
     r = funcsim.check_function(net, V, "am_inv_1", PORTS, ["A"], ["Y"], d / "work dir", corners=("tt",))
     assert r.ok, r.problems
+
+
+# ---------------------------------------------------------------------------------------------
+# The sequential cell: the latch sequence (write, hold, long hold, read onto a bitline, let go)
+# ---------------------------------------------------------------------------------------------
+
+LATZ = "am_latz_1"
+LATZ_CDL = LABS / LATZ / f"{LATZ}.cdl"
+FAULTS_FILE = Path(__file__).parent / "cases" / "funcsim" / "am_latz_1_faults.json"
+
+
+def _latz_cell():
+    from amstick import cells as registry
+    return registry.get(LATZ)
+
+
+@pytest.fixture(scope="module")
+def latz_v(tmp_path_factory):
+    """am_latz_1's Verilog model as the writer makes it (the committed one is compared with it in
+    tests/test_verilog.py)."""
+    from amstick.formats import verilog
+    return verilog.write_verilog(LATZ, None, tmp_path_factory.mktemp("latz_v") / f"{LATZ}.v")
+
+
+def _latz(netlist, workdir, verilog, **kw):
+    c = _latz_cell()
+    return funcsim.check_function(netlist, verilog, LATZ, list(c.port_names), list(c.inputs), list(c.outputs),
+                                  workdir, **kw)
+
+
+def _planted(name: str, tmp_path: Path) -> tuple[Path, dict]:
+    """A copy of the committed CDL with the fault `name` of tests/cases/funcsim/am_latz_1_faults.json applied."""
+    import json
+    f = json.loads(FAULTS_FILE.read_text())["faults"][name]
+    text = LATZ_CDL.read_text()
+    for old, new in f["edits"]:
+        assert text.count(old) == 1, f"{name}: {old!r} occurs {text.count(old)} times in {LATZ_CDL}"
+        text = text.replace(old, new)
+    out = tmp_path / f"{LATZ}_{name}.cdl"
+    out.write_text(text)
+    return out, f
+
+
+def test_sequence_covers_the_brief():
+    """The steps write 0 and 1, hold across the enable's fall with D changing, hold long, read each stored value
+    against the driver at both levels, and let go with the driver at both levels; D and GATE never change in
+    one step."""
+    vecs = funcsim.sequence_vectors(LATZ)
+    want = funcsim.sequence_expected(LATZ)
+    assert len(vecs) == len(funcsim.SEQUENCE) == len(want)
+    seen = set()
+    prev = None
+    for (st, vals, drv), exp in zip(vecs, want):
+        if prev and prev["GATE"] == 1 and vals["GATE"] == 0:
+            seen.add(("closes", vals["D"]))
+        if prev and prev["GATE"] == vals["GATE"] == 0 and prev["D"] != vals["D"]:
+            seen.add(("D changes while closed", prev["D"]))
+        if vals["RE"] == 1 and vals["GATE"] == 0:
+            seen.add(("read held", exp["Z"], drv))
+        if vals["RE"] == 0:
+            assert exp["Z"] == "z"
+            seen.add(("released", drv))
+        if st.steps == funcsim.HOLD_STEPS:
+            seen.add(("long hold",))
+        prev = vals
+    for s in [("closes", 0), ("closes", 1), ("D changes while closed", 0), ("D changes while closed", 1),
+              ("read held", "0", 0), ("read held", "0", 1), ("read held", "1", 0), ("read held", "1", 1),
+              ("released", 0), ("released", 1), ("long hold",)]:
+        assert s in seen, s
+    assert [s.steps for s in funcsim.SEQUENCE].count(funcsim.HOLD_STEPS) == 2
+    assert funcsim.EDGE_NS > 5e-5 * funcsim.TMAX_NS      # ngspice merges breakpoints closer than that
+
+
+def test_sequence_refuses_a_combinational_cell():
+    with pytest.raises(CheckError, match="not a sequential cell"):
+        funcsim.sequence_vectors("am_einvp_1")
+
+
+def test_schematic_latch_passes_the_sequence_at_both_corners(latz_v, tmp_path):
+    r = _latz(LATZ_CDL, tmp_path, latz_v)
+    assert r.ok, r.problems
+    assert sorted({row[0] for row in r.rows}) == ["ss", "tt"] and len(r.rows) == 2 * len(funcsim.SEQUENCE)
+
+
+def test_extracted_latch_passes_the_sequence_at_both_corners(cells, latz_v, tmp_path):
+    from amstick.signoff import extract
+    pex = extract.extract_pex(cells[LATZ].dir, LATZ, tmp_path / "pex")
+    r = _latz(pex, tmp_path / "w", latz_v)
+    assert r.ok, r.problems
+
+
+@pytest.mark.parametrize("fault", ["d_gate_swapped", "feedback_cut", "never_lets_go"])
+def test_planted_latch_fault_fails(fault, latz_v, tmp_path):
+    bad, f = _planted(fault, tmp_path)
+    r = _latz(bad, tmp_path / "w", latz_v)
+    assert not r.ok and r.problems
+    failed = {(row[0], row[1]) for row in r.rows if row[2] != row[4]}
+    for corner in ("tt", "ss"):
+        steps = {k for c, k in failed if c == corner}
+        assert steps, f"{fault}: no step fails at {corner}"
+        if f["fails_only_at"] is not None:
+            assert steps <= set(f["fails_only_at"]), (fault, corner, sorted(steps))
+
+
+def test_feedback_cut_passes_a_short_hold(latz_v, tmp_path, monkeypatch):
+    """Why the hold is long: with the retention holds at 1 ms (50,000 steps) instead of 100 ms, the latch with
+    its feedback cut still reads both values right at tt (its storage node has not drifted far enough); the
+    check is blind to it there, and HOLD_STEPS must stay past that."""
+    bad, _f = _planted("feedback_cut", tmp_path)
+    monkeypatch.setattr(funcsim, "SEQUENCE", tuple(
+        funcsim.SeqStep(s.name, s.data, s.enable, s.read, s.driver, 50_000 if s.steps > 1 else 1)
+        for s in funcsim.SEQUENCE))
+    r = _latz(bad, tmp_path / "w", latz_v, corners=("tt",))
+    assert r.ok, r.problems
+
+
+@pytest.mark.parametrize("edit,match", [
+    (("if (GATE === 1'b1) IQ = D;", "if (GATE === 1'b0) IQ = D;"), "Verilog model, step"),    # open while 0
+    (("bufif1 (Z, IQ, RE);", "assign Z = IQ;"), "Verilog model, step"),                       # never z
+    (("bufif1 (Z, IQ, RE);", "bufif1 (Z, D, RE);"), "Verilog model, step"),                   # no storage
+])
+def test_wrong_latch_model_fails(latz_v, tmp_path, edit, match):
+    """A model that is not the definition's latch fails the check even on a sound netlist."""
+    text = latz_v.read_text()
+    assert text.count(edit[0]) == 1
+    bad = tmp_path / "bad.v"
+    bad.write_text(text.replace(*edit))
+    r = _latz(LATZ_CDL, tmp_path / "w", bad, corners=("tt",))
+    assert not r.ok and any(match in p for p in r.problems), r.problems
+
+
+def test_latch_inputs_other_than_the_definition_fail(latz_v, tmp_path):
+    c = _latz_cell()
+    with pytest.raises(CheckError, match="not the definition's"):
+        funcsim.check_function(LATZ_CDL, latz_v, LATZ, list(c.port_names), ["D", "GATE"], ["Z"], tmp_path)
+
+
+@pytest.mark.parametrize("pattern,match", [
+    ("^amstick_s9_z ", "no value of Z at the end of step 9"),        # one sample lost
+    ("^STEP 3 ", "vvp gave 18 of 19 steps"),                          # one step of the model lost
+])
+def test_latch_output_missing_a_step_fails(latz_v, tmp_path, monkeypatch, pattern, match):
+    tool = "vvp" if pattern.startswith("^STEP") else "ngspice"
+    monkeypatch.setenv("PATH", _dropping(tmp_path, tool, pattern))
+    with pytest.raises(CheckError, match=match):
+        _latz(LATZ_CDL, tmp_path / "w", latz_v, corners=("tt",))
+
+
+@pytest.mark.parametrize("tool,how", [("ngspice", h) for h in HOWS] + [("vvp", h) for h in HOWS])
+def test_latch_garbled_tool_output_fails(latz_v, tmp_path, monkeypatch, tool, how):
+    monkeypatch.setenv("PATH", garbled_path(tmp_path, tool, how))
+    with pytest.raises(CheckError, match=EXPECT[how]):
+        _latz(LATZ_CDL, tmp_path / "w", latz_v, corners=("tt",))
+
+
+def test_latch_missing_netlist_fails(latz_v, tmp_path):
+    with pytest.raises(CheckError):
+        _latz(tmp_path / "none.cdl", tmp_path / "w", latz_v)
+
+
+def _dropping(tmp_path: Path, tool: str, pattern: str) -> str:
+    """A PATH whose `tool` runs the real one and drops the output lines matching `pattern` (grep -E) (a
+    deliberate test bug around a copy of the run, never in the product)."""
+    import os
+    real = shutil.which(tool)
+    d = tmp_path / f"drop_{tool}"
+    d.mkdir(parents=True, exist_ok=True)
+    s = d / tool
+    s.write_text(f"#!/bin/sh\n# deliberate test bug: {tool} output lines dropped\nout=$({real} \"$@\" 2>&1); "
+                 f"rc=$?\nprintf '%s\\n' \"$out\" | grep -v -E '{pattern}'\nexit $rc\n")
+    s.chmod(0o755)
+    return str(d) + os.pathsep + os.environ.get("PATH", "")

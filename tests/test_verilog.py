@@ -1,4 +1,5 @@
-"""Behavioural Verilog of am_inv_1 (amstick.formats.verilog), checked with iverilog against the Liberty.
+"""Behavioural Verilog (amstick.formats.verilog): am_inv_1 and am_einvp_1 checked with iverilog against the Liberty,
+am_latz_1 (a latch, no specify block yet) through the latch sequence in Icarus.
 
 Damaged Verilog is made by functions below from copies of the committed file; the committed file is
 never changed.
@@ -315,3 +316,83 @@ def test_tri_scalar_disable_tables_are_taken_as_they_are(tmp_path):
                                          ("A|B", "~((A | B))")])
 def test_bufif1_control_is_the_negated_three_state_condition(cond, enable):
     assert verilog.enable_verilog(cond) == enable
+
+
+# ---------------------------------------------------------------------------------------------
+# The sequential cell: a behavioural latch with its tri-state output, no specify block yet
+# ---------------------------------------------------------------------------------------------
+
+LATZ = "am_latz_1"
+LATZ_V = LABS / LATZ / f"{LATZ}.v"
+
+
+def latz_copy(tmp_path: Path, old: str, new: str) -> Path:
+    """A copy of the committed model with one deliberate test bug."""
+    text = LATZ_V.read_text()
+    assert text.count(old) == 1, old
+    out = tmp_path / f"{LATZ}.v"
+    out.write_text(text.replace(old, new))
+    return out
+
+
+def test_latz_committed_verilog_equals_regeneration():
+    assert verilog.sequential_text(LATZ) == LATZ_V.read_text()
+
+
+def test_latz_writer_reads_no_liberty(tmp_path):
+    """A sequential cell's model carries no figure from a Liberty: the writer opens none (a path that does not
+    exist is never read)."""
+    out = verilog.write_verilog(LATZ, tmp_path / "absent.lib", tmp_path / f"{LATZ}.v")
+    assert out.read_text() == LATZ_V.read_text()
+    assert "specify" not in re.sub(r"^//.*$", "", out.read_text(), flags=re.M)
+
+
+def test_latz_committed_verilog_passes_the_sequence_in_icarus(tmp_path):
+    """Write 0 and 1, hold across GATE falling with D changing, read, release to z: every step as the definition
+    gives it, alone and on a bitline with a weak driver (amstick.verify.funcsim.SEQUENCE)."""
+    assert verilog.check_sequential_verilog(LATZ_V, LATZ, tmp_path) == []
+
+
+@pytest.mark.parametrize("old,new,step", [
+    ("if (GATE === 1'b1) IQ = D;", "if (GATE === 1'b0) IQ = D;", "step 1 "),       # transparent while GATE = 0
+    ("bufif1 (Z, IQ, RE);", "assign Z = IQ;", "step 0 "),                          # never lets go
+    ("bufif1 (Z, IQ, RE);", "bufif1 (Z, ~IQ, RE);", "step 1 "),                    # the complement read
+    ("bufif1 (Z, IQ, RE);", "bufif0 (Z, IQ, RE);", "step 0 "),                     # RE inverted
+    ("bufif1 (Z, IQ, RE);", "bufif1 (Z, D, RE);", "step 5 "),                      # no storage: Z follows D
+    ("else if (GATE !== 1'b0 && IQ !== D) IQ = 1'bx;", "else IQ = D;", "step 5 "),          # never holds
+])
+def test_latz_wrong_model_fails(tmp_path, old, new, step):
+    probs = verilog.check_sequential_verilog(latz_copy(tmp_path, old, new), LATZ, tmp_path / "w")
+    assert probs and probs[0].startswith(step), probs
+
+
+def test_latz_model_with_a_specify_block_fails(tmp_path):
+    bad = latz_copy(tmp_path, "endmodule", "    specify\n        (D => Z) = (0.1, 0.1);\n    endspecify\nendmodule")
+    probs = verilog.check_sequential_verilog(bad, LATZ, tmp_path / "w")
+    assert probs == [f"{bad}: a specify block, but the cell has no Liberty to take its figures from"]
+
+
+def test_latz_unknown_enable_makes_the_state_unknown(tmp_path):
+    """GATE = x with D differing from the stored value: IQ (and Z, read) is x; with D equal to it, it stays."""
+    from amstick.formats.verilog import compile_verilog, simulate
+    tb = tmp_path / "tb.v"
+    tb.write_text("`timescale 1ns/1ps\nmodule tb; reg D, GATE, RE; wire Z;\n"
+                  f"  {LATZ} dut (.D(D), .GATE(GATE), .RE(RE), .Z(Z));\n"
+                  "  initial begin RE = 1; D = 1; GATE = 1; #5 GATE = 1'bx; #5 $display(\"A %b\", Z);\n"
+                  "    D = 0; #5 $display(\"B %b\", Z); $display(\"AMSTICK_DONE\"); $finish; end\nendmodule\n")
+    compile_verilog(["iverilog", "-g2012", "-o", str(tmp_path / "tb.vvp"), str(tb), str(LATZ_V)], tmp_path,
+                    tmp_path / "iv.log", "iverilog")
+    out = simulate(tmp_path / "tb.vvp", tmp_path, tmp_path / "vvp.log", "vvp").output
+    assert "A 1" in out and "B x" in out
+
+
+@pytest.mark.parametrize("tool,how", GARBLES, ids=[f"{t}-{h}" for t, h in GARBLES])
+def test_latz_garbled_simulator_output_fails(tmp_path, monkeypatch, tool, how):
+    monkeypatch.setenv("PATH", garbled_path(tmp_path, tool, how))
+    with pytest.raises(CheckError, match=f"{tool} {EXPECT[how]}"):
+        verilog.check_sequential_verilog(LATZ_V, LATZ, tmp_path / "w")
+
+
+def test_latz_missing_verilog_fails(tmp_path):
+    with pytest.raises(CheckError):
+        verilog.check_sequential_verilog(tmp_path / "absent.v", LATZ, tmp_path)

@@ -17,12 +17,19 @@ enable arc's cell_rise and cell_fall, 0z and 1z the disable arc's cell_rise and 
 convention: a disable arc's "rise" is the 0 -> Z transition, its "fall" 1 -> Z), and 01 and 10, which a change
 of that pin alone never produces, repeat z1 and z0. A disable table may be a 3 x 3 table or a scalar.
 
+A sequential cell (a latch in its definition, amstick.cells) gets a behavioural latch instead (sequential_text):
+IQ follows the data pin while the enable is 1 and holds while it is 0, each output its function of IQ (IQ or IQN)
+through a bufif1 where it has a three_state condition. It has no specify block: its delays and timing checks
+come with its Liberty, not built yet (NO_SPECIFY; the main job lists it as a miss). check_sequential_verilog
+compiles it and runs the latch sequence of amstick.verify.funcsim in Icarus against the definition.
+
 check_verilog compares every number of the specify block with the Liberty's and simulates: every input vector
 (the output must be the function, or 'z' where the three_state condition holds) and, for every arc, the delay
 and the kind of each output transition it drives (01 / 10 for a combinational arc; z1 and z0 for an enable
 arc; 0z and 1z for a disable arc), with the other inputs set so that the arc is the one that switches.
 
-Reads the Liberty (amstick.formats.liberty's reader) and the cell's specification; writes labs/<cell>/<cell>.v
+Reads the Liberty (amstick.formats.liberty's reader; none for a sequential cell) and the cell's specification or
+definition; writes labs/<cell>/<cell>.v
 (or the path given) and, when checking, a testbench, the compiled images and the logs in the work folder.
 iverilog and vvp run through amstick.tools.runner (`compile_verilog`, `simulate`, also used by
 amstick.verify.funcsim): iverilog must exit 0 and print nothing; vvp must exit 0, print no ERROR, WARNING or
@@ -205,10 +212,101 @@ def verilog_text(cell: str, lib: Path, slew: float | None = None, load: float | 
 
 def write_verilog(cell: str, lib: Path, path: Path | None = None, slew: float | None = None,
                   load: float | None = None) -> Path:
+    """The cell's Verilog at `path` (default labs/<cell>/<cell>.v). A sequential cell's model reads no Liberty
+    (sequential_text); `lib` is then not opened."""
     path = Path(path) if path else LABS / cell / f"{cell}.v"
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(verilog_text(cell, lib, slew, load))
+    from amstick import cells
+    text = sequential_text(cell) if cells.get(cell).sequential else verilog_text(cell, lib, slew, load)
+    path.write_text(text)
     return path
+
+
+# ---------------------------------------------------------------------------------------------------------------
+# A sequential cell: a behavioural latch, no specify block yet
+# ---------------------------------------------------------------------------------------------------------------
+
+# Why a sequential cell's model has no specify block: its path delays and timing checks ($setup, $hold, $width)
+# come from its Liberty, which is not built yet (UNMET.md: latz:specify). The main job lists it as a miss.
+NO_SPECIFY = "no specify block: its path delays and timing checks come with its Liberty, not built yet"
+STATE = "IQ"          # the latch's stored value in the model, as Liberty's latch group calls it
+
+
+def sequential_text(cell: str) -> str:
+    """The behavioural model of a sequential cell (amstick.cells: its latch, the output functions IQ / IQN and
+    the three_state conditions): `IQ` follows the data pin while the enable pin is 1 and holds while it is 0;
+    an enable that is neither 0 nor 1 makes IQ unknown unless the data pin already equals it. A tri-state output
+    is a `bufif1` of its function, enabled by the negated three_state condition."""
+    from amstick import cells
+    c = cells.get(cell)
+    if not c.sequential or c.latch is None:
+        raise CheckError(f"{cell} is not a sequential cell with a latch")
+    lt = c.latch
+    three = dict(c.three_states)
+    pg = [p for p in c.port_names if p in corners.SUPPLIES]
+    sig = [p for p in c.port_names if p not in corners.SUPPLIES]
+    L = [f"// {cell}: behavioural model of a latch, written by amstick.formats.verilog.",
+         f"// The latch (Liberty's latch group: enable {lt.enable}, data_in {lt.data_in}): {STATE} follows "
+         f"{lt.data_in} while {lt.enable} = 1",
+         f"// and holds while {lt.enable} = 0; {lt.enable} neither 0 nor 1 makes {STATE} unknown unless "
+         f"{lt.data_in} equals it."]
+    for o, fn in c.functions:
+        if o in three:
+            L.append(f"// {o} = {fn} where the Liberty three_state condition {three[o]} is false, else z.")
+        else:
+            L.append(f"// {o} = {fn}.")
+    L += [f"// {NO_SPECIFY[0].upper()}{NO_SPECIFY[1:]}.", TIMESCALE, "`celldefine", f"module {cell} ("]
+    L.append("`ifdef USE_POWER_PINS")
+    L += [f"    inout {p}," for p in pg]
+    L.append("`endif")
+    ports = [f"    input {p}" for p in sig if p in c.inputs] + [f"    output {p}" for p in sig if p in c.outputs]
+    if len(ports) != len(sig):
+        raise CheckError(f"{cell}: ports {sig} are neither inputs nor outputs of the definition")
+    L.append(",\n".join(ports))
+    L.append(");")
+    L.append(f"    reg {STATE};")
+    L.append(f"    always @({lt.data_in} or {lt.enable})")
+    L.append(f"        if ({lt.enable} === 1'b1) {STATE} = {lt.data_in};")
+    L.append(f"        else if ({lt.enable} !== 1'b0 && {STATE} !== {lt.data_in}) {STATE} = 1'bx;")
+    for o, fn in c.functions:
+        expr = STATE if fn == "IQ" else f"~{STATE}"
+        if o in three:
+            L.append(f"    bufif1 ({o}, {expr}, {enable_verilog(three[o])});")
+        else:
+            L.append(f"    assign {o} = {expr};")
+    L.append("endmodule")
+    L.append("`endcelldefine")
+    return "\n".join(L) + "\n"
+
+
+def check_sequential_verilog(v_path: Path, cell: str, workdir: Path) -> list[str]:
+    """Problems found in a sequential cell's Verilog (empty: none): it must compile with and without its power
+    pins, hold no specify block (NO_SPECIFY: a block here would carry figures from no Liberty), and give, in
+    Icarus, the output of every step of the latch sequence (amstick.verify.funcsim.SEQUENCE: write 0 and 1,
+    hold across the enable's fall with the data changing, read, release to z) that the definition gives
+    (funcsim.sequence_expected), alone and on a bitline with a weak driver. CheckError when it cannot run."""
+    from amstick.verify import funcsim
+    v_path = require_file(Path(v_path), "Verilog file")
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    probs = []
+    text = v_path.read_text()
+    if re.search(r"^\s*specify\b", text, re.M):
+        probs.append(f"{v_path}: a specify block, but the cell has no Liberty to take its figures from")
+    compile_verilog(["iverilog", "-g2012", "-DUSE_POWER_PINS", "-o", str(workdir / f"{cell}_pg.vvp"),
+                     str(v_path.resolve())], workdir, workdir / f"{cell}_iverilog_power_pins.log",
+                    f"iverilog (power pins) on {v_path}")
+    got = funcsim.sequence_verilog_levels(v_path, cell, workdir / "sequence")
+    want = funcsim.sequence_expected(cell)
+    steps = funcsim.sequence_vectors(cell)
+    for k, (st, vals, drv) in enumerate(steps):
+        for o, exp in want[k].items():
+            alone, bl = got[k][o]
+            exp_bl = funcsim.drv_level(drv) if exp == "z" else exp
+            if (alone, bl) != (exp, exp_bl):
+                probs.append(f"step {k} ({st.name}; {vals}): {o} = {alone}, on the bitline {bl}; expected {exp}, "
+                             f"on the bitline {exp_bl}")
+    return probs
 
 
 def read_specify(v_path: Path) -> tuple[dict[tuple[str, str], tuple[float, ...]], tuple[float, float], str]:
