@@ -434,6 +434,94 @@ def test_mixed_rows_put_every_hs_neighbour_between_our_cells():
             assert (htap, ours_) in pairs and (ours_, htap) in pairs, (ours_, row)
 
 
+# mixed_row with made-up widths (um): the tap policy (template.TAP_MAX_DISTANCE, left edge to left edge) in rows
+# of a wide cell, a narrow cell, and cells whose row meets the limit exactly or one grid step (0.005) past it.
+HS_MADE_UP = ("h_inv", "h_latch", "h_einv", "h_tap")
+MADE_UP_W = {"our_tap": 0.48, "h_tap": 0.48, "h_inv": 1.44, "h_latch": 7.68, "h_einv": 2.4, "wide": 7.2,
+             "narrow": 1.44}
+TAPS = ("our_tap", "h_tap")
+
+
+def made_up_row(cell, widths=None):
+    w = dict(MADE_UP_W, **(widths or {}))
+    return drc.mixed_row(cell, "our_tap", HS_MADE_UP, width=w.__getitem__), w
+
+
+def tap_gaps(row, width) -> list[float]:
+    """Distances between the left edges of successive tap cells of a row (ours or hs)."""
+    xs, x = [], 0.0
+    for c in row:
+        xs.append(x)
+        x += width[c]
+    tx = [x for c, x in zip(row, xs) if c in TAPS]
+    return [b - a for a, b in zip(tx, tx[1:])]
+
+
+def check_mixed(row, cell, width):
+    """The rules mixed_row keeps: taps at most TAP_MAX_DISTANCE apart; each hs neighbour and each hs tap put in
+    between two copies of the cell; our tap between two hs taps at both ends."""
+    assert max(tap_gaps(row, width)) <= template.TAP_MAX_DISTANCE + 1e-9, (tap_gaps(row, width), row)
+    assert row[:4] == ["h_tap", "our_tap", "h_tap", cell] and row[-4:] == [cell, "h_tap", "our_tap", "h_tap"]
+    inner = row[3:-3]
+    for i, c in enumerate(inner):
+        if c != cell:
+            assert c in HS_MADE_UP and inner[i - 1] == cell and inner[i + 1] == cell, (i, row)
+    assert [c for c in inner if c not in (cell, "h_tap")] == list(HS_MADE_UP[:-1])
+
+
+def test_mixed_row_of_a_narrow_cell_is_unchanged():
+    row, w = made_up_row("narrow")
+    assert row == ["h_tap", "our_tap", "h_tap", "narrow", "h_inv", "narrow", "h_latch", "narrow", "h_einv", "narrow",
+                   "h_tap", "our_tap", "h_tap"]
+    check_mixed(row, "narrow", w)
+
+
+def test_mixed_row_of_a_wide_cell_gets_hs_taps_with_new_copies():
+    """A 7.2 um cell (am_latz_1's width): tap, cell, h_inv, cell, h_latch, cell would end 31.2 um past the
+    last tap; an hs tap and a new copy of the cell go in before h_latch, and again before h_einv."""
+    row, w = made_up_row("wide")
+    assert row == ["h_tap", "our_tap", "h_tap", "wide", "h_inv", "wide", "h_tap", "wide", "h_latch", "wide",
+                   "h_tap", "wide", "h_einv", "wide", "h_tap", "our_tap", "h_tap"]
+    check_mixed(row, "wide", w)
+
+
+@pytest.mark.parametrize("h_latch, tap_before_latch", [(10.2, False), (10.205, True)])
+def test_mixed_row_tap_limit_each_side(h_latch, tap_before_latch):
+    """Cell 1.44, h_inv 10.0: the row from the tap's left edge to the end of cell, h_inv, cell, h_latch, cell
+    is 14.8 + h_latch um. At 10.2 it meets TAP_MAX_DISTANCE (25) exactly and no tap goes in before h_latch (the
+    next tap stands exactly 25 um from the first); at 10.205, one grid step more, an hs tap goes in first."""
+    row, w = made_up_row("narrow", {"h_inv": 10.0, "h_latch": h_latch})
+    check_mixed(row, "narrow", w)
+    i = row.index("h_latch")
+    assert (row[i - 3:i] == ["narrow", "h_tap", "narrow"]) == tap_before_latch, row
+    assert row[i - 2:i] == (["h_tap", "narrow"] if tap_before_latch else ["h_inv", "narrow"]), row
+    gaps = tap_gaps(row, w)
+    if not tap_before_latch:
+        assert max(gaps) == pytest.approx(template.TAP_MAX_DISTANCE, abs=1e-9), gaps
+
+
+@pytest.mark.xfail(strict=True, reason="needs: mixed_row returns a row past TAP_MAX_DISTANCE when one hs neighbour "
+                   "between two copies of the cell is already longer than it, instead of raising CheckError "
+                   "(a row that breaks the policy is never a pass)")
+def test_mixed_row_that_cannot_keep_the_tap_policy_is_an_error():
+    """h_tap, cell, h_latch, cell is 0.48 + 7.2 + 12.0 + 7.2 = 26.88 um: no tap put in keeps the policy."""
+    with pytest.raises(util.CheckError, match="TAP_MAX_DISTANCE"):
+        made_up_row("wide", {"h_latch": 12.0})
+
+
+def test_mixed_row_default_widths_keep_the_tap_policy_for_every_cell():
+    """The rows the sign-off runs (widths from the definitions and the sky130hs LEF) keep the policy."""
+    for c in ALL:
+        row = drc.mixed_row(c, T)
+        w = {n: drc.cell_width(n) for n in set(row)}
+        xs, x = [], 0.0
+        for n in row:
+            xs.append(x)
+            x += w[n]
+        tx = [x for n, x in zip(row, xs) if n in (T, drc.hs_tap())]
+        assert max(b - a for a, b in zip(tx, tx[1:])) <= template.TAP_MAX_DISTANCE + 1e-9, (c, row)
+
+
 def test_hs_tap_is_the_platforms_welltap():
     assert drc.hs_tap() == "sky130_fd_sc_hs__tapvpwrvgnd_1"
     with pytest.raises(util.CheckError, match="not sky130_fd_sc_hs"):

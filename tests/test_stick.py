@@ -1,4 +1,8 @@
-"""The stick parser and the layout generator."""
+"""The stick parser and the layout generator.
+
+Reads the labs' stick files and netlists, tests/cases/stick/ (garbled files, expected.json: the line each must fail
+on, messages.json: a piece of its message), tests/cases/grade/am_inv_1.stick and docs/stick-format.md (its
+am_latz_1 excerpt); writes generated layouts into the session's build folder and pytest's temporary folders."""
 import json
 import re
 import shutil
@@ -22,12 +26,36 @@ def test_reference_parses():
     assert [p.name for p in s.pins] == ["A", "Y"]
 
 
-@pytest.mark.parametrize("name,line", sorted(json.loads((CASES / "expected.json").read_text()).items()))
+EXPECTED = json.loads((CASES / "expected.json").read_text())
+MESSAGES = json.loads((CASES / "messages.json").read_text())
+# Listed misses: cases the parser fails today (tests/cases/stick/README.md). A digit such as U+00B2 passes
+# str.isdigit but not int() or float(): the parser raises a bare ValueError instead of an error naming the file and
+# line. Strict: when the parser is mended they pass, and this list must lose them.
+PARSER_MISSES = {
+    "offset_superscript_digit.stick": "the parser takes non-ASCII digits for numbers (float('0.0\u00b2') fails)",
+    "column_superscript_digit.stick": "the parser takes non-ASCII digits for numbers (int('\u00b2') fails)",
+}
+
+
+def _garbled_params():
+    for name, line in sorted(EXPECTED.items()):
+        marks = [pytest.mark.xfail(strict=True, raises=ValueError, reason=PARSER_MISSES[name])] \
+            if name in PARSER_MISSES else []
+        yield pytest.param(name, line, marks=marks, id=name)
+
+
+@pytest.mark.parametrize("name,line", list(_garbled_params()))
 def test_garbled_file_names_file_and_line(name, line, tmp_path):
     with pytest.raises(stick.StickError) as e:
         stick.parse(CASES / name)
     assert e.value.line == line
     assert str(e.value).startswith(f"{CASES / name}:{line}:")
+    assert MESSAGES[name] in e.value.msg, e.value.msg
+
+
+def test_every_garbled_file_has_its_line_and_message():
+    files = {p.name for p in CASES.glob("*.stick")}
+    assert files == set(EXPECTED) == set(MESSAGES), files ^ set(EXPECTED) | files ^ set(MESSAGES)
 
 
 def test_garbled_file_writes_nothing(tmp_path):
@@ -351,3 +379,100 @@ def test_poly_contact_on_a_split_column_joins_its_own_half():
     p_bottom = min(b[1] for b in cols if b[3] > T.NWELL_Y0 + 0.5)
     assert n_top >= T.track_y(3) + T.LICON / 2                # the n gate reaches its contact
     assert p_bottom > n_top                                   # the p gate stays apart
+
+
+# ----------------------------------------------------------------------------- offsets and poly contact pads
+
+LATZ = (LABS / "am_latz_1" / "am_latz_1.stick").read_text()
+
+# docs/stick-format.md, "Offsets": statements of am_latz_1, the x they stand for and a box the generator draws
+# for them (Magic layer, x0 y0 x1 y1 in um)
+OFFSET_XS = [
+    ("gate 3+0.005 np l 0.225", [0.725], ("scnmos", (0.615, 0.36, 0.84, 1.01))),
+    ("ct n 4+0.015", [0.975], ("ndiffc", (0.89, 0.43, 1.06, 0.6))),
+    ("gate 23-0.115 n l 0.225", [5.405], ("scnmos", (5.295, 0.36, 5.52, 1.01))),
+    ("diff n 19+0.1 28+0.105 w 0.65", [4.66, 6.825], ("ndiff", (4.515, 0.36, 6.97, 1.01))),
+    ("mcon 19+0.1 2", [4.66], ("metal1", (4.515, 0.81, 4.805, 1.04))),
+    ("m1 2 6 9+0.02 6", [0.48, 2.18], ("metal1", (0.365, 2.29, 2.295, 2.52))),
+    ("li 13+0.06 4 17+0.02 4", [3.18, 4.1], ("locali", (3.095, 1.58, 4.185, 1.75))),
+    ("pc 20+0.105 3 to 20 pad track", [4.905], ("locali", (4.74, 1.21, 5.07, 1.38))),
+]
+
+
+def _boxes(st, layer=None):
+    sh, _, _ = gen.shapes_for(st)
+    return [(l, tuple(round(v, 3) for v in b)) for l, b in sh.items if layer is None or l == layer]
+
+
+@pytest.mark.parametrize("line, xs, box", OFFSET_XS, ids=[o[0] for o in OFFSET_XS])
+def test_offsets_parse_into_the_x_the_docs_give(line, xs, box):
+    """Each statement of the docs' table, read in am_latz_1: the x of its column plus its offset, and a box drawn
+    there."""
+    st = stick.parse(LABS / "am_latz_1" / "am_latz_1.stick")
+    ln = [i for i, l in enumerate(LATZ.splitlines(), 1) if l.split("#")[0].strip() == line]
+    assert len(ln) == 1, line
+    items = [o for group in (st.diffs, st.gates, st.pcs, st.cts, st.straps, st.vias) for o in group
+             if o.line == ln[0]]
+    assert len(items) == 1, items
+    o = items[0]
+    if hasattr(o, "dx0"):
+        got = [round(T.col_x(o.c0) + o.dx0, 3), round(T.col_x(o.c1) + o.dx1, 3)]
+    else:
+        got = [round(T.col_x(o.col) + o.dx, 3)]
+    assert got == xs
+    assert box in _boxes(st), box
+
+
+def _pc_pad(st, x, y=None):
+    """The li1 pad box of the poly contact at x (track 3 unless y is given)."""
+    y = T.track_y(3) if y is None else y
+    h = T.LICON / 2 + T.LI_ENC_END
+    pads = [b for l, b in _boxes(st, "locali") if abs((b[0] + b[2]) / 2 - x) < 1e-9 and
+            abs((b[1] + b[3]) / 2 - y) < 1e-9 and round(max(b[2] - b[0], b[3] - b[1]), 3) == round(2 * h, 3)]
+    assert len(set(pads)) == 1, pads          # two pc lines at one place (to two gates) draw the pad twice
+    b = pads[0]
+    return "track" if b[2] - b[0] > b[3] - b[1] else "column"
+
+
+@pytest.mark.parametrize("old, new, x, pad", [
+    ("pc 7 3 to 7 pad track", "pc 7 3 to 7 pad track", 1.68, "track"),       # own gate, pad along the track
+    ("pc 7 3 to 7 pad track", "pc 7 3 to 7", 1.68, "column"),                 # own gate: default along the column
+    ("pc 7 3 to 7 pad track", "pc 7 3 to 7 pad column", 1.68, "column"),
+    ("pc 20+0.105 3 to 20 pad track", "pc 20+0.105 3 to 20", 4.905, "column"),
+    ("pc 4+0.015 3 to 3", "pc 4+0.015 3 to 3", 0.975, "track"),              # not on its gate: default along the track
+    # on its gate's column but not at its x (gate 9+0.02): not on its own gate, so along the track
+    ("pc 9+0.02 3 to 9 pad track", "pc 9 3 to 9", 2.16, "track"),
+])
+def test_pad_track_draws_the_li1_pad_along_the_track(old, new, x, pad):
+    """`pad track|column` turns the poly contact's li1 pad (0.33 x 0.17, licon + 0.08 at the ends); the default
+    runs along the column only for a contact at its own gate's x. Nothing else changes with the pad word."""
+    ref = stick.parse("r", LATZ)
+    st = stick.parse("t", LATZ.replace(old, new))
+    assert _pc_pad(st, x) == pad
+    if old.rsplit(" pad", 1)[0] == new.rsplit(" pad", 1)[0]:      # only the pad word differs
+        long_side = round(T.LICON + 2 * T.LI_ENC_END, 3)
+
+        def is_pad(item):
+            layer, (x0, y0, x1, y1) = item
+            return layer == "locali" and abs((x0 + x1) / 2 - x) < 1e-9 and abs((y0 + y1) / 2 - T.track_y(3)) < 1e-9 \
+                and round(max(x1 - x0, y1 - y0), 3) == long_side
+
+        assert sorted(b for b in _boxes(st) if not is_pad(b)) == sorted(b for b in _boxes(ref) if not is_pad(b))
+
+
+def test_contact_beside_its_gate_x_gets_a_poly_strap():
+    """pc 9 3 to 9 with gate 9+0.02: the contact is 0.02 from its gate, so a poly strap joins them (as tall as
+    the pad: closer than poly.2)."""
+    st = stick.parse("t", LATZ.replace("pc 9+0.02 3 to 9 pad track", "pc 9 3 to 9"))
+    cy, h, ey = T.track_y(3), T.LICON / 2, T.PC_POLY_ENC[1]
+    assert ("poly", (2.16, round(cy - h - ey, 3), 2.18, round(cy + h + ey, 3))) in _boxes(st, "poly")
+
+
+def test_docs_latz_example_lines_are_statements_of_the_reference():
+    """docs/stick-format.md quotes some statements of labs/am_latz_1/am_latz_1.stick: each is one of its lines."""
+    text = (Path(__file__).parent.parent / "docs" / "stick-format.md").read_text()
+    m = re.search(r"^A third example, labs/am_latz_1/am_latz_1\.stick[^`]*```\n(.*?)```", text, re.M | re.S)
+    assert m, "docs/stick-format.md: no am_latz_1 example block"
+    ref = {l.split("#")[0].strip() for l in LATZ.splitlines()}
+    quoted = [l.split("#")[0].strip() for l in m.group(1).splitlines() if l.split("#")[0].strip()]
+    assert len(quoted) >= 8 and [q for q in quoted if q not in ref] == []

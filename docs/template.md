@@ -10,7 +10,8 @@ multiple of it.
 | site | 0.48, name `unit` | the same SITE; every cell is a whole number of sites wide |
 | met1 tracks | pitch 0.37, offset 0.185, both directions | the platform's `make_tracks.tcl` (met1 `-x_offset 0.185 -x_pitch 0.37 -y_offset 0.185 -y_pitch 0.37`) |
 | li1 tracks | x 0.24 + 0.48 k, y 0.185 + 0.37 t | the platform's li1 tracks; signal pins sit on a crossing of them |
-| stick columns | 0.24 (half a site) | contacts and gates alternate on columns: contact half-width 0.085 + licon-to-gate 0.055 + half of L 0.15 = 0.215 fits in 0.24 |
+| stick columns | 0.24 (half a site), with offsets in 0.005 steps (docs/stick-format.md, "Offsets") | contacts and gates alternate on columns. licon.11 (diffusion contact to gate) is 0.05 for standard-cell gates in Magic's sky130A tech (0.055 for other gates; the KLayout deck the gates run has no licon.11). At L 0.15 a contact and a gate one column apart need 0.085 + 0.05 + 0.075 = 0.21 between centres: the 0.24 grid leaves 0.03 to spare. At L 0.225 (drawn 0.11 left and 0.115 right of its x) they need 0.245 with the contact on the left and 0.25 with it on the right: one column is 0.005 or 0.01 short, so a stretched cell places its gates and contacts with offsets at the rule's pitch instead of a column further |
+| gate poly | from x - left to x + right, left = L/2 rounded down to the 0.005 grid (`gate_halves`): 0.075 / 0.075 at L 0.15, 0.11 / 0.115 at L 0.225 | L need only be on Magic's grid; a gate drawn centred would need L/2 on it (L a multiple of 0.01), which 0.225, 1.5 times the minimum, is not |
 | power rails | met1 0.49 wide (y -0.245..0.245 and 3.085..3.575), li1 0.17 wide under it, one mcon per site at x 0.24 + 0.48 k | the width and placement of the sky130hs cells' rails, so the platform's PDN reaches ours the same way |
 | n-well | y 1.66 to 3.52, x from -0.19 to width + 0.19 | the hs cells' edge; the overhang past the cell makes wells of abutting and flipped rows merge |
 | p-region | below 1.66; `pwell` drawn in Magic under the VNB label | LVS body node of the pull-downs |
@@ -20,8 +21,9 @@ multiple of it.
 | tap diffusion | p tap y 0.315..1.065, n tap y 2.265..3.015, 0.21 wide (column centre +- 0.105: x 0.135..0.345 in the one-site tap), two contacts each, 0.12 from the strip's ends | 0.135 from the side edges: see Edges; licon.7 (a tap contact needs 0.12 of tap on two opposite sides; across the 0.21 strip there is 0.02, so the 0.12 is along it); the strips are 0.75 long so that two contacts fit at that enclosure |
 | areaid.standardc (81/4) | the whole cell box | Magic writes it for cells with standard-cell transistors; the generator adds it with KLayout to the GDS of tap and fill cells |
 | devices | pull-downs `sky130_fd_pr__nfet_01v8`, pull-ups `sky130_fd_pr__pfet_01v8_hvt` | the project's rule; the netlist check and the LVS check reject any other device |
-| poly contact | licon 0.17, poly enclosure 0.05 along x and 0.08 along y (pad 0.27 x 0.33), poly strap to the gate 0.27 high (as tall as the pad, 0.33, when the pad is closer than poly.2 0.21 to its gate: `POLY_SPACE`), li1 pad 0.33 x 0.17 (li1 enclosure 0.08 along x; 0.17 x 0.33, along y, for a contact on its own gate column); on the column next to a side edge (0.24 in) the licon is drawn at 0.25 from the edge (`PC_EDGE_X`) | licon.8/8a and li.5; the pad meets li1 minimum area 0.0561 exactly; the poly pad's 0.05 along x and the 0.25 keep poly 0.115 and li1 0.085 from the edge (see Edges) |
+| poly contact | licon 0.17, poly enclosure 0.05 along x and 0.08 along y (pad 0.27 x 0.33), poly strap to the gate 0.27 high (as tall as the pad, 0.33, when the pad is closer than poly.2 0.21 to its gate: `POLY_SPACE`), li1 pad 0.33 x 0.17 (li1 enclosure 0.08 along x; 0.17 x 0.33, along y, for a contact at its own gate's x; `pad track` or `pad column` on the `pc` line chooses either); on the column next to a side edge (0.24 in) the licon is drawn at 0.25 from the edge (`PC_EDGE_X`) | licon.8/8a and li.5; the pad meets li1 minimum area 0.0561 exactly; the poly pad's 0.05 along x and the 0.25 keep poly 0.115 and li1 0.085 from the edge (see Edges) |
 | diffusion contacts | licon 0.17 at pitch 0.34 along a strip, 0.06 from the strip end | licon.5 |
+| mcon (li1 to met1) | mcon 0.17, met1 pad 0.29 wide x 0.23 tall (`M1_ENC_MCON` (0.06, 0.03)); met1 straps 0.23 wide (the cut + 0.03 either side) | met1.5 (0.06 on one pair of opposite sides) and met1.4 (0.03); the pad is no taller than a strap, so a pad on track t and a met1 strap along track t + 1 keep met1.2 exactly: 0.37 - 0.115 - 0.115 = 0.14 (a pad 0.23 wide x 0.29 tall, as drawn before commit 54a5d68, left 0.11). A pad alone (0.0667 um^2) is under met1.6 (0.083): an mcon sits on a met1 strap |
 
 ## Edges
 
