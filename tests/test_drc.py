@@ -500,9 +500,6 @@ def test_mixed_row_tap_limit_each_side(h_latch, tap_before_latch):
         assert max(gaps) == pytest.approx(template.TAP_MAX_DISTANCE, abs=1e-9), gaps
 
 
-@pytest.mark.xfail(strict=True, reason="needs: mixed_row returns a row past TAP_MAX_DISTANCE when one hs neighbour "
-                   "between two copies of the cell is already longer than it, instead of raising CheckError "
-                   "(a row that breaks the policy is never a pass)")
 def test_mixed_row_that_cannot_keep_the_tap_policy_is_an_error():
     """h_tap, cell, h_latch, cell is 0.48 + 7.2 + 12.0 + 7.2 = 26.88 um: no tap put in keeps the policy."""
     with pytest.raises(util.CheckError, match="TAP_MAX_DISTANCE"):

@@ -31,10 +31,7 @@ MESSAGES = json.loads((CASES / "messages.json").read_text())
 # Listed misses: cases the parser fails today (tests/cases/stick/README.md). A digit such as U+00B2 passes
 # str.isdigit but not int() or float(): the parser raises a bare ValueError instead of an error naming the file and
 # line. Strict: when the parser is mended they pass, and this list must lose them.
-PARSER_MISSES = {
-    "offset_superscript_digit.stick": "the parser takes non-ASCII digits for numbers (float('0.0\u00b2') fails)",
-    "column_superscript_digit.stick": "the parser takes non-ASCII digits for numbers (int('\u00b2') fails)",
-}
+PARSER_MISSES: dict[str, str] = {}     # case file -> reason, for a case the parser does not yet refuse
 
 
 def _garbled_params():

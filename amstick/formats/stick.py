@@ -155,7 +155,7 @@ class Stick:
 
 
 def _int(tok, path, ln, what):
-    if not (tok.isdigit() or (tok[:1] in "+-" and tok[1:].isdigit())) or len(tok) > 12:
+    if not tok.isascii() or not (tok.isdigit() or (tok[:1] in "+-" and tok[1:].isdigit())) or len(tok) > 12:
         raise StickError(path, ln, f"{what} must be a whole number, got {tok[:20]!r}")
     return int(tok)
 
@@ -175,7 +175,7 @@ def _xcol(tok, s, path, ln, what):
         return _col(tok, s, path, ln, what), 0.0
     c = _col(tok[:i], s, path, ln, what)
     f = tok[i + 1:]
-    if not f.replace(".", "", 1).isdigit() or len(f) > 8:
+    if not f.isascii() or not f.replace(".", "", 1).isdigit() or len(f) > 8:
         raise StickError(path, ln, f"{what} offset must be a number in um, got {tok[:20]!r}")
     v = float(f)
     if not 0 < v < T.COL_W:
@@ -454,10 +454,14 @@ def _check_ranges(s: Stick):
                 raise StickError(s.path, g.line, f"gate column {g.col} is drawn at offset {g.dx:+g} here and "
                                  f"{h.dx:+g} on line {h.line}: the gates of a column share one x")
     gate_cols = {g.col for g in s.gates}
-    for p in s.pcs:
+    for i, p in enumerate(s.pcs):
         col_ok(p.col, p.line, "poly contact")
         if p.to is not None and p.to not in gate_cols:
             raise StickError(s.path, p.line, f"pc joins column {p.to}, which has no gate")
+        for q in s.pcs[:i]:
+            if (q.col, q.dx, q.track) == (p.col, p.dx, p.track) and q.pad != p.pad:
+                raise StickError(s.path, p.line, f"poly contact at the place of line {q.line} with pad "
+                                 f"{p.pad or '(default)'} there {q.pad or '(default)'}: one contact has one pad")
     for c in s.cts:
         col_ok(c.col, c.line, "contact")
         d = s.diff(c.kind, c.col)

@@ -62,8 +62,8 @@ PWELL_Y1 = NWELL_Y0           # p-region below the n-well edge
 # Diffusion anchors for logic devices
 NDIFF_Y0 = 0.36               # n diffusion strips start here and grow up by W
 PDIFF_Y1 = 2.95               # p diffusion strips end here and grow down by W
-NDIFF_Y1_MAX = NWELL_Y0 - 0.34    # diff.?: ndiff to n-well spacing 0.34
-PDIFF_Y0_MIN = NWELL_Y0 + 0.18    # n-well enclosure of pdiff 0.18
+NDIFF_Y1_MAX = round(NWELL_Y0 - 0.34, 3)    # diff.?: ndiff to n-well spacing 0.34
+PDIFF_Y0_MIN = round(NWELL_Y0 + 0.18, 3)    # n-well enclosure of pdiff 0.18
 
 # Tap diffusion (tap cell only): strips joined to the rail straps by li1, two contacts each
 PTAP_Y0, PTAP_Y1 = 0.315, 1.065

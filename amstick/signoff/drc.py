@@ -686,6 +686,9 @@ def mixed_row(cell: str, tap: str, hs: tuple[str, ...] | None = None, width=None
             row += [htap, cell]
             last_tap = x
             x += width(htap) + width(cell)
+        if x + w - last_tap > template.TAP_MAX_DISTANCE + 1e-9:
+            raise util.CheckError(f"mixed row of {cell}: {cell} {h} {cell} after a tap runs "
+                                  f"{x + w - last_tap:.3f} um, past the tap policy's TAP_MAX_DISTANCE {template.TAP_MAX_DISTANCE} um")
         row += unit
         x += w
     return row + [htap, tap, htap]

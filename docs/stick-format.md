@@ -238,8 +238,9 @@ pc 9 3 to 9               # with gate 9+0.02: not at its gate's x, so a poly str
 
 am_latz_1 puts its contacts on track 3 with `pad track`, so that li1 can run along track 4 above them (GATE, Q,
 RE_B). Nothing but the li1 pad changes with the word
-(`tests/test_stick.py::test_pad_track_draws_the_li1_pad_along_the_track`). Two `pc` lines at one place (one contact strapped to two gates) should give the same `pad`:
-with different words both pads are drawn, a cross of li1.
+(`tests/test_stick.py::test_pad_track_draws_the_li1_pad_along_the_track`). Two `pc` lines at one place (one
+contact strapped to two gates) give the same `pad` word or none; different words are refused at parse
+(tests/cases/stick/pc_two_pads.stick).
 
 ## The mcon pad
 

@@ -4,7 +4,6 @@ it must give (so that a file fails for its own fault, not for another on the sam
 entry in both (tests/test_stick.py checks that too).
 
 The offset cases (offset_*, gate_column_*, pad_*) cover the statements of docs/stick-format.md, "Offsets" and
-"Poly contact pads". Two of them, offset_superscript_digit.stick and column_superscript_digit.stick, make the
-parser raise a bare ValueError instead of an error naming the file and line (a digit such as U+00B2 passes
-str.isdigit but not int() or float()); tests/test_stick.py holds them as listed misses (strict xfail) until the
-parser accepts ASCII digits only.
+"Poly contact pads". offset_superscript_digit.stick and column_superscript_digit.stick hold a digit such as
+U+00B2, which passes str.isdigit but not int() or float(): the parser takes ASCII digits only and names the file
+and line.
