@@ -434,3 +434,19 @@ def _dropping(tmp_path: Path, tool: str, pattern: str) -> str:
                  f"rc=$?\nprintf '%s\\n' \"$out\" | grep -v -E '{pattern}'\nexit $rc\n")
     s.chmod(0o755)
     return str(d) + os.pathsep + os.environ.get("PATH", "")
+
+
+@pytest.mark.parametrize("case,ok", [("reference", True), ("d_gate_swapped", False)])
+def test_grader_function_check_runs_the_latch_sequence(case, ok, tmp_path):
+    """The grader's function check of a sequential lab is the same sequence: its note counts the sequence's
+    steps, and the lab's D/GATE-swapped wrong answer fails it at a step of the sequence."""
+    from amstick.grade import grader
+    from amstick.layout import gen
+    sub = Path(__file__).parent / "cases" / LATZ / f"{case}.stick"
+    g = grader.Grader(LATZ, sub, tmp_path / "g")
+    g.views = gen.build_layout(LATZ, sub, out=tmp_path / "g" / "cell", check_netlist=False)
+    probs = g.c_function()
+    if ok:
+        assert probs == [] and f"{len(funcsim.SEQUENCE)} steps of the latch sequence" in g.notes[0], probs
+    else:
+        assert probs and all(p.startswith("tt step ") for p in probs), probs

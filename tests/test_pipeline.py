@@ -117,3 +117,90 @@ def test_width_of_a_missing_kit_cell_fails(monkeypatch):
     monkeypatch.setattr(pipeline.registry, "get", lambda c, *a: dataclasses.replace(real, nearest_hs="sky130_fd_sc_hs__nokit_1"))
     with pytest.raises(CheckError, match="no MACRO sky130_fd_sc_hs__nokit_1"):
         pipeline.width_beside_hs(_build([], [], cells=("am_einvp_1",)), "am_einvp_1")
+
+
+# ---------------------------------------------------------------------------------------------
+# A sequential cell (am_latz_1): the gates of its verdict, and its Liberty-derived views as listed misses
+# ---------------------------------------------------------------------------------------------
+
+def test_gates_of_each_kind():
+    assert pipeline.gates_for("am_latz_1") == pipeline.GATES_SEQUENTIAL
+    assert pipeline.gates_for("am_einvp_1") == pipeline.GATES_LOGIC
+    assert pipeline.gates_for("am_tap_1") == pipeline.GATES_PHYSICAL
+    for g in ("liberty", "resim", "datasheet"):
+        assert g not in pipeline.GATES_SEQUENTIAL
+    for g in ("netlist", "layout", "drc", "lvs", "lef", "originality", "pex", "views", "function"):
+        assert g in pipeline.GATES_SEQUENTIAL
+    assert set(pipeline.GATES_SEQUENTIAL) <= set(pipeline.STAGE_NAMES)
+
+
+def test_the_library_characterizes_no_sequential_cell():
+    assert "am_latz_1" not in pipeline._characterized()
+    assert {"am_inv_1", "am_einvp_1"} <= set(pipeline._characterized())
+    assert "am_tap_1" not in pipeline._characterized()
+
+
+def test_sequential_verdict_needs_its_gates_only():
+    cells = ("am_latz_1", "am_inv_1")
+    seq = list(pipeline.GATES_SEQUENTIAL)
+    misses = [Record(g, "am_latz_1", "listed miss", ["listed miss latz:x"]) for g in ("Liberty", "datasheet")]
+    # its gates ran and passed, the Liberty-derived ones are listed misses: built
+    v = pipeline.verdicts(_build(misses, seq, cells))
+    assert v["am_latz_1"]["passed"] and v["am_latz_1"]["needs"] == seq
+    # the logic cell needs the Liberty stage, which did not run
+    assert not v["am_inv_1"]["passed"]
+    # a gate of its own not run, or failing: not built
+    v = pipeline.verdicts(_build(misses, [g for g in seq if g != "function"], cells))
+    assert not v["am_latz_1"]["passed"]
+    bad = misses + [Record("function of the extracted netlist at every corner", "am_latz_1", "fail", ["step 9"])]
+    assert not pipeline.verdicts(_build(bad, seq, cells))["am_latz_1"]["passed"]
+    # the library's Liberty, which it is not in, failing fails the characterized cells, not the latch
+    lib = misses + [Record("Liberty tt", "library", "fail", ["off"])]
+    v = pipeline.verdicts(_build(lib, pipeline.STAGE_NAMES, cells))
+    assert v["am_latz_1"]["passed"] and not v["am_inv_1"]["passed"]
+
+
+@pytest.mark.parametrize("what", ["liberty", "resim", "datasheet", "specify"])
+def test_sequential_miss_is_listed_while_its_row_is_open(what):
+    b = _build([], [], cells=("am_latz_1",))
+    pipeline.sequential_miss(b, "gate", "am_latz_1", what)
+    key = pipeline.SEQUENTIAL_LISTED["am_latz_1"][what][0]
+    assert [r.status for r in b.records] == ["listed miss"]
+    assert b.records[0].details[0].startswith(f"listed miss {key}: ")
+
+
+def test_sequential_miss_fails_without_an_open_row(monkeypatch):
+    """A sequential cell whose missing view no row lists, or whose row is closed, fails: never a silent skip."""
+    b = _build([], [], cells=("am_latz_1",))
+    monkeypatch.setattr(pipeline, "SEQUENTIAL_LISTED", {})
+    pipeline.sequential_miss(b, "Liberty", "am_latz_1", "liberty")
+    assert [r.status for r in b.records] == ["fail"] and "no open row" in b.records[0].details[0]
+    monkeypatch.setattr(pipeline, "SEQUENTIAL_LISTED", {"am_latz_1": {"liberty": ("latz:closed-row", "x")}})
+    pipeline.sequential_miss(b, "Liberty", "am_latz_1", "liberty")
+    assert b.records[1].status == "fail" and "latz:closed-row is closed" in b.records[1].details[0]
+
+
+def test_liberty_resim_and_datasheet_stages_list_the_latch(monkeypatch, tmp_path):
+    """The stages made from the Liberty record the sequential cell as listed misses and never hand it to the
+    characterization, the re-simulation or the datasheet (stubs here stand for those runs)."""
+    from amstick.characterize import charz
+    from amstick.formats import liberty
+    called = []
+    monkeypatch.setattr(charz, "characterize", lambda c, *a, **k: called.append(("charz", c)) or None)
+    monkeypatch.setattr(liberty, "write_liberty", lambda name, cor, cells, out: out)
+    monkeypatch.setattr(liberty, "compare_liberty", lambda a, b: [])
+    b = pipeline.Build(root=tmp_path, cells=["am_latz_1"])
+    b.pex = {c: tmp_path / f"{c}.spice" for c in ("am_inv_1", "am_einvp_1", "am_latz_1")}
+    pipeline.s_liberty(b, ["am_latz_1"])
+    assert ("charz", "am_latz_1") not in called and ("charz", "am_inv_1") in called
+    pipeline.s_resim(b, ["am_latz_1"])
+    pipeline.s_datasheet(b, ["am_latz_1"])
+    mine = [(r.gate, r.status) for r in b.records if r.cell == "am_latz_1"]
+    assert mine == [("Liberty", "listed miss"), ("independent re-simulation", "listed miss"),
+                    ("datasheet", "listed miss")], b.records
+
+
+def test_datasheet_of_a_sequential_cell_refused():
+    from amstick.characterize import datasheet
+    with pytest.raises(CheckError, match="not built"):
+        datasheet.build("am_latz_1")

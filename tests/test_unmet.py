@@ -18,16 +18,16 @@ def test_missing_list_fails(tmp_path):
 
 def test_row_removed_directly_fails(tmp_path):
     text = (ROOT / "UNMET.md").read_text().splitlines()
-    row = next(i for i, l in enumerate(text) if l.startswith("| cell:am_latz_1 "))
+    row = next(i for i, l in enumerate(text) if l.startswith("| cell:am_dlclkp_1 "))
     bad = tmp_path / "UNMET.md"
     bad.write_text("\n".join(text[:row] + text[row + 1:]) + "\n")
-    assert unmet.check_file(bad) == ["unmet but not listed: cell:am_latz_1"]
+    assert unmet.check_file(bad) == ["unmet but not listed: cell:am_dlclkp_1"]
 
 
 def test_row_claimed_but_built_fails(tmp_path):
     bad = tmp_path / "UNMET.md"
     bad.write_text((ROOT / "UNMET.md").read_text().replace(
-        "| cell:am_latz_1 |", "| cell:am_inv_1 | cell am_inv_1 | x |\n| cell:am_latz_1 |"))
+        "| cell:am_dlclkp_1 |", "| cell:am_inv_1 | cell am_inv_1 | x |\n| cell:am_dlclkp_1 |"))
     assert unmet.check_file(bad) == ["listed but built or unknown: cell:am_inv_1"]
 
 
@@ -59,6 +59,78 @@ def test_every_issue_item_is_on_the_list():
               "block:latch-array", "damage:inputs-swapped", "damage:inner-node-cut", "swing",
               "later:segmented-rbl", "later:larger-arrays", "later:wider-comparators"):
         assert k in keys, k
+
+
+SEQ_ROWS = ("latz:liberty", "latz:setup-hold", "latz:resim", "latz:specify", "latz:datasheet", "tables:7x7",
+            "leak:held-states", "leak:stretched", "leak:dlxtp-ratio", "snm:hold", "block:latz", "datasheet")
+
+
+def test_sequential_views_are_rows_of_their_own():
+    """The issues that follow am_latz_1's drawing (its sequential views; its leakage proofs): every row is on the
+    committed list, which assumes every defined cell passes its gates (am_latz_1's row itself is off it)."""
+    keys = {i.key for i in unmet.items(unmet.ALL_DEFINED_PASS) if not i.built()}
+    for k in SEQ_ROWS:
+        assert k in keys, k
+    assert "cell:am_latz_1" not in keys
+
+
+def _record_with_needs(tmp_path, needs):
+    import json
+    from amstick import cells as registry
+    from amstick.pipeline import main
+    v = {c: {"passed": True, "needs": list(main.gates_for(c))} for c in registry.names()}
+    v["am_latz_1"]["needs"] = list(needs)
+    p = tmp_path / "build.json"
+    p.write_text(json.dumps({"verdicts": v}))
+    return p
+
+
+@pytest.mark.parametrize("extra,off", [
+    ((), set()),                                                      # the gates of this issue: every row stays
+    (("liberty",), {"latz:liberty"}),                                 # a Liberty gate passed: that row leaves
+    (("liberty", "resim"), {"latz:liberty", "latz:resim", "latz:setup-hold"}),
+    (("datasheet",), {"latz:datasheet", "leak:dlxtp-ratio"}),
+    (("held-leakage",), {"leak:held-states"}),
+    (("leakage-stretched",), {"leak:stretched"}),
+])
+def test_sequential_rows_leave_only_with_their_gate(tmp_path, extra, off):
+    """A row of the sequential cell's later views leaves only when the record shows the cell passing with that
+    gate among its needs; files alone take no row off."""
+    from amstick.pipeline import main
+    rec = _record_with_needs(tmp_path, main.GATES_SEQUENTIAL + extra)
+    keys = {i.key for i in unmet.items(rec) if not i.built()}
+    assert {k for k in SEQ_ROWS if k not in keys} == off, sorted(keys)
+    assert "cell:am_latz_1" not in keys
+
+
+def test_sequential_rows_stay_when_the_cell_failed(tmp_path):
+    import json
+    rec = _record_with_needs(tmp_path, ("liberty", "resim", "datasheet", "held-leakage"))
+    data = json.loads(rec.read_text())
+    data["verdicts"]["am_latz_1"]["passed"] = False
+    rec.write_text(json.dumps(data))
+    keys = {i.key for i in unmet.items(rec) if not i.built()}
+    assert "cell:am_latz_1" in keys and set(SEQ_ROWS) - {"tables:7x7"} <= keys
+
+
+def test_specify_row_needs_a_specify_block(tmp_path, monkeypatch):
+    """latz:specify leaves only with the Liberty gate passed and a specify block in the committed Verilog."""
+    from amstick.pipeline import main
+    rec = _record_with_needs(tmp_path, main.GATES_SEQUENTIAL + ("liberty",))
+    assert not unmet.has_specify("am_latz_1")
+    assert "latz:specify" in {i.key for i in unmet.items(rec) if not i.built()}
+    monkeypatch.setattr(unmet, "has_specify", lambda c: True)
+    assert "latz:specify" not in {i.key for i in unmet.items(rec) if not i.built()}
+
+
+@pytest.mark.parametrize("case,checks,ok", [
+    ("d_gate_swapped", ("function", "lvs"), True),
+    ("d_gate_swapped", ("function", "lvs", "drc"), False),          # a check it is not expected to lose
+    ("unstretched", ("netlist", "lvs"), True),
+    ("l_0p15", ("netlist", "lvs"), False),                          # no such case
+])
+def test_case_loses_reads_expected_json(case, checks, ok):
+    assert unmet.case_loses("am_latz_1", case, *checks) == ok
 
 
 def test_flow_skips_are_listed():

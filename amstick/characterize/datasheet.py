@@ -7,6 +7,9 @@ points), not from the kit's Liberty, whose leakage matches no definition (toolch
 model files. The kit cell's figures are also written as a Liberty file in the run folder, so that the
 independent benches of amstick.verify.resim can judge them (tests/test_datasheet.py).
 
+A sequential cell has no datasheet yet (its figures would come from its Liberty, not built): build() refuses it
+and the main job lists it as a miss.
+
 Reads the committed Liberty files (amstick.formats.liberty's reader), the kit's SPICE and LEF (amstick.kit) and
 the cell's definition (amstick.cells); writes labs/<cell>/<cell>_datasheet.md (or the path given) and, in the
 run folder, the kit cell's subckt, decks, logs and bench Liberty files.
@@ -209,6 +212,9 @@ def render(cell: str, ours: dict, kit: dict, areas: tuple[float, float]) -> str:
 def build(cell: str, out: Path | None = None, workdir: Path | None = None) -> Path:
     if not cells.get(cell).logic:
         raise CheckError(f"no nearest sky130_fd_sc_hd cell named for {cell}")
+    if cells.get(cell).sequential:
+        raise CheckError(f"the datasheet of the sequential cell {cell} is not built: its figures come from its "
+                         "Liberty, which is not built yet (UNMET.md)")
     workdir = Path(workdir or BUILD / "datasheet" / cell)
     kit = characterize_kit(cell, workdir)
     ours = {c: figures_from_liberty(liberty.lib_path(c), cell) for c in CORNERS}

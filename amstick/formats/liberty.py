@@ -326,9 +326,22 @@ def write_liberty(library_name: str, corner, cells: list, path: Path) -> Path:
 
 def build_library(corner: str, out: Path | None = None, netlists: dict | None = None,
                   workdir: Path | None = None) -> Path:
-    """Characterize every logic cell (amstick.cells) at `corner` and write the library (default lib/)."""
+    """Characterize every logic cell (amstick.cells) but the sequential ones at `corner` and write the library
+    (default lib/). A sequential cell's Liberty (latch group, latch and three-state arcs, setup and hold) is not
+    built yet: the library is written without it, and the main job lists it as a miss (amstick.pipeline.main
+    SEQUENTIAL_LISTED)."""
+    from amstick import cells as registry
     cor = corners.get(corner)
-    data = charz.characterize_library(corner, netlists, workdir or BUILD / "charz" / corner)
+    if netlists is None:
+        raise CheckError("build_library needs the cells' netlists (the C-only extraction of each layout)")
+    workdir = Path(workdir or BUILD / "charz" / corner)
+    data = []
+    for c in registry.logic():
+        if c.sequential:
+            continue
+        if c.name not in netlists:
+            raise CheckError(f"no netlist given for {c.name}")
+        data.append(charz.characterize(c.name, netlists[c.name], corner, workdir))
     cells = data + charz.physical_cells()
     return write_liberty(cor.library_name, cor, cells, out or lib_path(corner))
 

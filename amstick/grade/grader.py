@@ -98,9 +98,9 @@ CHECKS = [
      ["layout"]),
     ("lvs", "LVS: extracted layout against the lab's CDL in netgen (unique match, no property errors), the same "
      "port order, and only nfet_01v8 pull-downs and pfet_01v8_hvt pull-ups", 25, ["layout"]),
-    ("function", "function: every input vector on the extracted netlist (C-only, Magic) in ngspice at tt against "
-     "the lab's Verilog model in Icarus Verilog (a tri-state output against a weak outside driver)", 10,
-     ["layout"]),
+    ("function", "function: every input vector (a latch: the sequence of writes, holds, reads and releases) on the "
+     "extracted netlist (C-only, Magic) in ngspice at tt against the lab's Verilog model in Icarus Verilog (a "
+     "tri-state output against a weak outside driver)", 10, ["layout"]),
     ("lef", "LEF from Magic: class, site, size and every pin on a shape of its net", 15, ["layout"]),
 ]
 # Every node of the netlist the function check simulates has this resistance to ground (ngspice's rshunt
@@ -250,7 +250,9 @@ class Grader:
     def c_function(self):
         """The extracted netlist against the lab's Verilog at FUNCTION_CORNERS. The cell is instantiated by port
         name (the layout's `.subckt` order, whatever it is: the LVS check judges the order), so this check
-        judges what the drawing does; a port of the lab missing from the layout is a failure."""
+        judges what the drawing does; a port of the lab missing from the layout is a failure. A sequential lab
+        (a latch) runs the main job's latch sequence (amstick.verify.funcsim.check_sequence, through
+        check_function) instead of the table of input vectors."""
         from amstick.signoff import extract
         from amstick.signoff.extract import subckt_ports
         from amstick.verify import funcsim
@@ -273,7 +275,9 @@ class Grader:
             raise CheckError("the function check failed without saying why")
         if r.ok and not r.rows:
             raise CheckError("the function check compared no vector")
-        self.notes = [f"{len(r.rows)} output values compared at {', '.join(FUNCTION_CORNERS)} (netlist {net})"]
+        what = (f"steps of the latch sequence (amstick.verify.funcsim.SEQUENCE, {len(funcsim.SEQUENCE)} steps)"
+                if self.cell.sequential else "output values")
+        self.notes = [f"{len(r.rows)} {what} compared at {', '.join(FUNCTION_CORNERS)} (netlist {net})"]
         return r.problems
 
     def c_lef(self):

@@ -6,6 +6,12 @@ build/report/build.md and its records as JSON, build/report/build.json (amstick.
 verdict per cell: every gate of the cell ran in this run and passed). `python -m amstick unmet` reads that JSON:
 a cell counts as built only when its gates ran and passed in the run that wrote it.
 
+A sequential cell (a latch: amstick.cells) goes through netlist, layout, drc, lvs, lef, originality, pex, views
+(its behavioural Verilog, compared with the committed one and run through the latch sequence in Icarus) and
+function (the latch sequence on the extraction: amstick.verify.funcsim); the library's Liberty is characterized
+without it, and its Liberty, re-simulation, datasheet and Verilog specify block are recorded as listed misses
+naming their rows of the unmet list (SEQUENTIAL_LISTED); its verdict needs GATES_SEQUENTIAL.
+
 Each stage is a function of a Build (the run folder and what earlier stages made) and the cells it works on.
 A stage prints a line as it starts and ends for each cell; a tool that runs long prints a heartbeat
 (amstick.tools.runner). `--cell X` limits the per-cell stages to X (stages over the whole library, such as the
@@ -34,6 +40,39 @@ from amstick.util import BUILD, ROOT, CheckError, cores
 
 def _names(logic: bool | None = None) -> list[str]:
     return [c.name for c in registry.all_cells() if logic is None or c.logic == logic]
+
+
+def _characterized() -> list[str]:
+    """The cells the library's Liberty characterizes: every logic cell but the sequential ones (their Liberty,
+    with its latch and three-state arcs, is not built yet: SEQUENTIAL_LISTED)."""
+    return [c.name for c in registry.all_cells() if c.logic and not c.sequential]
+
+
+# What a sequential cell does not have yet, each with the row of the unmet list that says so (UNMET.md key): its
+# Liberty (and so the Liberty-derived views: the independent re-simulation, the datasheet and the Verilog's
+# specify block). Each is recorded as a listed miss while that row is open; a sequential cell missing from this
+# table, or whose row is closed, fails instead.
+SEQUENTIAL_LISTED = {
+    "am_latz_1": {
+        "liberty": ("latz:liberty", "its Liberty (latch group, latch and three-state arcs, setup, hold, pulse "
+                                    "width) is not built: the library is characterized without it"),
+        "resim": ("latz:resim", "no independent re-simulation: it checks a Liberty, and the cell has none"),
+        "datasheet": ("latz:datasheet", "no datasheet: its figures come from the cell's Liberty, not built"),
+        "specify": ("latz:specify", "its Verilog has no specify block: its specify block comes with its Liberty"),
+    },
+}
+
+
+def sequential_miss(b: "Build", gate: str, c: str, what: str) -> None:
+    """Record that sequential cell c lacks `what` (a key of SEQUENTIAL_LISTED): a listed miss naming its row of
+    the unmet list while that row is open, else a failure (never a pass, never a silent skip)."""
+    from amstick.pipeline import unmet
+    key, text = SEQUENTIAL_LISTED.get(c, {}).get(what, (None, f"{what} is not built for the sequential cell {c}"))
+    open_keys = {i.key for i in unmet.items(record=unmet.ALL_DEFINED_PASS) if not i.built()}
+    if key in open_keys:
+        b.listed_miss(gate, c, [f"listed miss {key}: {text}"])
+    else:
+        b.record(gate, c, [f"{text}; no open row of the unmet list names it" + (f" ({key} is closed)" if key else "")])
 
 
 @dataclass
@@ -266,10 +305,14 @@ def s_pex(b: Build, cells: list[str]):
 
 
 def s_liberty(b: Build, cells: list[str]):
-    """The library's Liberty at every corner (amstick.corners), from every logic cell's extraction: a library
-    stage, so the cells outside --cell are extracted too."""
+    """The library's Liberty at every corner (amstick.corners), from the extraction of every logic cell it
+    characterizes (_characterized: not the sequential cells, each of which gets a listed miss): a library stage,
+    so the cells outside --cell are extracted too."""
     from amstick.formats import liberty
-    missing = [c for c in _names(logic=True) if c not in b.pex]
+    for c in cells:
+        if registry.get(c).sequential:
+            sequential_miss(b, "Liberty", c, "liberty")
+    missing = [c for c in _characterized() if c not in b.pex]
     if missing:
         ensure_views(b, missing)
         s_pex(b, missing)
@@ -277,7 +320,7 @@ def s_liberty(b: Build, cells: list[str]):
     def one(corner):
         cor = corners.get(corner)
         out = b.root / "lib" / f"{cor.library_name}.lib"
-        b.libs[corner] = liberty.build_library(corner, out, netlists=dict(b.pex),
+        b.libs[corner] = liberty.build_library(corner, out, netlists={c: b.pex[c] for c in _characterized()},
                                                workdir=b.root / "charz" / corner)
         committed = liberty.lib_path(corner)
         probs = liberty.compare_liberty(committed, out) if committed.is_file() else [f"{committed} is missing"]
@@ -299,7 +342,12 @@ def s_views(b: Build, cells: list[str]):
         b.verilog[c] = v
         committed = registry.get(c).view(".v")
         probs = _same(committed, v, "Verilog")
-        probs += verilog.check_verilog(committed, liberty_committed(corners.TYPICAL), c, b.root / "verilog" / c)
+        if registry.get(c).sequential:
+            # a behavioural latch, no Liberty: the latch sequence in Icarus against the definition
+            probs += verilog.check_sequential_verilog(committed, c, b.root / "verilog" / c)
+            sequential_miss(b, "Verilog specify block", c, "specify")
+        else:
+            probs += verilog.check_verilog(committed, liberty_committed(corners.TYPICAL), c, b.root / "verilog" / c)
         b.record("Verilog", c, probs)
     per_cell(b, "views", [c for c in cells if registry.get(c).logic], one)
     chain = ROOT / "tests" / "cases" / "charz" / "am_inv_1_chain4.v"
@@ -323,8 +371,11 @@ def s_function(b: Build, cells: list[str]):
 
     def one(c):
         cell = registry.get(c)
+        # a sequential cell runs the latch sequence (amstick.verify.funcsim.check_sequence) instead of the vectors
         r = funcsim.check_function(b.pex[c], cell.view(".v"), c, list(cell.port_names), list(cell.inputs),
                                    list(cell.outputs), b.root / "func" / c)
+        if r.ok and not r.rows:
+            raise CheckError(f"{c}: the function check compared nothing")
         b.record("function of the extracted netlist at every corner", c, r.problems)
     per_cell(b, "function", [c for c in cells if registry.get(c).logic], one)
 
@@ -334,7 +385,10 @@ RESIM_POINTS = [(0, 0), (0, 2), (1, 1), (2, 0), (2, 2)]
 
 
 def s_resim(b: Build, cells: list[str]):
-    jobs = [(c, corner) for c in cells if registry.get(c).logic for corner in corners.CORNERS]
+    for c in cells:
+        if registry.get(c).sequential:
+            sequential_miss(b, "independent re-simulation", c, "resim")
+    jobs = [(c, corner) for c in cells if c in _characterized() for corner in corners.CORNERS]
 
     def one(job):
         c, corner = job
@@ -354,7 +408,10 @@ def s_datasheet(b: Build, cells: list[str]):
         b.record("datasheet equals the committed one", c, _same(registry.get(c).view("_datasheet.md"), out,
                                                                  "datasheet"))
         b.datasheets[c] = out
-    per_cell(b, "datasheet", [c for c in cells if registry.get(c).logic], one)
+    for c in cells:
+        if registry.get(c).sequential:
+            sequential_miss(b, "datasheet", c, "datasheet")
+    per_cell(b, "datasheet", [c for c in cells if c in _characterized()], one)
 
 
 def s_flow(b: Build, cells: list[str]):
@@ -401,7 +458,15 @@ STAGE_NAMES = [s.name for s in STAGES]
 # the gates a cell must pass in one run to count as built (amstick.pipeline.unmet)
 GATES_LOGIC = ("netlist", "layout", "drc", "lvs", "lef", "originality", "pex", "liberty", "views", "function",
                "resim", "datasheet")
+# a sequential cell: the gates built for it so far; its Liberty and the views made from it (the re-simulation,
+# the datasheet, the Verilog's specify block) are listed misses (SEQUENTIAL_LISTED) on the unmet list
+GATES_SEQUENTIAL = ("netlist", "layout", "drc", "lvs", "lef", "originality", "pex", "views", "function")
 GATES_PHYSICAL = ("netlist", "layout", "drc", "lvs", "lef", "originality")
+
+
+def gates_for(cell: str) -> tuple[str, ...]:
+    c = registry.get(cell)
+    return GATES_SEQUENTIAL if c.sequential else GATES_LOGIC if c.logic else GATES_PHYSICAL
 
 
 def plan(stages: list[str] | None) -> list[Stage]:
@@ -442,17 +507,18 @@ def run_stages(b: Build, names=None) -> None:
 
 
 def verdicts(b: Build) -> dict:
-    """Per cell: the gates it needs, which ran, which failed, and `passed` (every needed gate ran in this run and
-    no record of the cell, of the library (for a logic cell) or of the run as a whole ("-": a stage that could
-    not run) failed; a listed miss is on UNMET.md already). The block's own records fail the run, not a cell."""
+    """Per cell: the gates it needs (gates_for), which ran, which failed, and `passed` (every needed gate ran in
+    this run and no record of the cell, of the library (for a logic cell the library characterizes; a
+    sequential cell is not in it) or of the run as a whole ("-": a stage that could not run) failed; a listed
+    miss is on UNMET.md already). The block's own records fail the run, not a cell."""
     lib_bad = [r.gate for r in b.records if r.cell == "library" and r.status in ("fail", "error")]
     run_bad = [r.gate for r in b.records if r.cell == "-" and r.status in ("fail", "error")]
     out = {}
     for c in b.cells:
-        need = GATES_LOGIC if registry.get(c).logic else GATES_PHYSICAL
+        need = gates_for(c)
         ran = [s for s in need if s in b.stages_run]
         bad = [r.gate for r in b.records if r.cell == c and r.status in ("fail", "error")] + run_bad
-        if registry.get(c).logic:
+        if c in _characterized():
             bad += lib_bad
         out[c] = {"needs": list(need), "ran": ran, "failed": bad,
                   "passed": not bad and len(ran) == len(need)}
@@ -535,7 +601,7 @@ def update_views(b: Build) -> None:
     for c in b.logic:
         if corners.TYPICAL in b.libs or "views" in b.stages_run:
             verilog.write_verilog(c, liberty_committed(corners.TYPICAL), registry.get(c).view(".v"))
-        if "datasheet" in b.stages_run:
+        if "datasheet" in b.stages_run and c in _characterized():
             datasheet.build(c, registry.get(c).view("_datasheet.md"), b.root / "datasheet" / c)
 
 

@@ -8,6 +8,11 @@ built only when the record says that every gate the cell needs ran in that run a
 folder but no passing record is listed with the reason. CI renders the list after its run of the main job, so
 the list it prints is that run's. Other items leave the list only when their probe finds them built, never
 on a flag that says "done".
+
+A sequential cell passes on GATES_SEQUENTIAL of amstick.pipeline.main: the gates built for it so far. What is
+built later (its Liberty, the re-simulation, the datasheet, the Verilog's specify block, the leakage proofs) has
+rows of its own whose probes ask for a gate of that name among the cell's gates in the record and the cell
+passing (`gated`): such a row leaves only when the main job has that gate for the cell and the run passed it.
 """
 from __future__ import annotations
 
@@ -17,6 +22,7 @@ from pathlib import Path
 from typing import Callable
 
 from amstick import cells as registry
+from amstick import corners
 from amstick.util import BUILD, LABS, ROOT, CheckError
 
 CORE = ["am_einvp_1", "am_latz_1", "am_dlclkp_1", "am_xnor2_1"]
@@ -41,6 +47,23 @@ def load_record(record=None) -> dict:
     try:
         data = json.loads(path.read_text())
         return {c: bool(v["passed"]) for c, v in data["verdicts"].items()}
+    except (ValueError, KeyError, TypeError, AttributeError) as e:
+        raise CheckError(f"{path}: not a main-job record ({e!r})")
+
+
+def load_needs(record=None) -> dict:
+    """{cell: the gates it needs} from the main job's record (each verdict's "needs"); for ALL_DEFINED_PASS, a
+    dict record or a record without them, amstick.pipeline.main.gates_for of each defined cell."""
+    from amstick.pipeline import main
+    fallback = {c: list(main.gates_for(c)) for c in registry.names(LABS)}
+    if record == ALL_DEFINED_PASS or isinstance(record, dict):
+        return fallback
+    path = Path(record or RECORD)
+    if not path.is_file():
+        return fallback
+    try:
+        data = json.loads(path.read_text())
+        return {c: list(v["needs"]) if "needs" in v else fallback.get(c, []) for c, v in data["verdicts"].items()}
     except (ValueError, KeyError, TypeError, AttributeError) as e:
         raise CheckError(f"{path}: not a main-job record ({e!r})")
 
@@ -73,6 +96,26 @@ def rows_case_exists(case: str) -> bool:
     return (ROOT / "tests" / "cases" / "rows" / case).is_file()
 
 
+def case_loses(lab: str, case: str, *checks: str) -> bool:
+    """The graded case tests/cases/<lab>/<case>.stick exists and its expected.json says it loses `checks`
+    (grade-all holds every case to its expected.json)."""
+    exp = ROOT / "tests" / "cases" / lab / "expected.json"
+    if not case_exists(lab, case) or not exp.is_file():
+        return False
+    try:
+        loses = json.loads(exp.read_text())["cases"][f"{case}.stick"]["loses"]
+    except (ValueError, KeyError, TypeError):
+        return False
+    return set(checks) <= set(loses)
+
+
+def has_specify(cell: str) -> bool:
+    """The committed Verilog of the cell holds a specify block."""
+    import re
+    v = LABS / cell / f"{cell}.v"
+    return v.is_file() and bool(re.search(r"^\s*specify\b", v.read_text(), re.M))
+
+
 def has_tests(test_file: str, *names: str) -> bool:
     """Each name occurs in tests/<test_file> (a test's name, or a damage it plants)."""
     p = ROOT / "tests" / test_file
@@ -97,9 +140,14 @@ def _never(reason_kind: str) -> Callable[[], bool]:
 
 def items(record=None) -> list[Item]:
     passed = load_record(record)
+    needs = load_needs(record)
 
     def built(c):
         return bool(passed.get(c))
+
+    def gated(c, *gates):
+        """Cell c passed in the record with every one of `gates` among the gates it needs."""
+        return built(c) and set(gates) <= set(needs.get(c, ()))
 
     def cell_reason(c, planned: str) -> str:
         if not defined(c):
@@ -112,7 +160,12 @@ def items(record=None) -> list[Item]:
     core_why = ("not drawn yet: the spine issue (am_inv_1 from stick file to routed block) builds only am_inv_1 "
                 "and the physical-only cells")
     for c in CORE:
-        out.append(Item(f"cell:{c}", f"cell {c} (core)", cell_reason(c, core_why), lambda c=c: built(c)))
+        what = f"cell {c} (core)"
+        if defined(c) and registry.get(c).sequential:
+            what += (": a sequential cell's gates so far (netlist with the recipe checks, layout, DRC, LVS, LEF, "
+                     "originality, extraction, Verilog, the latch sequence at tt and ss); its Liberty and the views "
+                     "made from it are rows of their own (latz:*)")
+        out.append(Item(f"cell:{c}", what, cell_reason(c, core_why), lambda c=c: built(c)))
     for c in MORE:
         out.append(Item(f"cell:{c}", f"cell {c}", cell_reason(c, "not drawn yet: comes after the core cells pass "
                                                                   "and route"), lambda c=c: built(c)))
@@ -127,32 +180,75 @@ def items(record=None) -> list[Item]:
              "cell jogs its poly (docs/stick-format.md, the am_einvp_1 example)",
              lambda: sites_met("am_einvp_1", "sky130_fd_sc_hs__einvp_1")),
         Item("datasheet", "a one-page datasheet per cell with leakage per input state beside the nearest "
-             "sky130_fd_sc_hd cell", "written for the cells built so far (labs/<cell>/<cell>_datasheet.md); the other "
-             "cells are not built", lambda: all(built(c) for c in LOGIC_BUILT_OR_PLANNED)),
+             "sky130_fd_sc_hd cell", "written for the combinational and tri-state cells built so far "
+             "(labs/<cell>/<cell>_datasheet.md); am_latz_1 has none (latz:datasheet), the other cells are not built",
+             lambda: all(gated(c, "datasheet") for c in LOGIC_BUILT_OR_PLANNED)),
         Item("latz:spec", "am_latz_1: static latch with tri-state output, fewest VDD-GND paths, stacking at most "
-             "2, L = 0.225 um (1.5 x minimum)", "am_latz_1 is not built", lambda: built("am_latz_1")),
+             "2, L = 0.225 um (1.5 x minimum)", "am_latz_1 did not pass its gates in this run (its netlist gate "
+             "checks every L against the stated 0.225 um, series chains of at most two and counts the VDD-GND "
+             "paths)", lambda: gated("am_latz_1", "netlist")),
+        Item("latz:liberty", "am_latz_1's Liberty at tt and ss: a latch group (enable GATE, data_in D), Z with its "
+             "function and three_state, the D -> Z and GATE -> Z arcs, RE -> Z three_state_enable and "
+             "three_state_disable on both edges, GATE's minimum pulse width, pin capacitances, internal power and "
+             "leakage_power per held state with a when naming the stored value, read by OpenSTA with no warning",
+             "not built: the library's Liberty is characterized without am_latz_1 and the main job records its "
+             "Liberty as a listed miss", lambda: gated("am_latz_1", "liberty")),
+        Item("latz:setup-hold", "am_latz_1's setup and hold of D against GATE's closing edge (both D edges), from a "
+             "search with a fixed number of steps and a stated pass criterion, each checked by an independent "
+             "bench with another criterion or search (tight enough to catch a factor of 2, setup written as hold, "
+             "rising for falling, min for max)", "not built: am_latz_1 has no Liberty",
+             lambda: gated("am_latz_1", "liberty", "resim")),
+        Item("latz:resim", "the independent re-simulation of am_latz_1's Liberty entries (latch arcs, three-state "
+             "arcs, setup and hold, pulse width) with damaged copies that must fail (each halved, edges swapped, "
+             "enable written as disable, sense swapped, setup and hold swapped)", "not built: am_latz_1 has no "
+             "Liberty to re-simulate; the main job records the re-simulation as a listed miss",
+             lambda: gated("am_latz_1", "resim")),
+        Item("latz:specify", "am_latz_1's Verilog specify block: path delays and timing checks ($setup, $hold, "
+             "$width) whose values come from its Liberty, driven in Icarus through write, hold, read and release",
+             "not built: labs/am_latz_1/am_latz_1.v is a behavioural latch with its tri-state output and no specify "
+             "block (no Liberty to take its figures from); the main job records it as a listed miss",
+             lambda: gated("am_latz_1", "liberty") and has_specify("am_latz_1")),
+        Item("latz:datasheet", "am_latz_1's one-page datasheet beside sky130_fd_sc_hd__dlxtp_1: area, arcs, setup and "
+             "hold, leakage per held state at tt and ss, stretched against unstretched, the ratio, the retention "
+             "supply", "not built: its figures come from its Liberty and the leakage proofs; the main job records "
+             "it as a listed miss", lambda: gated("am_latz_1", "datasheet")),
+        Item("tables:7x7", "every cell's delay, transition and power tables 7 x 7 on the index ranges of the kit's "
+             "sky130_fd_sc_hd Liberty for the matching drive, with max_capacitance and max_transition set from what "
+             "was characterized; the characterization time per cell before and after", "the tables are 3 x 3 "
+             "(amstick/corners.py SLEWS and LOADS)", lambda: len(corners.SLEWS) == 7 and len(corners.LOADS) == 7),
         Item("wrong:latch-d-gate", "wrong answer losing its points: a latch with D and GATE swapped",
-             "no latch lab yet", lambda: case_exists("am_latz_1", "d_gate_swapped")),
+             "no case tests/cases/am_latz_1/d_gate_swapped.stick expected to lose the function and LVS points",
+             lambda: case_loses("am_latz_1", "d_gate_swapped", "function", "lvs")),
         Item("wrong:eq2-cut", "wrong answer losing its points: am_eq2_1 with an inner node cut",
              "no am_eq2_1 lab yet", lambda: case_exists("am_eq2_1", "inner_node_cut")),
         Item("wrong:latz-short-l", "wrong answer losing its points: am_latz_1 drawn at 0.15 um against a "
-             "0.225 um netlist", "no am_latz_1 lab yet", lambda: case_exists("am_latz_1", "l_0p15")),
+             "0.225 um netlist", "no case tests/cases/am_latz_1/unstretched.stick expected to lose the netlist and "
+             "LVS points", lambda: case_loses("am_latz_1", "unstretched", "netlist", "lvs")),
         Item("wrong:row-no-tap", "wrong answer losing its points: a row missing its tap",
              "no row case missing its tap in tests/cases/rows/", lambda: rows_case_exists("missing_tap.row")),
         Item("leak:held-states", "leakage per held input state in one ngspice session at tt and ss, 1.8 V, "
              "25 C, from supply current and from summed device currents, each Liberty leakage_power entry "
-             "matching both, for the sequential cells' held states",
-             "no sequential cell yet (am_inv_1's two input states are characterized this way)",
-             lambda: built("am_latz_1")),
+             "matching both, for the sequential cells' held states (am_latz_1: stored value x D x RE, the "
+             "bitline held at 0 and at 1 while RE = 0), on the extracted layout, with a planted entry just past "
+             "the tolerance failing high and low", "not built: am_latz_1 has no Liberty and the main job has no "
+             "held-state leakage gate (held-leakage) for it", lambda: gated("am_latz_1", "held-leakage")),
         Item("leak:stretched", "the stretched latch leaking less than an unstretched copy of itself in every "
-             "held state", "am_latz_1 is not built", _never("needs am_latz_1 and its bench")),
-        Item("leak:dlxtp-ratio", "the ratio against sky130_fd_sc_hd__dlxtp_1 and the documents' 50 % claim, "
-             "reported", "am_latz_1 is not built", _never("needs am_latz_1 and its bench")),
-        Item("snm:hold", "a hold-SNM sweep reporting am_latz_1's lowest retention supply",
-             "am_latz_1 is not built", _never("needs am_latz_1")),
+             "held state, at tt and ss, on the extracted layouts (am_latz_1 against the unstretched drawing "
+             "tests/cases/am_latz_1/unstretched.stick)", "not built: the main job has no stretched-against-"
+             "unstretched gate (leakage-stretched) for am_latz_1", lambda: gated("am_latz_1", "leakage-stretched")),
+        Item("leak:dlxtp-ratio", "the ratio against sky130_fd_sc_hd__dlxtp_1 per held state and the documents' "
+             "50 % claim, reported in am_latz_1's datasheet", "not built: am_latz_1 has no datasheet",
+             lambda: gated("am_latz_1", "datasheet")),
+        Item("snm:hold", "a hold-SNM sweep reporting am_latz_1's lowest retention supply at tt and ss beside the "
+             "documents' 220 mV and the same sweep on dlxtp_1", "not built: no retention sweep yet",
+             _never("needs the retention sweep")),
+        Item("block:latz", "the routed block placing am_latz_1 cells with their read outputs on one shared net, "
+             "OpenSTA timing the latch paths at tt and ss, sign-off on the merged GDS",
+             "not built: am_latz_1 has no Liberty to time it with; the block (am_chain) holds am_inv_1 and "
+             "am_einvp_1", _never("needs am_latz_1's Liberty and the block")),
         Item("block:latch-array", "the routed block: a latch array with clock-gate write, tri-state read and a "
-             "parity bit, using every core cell", "am_latz_1, am_dlclkp_1 and am_xnor2_1 are not built; the flow "
-             "runs a chain of am_inv_1 with two am_einvp_1 driving one net (z)", _never("needs every core cell")),
+             "parity bit, using every core cell", "am_dlclkp_1 and am_xnor2_1 are not drawn and am_latz_1 has no "
+             "Liberty; the flow runs a chain of am_inv_1 with two am_einvp_1 driving one net (z)", _never("needs every core cell")),
         Item("damage:inputs-swapped", "damage kind: two inputs of an asymmetric cell swapped",
              "no test of it (tests/test_damage_einvp.py for the layout's pin labels, tests/test_resim_tristate.py "
              "for the Liberty's related_pin)",

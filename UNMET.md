@@ -8,7 +8,6 @@ no release is cut while it holds a row.
 
 | key | item | reason |
 |---|---|---|
-| cell:am_latz_1 | cell am_latz_1 (core) | not drawn yet: the spine issue (am_inv_1 from stick file to routed block) builds only am_inv_1 and the physical-only cells |
 | cell:am_dlclkp_1 | cell am_dlclkp_1 (core) | not drawn yet: the spine issue (am_inv_1 from stick file to routed block) builds only am_inv_1 and the physical-only cells |
 | cell:am_xnor2_1 | cell am_xnor2_1 (core) | not drawn yet: the spine issue (am_inv_1 from stick file to routed block) builds only am_inv_1 and the physical-only cells |
 | cell:am_xor2_1 | cell am_xor2_1 | not drawn yet: comes after the core cells pass and route |
@@ -18,16 +17,20 @@ no release is cut while it holds a row.
 | cell:am_inv_lp_1 | cell am_inv_lp_1 | not drawn yet: comes after the core cells pass and route |
 | cell:am_buf_2 | cell am_buf_2 | not drawn yet: comes after the core cells pass and route |
 | cell:am_einvp_1-sites | am_einvp_1 no wider than the kit's sky130_fd_sc_hs__einvp_1 (5 sites of the same 3.33 um row) | am_einvp_1 is 7 sites: the stick format draws straight poly columns and only track 3 between the strips holds a poly contact, so TE, TE_B and A need columns 2 to 11; the kit's cell jogs its poly (docs/stick-format.md, the am_einvp_1 example) |
-| datasheet | a one-page datasheet per cell with leakage per input state beside the nearest sky130_fd_sc_hd cell | written for the cells built so far (labs/<cell>/<cell>_datasheet.md); the other cells are not built |
-| latz:spec | am_latz_1: static latch with tri-state output, fewest VDD-GND paths, stacking at most 2, L = 0.225 um (1.5 x minimum) | am_latz_1 is not built |
-| wrong:latch-d-gate | wrong answer losing its points: a latch with D and GATE swapped | no latch lab yet |
+| datasheet | a one-page datasheet per cell with leakage per input state beside the nearest sky130_fd_sc_hd cell | written for the combinational and tri-state cells built so far (labs/<cell>/<cell>_datasheet.md); am_latz_1 has none (latz:datasheet), the other cells are not built |
+| latz:liberty | am_latz_1's Liberty at tt and ss: a latch group (enable GATE, data_in D), Z with its function and three_state, the D -> Z and GATE -> Z arcs, RE -> Z three_state_enable and three_state_disable on both edges, GATE's minimum pulse width, pin capacitances, internal power and leakage_power per held state with a when naming the stored value, read by OpenSTA with no warning | not built: the library's Liberty is characterized without am_latz_1 and the main job records its Liberty as a listed miss |
+| latz:setup-hold | am_latz_1's setup and hold of D against GATE's closing edge (both D edges), from a search with a fixed number of steps and a stated pass criterion, each checked by an independent bench with another criterion or search (tight enough to catch a factor of 2, setup written as hold, rising for falling, min for max) | not built: am_latz_1 has no Liberty |
+| latz:resim | the independent re-simulation of am_latz_1's Liberty entries (latch arcs, three-state arcs, setup and hold, pulse width) with damaged copies that must fail (each halved, edges swapped, enable written as disable, sense swapped, setup and hold swapped) | not built: am_latz_1 has no Liberty to re-simulate; the main job records the re-simulation as a listed miss |
+| latz:specify | am_latz_1's Verilog specify block: path delays and timing checks ($setup, $hold, $width) whose values come from its Liberty, driven in Icarus through write, hold, read and release | not built: labs/am_latz_1/am_latz_1.v is a behavioural latch with its tri-state output and no specify block (no Liberty to take its figures from); the main job records it as a listed miss |
+| latz:datasheet | am_latz_1's one-page datasheet beside sky130_fd_sc_hd__dlxtp_1: area, arcs, setup and hold, leakage per held state at tt and ss, stretched against unstretched, the ratio, the retention supply | not built: its figures come from its Liberty and the leakage proofs; the main job records it as a listed miss |
+| tables:7x7 | every cell's delay, transition and power tables 7 x 7 on the index ranges of the kit's sky130_fd_sc_hd Liberty for the matching drive, with max_capacitance and max_transition set from what was characterized; the characterization time per cell before and after | the tables are 3 x 3 (amstick/corners.py SLEWS and LOADS) |
 | wrong:eq2-cut | wrong answer losing its points: am_eq2_1 with an inner node cut | no am_eq2_1 lab yet |
-| wrong:latz-short-l | wrong answer losing its points: am_latz_1 drawn at 0.15 um against a 0.225 um netlist | no am_latz_1 lab yet |
-| leak:held-states | leakage per held input state in one ngspice session at tt and ss, 1.8 V, 25 C, from supply current and from summed device currents, each Liberty leakage_power entry matching both, for the sequential cells' held states | no sequential cell yet (am_inv_1's two input states are characterized this way) |
-| leak:stretched | the stretched latch leaking less than an unstretched copy of itself in every held state | am_latz_1 is not built |
-| leak:dlxtp-ratio | the ratio against sky130_fd_sc_hd__dlxtp_1 and the documents' 50 % claim, reported | am_latz_1 is not built |
-| snm:hold | a hold-SNM sweep reporting am_latz_1's lowest retention supply | am_latz_1 is not built |
-| block:latch-array | the routed block: a latch array with clock-gate write, tri-state read and a parity bit, using every core cell | am_latz_1, am_dlclkp_1 and am_xnor2_1 are not built; the flow runs a chain of am_inv_1 with two am_einvp_1 driving one net (z) |
+| leak:held-states | leakage per held input state in one ngspice session at tt and ss, 1.8 V, 25 C, from supply current and from summed device currents, each Liberty leakage_power entry matching both, for the sequential cells' held states (am_latz_1: stored value x D x RE, the bitline held at 0 and at 1 while RE = 0), on the extracted layout, with a planted entry just past the tolerance failing high and low | not built: am_latz_1 has no Liberty and the main job has no held-state leakage gate (held-leakage) for it |
+| leak:stretched | the stretched latch leaking less than an unstretched copy of itself in every held state, at tt and ss, on the extracted layouts (am_latz_1 against the unstretched drawing tests/cases/am_latz_1/unstretched.stick) | not built: the main job has no stretched-against-unstretched gate (leakage-stretched) for am_latz_1 |
+| leak:dlxtp-ratio | the ratio against sky130_fd_sc_hd__dlxtp_1 per held state and the documents' 50 % claim, reported in am_latz_1's datasheet | not built: am_latz_1 has no datasheet |
+| snm:hold | a hold-SNM sweep reporting am_latz_1's lowest retention supply at tt and ss beside the documents' 220 mV and the same sweep on dlxtp_1 | not built: no retention sweep yet |
+| block:latz | the routed block placing am_latz_1 cells with their read outputs on one shared net, OpenSTA timing the latch paths at tt and ss, sign-off on the merged GDS | not built: am_latz_1 has no Liberty to time it with; the block (am_chain) holds am_inv_1 and am_einvp_1 |
+| block:latch-array | the routed block: a latch array with clock-gate write, tri-state read and a parity bit, using every core cell | am_dlclkp_1 and am_xnor2_1 are not drawn and am_latz_1 has no Liberty; the flow runs a chain of am_inv_1 with two am_einvp_1 driving one net (z) |
 | swing | reduced-swing cells reaching a stated swing, and cells with no logic passing a stated DC or transient test | no reduced-swing cell yet; the tap and fill cells have no electrical test beyond DRC and abutment |
 | orig:am_fill_1 | originality of am_fill_1: no kit cell equal on diffusion, poly and met1 | listed miss: am_fill_1 holds only the template's rails and wells, as sky130_fd_sc_hs__fill_1 does, so the XOR finds them equal (no diffusion, no poly, the same met1 rails); the fill cell is to be redrawn or the project is to decide; tests/test_originality.py holds that the check still fails |
 | find:bracket-paths | every gate running in a folder whose path holds [ ] { } or a control character | Magic will not load a cell through a path holding ']' ("Cell name contains illegal character", measured), and the block's scripts refuse braces: the gates fail there, never pass, and the grader refuses a run folder with brackets, braces or control characters before it runs; loading the cell from its folder instead of by path is not built |
@@ -50,4 +53,4 @@ no release is cut while it holds a row.
 | flow:8 | flow step not run on the am_chain block: repair_timing after CTS (4_1) (SKIP_CTS_REPAIR_TIMING=1) | the library has no buffer: RSZ-0022 no buffers found |
 | flow:9 | flow step not run on the am_chain block: repair_design and repair_timing after global route (5_1) (SKIP_INCREMENTAL_REPAIR=1) | the library has no buffer: RSZ-0022 no buffers found |
 
-41 unmet.
+44 unmet.

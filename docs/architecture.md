@@ -26,8 +26,11 @@ rules every part keeps, and which outside packages were taken and which were not
 `labs/<cell>/<cell>.json` holds, in the spirit of the kit's per-cell `definition.json`, the ports in the
 subcircuit's order (name, kind: signal, power, ground or well; direction), each output's function (and a
 tri-state output's `three_state` condition, in Liberty syntax), the timing arcs (related pin, pin, sense, and type:
-combinational, or three_state_enable / three_state_disable for a tri-state cell's enable pin), the cell's kind
-(combinational, sequential, tri-state, physical-only; a physical-only cell's role: tap or fill), its width in
+combinational; three_state_enable / three_state_disable for the enable pin of a tri-state output; rising_edge /
+falling_edge for a latch's enable pin), the cell's kind (combinational, sequential, tri-state, physical-only; a
+physical-only cell's role: tap or fill; a sequential cell's `latch`: its enable and data_in pins, as Liberty's
+latch group names them, with each output's function naming the stored value, IQ or IQN, and a `three_state`
+condition where the output stage is a tri-state driver, as in am_latz_1), its width in
 sites, the nearest sky130_fd_sc_hd cell (the datasheet's comparison) and the nearest sky130_fd_sc_hs cell (the
 main job reports the cell's width beside that cell's, read from the sky130hs LEF). `amstick.cells` reads every folder; a folder without its
 definition, an unknown key or a value outside its set is an error naming the file. The main job,
@@ -37,7 +40,14 @@ and takes it through every gate of the main job with no code edited.
 
 A cell counts as built on the unmet list only when the main job's record of the run (build/report/build.json)
 says that every gate the cell needs ran in that run and passed (`amstick.pipeline.main.GATES_LOGIC`,
-`GATES_PHYSICAL`); files alone build nothing.
+`GATES_SEQUENTIAL`, `GATES_PHYSICAL`); files alone build nothing.
+
+What each kind goes through: a combinational or tri-state cell every gate (its Liberty, re-simulation and
+datasheet included); a sequential cell the gates built for it so far (netlist, layout, DRC, LVS, LEF,
+originality, extraction, its behavioural Verilog and the latch sequence of the function check), while the
+library's Liberty is characterized without it and its Liberty, re-simulation, datasheet and Verilog specify
+block are listed misses naming their rows of UNMET.md (docs/signoff.md, "The sequential cell"); a
+physical-only cell the layout gates.
 
 ## One rule for every program
 

@@ -234,3 +234,77 @@ two bus drivers as parallel drivers (the A -> Z fall came out 0.0219 ns against 
 Liberty) — the delay comparison catches this; a disable arc without rise_transition and fall_transition gives
 Warning 1210; a Liberty without am_einvp_1 passes the am_inv_1 chain check but fails this one (`link_design
 -no_black_boxes` refuses the black box).
+
+## The sequential cell (am_latz_1): what runs, what is listed and why
+
+am_latz_1 is the library's first sequential cell: a latch (transparent while GATE = 1, holding while GATE = 0)
+whose output stage is a tri-state driver (Z drives the stored value while RE = 1, high impedance while RE = 0).
+Its definition (labs/am_latz_1/am_latz_1.json) has kind `sequential`, a `latch` key `{"enable": "GATE",
+"data_in": "D"}` (Liberty's latch group names), Z with function `IQ` (the stored value) and three_state `(!RE)`,
+and the arcs D -> Z (combinational), GATE -> Z (rising_edge) and RE -> Z (three_state_enable and disable).
+amstick.cells checks each of these rules, each with a planted definition that fails (tests/test_cells.py): a
+sequential cell without its latch, a latch key on another kind, enable or data_in not a signal input or the
+same pin, a sequential output function other than IQ / IQN, IQ named by a combinational cell, an edge arc from
+a pin other than the latch's enable, a sequential cell with no edge arc.
+
+**What runs** (the main job, `python -m amstick build`): netlist (the CDL against the Hdl21 export, the
+definition against the CDL, the device and recipe checks), layout, drc, lvs, lef, originality, pex, views and
+function, the same gates as every other cell. Its verdict needs these (`GATES_SEQUENTIAL` in
+amstick/pipeline/main.py); the library's Liberty records do not count against it, since it is not in the
+library.
+
+**Verilog** (views stage). labs/am_latz_1/am_latz_1.v is a behavioural latch written from the definition alone
+(`amstick.formats.verilog.sequential_text`, no Liberty read): `IQ` follows D while GATE is 1 and holds while it
+is 0 (GATE neither 0 nor 1 with D differing from IQ makes IQ x), and `bufif1 (Z, IQ, RE)`. The committed file
+must equal the regenerated one, compile with and without `USE_POWER_PINS`, hold no specify block, and give in
+Icarus Verilog every step of the latch sequence below as the definition gives it, alone and on a bitline with a
+weak driver (`check_sequential_verilog`). Models that fail (tests/test_verilog.py): transparent while GATE = 0,
+an output that never lets go, the complement read, RE inverted, no storage (Z follows D), a latch that never
+holds, a specify block with made-up delays; iverilog and vvp garbled.
+
+**Function** (function stage; amstick/verify/funcsim.py `check_sequence`, which `check_function` runs for a
+sequential cell, so the grader's function check of a latch lab runs it too, at tt). One transient per corner (tt
+and ss) on the extracted netlist, Z tied through the funcsim weak driver (200 kOhm, `WEAK_DRIVER_OHMS`, the value
+measured for am_einvp_1 above) to a source the sequence sets to 0 or VDD at each step. The 19 steps: write 0 with
+the output released; read it while transparent against the driver at 1; D rises and falls while transparent
+(read against the opposite driver each time); GATE falls with D at 0, then D rises while closed (hold across
+GATE falling with D changing), read against the driver at 1; let go (RE = 0) with the driver at 1 and at 0; a
+long hold of 0 (GATE = 0, D = 1, released); read the held 0 against the driver at 1 and at 0; write 1 released;
+GATE falls, D falls while closed; a long hold of 1; read it against the driver at 0 and at 1; let go with the
+driver at 0 and at 1. Each step's output is sampled at its end and must have the level (10 % / 90 % of VDD) that
+the Verilog model gives on its bitline in Icarus (where the model drives: its own level, which the cell must
+hold against the driver at the other level; where the model gives z: the driver's level, which the released
+output must follow). The model is checked against the definition in the same run.
+
+Settling, by count of steps (`STEP_NS`, `HOLD_STEPS`): every step lasts one step of 20 ns, the inputs ramping
+over 1 ns at its start; the two long holds last 5,000,000 steps each (100 ms). ngspice runs with its largest
+time step at 10 us (`TMAX_NS`), which bounds the time points at about the sequence's length over 10 us plus some
+tens a step for the edges (about 20,000 for the two holds); ngspice merges breakpoints closer than 5e-5 x tmax
+(0.5 ns), so the edges are 1 ns. The bitline's time constant (200 kOhm x a few fF) is about 1 ns, so one step is
+over ten of them. The long hold is what catches a latch that forgets: with its feedback cut, a latch keeps its
+value on the storage node's capacitance for a while. Measured on am_latz_1's CDL with the feedback stage's drains
+cut from X (ngspice-45, combined models, tt, scratch runs of 2026-12-18 on this machine): X drifted from 1.93 V to
+0.89 V within 10 ms (a read then gave 0.11 V / 0.32 V instead of 1.8 V) and stayed there; after 1 ms it had
+only reached 0.24 V and every read was still right; with gmin 1e-18 (no simulator conductance across the
+junctions) the cut latch lost a stored 0 within 100 ms instead (X 1.94 V -> 0.60 V). 100 ms is ten times the
+first figure, and the check runs with ngspice's default options. A test holds the blind spot in view: the cut
+latch with 1 ms holds passes at tt (tests/test_funcsim.py `test_feedback_cut_passes_a_short_hold`).
+
+Planted cases that fail (tests/cases/funcsim/am_latz_1_faults.json, edits applied to a copy of the committed CDL
+in tests/test_funcsim.py), each at tt and ss and only at the steps where its fault can show: D and GATE swapped
+at the subcircuit's ports; the feedback cut (fails only at the reads after the long holds); the output stage's
+enable devices tied on, so it never lets go (fails only at released steps). Wrong Verilog models fail on the sound
+CDL; ngspice or vvp output with one step's value lost, or garbled, is a CheckError; the grader's function check
+of the lab's D/GATE-swapped wrong answer fails at steps of the sequence. The sound latch passes on its CDL and on
+its extraction at tt and ss.
+
+**What is listed, and why.** A latch's Liberty (latch group, latch and three-state arcs, setup and hold, pulse
+width) is not built yet, and the views made from a Liberty cannot be built without it. So the main job records,
+for am_latz_1, each of these as a listed miss naming its row of UNMET.md (`SEQUENTIAL_LISTED`): the Liberty
+(`latz:liberty`; the library at tt and ss is characterized without the latch), the independent re-simulation
+(`latz:resim`), the datasheet (`latz:datasheet`) and the Verilog specify block (`latz:specify`: its specify
+block comes with its Liberty). A listed miss is never a pass: if its row were closed, or a sequential cell had
+no row for it, the record is a failure. Setup and hold (`latz:setup-hold`), the 7 x 7 tables (`tables:7x7`), the
+held-state leakage proofs (`leak:*`), the retention sweep (`snm:hold`) and the block with latches (`block:latz`)
+are rows too. Each row's probe asks for the gate of that name among the cell's gates in the main job's record
+with the cell passing, so a row leaves only when a run shows the view built (amstick/pipeline/unmet.py).
