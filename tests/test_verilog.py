@@ -393,6 +393,14 @@ def test_latz_garbled_simulator_output_fails(tmp_path, monkeypatch, tool, how):
         verilog.check_sequential_verilog(LATZ_V, LATZ, tmp_path / "w")
 
 
+def test_latz_check_verilog_runs_the_sequence_check(tmp_path):
+    """check_verilog on a sequential cell is the sequence check (no Liberty read: a missing one is no matter),
+    and a wrong model fails it the same way."""
+    assert verilog.check_verilog(LATZ_V, tmp_path / "absent.lib", LATZ, tmp_path / "a") == []
+    bad = latz_copy(tmp_path, "bufif1 (Z, IQ, RE);", "assign Z = IQ;")
+    assert verilog.check_verilog(bad, tmp_path / "absent.lib", LATZ, tmp_path / "b")
+
+
 def test_latz_missing_verilog_fails(tmp_path):
     with pytest.raises(CheckError):
         verilog.check_sequential_verilog(tmp_path / "absent.v", LATZ, tmp_path)

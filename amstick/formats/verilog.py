@@ -429,7 +429,11 @@ def _testbench(spec: CellSpec) -> str:
 
 def check_verilog(v_path: Path, lib: Path, cell: str, workdir: Path) -> list[str]:
     """Problems found in a cell's Verilog (empty list: none found). Raises CheckError when the check
-    cannot run (missing tool or file, compile error, unreadable simulation output)."""
+    cannot run (missing tool or file, compile error, unreadable simulation output). A sequential cell's model
+    has no Liberty figures: it is checked by check_sequential_verilog (`lib` is not read)."""
+    from amstick import cells
+    if cells.get(cell).sequential:
+        return check_sequential_verilog(v_path, cell, workdir)
     spec = get_spec(cell)
     v_path = require_file(Path(v_path), "Verilog file")
     paths, (slew, load), lib_name = read_specify(v_path)
