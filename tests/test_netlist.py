@@ -241,3 +241,164 @@ def test_parse_card_outside_subckt(tmp_path):
                        ".ENDS am_inv_1\nX9 a b c d sky130_fd_pr__nfet_01v8 w=1 l=1\n")
     with pytest.raises(CheckError, match="device card outside any .subckt"):
         netlist.parse_spice(bad)
+
+
+# ---------------------------------------------------------------- stated length, --length (amstick.formats.cdl)
+
+LATZ = "am_latz_1"
+LATZ_SRC = util.LABS / LATZ / f"{LATZ}.py"
+
+
+def _cdl_export(tmp_path, src, *extra, check=True):
+    """Run amstick.formats.cdl in the Hdl21 venv on `src` with `extra` arguments; (ToolRun, OUT path)."""
+    from amstick.tools import runner
+    out = tmp_path / "out.cdl"
+    r = runner.run([str(netlist.hdl21_python()), "-m", "amstick.formats.cdl", str(src), str(out), *extra],
+                   cwd=tmp_path / "run", log=tmp_path / "export.log", env={"PYTHONPATH": str(util.ROOT)},
+                   errors=(r"^amstick\.formats\.cdl: error",), check=check, ok_codes=(0,))
+    return r, out
+
+
+def test_export_states_the_length(tmp_path):
+    text = netlist.export_cdl(CELL, tmp_path / "inv.cdl").read_text()
+    assert "* stated channel length: 0.15 um (STATED_L of am_inv_1.py)\n.SUBCKT am_inv_1 " in text
+    sub = netlist.parse_spice(tmp_path / "inv.cdl")[CELL]
+    assert sub.exported and sub.stated_l == "0.15"
+
+
+@pytest.mark.parametrize("length, stated_words", [
+    (None, "0.225 um (STATED_L of am_latz_1.py)"),
+    ("0.225", "0.225 um (STATED_L of am_latz_1.py)"),
+    ("0.15", "0.15 um (--length 0.15; STATED_L of am_latz_1.py is 0.225)"),
+])
+def test_export_length_option(tmp_path, length, stated_words):
+    _run, out = _cdl_export(tmp_path, LATZ_SRC, *(["--length", length] if length else []))
+    text = out.read_text()
+    assert f"* stated channel length: {stated_words}\n" in text
+    sub = netlist.parse_spice(out)[LATZ]
+    want = length or "0.225"
+    assert sub.devices and {d.params["l"] for d in sub.devices} == {want}
+    assert netlist.check_devices(sub) == []
+    # the same module at another length: the same devices, nets and widths as the lab's CELL
+    _run, ref_out = _cdl_export(tmp_path / "ref", LATZ_SRC)
+    ref = netlist.parse_spice(ref_out)[LATZ]
+    assert [(d.name, d.nets, d.params["w"]) for d in sub.devices] == \
+           [(d.name, d.nets, d.params["w"]) for d in ref.devices]
+
+
+@pytest.mark.parametrize("src_edit, args, message", [
+    (None, ["--length", "0.15"], "--length needs a function build(l=...)"),
+    (None, ["--length", "abc"], "--length = 'abc': not a number"),
+    (("STATED_L = 0.15 ", "STATED_L = 'short' "), [], "STATED_L = 'short': not a number"),
+    (("STATED_L = 0.15 ", "STATED_L = 0.0 "), [], "not a length in microns"),
+])
+def test_export_refuses_length(tmp_path, src_edit, args, message):
+    src = SRC if src_edit is None else damaged_copy(SRC, tmp_path / "lab" / f"{CELL}.py", *src_edit)
+    r, out = _cdl_export(tmp_path, src, *args, check=False)
+    assert r.returncode == 1 and message in r.output, r.output
+    assert not out.exists()
+
+
+@pytest.mark.parametrize("args", [["--length"], ["--length", "0.15", "--other"]])
+def test_export_length_usage(tmp_path, args):
+    r, out = _cdl_export(tmp_path, SRC, *args, check=False)
+    assert r.returncode == 2 and "usage:" in r.output
+    assert not out.exists()
+
+
+def test_export_without_stated_length_fails_the_check(tmp_path):
+    """A logic cell whose lab file does not define STATED_L: its CDL states no length, and the check fails."""
+    src = damaged_copy(SRC, tmp_path / "lab" / f"{CELL}.py", "STATED_L = 0.15 ", "NOT_STATED = 0.15 ")
+    out = netlist.export_cdl(str(src), tmp_path / "x.cdl")
+    assert "stated channel length" not in out.read_text()
+    problems = netlist.check_devices(netlist.parse_spice(out)[CELL])
+    assert len(problems) == 1 and "states no channel length" in problems[0], problems
+
+
+# ---------------------------------------------------------------- the recipe checks on planted cases
+
+def _latz(name):
+    return netlist.parse_spice(CASES / name)[LATZ]
+
+
+def test_recipe_reference_passes():
+    sub = _latz("latz_ok.cdl")
+    assert sub.exported and sub.stated_l == "0.225" and sub.stated_line == 5
+    assert netlist.check_devices(sub) == []
+    assert max(len(c) for c in netlist.series_chains(sub)) == 2
+
+
+# (case file, device named in the one expected problem, words in it)
+PLANTED = {
+    "latz_l_0.23.cdl": ("XMN4", "l=0.23 differs from the stated channel length 0.225 um"),
+    "latz_l_0.22.cdl": ("XMP4", "l=0.22 differs from the stated channel length 0.225 um"),
+    "latz_no_l.cdl": ("XMN4", "no l: its channel length cannot be compared"),
+    "latz_chain3.cdl": ("XMN2 - XMN9 - XMN3", "series chain of 3 devices from VGND"),
+    "latz_no_stated.cdl": ("", "states no channel length"),
+}
+
+
+@pytest.mark.parametrize("case", sorted(PLANTED))
+def test_recipe_planted_case_fails(case):
+    device, words = PLANTED[case]
+    problems = netlist.check_devices(_latz(case))
+    assert len(problems) == 1, problems
+    assert device in problems[0] and words in problems[0], problems
+
+
+@pytest.mark.parametrize("case", ["latz_fingers.cdl", "latz_chain3_tapped.cdl"])
+def test_recipe_not_a_chain_of_three(case):
+    """Two fingers of one device are one device of a chain; a net that drives a gate ends a chain."""
+    assert netlist.check_devices(_latz(case)) == []
+
+
+def test_length_compared_with_callers_length():
+    """A netlist that is no export of ours (here the reference with its header lines dropped) is compared only
+    when the caller passes a stated length; against 0.15 every one of its 18 devices differs."""
+    sub = _latz("latz_ok.cdl")
+    sub.exported, sub.stated_l = False, None
+    assert netlist.check_length(sub) == []
+    assert len(netlist.check_length(sub, "0.15")) == 18
+    assert netlist.check_length(sub, "0.225") == []
+
+
+def test_length_not_a_plain_number(tmp_path):
+    bad = damaged_copy(CASES / "latz_ok.cdl", tmp_path / "u.cdl", "XMN4 Q X VGND VNB sky130_fd_pr__nfet_01v8 "
+                       "w=0.65 l=0.225", "XMN4 Q X VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.225u")
+    problems = netlist.check_devices(netlist.parse_spice(bad)[LATZ])
+    assert len(problems) == 1 and "l=0.225u is not a plain number in um" in problems[0], problems
+
+
+@pytest.mark.parametrize("case, message", [
+    ("latz_stated_garbled.cdl", ":5: stated channel length not read"),
+    ("latz_stated_twice.cdl", ":6: a second stated channel length (the first on line 5)"),
+])
+def test_stated_length_garbled(case, message):
+    with pytest.raises(CheckError, match=re.escape(message)):
+        netlist.parse_spice(CASES / case)
+
+
+def test_stated_length_without_subckt(tmp_path):
+    bad = damaged_copy(CASES / "latz_ok.cdl", tmp_path / "end.cdl", ".ENDS am_latz_1\n",
+                       ".ENDS am_latz_1\n* stated channel length: 0.15 um\n")
+    with pytest.raises(CheckError, match="stated channel length with no .subckt after it"):
+        netlist.parse_spice(bad)
+
+
+def test_vdd_gnd_paths():
+    """Simple paths VPWR -> VGND through channels (docs/latch-design.md): an inverter 1; am_einvp_1 2 (its TE
+    inverter and its stack pair); am_latz_1 8 (four inverters, and at X two pull-ups times two pull-downs);
+    the kit's dlxtp_1 9 (five inverters, and 2 x 2 at its storage node)."""
+    assert netlist.vdd_gnd_paths(netlist.parse_spice(CDL)[CELL]) == 1
+    assert netlist.vdd_gnd_paths(netlist.parse_spice(util.LABS / "am_einvp_1" / "am_einvp_1.cdl")["am_einvp_1"]) == 2
+    assert netlist.vdd_gnd_paths(_latz("latz_ok.cdl")) == 8
+    assert netlist.vdd_gnd_paths(_latz("latz_fingers.cdl")) == 8
+    from amstick import kit
+    kit_sub = netlist.parse_spice(kit.HD_SPICE)["sky130_fd_sc_hd__dlxtp_1"]
+    assert netlist.vdd_gnd_paths(kit_sub) == 9
+
+
+def test_vdd_gnd_paths_without_a_rail(tmp_path):
+    bad = damaged_copy(CDL, tmp_path / "norail.cdl", "XMN0 Y A VGND VNB", "XMN0 Y A Y VNB")
+    with pytest.raises(CheckError, match="no channel on VGND"):
+        netlist.vdd_gnd_paths(netlist.parse_spice(bad)[CELL])

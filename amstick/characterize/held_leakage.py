@@ -647,7 +647,7 @@ def make_configs(nets: Path, quick: bool = False) -> list[dict]:
     for name, stk in STACKED.items():
         for l in STUDY_LENGTHS:
             add(f"{name}_l{l:g}", derive(labs[l], nets / f"{name}_l{l:g}.spice", stack=stk), topology="lab",
-                order=None, stack=list(stk), l=l, wn=wn_lab, wp=wp_lab)
+                order=None, stacked=list(stk), l=l, wn=wn_lab, wp=wp_lab)
     for l in STUDY_LENGTHS:
         add(f"tg_l{l:g}", tg_netlist(l, wn_lab, wp_lab, nets / f"tg_l{l:g}.spice"), topology="tg", order=None,
             l=l, wn=wn_lab, wp=wp_lab)
@@ -680,12 +680,14 @@ def study(out: Path | None = None, jobs: int = 3, quick: bool = False, command: 
                          for cn in STUDY_CORNERS for st in states(ports)]
         figs = {key: [f.result() for f in fl] for key, fl in futs.items()}
     results[KIT_LATCH] = {"figures": [asdict(f) for f in figs[KIT_LATCH]], "paths": spice.vdd_gnd_paths(kit_sub),
-                          "stack": max(len(c) for c in spice.series_chains(kit_sub)), "devices": len(kit_sub.devices),
+                          "longest_chain": max(len(c) for c in spice.series_chains(kit_sub)),
+                          "devices": len(kit_sub.devices),
                           "netlist": str(kit_net)}
     for cf in cfgs:
         sub = spice.parse_spice(Path(cf["netlist"]))[LAB]
         results[cf["key"]] = dict(cf, figures=[asdict(f) for f in figs[cf["key"]]], paths=spice.vdd_gnd_paths(sub),
-                                  stack=max(len(c) for c in spice.series_chains(sub)), devices=len(sub.devices),
+                                  longest_chain=max(len(c) for c in spice.series_chains(sub)),
+                                  devices=len(sub.devices),
                                   length_problems=spice.check_length(sub, f"{cf['l']:g}"))
     settle = [settle_check(Path(cfgs[0]["netlist"]), lp, "tt", "q1_d0_re0_z0", out / "settle" / LAB),
               settle_check(kit_net, KIT_PORTS, "tt", "q1_d0_out", out / "settle" / KIT_LATCH)]
@@ -738,7 +740,7 @@ def report_md(data: dict) -> str:
         worse = s.get("stretched_worse")
         w = "-" if worse is None else (str(len(worse)) + (": " + ", ".join(f"{c} {t}" for c, t, _a, _b in worse[:4])
                                                            + (" ..." if len(worse) > 4 else "") if worse else ""))
-        lines.append(f"| {key} | {res['devices']} | {res['paths']} | {res['stack']} | {s['tt']['min']:.3f}-"
+        lines.append(f"| {key} | {res['devices']} | {res['paths']} | {_longest(res)} | {s['tt']['min']:.3f}-"
                      f"{s['tt']['max']:.3f} | {s['tt']['ratio']:.3f} | {s['ss']['min']:.3f}-{s['ss']['max']:.3f} | "
                      f"{s['ss']['ratio']:.3f} | {w} |")
     lines += ["", "## Long transient against the operating point (once per cell)", "",
@@ -747,13 +749,61 @@ def report_md(data: dict) -> str:
         lines.append(f"| {cell} | {sc['corner']} | {sc['state']} | {sc['op_pw']:.4f} | {sc['long_pw']:.4f} | "
                      f"{sc['hold_s']:g} |")
     for key, res in data["results"].items():
+        twin = key.replace("_l0.225", "_l0.15")
+        if key.endswith("_l0.15") and key.replace("_l0.15", "_l0.225") in data["results"]:
+            continue                   # in its stretched twin's table
         desc = "" if key == KIT_LATCH else (
             f" ({'the lab module' if res['topology'] == 'lab' else 'transmission-gate input'}"
             + (f", {ORDER_TEXT[res['order']]}" if res.get("order") else "")
-            + (f", the inverters to {', '.join(res['stack'])} as two-device stacks" if res.get("stack") else "")
+            + (f", the inverters to {', '.join(_stacked(key, res))} as two-device stacks" if _stacked(key, res)
+               else "")
             + f", L {res['l']:g}, Wn {res['wn']:g}, Wp {res['wp']:g})")
-        lines += ["", f"## {key}{desc}", "", table_md(_figs(res), None if key == KIT_LATCH else ref).rstrip()]
+        if twin != key and twin in data["results"]:
+            desc = desc.replace(", L 0.225,", ", L 0.225 (and its copy at L 0.15),")
+            body = pair_table(_figs(res), _figs(data["results"][twin]), ref)
+        else:
+            body = table_md(_figs(res), None if key == KIT_LATCH else ref)
+        lines += ["", f"## {key}{desc}", "", body.rstrip()]
     return "\n".join(lines) + "\n"
+
+
+def _longest(res: dict) -> int:
+    """The longest chain from a rail (records of runs before b525487's successor called it "stack")."""
+    v = res.get("longest_chain", res.get("stack"))
+    if not isinstance(v, int):
+        raise CheckError(f"study record: no longest chain in {sorted(res)}")
+    return v
+
+
+def _stacked(key: str, res: dict) -> list[str]:
+    """The inverters drawn as stacks in a candidate: its record's "stacked", else its name's (STACKED)."""
+    if res.get("stacked"):
+        return list(res["stacked"])
+    name = next((n for n in STACKED if key.startswith(n + "_")), None)
+    return list(STACKED[name]) if name else []
+
+
+def pair_table(long: list[HeldFigure], short: list[HeldFigure], ref: dict) -> str:
+    """Per state and corner: the stretched figure, its ratio to dlxtp_1, the unstretched figure and
+    stretched / unstretched."""
+    cns = [c for c in corners.CORNERS if any(f.corner == c for f in long)]
+    by_l = {(f.corner, f.state): f for f in long}
+    by_s = {(f.corner, f.state): f for f in short}
+    head = "| state | " + " | ".join(f"{c} pW | {c} / dlxtp_1 | {c} pW at L 0.15 | {c} 0.225 / 0.15" for c in cns) + " |"
+    rows = [head, "|" + "---|" * (1 + 4 * len(cns))]
+    for st in states_all():
+        if not any((c, st.tag) in by_l for c in cns):
+            continue
+        cells_ = []
+        for c in cns:
+            fl, fs = by_l.get((c, st.tag)), by_s.get((c, st.tag))
+            k = (c, st.stored, st.d)
+            cells_ += ["-" if fl is None else f"{fl.pw:.3f}",
+                       "-" if fl is None or k not in ref else f"{fl.pw / ref[k]:.3f}",
+                       "-" if fs is None else f"{fs.pw:.3f}",
+                       "-" if fl is None or fs is None else f"{fl.pw / fs.pw:.3f}"]
+        rows.append(f"| {st.text} | " + " | ".join(cells_) + " |")
+    return "\n".join(rows) + "\n"
 
 
 def main(argv=None) -> int:
@@ -764,6 +814,8 @@ def main(argv=None) -> int:
     p.add_argument("--out")
     p.add_argument("--jobs", type=int, default=3)
     p.add_argument("--quick", action="store_true", help="the lab module at both lengths and dlxtp_1 only")
+    p = sub.add_parser("report", help="render report.md again from a study's report.json")
+    p.add_argument("json")
     p = sub.add_parser("measure", help="every held state of one latch netlist")
     p.add_argument("netlist")
     p.add_argument("cell", help="a lab latch (ports from its definition) or sky130_fd_sc_hd__dlxtp_1")
@@ -777,6 +829,15 @@ def main(argv=None) -> int:
             print(study(Path(a.out) if a.out else None, a.jobs, a.quick,
                         "python -m amstick.characterize.held_leakage " + " ".join(sys.argv[1:] if argv is None
                                                                                    else argv)))
+        elif a.cmd == "report":
+            src = require_file(Path(a.json), "study record")
+            try:
+                data = json.loads(src.read_text())
+            except json.JSONDecodeError as e:
+                raise CheckError(f"{src}: not JSON ({e})")
+            out = src.with_suffix(".md")
+            out.write_text(report_md(data))
+            print(out)
         else:
             lp = KIT_PORTS if a.cell == KIT_LATCH else lab_ports(a.cell, a.stored)
             out = Path(a.out) if a.out else BUILD / "held-leakage" / a.cell
