@@ -447,6 +447,6 @@ def test_grader_function_check_runs_the_latch_sequence(case, ok, tmp_path):
     g.views = gen.build_layout(LATZ, sub, out=tmp_path / "g" / "cell", check_netlist=False)
     probs = g.c_function()
     if ok:
-        assert probs == [] and f"{len(funcsim.SEQUENCE)} steps of the latch sequence" in g.notes[0], probs
+        assert probs == [] and f"of the latch sequence (amstick.verify.funcsim.SEQUENCE, {len(funcsim.SEQUENCE)} steps)" in g.notes[0], probs
     else:
         assert probs and all(p.startswith("tt step ") for p in probs), probs

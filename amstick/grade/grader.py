@@ -275,8 +275,8 @@ class Grader:
             raise CheckError("the function check failed without saying why")
         if r.ok and not r.rows:
             raise CheckError("the function check compared no vector")
-        what = (f"steps of the latch sequence (amstick.verify.funcsim.SEQUENCE, {len(funcsim.SEQUENCE)} steps)"
-                if self.cell.sequential else "output values")
+        what = (f"output samples of the latch sequence (amstick.verify.funcsim.SEQUENCE, {len(funcsim.SEQUENCE)} "
+                f"steps)" if self.cell.sequential else "output values")
         self.notes = [f"{len(r.rows)} {what} compared at {', '.join(FUNCTION_CORNERS)} (netlist {net})"]
         return r.problems
 
