@@ -256,6 +256,11 @@ TMAX_NS = 10_000.0
 # gmin = 1e-18 (no fake junction conductance) the cut latch lost a stored 0 within 100 ms instead (X 1.94 ->
 # 0.60 V). So 100 ms, ten times the first figure, and both stored values are held through one.
 HOLD_STEPS = 5_000_000
+# ngspice's integration method for the sequence. With the default (trapezoidal) the output sampled in one and
+# the same state scattered from 0.015 V to 0.051 V between decks whose steps differed only in length (am_latz_1's
+# CDL, tt, Z read low against the driver at 1.8 V; scratch runs of 2026-12-18): the trapezoidal rule rings at a
+# node of a few fF. With gear the same samples agree within 0.2 mV (0.0327 V).
+INTEGRATION = "gear"
 # What a step does: settle (the inputs change, the latch and the bitline settle, the output is sampled).
 # The settling needed: the bitline through WEAK_DRIVER_OHMS has a time constant of 200 kohm x a few fF, about
 # 1 ns; a write through the C2MOS input stage takes well under 1 ns at L 0.225 (docs/latch-design.md). One step
@@ -443,7 +448,7 @@ def sequence_levels(netlist: Path, cell_name: str, ports: list[str], corner: str
         ends.append(t)
     deck = [f"* {cell_name}: the latch sequence on the extracted netlist, corner {corner}",
             f".lib \"{MODELS}\" {cor.section}", f".include \"{Path(netlist).resolve()}\"",
-            f".option temp={cor.temp:g}"]
+            f".option temp={cor.temp:g} method={INTEGRATION}"]
     for s in corner_list.SUPPLIES:
         deck.append(f"V{s} {s} 0 {corner_list.supply_voltage(s, cor)}")
     for i in cell.inputs:

@@ -281,7 +281,9 @@ over 1 ns at its start; the two long holds last 5,000,000 steps each (100 ms). n
 time step at 10 us (`TMAX_NS`), which bounds the time points at about the sequence's length over 10 us plus some
 tens a step for the edges (about 20,000 for the two holds); ngspice merges breakpoints closer than 5e-5 x tmax
 (0.5 ns), so the edges are 1 ns. The bitline's time constant (200 kOhm x a few fF) is about 1 ns, so one step is
-over ten of them. The long hold is what catches a latch that forgets: with its feedback cut, a latch keeps its
+over ten of them. The deck integrates by Gear (`INTEGRATION`): with ngspice's default trapezoidal rule the output
+sampled in one and the same state scattered from 0.015 V to 0.051 V between decks whose steps differed only in
+length (the rule rings at a node of a few fF); with Gear the same samples agree within 0.2 mV. The long hold is what catches a latch that forgets: with its feedback cut, a latch keeps its
 value on the storage node's capacitance for a while. Measured on am_latz_1's CDL with the feedback stage's drains
 cut from X (ngspice-45, combined models, tt, scratch runs of 2026-12-18 on this machine): X drifted from 1.93 V to
 0.89 V within 10 ms (a read then gave 0.11 V / 0.32 V instead of 1.8 V) and stayed there; after 1 ms it had
