@@ -320,25 +320,38 @@ def _check_level(what: str, got: float, want: float, v: float, deck: Path):
                          f"or the output is off its level)")
 
 
-def measure_state(c: Circuit, st: HeldState, corner: Corner, workdir: Path) -> HeldFigure:
-    """One held state at one corner: the write, then the operating point. CheckError on any failure."""
+def _run(deck: Path, text: str, wd: Path, reuse: bool):
+    """Write `text` to `deck` and run it; with `reuse`, a deck already there with the same text and its log are
+    taken instead of a new run, and the log is judged by the same rule (amstick.tools.runner.verdict)."""
+    log = deck.with_suffix(".log")
+    if reuse and deck.is_file() and deck.read_text() == text and log.is_file():
+        from amstick.tools import runner
+        r = runner.ToolRun("ngspice", ["ngspice", "-b", str(deck)], wd, log, 0, log.read_text())
+        runner.verdict(r, errors=bench.ERRORS, what=f"ngspice {deck.name} (log of an earlier run)")
+        return r
+    deck.write_text(text)
+    return ngspice.run(deck, wd, spiceinit=bench.SPICEINIT, errors=bench.ERRORS)
+
+
+def measure_state(c: Circuit, st: HeldState, corner: Corner, workdir: Path, reuse: bool = False) -> HeldFigure:
+    """One held state at one corner: the write, then the operating point. CheckError on any failure. With
+    `reuse`, decks whose text is unchanged are not run again (their logs are judged again)."""
     lp, v = c.lp, corner.vdd
     wd = Path(workdir) / corner.name / st.tag
     wd.mkdir(parents=True, exist_ok=True)
     sub_file = wd / f"{lp.cell}_held.spice"
+    reuse = reuse and sub_file.is_file() and sub_file.read_text() == c.text
     sub_file.write_text(c.text)
     text, names = write_deck(c, st, corner, sub_file)
     wdeck = wd / "write.sp"
-    wdeck.write_text(text)
-    r = ngspice.run(wdeck, wd, spiceinit=bench.SPICEINIT, errors=bench.ERRORS)
+    r = _run(wdeck, text, wd, reuse)
     wv = _values(r.output, names, wdeck)
     written = {k[2:]: x for k, x in wv.items()}
     stored_net = c.nets[lp.stored]
     _check_level(f"after the write, {lp.stored}", written[stored_net], v * st.stored, v, wdeck)
     text, names = op_deck(c, st, corner, sub_file, written)
     odeck = wd / "op.sp"
-    odeck.write_text(text)
-    r = ngspice.run(odeck, wd, spiceinit=bench.SPICEINIT, errors=bench.ERRORS)
+    r = _run(odeck, text, wd, reuse)
     ov = _values(r.output, names, odeck)
     _check_level(f"stored net {lp.stored}", ov["o_stored"], v * st.stored, v, odeck)
     if st.read in ("re1", "out"):
@@ -547,15 +560,16 @@ def derive(lab_cdl: Path, out: Path, order: str | None = None, wn: float | None 
 
 
 def tg_netlist(l: float, wn: float, wp: float, out: Path, cell: str = "am_latz_1") -> Path:
-    """The transmission-gate-input candidate (16 devices): GATE and RE inverters, a transmission gate D - X
-    (nfet gate GATE, pfet gate GATE_B), storage inverter X -> Q, clocked feedback Q -> X on while GATE = 0
-    and clocked tri-state output X -> Z on while RE = 1, each with its data device at the rail."""
+    """The transmission-gate-input candidate (16 devices): GATE and RE inverters, a transmission gate D - Q
+    (nfet gate GATE, pfet gate GATE_B), storage inverter Q -> X, clocked feedback X -> Q on while GATE = 0
+    and clocked tri-state output X -> Z on while RE = 1 (Z = Q, the stored value), each with its data device
+    at the rail."""
     devs = [("MN0", "GATE_B", "GATE", "VGND", "n"), ("MP0", "GATE_B", "GATE", "VPWR", "p"),
             ("MN1", "RE_B", "RE", "VGND", "n"), ("MP1", "RE_B", "RE", "VPWR", "p"),
-            ("MN2", "X", "GATE", "D", "n"), ("MP2", "X", "GATE_B", "D", "p"),
-            ("MN4", "Q", "X", "VGND", "n"), ("MP4", "Q", "X", "VPWR", "p"),
-            ("MN5", "NI2", "Q", "VGND", "n"), ("MN6", "X", "GATE_B", "NI2", "n"),
-            ("MP5", "PI2", "Q", "VPWR", "p"), ("MP6", "X", "GATE", "PI2", "p"),
+            ("MN2", "Q", "GATE", "D", "n"), ("MP2", "Q", "GATE_B", "D", "p"),
+            ("MN4", "X", "Q", "VGND", "n"), ("MP4", "X", "Q", "VPWR", "p"),
+            ("MN5", "NI2", "X", "VGND", "n"), ("MN6", "Q", "GATE_B", "NI2", "n"),
+            ("MP5", "PI2", "X", "VPWR", "p"), ("MP6", "Q", "GATE", "PI2", "p"),
             ("MN7", "NI3", "X", "VGND", "n"), ("MN8", "Z", "RE", "NI3", "n"),
             ("MP7", "PI3", "X", "VPWR", "p"), ("MP8", "Z", "RE_B", "PI3", "p")]
     lines = [f"* candidate tg, L {_um(l)}, Wn {_um(wn)}, Wp {_um(wp)}; written by amstick.characterize.held_leakage",
@@ -660,8 +674,10 @@ def make_configs(nets: Path, quick: bool = False) -> list[dict]:
     return out
 
 
-def study(out: Path | None = None, jobs: int = 3, quick: bool = False, command: str = "") -> Path:
-    """Run the latch study and write out/report.md and out/report.json. Returns the report's path."""
+def study(out: Path | None = None, jobs: int = 3, quick: bool = False, command: str = "",
+          reuse: bool = False) -> tuple[Path, list[str]]:
+    """Run the latch study and write out/report.md and out/report.json. Returns the report's path and the
+    netlists whose states failed (each listed in the report with its error, never with figures)."""
     out = Path(out) if out else BUILD / "latch-study"
     out.mkdir(parents=True, exist_ok=True)
     rid = run_id(command or "python -m amstick.characterize.held_leakage study" + (" --quick" if quick else ""))
@@ -676,15 +692,26 @@ def study(out: Path | None = None, jobs: int = 3, quick: bool = False, command: 
         futs = {}
         for key, net, ports in todo:
             c = read_circuit(net, ports)
-            futs[key] = [ex.submit(measure_state, c, st, corners.get(cn), out / "decks" / key)
+            futs[key] = [ex.submit(measure_state, c, st, corners.get(cn), out / "decks" / key, reuse)
                          for cn in STUDY_CORNERS for st in states(ports)]
-        figs = {key: [f.result() for f in fl] for key, fl in futs.items()}
+        figs, errors = {}, {}
+        for key, fl in futs.items():
+            errs = [str(f.exception()) for f in fl if f.exception() is not None]
+            if errs:
+                errors[key] = errs
+            else:
+                figs[key] = [f.result() for f in fl]
+    if KIT_LATCH in errors:
+        raise CheckError(f"{KIT_LATCH}: {len(errors[KIT_LATCH])} states failed: {errors[KIT_LATCH][0]}")
     results[KIT_LATCH] = {"figures": [asdict(f) for f in figs[KIT_LATCH]], "paths": spice.vdd_gnd_paths(kit_sub),
                           "longest_chain": max(len(c) for c in spice.series_chains(kit_sub)),
                           "devices": len(kit_sub.devices),
                           "netlist": str(kit_net)}
     for cf in cfgs:
         sub = spice.parse_spice(Path(cf["netlist"]))[LAB]
+        if cf["key"] in errors:
+            results[cf["key"]] = dict(cf, errors=errors[cf["key"]])
+            continue
         results[cf["key"]] = dict(cf, figures=[asdict(f) for f in figs[cf["key"]]], paths=spice.vdd_gnd_paths(sub),
                                   longest_chain=max(len(c) for c in spice.series_chains(sub)),
                                   devices=len(sub.devices),
@@ -694,7 +721,7 @@ def study(out: Path | None = None, jobs: int = 3, quick: bool = False, command: 
     data = {"run": rid, "results": results, "settle": settle}
     (out / "report.json").write_text(json.dumps(data, indent=1))
     (out / "report.md").write_text(report_md(data))
-    return out / "report.md"
+    return out / "report.md", sorted(errors)
 
 
 def _figs(res: dict) -> list[HeldFigure]:
@@ -716,7 +743,7 @@ def summary(data: dict, key: str) -> dict:
         out[c] = {"min": min(f.pw for f in fc), "max": max(f.pw for f in fc),
                   "ratio": max(f.pw / ref[(c, f.stored, f.d)] for f in fc)}
     twin = key.replace("_l0.225", "_l0.15")
-    if twin != key and twin in data["results"]:
+    if twin != key and twin in data["results"] and not data["results"][twin].get("errors"):
         short = {(f.corner, f.state): f.pw for f in _figs(data["results"][twin])}
         worse = [(f.corner, f.state, f.pw, short[(f.corner, f.state)]) for f in figs
                  if f.pw >= short[(f.corner, f.state)]]
@@ -736,6 +763,9 @@ def report_md(data: dict) -> str:
              "| netlist | devices | VDD-GND paths | longest chain | tt pW min-max | tt worst ratio | ss pW min-max "
              "| ss worst ratio | states where L 0.225 leaks >= L 0.15 |", "|---|---|---|---|---|---|---|---|---|"]
     for key, res in data["results"].items():
+        if res.get("errors"):
+            lines.append(f"| {key} | FAILED: {len(res['errors'])} states; first: {res['errors'][0]} |")
+            continue
         s = summary(data, key)
         worse = s.get("stretched_worse")
         w = "-" if worse is None else (str(len(worse)) + (": " + ", ".join(f"{c} {t}" for c, t, _a, _b in worse[:4])
@@ -749,8 +779,11 @@ def report_md(data: dict) -> str:
         lines.append(f"| {cell} | {sc['corner']} | {sc['state']} | {sc['op_pw']:.4f} | {sc['long_pw']:.4f} | "
                      f"{sc['hold_s']:g} |")
     for key, res in data["results"].items():
+        if res.get("errors"):
+            continue
         twin = key.replace("_l0.225", "_l0.15")
-        if key.endswith("_l0.15") and key.replace("_l0.15", "_l0.225") in data["results"]:
+        long_twin = data["results"].get(key.replace("_l0.15", "_l0.225"))
+        if key.endswith("_l0.15") and long_twin is not None and not long_twin.get("errors"):
             continue                   # in its stretched twin's table
         desc = "" if key == KIT_LATCH else (
             f" ({'the lab module' if res['topology'] == 'lab' else 'transmission-gate input'}"
@@ -758,7 +791,7 @@ def report_md(data: dict) -> str:
             + (f", the inverters to {', '.join(_stacked(key, res))} as two-device stacks" if _stacked(key, res)
                else "")
             + f", L {res['l']:g}, Wn {res['wn']:g}, Wp {res['wp']:g})")
-        if twin != key and twin in data["results"]:
+        if twin != key and twin in data["results"] and not data["results"][twin].get("errors"):
             desc = desc.replace(", L 0.225,", ", L 0.225 (and its copy at L 0.15),")
             body = pair_table(_figs(res), _figs(data["results"][twin]), ref)
         else:
@@ -814,6 +847,7 @@ def main(argv=None) -> int:
     p.add_argument("--out")
     p.add_argument("--jobs", type=int, default=3)
     p.add_argument("--quick", action="store_true", help="the lab module at both lengths and dlxtp_1 only")
+    p.add_argument("--reuse", action="store_true", help="take the logs of decks already run with the same text")
     p = sub.add_parser("report", help="render report.md again from a study's report.json")
     p.add_argument("json")
     p = sub.add_parser("measure", help="every held state of one latch netlist")
@@ -826,9 +860,14 @@ def main(argv=None) -> int:
     a = ap.parse_args(argv)
     try:
         if a.cmd == "study":
-            print(study(Path(a.out) if a.out else None, a.jobs, a.quick,
-                        "python -m amstick.characterize.held_leakage " + " ".join(sys.argv[1:] if argv is None
-                                                                                   else argv)))
+            report, failed = study(Path(a.out) if a.out else None, a.jobs, a.quick,
+                                   "python -m amstick.characterize.held_leakage " + " ".join(
+                                       sys.argv[1:] if argv is None else argv), a.reuse)
+            print(report)
+            if failed:
+                print(f"amstick held_leakage: states failed in {', '.join(failed)} (listed in {report})",
+                      file=sys.stderr)
+                return 1
         elif a.cmd == "report":
             src = require_file(Path(a.json), "study record")
             try:
