@@ -4,7 +4,7 @@ not failed. The grader cannot harm its host (issue 5, section 3): a lab name is 
 before anything is written, every run has a folder of its own, the parser's limits are by count, paths with
 spaces grade like any other, non-text input is one line and no sheet.
 
-Cases: tests/cases/am_inv_1/ and tests/cases/am_einvp_1/ (each with expected.json)."""
+Cases: tests/cases/am_inv_1/, tests/cases/am_einvp_1/ and tests/cases/am_latz_1/ (each with expected.json)."""
 import json
 import os
 import re
@@ -28,7 +28,7 @@ from amstick.util import BUILD, LABS, ROOT, CheckError
 CASE_ROOT = Path(__file__).parent / "cases"
 CASES = CASE_ROOT / "am_inv_1"
 GRADE_CASES = CASE_ROOT / "grade"
-GRADED_LABS = ("am_inv_1", "am_einvp_1")
+GRADED_LABS = ("am_inv_1", "am_einvp_1", "am_latz_1")
 
 
 def lab_spec(lab: str) -> dict:
@@ -80,6 +80,44 @@ def test_einvp_reference_full_marks():
     for case in ("reference.stick", "reference_te_on_track.stick"):
         s = sheet_of(case, "am_einvp_1")
         assert s["score"] == s["max_score"] == 100, (case, s)
+
+
+def test_latz_reference_full_marks():
+    """The am_latz_1 reference (15 sites, every gate 0.225 um) scores full marks, the function check included."""
+    s = sheet_of("reference.stick", "am_latz_1")
+    assert s["score"] == s["max_score"] == 100, s
+
+
+def test_latz_unstretched_loses_on_length_alone():
+    """am_latz_1 drawn at 0.15 um against the 0.225 um netlist: every gate is named by the netlist check for its
+    L, and LVS fails on netgen's L property alone (devices and nets agree)."""
+    st = {c["name"]: c for c in sheet_of("unstretched.stick", "am_latz_1")["checks"]}
+    net = st["netlist"]["details"]
+    assert net and all(re.fullmatch(r"gate at column \d+ has L 0\.15, no [np] device in the netlist has it", d)
+                       for d in net), net
+    assert len(net) == 18, net          # 7 gates over both strips, 2 n-only, 2 p-only
+    lvs_d = st["lvs"]["details"]
+    assert "netgen: Property errors were found" in lvs_d, lvs_d
+    assert "netgen property: l circuit1: 0.15   circuit2: 0.225   (delta=40%, cutoff=1%)" in lvs_d, lvs_d
+    assert any(d.startswith("netgen counts: layout (circuit 1) 18 devices, 18 nets; reference (circuit 2) 18 "
+                            "devices, 18 nets") for d in lvs_d), lvs_d
+
+
+def test_latz_d_gate_swap_named_on_the_sheet():
+    """D and GATE swapped in place: netgen's pin mismatches both ways, the same device and net counts."""
+    c = {c["name"]: c for c in sheet_of("d_gate_swapped.stick", "am_latz_1")["checks"]}["lvs"]
+    assert "netgen: Top level cell failed pin matching." in c["details"], c
+    assert "netgen pin mismatch: layout D, reference GATE (the pin labelled D in the layout is on the net that the " \
+           "reference gives GATE)" in c["details"], c
+    assert any(d.startswith("netgen pin mismatch: layout GATE, reference D") for d in c["details"]), c
+
+
+@pytest.mark.parametrize("case", ["storage_contact_removed.stick", "x_not_joined.stick"])
+def test_latz_storage_node_split_is_one_net_more(case):
+    """A storage node cut in two (Q's n contact removed; X's met1 stopped short): 19 nets against the CDL's 18."""
+    c = {c["name"]: c for c in sheet_of(case, "am_latz_1")["checks"]}["lvs"]
+    assert any(d.startswith("netgen counts: layout (circuit 1) 18 devices, 19 nets; reference (circuit 2) 18 "
+                            "devices, 18 nets") for d in c["details"]), c
 
 
 def test_case_copy_of_the_reference_is_the_lab_reference():
