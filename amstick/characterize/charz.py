@@ -110,18 +110,3 @@ def characterize(cell: str, netlist: Path, corner: str, workdir: Path, spec: Cel
     if probs:
         raise CheckError(f"{cell} {corner}: tables fail physics checks: " + "; ".join(probs))
     return cd
-
-
-def characterize_library(corner: str, netlists: dict[str, Path] | None = None,
-                         workdir: Path | None = None) -> list[CellData]:
-    """Characterize every logic cell (amstick.cells) at one corner; one run folder per corner."""
-    if netlists is None:
-        raise CheckError("characterize_library needs the cells' netlists (the C-only extraction of each layout)")
-    netlists = dict(netlists)
-    workdir = Path(workdir) if workdir else BUILD / "charz" / corner
-    out = []
-    for cell in (c.name for c in cells.logic()):
-        if cell not in netlists:
-            raise CheckError(f"no netlist given for {cell}")
-        out.append(characterize(cell, netlists[cell], corner, workdir))
-    return out

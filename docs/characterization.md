@@ -10,7 +10,7 @@ and the OpenSTA read check use them.
 
 | module | role |
 |---|---|
-| `charz.py` | `characterize(cell, netlist, corner, workdir)` and `characterize_library(corner, netlists)`: writes the decks, runs them, returns `CellData` |
+| `charz.py` | `characterize(cell, netlist, corner, workdir)`: writes the decks of one cell at one corner, runs them, returns `CellData` (amstick.formats.liberty.build_library calls it for each cell the library characterizes: the combinational and tri-state cells) |
 | `spec.py` | the cell's specification (ports, inputs, functions, three_state conditions, arcs and their side inputs, area) from `amstick.cells`; Boolean functions in Liberty syntax |
 | `netlist_read.py` | the strict netlist reader |
 | `bench.py` | thresholds, the deck frame `amstick/tools/tcl/charz_bench.sp`, the one ngspice run (`run_ngspice`) |
