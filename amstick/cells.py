@@ -21,6 +21,8 @@ take their cells from it. A definition file holds, in the spirit of the kit's pe
 - nearest_hd: the sky130_fd_sc_hd cell the datasheet compares with (null for physical-only cells);
 - nearest_hs (optional): the sky130_fd_sc_hs cell of the same function, whose width in sites of the same
   3.33 um row the main job reports beside the cell's;
+- same_job_hs (optional): sky130_fd_sc_hs cells that together do the cell's job (am_latz_1: dlxtp_1 and
+  ebufn_1), whose summed width the main job reports beside the cell's;
 - description: one line.
 
 Anything else in the file, a missing key, or a value out of its set is a CheckError naming the file.
@@ -42,7 +44,8 @@ SENSES = ("negative_unate", "positive_unate", "non_unate")
 ARC_TYPES = ("combinational", "three_state_enable", "three_state_disable", "rising_edge", "falling_edge")
 EDGE_TYPES = ("rising_edge", "falling_edge")
 STATE_FUNCTIONS = ("IQ", "IQN")       # a latch's output functions: its stored value and its complement
-KEYS = {"name", "kind", "role", "sites", "ports", "arcs", "latch", "nearest_hd", "nearest_hs", "description"}
+KEYS = {"name", "kind", "role", "sites", "ports", "arcs", "latch", "nearest_hd", "nearest_hs", "same_job_hs",
+        "description"}
 LATCH_KEYS = {"enable", "data_in"}
 PORT_KEYS = {"name", "kind", "direction", "function", "three_state"}
 ARC_KEYS = {"related", "pin", "sense", "type"}
@@ -86,6 +89,7 @@ class Cell:
     folder: Path
     nearest_hs: str | None = None
     latch: Latch | None = None         # a sequential cell's latch
+    same_job_hs: tuple[str, ...] = ()  # hs cells that together do the cell's job (their widths reported)
 
     @property
     def sequential(self) -> bool:
@@ -211,8 +215,12 @@ def load(path: Path) -> Cell:
     hs = d.get("nearest_hs")
     if hs is not None and (not isinstance(hs, str) or not hs.startswith("sky130_fd_sc_hs__")):
         _fail(path, "nearest_hs must name a sky130_fd_sc_hs cell")
+    job = d.get("same_job_hs", [])
+    if not isinstance(job, list) or len(job) > MAX_PORTS or \
+            any(not isinstance(k, str) or not k.startswith("sky130_fd_sc_hs__") for k in job):
+        _fail(path, "same_job_hs must be a list of sky130_fd_sc_hs cells")
     cell = Cell(name, d["kind"], role, d["sites"], tuple(ports), tuple(arcs), d["nearest_hd"],
-                str(d["description"]), path.parent, hs, latch)
+                str(d["description"]), path.parent, hs, latch, tuple(job))
     if cell.logic:
         if not cell.outputs or any(f is None for o, f in ((p.name, p.function) for p in ports
                                                           if p.kind == "signal" and p.direction == "output")):

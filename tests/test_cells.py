@@ -84,6 +84,9 @@ TRI_FAULTS = {
     "arc type unknown": (lambda d: d["arcs"][1].__setitem__("type", "three_state"), "type is 'three_state'"),
     "arc given twice": (lambda d: d["arcs"].append(dict(d["arcs"][1])), "given twice"),
     "nearest_hs not hs": (_set("nearest_hs", "sky130_fd_sc_hd__einvp_1"), "nearest_hs must name"),
+    "same_job_hs not hs": (_set("same_job_hs", ["sky130_fd_sc_hs__einvp_1", "sky130_fd_sc_hd__ebufn_1"]),
+                           "same_job_hs must be a list"),
+    "same_job_hs not a list": (_set("same_job_hs", "sky130_fd_sc_hs__einvp_1"), "same_job_hs must be a list"),
 }
 
 
@@ -183,6 +186,7 @@ def test_latz_definition_reads_its_latch():
         ("D", "combinational", "positive_unate"), ("GATE", "rising_edge", "non_unate"),
         ("RE", "three_state_enable", "positive_unate"), ("RE", "three_state_disable", "negative_unate")]
     assert c.nearest_hd == "sky130_fd_sc_hd__dlxtp_1" and c.nearest_hs == "sky130_fd_sc_hs__dlxtp_1"
+    assert c.same_job_hs == ("sky130_fd_sc_hs__dlxtp_1", "sky130_fd_sc_hs__ebufn_1")
     assert not cells.get("am_inv_1").sequential and cells.get("am_inv_1").latch is None
 
 

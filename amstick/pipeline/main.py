@@ -176,15 +176,24 @@ WIDTH_LISTED = {"am_einvp_1": "cell:am_einvp_1-sites"}
 
 
 def width_beside_hs(b: Build, c: str) -> None:
-    """The cell's width in sites beside its nearest sky130_fd_sc_hs cell's (definition key nearest_hs, the
-    kit's width read from the sky130hs LEF): a pass when no wider, a listed miss when wider and on the unmet
-    list, a failure otherwise."""
+    """The cell's width in sites and its area beside its nearest sky130_fd_sc_hs cell's (definition key
+    nearest_hs, the kit's width read from the sky130hs LEF): a pass when no wider, a listed miss when wider and
+    on the unmet list, a failure otherwise. The summed width of the definition's same_job_hs cells (the kit's
+    cells that together do the cell's job) is reported beside them and not judged."""
     from amstick.pipeline import unmet
     cell = registry.get(c)
     if not cell.nearest_hs:
         return
     kit_sites = unmet.hs_sites(cell.nearest_hs)
-    text = f"{c} {cell.sites} sites, {cell.nearest_hs} {kit_sites} sites"
+    from amstick.layout import template as T
+
+    def area(sites):
+        return f"{sites * T.SITE_W * T.ROW_H:.2f} um2"
+    text = f"{c} {cell.sites} sites ({area(cell.sites)}), {cell.nearest_hs} {kit_sites} sites ({area(kit_sites)})"
+    if cell.same_job_hs:
+        job = sum(unmet.hs_sites(k) for k in cell.same_job_hs)
+        text += (f"; the kit's cells doing the same job, {' + '.join(cell.same_job_hs)}: {job} sites "
+                 f"({area(job)}), reported")
     gate = "width beside the kit's hs cell"
     open_keys = {i.key for i in unmet.items(record=unmet.ALL_DEFINED_PASS) if not i.built()}
     if cell.sites <= kit_sites:
