@@ -41,6 +41,12 @@ Two things are the grader's own:
   input reaches). With it, a floating gate sits at 0 V (no_input_contact: Y stays at 1.8 V with A = 1, a failure
   of the vector), and the spur changes nothing.
 
+A sequential lab (am_latz_1, a latch) is not judged vector by vector: its function check runs the main job's
+latch sequence (`amstick.verify.funcsim.check_sequence`, 19 steps of writes, holds across GATE falling with D
+changing, two 100 ms holds, reads against the weak driver at both levels and releases; docs/signoff.md, "The
+sequential cell") at tt, each step's Z against what the lab's Verilog model gives on the same bitline in Icarus.
+A failing step is named on the sheet with its inputs, the driver's level, Z's volts and the model's value.
+
 A lab without a Verilog model, or ngspice or Icarus Verilog missing, makes the function check an error: no points,
 and the sheet lists it under "Checks that could not run".
 
@@ -50,10 +56,9 @@ Each case of `tests/cases/<lab>/` states in `expected.json` which checks it lose
 grades every case and fails when a case loses other checks, unless the case is a listed miss (`listed_misses` in
 the same file, with the reason).
 
-Scores from the run of `AMSTICK_BUILD=/tmp/grader/build2 .venv/bin/python -m pytest -q -p no:cacheprovider -n 3
-tests/test_grade.py tests/test_rows.py tests/test_damage_einvp.py` (2026-12-18, 02:11 to 02:21 UTC, with
-labs/am_einvp_1/am_einvp_1.v and amstick/verify/funcsim.py's tri-state check as they stood in the working tree
-then; the score sheets under the build folder's `xdist/gw*/test/grade/sheets/`):
+Scores from the run of `AMSTICK_BUILD=/tmp/wrong-build/run7 .venv/bin/python -m pytest -q -p no:cacheprovider -n 3
+tests/test_grade.py tests/test_damage_latz.py` (2026-12-18, 05:57 to 06:06 UTC, on commit 2a8b304: 108 passed; the
+score sheets under the build folder's `xdist/gw*/test/grade/sheets/<lab>/`).
 
 | lab | case | score | loses |
 |---|---|---|---|
@@ -63,7 +68,7 @@ then; the score sheets under the build folder's `xdist/gw*/test/grade/sheets/`):
 | am_inv_1 | no_input_contact.stick | 65 | function, lvs |
 | am_inv_1 | pin_direction_inout.stick | 75 | lef, netlist |
 | am_inv_1 | wrong_pullup_device.stick | 75 | lvs |
-| am_einvp_1 | reference.stick | 90 | template (listed miss, below) |
+| am_einvp_1 | reference.stick | 100 | nothing |
 | am_einvp_1 | reference_te_on_track.stick | 100 | nothing |
 | am_einvp_1 | a_te_swapped.stick | 65 | function, lvs |
 | am_einvp_1 | a_te_port_order.stick | 75 | lvs |
@@ -71,14 +76,21 @@ then; the score sheets under the build folder's `xdist/gw*/test/grade/sheets/`):
 | am_einvp_1 | inner_node_cut_control.stick | 100 | nothing |
 | am_einvp_1 | inner_node_cut_narrow_break.stick | 45 | drc, function, lvs |
 | am_einvp_1 | pullup_one_device.stick | 55 | function, lvs, netlist |
+| am_latz_1 | reference.stick | 100 | nothing |
+| am_latz_1 | unstretched.stick | 65 | lvs, netlist |
+| am_latz_1 | d_gate_swapped.stick | 65 | function, lvs |
+| am_latz_1 | d_gate_port_order.stick | 75 | lvs |
+| am_latz_1 | storage_contact_removed.stick | 65 | function, lvs |
+| am_latz_1 | re_enables_swapped.stick | 65 | function, lvs |
+| am_latz_1 | x_not_joined.stick | 65 | function, lvs |
 
 am_einvp_1's cases:
 
-- **reference.stick** is a copy of labs/am_einvp_1/am_einvp_1.stick. It is a listed miss: its pin TE stands at
-  column 4 (x 0.96 um), between the li1 tracks (x = 0.24 + 0.48 k), so the template check fails.
-  **reference_te_on_track.stick** is the same drawing with an li1 spur from the TE pad to the track at column 5
-  and the pin there (`li 4 3 5 3`, `pin TE 5 3 input`): full marks. The wrong answers are made from it, so that
-  each loses only its own checks.
+- **reference.stick** is a copy of labs/am_einvp_1/am_einvp_1.stick, whose pin TE stands on the li1 track at
+  column 5 (an li1 spur `li 4 3 5 3` from the TE pad at column 4, `pin TE 5 3 input`): full marks. (It was a
+  listed miss while the lab's pin TE stood at column 4, x 0.96 um, between the li1 tracks x = 0.24 + 0.48 k.)
+  **reference_te_on_track.stick** is the same drawing with its statements in another order: full marks. The
+  wrong answers are made from it, so that each loses only its own checks.
 - **a_te_swapped.stick**: the labels of A and TE swapped in place. netgen matches the devices and nets but fails
   pin matching ("Top level cell failed pin matching"; the sheet gives netgen's mismatches: "layout A, reference
   TE"), and the function check finds Z = !TE when A = 1. The check that judges pin placement is the template
@@ -100,6 +112,55 @@ The damage kinds "A and TE swapped" and "an inner node cut" are also tested on L
 (tests/test_damage_einvp.py): `test_damage_a_te_labels_swapped_fails_lvs`,
 `test_damage_a_te_port_order_swapped_fails_lvs_port_order`, `test_damage_inner_node_cut_fails_lvs`, and
 `test_damage_controls_pass_lvs` for the undamaged drawings.
+
+am_latz_1's cases (tests/cases/am_latz_1/; each wrong answer is the reference's drawing with one fault, and each
+file's opening comment lines say what is wrong, what it must lose and what it keeps):
+
+- **reference.stick** is a copy of labs/am_latz_1/am_latz_1.stick (15 sites, every gate 0.225 um): full marks,
+  the 19 steps of the latch sequence included.
+- **unstretched.stick**: am_latz_1 drawn at 0.15 um against the 0.225 um netlist (the reference's columns and
+  offsets, every gate `l 0.15`). The netlist check names each of the 18 gates ("gate at column 3 has L 0.15, no
+  n device in the netlist has it"), and netgen finds the same 18 devices and 18 nets but the property
+  "l circuit1: 0.15 circuit2: 0.225 (delta=40%, cutoff=1%)". Nothing else is lost: the drawing is DRC clean and
+  works (the function check passes at L 0.15). The same drawing is LVS clean against the module at l = 0.15
+  (tests/test_damage_latz.py).
+- **d_gate_swapped.stick**: the labels of D and GATE trade places (pin D at column 5 on GATE's li1 strap, pin
+  GATE at column 7 on D's poly contact), the pin statements still in the order D, GATE. netgen matches devices
+  and nets but fails pin matching ("layout D, reference GATE" and "layout GATE, reference D"), and the latch
+  sequence fails at steps 1, 3 and 4 (D = 0 written and read: Z = 1.80 V, the model 0) and 15 and 16 (the held
+  1 read: Z = 0.00 and 0.03 V). Both pins stand on li1 track crossings and the netlist check compares names and
+  directions, not places, so only lvs and function are lost: the issue's "D and GATE swapped" as the grader
+  sees it.
+- **d_gate_port_order.stick**: D and GATE at their places, the pin statements in the order GATE, D: the ports
+  come out GATE D RE VGND VNB VPB VPWR Z and only LVS's port-order compare fails (netgen matches by name; the
+  function check instantiates the cell by port name and passes).
+- **storage_contact_removed.stick**: the storage inverter's output contact on the n strip removed (`ct n 17+0.02`,
+  the only contact of MN4's drain; the li1 strap from n to p stays, over diffusion without a contact). MN4's
+  drain becomes a net of its own (19 nets against 18) and nothing pulls Q low: a stored 0 is lost once GATE
+  falls (steps 4, 5, 9 and 10: Z 1.70 to 1.80 V where the model gives 0). The netlist check counts gates,
+  not contacts, and passes.
+- **re_enables_swapped.stick**: the output stage's enable gates exchanged, the n-only gate drawn at column 20
+  (on RE_B's contact) and the p-only gate at column 23 (on RE's). 18 devices and 18 nets, but MN8's gate on
+  RE_B and MP8's on RE: netgen does not match, and Z drives while RE = 0 and lets go while RE = 1 (12 of the
+  19 steps fail). The device counts and lengths are the reference's, so the netlist check passes.
+- **x_not_joined.stick**: the met1 at column 15 stops at the storage inverter's contact on track 3 instead of
+  going on to track 7, so X is two nets (19 against 18): the n drains with the storage inverter's gate, the
+  p drains with the output stage's gate. Nothing pulls the output stage's gate low: a written 1 does not reach
+  Z (step 2: Z = 0.00 V), and at steps 9, 15 and 16 the held values read between 10 % and 90 % of the supply
+  (0.25 V to 1.19 V).
+
+The damage kinds "one device's L past netgen's tolerance", "two ports swapped" and "drawn at 0.15 um" are also
+tested on LVS alone (tests/test_damage_latz.py, amstick.signoff.lvs on the reference's and the unstretched
+drawing's LVS netlists): the kit's netgen setup compares L with `tolerance {w 0.01} {l 0.01}` (1 % of the
+difference over the mean; the test reads it off the setup's block that lists nfet_01v8 and pfet_01v8_hvt), so
+the storage inverter's nfet and pfet (XMN4, XMP4) in a copy of the CDL at 0.22725 / 0.222772 um (0.995 %
+above / below 0.225) pass and at 0.227273 / 0.22275 um (1.005 %) fail with "Property errors were found" and
+nothing else, as one nfet of the extracted netlist does at 0.22725 and 0.227273; D and GATE swapped in the `.subckt`
+line, on the layout side and on the CDL side, pass netgen alone and fail by the port-order compare alone; the
+unstretched drawing is LVS clean against `python -m amstick.formats.cdl labs/am_latz_1/am_latz_1.py OUT.cdl
+--length 0.15` (run in the Hdl21 venv; the test also checks that this export is the committed CDL with every
+`l=0.225` made `l=0.15` and its stated-length line) and fails against the committed 0.225 um CDL on the L
+property alone.
 
 ## A row: `python -m amstick.grade.rows ROWFILE [--out DIR]`
 
@@ -139,8 +200,9 @@ place am_inv_1
 Magic runs once on the row; each of its errors counts in exactly one of drc and taps, so a row missing its tap
 loses the tap points and keeps the DRC points when nothing else is wrong.
 
-Cases (tests/cases/rows/expected.json), scores from the same run as the table above (the sheets under
-`xdist/gw*/test/grade/rows/`):
+Cases (tests/cases/rows/expected.json), scores from the run of `AMSTICK_BUILD=/tmp/grader/build2 .venv/bin/python -m
+pytest -q -p no:cacheprovider -n 3 tests/test_grade.py tests/test_rows.py tests/test_damage_einvp.py` (2026-12-18,
+02:11 to 02:21 UTC; the sheets under the build folder's `xdist/gw*/test/grade/rows/`):
 
 | case | score | loses | why |
 |---|---|---|---|
