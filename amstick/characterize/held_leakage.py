@@ -589,9 +589,10 @@ def tg_netlist(l: float, wn: float, wp: float, out: Path, cell: str = "am_latz_1
 STUDY_CORNERS = ("tt", "ss")
 STUDY_LENGTHS = (0.225, 0.15)
 STUDY_WN = (0.42, 0.5, 0.55, 0.6, 0.65)
-SWEPT = (None, "oe_rail")          # the orders whose n width the study sweeps (None: the lab's)
 # inverters drawn as two-device stacks (a topology change, measured for the record): name -> their output nets
 STACKED = {"stk_clk": ("GATE_B", "RE_B"), "stk_all": ("GATE_B", "RE_B", "Q")}
+# the candidates whose n width the study sweeps: name -> (stack order, stacked inverters)
+SWEPT = {"lab": (None, ()), "oe_rail": ("oe_rail", ()), "stk_all": (None, STACKED["stk_all"])}
 LAB = "am_latz_1"
 
 
@@ -665,12 +666,12 @@ def make_configs(nets: Path, quick: bool = False) -> list[dict]:
     for l in STUDY_LENGTHS:
         add(f"tg_l{l:g}", tg_netlist(l, wn_lab, wp_lab, nets / f"tg_l{l:g}.spice"), topology="tg", order=None,
             l=l, wn=wn_lab, wp=wp_lab)
-    for order in SWEPT:
+    for name, (order, stk) in SWEPT.items():
         for wn in STUDY_WN:
             for l in STUDY_LENGTHS:
-                key = f"{order or 'lab'}_wn{wn:g}_l{l:g}"
-                add(key, derive(labs[l], nets / f"{key}.spice", order, wn=wn), topology="lab", order=order, l=l,
-                    wn=wn, wp=wp_lab)
+                key = f"{name}_wn{wn:g}_l{l:g}"
+                add(key, derive(labs[l], nets / f"{key}.spice", order, wn=wn, stack=stk), topology="lab",
+                    order=order, stacked=list(stk), l=l, wn=wn, wp=wp_lab)
     return out
 
 

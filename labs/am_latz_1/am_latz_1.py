@@ -27,9 +27,13 @@ The channel length is the parameter `l` of `build`; `CELL` is the cell at the st
 (0.225 um). The unstretched copy is `build(l=0.15)`, the same module with another value
 (`python -m amstick.formats.cdl labs/am_latz_1/am_latz_1.py OUT.cdl --length 0.15`).
 
-Widths (um): every nfet_01v8 W_N, every pfet_01v8_hvt W_P. The p strips are 1.0 wide, the n strips 0.65: with
-the template's poly contacts on track 3 (y 1.295, licon from 1.21) an n strip may reach y 1.02 at most (licon.14,
-0.19 from diffusion), which is W 0.66 from the strips' anchor at y 0.36 (docs/latch-design.md, "Widths").
+Widths (um): every nfet_01v8 W_N = 0.42, every pfet_01v8_hvt W_P = 1.0, chosen by the held-state leakage study
+(docs/latch-design.md, "Widths"). The n strips may be 0.42 to 0.65 wide: with the template's poly contacts on
+track 3 (y 1.295, licon from 1.21) an n strip may reach y 1.02 at most (licon.14, 0.19 from diffusion), which is
+W 0.66 from the strips' anchor at y 0.36. Of the n widths measured at L 0.225 (0.42, 0.5, 0.55, 0.6, 0.65), 0.42
+leaks least in every held state: 8-13 % less than 0.65 at tt and 22-35 % less at ss; 0.5 to 0.6 leak more than
+0.65 (the models' W/L bins, not a smooth law). W_P 1.0 is the pfet_01v8_hvt width whose bin has the lowest
+off-current (GIDL) at L 0.225 among the widths the p strips allow (0.95 to 1.11).
 
 sky130-hdl21 takes W and L in microns (its MosParams: "PDK Units (um)"), as the kit's SPICE models read them
 (.option scale=1e-6). The CDL view labs/am_latz_1/am_latz_1.cdl is exported from this module by
@@ -42,7 +46,7 @@ import sky130_hdl21.primitives as sky130_prims
 MosParams = sky130_hdl21.Sky130MosParams
 
 STATED_L = 0.225          # um, 1.5 x the minimum 0.15 (the specification's stretch)
-W_N = 0.65                # um, every nfet_01v8
+W_N = 0.42                # um, every nfet_01v8 (the held-state leakage study's choice)
 W_P = 1.0                 # um, every pfet_01v8_hvt
 
 
