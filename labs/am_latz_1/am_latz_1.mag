@@ -7,15 +7,15 @@ rect -38 332 1478 704
 << pwell >>
 rect 0 0 1440 332
 << scnmos >>
-rect 123 72 168 202
-rect 222 72 267 202
-rect 314 72 359 202
-rect 414 72 459 202
-rect 614 72 659 202
-rect 714 72 759 202
-rect 1059 72 1104 202
-rect 1159 72 1204 202
-rect 1259 72 1304 202
+rect 123 72 168 156
+rect 222 72 267 156
+rect 314 72 359 156
+rect 414 72 459 156
+rect 614 72 659 156
+rect 714 72 759 156
+rect 1059 72 1104 156
+rect 1159 72 1204 156
+rect 1259 72 1304 156
 << scpmoshvt >>
 rect 123 390 168 590
 rect 314 390 359 590
@@ -27,65 +27,41 @@ rect 959 390 1004 590
 rect 1159 390 1204 590
 rect 1259 390 1304 590
 << ndiff >>
-rect 67 188 123 202
-rect 67 154 79 188
-rect 113 154 123 188
-rect 67 120 123 154
-rect 67 86 79 120
-rect 113 86 123 120
-rect 67 72 123 86
-rect 168 188 222 202
-rect 168 154 178 188
-rect 212 154 222 188
-rect 168 120 222 154
-rect 168 86 178 120
-rect 212 86 222 120
-rect 168 72 222 86
-rect 267 72 314 202
-rect 359 188 414 202
-rect 359 154 369 188
-rect 403 154 414 188
-rect 359 120 414 154
-rect 359 86 369 120
-rect 403 86 414 120
-rect 359 72 414 86
-rect 459 72 614 202
-rect 659 188 714 202
-rect 659 154 669 188
-rect 703 154 714 188
-rect 659 120 714 154
-rect 659 86 669 120
-rect 703 86 714 120
-rect 659 72 714 86
-rect 759 188 849 202
-rect 759 154 803 188
-rect 837 154 849 188
-rect 759 120 849 154
-rect 759 86 803 120
-rect 837 86 849 120
-rect 759 72 849 86
-rect 903 188 1059 202
-rect 903 154 915 188
-rect 949 154 1059 188
-rect 903 120 1059 154
-rect 903 86 915 120
-rect 949 86 1059 120
-rect 903 72 1059 86
-rect 1104 72 1159 202
-rect 1204 188 1259 202
-rect 1204 154 1214 188
-rect 1248 154 1259 188
-rect 1204 120 1259 154
-rect 1204 86 1214 120
-rect 1248 86 1259 120
-rect 1204 72 1259 86
-rect 1304 188 1394 202
-rect 1304 154 1348 188
-rect 1382 154 1394 188
-rect 1304 120 1394 154
-rect 1304 86 1348 120
-rect 1382 86 1394 120
-rect 1304 72 1394 86
+rect 67 131 123 156
+rect 67 97 79 131
+rect 113 97 123 131
+rect 67 72 123 97
+rect 168 131 222 156
+rect 168 97 178 131
+rect 212 97 222 131
+rect 168 72 222 97
+rect 267 72 314 156
+rect 359 131 414 156
+rect 359 97 369 131
+rect 403 97 414 131
+rect 359 72 414 97
+rect 459 72 614 156
+rect 659 131 714 156
+rect 659 97 669 131
+rect 703 97 714 131
+rect 659 72 714 97
+rect 759 131 849 156
+rect 759 97 803 131
+rect 837 97 849 131
+rect 759 72 849 97
+rect 903 131 1059 156
+rect 903 97 915 131
+rect 949 97 1059 131
+rect 903 72 1059 97
+rect 1104 72 1159 156
+rect 1204 131 1259 156
+rect 1204 97 1214 131
+rect 1248 97 1259 131
+rect 1204 72 1259 97
+rect 1304 131 1394 156
+rect 1304 97 1348 131
+rect 1382 97 1394 131
+rect 1304 72 1394 97
 << pdiff >>
 rect 67 575 123 590
 rect 67 541 79 575
@@ -171,22 +147,14 @@ rect 1304 405 1348 439
 rect 1382 405 1394 439
 rect 1304 390 1394 405
 << ndiffc >>
-rect 79 154 113 188
-rect 79 86 113 120
-rect 178 154 212 188
-rect 178 86 212 120
-rect 369 154 403 188
-rect 369 86 403 120
-rect 669 154 703 188
-rect 669 86 703 120
-rect 803 154 837 188
-rect 803 86 837 120
-rect 915 154 949 188
-rect 915 86 949 120
-rect 1214 154 1248 188
-rect 1214 86 1248 120
-rect 1348 154 1382 188
-rect 1348 86 1382 120
+rect 79 97 113 131
+rect 178 97 212 131
+rect 369 97 403 131
+rect 669 97 703 131
+rect 803 97 837 131
+rect 915 97 949 131
+rect 1214 97 1248 131
+rect 1348 97 1382 131
 << pdiffc >>
 rect 79 541 113 575
 rect 79 473 113 507
@@ -271,15 +239,15 @@ rect 1254 276 1308 292
 rect 1254 242 1264 276
 rect 1298 242 1308 276
 rect 1254 226 1308 242
-rect 123 202 168 226
-rect 222 202 267 226
-rect 314 202 359 226
-rect 414 202 459 226
-rect 614 202 659 226
-rect 714 202 759 226
-rect 1059 202 1104 226
-rect 1159 202 1204 226
-rect 1259 202 1304 226
+rect 123 156 168 226
+rect 222 156 267 226
+rect 314 156 359 226
+rect 414 156 459 226
+rect 614 156 659 226
+rect 714 156 759 226
+rect 1059 156 1104 226
+rect 1159 156 1204 226
+rect 1259 156 1304 226
 rect 123 46 168 72
 rect 222 46 267 72
 rect 314 46 359 72
@@ -320,7 +288,7 @@ rect 1409 649 1440 683
 rect 79 575 113 591
 rect 79 507 113 541
 rect 79 439 113 464
-rect 79 188 113 405
+rect 79 131 113 405
 rect 178 575 212 649
 rect 178 507 212 541
 rect 178 439 212 473
@@ -366,18 +334,14 @@ rect 603 242 619 276
 rect 653 242 669 276
 rect 703 242 719 276
 rect 753 242 769 276
-rect 79 120 113 154
-rect 79 70 113 86
-rect 178 188 212 204
-rect 178 120 212 154
-rect 178 17 212 86
-rect 369 188 403 204
-rect 369 128 403 154
-rect 369 70 403 86
-rect 669 188 703 204
-rect 669 120 703 154
-rect 669 17 703 86
-rect 803 188 837 316
+rect 79 81 113 97
+rect 178 131 212 147
+rect 178 17 212 97
+rect 369 131 403 147
+rect 369 81 403 94
+rect 669 131 703 147
+rect 669 17 703 97
+rect 803 131 837 316
 rect 964 316 1382 350
 rect 964 276 998 316
 rect 948 242 964 276
@@ -388,19 +352,14 @@ rect 1148 242 1164 276
 rect 1198 242 1214 276
 rect 1248 242 1264 276
 rect 1298 242 1314 276
-rect 803 120 837 154
-rect 803 70 837 86
-rect 915 202 949 204
-rect 915 128 949 154
-rect 1214 188 1248 204
-rect 915 120 1025 128
-rect 949 94 1025 120
-rect 1214 120 1248 154
-rect 915 70 949 86
-rect 1214 17 1248 86
-rect 1348 188 1382 316
-rect 1348 120 1382 154
-rect 1348 70 1382 86
+rect 803 81 837 97
+rect 915 131 949 147
+rect 1214 131 1248 147
+rect 949 94 1025 128
+rect 915 81 949 94
+rect 1214 17 1248 97
+rect 1348 131 1382 316
+rect 1348 81 1382 97
 rect 0 -17 31 17
 rect 65 -17 127 17
 rect 161 -17 223 17
@@ -441,13 +400,13 @@ rect 915 405 949 424
 rect 915 390 949 405
 rect 419 242 453 276
 rect 719 242 753 276
-rect 369 120 403 128
-rect 369 94 403 120
+rect 369 97 403 128
+rect 369 94 403 97
 rect 1064 242 1098 276
 rect 1164 242 1198 276
 rect 1264 242 1298 276
-rect 915 188 949 202
-rect 915 168 949 188
+rect 915 97 949 128
+rect 915 94 949 97
 rect 31 -17 65 17
 rect 127 -17 161 17
 rect 223 -17 257 17
@@ -505,7 +464,7 @@ rect 707 242 719 276
 rect 753 242 765 276
 rect 707 236 765 242
 rect 713 134 759 236
-rect 909 208 955 384
+rect 909 134 955 384
 rect 1158 282 1204 532
 rect 1052 276 1110 282
 rect 1052 242 1064 276
@@ -521,15 +480,15 @@ rect 1298 242 1310 276
 rect 1252 236 1310 242
 rect 1058 208 1104 236
 rect 1258 208 1304 236
-rect 903 202 961 208
-rect 903 168 915 202
-rect 949 168 961 202
-rect 903 162 961 168
 rect 1058 162 1304 208
 rect 357 128 759 134
 rect 357 94 369 128
 rect 403 94 759 128
 rect 357 88 759 94
+rect 903 128 961 134
+rect 903 94 915 128
+rect 949 94 961 128
+rect 903 88 961 94
 rect 0 17 1440 49
 rect 0 -17 31 17
 rect 65 -17 127 17

@@ -131,15 +131,15 @@ a few of its statements with what they use (section "Offsets" says where each of
 
 ```
 cell am_latz_1 sites 15
-diff n 2 17+0.02 w 0.65      # the latch's n strip ends at a contact 0.02 right of column 17
+diff n 2 17+0.02 w 0.42      # the latch's n strip ends at a contact 0.02 right of column 17
 gate 3+0.005 np l 0.225      # 0.245 right of the contact at column 2: licon.11 at L 0.225
 ct n 4+0.015                 # 0.25 right of that gate: licon.11 on the gate's wider half (0.115)
 gate 5+0.02 n l 0.225        # 0.245 right of that contact
 gate 7 np l 0.225            # two columns after gate 5 with no contact between: no offset needed
 pc 7 3 to 7 pad track        # D: its li1 pad along track 3, so that li1 can run along track 4 above it
 pc 9+0.02 3 to 9 pad track   # the next contact on track 3, 0.5 from the last: li1 pads 0.33 + li.3 0.17
-mcon 19+0.1 2                # an mcon takes the offset of the contact under it (met1 pad 0.29 x 0.23)
-m1 19+0.1 2 19+0.1 5         # a met1 strap along a column: the same offset at both ends
+mcon 19+0.1 1                # an mcon takes the offset of the contact under it (met1 pad 0.29 x 0.23)
+m1 19+0.1 1 19+0.1 5         # a met1 strap along a column: the same offset at both ends
 pin Z 21 1 output            # pins take plain columns (the li1 tracks)
 ```
 
