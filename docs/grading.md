@@ -56,8 +56,8 @@ Each case of `tests/cases/<lab>/` states in `expected.json` which checks it lose
 grades every case and fails when a case loses other checks, unless the case is a listed miss (`listed_misses` in
 the same file, with the reason).
 
-Scores from the run of `AMSTICK_BUILD=/tmp/wrong-build/run7 .venv/bin/python -m pytest -q -p no:cacheprovider -n 3
-tests/test_grade.py tests/test_damage_latz.py` (2026-12-18, 05:57 to 06:06 UTC, on commit 2a8b304: 108 passed; the
+Scores from the run of `AMSTICK_BUILD=/tmp/wrong-build/run8 .venv/bin/python -m pytest -q -p no:cacheprovider -n 3
+tests/test_grade.py tests/test_damage_latz.py` (2026-12-18, 06:26 to 06:34 UTC, on commit d64850f: 108 passed; the
 score sheets under the build folder's `xdist/gw*/test/grade/sheets/<lab>/`).
 
 | lab | case | score | loses |
@@ -116,8 +116,8 @@ The damage kinds "A and TE swapped" and "an inner node cut" are also tested on L
 am_latz_1's cases (tests/cases/am_latz_1/; each wrong answer is the reference's drawing with one fault, and each
 file's opening comment lines say what is wrong, what it must lose and what it keeps):
 
-- **reference.stick** is a copy of labs/am_latz_1/am_latz_1.stick (15 sites, every gate 0.225 um): full marks,
-  the 19 steps of the latch sequence included.
+- **reference.stick** is a copy of labs/am_latz_1/am_latz_1.stick (15 sites, every gate 0.225 um, n strips 0.42 um
+  wide): full marks, the 19 steps of the latch sequence included.
 - **unstretched.stick**: am_latz_1 drawn at 0.15 um against the 0.225 um netlist (the reference's columns and
   offsets, every gate `l 0.15`). The netlist check names each of the 18 gates ("gate at column 3 has L 0.15, no
   n device in the netlist has it"), and netgen finds the same 18 devices and 18 nets but the property
@@ -128,7 +128,7 @@ file's opening comment lines say what is wrong, what it must lose and what it ke
   GATE at column 7 on D's poly contact), the pin statements still in the order D, GATE. netgen matches devices
   and nets but fails pin matching ("layout D, reference GATE" and "layout GATE, reference D"), and the latch
   sequence fails at steps 1, 3 and 4 (D = 0 written and read: Z = 1.80 V, the model 0) and 15 and 16 (the held
-  1 read: Z = 0.00 and 0.03 V). Both pins stand on li1 track crossings and the netlist check compares names and
+  1 read: Z = 0.00 and 0.05 V). Both pins stand on li1 track crossings and the netlist check compares names and
   directions, not places, so only lvs and function are lost: the issue's "D and GATE swapped" as the grader
   sees it.
 - **d_gate_port_order.stick**: D and GATE at their places, the pin statements in the order GATE, D: the ports
@@ -147,7 +147,7 @@ file's opening comment lines say what is wrong, what it must lose and what it ke
   going on to track 7, so X is two nets (19 against 18): the n drains with the storage inverter's gate, the
   p drains with the output stage's gate. Nothing pulls the output stage's gate low: a written 1 does not reach
   Z (step 2: Z = 0.00 V), and at steps 9, 15 and 16 the held values read between 10 % and 90 % of the supply
-  (0.25 V to 1.19 V).
+  (0.25 V to 1.31 V).
 
 The damage kinds "one device's L past netgen's tolerance", "two ports swapped" and "drawn at 0.15 um" are also
 tested on LVS alone (tests/test_damage_latz.py, amstick.signoff.lvs on the reference's and the unstretched
