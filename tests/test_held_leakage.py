@@ -107,6 +107,9 @@ def test_candidates_from_the_lab_netlist(tmp_path):
                                                                      for d in ref.devices]
     for sub in (oe, en, w):
         assert netlist.check_stacks(sub) == [] and netlist.vdd_gnd_paths(sub) == 8
+    stk = netlist.parse_spice(hl.derive(LATZ_NET, tmp_path / "stk.spice", stack=hl.STACKED["stk_all"]))["am_latz_1"]
+    assert len(stk.devices) == 24 and netlist.check_stacks(stk) == [] and netlist.vdd_gnd_paths(stk) == 8
+    assert {d.name for d in stk.devices} >= {"XMN0A", "XMN0B", "XMP1A", "XMP1B", "XMN4A", "XMN4B"}
     tg = netlist.parse_spice(hl.tg_netlist(0.225, 0.65, 1.0, tmp_path / "tg.spice"))["am_latz_1"]
     assert len(tg.devices) == 16 and netlist.check_stacks(tg) == [] and netlist.vdd_gnd_paths(tg) == 5
 
