@@ -38,7 +38,12 @@ def main(argv=None) -> int:
     p.add_argument("cell")
     p = sub.add_parser("unmet", help="print (or --write) the list of unmet figures")
     p.add_argument("--write", action="store_true")
-    a = ap.parse_args(argv)
+    sub.add_parser("latch-study", help="held-state leakage of the latch candidates against dlxtp_1 "
+                                       "(docs/latch-design.md); writes BUILD/latch-study/report.md; further "
+                                       "arguments go to `held_leakage study` (--out, --jobs, --quick, --reuse)")
+    a, extra = ap.parse_known_args(argv)
+    if extra and a.cmd != "latch-study":
+        ap.error(f"unrecognized arguments: {' '.join(extra)}")
     try:
         if a.cmd == "layout":
             from amstick.layout import gen
@@ -68,6 +73,9 @@ def main(argv=None) -> int:
         elif a.cmd == "datasheet":
             from amstick.characterize import datasheet
             print(datasheet.build(a.cell))
+        elif a.cmd == "latch-study":
+            from amstick.characterize import held_leakage
+            return held_leakage.main(["study", *extra])
         elif a.cmd == "unmet":
             from amstick.pipeline import unmet
             if a.write:

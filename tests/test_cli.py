@@ -40,7 +40,7 @@ def fake_rows(monkeypatch, lost_by_case):
 
 def test_grade_all_reads_only_lab_case_folders(monkeypatch, capsys):
     specs = _lab_specs()
-    assert set(specs) == {"am_inv_1", "am_einvp_1"}
+    assert set(specs) == {"am_inv_1", "am_einvp_1", "am_latz_1"}
     monkeypatch.setattr(grade, "grade", fake_grade({(lab, c): v["loses"] for lab, spec in specs.items()
                                                     for c, v in spec["cases"].items()}))
     rows = _rows_spec()
@@ -153,3 +153,12 @@ def test_grade_all_names_planted_cases(monkeypatch, capsys):
     out = capsys.readouterr().out
     for name in spec.get("planted", {}):
         assert f"am_inv_1/{name}: planted" in out
+
+
+def test_latch_study_passes_its_arguments_to_the_study(monkeypatch):
+    """`python -m amstick latch-study ARGS` runs `held_leakage study ARGS` and returns its status."""
+    from amstick.characterize import held_leakage
+    seen = []
+    monkeypatch.setattr(held_leakage, "main", lambda argv: seen.append(argv) or 7)
+    assert cli.main(["latch-study", "--quick", "--jobs", "2"]) == 7
+    assert seen == [["study", "--quick", "--jobs", "2"]]

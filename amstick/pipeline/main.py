@@ -156,7 +156,10 @@ def s_netlist(b: Build, cells: list[str]):
         b.record("definition agrees with the CDL", c, registry.check_against_cdl(registry.get(c), out))
         if registry.get(c).logic:
             sub = netlist.parse_spice(out)[c]
-            b.record("netlist devices", c, netlist.check_devices(sub))
+            probs = netlist.check_devices(sub)
+            # the leakage recipe's "fewest VDD-GND paths": counted (docs/latch-design.md), reported, not judged
+            paths = f"VDD-GND paths: {netlist.vdd_gnd_paths(sub)} (reported, not judged)"
+            b.records.append(Record("netlist devices", c, "fail" if probs else "pass", probs + [paths]))
     per_cell(b, "netlist", cells, one)
 
 

@@ -225,13 +225,19 @@ def lvs(layout_spice: Path, cdl: Path, cell: str, workdir: Path) -> LvsResult:
 
 
 def check_cell(mag_dir: Path, cell: str, cdl: Path, workdir: Path) -> list[str]:
-    """Extract the cell's layout, reject any device the library does not allow, then netgen LVS against the
-    CDL with the port-order compare. Empty list: pass."""
+    """Extract the cell's layout, reject any device the library does not allow, any L other than the length the
+    CDL states and any series chain from a rail longer than two (amstick.formats.netlist.check_devices), then
+    netgen LVS against the CDL with the port-order compare. Empty list: pass."""
     from amstick.signoff import extract
     from amstick.formats import netlist
     spice = extract.extract_lvs(mag_dir, cell, workdir)
     sub = netlist.parse_spice(spice).get(cell)
     if sub is None:
         raise CheckError(f"{spice}: no subckt {cell}")
-    probs = [f"device: {p}" for p in netlist.check_devices(sub)]
+    # the extracted devices' L against the length the CDL states (the module's STATED_L): an extraction
+    # states none of its own
+    ref = netlist.parse_spice(cdl).get(cell)
+    if ref is None:
+        raise CheckError(f"{cdl}: no subckt {cell}")
+    probs = [f"device: {p}" for p in netlist.check_devices(sub, stated_l=ref.stated_l)]
     return probs + lvs(spice, cdl, cell, workdir).reasons
