@@ -17,7 +17,7 @@ import pytest
 from amstick import corners
 from amstick.characterize import held_leakage as hl
 from amstick.formats import netlist
-from amstick.util import CheckError
+from amstick.util import LABS, CheckError
 from tests.charz_garble import NGSPICE_OUTPUT, garbled_ngspice_output
 
 CASES = Path(__file__).parent / "cases" / "netlist"
@@ -159,3 +159,63 @@ def test_report_tables(tmp_path):
     assert (tmp_path / "report.md").read_text() == text
     (tmp_path / "bad.json").write_text("{garbled")
     assert hl.main(["report", str(tmp_path / "bad.json")]) == 1
+
+
+def test_committed_summary_is_the_current_netlists(tmp_path):
+    """The study's committed figures (labs/am_latz_1/am_latz_1_leakage_study.json, which UNMET.md's design
+    target rows read) are those of the lab's current netlist: one held state measured again on the committed CDL
+    agrees within 1 %."""
+    d = hl.read_summary()
+    row = next(r for r in d["states"] if r["corner"] == "tt" and r["state"] == STATE.tag)
+    c = hl.read_circuit(LABS / "am_latz_1" / "am_latz_1.cdl", LP)
+    f = hl.measure_state(c, STATE, corners.get("tt"), tmp_path)
+    assert abs(f.pw - row["pw"]) <= 0.01 * row["pw"], (f.pw, row)
+
+
+def _summary_with(tmp_path, change):
+    import json
+    d = hl.read_summary()
+    change(d["states"])
+    p = tmp_path / "s.json"
+    p.write_text(json.dumps(d))
+    return p
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss"])
+def test_design_targets_planted_one_state_each_side(tmp_path, monkeypatch, corner):
+    """UNMET.md's target rows on planted summaries: every state of every corner at the limit (ratio 0.10, and
+    stretched 0.0001 pW below unstretched) meets every target; one state of one corner just past (0.1001, and
+    stretched equal to unstretched) leaves that row alone on the list."""
+    from amstick.pipeline import unmet
+
+    def at_limit(rows):
+        for r in rows:
+            r["ratio"] = 0.10
+            r["pw_l0.15"] = r["pw"] + 0.0001
+
+    def past(rows):
+        at_limit(rows)
+        r = next(r for r in rows if r["corner"] == corner)
+        r["ratio"] = 0.1001
+        r["pw_l0.15"] = r["pw"]
+
+    for change, open_keys in ((at_limit, set()), (past, {f"latz:leak-ratio-{corner}", "latz:stretched-schematic"})):
+        monkeypatch.setattr(hl, "SUMMARY", _summary_with(tmp_path, change))
+        items = unmet.latch_targets()
+        assert {i.key for i in items if not i.built()} == open_keys
+
+
+@pytest.mark.parametrize("garble", ["missing", "no states", "ratio not a number", "not json"])
+def test_garbled_summary_fails_the_unmet_list(tmp_path, monkeypatch, garble):
+    from amstick.pipeline import unmet
+    p = tmp_path / "s.json"
+    if garble == "no states":
+        p.write_text('{"run": {}, "target_ratio": 0.1, "states": []}')
+    elif garble == "ratio not a number":
+        p.write_text('{"run": {}, "target_ratio": 0.1, "states": [{"corner": "tt", "state": "x", "pw": 1, '
+                     '"pw_l0.15": 2, "ratio": "low"}]}')
+    elif garble == "not json":
+        p.write_text("{")
+    monkeypatch.setattr(hl, "SUMMARY", p)
+    with pytest.raises(CheckError):
+        unmet.latch_targets()

@@ -46,7 +46,7 @@ from amstick.characterize import bench
 from amstick.corners import Corner
 from amstick.formats import netlist as spice
 from amstick.tools import ngspice
-from amstick.util import BUILD, ROOT, CheckError, require_file, require_tool
+from amstick.util import BUILD, LABS, ROOT, CheckError, require_file, require_tool
 
 GMIN = 1e-18                 # S: ngspice's default gmin shows ~1.8 pA of fake junction current
 ABSTOL = 1e-15               # A
@@ -752,6 +752,41 @@ def summary(data: dict, key: str) -> dict:
     return out
 
 
+# The study's figures for the lab's latch, committed beside its views (a short report): what UNMET.md's design
+# target rows read (amstick.pipeline.unmet) and what tests/test_held_leakage.py measures one state of again.
+SUMMARY = LABS / "am_latz_1" / "am_latz_1_leakage_study.json"
+TARGET_RATIO = 0.10      # the design's own target: at most 10 % of dlxtp_1's leakage in every held state
+
+
+def committed_summary(data: dict, key: str = "lab_l0.225") -> dict:
+    """The chosen netlist's figures per corner and held state (pW at L 0.225 and at L 0.15, dlxtp_1's pW in the
+    state with the same stored value and D, the ratio), with the run that made them."""
+    ref = kit_ref(data)
+    twin = key.replace("_l0.225", "_l0.15")
+    short = {(f.corner, f.state): f.pw for f in _figs(data["results"][twin])}
+    rows = []
+    for f in _figs(data["results"][key]):
+        k = ref[(f.corner, f.stored, f.d)]
+        rows.append({"corner": f.corner, "state": f.state, "pw": round(f.pw, 4),
+                     "pw_l0.15": round(short[(f.corner, f.state)], 4), "dlxtp_1_pw": round(k, 4),
+                     "ratio": round(f.pw / k, 4)})
+    return {"run": data["run"], "netlist": key, "target_ratio": TARGET_RATIO, "states": rows}
+
+
+def read_summary(path: Path | None = None) -> dict:
+    """The committed summary; CheckError when missing or not in its form."""
+    path = Path(path or SUMMARY)
+    try:
+        d = json.loads(require_file(path, "latch study summary").read_text())
+        for r in d["states"]:
+            float(r["pw"]), float(r["pw_l0.15"]), float(r["ratio"]), str(r["corner"]), str(r["state"])
+        if not d["states"]:
+            raise ValueError("no states")
+        return d
+    except (ValueError, KeyError, TypeError) as e:
+        raise CheckError(f"{path}: not a latch study summary ({e!r})")
+
+
 def report_md(data: dict) -> str:
     rid = data["run"]
     ref = kit_ref(data)
@@ -851,6 +886,10 @@ def main(argv=None) -> int:
     p.add_argument("--reuse", action="store_true", help="take the logs of decks already run with the same text")
     p = sub.add_parser("report", help="render report.md again from a study's report.json")
     p.add_argument("json")
+    p = sub.add_parser("summary", help="write the chosen netlist's figures from a study's report.json to "
+                                       "labs/am_latz_1/am_latz_1_leakage_study.json (committed)")
+    p.add_argument("json")
+    p.add_argument("--out")
     p = sub.add_parser("measure", help="every held state of one latch netlist")
     p.add_argument("netlist")
     p.add_argument("cell", help="a lab latch (ports from its definition) or sky130_fd_sc_hd__dlxtp_1")
@@ -869,6 +908,16 @@ def main(argv=None) -> int:
                 print(f"amstick held_leakage: states failed in {', '.join(failed)} (listed in {report})",
                       file=sys.stderr)
                 return 1
+        elif a.cmd == "summary":
+            src = require_file(Path(a.json), "study record")
+            try:
+                data = json.loads(src.read_text())
+            except json.JSONDecodeError as e:
+                raise CheckError(f"{src}: not JSON ({e})")
+            out = Path(a.out) if a.out else SUMMARY
+            out.write_text(json.dumps(committed_summary(data), indent=1) + "\n")
+            read_summary(out)
+            print(out)
         elif a.cmd == "report":
             src = require_file(Path(a.json), "study record")
             try:

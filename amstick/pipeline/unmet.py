@@ -34,6 +34,38 @@ RECORD = BUILD / "report" / "build.json"
 ALL_DEFINED_PASS = "all-defined-pass"
 
 
+def latch_targets() -> list["Item"]:
+    """The design's own targets for am_latz_1 (issue "am_latz_1 drawn", section 1; reported, not gating CI), from
+    the latch study's committed figures (amstick.characterize.held_leakage.SUMMARY, schematic level; docs/
+    latch-design.md, "Targets"): at most 10 % of dlxtp_1's leakage in every held state at tt and at ss, and the
+    stretched latch leaking less than its unstretched copy in every held state. A missing or garbled summary is a
+    CheckError (the list cannot be rendered), never a met target."""
+    from amstick.characterize import held_leakage as hl
+    d = hl.read_summary()
+    run = f"{d['run']['command']}, {d['run']['date']}, commit {d['run']['commit']}"
+    out = []
+    for corner in ("tt", "ss"):
+        rows = [r for r in d["states"] if r["corner"] == corner]
+        if not rows:
+            raise CheckError(f"{hl.SUMMARY}: no {corner} states")
+        over = [r for r in rows if r["ratio"] > d["target_ratio"]]
+        worst = max(rows, key=lambda r: r["ratio"])
+        why = (f"worst ratio {worst['ratio']:.3f} ({worst['state']}: {worst['pw']:.3f} pW against dlxtp_1's "
+               f"{worst['dlxtp_1_pw']:.3f} pW); {len(over)} of {len(rows)} held states over {d['target_ratio']:g}"
+               + (f" ({', '.join(r['state'] for r in over)})" if over else "") +
+               f"; schematic level, run {run} (docs/latch-design.md, \"Targets\": the single off nfets of the "
+               "GATE, RE and storage inverters dominate; those inverters stacked, 24 devices, measured 0.099)")
+        out.append(Item(f"latz:leak-ratio-{corner}", f"am_latz_1 at most {d['target_ratio']:.0%} of "
+                        f"sky130_fd_sc_hd__dlxtp_1's leakage in every held state at {corner} (the design's own "
+                        "target)", why, lambda over=over: not over))
+    worse = [f"{r['corner']} {r['state']}" for r in d["states"] if r["pw"] >= r["pw_l0.15"]]
+    out.append(Item("latz:stretched-schematic", "am_latz_1 at L 0.225 leaking less than its unstretched copy (L 0.15) "
+                    "in every held state at tt and ss, at schematic level (the design's own target; the extracted "
+                    "layouts are leak:stretched)", f"not met in {len(worse)} states: {', '.join(worse)}; run {run}",
+                    lambda worse=worse: not worse))
+    return out
+
+
 def load_record(record=None) -> dict:
     """{cell: passed} from the main job's record (default build/report/build.json); {} when there is none (then
     no cell counts as built). ALL_DEFINED_PASS gives every cell of labs/ as passed."""
@@ -187,6 +219,7 @@ def items(record=None) -> list[Item]:
              "2, L = 0.225 um (1.5 x minimum)", "am_latz_1 did not pass its gates in this run (its netlist gate "
              "checks every L against the stated 0.225 um, series chains of at most two and counts the VDD-GND "
              "paths)", lambda: gated("am_latz_1", "netlist")),
+    ] + latch_targets() + [
         Item("latz:liberty", "am_latz_1's Liberty at tt and ss: a latch group (enable GATE, data_in D), Z with its "
              "function and three_state, the D -> Z and GATE -> Z arcs, RE -> Z three_state_enable and "
              "three_state_disable on both edges, GATE's minimum pulse width, pin capacitances, internal power and "

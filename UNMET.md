@@ -18,6 +18,7 @@ no release is cut while it holds a row.
 | cell:am_buf_2 | cell am_buf_2 | not drawn yet: comes after the core cells pass and route |
 | cell:am_einvp_1-sites | am_einvp_1 no wider than the kit's sky130_fd_sc_hs__einvp_1 (5 sites of the same 3.33 um row) | am_einvp_1 is 7 sites: the stick format draws straight poly columns and only track 3 between the strips holds a poly contact, so TE, TE_B and A need columns 2 to 11; the kit's cell jogs its poly (docs/stick-format.md, the am_einvp_1 example) |
 | datasheet | a one-page datasheet per cell with leakage per input state beside the nearest sky130_fd_sc_hd cell | written for the combinational and tri-state cells built so far (labs/<cell>/<cell>_datasheet.md); am_latz_1 has none (latz:datasheet), the other cells are not built |
+| latz:leak-ratio-tt | am_latz_1 at most 10% of sky130_fd_sc_hd__dlxtp_1's leakage in every held state at tt (the design's own target) | worst ratio 0.136 (q1_d0_re1: 0.802 pW against dlxtp_1's 5.890 pW); 3 of 12 held states over 0.1 (q1_d0_re1, q1_d0_re0_z0, q1_d0_re0_z1); schematic level, run python -m amstick.characterize.held_leakage study --out /tmp/study-build/latch-study --jobs 5 --reuse, 2026-12-18 06:19 UTC, commit d64850f (docs/latch-design.md, "Targets": the single off nfets of the GATE, RE and storage inverters dominate; those inverters stacked, 24 devices, measured 0.099) |
 | latz:liberty | am_latz_1's Liberty at tt and ss: a latch group (enable GATE, data_in D), Z with its function and three_state, the D -> Z and GATE -> Z arcs, RE -> Z three_state_enable and three_state_disable on both edges, GATE's minimum pulse width, pin capacitances, internal power and leakage_power per held state with a when naming the stored value, read by OpenSTA with no warning | not built: the library's Liberty is characterized without am_latz_1 and the main job records its Liberty as a listed miss |
 | latz:setup-hold | am_latz_1's setup and hold of D against GATE's closing edge (both D edges), from a search with a fixed number of steps and a stated pass criterion, each checked by an independent bench with another criterion or search (tight enough to catch a factor of 2, setup written as hold, rising for falling, min for max) | not built: am_latz_1 has no Liberty |
 | latz:resim | the independent re-simulation of am_latz_1's Liberty entries (latch arcs, three-state arcs, setup and hold, pulse width) with damaged copies that must fail (each halved, edges swapped, enable written as disable, sense swapped, setup and hold swapped) | not built: am_latz_1 has no Liberty to re-simulate; the main job records the re-simulation as a listed miss |
@@ -53,4 +54,4 @@ no release is cut while it holds a row.
 | flow:8 | flow step not run on the am_chain block: repair_timing after CTS (4_1) (SKIP_CTS_REPAIR_TIMING=1) | the library has no buffer: RSZ-0022 no buffers found |
 | flow:9 | flow step not run on the am_chain block: repair_design and repair_timing after global route (5_1) (SKIP_INCREMENTAL_REPAIR=1) | the library has no buffer: RSZ-0022 no buffers found |
 
-44 unmet.
+45 unmet.

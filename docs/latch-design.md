@@ -377,13 +377,21 @@ chosen netlist's ratio per state is in its table above (column `0.225 / 0.15`): 
 | at most 10 % of dlxtp_1's leakage in every held state at tt | worst ratio 0.136 (3 of 12 states over 0.10) | no |
 | at most 10 % of dlxtp_1's leakage in every held state at ss | worst ratio 0.089 (0 of 12 states over 0.10) | yes |
 | stretched leaking less than unstretched in every held state (tt and ss, schematic) | 0 of 24 states where it does not | yes |
-| width at most 16 sites | not measured here: the definition (labs/am_latz_1/am_latz_1.json) gives 15 sites; the main job reports the drawn cell's width beside the kit's cells | - |
+| width at most 16 sites | 15 sites (7.2 x 3.33 um, 23.98 um2) against sky130_fd_sc_hs__dlxtp_1's 16 and dlxtp_1 + ebufn_1's 24 on the same row (the main job's record "width beside the kit's hs cell", run on fccfb11) | yes |
+
+A missed target stands on UNMET.md with its figures (latz:leak-ratio-tt); the met ones leave it when the committed
+figures meet them.
 
 ## What was run and what was not
 
 Run: the command, date and commit named under "Figures" (`python -m amstick.characterize.held_leakage study
-[--out DIR] [--jobs N] [--reuse]`, default DIR build/latch-study/, writes report.md and report.json there; the
-command `python -m amstick latch-study` is not in amstick's command table yet). Tests: tests/test_netlist.py (the
+[--out DIR] [--jobs N] [--reuse]`, the same as `python -m amstick latch-study [...]`; default DIR
+build/latch-study/, writes report.md and report.json there). `python -m amstick.characterize.held_leakage summary
+DIR/report.json` writes the chosen netlist's figures per held state (pW at L 0.225 and 0.15, dlxtp_1's pW, the
+ratio) with the run to labs/am_latz_1/am_latz_1_leakage_study.json, committed; UNMET.md's target rows
+(latz:leak-ratio-tt, latz:leak-ratio-ss, latz:stretched-schematic) read it, and
+tests/test_held_leakage.py::test_committed_summary_is_the_current_netlists measures one of its states again on the
+committed CDL (within 1 %), so a netlist changed without a new study fails CI. Tests: tests/test_netlist.py (the
 checks and the CDL's length option) and tests/test_held_leakage.py (one state of am_latz_1 and one of dlxtp_1, the
 long transient, garbled output). Not run: layout-extracted netlists (the leakage-proofs issue), any corner other
 than tt and ss, other supplies and temperatures, W_P other than 1.0, per-device lengths (the recipe stretches every
