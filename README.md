@@ -35,6 +35,7 @@ then prints UNMET.md.
 | `python -m amstick build [--update]` (`make build`, `make update-views`) | rebuild every lab and run its gates; `--update` rewrites the committed views |
 | `python -m amstick datasheet CELL` | one-page datasheet `labs/CELL/CELL_datasheet.md`, beside the nearest sky130_fd_sc_hd cell run through the same bench |
 | `python -m amstick unmet` | print the list of unmet figures (UNMET.md is its rendering) |
+| `python -m amstick latch-study [--out DIR] [--jobs N] [--reuse]` | held-state leakage of the latch candidates and of sky130_fd_sc_hd__dlxtp_1 at tt and ss (docs/latch-design.md); report.md and report.json in DIR (default `build/latch-study/`) |
 | `python -m amstick bench` (`make bench`) | wall time and peak memory per stage of the main job (docs/benchmark.md) |
 
 `grade` exits 0 whenever it wrote a score sheet, whatever the score; 2 for a usage error, with one line on stderr
@@ -78,7 +79,8 @@ The tap (am_tap_1) and fill (am_fill_1) cells are physical-only. The other labs 
   - `formats/`: the stick parser, the CDL writer (run in the Hdl21 venv) and SPICE reader, Liberty and Verilog;
   - `layout/`: the row template, the stick-to-Magic generator, the stick-against-netlist check;
   - `signoff/`: DRC (Magic and the kit's KLayout deck, the rows and arrays), extraction, LVS, LEF, originality;
-  - `characterize/`: one module per measurement (timing, capacitance, leakage) on one bench, and the datasheet;
+  - `characterize/`: one module per measurement (timing, capacitance, leakage, the latch's held-state leakage
+    `held_leakage.py`) on one bench, and the datasheet;
   - `verify/`: the function check, the OpenSTA read check and the independent re-simulation (`resim/`, with its
     own Liberty reader and benches, on purpose);
   - `block/`: the routed test block (platform copy, spec and SDC, flow run, DEF reading, taps, the nets with more than one driver, sign-off, report);
@@ -89,16 +91,21 @@ The tap (am_tap_1) and fill (am_fill_1) cells are physical-only. The other labs 
   taken from elsewhere; `tests/patches/`: deliberate test bugs applied to copies.
 - `docs/`: architecture.md, template.md (the row template and its edge rules), stick-format.md, tap-policy.md
   (with the DRC gates and the originality check), signoff.md (extraction, LVS, LEF), characterization.md,
-  resim.md (the independent benches), block-spec.md (the routed block's specification), benchmark.md.
+  resim.md (the independent benches), block-spec.md (the routed block's specification), latch-design.md
+  (am_latz_1's netlist chosen by measurement: the recipe checks, the candidates' held-state leakage against
+  sky130_fd_sc_hd__dlxtp_1), grading.md, benchmark.md.
 
 ## What CI runs
 
 `.ci/run` runs the README's test command (`make test`): pytest on every core (pytest-xdist, one build folder
 per worker, `build/xdist/<worker>/`). Every lab is rebuilt from its stick file and Hdl21 module, and every gate
 runs on that build: Magic drc(full) and the kit's KLayout deck on the cell between taps, in a flipped 2 x 3 array
-and in mixed rows with the kit's sky130_fd_sc_hs cells, netgen LVS with the port-order compare, the LEF check, the
-function of the extracted netlist at every corner, a fresh characterization compared with the committed Liberty,
-the independent re-simulation of every Liberty entry type, OpenSTA, the originality XOR, the routed block
+and in mixed rows with the kit's sky130_fd_sc_hs cells, netgen LVS with the port-order compare, the netlist's
+recipe checks (every L against the module's stated length, series chains from a rail of at most two, the VDD-GND
+path count reported), the LEF check, the function of the extracted netlist at every corner (a latch: the latch
+sequence, write, hold across GATE falling, read onto a bitline, let go), a fresh characterization compared with the
+committed Liberty and the independent re-simulation of every Liberty entry type (the combinational and tri-state
+cells: am_latz_1's Liberty is not built yet, UNMET.md), OpenSTA, the originality XOR, the routed block
 (OpenROAD-flow-scripts, then Magic, KLayout and netgen on its GDS, and the tap count), the grader on every case,
 and the damaged copies each gate must catch. One test runs the main job (`python -m amstick build`) on every cell
 into `build/`; its record, `build/report/build.json`, is what the unmet list reads: a cell counts as built only
