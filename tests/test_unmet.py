@@ -138,3 +138,18 @@ def test_flow_skips_are_listed():
     text = unmet.render()
     for s, _ in flow.SKIPS:
         assert s.step in text
+
+
+def test_case_kept_as_a_listed_miss_leaves_its_row(tmp_path, monkeypatch):
+    """A case that expected.json keeps in as a listed miss does not take its row off the list, even where its
+    'loses' names the checks."""
+    import json
+    import shutil
+    lab = tmp_path / "tests" / "cases" / "am_latz_1"
+    shutil.copytree(unmet.ROOT / "tests" / "cases" / "am_latz_1", lab)
+    monkeypatch.setattr(unmet, "ROOT", tmp_path)
+    assert unmet.case_loses("am_latz_1", "d_gate_swapped", "function", "lvs")
+    spec = json.loads((lab / "expected.json").read_text())
+    spec["listed_misses"] = {"d_gate_swapped.stick": "planted: keeps its function points"}
+    (lab / "expected.json").write_text(json.dumps(spec))
+    assert not unmet.case_loses("am_latz_1", "d_gate_swapped", "function", "lvs")

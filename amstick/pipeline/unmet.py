@@ -129,14 +129,19 @@ def rows_case_exists(case: str) -> bool:
 
 
 def case_loses(lab: str, case: str, *checks: str) -> bool:
-    """The graded case tests/cases/<lab>/<case>.stick exists and its expected.json says it loses `checks`
-    (grade-all holds every case to its expected.json)."""
+    """The graded case tests/cases/<lab>/<case>.stick exists, its expected.json says it loses `checks` (grade-all
+    holds every case to its expected.json) and does not name it among its listed misses (a case kept in because
+    it does not lose what it should leaves its row on the list)."""
     exp = ROOT / "tests" / "cases" / lab / "expected.json"
     if not case_exists(lab, case) or not exp.is_file():
         return False
     try:
-        loses = json.loads(exp.read_text())["cases"][f"{case}.stick"]["loses"]
-    except (ValueError, KeyError, TypeError):
+        spec = json.loads(exp.read_text())
+        loses = spec["cases"][f"{case}.stick"]["loses"]
+        misses = spec.get("listed_misses", {})
+    except (ValueError, KeyError, TypeError, AttributeError):
+        return False
+    if f"{case}.stick" in misses or case in misses:
         return False
     return set(checks) <= set(loses)
 
