@@ -29,6 +29,7 @@ import pytest
 from amstick.layout import gen
 from amstick.signoff import extract, lvs
 from amstick.util import LABS, ROOT
+from tests import damage
 from tests.damage import damaged_copy
 
 LAB = "am_latz_1"
@@ -64,17 +65,8 @@ def set_l(netlist: Path, dst: Path, device: str, value: float) -> Path:
 
 
 def swap_ports(netlist: Path, dst: Path, a: str, b: str) -> Path:
-    """Deliberate test bug: a copy of `netlist` with ports `a` and `b` swapped in the `.subckt am_latz_1` line."""
-    lines = netlist.read_text().splitlines()
-    hits = [i for i, l in enumerate(lines) if l.split()[:2] and l.split()[0].lower() == ".subckt"
-            and l.split()[1] == LAB]
-    assert len(hits) == 1, f"damage target: .subckt {LAB} not found once in {netlist}"
-    tok = lines[hits[0]].split()
-    ia, ib = tok.index(a), tok.index(b)
-    tok[ia], tok[ib] = tok[ib], tok[ia]
-    lines[hits[0]] = " ".join(tok)
-    dst.write_text("\n".join(lines) + "\n")
-    return dst
+    """Deliberate test bug: ports `a` and `b` swapped in the `.subckt {LAB}` line (tests/damage.py)."""
+    return damage.swap_ports(netlist, dst, LAB, a, b)
 
 
 def lvs_netlist(stick: Path, work: Path) -> Path:

@@ -19,6 +19,7 @@ from amstick.signoff import lvs
 from amstick import util
 from amstick.util import CheckError
 from tests.signoff_garble import MESSAGE, MODES, garbling_path
+from tests import damage
 
 CELL = "am_inv_1"
 PORTS = ["A", "VGND", "VNB", "VPB", "VPWR", "Y"]
@@ -128,17 +129,8 @@ def set_device_param(cdl: Path, dst: Path, model_part: str, param: str, value: f
 
 
 def swap_ports(netlist: Path, dst: Path, a: str, b: str) -> Path:
-    """Deliberate test bug: copy the netlist with ports `a` and `b` swapped in the `.subckt CELL` line."""
-    lines = netlist.read_text().splitlines()
-    hits = [i for i, l in enumerate(lines) if l.split()[:2] and l.split()[0].lower() == ".subckt"
-            and l.split()[1] == CELL]
-    assert len(hits) == 1
-    tok = lines[hits[0]].split()
-    ia, ib = tok.index(a), tok.index(b)
-    tok[ia], tok[ib] = tok[ib], tok[ia]
-    lines[hits[0]] = " ".join(tok)
-    dst.write_text("\n".join(lines) + "\n")
-    return dst
+    """Deliberate test bug: ports `a` and `b` swapped in the `.subckt {CELL}` line (tests/damage.py)."""
+    return damage.swap_ports(netlist, dst, CELL, a, b)
 
 
 def copy_cell(cell, dst: Path) -> Path:

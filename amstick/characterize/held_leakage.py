@@ -294,7 +294,8 @@ def _device_nets(c: Circuit) -> dict[tuple[str, str], str]:
 
 
 def value(vals: dict[str, float], name: str, deck: Path) -> float:
-    """A printed value, or CheckError (missing, not a number, not finite)."""
+    """A printed value, or CheckError (missing, not a number, not finite), in the words of the shared garbling
+    table (tests/charz_garble.py: "no value for NAME")."""
     if name not in vals:
         raise CheckError(f"{deck}: no value for {name} in the ngspice output")
     x = vals[name]
@@ -875,6 +876,15 @@ def pair_table(long: list[HeldFigure], short: list[HeldFigure], ref: dict) -> st
     return "\n".join(rows) + "\n"
 
 
+def _study_record(path: Path) -> dict:
+    """A study's report.json; CheckError when missing or not JSON."""
+    src = require_file(path, "study record")
+    try:
+        return json.loads(src.read_text())
+    except json.JSONDecodeError as e:
+        raise CheckError(f"{src}: not JSON ({e})")
+
+
 def main(argv=None) -> int:
     import argparse
     ap = argparse.ArgumentParser(prog="python -m amstick.characterize.held_leakage")
@@ -909,21 +919,14 @@ def main(argv=None) -> int:
                       file=sys.stderr)
                 return 1
         elif a.cmd == "summary":
-            src = require_file(Path(a.json), "study record")
-            try:
-                data = json.loads(src.read_text())
-            except json.JSONDecodeError as e:
-                raise CheckError(f"{src}: not JSON ({e})")
+            data = _study_record(Path(a.json))
             out = Path(a.out) if a.out else SUMMARY
             out.write_text(json.dumps(committed_summary(data), indent=1) + "\n")
             read_summary(out)
             print(out)
         elif a.cmd == "report":
-            src = require_file(Path(a.json), "study record")
-            try:
-                data = json.loads(src.read_text())
-            except json.JSONDecodeError as e:
-                raise CheckError(f"{src}: not JSON ({e})")
+            src = Path(a.json)
+            data = _study_record(src)
             out = src.with_suffix(".md")
             out.write_text(report_md(data))
             print(out)
