@@ -251,3 +251,28 @@ met1 strap is 0.23 wide (the cut and 0.03 either side), so a pad on track t and 
 met1.6 (0.083; the rule's numbers, not run): an mcon is meant to sit on a met1 strap.
 `tests/test_gen_offsets.py::test_mcon_pad_and_strap_on_the_next_track_keep_met1_2` draws the pair and reads met1.2
 from the tech file.
+
+## Drawing a latch: the clocks cross
+
+A clocked-inverter (C2MOS) latch has GATE on the input stage's pull-down and on the feedback's pull-up, and
+GATE_B on the other two. Drawn on split columns (an n gate and a p gate of two nets on one column), the p gate
+could not be contacted: between the strips of the 3.33 um row only track 3, below the n-well edge, holds a poly
+contact (the am_einvp_1 example above), so a poly contact there joins the n gate. am_latz_1 therefore draws no
+split column (labs/am_latz_1/am_latz_1.stick):
+
+- the input stage's pull-down clock GATE is an n-only gate (column 5) over the pull-up's inner node PI1, and the
+  feedback's pull-up clock GATE a p-only gate (column 11) over the pull-down's inner node NI2; each reaches its own
+  contact on track 3;
+- the input stage's pull-up clock and the feedback's pull-down clock, both GATE_B, share one column over both
+  strips (column 9); X therefore has its n contact at column 8 and its p contact at column 10, joined in met1;
+- the input stage's pull-down has its GATE device at VGND (labs/am_latz_1/am_latz_1.py says so), so its n-only gate
+  and the GATE inverter's gate sit either side of the rail contact at column 4 and share one poly contact there,
+  strapped to both (as am_einvp_1's TE).
+
+li1 cannot cross a contact's strap or another net's li1, so the nets that cross run in met1 or along track 4 above
+the track-3 contacts (`pad track`): GATE in li1 along track 4 (columns 4 to 11), Q in li1 along track 4 (13 to 17),
+RE_B in li1 along track 4 (20 to 28), GATE_B in met1 along track 6, X in met1 along tracks 1 and 7 with a met1
+column at 15, RE in met1 along track 2, Z's two contacts joined by a met1 column. No poly routing beyond the straps
+on track 3 was needed, so the format has no poly-wire statement. The cell is 15 sites, one fewer than the kit's
+sky130_fd_sc_hs__dlxtp_1 on the same row and 9 fewer than dlxtp_1 + ebufn_1, which do its job together (the main
+job's record "width beside the kit's hs cell").
