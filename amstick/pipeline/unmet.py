@@ -314,9 +314,12 @@ def items(record=None) -> list[Item]:
              "values only given as separate words; Magic reading the hs GDS rescales its grid and saves a FIXED_BBOX "
              "set after the read doubled; the kit's KLayout deck reports a sub-cell's errors once, in the sub-cell's "
              "coordinates (the DRC gates run it flat); the sky130hs KLayout technology names an OUTLINE layer its "
-             "layer map lacks (the die outline landed on 14/0)",
-             "the shared notes are not writable from here; the facts stand in docs/template.md (Toolchain facts) and "
-             "docs/block-spec.md", _never("shared notes not writable")),
+             "layer map lacks (the die outline landed on 14/0); Magic writes hvtp with gaps up to 0.37 um closed "
+             "while the kit's KLayout deck asks hvtp.2 0.38, so a gap of exactly 0.375 (two pull-up gates at L 0.225 "
+             "0.96 apart) fails only in KLayout; the KLayout deck does not check licon.11 (diffusion contact to "
+             "gate), Magic's drc(full) does",
+             "the shared notes are not writable from here; the facts stand in docs/template.md (Toolchain facts), "
+             "docs/block-spec.md and docs/stick-format.md (Offsets)", _never("shared notes not writable")),
         Item("find:between-grid", "Liberty timing tables that interpolate within the re-simulation's tolerance "
              "between grid points", "at input transition 0.06 ns and load 2.75 fF the 3 x 3 tables interpolate "
              "bilinearly off the simulated value by more than the tolerance (am_inv_1 cell_fall -9.2 %, "
