@@ -304,9 +304,12 @@ Runs (2026-12-18, AMSTICK_BUILD in a scratch folder): the main job on every cell
 commit 5c89302, with other work of the day in the tree; 7 min 9 s wall): every gate of every cell passed,
 am_latz_1 with the four listed misses below, and the unmet list rendered from that run's record equals UNMET.md.
 The function stage alone after the change to Gear (`python -m amstick build --cell am_latz_1 --stage function` at
-commit cabfd60, 15 s): on the C-only extraction, a 0 read against the driver at 1.8 V gave Z = 0.0327 V and a 1
-read against 0 V gave 1.7004 V at tt (ss: 0.0374 V and 1.6853 V), the same in every step of one state; released,
-Z was within 1.4 mV of the driver's level at the end of every released step.
+commit cabfd60, 15 s, n devices then W 0.65): on the C-only extraction, a 0 read against the driver at 1.8 V gave
+Z = 0.0327 V and a 1 read against 0 V gave 1.7004 V at tt (ss: 0.0374 V and 1.6853 V), the same in every step of
+one state; released, Z was within 1.4 mV of the driver's level at the end of every released step. The same stage
+on the cell as committed (n devices W 0.42; commit e31f7c1, 11 s, its sequence read back with
+`amstick.verify.funcsim.check_function` on that run's extraction): a 0 read gave at most 0.0516 V at tt and 0.0606 V
+at ss, a 1 read at least 1.7004 V and 1.6853 V, released steps within 1.2 mV of the driver.
 
 **What is listed, and why.** A latch's Liberty (latch group, latch and three-state arcs, setup and hold, pulse
 width) is not built yet, and the views made from a Liberty cannot be built without it. So the main job records,
