@@ -13,11 +13,14 @@ time's maximum resident set size: the largest single process, not a sum.
 |---|---|---|---|---|---|
 | 8 | 2026-12-18, commit 6c5e94e "test_stick: the docs' offset examples at the n strips' width 0.42", with am_latz_1 (its gates, the latch sequence at tt and ss, its wrong answers, the held-state bench tests), nothing else running | 628 s | 597.7 s | 1760 passed | 545 MB |
 | 8 | 2026-12-18, commit a3693ad "test_liberty: the three-state lint cases run through the one planted-fault test", nothing else running | 822 s | 786.3 s | 1504 passed | 544 MB |
+| 2 | 2026-12-18, commit e31f7c1 "docs/benchmark.md: the 8-core CI run on 6c5e94e ...", with am_latz_1, `taskset -c 0,1 bash .ci/run`, while another clean-clone CI ran on the other six cores (`taskset -c 2-7`, commit 622b0c7: 731 s, 1760 passed) | 1853 s | 1819.9 s | 1760 passed | 544 MB |
 | 2 | 2026-12-18, commit 9ff1476 "resim: the three-state benches take the instance's nodes ...", `taskset -c 0,1 bash .ci/run` (pytest-xdist counts the 2 cores of the affinity mask), the per-stage benchmark below on the other six cores part of the time | 2215 s | 2161.9 s | 1504 passed | 544 MB |
 
-The 8-core run on 6c5e94e is shorter than the one on a3693ad although it runs 256 more tests: the machine was
-otherwise idle in both, and the difference was not looked into further (the run on a3693ad names the same
-conditions). The commits a3693ad and 9ff1476 differ in no test that runs long (a3693ad folds the three-state lint cases into the one lint test). The longest tests on 2 cores: the copied cell folder taken through every gate twice
+The runs with am_latz_1 are shorter than those before it although they run 256 more tests: the 8-core runs had
+the machine otherwise idle both times, the 2-core run on 9ff1476 shared it with the per-stage benchmark part of the
+time; the difference was not looked into further. The longest tests of the 2-core run on e31f7c1: the copied cell
+folder taken through every gate twice (362 s), the main job on every cell (356 s), the datasheet and Liberty
+regenerated for their comparisons (93 s each). The commits a3693ad and 9ff1476 differ in no test that runs long (a3693ad folds the three-state lint cases into the one lint test). The longest tests on 2 cores: the copied cell folder taken through every gate twice
 (541 s), the main job on every cell (422 s), the library regenerated for its comparison at tt (154 s), and the
 datasheets regenerated (124 s). Before am_einvp_1 (commits f8699f1 and 28c0513, 1055 tests) the same runs took
 330 s on 8 cores and 797 s on 2: the library-wide stages (Liberty, re-simulation, datasheet) now take both logic
