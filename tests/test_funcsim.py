@@ -450,3 +450,33 @@ def test_grader_function_check_runs_the_latch_sequence(case, ok, tmp_path):
         assert probs == [] and f"of the latch sequence (amstick.verify.funcsim.SEQUENCE, {len(funcsim.SEQUENCE)} steps)" in g.notes[0], probs
     else:
         assert probs and all(p.startswith("tt step ") for p in probs), probs
+
+
+@pytest.fixture(scope="module")
+def latz_volts(tmp_path_factory):
+    """The latch sequence's output volts on the committed CDL at each corner (one transient each)."""
+    c = _latz_cell()
+    w = tmp_path_factory.mktemp("latz_volts")
+    return {k: funcsim.sequence_levels(LATZ_CDL, LATZ, list(c.port_names), k, w / k) for k in funcsim.CORNERS}
+
+
+@pytest.mark.parametrize("corner", funcsim.CORNERS)
+@pytest.mark.parametrize("want", ["0", "1"])
+def test_latch_sequence_one_step_one_corner_each_side_of_the_limit(latz_volts, latz_v, tmp_path, monkeypatch,
+                                                                   corner, want):
+    """Planted: at one corner only, one read step's output moved to the level's limit (10 % / 90 % of the
+    supply: passes) and 1 mV past it (fails, naming that corner and step alone); the other corner as simulated."""
+    from amstick import corners as corner_list
+    vdd = corner_list.get(corner).vdd
+    k = next(i for i, s in enumerate(funcsim.SEQUENCE) if s.read and
+             funcsim.level(latz_volts[corner][i]["Z"], vdd) == want)
+    for v, ok in (((0.1 if want == "0" else 0.9) * vdd, True),
+                  ((0.1 * vdd + 0.001) if want == "0" else (0.9 * vdd - 0.001), False)):
+        planted = {c: [dict(s) for s in vs] for c, vs in latz_volts.items()}
+        planted[corner][k]["Z"] = v
+        monkeypatch.setattr(funcsim, "sequence_levels",
+                            lambda netlist, cell, ports, cor, workdir: planted[cor])
+        r = funcsim.check_sequence(LATZ_CDL, latz_v, LATZ, list(_latz_cell().port_names), tmp_path / f"{ok}")
+        assert r.ok == ok, r.problems
+        if not ok:
+            assert len(r.problems) == 1 and r.problems[0].startswith(f"{corner} step {k} "), r.problems
