@@ -411,3 +411,31 @@ def test_writer_refuses_a_held_state_without_both_levels(tmp_path):
     cd = CellData(spec, corners.get("tt"), tmp_path / "x.spice", tmp_path, corners.SLEWS, corners.LOADS, [], {}, st)
     with pytest.raises(CheckError, match="held at 1"):
         liberty.liberty_text("x", corners.get("tt"), [cd])
+
+
+def _cd(tmp_path, slews, loads, name="am_inv_1"):
+    from amstick.characterize.data import CellData
+    from amstick.characterize.spec import get_spec
+    return CellData(get_spec(name), corners.get("tt"), tmp_path / "x.spice", tmp_path, tuple(slews), tuple(loads),
+                    [], {}, [])
+
+
+@pytest.mark.parametrize("order", [1, -1], ids=["ascending", "descending"])
+def test_pin_limits_are_the_greatest_characterized_point_in_either_order(tmp_path, order):
+    """max_transition and max_capacitance are the greatest input transition and load characterized, whichever
+    order the points come in (unequal values; min, the first or the last point would each be wrong once)."""
+    slews, loads = (0.01, 0.9, 0.3)[::order], (0.0005, 0.2, 0.04)[::order]
+    assert liberty.pin_limits(_cd(tmp_path, slews, loads)) == (0.9, 0.2)
+    with pytest.raises(CheckError, match="no characterized"):
+        liberty.pin_limits(_cd(tmp_path, (), loads))
+
+
+@pytest.mark.parametrize("order", [1, -1], ids=["small-first", "large-first"])
+def test_default_max_transition_is_the_greatest_of_the_cells_in_either_order(tmp_path, order):
+    """default_max_transition over two cells characterized to unequal greatest transitions (0.5 and 1.5 ns), given
+    in both orders: the greater one, 1.5."""
+    cells = [_cd(tmp_path, (0.02, 0.1, 0.5), corners.LOADS), _cd(tmp_path, (0.01, 1.5, 0.2), corners.LOADS,
+                                                                    "am_einvp_1")][::order]
+    assert liberty.default_max_transition(cells) == 1.5
+    with pytest.raises(CheckError, match="no characterized cell"):
+        liberty.default_max_transition([])

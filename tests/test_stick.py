@@ -326,6 +326,28 @@ def test_pin_directions_compared_with_pininfo_each_side(tmp_path):
     assert probs == [f"netlist port A has no direction in *.PININFO of {tmp_path / 'am_inv_1.cdl'}"]
 
 
+@pytest.mark.parametrize("old,new,words", [
+    (" w=0.65 l=0.15", " w=0.65", "XMN0 (line 7 of {p}) has no l"),
+    (" w=1.0 l=0.15", " w=1.0", "XMP0 (line 8 of {p}) has no l"),
+    (" w=0.65 l=0.15", " w=0.65 l=abc", "XMN0 (line 7 of {p}) has an unreadable l=abc"),
+    (" w=0.65 l=0.15", " w=0.65 l=nan", "XMN0 (line 7 of {p}) has an unreadable l=nan"),
+])
+def test_device_without_a_length_matches_no_gate(old, new, words, tmp_path):
+    """A device with no l (or one that is not a number) once matched any gate length (`float(... "nan")`
+    compares unequal to nothing); now it is a fault of its own, named with its line, and the gate check of the
+    other devices still runs. With the length given, the same netlist passes."""
+    from amstick.layout import netcheck
+    ref = stick.parse("r", REF)
+    assert netcheck.check_against_netlist(ref, _cdl(tmp_path)) == []
+    p = _cdl(tmp_path, old, new)
+    assert netcheck.check_against_netlist(ref, p) == [f"netlist device {words.format(p=p)}"]
+    # the L check of the gates still runs beside it: the gate drawn at 0.18 is found as well
+    assert REF.count("gate 3 np l 0.15") == 1
+    long_gate = stick.parse("s", REF.replace("gate 3 np l 0.15", "gate 3 np l 0.18"))
+    probs = netcheck.check_against_netlist(long_gate, p)
+    assert probs[0] == f"netlist device {words.format(p=p)}" and any("L 0.18" in x for x in probs[1:]), probs
+
+
 @pytest.mark.parametrize("old,new,match", [
     ("*.PININFO A:I VGND:B VNB:B VPB:B VPWR:B Y:O\n", "", "no \\*.PININFO"),
     ("Y:O", "Y:X", "not NAME:I"),

@@ -38,7 +38,7 @@ from amstick.block.reference import VModule, cdl_subckts, global_connections, re
 from amstick.block.report import write_report
 from amstick.block.run import BlockResult, main, run_block
 from amstick.block.signoff import (DRAWING_DATATYPE, PIN_DATATYPE, ROUTING_GDS_LAYERS, SignOff, gds_pins_to_drawing,
-                                   gds_to_mag, run_lvs, signoff)
+                                   gds_to_mag, judge_final_report, run_lvs, signoff)
 from amstick.block.spec import (CORNER_USES, INPUT_ROWS, OUTPUT_ROWS, SPEC_CLOCK, SPEC_DERATE, SPEC_IO, SPEC_LIMIT,
                                 TEXT_KEYS, Corner, Key, Spec, check_corners_against_spec, check_ports_against_spec,
                                 check_sdc_against_spec, compare_values, config_value, flow_corner, netlist_ports,
@@ -61,7 +61,7 @@ __all__ = [
     "write_report",
     "BlockResult", "main", "run_block",
     "DRAWING_DATATYPE", "PIN_DATATYPE", "ROUTING_GDS_LAYERS", "SignOff", "gds_pins_to_drawing", "gds_to_mag",
-    "run_lvs", "signoff",
+    "judge_final_report", "run_lvs", "signoff",
     "CORNER_USES", "INPUT_ROWS", "OUTPUT_ROWS", "SPEC_CLOCK", "SPEC_DERATE", "SPEC_IO", "SPEC_LIMIT", "TEXT_KEYS",
     "Corner", "Key", "Spec", "check_corners_against_spec", "check_ports_against_spec", "check_sdc_against_spec",
     "compare_values", "config_value", "flow_corner", "netlist_ports", "parse_sdc", "parse_set_rc", "read_spec",

@@ -270,7 +270,7 @@ def write_config(path: Path, platform_dir: Path, tap_max_distance: float,
 
 def cell_views(cells_dir=None, cells: dict | None = None, lefs: dict | None = None,
                names=None) -> dict[str, dict[str, Path]]:
-    """LEF and GDS of every cell, and the CDL of each cell that has one, as cell -> {"lef", "gds", "cdl"}.
+    """LEF, GDS and CDL of every cell, as cell -> {"lef", "gds", "cdl"}; a view not found is a CheckError.
 
     Looked up in this order: `lefs[cell]` for the LEF; `cells[cell]` (a gen.LayoutViews, or a folder) for the
     GDS and, in its folder, the LEF and CDL; then <dir>/<cell>/<cell>.<ext> or <dir>/<cell>.<ext> in cells_dir
@@ -296,10 +296,9 @@ def cell_views(cells_dir=None, cells: dict | None = None, lefs: dict | None = No
             if ext not in v:
                 v[ext] = find_view(c, ext, dirs)
             require_file(v[ext], f"{ext} view of {c}")
-        try:
-            v["cdl"] = find_view(c, "cdl", dirs + [LABS])
-        except CheckError:
-            pass
+        # every cell of the library has its CDL (the block's LVS reference is built from them): a cell without
+        # one fails here, before the flow runs, never later as a cell the LVS reference silently lacks
+        v["cdl"] = find_view(c, "cdl", dirs + [LABS])
         out[c] = v
     return out
 

@@ -130,7 +130,7 @@ def run_block(workdir: Path, cells_dir=None, lib_dir=None, tap_max_distance: flo
     if missing:
         raise CheckError(f"the flow's logs lack the skip lines {missing}: the hooks did not run as written")
     res.kept = check_kept(logs_dir / "2_1_floorplan.log", verilog)
-    cdl = {c: v["cdl"] for c, v in views.items() if "cdl" in v}
+    cdl = {c: v["cdl"] for c, v in views.items()}
     res.signoff = signoff(results_dir, logs_dir, platform_dir, cdl, workdir / "signoff", dist, end, sta_libs,
                           sdc, verilog=verilog)
     res.problems += res.signoff.problems

@@ -91,6 +91,24 @@ def run_lvs(layout: Path, ref: Path, workdir: Path) -> tuple[Path, str]:
     return got[0], got[1]
 
 
+def judge_final_report(logs_dir: Path) -> tuple[dict[str, float], list[str]]:
+    """The flow's final-report figures (6_report.json: worst setup and hold slack, max transition, capacitance and
+    fanout violations) and its detailed-route and antenna counts (5_2_route.log), each judged against its limit
+    (amstick.block.outputs.METRICS: a slack >= 0, a violation count 0): (figures, one problem per figure past
+    its limit). A missing file, key or count is a CheckError (the readers')."""
+    metrics = read_metrics(Path(logs_dir) / "6_report.json")
+    problems = [f"final report: {words} = {metrics[key]:g}"
+                for key, words, judge in METRICS if judge is not None and not judge(metrics[key])]
+    n, a = route_log_counts(Path(logs_dir) / "5_2_route.log")
+    metrics["route_drc"] = n
+    if n:
+        problems.append(f"detailed route: {n} DRC violations")
+    metrics["antenna_nets"] = a
+    if a:
+        problems.append(f"antenna check: {a} net violations (the library has no antenna diode)")
+    return metrics, problems
+
+
 def signoff(results_dir: Path, logs_dir: Path, platform_dir: Path, cdl: dict[str, Path],
             workdir: Path, tap_max_distance: float, tap_end_distance: float,
             sta_libs: dict[str, Path] | None = None, sdc: Path = BLOCK_SRC / f"{DESIGN}.sdc",
@@ -114,17 +132,8 @@ def signoff(results_dir: Path, logs_dir: Path, platform_dir: Path, cdl: dict[str
                          tap_end_distance)
     so.problems += [f"taps: {p}" for p in so.taps.problems]
 
-    so.metrics = read_metrics(Path(logs_dir) / "6_report.json")
-    for key, words, judge in METRICS:
-        if judge is not None and not judge(so.metrics[key]):
-            so.problems.append(f"final report: {words} = {so.metrics[key]:g}")
-    n, a = route_log_counts(Path(logs_dir) / "5_2_route.log")
-    so.metrics["route_drc"] = n
-    if n:
-        so.problems.append(f"detailed route: {n} DRC violations")
-    so.metrics["antenna_nets"] = a
-    if a:
-        so.problems.append(f"antenna check: {a} net violations (the library has no antenna diode)")
+    so.metrics, found = judge_final_report(logs_dir)
+    so.problems += found
 
     for corner, lib in (sta_libs or {}).items():
         r = sta_corner(corner, lib, final_v, results_dir / "6_final.spef", sdc, workdir / "sta",

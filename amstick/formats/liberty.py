@@ -106,6 +106,22 @@ def _pg_pins(names, ind: str) -> list[str]:
     return out
 
 
+def pin_limits(cd: CellData) -> tuple[float, float]:
+    """(max_transition of the cell's inputs, max_capacitance of its outputs): the greatest input transition and
+    the greatest load the cell was characterized at, so that a timer never reads a table past its last point."""
+    if not cd.slews or not cd.loads:
+        raise CheckError(f"{cd.name}: no characterized input transitions or loads to set its limits from")
+    return max(cd.slews), max(cd.loads)
+
+
+def default_max_transition(data: list[CellData]) -> float:
+    """The library's default_max_transition: the greatest input transition any of its cells was characterized
+    at (each cell's own max_transition, pin_limits, stands on its pins)."""
+    if not data:
+        raise CheckError("write_liberty: no characterized cell to set default_max_transition from")
+    return max(pin_limits(c)[0] for c in data)
+
+
 def _cell_lines(cd: CellData) -> list[str]:
     spec = cd.spec
     i1, i2, i3 = "    ", "      ", "        "
@@ -134,7 +150,7 @@ def _cell_lines(cd: CellData) -> list[str]:
               i2 + f"when : \"{ent.when}\";",
               i1 + "}"]
     L += _pg_pins(corners.SUPPLIES, i1)
-    max_tr = max(cd.slews)
+    max_tr, max_cap = pin_limits(cd)
     for p in spec.inputs:
         r, f = cd.pin_caps[p]
         L += [i1 + f"pin (\"{p}\") {{",
@@ -152,7 +168,7 @@ def _cell_lines(cd: CellData) -> list[str]:
               i2 + f"function : \"{spec.function(o)}\";"]
         if spec.three_state(o) is not None:
             L.append(i2 + f"three_state : \"{spec.three_state(o)}\";")
-        L += [i2 + f"max_capacitance : {_g(max(cd.loads))};",
+        L += [i2 + f"max_capacitance : {_g(max_cap)};",
               i2 + "power_down_function : \"(!VPWR + VGND)\";",
               i2 + "related_power_pin : \"VPWR\";",
               i2 + "related_ground_pin : \"VGND\";"]
@@ -285,7 +301,7 @@ def liberty_text(library_name: str, corner: Corner, cells: list) -> str:
         L.append(f"  slew_upper_threshold_pct_{edge} : {_g(bench.SLEW_HI_PCT)};")
     L += [
         "  slew_derate_from_library : 1;",
-        f"  default_max_transition : {_g(max(corners.SLEWS))};",
+        f"  default_max_transition : {_g(default_max_transition(data))};",
         "  default_cell_leakage_power : 0;",
         "  default_fanout_load : 1;",
         "  default_inout_pin_cap : 0;",

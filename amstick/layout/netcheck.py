@@ -7,6 +7,7 @@ CDL with no `*.PININFO` line for the cell cannot be compared and raises CheckErr
 """
 from __future__ import annotations
 
+import math
 from pathlib import Path
 
 from amstick.formats import stick as S
@@ -23,6 +24,15 @@ def pininfo(netlist: Path, cell: str) -> dict[str, str]:
     """{port: direction letter I, O or B} from the CDL's *.PININFO (amstick.formats.netlist.pininfo reads it)."""
     from amstick.formats.netlist import pininfo as read
     return {n: PININFO_LETTER[d] for n, d in read(netlist, cell).items()}
+
+
+def _length(text: str | None) -> float | None:
+    """A device's l in um, or None where it is missing or not a finite positive number."""
+    try:
+        v = float(text)
+    except (TypeError, ValueError):
+        return None
+    return v if math.isfinite(v) and v > 0 else None
 
 
 def check_against_netlist(st: S.Stick, netlist: Path) -> list[str]:
@@ -60,7 +70,13 @@ def check_against_netlist(st: S.Stick, netlist: Path) -> list[str]:
         k = "n" if "nfet" in m else "p" if "pfet" in m else None
         if k:
             have[k] += 1
-            ls[k].append(float(d.params.get("l", "nan")))
+            length = _length(d.params.get("l"))
+            if length is None:
+                # a device whose L cannot be read matches no gate (it never stands for "any L")
+                probs.append(f"netlist device {d.name} (line {d.line} of {netlist}) has "
+                             + (f"an unreadable l={d.params['l']}" if "l" in d.params else "no l"))
+            else:
+                ls[k].append(length)
     if want != have:
         probs.append(f"gates over n/p {want} vs netlist devices {have}")
     for g in st.gates:

@@ -91,7 +91,11 @@ outputs.
 
 ## Toolchain facts behind the template and the DRC gates
 
-Measured on this machine (Magic 8.3.629, KLayout 0.30.8); see also /work/shared/notes/toolchain.md.
+Measured on this machine (Magic 8.3.629, KLayout 0.30.8); see also the shared toolchain notes, "Toolchain facts
+measured on this kind of machine" (sections Magic, KLayout kit deck, and "Found while drawing am_einvp_1 and
+am_latz_1"). The other tool facts a cell author meets: OpenSTA's Warning 199 with a missing cell
+(docs/characterization.md, "OpenSTA read check"), netgen's "Not checked" for a cell with no devices
+(docs/signoff.md).
 
 - **Magic drops DRC markers outside the checked box.** Magic keeps only the error markers inside the box it
   checks, and a width marker lies outside the shape (from its edge out to the rule distance): with the box set
