@@ -175,6 +175,36 @@ def test_tap_policy_row_passes_and_double_gap_fails(ours, tmp_path):
     assert counts["(LU.2)"] > 0 and counts["(LU.3)"] > 0 and bad.count == sum(counts.values())
 
 
+# The tap distance measured in docs/tap-policy.md ("What was run", runs 2 and 3 on our cells; run 3: 2026-12-18,
+# generator on top of commit acdaa62, measure_tap_distance(..., "two_taps_fill", max_count=80)): the largest
+# two_taps_fill row that passed Magic drc(full) and the first that failed, as (fill cells, span between the tap
+# cells' inner edges in um). The two rows below are real Magic runs on today's cells; if they disagree with these
+# numbers, the measurement no longer holds and the document has to be rerun, not these numbers edited.
+TAP_MEASURED_TWO_TAPS_FILL = {"largest_pass": (58, 29.28), "first_fail": (59, 29.76)}
+
+
+@pytest.mark.parametrize("which", ["largest_pass", "first_fail"])
+def test_tap_row_at_the_measured_distance_and_one_site_past(ours, tmp_path, which):
+    """two_taps_fill (tap, fill, the inverter in the middle, fill, tap; k fill cells in all, k // 2 on the left)
+    with the count the tap policy measured as the largest passing row: 0 errors in Magic drc(full); with one fill
+    cell (one site, 0.48 um) more: fails LU.2 and LU.3, and nothing else."""
+    count, span = TAP_MEASURED_TWO_TAPS_FILL[which]
+    a = count // 2
+    row = [T] + [F] * a + [I] + [F] * (count - a) + [T]
+    width = {c: (drc.mag_fixed_bbox(ours[c])[2] - drc.mag_fixed_bbox(ours[c])[0]) * UNIT for c in (T, I, F)}
+    assert round(sum(width[c] for c in row[1:-1]), 3) == span       # the span the document gives for the row
+    name = f"taprow_two_taps_fill_{count}"
+    drc.array_mag([row], name, tmp_path, flip_rows=False, sources=ours)
+    res = drc.magic_drc(tmp_path, name, tmp_path / "wd")
+    counts = tap_rule_counts(res)
+    if which == "largest_pass":
+        assert res.count == 0, drc.describe(res, "Magic")
+    else:
+        assert counts["(LU.2)"] > 0 and counts["(LU.3)"] > 0, drc.describe(res, "Magic")
+        assert counts["(nwell.4)"] == 0 and res.count == counts["(LU.2)"] + counts["(LU.3)"], \
+            drc.describe(res, "Magic")
+
+
 @pytest.mark.parametrize("limit", [3, 11])
 def test_tap_bisection_reports_largest_pass_and_first_fail(monkeypatch, ours, tmp_path, limit):
     """The bisection with a stand-in Magic that fails rows longer than `limit` cells: largest pass and first
@@ -205,9 +235,121 @@ def test_tap_bisection_refuses_undecided_ranges(monkeypatch, ours, tmp_path):
 
 # ----------------------------------------------------------------------------- planted rule cuts
 
-RULES = json.loads((CASES / "planted_rules.json").read_text())
-GRID = RULES["grid_um"]
+# The rules issue 8 asks to be drawn at their limit and one grid step past it (tests/cases/drc/planted_rules.json
+# holds each rule's value, where it was read in the kit, and the place its shapes are drawn).
+PLANTED_RULES = ("diffusion width", "diffusion spacing", "licon size", "licon spacing", "poly width", "poly spacing",
+                 "li1 spacing", "met1 spacing", "met1 width", "met2 spacing", "met2 width", "n-well width",
+                 "n-well spacing")
+KINDS = ("space", "width", "contact_width", "contact_space", "well_width", "well_space")
+WITH = {"contact_width": ("diffusion", "li1"), "contact_space": ("diffusion", "li1"),
+        "well_width": ("tap", "tap_contact", "li1"), "well_space": ("tap", "tap_contact", "li1")}
+LICON_GDS = (66, 44)
 UNIT = 0.005
+
+
+def _collapse(text: str) -> str:
+    """Line continuations and runs of white space as one space (how planted_rules.json quotes the kit's lines)."""
+    return re.sub(r"\s+", " ", text.replace("\\\n", " "))
+
+
+def magic_type_names() -> set[str]:
+    """Every layer name and alias in the types section of the kit's Magic technology."""
+    text = util.require_file(kit.MAGIC_TECH, "Magic technology of the kit").read_text()
+    m = re.search(r"^types\n(.*?)^end$", text, re.M | re.S)
+    if not m:
+        raise util.CheckError(f"{kit.MAGIC_TECH}: no types section")
+    names = set()
+    for line in m.group(1).splitlines():
+        parts = line.split()
+        if len(parts) == 2 and not parts[0].startswith("#"):
+            names.update(parts[1].split(","))
+    return names
+
+
+def load_rules(path: Path, expected: tuple[str, ...] = PLANTED_RULES) -> dict:
+    """planted_rules.json, read and checked: a missing or unreadable file, a rule missing or not asked for, a
+    rule without a value (or one off the 0.005 um grid, or unlike the kit's line it quotes), a layer the kit's
+    Magic technology does not name, an unknown kind, or a rule no deck checks is a CheckError, never a case
+    drawn with a default."""
+    path = Path(path)
+    if not path.is_file():
+        raise util.CheckError(f"{path}: planted rules missing")
+    try:
+        data = json.loads(path.read_text())
+    except (json.JSONDecodeError, UnicodeDecodeError) as e:
+        raise util.CheckError(f"{path}: unreadable: {e}") from e
+    if not isinstance(data, dict) or data.get("grid_um") != UNIT:
+        raise util.CheckError(f"{path}: grid_um must be {UNIT} (Magic's grid for sky130A)")
+    clear = data.get("clearance_um")
+    if not isinstance(clear, (int, float)) or isinstance(clear, bool) or clear <= 0:
+        raise util.CheckError(f"{path}: no clearance_um")
+    rules = data.get("rules")
+    if not isinstance(rules, list) or not rules:
+        raise util.CheckError(f"{path}: no rules")
+    known = magic_type_names()
+    tech = _collapse(util.require_file(kit.MAGIC_TECH, "Magic technology of the kit").read_text())
+    deck = _collapse(util.require_file(drc.KLAYOUT_DECK, "KLayout DRC deck of the kit").read_text())
+
+    def on_grid(v) -> bool:
+        return (isinstance(v, (int, float)) and not isinstance(v, bool)
+                and abs(v / UNIT - round(v / UNIT)) < 1e-6)
+
+    names = []
+    for r in rules:
+        where = f"{path}: rule {r.get('name')!r}" if isinstance(r, dict) else f"{path}: rule {r!r}"
+        if not isinstance(r, dict):
+            raise util.CheckError(f"{where}: not an object")
+        missing = [k for k in ("name", "kind", "magic_layer", "value_um", "at_um", "magic_rule", "klayout_rule")
+                   if k not in r]
+        if missing:
+            raise util.CheckError(f"{where}: no {missing}")
+        names.append(r["name"])
+        v = r["value_um"]
+        if not on_grid(v) or v <= UNIT:
+            raise util.CheckError(f"{where}: value_um {v!r} is not a length on the {UNIT} um grid")
+        if r["kind"] not in KINDS:
+            raise util.CheckError(f"{where}: unknown kind {r['kind']!r}")
+        at = r["at_um"]
+        if not (isinstance(at, list) and len(at) == 2 and all(on_grid(t) for t in at)):
+            raise util.CheckError(f"{where}: at_um {at!r} is not an x, y on the grid")
+        w = r.get("with", {})
+        if not isinstance(w, dict) or set(w) != set(WITH.get(r["kind"], ())):
+            raise util.CheckError(f"{where}: 'with' must name {WITH.get(r['kind'], ())} for kind {r['kind']}")
+        layers = [r["magic_layer"]] + [w[k] for k in WITH.get(r["kind"], ())]
+        unknown = [l for l in layers if not isinstance(l, str) or l not in known]
+        if unknown:
+            raise util.CheckError(f"{where}: layers {unknown} are not in the kit's Magic technology")
+        if r["magic_rule"] is None and r["klayout_rule"] is None:
+            raise util.CheckError(f"{where}: checked by neither deck")
+        for tool, text, num in (("magic", tech, r"(?<![\w.])(\d+)(?![\w.])"), ("klayout", deck, r"\((\d+\.\d+),")):
+            rule = r[f"{tool}_rule"]
+            if rule is None:
+                if not r.get(f"{tool}_why_not"):
+                    raise util.CheckError(f"{where}: {tool}_rule null without {tool}_why_not")
+                continue
+            read = r.get(f"{tool}_read")
+            if not (isinstance(rule, str) and rule and isinstance(read, dict) and isinstance(read.get("line"), str)
+                    and read.get("section")):
+                raise util.CheckError(f"{where}: {tool}_rule without {tool}_read section and line")
+            line = _collapse(read["line"]).strip()
+            if line not in text:
+                raise util.CheckError(f"{where}: {tool} line {line!r} is not in the kit's file")
+            if (rule not in line) if tool == "magic" else (f'output("{rule}"' not in line):
+                raise util.CheckError(f"{where}: {tool} line does not name {rule!r}")
+            found = re.findall(num, line.split('"')[0] if tool == "magic" else line)
+            want = round(v * 1000) if tool == "magic" else v
+            if len(found) != 1 or (int(found[0]) if tool == "magic" else float(found[0])) != want:
+                raise util.CheckError(f"{where}: {tool} line gives {found}, not {want}")
+    if len(set(names)) != len(names):
+        raise util.CheckError(f"{path}: rule names repeated")
+    if sorted(names) != sorted(expected):
+        raise util.CheckError(f"{path}: rules {sorted(names)}, expected {sorted(expected)}")
+    return data
+
+
+RULES = load_rules(CASES / "planted_rules.json")
+RULE = {r["name"]: r for r in RULES["rules"]}
+GRID = RULES["grid_um"]
 
 
 def plant(mag: Path, shapes: list[tuple[str, tuple[float, float, float, float]]]):
@@ -222,45 +364,231 @@ def plant(mag: Path, shapes: list[tuple[str, tuple[float, float, float, float]]]
 
 
 def rule_shapes(rule: dict, value: float, x0: float, y0: float):
-    """Two 0.5 x 1.0 um shapes `value` apart (space), or one value x 1.0 um bar (width)."""
-    L = rule["magic_layer"]
-    if rule["kind"] == "space":
-        return [(L, (x0, y0, x0 + 0.5, y0 + 1.0)), (L, (x0 + 0.5 + value, y0, x0 + 1.0 + value, y0 + 1.0))]
-    return [(L, (x0, y0, round(x0 + value, 3), y0 + 1.0))]
+    """The shapes of one rule's group, lower left corner at x0, y0 (planted_rules.json, _about, says what each
+    kind draws)."""
+    L, kind, v, w = rule["magic_layer"], rule["kind"], value, rule.get("with", {})
+
+    def b(layer, *xy):
+        return (layer, tuple(round(t, 3) for t in xy))
+
+    def well(xw, ww):       # an n-well holding an N-tap (drc(full) fails a well without one: nwell.4)
+        return [b(L, xw, y0, xw + ww, y0 + 2.0), b(w["tap"], xw + 0.2, y0 + 0.795, xw + 0.61, y0 + 1.205),
+                b(w["tap_contact"], xw + 0.32, y0 + 0.915, xw + 0.49, y0 + 1.085),
+                b(w["li1"], xw + 0.32, y0 + 0.75, xw + 0.49, y0 + 1.25)]
+
+    if kind == "space":
+        return [b(L, x0, y0, x0 + 0.5, y0 + 1.0), b(L, x0 + 0.5 + v, y0, x0 + 1.0 + v, y0 + 1.0)]
+    if kind == "width":
+        return [b(L, x0, y0, x0 + v, y0 + 1.0)]
+    if kind == "contact_width":
+        return [b(w["diffusion"], x0, y0, x0 + 0.5, y0 + 1.0),
+                b(L, x0 + 0.165, y0 + 0.415, x0 + 0.165 + v, y0 + 0.585),
+                b(w["li1"], x0 + 0.165, y0 + 0.25, x0 + 0.335, y0 + 0.75)]
+    if kind == "contact_space":
+        a, c = x0 + 0.12, x0 + 0.29 + v
+        return [b(w["diffusion"], x0, y0, c + 0.29, y0 + 1.0),
+                b(L, a, y0 + 0.415, a + 0.17, y0 + 0.585), b(L, c, y0 + 0.415, c + 0.17, y0 + 0.585),
+                b(w["li1"], a, y0 + 0.25, c + 0.17, y0 + 0.75)]
+    if kind == "well_width":
+        return well(x0, v)
+    if kind == "well_space":
+        return well(x0, 1.0) + well(x0 + 1.0 + v, 1.0)
+    raise ValueError(kind)
+
+
+def planted_groups(cut: str | None) -> dict[str, list]:
+    """Each rule's shapes at its place, at the rule, except `cut`, drawn one grid step under it (every rule
+    here is a minimum, so under is past)."""
+    out = {}
+    for r in RULES["rules"]:
+        v = round(r["value_um"] - (GRID if r["name"] == cut else 0.0), 3)
+        out[r["name"]] = rule_shapes(r, v, *r["at_um"])
+    return out
+
+
+def group_box(shapes) -> tuple[float, float, float, float]:
+    bs = [b for _, b in shapes]
+    return (min(b[0] for b in bs), min(b[1] for b in bs), max(b[2] for b in bs), max(b[3] for b in bs))
+
+
+def box_distance(a, b) -> float:
+    dx = max(b[0] - a[2], a[0] - b[2], 0.0)
+    dy = max(b[1] - a[3], a[1] - b[3], 0.0)
+    return (dx * dx + dy * dy) ** 0.5
 
 
 def planted_copy(arrays: Path, dst: Path, cut: str | None) -> Path:
-    """Copy of the array folder whose tap|inv|tap gets one shape group per rule above the row (y = 4.5 um),
-    all exactly at the rule, except `cut`, drawn one grid step under it."""
+    """Copy of the array folder whose tap|inv|tap gets every rule's group (planted_groups) in its top cell."""
     shutil.copytree(arrays, dst)
-    shapes = []
-    for k, r in enumerate(RULES["rules"]):
-        v = r["value_um"] - (GRID if r["name"] == cut else 0.0)
-        shapes += rule_shapes(r, round(v, 3), 0.5 + 2.0 * k, 4.5)
-    plant(dst / "tit.mag", shapes)
+    plant(dst / "tit.mag", [s for shapes in planted_groups(cut).values() for s in shapes])
     return dst
 
 
-def both_tools(d: Path, wd: Path):
+def gds_boxes(gds: Path, top: str, layer: tuple[int, int], within) -> list[tuple[float, float, float, float]]:
+    """The merged shapes of one GDS layer inside a box (um), each as its bounding box."""
+    import klayout.db as db
+    ly = db.Layout()
+    ly.read(str(gds))
+    r = db.Region(ly.cell(top).begin_shapes_rec(ly.layer(*layer))).merged()
+    r &= db.Region(db.DBox(*within).to_itype(ly.dbu))
+    out = []
+    for p in r.each():
+        bb = p.bbox().to_dtype(ly.dbu)
+        out.append((round(bb.left, 3), round(bb.bottom, 3), round(bb.right, 3), round(bb.top, 3)))
+    return sorted(out)
+
+
+def contact_cuts_as_drawn(gds: Path, groups: dict[str, list], cut: str | None) -> Path:
+    """The licons of Magic's GDS in each contact group must be the contacts as drawn. Where planted_rules.json
+    says Magic writes none (gds_cut_drawn_by_test: a contact narrower than a licon), there must be none, and
+    the drawn contact is written into the GDS as licon so that the KLayout deck judges the same shape."""
+    import klayout.db as db
+    add = []
+    for name, shapes in groups.items():
+        rule = RULE[name]
+        if rule["kind"] not in ("contact_width", "contact_space"):
+            continue
+        drawn = sorted(b for l, b in shapes if l == rule["magic_layer"])
+        got = gds_boxes(gds, "tit", LICON_GDS, group_box(shapes))
+        if name == cut and rule.get("gds_cut_drawn_by_test"):
+            assert got == [], (name, got)
+            add += drawn
+        else:
+            assert got == drawn, (name, got, drawn)
+    if add:
+        ly = db.Layout()
+        ly.read(str(gds))
+        top = ly.cell("tit")
+        for bx in add:
+            top.shapes(ly.layer(*LICON_GDS)).insert(db.DBox(*bx))
+        ly.write(str(gds))
+    return gds
+
+
+def both_tools(d: Path, wd: Path, cut: str | None = None):
     m = drc.magic_drc(d, "tit", wd)
     g = drc.magic_gds(d, "tit", wd / "tit.gds", wd)
+    contact_cuts_as_drawn(g, planted_groups(cut), cut)
     return m, drc.klayout_drc(g, "tit", wd)
+
+
+def row_paint_box(mag: Path) -> tuple[float, float, float, float]:
+    """The paint extent (um) of an unflipped single row written by array_mag, from its use boxes."""
+    text = mag.read_text()
+    boxes = []
+    for t, bx in re.findall(r"^transform (.*)\nbox (.*)$", text, re.M):
+        a, b, c, d, e, f = map(int, t.split())
+        assert (a, b, d, e) == (1, 0, 0, 1), t
+        x0, y0, x1, y1 = map(int, bx.split())
+        boxes.append(((c + x0) * UNIT, (f + y0) * UNIT, (c + x1) * UNIT, (f + y1) * UNIT))
+    assert boxes, mag
+    return group_box([(None, b) for b in boxes])
+
+
+def test_planted_groups_stand_clear_of_each_other_and_the_row(arrays):
+    """Every group, at the rule and one step past it, at least clearance_um from every other group and from
+    the row's paint: no rule between groups (the largest spacing drawn is nwell.2a, 1.27 um) can fire."""
+    clear = RULES["clearance_um"]
+    row = row_paint_box(arrays / "tit.mag")
+    for cut in (None, *PLANTED_RULES):
+        boxes = {n: group_box(s) for n, s in planted_groups(cut).items()}
+        for n, bx in boxes.items():
+            assert box_distance(bx, row) >= clear - 1e-9, (cut, n, bx, row)
+            for n2, bx2 in boxes.items():
+                if n2 != n:
+                    assert box_distance(bx, bx2) >= clear - 1e-9, (cut, n, n2)
 
 
 def test_all_rules_exactly_at_limit_pass_both(arrays, tmp_path):
     m, k = both_tools(planted_copy(arrays, tmp_path / "mag", None), tmp_path / "wd")
-    assert m.count == 0, m.by_rule()
-    assert k.count == 0, k.by_rule()
+    assert m.count == 0, drc.describe(m, "Magic")
+    assert k.count == 0, drc.describe(k, "KLayout")
 
 
-@pytest.mark.parametrize("cut", ["li1 spacing", "met1 spacing", "met1 width"])
+@pytest.mark.parametrize("cut", PLANTED_RULES)
 def test_one_rule_one_step_under_fails_both_and_only_it(arrays, tmp_path, cut):
-    rule = next(r for r in RULES["rules"] if r["name"] == cut)
-    m, k = both_tools(planted_copy(arrays, tmp_path / "mag", cut), tmp_path / "wd")
-    assert m.count > 0 and all(rule["magic_rule"] in r for r, _ in m.errors), m.by_rule()
-    assert k.count > 0 and set(k.by_rule()) == {rule["klayout_rule"]}, k.by_rule()
-    # the error is where the planted shapes are (above the row, y 4.5 .. 5.5 um)
-    assert all(4.5 - 1e-6 <= b[1] <= b[3] <= 5.5 + 1e-6 and b[0] <= b[2] for _, b in m.errors + k.errors)
+    """One group one grid step past its rule, the others at theirs: each deck that checks the rule (both, for
+    every rule here; planted_rules.json names the rule in each) reports it and nothing else, and only at the
+    group; a deck that does not check it (klayout_rule or magic_rule null) must report nothing."""
+    rule = RULE[cut]
+    m, k = both_tools(planted_copy(arrays, tmp_path / "mag", cut), tmp_path / "wd", cut)
+    if rule["magic_rule"] is None:
+        assert m.count == 0, drc.describe(m, "Magic")
+    else:
+        assert m.count > 0 and all(rule["magic_rule"] in r for r, _ in m.errors), drc.describe(m, "Magic")
+    if rule["klayout_rule"] is None:
+        assert k.count == 0, drc.describe(k, "KLayout")
+    else:
+        assert k.count > 0 and set(k.by_rule()) == {rule["klayout_rule"]}, drc.describe(k, "KLayout")
+    # every error is at the cut group (a width marker of Magic's lies just outside the shape)
+    x0, y0, x1, y1 = group_box(planted_groups(cut)[cut])
+    for r, b in m.errors + k.errors:
+        assert x0 - 0.05 <= b[0] <= b[2] <= x1 + 0.05 and y0 - 0.05 <= b[1] <= b[3] <= y1 + 0.05, (r, b)
+
+
+def test_planted_rules_input_damaged_fails(tmp_path):
+    """planted_rules.json missing, unreadable, or with a rule garbled: reading it fails; nothing is drawn with
+    a default, and a rule the cuts above do not cover fails too."""
+    import copy
+    src = CASES / "planted_rules.json"
+    good = json.loads(src.read_text())
+    assert load_rules(src)["rules"]
+
+    def variant(change):
+        d = copy.deepcopy(good)
+        change(d)
+        return d
+
+    def rule(d, name):
+        return next(r for r in d["rules"] if r["name"] == name)
+
+    cases = {
+        "missing": None,
+        "truncated": src.read_text()[: len(src.read_text()) // 2],
+        "not_utf8": b"\xff\xfe{",
+        "no_value": variant(lambda d: rule(d, "poly width").pop("value_um")),
+        "value_null": variant(lambda d: rule(d, "poly width").update(value_um=None)),
+        "value_text": variant(lambda d: rule(d, "poly width").update(value_um="0.15")),
+        "value_off_grid": variant(lambda d: rule(d, "poly width").update(value_um=0.1525)),
+        "value_unlike_kit": variant(lambda d: rule(d, "poly width").update(value_um=0.145)),
+        "value_zero": variant(lambda d: rule(d, "met2 width").update(value_um=0)),
+        "unknown_layer": variant(lambda d: rule(d, "met2 width").update(magic_layer="metal9")),
+        "unknown_with_layer": variant(lambda d: rule(d, "n-well width")["with"].update(tap_contact="ntapcont9")),
+        "with_missing": variant(lambda d: rule(d, "licon size").pop("with")),
+        "unknown_kind": variant(lambda d: rule(d, "poly width").update(kind="area")),
+        "no_place": variant(lambda d: rule(d, "poly width").pop("at_um")),
+        "no_deck": variant(lambda d: rule(d, "poly width").update(magic_rule=None, klayout_rule=None)),
+        "line_not_in_kit": variant(lambda d: rule(d, "met1 width")["klayout_read"].update(
+            line='m1.width(0.13, euclidian).output("m1.1"')),
+        "no_read": variant(lambda d: rule(d, "met1 width").pop("magic_read")),
+        "rule_removed": variant(lambda d: d["rules"].remove(rule(d, "n-well spacing"))),
+        "rule_repeated": variant(lambda d: d["rules"].append(copy.deepcopy(rule(d, "poly width")))),
+        "no_rules": variant(lambda d: d.update(rules=[])),
+        "grid_changed": variant(lambda d: d.update(grid_um=0.001)),
+    }
+    for name, data in cases.items():
+        p = tmp_path / f"{name}.json"
+        if isinstance(data, bytes):
+            p.write_bytes(data)
+        elif isinstance(data, str):
+            p.write_text(data)
+        elif data is not None:
+            p.write_text(json.dumps(data))
+        with pytest.raises(util.CheckError):
+            load_rules(p)
+            pytest.fail(f"damaged planted rules {name} were read as good")
+
+
+def test_unknown_layer_in_a_mag_fails_the_magic_gates(arrays, tmp_path):
+    """A layer the kit's Magic technology does not name (here from a garbled rule): Magic drops that paint with
+    'Unrecognized layer' and goes on, so the copy checked clean; the gates now refuse the run."""
+    d = tmp_path / "mag"
+    shutil.copytree(arrays, d)
+    plant(d / "tit.mag", [("metal9", (0.5, 5.0, 0.6, 6.0))])
+    with pytest.raises(util.CheckError, match="Unrecognized layer"):
+        drc.magic_drc(d, "tit", tmp_path / "wd")
+    with pytest.raises(util.CheckError, match="Unrecognized layer"):
+        drc.magic_gds(d, "tit", tmp_path / "x.gds", tmp_path / "wd")
 
 
 # ----------------------------------------------------------------------------- missing and damaged inputs

@@ -38,8 +38,11 @@ KLAYOUT_DECK = kit.KLAYOUT_DRC_DECK
 KLAYOUT_REQUIRED_CATEGORIES = ("poly.1a", "m1.1")
 # Magic properties that make `gds write` copy an old file instead of writing the drawn layout.
 GDS_COPY_PROPERTIES = ("GDS_FILE", "GDS_START", "GDS_END")
-# Lines of a Magic DRC or GDS run that fail it, on top of amstick.tools.magic.ERRORS.
-MAGIC_ERRORS = magic_tool.ERRORS + (rf"^{TCL_ERROR_TAG}", r"couldn't be read", r"Segmentation", r"Fatal")
+# Lines of a Magic DRC or GDS run that fail it, on top of amstick.tools.magic.ERRORS. "Unrecognized layer": Magic
+# reading a .mag with a layer its technology does not name drops that paint and goes on (a .mag with only such a
+# layer added checked clean in drc(full) and was written to GDS without it).
+MAGIC_ERRORS = magic_tool.ERRORS + (rf"^{TCL_ERROR_TAG}", r"couldn't be read", r"Segmentation", r"Fatal",
+                                    r"Unrecognized layer")
 # How many error locations a report line gives (describe).
 SHOW_LOCATIONS = 5
 
