@@ -955,6 +955,19 @@ def test_sta_violation_fails(old, new, word):
     assert len(r.problems) == 1 and word in r.problems[0]
 
 
+@pytest.mark.parametrize("old,new", [
+    ("AMSTICK_WS max 2.1137723281122134", "AMSTICK_WS max 0"),
+    ("AMSTICK_WS min 1.0540758564343922", "AMSTICK_WS min 0"),
+    ("0.01    0.01 (MET)", "0.02    0.00 (MET)"),
+    ("0.15    0.35 (MET)", "0.50    0.00 (MET)"),
+    ("1      3 (MET)", "4      0 (MET)"),
+], ids=["setup", "hold", "max-capacitance", "max-slew", "max-fanout"])
+def test_sta_at_the_limit_passes(old, new):
+    """Each sign-off STA judge at its limit (slack 0) passes; -0.001 or a violation fails (above)."""
+    assert old in STA_LOG
+    assert flow.parse_sta_log(STA_LOG.replace(old, new), "ss", Path("x")).problems == []
+
+
 @pytest.mark.parametrize("damage", [lambda t: t.replace("AMSTICK_DONE", ""),
                                     lambda t: t.replace("max fanout\n", ""),
                                     lambda t: t.replace("AMSTICK_WS min", "WS min"),
@@ -1230,6 +1243,60 @@ def _signoff(block, res, logs, work):
                         block.tap_end_distance, sta_libs)
 
 
+# Each final-report judge planted alone in a copy of this run's report, just past its limit (must fail, with that
+# judge's problem alone) and at it (must pass): slacks at -0.001 and 0 ns, violation counts at 1 and 0.
+FINAL_REPORT_PLANTS = [
+    ("finish__timing__setup__ws", -0.001, "final report: worst setup slack (ns) = -0.001"),
+    ("finish__timing__setup__ws", 0.0, None),
+    ("finish__timing__hold__ws", -0.001, "final report: worst hold slack (ns) = -0.001"),
+    ("finish__timing__hold__ws", 0.0, None),
+    ("finish__timing__drv__max_slew", 1, "final report: max transition violations = 1"),
+    ("finish__timing__drv__max_slew", 0, None),
+    ("finish__timing__drv__max_cap", 1, "final report: max capacitance violations = 1"),
+    ("finish__timing__drv__max_cap", 0, None),
+    ("finish__timing__drv__max_fanout", 1, "final report: max fanout violations = 1"),
+    ("finish__timing__drv__max_fanout", 0, None),
+]
+
+
+def test_final_report_of_the_run_passes_its_judges(block, tmp_path):
+    _, logs = _copy_results(block, tmp_path)
+    metrics, problems = flow.judge_final_report(logs)
+    assert problems == [] and metrics["route_drc"] == 0 and metrics["antenna_nets"] == 0
+
+
+@pytest.mark.parametrize("key,value,problem", FINAL_REPORT_PLANTS,
+                         ids=[f"{k.split('__')[-1]}={v}" for k, v, _ in FINAL_REPORT_PLANTS])
+def test_final_report_judge_planted_alone(block, tmp_path, key, value, problem):
+    import json
+    _, logs = _copy_results(block, tmp_path)
+    report = logs / "6_report.json"
+    d = json.loads(report.read_text())
+    assert key in d
+    d[key] = value                                   # deliberate test damage: one figure of the copy changed
+    report.write_text(json.dumps(d, indent=2))
+    _, problems = flow.judge_final_report(logs)
+    assert problems == ([problem] if problem else []), problems
+
+
+@pytest.mark.parametrize("which,count", [("DRT-0199", 1), ("DRT-0199", 0), ("ANT-0002", 1), ("ANT-0002", 0)])
+def test_route_judges_planted_alone(block, tmp_path, which, count):
+    """The last detailed-route violation count and the antenna net count of a copy of this run's route log, one
+    set to `count` (1: just past the limit of 0; 0: at it)."""
+    _, logs = _copy_results(block, tmp_path)
+    log = logs / "5_2_route.log"
+    text = log.read_text(errors="replace")
+    pat = {"DRT-0199": r"(\[INFO DRT-0199\]\s+Number of violations = )(\d+)(\.)",
+           "ANT-0002": r"(\[INFO ANT-0002\] Found )(\d+)( net violations\.)"}[which]
+    last = list(re.finditer(pat, text))[-1]
+    # deliberate test damage: the last count of the copy changed
+    log.write_text(text[:last.start(2)] + str(count) + text[last.end(2):])
+    _, problems = flow.judge_final_report(logs)
+    want = {"DRT-0199": f"detailed route: {count} DRC violations",
+            "ANT-0002": f"antenna check: {count} net violations (the library has no antenna diode)"}[which]
+    assert problems == ([want] if count else []), problems
+
+
 @pytest.mark.parametrize("missing", ["6_final.gds", "6_final.def", "6_final.v", "6_final.spef", "6_report.json",
                                      "5_2_route.log"])
 def test_signoff_missing_file_fails(block, tmp_path, missing):
@@ -1408,6 +1475,26 @@ def test_cell_views_missing_cell_or_view_fails(tmp_path):
     cells, lefs = _fake_views(tmp_path / "b")
     del lefs["am_fill_1"]
     with pytest.raises(CheckError, match="lef view of am_fill_1"):
+        flow.cell_views(cells=cells, lefs=lefs)
+
+
+@pytest.mark.parametrize("cell", ["am_inv_1", "am_tap_1"])
+def test_cell_views_missing_cdl_fails(tmp_path, monkeypatch, cell):
+    """A cell whose CDL is found nowhere fails before the flow runs (it was once left out of the views without a
+    word, and the block's LVS reference then lacked it); with every CDL in place the same call passes."""
+    from amstick.block import platform
+    labs = tmp_path / "labs"
+    for c in registry.names():
+        (labs / c).mkdir(parents=True)
+        shutil.copy(util.LABS / c / f"{c}.cdl", labs / c / f"{c}.cdl")
+    monkeypatch.setattr(platform, "LABS", labs)
+    cells, lefs = _fake_views(tmp_path / "v")
+    assert flow.cell_views(cells=cells, lefs=lefs)[cell]["cdl"] == labs / cell / f"{cell}.cdl"
+    (labs / cell / f"{cell}.cdl").unlink()
+    with pytest.raises(CheckError, match=f"no cdl view of {cell}"):
+        flow.cell_views(cells=cells, lefs=lefs)
+    (labs / cell / f"{cell}.cdl").write_text("")          # an empty file is no view either
+    with pytest.raises(CheckError, match=f"no cdl view of {cell}"):
         flow.cell_views(cells=cells, lefs=lefs)
 
 

@@ -159,7 +159,12 @@ final report) ran on the two-driver net with no message about it. On the flow's 
   (`amstick.block.nets.compare_netlists`);
 - the tap check above, on 6_final.def;
 - the flow's final report figures (worst setup and hold slack, max transition, capacitance and fanout
-  violations at the flow corner, detailed-route violations, antenna violations);
+  violations at the flow corner, detailed-route violations, antenna violations;
+  `amstick.block.signoff.judge_final_report`): a slack below 0 or a count above 0 fails. Each judge is planted
+  alone in a copy of the run's 6_report.json or 5_2_route.log, just past its limit (slack -0.001, one
+  violation: fails with that judge's finding alone) and at it (slack 0, no violation: passes)
+  (`tests/test_flow.py::test_final_report_judge_planted_alone`, `test_route_judges_planted_alone`); the
+  sign-off STA judges the same way on a planted log (`test_sta_violation_fails`, `test_sta_at_the_limit_passes`);
 - OpenSTA at each sign-off STA corner (final netlist, the flow's SPEF, the block SDC): worst setup and hold
   slack at least 0, every limit met; and for each driver of a net with more than one driver, and each signal
   input of its cell (for am_einvp_1: A to Z, and TE to Z with its three-state enable and disable arcs), a max
