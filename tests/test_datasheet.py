@@ -1,7 +1,10 @@
 """The datasheets of am_inv_1 and am_einvp_1: each regenerated equal to the committed one, its figures equal to
 the Liberty files they are read from (ours committed, the kit cell's written in this run), and the kit cell's
 Liberty judged by the independent benches of amstick.verify.resim, at tt and ss. Damaged copies of the
-datasheet fail."""
+datasheet fail. The kit column's netlist is the kit cell read from the kit's GDS and extracted C-only as ours
+are, with the kit's port order and devices; a missing GDS, a GDS without the cell, planted layouts with no device
+or one device short, and planted netlists with a port missing, extra, renamed or repeated or a device of another
+model fail."""
 import re
 from pathlib import Path
 
@@ -159,17 +162,20 @@ def test_missing_row_fails(regenerated, tmp_path):
 
 
 def test_columns_swapped_fails(regenerated, tmp_path):
+    """The two columns of the input capacitance rows swapped in a copy: each figure of both columns is reported.
+    (Rows whose two columns are equal within the 0.06 % a swap cannot show: since the kit column is the kit cell's
+    extracted layout, am_inv_1's leakage equals inv_1's within that in three of its four figures.)"""
     text = SHEET.read_text()
     lines = []
     for l in text.splitlines():
-        if l.startswith("| leakage"):
+        if l.startswith("| input capacitance"):
             c = l.split("|")
             c[2], c[3] = c[3], c[2]
             l = "|".join(c)
         lines.append(l)
     bad = tmp_path / "sheet.md"
     bad.write_text("\n".join(lines) + "\n")
-    assert len(figures_agree(bad)) == 8       # 2 states x 2 corners x 2 columns
+    assert len(figures_agree(bad)) == 8       # 2 edges x 2 corners x 2 columns
 
 
 def test_garbled_sheet_fails(tmp_path):
@@ -201,3 +207,134 @@ def test_figure_tolerance_each_side(regenerated, tmp_path, delta, fails):
     bad.write_text(text.replace("| delay A to Y, Y rising (ps) | 99.87 |",
                                 f"| delay A to Y, Y rising (ps) | {99.87 + delta:.2f} |", 1))
     assert bool(figures_agree(bad)) == fails
+
+
+# ------------------------------------------------------------------------------------------------ the kit column's
+# netlist: the kit cell read from the kit's GDS and extracted C-only as ours are (amstick.characterize.datasheet.
+# kit_netlist). Planted GDS files (a kit cell with its diffusion cut away, a GDS without the cell) are written into the
+# test build folder, never into the repository.
+
+PLANT = WORK / "planted"
+DIFF = (65, 20)      # diffusion: without it a gate is no device, and the nets stay apart (poly cut
+                     # away instead would short each source to its drain and merge VGND, VPWR and Y)
+
+
+@pytest.fixture(scope="module")
+def kit_inv():
+    """sky130_fd_sc_hd__inv_1 through kit_netlist alone (Magic reading the kit's GDS, then the C-only extraction)."""
+    return datasheet.kit_netlist(KIT, WORK / "kit_netlist" / KIT)
+
+
+def planted_gds(name: str, keep: str, diff_below_um: float | None = None) -> Path:
+    """A GDS holding only the kit cell `keep` from the kit's GDS; with diff_below_um, its diffusion (65/20) cut
+    to the part below that height (None: all kept; 0: none left)."""
+    import klayout.db as kdb
+    from amstick import kit
+    ly = kdb.Layout()
+    ly.read(str(kit.HD_GDS))
+    cell = ly.cell(keep)
+    assert cell is not None, f"{keep} not in {kit.HD_GDS}"
+    if diff_below_um is not None:
+        li = ly.find_layer(*DIFF)
+        assert li is not None and not cell.shapes(li).is_empty()
+        box = kdb.Region(kdb.Box(-10000, -10000, 10000, int(round(diff_below_um / ly.dbu))))
+        kept = kdb.Region(cell.shapes(li)) & box
+        cell.shapes(li).clear()
+        cell.shapes(li).insert(kept)
+    PLANT.mkdir(parents=True, exist_ok=True)
+    out = PLANT / f"{name}.gds"
+    opt = kdb.SaveLayoutOptions()
+    opt.select_cell(cell.cell_index())
+    ly.write(str(out), opt)
+    return out
+
+
+def test_kit_netlist_is_the_extracted_layout(kit_inv):
+    """The kit column's netlist: the kit's ports in the kit's SPICE order (Magic numbered them otherwise), the kit's
+    devices, and the extracted capacitors (the kit's SPICE netlist has none)."""
+    from amstick.signoff.extract import subckt_ports
+    run = kit_inv.parent
+    schematic = run / f"{KIT}_spice.spice"
+    assert subckt_ports(kit_inv, KIT) == subckt_ports(schematic, KIT) == ["A", "VGND", "VNB", "VPB", "VPWR", "Y"]
+    assert subckt_ports(run / "pex" / f"{KIT}_pex.spice", KIT) != subckt_ports(schematic, KIT)
+    assert datasheet.device_models(kit_inv, KIT) == datasheet.device_models(schematic, KIT) == {
+        "sky130_fd_pr__nfet_01v8": 1, "sky130_fd_pr__pfet_01v8_hvt": 1}
+    caps = [l for l in kit_inv.read_text().splitlines() if l.startswith("C")]
+    assert len(caps) >= 5 and not [l for l in schematic.read_text().splitlines() if l.startswith("C")]
+    assert (run / "gds" / "mag" / f"{KIT}.mag").is_file() and (run / "pex" / f"{KIT}.ext").is_file()
+
+
+def test_kit_netlist_missing_gds_fails(tmp_path):
+    with pytest.raises(CheckError, match="kit GDS"):
+        datasheet.kit_netlist(KIT, tmp_path / "w", gds=tmp_path / "no_such.gds")
+
+
+def test_kit_netlist_cell_missing_from_gds_fails():
+    """A GDS that holds another kit cell (einvp_1) but not inv_1: Magic finds no such cell and the run fails."""
+    gds = planted_gds("einvp_only", "sky130_fd_sc_hd__einvp_1")
+    with pytest.raises(CheckError, match=f"no cell {KIT}"):
+        datasheet.kit_netlist(KIT, WORK / "planted_runs" / "missing_cell", gds=gds)
+
+
+def test_kit_netlist_planted_gds_control():
+    """The planting itself changes nothing: inv_1 alone in a GDS of its own, nothing cut, gives its two devices
+    and the kit's ports."""
+    gds = planted_gds("inv_only", KIT)
+    net = datasheet.kit_netlist(KIT, WORK / "planted_runs" / "control", gds=gds)
+    assert sum(datasheet.device_models(net, KIT).values()) == 2
+    assert net.read_text().count(f".subckt {KIT} A VGND VNB VPB VPWR Y\n") == 1
+
+
+def test_kit_netlist_without_devices_fails():
+    """inv_1 with all its diffusion cut away: the labels still make the six ports, the extraction has no device."""
+    gds = planted_gds("inv_no_diff", KIT, diff_below_um=0)
+    with pytest.raises(CheckError, match="has no devices"):
+        datasheet.kit_netlist(KIT, WORK / "planted_runs" / "no_devices", gds=gds)
+
+
+def test_kit_netlist_device_count_differs_fails():
+    """inv_1 with the diffusion above 1.3 um cut away (the PMOS's, in the n-well): one device against the kit's
+    SPICE netlist's two."""
+    gds = planted_gds("inv_no_pmos", KIT, diff_below_um=1.3)
+    with pytest.raises(CheckError, match=r"has 1 devices .* the kit's SPICE subckt 2 "):
+        datasheet.kit_netlist(KIT, WORK / "planted_runs" / "one_device", gds=gds)
+
+
+def _planted_netlist(kit_inv, tmp_path, old: str, new: str) -> Path:
+    src = kit_inv.parent / "pex" / f"{KIT}_pex.spice"
+    text = src.read_text()
+    assert old in text
+    bad = tmp_path / "planted_pex.spice"
+    bad.write_text(text.replace(old, new, 1))
+    return bad
+
+
+@pytest.mark.parametrize("old,new,match", [
+    (f".subckt {KIT} VPB VNB VGND VPWR A Y", f".subckt {KIT} VPB VGND VPWR A Y", r"missing \['VNB'\], extra \[\]"),
+    (f".subckt {KIT} VPB VNB VGND VPWR A Y", f".subckt {KIT} VPB VNB VGND VPWR A Y B",
+     r"missing \[\], extra \['B'\]"),
+    (f".subckt {KIT} VPB VNB VGND VPWR A Y", f".subckt {KIT} VPB VNX VGND VPWR A Y",
+     r"missing \['VNB'\], extra \['VNX'\]"),
+    (f".subckt {KIT} VPB VNB VGND VPWR A Y", f".subckt {KIT} VPB VNB VGND VPWR A Y Y", "named twice"),
+    ("sky130_fd_pr__pfet_01v8_hvt", "sky130_fd_pr__nfet_01v8", r"has 2 devices .* the kit's SPICE subckt 2 "),
+])
+def test_kit_port_order_planted_netlist_fails(kit_inv, tmp_path, old, new, match):
+    """A copy of the extracted netlist with a port dropped, added, renamed or repeated on its .subckt line, or a
+    device of the other model (the count per model differs, the total does not): CheckError."""
+    bad = _planted_netlist(kit_inv, tmp_path, old, new)
+    with pytest.raises(CheckError, match=match):
+        datasheet.kit_port_order(bad, kit_inv.parent / f"{KIT}_spice.spice", KIT, tmp_path / "out.spice")
+    assert not (tmp_path / "out.spice").exists()
+
+
+def test_kit_port_order_follows_the_kit_spice_line(kit_inv, tmp_path):
+    """Whatever order Magic gives (here the reverse, split over a continuation line), the written .subckt line
+    is the kit's; the rest of the netlist is unchanged."""
+    src = kit_inv.parent / "pex" / f"{KIT}_pex.spice"
+    bad = _planted_netlist(kit_inv, tmp_path, f".subckt {KIT} VPB VNB VGND VPWR A Y",
+                           f".subckt {KIT} Y A VPWR\n+ VGND VNB VPB")
+    out = datasheet.kit_port_order(bad, kit_inv.parent / f"{KIT}_spice.spice", KIT, tmp_path / "out.spice")
+    lines = out.read_text().splitlines()
+    assert f".subckt {KIT} A VGND VNB VPB VPWR Y" in lines
+    body = [l for l in lines if not l.startswith(("*", ".subckt"))]
+    assert body == [l for l in src.read_text().splitlines() if not l.startswith(("*", ".subckt"))]

@@ -1090,7 +1090,7 @@ def test_sta_script_asks_for_the_pairs(monkeypatch, tmp_path):
 
 @pytest.mark.parametrize("mode", ["good", *GARBLE, "tcl-error"])
 def test_magic_gds_to_mag_garbled_fails(monkeypatch, tmp_path, mode):
-    """gds_to_mag (flow_gds_to_mag.tcl): the fake writes the block's .mag each time, so only the garbling fails."""
+    """gds_to_mag (gds_to_mag.tcl): the fake writes the block's .mag each time, so only the garbling fails."""
     if mode == "good":
         out, status = DONE, 0
     elif mode == "tcl-error":             # the template's own line for a Tcl error it caught

@@ -4,14 +4,13 @@ KLayout deck and netgen LVS on the merged GDS.
 
 Reads the flow's results (6_final.def, .gds, .v, .spef), its logs (6_report.json, 5_2_route.log), the block's
 netlist (flow/block/am_chain.v), the platform's pdn.tcl and the cells' CDL; writes, under the sign-off folder: mag/
-(the GDS read into Magic through amstick/tools/tcl/flow_gds_to_mag.tcl), magic/, magic_drc/, klayout_drc/ and the
+(the GDS read into Magic by amstick.signoff.extract.gds_to_mag), magic/, magic_drc/, klayout_drc/ and the
 GDS with its pin shapes drawn, extract/, lvs/ (reference SPICE, netgen report and log) and sta/. Magic and netgen
 run through amstick.tools.magic and amstick.tools.netgen here; the DRC runs and the extraction are amstick.signoff's
 (drc, extract). Findings are in SignOff.problems; a step that cannot run is a CheckError.
 """
 from __future__ import annotations
 
-import shutil
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -23,26 +22,10 @@ from amstick.block.reference import reference_spice
 from amstick.block.sta import StaResult, sta_corner
 from amstick.block.taps import TapCheck, count_taps, judge_taps
 from amstick.layout import template
-from amstick.tools import magic, netgen, runner
+from amstick.signoff.extract import gds_to_mag
+from amstick.tools import netgen
 from amstick.util import require_file
 
-# Magic's error lines and the template's own line for a Tcl error it caught.
-MAGIC_ERRORS = magic.ERRORS + (r"^AMSTICK_TCL_ERROR",)
-
-
-def gds_to_mag(gds: Path, top: str, mag_dir: Path, workdir: Path) -> Path:
-    """Magic .mag files of every cell of `gds` (read with the kit's tech) in a fresh mag_dir; returns mag_dir."""
-    gds = require_file(Path(gds).resolve(), "GDS")
-    mag_dir, workdir = Path(mag_dir).resolve(), Path(workdir).resolve()
-    if mag_dir.exists():
-        shutil.rmtree(mag_dir)
-    mag_dir.mkdir(parents=True)
-    script = runner.write_script("flow_gds_to_mag.tcl", workdir / "gds_to_mag.tcl")
-    magic.run(script, cwd=workdir, log=workdir / "gds_to_mag.log", errors=MAGIC_ERRORS,
-              env={"AMSTICK_GDS": str(gds), "AMSTICK_TOP": top, "AMSTICK_MAG_DIR": str(mag_dir)},
-              what=f"Magic reading {gds.name}")
-    require_file(mag_dir / f"{top}.mag", "Magic view of the block")
-    return mag_dir
 
 
 ROUTING_GDS_LAYERS = (67, 68, 69, 70, 71, 72)     # li1, met1 .. met5

@@ -1,18 +1,31 @@
 """One-page datasheet per cell, beside the nearest sky130_fd_sc_hd cell.
 
 Our figures are read from the committed Liberty files (characterized from the C-only extraction of the layout).
-The kit cell's figures come from its own SPICE netlist (the kit's sky130_fd_sc_hd.spice, no layout parasitics)
-run through the same characterization bench (amstick.characterize.charz, same models, corners, thresholds, table
-points), not from the kit's Liberty, whose leakage matches no definition (toolchain notes) and whose delays come from other
-model files. The kit cell's figures are also written as a Liberty file in the run folder, so that the
-independent benches of amstick.verify.resim can judge them (tests/test_datasheet.py).
+The kit cell's figures come from the kit cell's layout, extracted the same way as ours: its cell is read from the
+kit's GDS (amstick.kit.HD_GDS) by Magic into the run folder (amstick.signoff.extract.gds_to_mag, the Tcl
+gds_to_mag.tcl that the routed block's sign-off reads its GDS with), extracted C-only by
+amstick.signoff.extract.extract_pex (the extraction of our cells: same Tcl, `ext2spice cthresh 0`, no wire
+resistance), its ports put in the order of the kit's SPICE subckt line by name, and run through the same
+characterization bench (amstick.characterize.charz, same models, corners, thresholds, table points). Not from
+the kit's Liberty, whose leakage matches no definition (toolchain notes) and
+whose delays come from other model files; not from the kit's SPICE netlist, which carries no layout parasitics.
+The kit's SPICE subckt gives the port order and the device count only. The kit cell's figures are also written as
+a Liberty file in the run folder, so that the independent benches of amstick.verify.resim can judge them
+(tests/test_datasheet.py).
+
+The kit cell's netlist fails (CheckError) on: a missing GDS, a cell the GDS lacks, an extraction with no devices,
+a device count (per model) other than the kit's SPICE subckt's, a port missing from or extra to the kit's SPICE
+subckt line; and by the runner's rule on any Magic run that fails.
 
 A sequential cell has no datasheet yet (its figures would come from its Liberty, not built): build() refuses it
 and the main job lists it as a miss.
 
-Reads the committed Liberty files (amstick.formats.liberty's reader), the kit's SPICE and LEF (amstick.kit) and
-the cell's definition (amstick.cells); writes labs/<cell>/<cell>_datasheet.md (or the path given) and, in the
-run folder, the kit cell's subckt, decks, logs and bench Liberty files.
+Reads the committed Liberty files (amstick.formats.liberty's reader), the kit's GDS, SPICE and LEF (amstick.kit)
+and the cell's definition (amstick.cells); writes labs/<cell>/<cell>_datasheet.md (or the path given) and, in the
+run folder: `gds/` (Magic's script and log, `gds/mag/` the .mag of every cell of the kit's GDS), `pex/` (the
+extraction's script, log, .ext and netlist), `<kit cell>_spice.spice` (the kit's SPICE subckt, cut out),
+`<kit cell>.spice` (the extracted netlist with the kit's port order, the bench's input), `charz/<corner>/` (decks
+and logs) and the bench Liberty files `<kit cell>_<corner>.lib`. Nothing is written beside the kit's files.
 """
 from __future__ import annotations
 
@@ -25,9 +38,11 @@ from amstick.characterize.spec import eval_function, get_spec
 from amstick.formats import liberty
 from amstick.layout import template as T
 from amstick import cells, corners, kit
+from amstick.signoff import extract
 from amstick.util import BUILD, LABS, CheckError, require_file
 
 HD_SPICE = kit.HD_SPICE
+HD_GDS = kit.HD_GDS
 HD_LEF = kit.HD_LEF
 # the table point every datasheet quotes (index into amstick.corners.SLEWS / LOADS)
 POINT = (1, 1)
@@ -58,11 +73,94 @@ def kit_area(kit_cell: str) -> tuple[float, float]:
     return float(m.group(1)), float(m.group(2))
 
 
+def _cards(netlist: Path, cell: str) -> list[list[str]]:
+    """The cards of `.subckt cell` (continuation lines joined), each split into words, the .subckt line first
+    and the .ends line left out."""
+    lines: list[str] = []
+    for line in require_file(netlist, "netlist").read_text().splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    cards, inside = [], False
+    for line in lines:
+        tok = line.split()
+        if not tok:
+            continue
+        if tok[0].lower() == ".subckt" and len(tok) > 1 and tok[1] == cell:
+            inside = True
+        if inside:
+            if tok[0].lower() == ".ends":
+                return cards
+            cards.append(tok)
+    raise CheckError(f"{netlist}: no .subckt {cell} ... .ends")
+
+
+def device_models(netlist: Path, cell: str) -> dict[str, int]:
+    """{device model: count} of the X and M cards of `.subckt cell` (the model is the card's last word without
+    `=`)."""
+    out: dict[str, int] = {}
+    for tok in _cards(netlist, cell)[1:]:
+        if tok[0][0] in "XxMm":
+            model = [w for w in tok[1:] if "=" not in w][-1]
+            out[model] = out.get(model, 0) + 1
+    return dict(sorted(out.items()))
+
+
+def kit_port_order(extracted: Path, schematic: Path, cell: str, out: Path) -> Path:
+    """`extracted` written to `out` with its .subckt line's ports in the order of `schematic`'s .subckt line,
+    matched by name (Magic reading a GDS numbers the ports in the order it meets the labels), after checking that
+    the extraction has devices and as many of each model as the schematic. CheckError otherwise, and for a port
+    missing or extra."""
+    want = extract.subckt_ports(schematic, cell)
+    got = extract.subckt_ports(extracted, cell)
+    ext_dev, kit_dev = device_models(extracted, cell), device_models(schematic, cell)
+    if not ext_dev:
+        raise CheckError(f"{extracted}: the extraction of {cell} has no devices")
+    if ext_dev != kit_dev:
+        raise CheckError(f"{extracted}: the extraction of {cell} has {sum(ext_dev.values())} devices {ext_dev}, "
+                         f"the kit's SPICE subckt {sum(kit_dev.values())} {kit_dev}")
+    if len(set(got)) != len(got):
+        raise CheckError(f"{extracted}: a port of {cell} is named twice: {got}")
+    missing, extra = [p for p in want if p not in got], [p for p in got if p not in want]
+    if missing or extra:
+        raise CheckError(f"{extracted}: ports of {cell} {got} against the kit's SPICE subckt {want}: "
+                         f"missing {missing}, extra {extra}")
+    text = require_file(extracted, "netlist").read_text().splitlines()
+    head = next(i for i, l in enumerate(text) if l.split()[:2] and l.split()[0].lower() == ".subckt"
+                and l.split()[1:2] == [cell])
+    end = head + 1
+    while end < len(text) and text[end].startswith("+"):
+        end += 1
+    text[head:end] = [f".subckt {cell} {' '.join(want)}"]
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(f"* {cell}: read from the kit's GDS by Magic and extracted C-only (amstick.signoff.extract."
+                   f"extract_pex, {extracted.name}); ports in the order of the kit's SPICE subckt\n"
+                   + "\n".join(text) + "\n")
+    return out
+
+
+def kit_netlist(kit_cell: str, workdir: Path, gds: Path | None = None) -> Path:
+    """The kit cell read from the kit's GDS (or `gds`) by Magic into workdir/gds/mag/, extracted C-only by
+    amstick.signoff.extract.extract_pex into workdir/pex/ and written, ports in the kit's SPICE order, to
+    workdir/<kit_cell>.spice (kit_port_order's checks)."""
+    gds = require_file(Path(gds or HD_GDS), "kit GDS")
+    workdir = Path(workdir).resolve()
+    schematic = kit_subckt(kit_cell, workdir / f"{kit_cell}_spice.spice")
+    out = workdir / f"{kit_cell}.spice"
+    out.unlink(missing_ok=True)
+    (workdir / "gds").mkdir(parents=True, exist_ok=True)
+    mag_dir = extract.gds_to_mag(gds, kit_cell, workdir / "gds" / "mag", workdir / "gds")
+    pex = extract.extract_pex(mag_dir, kit_cell, workdir / "pex")
+    return kit_port_order(pex, schematic, kit_cell, out)
+
+
 def characterize_kit(cell: str, workdir: Path) -> dict:
-    """The nearest kit cell through our bench at each corner: {corner: (CellData, Liberty path)}."""
+    """The nearest kit cell, extracted from the kit's GDS (kit_netlist), through our bench at each corner:
+    {corner: (CellData, Liberty path)}."""
     kit = nearest_hd(cell)
     spec = dataclasses.replace(get_spec(cell), name=kit)
-    net = kit_subckt(kit, workdir / f"{kit}.spice")
+    net = kit_netlist(kit, workdir)
     out = {}
     for corner in CORNERS:
         cd = charz.characterize(kit, net, corner, workdir / "charz" / corner, spec=spec)
@@ -187,9 +285,12 @@ def render(cell: str, ours: dict, kit: dict, areas: tuple[float, float]) -> str:
           f"- {cell}: {libs}, characterized by amstick.characterize "
           f"from the C-only Magic extraction of the layout built from labs/{cell}/{cell}.stick. Area: "
           f"{get_spec(cell).sites} sites of {T.SITE_W} x {T.ROW_H} um.",
-          f"- {kit_cell}: its .subckt in the kit's sky130_fd_sc_hd.spice (no layout parasitics) through the same "
-          "bench (combined sky130 models, same corners, thresholds and table point); area from the kit's LEF "
-          "(SIZE). The kit's own Liberty figures are not used.",
+          f"- {kit_cell}: its layout, read from the kit's GDS (sky130_fd_sc_hd.gds) by Magic and extracted the same "
+          "way as ours (C-only: devices and every coupling and substrate capacitance, no wire resistance), its "
+          "ports in the order of its .subckt in the kit's sky130_fd_sc_hd.spice, through the same bench (combined "
+          "sky130 models, same corners, thresholds and table point); area from the kit's LEF (SIZE). The kit's SPICE "
+          "netlist (no layout parasitics) gives only the port order and the device count the extraction must match; "
+          "the kit's own Liberty figures are not used.",
           "- Leakage: sum over every supply, body and input source of V x I, one input state per deck, DC operating "
           "point with gmin 1e-18 and abstol 1e-15; internal energy: energy from VPWR and VPB over the edge minus "
           "0.5 x C_load x V^2 (docs/characterization.md)."]

@@ -26,6 +26,7 @@ with the `.subckt` line.
 from __future__ import annotations
 
 import re
+import shutil
 from pathlib import Path
 
 from amstick.tools import magic, runner
@@ -151,3 +152,24 @@ def extract_lvs(mag_dir: Path, cell: str, workdir: Path) -> Path:
 def extract_pex(mag_dir: Path, cell: str, workdir: Path) -> Path:
     """C-only parasitic netlist (devices + all extracted C, no R) in workdir/<cell>_pex.spice."""
     return _extract(mag_dir, cell, workdir, "pex")
+
+
+# Reading a GDS: Magic's error lines (amstick.tools.magic.ERRORS) and the template's own line for a Tcl error it caught
+GDS_READ_ERRORS = magic.ERRORS + (r"^AMSTICK_TCL_ERROR",)
+
+
+def gds_to_mag(gds: Path, top: str, mag_dir: Path, workdir: Path) -> Path:
+    """Magic .mag files of every cell of `gds` (read with the kit's tech, amstick/tools/tcl/gds_to_mag.tcl) in a fresh
+    mag_dir; returns mag_dir. The routed block's sign-off reads the flow's merged GDS with it, the datasheet a kit
+    cell from the kit's GDS. A top cell missing from the GDS is a CheckError."""
+    gds = require_file(Path(gds).resolve(), "GDS")
+    mag_dir, workdir = Path(mag_dir).resolve(), Path(workdir).resolve()
+    if mag_dir.exists():
+        shutil.rmtree(mag_dir)
+    mag_dir.mkdir(parents=True)
+    script = runner.write_script("gds_to_mag.tcl", workdir / "gds_to_mag.tcl")
+    magic.run(script, cwd=workdir, log=workdir / "gds_to_mag.log", errors=GDS_READ_ERRORS,
+              env={"AMSTICK_GDS": str(gds), "AMSTICK_TOP": top, "AMSTICK_MAG_DIR": str(mag_dir)},
+              what=f"Magic reading {gds.name}")
+    require_file(mag_dir / f"{top}.mag", f"Magic view of {top} read from {gds.name}")
+    return mag_dir
