@@ -13,6 +13,7 @@ from pathlib import Path
 import pytest
 
 from amstick import corners, kit
+from amstick.block import spec as block_spec
 from amstick.tools import runner
 from amstick.verify import resim
 from amstick import util
@@ -52,6 +53,14 @@ def cap():
 @pytest.fixture(scope="module")
 def leak():
     return resim.resim_leakage(NETLIST, LIB, CELL, "tt", WORK)
+
+
+@pytest.fixture(scope="module")
+def blk():
+    """A->Y at the routed block's points (every input transition and output load of the block specification),
+    against OpenSTA's figures from the stand-in Liberty."""
+    return resim.resim_block(NETLIST, LIB, CELL, "A", "Y", "tt", WORK / "block",
+                             resim.block_points(block_spec.read_spec()))
 
 
 # ------------------------------------------------------------------------------------------
@@ -444,6 +453,69 @@ def test_leakage_single_state_at_tolerance(leak, tmp_path, when, factor, fails):
     r = resim.compare_leakage(leak.measurement, write(tmp_path, body))
     want = {f"leakage[{when}] by sources", f"leakage[{when}] by devices"} if fails else set()
     assert {x.name for x in r.failures} == want
+
+
+# ------------------------------------------------------------------------------------------
+# the routed block's points, against OpenSTA's figures
+# ------------------------------------------------------------------------------------------
+
+def test_block_points_come_from_the_specification():
+    """Every pair of an input transition and an output load the block specification gives, in SI units; among them
+    the input transition on a with the load on y."""
+    cons = block_spec.read_spec().constraints
+    trs = {v for k, v in cons.items() if k[0] == "input transition"}
+    loads = {v for k, v in cons.items() if k[0] == "load"}
+    pts = resim.block_points(block_spec.read_spec())
+    assert len(pts) == len(trs) * len(loads) == len(set(pts))
+    assert (cons[("input transition", "a")] * 1e-9, cons[("load", "y")] * 1e-12) in pts
+
+
+@pytest.mark.parametrize("cons", [{("input transition", "a"): 0.15}, {("load", "y"): 0.01}, {}])
+def test_block_points_need_a_transition_and_a_load(cons):
+    class Spec:
+        constraints = cons
+    with pytest.raises(CheckError, match="at least one of each"):
+        resim.block_points(Spec())
+    with pytest.raises(CheckError, match="not a block specification"):
+        resim.block_points(object())
+
+
+@pytest.mark.parametrize("point", [(0.6e-9, 0.01e-12), (0.15e-9, 0.0001e-12), (0.02e-9, 0.01e-12),
+                                   (0.15e-9, 0.02e-12)])
+def test_block_point_outside_or_on_the_grids_edge_fails(point):
+    with pytest.raises(CheckError, match="not inside the table's grid"):
+        resim.block_positions(resim.Liberty(LIB), CELL, "A", "Y", [point])
+
+
+def test_block_point_figures_are_openstas_bilinear_reading(blk):
+    """OpenSTA's figure at each block point is the stand-in table's bilinear value there (this package's own
+    reading) within the report's 6 digits; the point is timed on both input edges."""
+    lib = resim.Liberty(LIB)
+    _, tables = lib.timing_tables(CELL, "A", "Y")
+    pts = blk.measurement.setup.points
+    assert len(blk.items) == 4 * len(pts)
+    for tr, cl in pts.values():
+        for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+            it = item(blk, f"A->Y {name} at {tr * 1e9:g} ns, {cl * 1e12:g} pF (OpenSTA)")
+            own = tables[name].interpolate(tr / lib.time_unit, cl / lib.cap_unit) * UNIT["s"]
+            assert it.liberty == pytest.approx(own, abs=1e-6 * UNIT["s"])
+
+
+def test_block_point_catches_a_grid_value_no_test_point_reads(arc, blk, tmp_path):
+    """cell_rise[2][1] x 1.3 of the stand-in: no grid test point reads it (the arc check passes the copy); the
+    block points do, and only cell_rise items fail there."""
+    body = set_entry(text(), "cell_rise", (2, 1), get_table(text(), "cell_rise")[2][1] * 1.3)
+    bad = write(tmp_path, body)
+    assert resim.compare_arc(arc.measurement, bad).passed
+    before = {it.name for it in blk.failures}
+    new = {it.name for it in resim.compare_block(blk.measurement, bad, tmp_path / "sta").failures} - before
+    assert new and all(n.startswith("A->Y cell_rise at ") for n in new), sorted(new)
+
+
+def test_missing_opensta_fails(blk, tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(CheckError, match="sta"):
+        resim.compare_block(blk.measurement, LIB, tmp_path / "sta")
 
 
 # ------------------------------------------------------------------------------------------

@@ -16,6 +16,7 @@ import re
 import pytest
 
 from amstick import cells as registry
+from amstick.block import spec as block_spec
 from amstick.util import BUILD, ROOT, CheckError
 from amstick.verify import resim
 from tests.charz_garble import NGSPICE_OUTPUT, garbled_ngspice_output
@@ -38,8 +39,14 @@ def pex(cells):
 
 
 @pytest.fixture(scope="module")
-def meas(pex):
-    return resim.measure_cell(pex, LIB, CELL, CORNER, WORK / "meas", POINTS)
+def block():
+    """The routed block's points: every input transition and output load of the block specification."""
+    return resim.block_points(block_spec.read_spec())
+
+
+@pytest.fixture(scope="module")
+def meas(pex, block):
+    return resim.measure_cell(pex, LIB, CELL, CORNER, WORK / "meas", POINTS, block)
 
 
 @pytest.fixture(scope="module")
@@ -189,12 +196,13 @@ def write(tmp_path, damage) -> "object":
 # ------------------------------------------------------------------------------------------
 
 def test_committed_liberty_passes_every_entry_type(base):
-    bad = [f"{r.check}: {it.line()}" for r in base for it in r.failures]
+    """Every item but those at the block's points, which miss (test_block_points_miss_on_the_3x3_grid)."""
+    bad = [f"{r.check}: {it.line()}" for r in base if r.check != "block_point" for it in r.failures]
     assert not bad, "\n".join(bad)
     checks = [r.check for r in base]
     assert checks.count("capacitance") == 2                      # A and TE
     for c in ("coverage", "timing_groups", "three_state", "function", "arc", "internal_power", "three_state_arcs",
-              "leakage", "leakage_more"):
+              "leakage", "leakage_more", "block_point"):
         assert c in checks, c
 
 
@@ -254,6 +262,146 @@ def test_between_point_is_the_bilinear_value(base):
         want = 0.5 * (rows[1][1] + rows[1][2]) * 1e-9
         it = find(base, "arc", f"{name}[1, 1.5]")
         assert it.liberty == pytest.approx(want, rel=1e-12)
+
+
+# ------------------------------------------------------------------------------------------
+# the routed block's points: the simulation against OpenSTA's own figures
+# ------------------------------------------------------------------------------------------
+
+def _block_result(results):
+    (r,) = [r for r in results if r.check == "block_point"]
+    return r
+
+
+def _az_tables():
+    lib = resim.Liberty(LIB)
+    return lib, lib.timing_tables(CELL, "A", "Z")[1]
+
+
+def test_block_points_lie_between_grid_points(block):
+    """Six points (3 input transitions x 2 output loads of the specification), each strictly between grid points
+    on both indices of the A->Z tables."""
+    assert len(block) == 6 and len(set(block)) == 6
+    lib = resim.Liberty(LIB)
+    for i, j in resim.block_positions(lib, CELL, "A", "Z", block):
+        assert isinstance(i, float) and isinstance(j, float) and i != int(i) and j != int(j), (i, j)
+
+
+def test_block_point_figures_are_openstas_reading_of_the_table(base, block):
+    """Every quantity at every block point is compared once, and OpenSTA's figure is the table's bilinear value at
+    that point (this package's own reading) within the report's 6 digits: the figure compared is the one OpenSTA
+    times the block with."""
+    r = _block_result(base)
+    lib, tables = _az_tables()
+    assert len(r.items) == 4 * len(block)
+    for tr, cl in block:
+        for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+            it = find(base, "block_point", f"A->Z {name} at {tr * 1e9:g} ns, {cl * 1e12:g} pF (OpenSTA)")
+            own = tables[name].interpolate(tr / lib.time_unit, cl / lib.cap_unit) * lib.time_unit
+            assert it.liberty == pytest.approx(own, abs=1e-6 * lib.time_unit), (name, tr, cl)
+            assert it.allowed == resim.timing_allowance(it.measured)
+
+
+def test_block_points_miss_on_the_3x3_grid(base):
+    """A finding, kept as a listed miss: on the committed 3 x 3 tables the value OpenSTA interpolates at the block's
+    points misses the simulation by more than the arc's tolerance; at tt every A->Z cell_fall item fails (OpenSTA
+    faster), while every cell_rise item passes (the damages below move those)."""
+    r = _block_result(base)
+    assert not r.passed
+    for it in r.items:
+        if " cell_fall " in it.name:
+            assert not it.passed and it.liberty < it.measured, it.line()
+        if " cell_rise " in it.name:
+            assert it.passed, it.line()
+
+
+def _plant_block(meas, base, k_table: str, grid, factor: float):
+    """(item name, damage): the grid value `grid` of A->Z `k_table` set so that OpenSTA's bilinear value at the
+    block point that weighs that grid value most lies factor x the allowance from the re-simulated value."""
+    lib, tables = _az_tables()
+    t = tables[k_table]
+    unit = resim.Table(t.index_1, t.index_2, [[1.0 if (i, j) == grid else 0.0 for j in range(len(t.index_2))]
+                                              for i in range(len(t.index_1))])
+    (m,) = meas.block
+    weights = {p: unit.interpolate(tr / lib.time_unit, cl / lib.cap_unit) for p, (tr, cl) in m.setup.points.items()}
+    pt = max(weights, key=weights.get)
+    tr, cl = m.setup.points[pt]
+    name = f"A->Z {k_table} at {tr * 1e9:g} ns, {cl * 1e12:g} pF (OpenSTA)"
+    it = find(base, "block_point", name)
+    now = t.interpolate(tr / lib.time_unit, cl / lib.cap_unit)
+    want = (it.measured + factor * it.allowed) / lib.time_unit
+    value = t.values[grid[0]][grid[1]] + (want - now) / weights[pt]
+    return name, edit_timing("A", "combinational", set_entry(k_table, grid, value))
+
+
+@pytest.mark.parametrize("factor,fails", [(1.02, True), (-1.02, True), (0.98, False), (-0.98, False)])
+def test_block_point_at_tolerance(meas, base, tmp_path, factor, fails):
+    """A->Z cell_rise at grid point (2, 1), which no grid test point and no point of BETWEEN reads, planted so that
+    OpenSTA's value at the block point weighing it most lies 1.02 x the allowance above and below the simulation
+    (fails, alone) and 0.98 x (passes)."""
+    name, damage = _plant_block(meas, base, "cell_rise", (2, 1), factor)
+    new = new_failures(meas, base, write(tmp_path, damage))
+    assert sorted(new) == ([f"block_point: {name}"] if fails else []), sorted(new)
+
+
+def test_grid_value_only_the_block_points_read_fails_there_alone(meas, base, tmp_path):
+    """A->Z cell_rise[2][1] x 1.3 (a grid value neither the grid test points nor BETWEEN read): new failures, every
+    one of them at a block point."""
+    new = new_failures(meas, base, write(tmp_path, DAMAGE["A->Z grid value only the block points read "
+                                                          "(cell_rise[2][1] x 1.3)"][0]))
+    assert new and all(n.startswith("block_point: A->Z cell_rise at ") for n in new), sorted(new)
+
+
+def test_no_block_point_cannot_pass(pex, tmp_path):
+    with pytest.raises(CheckError, match="no block point"):
+        resim.measure_cell(pex, LIB, CELL, CORNER, tmp_path, POINTS, [])
+
+
+# OpenSTA's output changed by a stand-in program on PATH that runs the real OpenSTA into out.txt (rc: its exit
+# status): (shell tail, the CheckError it must give; None: the run gives the figures it gave before)
+STA_OUTPUT = {
+    "unchanged": ("cat out.txt; exit $rc", None),
+    "no end marker": ("grep -v '^AMSTICK_DONE$' out.txt; exit $rc", "did not finish"),
+    "an error line": ("sed 's/^AMSTICK_DONE$/Error: garbled by the test\\nAMSTICK_DONE/' out.txt; exit $rc",
+                      "reported errors"),
+    "a warning line": ("sed 's/^AMSTICK_POINT p1$/Warning: garbled by the test\\nAMSTICK_POINT p1/' out.txt; "
+                       "exit $rc", "reported errors"),
+    "non-zero exit": ("cat out.txt; exit 3", "exited with status 3"),
+    "a delay missing": ("sed '0,/^Delay = /{//d}' out.txt; exit $rc", "0 delay figures"),
+    "a slew not a number": ("sed '0,/^Slew = /s/^Slew = .*/Slew = 0.1x/' out.txt; exit $rc", "not a number"),
+    "a delay nan": ("sed '0,/^Delay = /s/^Delay = .*/Delay = nan/' out.txt; exit $rc", "not a finite number"),
+    "a slew with no number": ("sed '0,/^Slew = /s/^Slew = .*/Slew = /' out.txt; exit $rc", "not a number"),
+    "another transition timed": ("sed '0,/input_net_transition = /s/input_net_transition = [0-9.]*/"
+                                 "input_net_transition = 0.123456/' out.txt; exit $rc", "OpenSTA timed transition"),
+    "another load timed": ("sed '0,/total_output_net_capacitance = /s/total_output_net_capacitance = [0-9.]*/"
+                           "total_output_net_capacitance = 0.123456/' out.txt; exit $rc", "OpenSTA timed load"),
+    "a point missing": ("sed '/^AMSTICK_POINT p0$/d' out.txt; exit $rc", "no section for point p0"),
+    "another cell": ("sed 's/^Cell: am_einvp_1$/Cell: am_inv_1/' out.txt; exit $rc", "report names cell"),
+    "an arc missing": ("sed 's/^A v -> Z ^$/A v -> Q ^/' out.txt; exit $rc", "expected"),
+}
+
+
+@pytest.mark.parametrize("garble", sorted(STA_OUTPUT))
+def test_garbled_opensta_output_fails(meas, base, tmp_path, monkeypatch, garble):
+    import os
+    import shutil
+    real = shutil.which("sta")
+    assert real, "sta not on PATH"
+    tail, error = STA_OUTPUT[garble]
+    bindir = tmp_path / "bin"
+    bindir.mkdir()
+    fake = bindir / "sta"
+    fake.write_text(f'#!/bin/sh\n# deliberate test bug: OpenSTA output garbled ({garble})\n"{real}" "$@" > out.txt '
+                    f'2>&1\nrc=$?\n{tail}\n')
+    fake.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{bindir}{os.pathsep}{os.environ['PATH']}")
+    (m,) = meas.block
+    if error is None:                 # the stand-in program itself changes nothing: the run gives its figures
+        r = resim.compare_block(m, LIB, tmp_path / "w")
+        assert [(it.name, it.liberty) for it in r.items] == [(it.name, it.liberty) for it in _block_result(base).items]
+        return
+    with pytest.raises(CheckError, match=re.escape(error)):
+        resim.compare_block(m, LIB, tmp_path / "w")
 
 
 # ------------------------------------------------------------------------------------------
@@ -337,6 +485,11 @@ DAMAGE = {
             [v * 1.3 if (i, j) == (1, 2) else v for j, v in enumerate(r)]
             for i, r in enumerate(get_rows(g, "cell_fall"))])),
         "arc: cell_fall[1, 1.5]"),
+    "A->Z grid value only the block points read (cell_rise[2][1] x 1.3)": (
+        edit_timing("A", "combinational", lambda g: put_rows(g, "cell_rise", [
+            [v * 1.3 if (i, j) == (2, 1) else v for j, v in enumerate(r)]
+            for i, r in enumerate(get_rows(g, "cell_rise"))])),
+        "block_point: A->Z cell_rise at "),
 }
 
 
@@ -386,17 +539,20 @@ def test_entry_at_tolerance(meas, base, tmp_path, check, name, build, unit, fact
 # the cell call the main job makes, and benches that cannot give a number
 # ------------------------------------------------------------------------------------------
 
-def test_resim_cell_passes_and_writes_its_report(pex, tmp_path):
-    probs = resim.resim_cell(pex, LIB, CELL, CORNER, tmp_path / "cell", POINTS)
-    assert probs == []
+def test_resim_cell_fails_only_at_the_block_points_and_writes_its_report(pex, block, tmp_path):
+    """On the committed file the call the main job makes returns failure lines of the block's points alone (the
+    listed miss, test_block_points_miss_on_the_3x3_grid): the gate fails."""
+    probs = resim.resim_cell(pex, LIB, CELL, CORNER, tmp_path / "cell", POINTS, block)
+    assert probs and all(p.startswith("block_point: FAIL A->Z ") for p in probs), probs
     rep = (tmp_path / "cell" / "resim_report.txt").read_text()
-    for c in ("three_state_arcs", "three_state", "timing_groups", "leakage", "capacitance"):
+    for c in ("three_state_arcs", "three_state", "timing_groups", "leakage", "capacitance", "arc", "internal_power"):
         assert f"resim {c} {CELL} {CORNER}: PASS" in rep, c
+    assert f"resim block_point {CELL} {CORNER}: FAIL" in rep
 
 
-def test_resim_cell_reports_a_damaged_copy_as_failure_lines(pex, tmp_path):
+def test_resim_cell_reports_a_damaged_copy_as_failure_lines(pex, block, tmp_path):
     bad = write(tmp_path, DAMAGE["related_pin A and TE swapped between A->Z and the enable arc"][0])
-    probs = resim.resim_cell(pex, bad, CELL, CORNER, tmp_path / "cell", POINTS)
+    probs = resim.resim_cell(pex, bad, CELL, CORNER, tmp_path / "cell", POINTS, block)
     assert any(p.startswith("timing_groups: FAIL timing groups A->Z combinational") for p in probs), probs
 
 

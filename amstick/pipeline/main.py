@@ -396,19 +396,38 @@ def s_function(b: Build, cells: list[str]):
 RESIM_POINTS = [(0, 0), (0, 2), (1, 1), (2, 0), (2, 2)]
 
 
+# The row of the unmet list under which the comparison at the block's points (input transition and load of the block
+# specification, against OpenSTA's interpolation) is a listed miss while it fails; with that row closed it fails.
+BLOCK_POINT_LISTED = "find:between-grid"
+
+
 def s_resim(b: Build, cells: list[str]):
     for c in cells:
         if registry.get(c).sequential:
             sequential_miss(b, "independent re-simulation", c, "resim")
     jobs = [(c, corner) for c in cells if c in _characterized() for corner in corners.CORNERS]
 
+    from amstick.block import spec as block_spec
+    from amstick.pipeline import unmet
+    from amstick.verify import resim
+    block = resim.block_points(block_spec.read_spec())
+    open_keys = {i.key for i in unmet.items(record=unmet.ALL_DEFINED_PASS) if not i.built()}
+
     def one(job):
         c, corner = job
         w = b.root / "resim" / c / corner
-        # every Liberty entry type of the cell against amstick.verify.resim's independent benches
-        from amstick.verify import resim
-        probs = resim.resim_cell(b.pex[c], liberty_committed(corner), c, corner, w, RESIM_POINTS)
-        b.record(f"independent re-simulation {corner}", c, probs, corner=corner, log=w / "resim_report.txt")
+        # every Liberty entry type of the cell against amstick.verify.resim's independent benches, and each
+        # combinational arc at the routed block's points against OpenSTA's figures from the Liberty
+        probs = resim.resim_cell(b.pex[c], liberty_committed(corner), c, corner, w, RESIM_POINTS, block)
+        at_block = [p for p in probs if p.startswith(f"{resim.BLOCK_CHECK}:")]
+        b.record(f"independent re-simulation {corner}", c, [p for p in probs if p not in at_block], corner=corner,
+                 log=w / "resim_report.txt")
+        gate = f"re-simulation at the block's points {corner}"
+        if at_block and BLOCK_POINT_LISTED in open_keys:
+            b.listed_miss(gate, c, [f"listed miss {BLOCK_POINT_LISTED}: the table grid interpolates off the "
+                                    "simulation there"] + at_block)
+        else:
+            b.record(gate, c, at_block, corner=corner, log=w / "resim_report.txt")
     per_cell(b, "resim", jobs, one)
 
 

@@ -6,7 +6,8 @@ measurement methods and a Liberty reader of its own. It shares no code with the 
 step (amstick.characterize) or the project's Liberty reader and writer (amstick.formats.liberty) on purpose:
 a figure that both agree on was obtained twice by different means. It takes from elsewhere only facts (the
 kit's model library from amstick.kit; a corner's model section, voltage and temperature from amstick.corners), the
-cell definitions (amstick.cells, data) and the process runner (amstick.tools.ngspice, amstick.tools.runner).
+cell definitions (amstick.cells, data) and the process runner (amstick.tools.ngspice, amstick.tools.opensta,
+amstick.tools.runner); the routed block's points are given by the caller (block_points of the block specification).
 
 Reads the netlist, the Liberty file and the kit's models; writes, per check, decks, logs and run folders under
 <workdir>/<check>_<corner>/. docs/resim.md states every method, definition and tolerance and the reasons for them.
@@ -21,6 +22,7 @@ The parts, by role:
     capacitance  input pin capacitance (measure, compare)
     leakage      leakage per input state (measure, compare; a floating output held at 0 and at 1)
     threestate   the drive table (three_state, function), enable and disable arcs, the enable pin's energy
+    blockpoint   each combinational arc at the routed block's points against OpenSTA's figures there
     cell         one cell, every entry type: resim_cell, measure_cell, compare_cell, the coverage check
 
 Public calls (all raise util.CheckError when a figure cannot be obtained; a comparison that does not
@@ -32,7 +34,11 @@ corners.Corner:
     resim_capacitance(netlist, liberty, cell, pin, corner, workdir)
     resim_leakage(netlist, liberty, cell, corner, workdir, floating=None)
     resim_three_state(netlist, liberty, cell, pin_en, pin_out, corner, workdir, points, sides, enable_edge)
-    resim_cell(netlist, lib, cell, corner, workdir, points) -> list[str]     (failure lines; [] = pass)
+    resim_block(netlist, liberty, cell, pin_in, pin_out, corner, workdir, block, other_inputs=None)
+    resim_cell(netlist, lib, cell, corner, workdir, points, block) -> list[str]     (failure lines; [] = pass)
+
+`block` is a list of (input transition s, output load F): block_points(spec) of the block specification as
+amstick.block.spec.read_spec() returns it, passed in by the caller.
 
 resim_cell reads the cell's definition through amstick.cells (which inputs to hold, and at what) and writes
 <workdir>/resim_report.txt.
@@ -65,6 +71,9 @@ from amstick.verify.resim.threestate import (DISABLE, ENABLE, DriveMeasurement, 
                                              compare_function, compare_three_state, compare_three_state_attr,
                                              expected_sense,
                                              measure_drive, measure_three_state, resim_three_state)
+from amstick.verify.resim.blockpoint import (BLOCK_CHECK, STA_ERRORS, block_points, block_positions,  # noqa: F401
+                                             compare_block, measure_block, one_instance_netlist, parse_dcalc,
+                                             resim_block, sta_figures)
 from amstick.verify.resim.cell import (BETWEEN, KNOWN, CellMeasurement, compare_cell, compare_coverage,  # noqa: F401
                                        compare_leakage_more, compare_timing_groups, enable_setup, failures,
                                        measure_cell, report, resim_cell, side_states)

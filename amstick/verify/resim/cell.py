@@ -3,7 +3,8 @@
 Reads the cell's definition (labs/<cell>/<cell>.json through amstick.cells: its inputs, each output's function and
 three_state condition, its arcs; data, which the bench uses to hold the other inputs of each measurement), the
 netlist, the Liberty (this package's reader) and the kit's models; writes every deck and log under workdir (one
-folder per check) and the report <workdir>/resim_report.txt. Methods and tolerances: docs/resim.md.
+folder per check; OpenSTA's runs for the block's points under <workdir>/block_sta) and the report
+<workdir>/resim_report.txt. Methods and tolerances: docs/resim.md.
 """
 from __future__ import annotations
 
@@ -14,6 +15,7 @@ from pathlib import Path
 
 from amstick import cells as registry
 from amstick.util import CheckError
+from amstick.verify.resim.blockpoint import compare_block, measure_block
 from amstick.verify.resim.capacitance import compare_capacitance, measure_capacitance
 from amstick.verify.resim.leakage import LeakMeasurement, compare_leakage, measure_leakage
 from amstick.verify.resim.libreader import Liberty, eval_bool
@@ -25,8 +27,8 @@ from amstick.verify.resim.transitions import compare_arc, compare_internal_power
 
 # positions between grid points re-simulated on every combinational arc besides the caller's grid points, compared
 # with the value the Liberty gives there by bilinear interpolation (as OpenSTA reads a table inside its grid): the
-# middle transition with a load midway between the last two, and a transition and load each midway between the
-# first two
+# middle transition with a load midway between the last two. The block's points (blockpoint) are compared with
+# OpenSTA's own figures instead.
 BETWEEN = [(1, 1.5)]
 
 
@@ -187,11 +189,16 @@ class CellMeasurement:
     three_state: list             # ThreeStateMeasurement of each enable pin measured
     caps: list                    # CapMeasurement of each input
     leak: LeakMeasurement
+    block: list                   # ArcMeasurement of each combinational arc at the block's points
+    workdir: Path                 # OpenSTA's run folders of compare_cell go under <workdir>/block_sta
 
 
-def measure_cell(netlist, lib, cell: str, corner: str, workdir, points) -> CellMeasurement:
+def measure_cell(netlist, lib, cell: str, corner: str, workdir, points, block) -> CellMeasurement:
     """Simulate every entry type of `cell` (see resim_cell); an arc whose timing group the Liberty does not hold
     exactly once is not simulated (compare_cell reports it)."""
+    block = [tuple(p) for p in block]
+    if not block:
+        raise CheckError(f"{cell}: no block point given (blockpoint.block_points of the block specification)")
     d = registry.get(cell)
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
@@ -199,7 +206,7 @@ def measure_cell(netlist, lib, cell: str, corner: str, workdir, points) -> CellM
     points = [tuple(p) for p in points]
     _, present = compare_timing_groups(d, liberty, corner)
     drive = measure_drive(netlist, liberty, cell, corner, workdir / "drive")
-    arcs, tri, done = [], [], set()
+    arcs, tri, blk, done = [], [], [], set()
     for a in d.arcs:
         if not present.get((a.related, a.pin, a.type)):
             continue
@@ -210,6 +217,8 @@ def measure_cell(netlist, lib, cell: str, corner: str, workdir, points) -> CellM
             w = workdir / f"arc_{a.related}_{a.pin}"
             arcs.append(measure_transitions(netlist, liberty, cell, a.related, a.pin, corner, w, points + BETWEEN,
                                             sides[0]))
+            blk.append(measure_block(netlist, liberty, cell, a.related, a.pin, corner,
+                                     workdir / f"block_{a.related}_{a.pin}", block, sides[0]))
         elif (a.related, a.pin) not in done and all(present.get((a.related, a.pin, t)) for t in (ENABLE, DISABLE)):
             done.add((a.related, a.pin))
             sides, edge = enable_setup(d, a.related, a.pin)
@@ -222,12 +231,13 @@ def measure_cell(netlist, lib, cell: str, corner: str, workdir, points) -> CellM
             raise CheckError(f"{cell}: input {pin} changes no output (definition)")
         caps.append(measure_capacitance(netlist, liberty, cell, pin, corner, workdir / f"cap_{pin}", sides[0]))
     leak = measure_leakage(netlist, liberty, cell, corner, workdir / "leak", dict(d.three_states))
-    return CellMeasurement(cell, str(corner), drive, arcs, tri, caps, leak)
+    return CellMeasurement(cell, str(corner), drive, arcs, tri, caps, leak, blk, workdir)
 
 
 def compare_cell(meas: CellMeasurement, lib) -> list[Result]:
     """Judge a Liberty against a cell's measurements: the timing groups, the three_state conditions, each measured
-    arc whose group the Liberty holds exactly once, each capacitance and the leakage."""
+    arc whose group the Liberty holds exactly once (and each at the block's points against OpenSTA's figures from
+    this Liberty: one OpenSTA run per arc), each capacitance and the leakage."""
     d = registry.get(meas.cell)
     liberty = lib if isinstance(lib, Liberty) else Liberty(lib)
     groups, present = compare_timing_groups(d, liberty, meas.corner)
@@ -236,6 +246,9 @@ def compare_cell(meas: CellMeasurement, lib) -> list[Result]:
     for m in meas.arcs:
         if present.get((m.pin_in, m.pin_out, "combinational")):
             results += [compare_arc(m, liberty), compare_internal_power(m, liberty)]
+    for m in meas.block:
+        if present.get((m.pin_in, m.pin_out, "combinational")):
+            results.append(compare_block(m, liberty, meas.workdir / "block_sta"))
     for m in meas.three_state:
         results.append(compare_three_state(m, liberty))
     results += [compare_capacitance(m, liberty) for m in meas.caps]
@@ -251,10 +264,12 @@ def failures(results: list[Result]) -> list[str]:
     return [f"{r.check}: {it.line()}" for r in results for it in r.failures]
 
 
-def resim_cell(netlist, lib, cell: str, corner: str, workdir, points) -> list[str]:
+def resim_cell(netlist, lib, cell: str, corner: str, workdir, points, block) -> list[str]:
     """Every Liberty entry type of `cell` against the independent benches at `corner`: the timing groups each output
     holds (one per arc of the definition, none other, each with its related_pin and timing_type), each
-    combinational arc's delays, transitions and internal energy at `points` (and at BETWEEN, interpolated), each
+    combinational arc's delays, transitions and internal energy at `points` (and at BETWEEN, interpolated), its
+    delays and transitions at the block's points `block` ((input transition s, output load F) pairs,
+    blockpoint.block_points of the block specification) against OpenSTA's figures for the arc there, each
     enable pin's three_state_enable and three_state_disable arcs and the internal energy of its edges (per `when`),
     each output's `three_state` condition against a measured drive table, each input's capacitance, and leakage
     per state (a floating output: the larger of it held at 0 and at 1). Other inputs are held from the definition.
@@ -262,6 +277,6 @@ def resim_cell(netlist, lib, cell: str, corner: str, workdir, points) -> list[st
     figure cannot be obtained."""
     workdir = Path(workdir)
     liberty = Liberty(lib)
-    results = compare_cell(measure_cell(netlist, liberty, cell, corner, workdir, points), liberty)
+    results = compare_cell(measure_cell(netlist, liberty, cell, corner, workdir, points, block), liberty)
     (workdir / "resim_report.txt").write_text(report(results))
     return failures(results)

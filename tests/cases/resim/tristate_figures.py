@@ -29,6 +29,7 @@ ROOT = Path(__file__).resolve().parents[3]
 sys.path.insert(0, str(ROOT))
 
 from amstick import kit, util  # noqa: E402
+from amstick.block import spec as block_spec  # noqa: E402
 from amstick.verify import resim  # noqa: E402
 from amstick.verify.resim import threestate  # noqa: E402
 
@@ -66,7 +67,8 @@ def run_kit_arc():
 
 def run_cell(pex, corner):
     w = WORK / f"cell_{corner}"
-    m = resim.measure_cell(pex, LIBS[corner], "am_einvp_1", corner, w, POINTS)
+    m = resim.measure_cell(pex, LIBS[corner], "am_einvp_1", corner, w, POINTS,
+                           resim.block_points(block_spec.read_spec()))
     return resim.compare_cell(m, LIBS[corner]), m
 
 

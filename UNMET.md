@@ -35,8 +35,8 @@ no release is cut while it holds a row.
 | swing | reduced-swing cells reaching a stated swing, and cells with no logic passing a stated DC or transient test | no reduced-swing cell yet; the tap and fill cells have no electrical test beyond DRC and abutment |
 | orig:am_fill_1 | originality of am_fill_1: no kit cell equal on diffusion, poly and met1 | listed miss: am_fill_1 holds only the template's rails and wells, as sky130_fd_sc_hs__fill_1 does, so the XOR finds them equal (no diffusion, no poly, the same met1 rails); the fill cell is to be redrawn or the project is to decide; tests/test_originality.py holds that the check still fails |
 | find:bracket-paths | every gate running in a folder whose path holds [ ] { } or a control character | Magic will not load a cell through a path holding ']' ("Cell name contains illegal character", measured), and the block's scripts refuse braces: the gates fail there, never pass, and the grader refuses a run folder with brackets, braces or control characters before it runs; loading the cell from its folder instead of by path is not built |
-| find:toolchain-notes | this issue's tool facts in the shared toolchain notes: Magic keeps mask-hint values only given as separate words; Magic reading the hs GDS rescales its grid and saves a FIXED_BBOX set after the read doubled; the kit's KLayout deck reports a sub-cell's errors once, in the sub-cell's coordinates (the DRC gates run it flat); the sky130hs KLayout technology names an OUTLINE layer its layer map lacks (the die outline landed on 14/0); Magic writes hvtp with gaps up to 0.37 um closed while the kit's KLayout deck asks hvtp.2 0.38, so a gap of exactly 0.375 (two pull-up gates at L 0.225 0.96 apart) fails only in KLayout; the KLayout deck does not check licon.11 (diffusion contact to gate), Magic's drc(full) does | the shared notes are not writable from here; the facts stand in docs/template.md (Toolchain facts), docs/block-spec.md and docs/stick-format.md (Offsets) |
-| find:between-grid | Liberty timing tables that interpolate within the re-simulation's tolerance between grid points | at input transition 0.06 ns and load 2.75 fF the 3 x 3 tables interpolate bilinearly off the simulated value by more than the tolerance (am_inv_1 cell_fall -9.2 %, rise_transition +6.9 %; am_einvp_1 fall_transition +6.2 %; docs/resim.md): the grid (amstick/corners.py SLEWS, LOADS) is too coarse there; the gate re-simulates one point between grid points, (1, 1.5), which passes |
+| find:toolchain-notes | the gate-repair issue's tool facts in the shared toolchain notes: Magic reading a .mag with a layer its technology does not name prints "Unrecognized layer (type) name", drops that paint and goes on (such a copy checked clean in drc(full) and in the KLayout deck on the GDS Magic wrote); Magic writes a licon only where a whole 0.17 um square fits in a contact, so a contact drawn 0.165 wide fails licon.1 in Magic and leaves no licon in the GDS for the KLayout deck to check | the shared notes are not writable from here; the facts stand in docs/tap-policy.md (Things the DRC gates guard against), and the Magic gates fail on the message |
+| find:between-grid | Liberty timing tables that interpolate within the re-simulation's tolerance between grid points, at the routed block's input transitions and loads (OpenSTA's figures against the simulation) and elsewhere | at the block's points (input transition 0.15 to 0.2 ns, load 8 to 10 fF) OpenSTA's figures from the 3 x 3 tables miss the simulation by up to 2.59 x the arc's tolerance (am_inv_1 tt cell_fall -10.2 to -12.9 %, rise_transition +5.7 to +7.1 %; am_einvp_1 tt cell_fall -6.4 to -10.3 %; docs/resim.md, "Between grid points", run B), and at 0.06 ns / 2.75 fF the bilinear value misses by up to -9.2 % (am_inv_1 cell_fall): the grid (amstick/corners.py SLEWS, LOADS) is too coarse; the main job records the block-point comparison as a listed miss (re-simulation at the block's points), every other re-simulated point passes |
 | find:antenna-diode | an antenna diode cell in the library | the library has none; the flow warns (GRT-0246) and its antenna check relies on wire ratios alone (0 violations on am_chain) |
 | find:ss-rc | slow-corner parasitics for the block's ss timing | the sky130hs platform has one RC set; the ss timing of am_chain uses the parasitics the flow extracted with it |
 | find:density-fill | metal density fill on the routed block | not run: the flow's fill step is off by default and no density rule is checked on am_chain |

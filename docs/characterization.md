@@ -49,7 +49,8 @@ from the tt file. There is no default netlist: characterization is always given 
 **Netlists used for the committed files:** the C-only extraction of each logic cell's generated layout
 (am_einvp_1 and am_inv_1); the Liberty header names them. The committed files were last written by
 `AMSTICK_BUILD=/tmp/charz/build .venv/bin/python -m amstick build --update --stage liberty` on 2026-12-18
-("the regeneration run" below); the figures quoted from `lib/` come from it. tests/test_liberty.py characterizes that extraction afresh in every test run and compares them
+("the regeneration run" below; the files were last changed in commit f21552f); the figures quoted from `lib/` are
+read from the committed files at commit 4a8863b. tests/test_liberty.py characterizes that extraction afresh in every test run and compares them
 with the committed files (1 % or 0.5 ps), and the cells must come in the same order. The stand-in figures quoted
 below and the tests of tests/test_charz.py use `tests/cases/charz/am_inv_1_standin.spice` (nfet_01v8
 W 0.65 / pfet_01v8_hvt W 1.0, L 0.15 um, diffusion areas and four small capacitors that are round guesses) and
@@ -57,7 +58,7 @@ W 0.65 / pfet_01v8_hvt W 1.0, L 0.15 um, diffusion areas and four small capacito
 capacitors that are round guesses) as fixed inputs.
 
 **Where the figures come from.** Every measured figure below that is not a test's limit was printed by
-`AMSTICK_BUILD=/tmp/charz/build .venv/bin/python tests/cases/charz/doc_figures.py` on 2026-12-18 (the
+`AMSTICK_BUILD=<dir> .venv/bin/python tests/cases/charz/doc_figures.py` on 2026-12-18 at commit 4a8863b (the
 script names the section each figure belongs to); "doc_figures, 2026-12-18" below refers to that run.
 
 ## Set-up
@@ -188,8 +189,8 @@ measured currents). That figure would describe the bench's resistor, not the cel
 current crossing describes the cell: when its drive has let go. The 10 % hold offset keeps the driving devices
 out of saturation but conducting; the 10 % current threshold is the counterpart of the 10 % move.
 
-What the disable tables show (the regeneration run, tt, one figure per input transition 0.02 / 0.1 / 0.5 ns):
-1 -> Z (cell_fall) 67.65, 103.43, 218.17 ps; 0 -> Z (cell_rise) 17.55, 14.84, 39.52 ps. 1 -> Z is the slower:
+What the disable tables show (the committed tt file at commit 4a8863b, one figure per input transition 0.02 / 0.1 /
+0.5 ns): 1 -> Z (cell_fall) 67.79, 103.56, 218.40 ps; 0 -> Z (cell_rise) 17.55, 14.84, 39.52 ps. 1 -> Z is the slower:
 TE's own inverter must raise TE_B before the PMOS stack turns off, while TE turns the NMOS stack off directly
 (the kit's einvp_1, tt, smallest transition: 95.7 ps and 12.9 ps). 0 -> Z is not monotone in the input
 transition (neither is the kit's), so no such check is made on disable tables.
@@ -282,7 +283,7 @@ must be the larger (`test_leakage_entry_takes_the_larger_held_figure`).
 equally likely. `CellData` also reports the measurement of GREATEST leakage (`max_leakage_state`), not written
 to the Liberty.
 
-am_einvp_1 from the regeneration run, tt (pW): !A&!TE 0.331 (Z held at 0) and 0.2246 (held at 1), !A&TE 2.913,
+am_einvp_1 in the committed tt file at commit 4a8863b (pW): !A&!TE 0.331 (Z held at 0) and 0.2246 (held at 1), !A&TE 2.913,
 A&!TE 2.906 (held at 0) and 0.3644 (held at 1), A&TE 5.416; A&!TE with Z held at 0 is as large as a driven state
 because the off PMOS stack then sees the full supply, as in am_inv_1's state A.
 
@@ -320,10 +321,8 @@ scalar table holding more than one value).
   $FLOW_HOME/platforms/sky130hs/lib/sky130_fd_sc_hs__tt_025C_1v80.lib` on 2026-12-18 (the command is in the
   script's docstring; the machine was running other tests at the time). What it showed:
   - it reads our two files and the kit's hd and hs tt Liberty files exactly as our reader does: every group,
-    simple attribute (numbers as floats, text) and complex attribute the same (135, 135, 98,248 and 122,741
-    entries, none differing);
-  - it is slower: 23.2 s against 8.4 s for the hd file (12.8 MB), 54.9 s against 18.1 s for the hs file; both
-    under 0.03 s on ours;
+    simple attribute (numbers as floats, text) and complex attribute the same, none differing;
+  - it is slower than our reader on the kit's two files;
   - it is not strict enough for a gate: of the damaged copies tests/test_liberty.py must reject, it accepts a
     missing `;` after a simple attribute and a duplicated attribute without a word (it rejects the missing `:`,
     the stray character, the unterminated string, the unbalanced parenthesis, the unclosed comment, the
@@ -365,16 +364,18 @@ read without a message; an unknown `pg_type` is an error; an unknown `timing_sen
 ## Run time
 
 On the stand-in, one cell, one ngspice run at a time (`NGSPICE_WORKERS` set to 1 in that process): in the
-doc_figures run of 2026-12-18 (four characterizations, am_inv_1 at tt, ss and tt with a 0.2 ps step and
-am_einvp_1 at tt, in three processes, beside a three-worker pytest run and other work on the machine) am_inv_1
-took 59.8 s wall at tt and 77.8 s at ss (four decks per corner, each about 3.5 s of model loading (toolchain
-notes) plus its analyses). am_einvp_1 has eleven decks a corner (timing, the two three-state benches, pin
-capacitance, six leakage measurements); the main job's liberty stage, both cells at both corners, two ngspice
-runs at a time per corner, took 64.3 s (tt) and 68.0 s (ss) in the regeneration run. The tests of
-tests/test_charz.py, tests/test_liberty.py and tests/test_datasheet.py, 185 of them, took 365 s wall with three
-workers on the shared machine (`AMSTICK_BUILD=/tmp/charz/build .venv/bin/python -m pytest -q -p
-no:cacheprovider -n 3 tests/test_charz.py tests/test_liberty.py tests/test_datasheet.py`, 2026-12-18; the
-session's layout and extraction fixtures included).
+doc_figures run of 2026-12-18 at commit 4a8863b (four characterizations, am_inv_1 at tt, ss and tt with a 0.2 ps
+step and am_einvp_1 at tt, in three processes held to three cores, the machine otherwise at a load average of 1
+to 2) am_inv_1 took 41.3 s wall at tt and 41.5 s at ss (four decks per corner, each about 3.5 s of model loading
+(toolchain notes) plus its analyses). am_einvp_1 has eleven decks a corner (timing, the two three-state benches,
+pin capacitance, six leakage measurements); the main job's liberty stage, both cells at both corners, two ngspice
+runs at a time per corner, took 99.4 s (tt) and 72.8 s (ss) in `AMSTICK_BUILD=<dir> .venv/bin/python -m amstick
+build --stage liberty` on 2026-12-18 at commit 4a8863b (the process held to three cores; its regenerated files
+passed the 1 % / 0.5 ps comparison with the committed ones). The tests of tests/test_charz.py,
+tests/test_liberty.py and tests/test_datasheet.py, 185 of them, took 967 s wall with three workers held to three
+cores (`AMSTICK_BUILD=<dir> .venv/bin/python -m pytest -q -p no:cacheprovider -n 3 tests/test_charz.py
+tests/test_liberty.py tests/test_datasheet.py`, 2026-12-18, commit 4a8863b; the session's layout and extraction
+fixtures included).
 
 ## Not done
 

@@ -8,8 +8,8 @@ characterization modules (amstick.characterize) or the project's Liberty reader 
 figure they disagree on is a finding for one of them. From elsewhere it takes only facts, data and the process
 runner: the path of the kit's model library (amstick.kit), each corner's model section, supply voltage and
 temperature (amstick.corners), the cell definitions (amstick.cells: which inputs a measurement holds and at what),
-`CheckError` and the file check of amstick.util, and ngspice's run rule (amstick.tools.ngspice,
-amstick.tools.runner). `test_bench_imports_only_what_it_may_share` holds the package to that list.
+`CheckError` and the file check of amstick.util, and ngspice's and OpenSTA's run rule (amstick.tools.ngspice,
+amstick.tools.opensta, amstick.tools.runner); the routed block's points are passed in by the caller. `test_bench_imports_only_what_it_may_share` holds the package to that list.
 
 ## Parts
 
@@ -26,10 +26,12 @@ amstick.tools.runner). `test_bench_imports_only_what_it_may_share` holds the pac
 | `capacitance.py` | input capacitance: `measure_capacitance`, `compare_capacitance` |
 | `leakage.py` | leakage per state: `measure_leakage`, `compare_leakage` (a floating output held at 0 and at 1) |
 | `threestate.py` | three-state outputs: the drive table (`measure_drive`, `compare_three_state_attr`, `compare_function`), the enable and disable arcs and the enable pin's internal energy (`measure_three_state`, `compare_three_state`) |
+| `blockpoint.py` | each combinational arc at the routed block's points against OpenSTA's figures there: `block_points`, `measure_block`, `compare_block`, `resim_block` |
 | `cell.py` | one cell, every entry type: `resim_cell`, `measure_cell`, `compare_cell`, the coverage check (`compare_coverage`, `KNOWN`), the timing-group check, `cell_leakage_power` and the held figures (`compare_leakage_more`) |
 
 The AC sweep's control lines are the template `amstick/tools/tcl/resim_cap_ac.sp`; the other decks are
-written line by line from the netlist and the Liberty.
+written line by line from the netlist and the Liberty. OpenSTA's script for the block's points is the template
+`amstick/tools/tcl/resim_sta_point.tcl`, run through amstick.tools.opensta.
 
 ## Calls
 
@@ -44,6 +46,7 @@ r = resim.resim_arc(netlist, liberty, "am_inv_1", "A", "Y", "tt", workdir, point
 r = resim.resim_internal_power(netlist, liberty, "am_inv_1", "A", "Y", "tt", workdir, point=(i, j))
 r = resim.resim_capacitance(netlist, liberty, "am_inv_1", "A", "tt", workdir)
 r = resim.resim_leakage(netlist, liberty, "am_inv_1", "tt", workdir)
+r = resim.resim_block(netlist, liberty, "am_inv_1", "A", "Y", "tt", workdir, block)
 r.passed, r.items, r.worst, r.failures, print(r.report())
 ```
 
@@ -76,12 +79,14 @@ simulation used (the measurement keeps the corner's supply and temperature it ra
 
 ```python
 from amstick.verify.resim import resim_cell
-problems = resim_cell(netlist, lib, cell, corner, workdir, points)   # -> list[str]; [] = every item passed
+block = resim.block_points(amstick.block.spec.read_spec())            # the routed block's points
+problems = resim_cell(netlist, lib, cell, corner, workdir, points, block)   # -> list[str]; [] = every item passed
 ```
 
 `netlist` holds `.subckt <cell>`, `lib` is a Liberty path, `cell` a name in amstick.cells, `corner` a name in
 amstick.corners, `points` the grid points (0-based (transition, load) indices) every arc is simulated at (the main
-job's RESIM_POINTS: the four corners of the 3 x 3 table and its middle). It writes every deck under `workdir` and
+job's RESIM_POINTS: the four corners of the 3 x 3 table and its middle), `block` the routed block's points
+((input transition s, output load F) pairs; an empty list raises CheckError). It writes every deck under `workdir` and
 the report of every item to `<workdir>/resim_report.txt`, and returns one line per failing item
 (`"<check>: FAIL <item> ..."`). A figure it cannot obtain raises CheckError. It is `measure_cell` (every simulation)
 then `compare_cell` (every judgement; the tests judge one measurement against many damaged copies). What it
@@ -93,6 +98,7 @@ covers:
 | `timing_groups` | each output's timing groups: related_pin, timing_type | one group per arc of the definition, none other |
 | `three_state`, `function` | each output's `three_state` and `function` | against the drive table (below), a measurement |
 | `arc`, `internal_power` | each combinational arc | `points` and `BETWEEN` (below); other inputs held so that the arc is sensitised |
+| `block_point` | each combinational arc's delays and transitions | at the block's points, against OpenSTA's figures from the Liberty under test ("Between grid points" below) |
 | `three_state_arcs` | three_state_enable and three_state_disable groups, the enable pin's internal_power per `when` | "Three-state outputs" below |
 | `capacitance` | each input pin | other inputs at the first state (counting order) in which the pin changes an output (am_einvp_1: TE = 1 for A, A = 0 for TE; TE with A = 1 instead reads within 0.3 % in every item, run F of "Three-state outputs", section 6) |
 | `leakage`, `leakage_more` | each `when` state; `cell_leakage_power`; `amstick_leakage_held_0/1` where written | a floating output: the larger of it held at 0 and at 1 |
@@ -107,8 +113,9 @@ not simulated; the `timing_groups` items report it.
 Between grid points: every combinational arc is also simulated at `BETWEEN` = (1, 1.5) (transition index 1, load
 midway between index 1 and 2: 0.1 ns, 12.5 fF) and compared, at the arc's tolerance, with the value the Liberty
 gives there by bilinear interpolation (linear in each index between the neighbouring grid values, as OpenSTA reads
-a 2-D table inside its grid). See "Between grid points" below for a second position that was run and is not in
-the gate.
+a 2-D table inside its grid). Every combinational arc is also simulated at the routed block's points and compared
+with the figures OpenSTA itself gives there (`block_point`; "Between grid points" below, with a position that was
+run and is not in the gate).
 
 ## Simulation setup
 
@@ -169,10 +176,10 @@ One transient run; for each point two instances, one with a rising and one with 
 - The output must sit within 5 % of VDD of its starting rail before the edge and within 0.1 % of
   its final rail at the end of the window (2 ns + 100 kOhm x load after the ramp), else CheckError.
 - Largest time step 1 ps (or 1/50 of the shortest ramp). On the stand-in at 9 points, tt, a 0.2 ps step
-  moved every delay and transition by less than 0.06 % (largest 0.052 %; `.venv/bin/python tests/cases/resim/doc_figures.py`, 2026-12-18).
+  moved every delay and transition by less than 0.06 % (largest 0.052 %; `.venv/bin/python tests/cases/resim/doc_figures.py`, 2026-12-18, commit 4a8863b).
 - Tolerance: |Liberty - re-simulation| <= max(5 % of the re-simulated value, 2 ps). A factor of 2
   in either direction is outside it at every point. At the three test points the stand-in's rise
-  values (delay and transition) exceed the fall values by 34.5 % to 222 % (`.venv/bin/python tests/cases/resim/doc_figures.py`, 2026-12-18; more than twice
+  values (delay and transition) exceed the fall values by 34.5 % to 222 % (`.venv/bin/python tests/cases/resim/doc_figures.py`, 2026-12-18, commit 4a8863b; more than twice
   the allowance, which test_test_points_separate_rise_from_fall checks on every run), so a rise/fall
   swap fails. A table transposed (transition and load exchanged) fails where the table is far from
   symmetric: at (2, 0) of the stand-in, whose cell_rise is 143 ps against 175 ps at (0, 2) (read from
@@ -190,12 +197,12 @@ n-well is charged from it on every output fall. Subtracting half the load's C x 
 the split that static power tools assume when they add a switching energy of C x VDD^2 / 2 per
 output toggle (OpenSTA's power report does); the kit's own Liberty follows it (read from
 `sky130_fd_sc_hd__tt_025C_1v80.lib`, inv_1: fall_power at 0.1813 pF is -0.2942 to -0.2945 pJ over its
-input transitions, and -0.1813 pF x 1.8^2 / 2 = -0.2937 pJ; printed by `.venv/bin/python tests/cases/resim/doc_figures.py`, 2026-12-18). A Liberty that
+input transitions, and -0.1813 pF x 1.8^2 / 2 = -0.2937 pJ; printed by `.venv/bin/python tests/cases/resim/doc_figures.py`, 2026-12-18, commit 4a8863b). A Liberty that
 subtracts the full C x VDD^2 from the rising edge and nothing from the falling edge, or that leaves
 out the n-well source, disagrees with this bench at small loads, and is reported as failing.
 
 Tolerance: max(15 % of |re-simulated value|, 0.1 fJ). At the stand-in's test points rise is +8.4 to
-+39.3 fJ and fall -2.7 to -33 fJ (`.venv/bin/python tests/cases/resim/doc_figures.py`, 2026-12-18), so halving, doubling and a rise/fall swap all fail (tests). Where a
++39.3 fJ and fall -2.7 to -33 fJ (`.venv/bin/python tests/cases/resim/doc_figures.py`, 2026-12-18, commit 4a8863b), so halving, doubling and a rise/fall swap all fail (tests). Where a
 fall value is within a few 0.1 fJ of zero (small loads, slow inputs on some cells) a factor of 2
 cannot be seen with the 0.1 fJ floor; choose test points with |value| well above it.
 
@@ -216,13 +223,13 @@ attribute the pin gives; outputs carry 5 fF in both.
    (trapezoid rule) is the quasi-static charge per volt, with the output following its DC transfer
    curve. It is one number, compared with all three attributes. A 2 fF reference capacitor on its
    own AC source must read within 1 %, and C(V) must be positive at every bias, else CheckError.
-   180 steps and 720 steps gave the same value within 0.002 % on the stand-in (0.0016 %; `.venv/bin/python tests/cases/resim/doc_figures.py`, 2026-12-18).
+   180 steps and 720 steps gave the same value within 0.002 % on the stand-in (0.0016 %; `.venv/bin/python tests/cases/resim/doc_figures.py`, 2026-12-18, commit 4a8863b).
 
 The Liberty header of the characterization step's output says its pin capacitance comes from delay
 matching against an ideal capacitor through 50 kOhm; the RC item above is a method of the same kind
 (different resistor and arithmetic), so the AC item is the one that is independent in kind.
 
-Spread on the stand-in netlist (tt), fF (`.venv/bin/python tests/cases/resim/doc_figures.py`, 2026-12-18):
+Spread on the stand-in netlist (tt), fF (`.venv/bin/python tests/cases/resim/doc_figures.py`, 2026-12-18, commit 4a8863b):
 
 | method | conditions | rise | fall |
 |---|---|---|---|
@@ -238,18 +245,18 @@ failing a factor of 2 either way; 10 % for the RC items, which see each edge, so
 capacitance swapped fail the fall item (test_capacitance_rise_fall_swapped_fails): they are 14 % apart in
 the bench's RC figures of the stand-in, 11 % in the stand-in Liberty (same run) and 14 % in the project's
 `lib/amstick__tt_025C_1v80.lib` (read from the file). On the project's Liberty (characterized by delay
-matching through a resistor, from the extracted netlist) the RC items agreed within 2.4 % at tt and 1.7 %
-at ss, on the C-only extraction of am_inv_1 that a run of `tests/test_library.py` built (its
-`test/pex/am_inv_1/am_inv_1_pex.spice`, given as
-`.venv/bin/python tests/cases/resim/doc_figures.py --pex <that file>`, 2026-12-18); the stand-in Liberty
-of this bench, whose capacitances come from charge integration, lies within 7.8 % (`.venv/bin/python tests/cases/resim/doc_figures.py`, 2026-12-18).
+matching through a resistor, from the extracted netlist) the RC items agreed within 2.3 % at tt and 1.6 %
+at ss, on the C-only extraction of am_inv_1 that `AMSTICK_BUILD=<dir> .venv/bin/python -m amstick build --stage
+liberty` built at commit 4a8863b (its `main/pex/am_inv_1/am_inv_1_pex.spice`, given as
+`.venv/bin/python tests/cases/resim/doc_figures.py --pex <that file>`, 2026-12-18, commit 4a8863b); the stand-in Liberty
+of this bench, whose capacitances come from charge integration, lies within 7.8 % (`.venv/bin/python tests/cases/resim/doc_figures.py`, 2026-12-18, commit 4a8863b).
 
 ## Leakage (`resim_leakage`)
 
 One DC operating point per `when` state, each state in its own instance with its own sources, with
 `.option gmin=1e-18 abstol=1e-15` (`LEAK_OPTIONS`; ngspice's default gmin, 1e-12 S, across a junction
 at 1.8 V passes 1.8 pA, more than this cell's leakage: without the option line the stand-in's source
-sums read 5.95 pW with A high and 3.45 pW with A low, against 2.71 and 0.205 pW with it; `.venv/bin/python tests/cases/resim/doc_figures.py`, 2026-12-18) and a
+sums read 5.95 pW with A high and 3.45 pW with A low, against 2.71 and 0.205 pW with it; `.venv/bin/python tests/cases/resim/doc_figures.py`, 2026-12-18, commit 4a8863b) and a
 `.nodeset` on every port (inputs at their
 values, outputs at the value of their Liberty `function`). The output must be within 5 % of VDD of
 that value, else CheckError. The `when` must select exactly one full input state.
@@ -257,7 +264,7 @@ that value, else CheckError. The `when` must select exactly one full input state
 Two sums, each compared with the Liberty's `value` for the state:
 
 1. Sources: sum over every supply, body and input source of -V x I (power delivered). On the
-   stand-in, state A, 99.7 % of it comes from the n-well (VPB) source (`.venv/bin/python tests/cases/resim/doc_figures.py`, 2026-12-18).
+   stand-in, state A, 99.7 % of it comes from the n-well (VPB) source (`.venv/bin/python tests/cases/resim/doc_figures.py`, 2026-12-18, commit 4a8863b).
 2. Devices: sum over the MOSFETs of sum over the four terminals of V x (current into the terminal),
    plus V x I of any resistor. ngspice-45 reports no terminal currents for these BSIM4 devices
    (`@m...[is]`, `[ig]`, `[ib]` do not exist); the terminal currents are built from what it does
@@ -272,7 +279,7 @@ Two sums, each compared with the Liberty's `value` for the state:
    The four sum to zero (a test draws random values for both modes).
 
 The two sums must agree within 2 % (on the stand-in they agree within 0.02 %, also with drain and
-source written the other way round, which puts the off device in reverse mode; `.venv/bin/python tests/cases/resim/doc_figures.py`, 2026-12-18), else
+source written the other way round, which puts the off device in reverse mode; `.venv/bin/python tests/cases/resim/doc_figures.py`, 2026-12-18, commit 4a8863b), else
 CheckError: a bench that disagrees with itself gives no verdict. Tolerance against the Liberty: max(10 %
 of the re-simulated value, 0.01 pW). The stand-in's two states differ by a factor of 13 (2.71 pW with A
 high, 0.205 pW with A low; same run), so swapped states, doubled and halved values fail (tests).
@@ -410,13 +417,58 @@ rest on the reasons given with them.
 
 ## Between grid points
 
-F, section 4 (tt): at (1, 1.5) the A->Z arc of both cells is within 0.48 x its allowance (am_einvp_1
+Two kinds of position between grid points are run on every combinational arc by `resim_cell`:
+
+1. `BETWEEN` = (1, 1.5) (0.1 ns, 12.5 fF), compared with this package's bilinear reading of the Liberty (above).
+2. The routed block's points (`blockpoint.py`, check `block_point`): every pair of an input transition and an
+   output load that the block's specification gives ("The am_chain block: specification", section "Input and
+   output": input transitions 0.150, 0.180 and 0.200 ns, output loads 0.008 and 0.010 pF; six points). The caller
+   reads them through amstick.block.spec and passes `resim.block_points(spec)` (the package imports nothing of
+   amstick.block). Each lies strictly between grid points on both indices (transition between 0.1 and 0.5 ns, load
+   between 5 and 20 fF); a point outside the grid or on its edge raises CheckError. The arc bench (linear ramp, load
+   capacitor, side inputs from the definition, as above) simulates the six points in one more ngspice run per arc.
+   The figure compared is the one OpenSTA times the block with: per arc and per Liberty judged, one OpenSTA run
+   (`amstick/tools/tcl/resim_sta_point.tcl`, through amstick.tools.opensta) reads the Liberty and a netlist of one
+   instance of the cell (every signal pin on a port of its own name) and, per point, sets `set_input_transition`
+   on the arc's input port and `set_load` on its output port and prints `report_dcalc -digits 6` of the arc. For
+   both input edges the bench reads `Delay` (cell_rise / cell_fall) and `Slew` (rise_transition /
+   fall_transition). The report must name the cell, a combinational arc of the Liberty's timing_sense, exactly
+   the two edges that sense gives, one delay and one slew each (finite numbers), and the transition and load
+   asked for (within the printed digits); anything else, OpenSTA missing, a non-zero exit, no `AMSTICK_DONE`, or
+   any line holding "warning" or "error" raises CheckError. Tolerance: the arc's, max(5 %, 2 ps).
+
+F, section 4 (tt): at (1, 1.5) the A arc of both cells is within 0.48 x its allowance (am_einvp_1
 fall_transition +2.4 %, am_inv_1 fall_transition +3.3 %). At (0.5, 0.5) (0.06 ns, 2.75 fF, midway between the
 first two values of both indices) the bilinear value misses the simulation by more than the allowance in three
 entries: am_inv_1 cell_fall 34.78 ps against 38.31 ps (-9.2 %), rise_transition +6.9 %; am_einvp_1
 fall_transition +6.2 %. This is the 3 x 3 grid (amstick.corners SLEWS, LOADS) read by interpolation, not a wrong
 grid value; (0.5, 0.5) is not in `BETWEEN`: it stands on the unmet list (UNMET.md, find:between-grid) until the
 tables' grid is finer. Adding it is one entry of `BETWEEN` in `amstick/verify/resim/cell.py`.
+
+The block's points miss too. Run **B**: `AMSTICK_BUILD=<dir> .venv/bin/python tests/cases/resim/block_figures.py
+--pex-inv <am_inv_1 netlist> --pex-einvp <am_einvp_1 netlist>` on 2026-12-18 (28 s wall, up to 3 ngspice runs at a
+time), on commit 4a8863b with this check added in the working tree (not committed at the time of the run); the
+netlists are the C-only extractions of `AMSTICK_BUILD=<dir> .venv/bin/python -m amstick build --cell <cell> --stage
+pex` of the same tree, judged against the committed `lib/amstick__{tt,ss}_025C_1v80.lib` of 4a8863b. Per arc and
+corner, over the six points, (OpenSTA - re-simulation) / re-simulation, with the items failing and the worst
+|difference| / allowance:
+
+| arc | corner | cell_rise | cell_fall | rise_transition | fall_transition |
+|---|---|---|---|---|---|
+| am_inv_1 A->Y | tt | -5.3 to -2.3 % (1 of 6 fail; 1.07 x) | -12.9 to -10.2 % (6; 2.59 x) | +5.7 to +7.1 % (6; 1.43 x) | -5.4 to -0.8 % (1; 1.08 x) |
+| am_inv_1 A->Y | ss | -2.8 to -1.2 % (0; 0.56 x) | -11.5 to -8.7 % (6; 2.30 x) | +4.5 to +7.7 % (5; 1.54 x) | -3.3 to +2.6 % (0; 0.66 x) |
+| am_einvp_1 A->Z | tt | -0.7 to -0.3 % (0; 0.15 x) | -10.3 to -6.4 % (6; 2.06 x) | +2.1 to +5.4 % (1; 1.08 x) | +0.0 to +4.4 % (0; 0.87 x) |
+| am_einvp_1 A->Z | ss | +0.0 to +0.2 % (0; 0.03 x) | -8.7 to -4.4 % (5; 1.74 x) | +1.1 to +3.1 % (0; 0.63 x) | +3.5 to +5.6 % (3; 1.12 x) |
+
+At 0.150 ns with 0.010 pF (the transition on `a` with the load on `y`), B: am_inv_1 tt cell_fall re-simulated
+94.15 ps, OpenSTA 84.43 ps (-10.3 %, allowed +-4.707 ps), rise_transition 122.8 against 129.7 ps (+5.7 %, +-6.138
+ps); ss cell_fall 106.8 against 97.49 ps (-8.7 %, +-5.339 ps); am_einvp_1 tt cell_fall 122.9 against 115.0 ps
+(-6.4 %, +-6.146 ps); ss fall_transition 108.0 against 113.7 ps (+5.3 %, +-5.398 ps); every other item at that
+point passes. OpenSTA's figures equal this package's bilinear reading of the same tables within 0.0005 ps at every
+point (B; the report's 6 digits), so the miss is the 3 x 3 grid read by interpolation between 0.1 and 0.5 ns, not
+OpenSTA's reading nor a wrong grid value. It is a finding: `block_point` fails in `resim_cell` (the call of the
+main job's re-simulation gate) for both cells at both corners, and it stays on the unmet list until the tables'
+grid is finer; no tolerance is widened and no point is dropped.
 
 ## Stand-in cases (tests/cases/resim/)
 
@@ -428,22 +480,27 @@ tables' grid is finer. Adding it is one entry of `BETWEEN` in `amstick/verify/re
   construction and shows only that reading, units, indexing and comparison work; its pin
   capacitances come from a charge-integration bench (`standin_numbers.py`), a different method from
   the one that checks them.
-- `standin_numbers.py` prints the numbers again (21.9 s wall for
-  `.venv/bin/python tests/cases/resim/standin_numbers.py`, 2026-12-18; it printed the stand-in Liberty's
+- `standin_numbers.py` prints the numbers again (45.7 s wall for
+  `.venv/bin/python tests/cases/resim/standin_numbers.py`, 2026-12-18, commit 4a8863b, the process held to three
+  cores; it printed the stand-in Liberty's
   timing, energy and leakage values digit for digit and its pin capacitances).
-- `tristate_figures.py` prints every figure of "Three-state outputs" and "Between grid points" (run F).
+- `tristate_figures.py` prints every figure of "Three-state outputs" and the (1, 1.5) and (0.5, 0.5) figures of
+  "Between grid points" (run F).
+- `block_figures.py` prints every figure of the block's points in "Between grid points" (run B).
 - `doc_figures.py` prints every figure this page quotes about the stand-in (and, with `--pex NETLIST`, the
   RC agreement of the project's Liberty at every corner); variants it needs (a 0.2 ps step, 720 AC steps,
-  the default gmin) change one constant of the package in its own process only. 49 s wall without
-  `--pex`, 133 s with it, up to 3 ngspice runs at a time (2026-12-18).
+  the default gmin) change one constant of the package in its own process only. 132 s wall without `--pex`, 124 s
+  with it, up to 3 ngspice runs at a time on three cores (2026-12-18, commit 4a8863b).
 
 ## Tests (tests/test_resim.py, tests/test_resim_tristate.py)
 
-`AMSTICK_BUILD=/tmp/resim/build_t .venv/bin/python -m pytest -q -p no:cacheprovider -n 3 tests/test_resim.py
-tests/test_resim_tristate.py`: 222 passed in 159 s (141 + 81; 2026-12-18, 3 workers).
+`AMSTICK_BUILD=<dir> .venv/bin/python -m pytest -q -p no:cacheprovider -n 3 tests/test_resim.py
+tests/test_resim_tristate.py`: 257 passed in 390 s (152 + 105; 2026-12-18, 3 workers held to three cores, on
+commit 4a8863b with the block's points added in the working tree, not committed at the time of the run).
 
 tests/test_resim_tristate.py builds am_einvp_1 from its stick file, extracts it (C-only, Magic) and simulates
-every entry type once at tt (`measure_cell`); the committed `lib/amstick__tt_025C_1v80.lib` must pass every item,
+every entry type once at tt (`measure_cell`); the committed `lib/amstick__tt_025C_1v80.lib` must pass every item
+but those at the block's points (below),
 and each damaged copy (a small change of the am_einvp_1 group made by the test) must fail an item of the kind
 named that the committed file passes: a three_state_enable table doubled (cell_rise) and halved
 (fall_transition); cell_rise and cell_fall exchanged in the disable and in the enable group; timing_sense
@@ -453,10 +510,20 @@ related_pin A and TE exchanged between the A->Z and the enable group; `three_sta
 `(!TE)`; `function` `(A)`; the TE internal_power `when`s exchanged; a TE internal_power table doubled; TE
 capacitance doubled; `cell_leakage_power` doubled; a held-at-0 figure halved; an internal_power group on input
 pin TE and a `when` on the A->Z timing group (coverage); the disable group's scalar rise_transition written 0.02; a grid value of A->Z cell_fall that no test point reads
-(index (1, 2), x 1.3), caught only by the point between grid points. Planted at 1.02 x its allowance above and
+(index (1, 2), x 1.3), caught only by the point between grid points; a grid value of A->Z cell_rise that neither the
+grid test points nor `BETWEEN` read (index (2, 1), x 1.3), caught only at the block's points (every new failure a
+`block_point` item). The block's points: the committed file fails `block_point` (the finding above: every A->Z
+cell_fall item fails, every cell_rise item passes) and passes every other item; `resim_cell` returns failure lines
+of the block's points alone; OpenSTA's figure at each point is the table's bilinear value (this package's reader)
+within the report's 6 digits; A->Z cell_rise at (2, 1), planted so that OpenSTA's value at the block point that
+weighs it most lies 1.02 x the allowance above and below the simulation, fails there alone, and at 0.98 x passes;
+an empty list of block points raises CheckError; OpenSTA's output garbled by a stand-in program on PATH (no end
+marker, an error line, a warning line, exit status 3, a delay line dropped, a slew not a number or with no number,
+a delay `nan`, another transition or load printed than asked, a point's section dropped, another cell named, an
+edge missing) fails with CheckError for that reason, and passed through unchanged gives the same figures. Planted at 1.02 x its allowance above and
 below the re-simulated value (fails, alone) and at 0.98 x (passes): enable cell_fall (2 ps floor) and
 rise_transition, disable cell_fall and cell_rise, an enable and a disable TE energy, the TE = 0 leakage of
-`A&!TE`. `resim_cell` itself passes on the committed file, writes its report, and returns failure lines (no
+`A&!TE`. `resim_cell` itself fails on the committed file at the block's points alone, writes its report, and returns failure lines (no
 CheckError) for a damaged copy. A bench told the wrong enabling edge, a missing held input, a floating pin that
 is not an output and an undecided drive table raise CheckError, and so does ngspice's output garbled on the drive
 and the three-state decks (run on the schematic CDL) by the stand-in program of the stand-in tests (no end marker,
@@ -465,7 +532,8 @@ figures). The bilinear value and the reader's new look-ups
 (three_state, timing types, scalar tables, `when` groups) have tests of their own; the coverage check passes on
 every logic cell of the committed file.
 
-The stand-in tests (tests/test_resim.py): The four end-to-end runs on the stand-in are module fixtures;
+The stand-in tests (tests/test_resim.py): The five end-to-end runs on the stand-in (the fifth at the block's
+points) are module fixtures;
 damaged copies of the stand-in Liberty are judged against their measurements: cell_rise halved and
 doubled, cell_rise/cell_fall swapped, transitions swapped, rise_transition doubled, min or max of rise and fall in both tables, transposed
 tables, internal energy halved and swapped, capacitance doubled and halved, leakage states swapped,
@@ -486,7 +554,12 @@ corner run against the tt stand-in fails. The reader also reads the kit's sky130
 place. A test reads every module of the package for its imports and imports the package alone: nothing
 of amstick.characterize or amstick.formats, and nothing of amstick outside corners, kit, tools, util, cells and
 the package itself. tests/test_library.py judges the committed Liberty files with this bench at every corner, and
-tests/test_datasheet.py the kit cell's bench Liberty.
+tests/test_datasheet.py the kit cell's bench Liberty. On the stand-in (tests/test_resim.py): the block's points
+are every pair of the specification's input transitions and output loads, among them the transition on `a` with the
+load on `y`; a specification without a transition or a load, and a point outside or on the edge of the grid, raise
+CheckError; OpenSTA's figures are the stand-in table's bilinear values within the report's 6 digits; cell_rise at
+(2, 1) x 1.3 passes the arc check at the stand-in's test points and fails at the block's points (cell_rise items
+only); OpenSTA missing from PATH raises CheckError.
 
 ## Limits
 
